@@ -1,0 +1,278 @@
+"""The lane deck: a transmitting pin and a receiving pin at the two ends of the board channel."""
+
+import dataclasses
+
+import numpy as np
+
+from . import prbs
+
+UI = 1 / 12e9
+EDGE = 25e-12  # 0-100 % ramp of every bench source: 15 ps from 20 to 80 %
+CLOCK_LAUNCH = 0.35  # open-circuit swing of the forwarded clock
+SHIFTS = (43, 86)  # the neighbours' PRBS7 shifts, in symbols
+SLICERS = [(interleave, threshold) for interleave in range(2) for threshold in range(3)]
+
+
+@dataclasses.dataclass
+class Codes:
+    """What the logic would load: driver codes per level, thresholds, trims, strobe."""
+
+    pu: list  # pull-up code of level 0..3
+    pd: list  # pull-down code of level 0..3
+    refs: list = dataclasses.field(default_factory=lambda: [11, 32, 53])
+    trims: list = dataclasses.field(default_factory=lambda: [0] * 6)  # by slicer, interleave-major
+    strobe: int = 32
+
+
+@dataclasses.dataclass
+class Timing:
+    """The bench's time base. Word w is captured at start + 8*w UI; symbol n leaves the TX pad near pad(n)."""
+
+    start: float = 200e-12
+    tx_latency: int = 4  # UI from a word's capture edge to its first symbol's NAND window
+    tx_delay: float = 30e-12  # NAND window edge to the 50 % crossing at the TX pad
+    clock_offset: float = 0.0  # forwarded clock's rising edge after a symbol boundary at the TX pad
+
+    def window(self, n):
+        return self.start + (n + self.tx_latency) * UI
+
+    def pad(self, n):
+        return self.window(n) + self.tx_delay
+
+
+def sent_symbols(count):
+    bits = prbs.prbs7(2 * count)
+    return prbs.to_symbols(bits)
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def trim_bits(value):
+    """Sign-magnitude: t5 is the sign (1 for a negative trim), t4..t0 the magnitude."""
+    magnitude = min(abs(int(value)), 31)
+    return [(magnitude >> bit) & 1 for bit in range(5)] + [int(value < 0)]
+
+
+def rail(bit, supply):
+    return supply if bit else "0"
+
+
+def pwl(name, node, steps):
+    """A PWL source from (time, share of vdd) steps, each a linear ramp of EDGE centred on its time."""
+    points, last = [(0.0, steps[0][1])], steps[0][1]
+    for time, value in steps[1:]:
+        if value == last:
+            continue
+        if time - EDGE / 2 <= points[-1][0]:
+            if len(points) > 1:
+                raise ValueError(f"{name}: steps closer than one edge at {time:g} s")
+            points = [(0.0, value)]
+        else:
+            points += [(time - EDGE / 2, last), (time + EDGE / 2, value)]
+        last = value
+    text = " ".join(f"{time * 1e12:.4f}p " + ("0" if value == 0 else f"{{vdd*{value:.6g}}}") for time, value in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def wire(node):
+    return f"cw_{node} {node} 0 {{0.15f*wire}}"
+
+
+class Deck:
+    def __init__(self):
+        self.lines = []
+
+    def add(self, *lines):
+        self.lines += lines
+
+    def text(self):
+        return "\n".join(self.lines)
+
+
+def tx_pin(deck, codes, timing, symbols, words, buffer="INVx4_ASAP7_75t_R"):
+    """Bench data and clocks through 50 ohm and the pin's kit clock buffers, both bits' retime and mux, the driver."""
+    period4, period8 = 4 * UI, 8 * UI
+    deck.add("* TX clocks: bench sources through 50 ohm into the pin's kit inverters", "vdd_tx vdd_tx 0 {vdd}")
+    phases = {"ck0": 0, "ck90": 1, "ck180": 2, "ck270": 3}
+    for name, index in phases.items():
+        rise = timing.start + index * UI
+        deck.add(f"vs_{name} s_{name} 0 pulse({{vdd}} 0 {(rise - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+                 f"{(period4 / 2 - EDGE) * 1e12:.4f}p {period4 * 1e12:.4f}p)",
+                 f"rs_{name} s_{name} i_{name} 50", f"xb_{name} 0 vdd_tx i_{name} {name} {buffer}", wire(f"i_{name}"), wire(name))
+    for name, inverted in (("ck1p5", False), ("ck1p5b", True)):
+        low, high = ("0", "{vdd}") if inverted else ("{vdd}", "0")
+        deck.add(f"vs_{name} s_{name} 0 pulse({low} {high} {(timing.start - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p "
+                 f"{EDGE * 1e12:g}p {(period8 / 2 - EDGE) * 1e12:.4f}p {period8 * 1e12:.4f}p)",
+                 f"rs_{name} s_{name} i_{name} 50", f"xb_{name} 0 vdd_tx i_{name} {name} {buffer}", wire(f"i_{name}"), wire(name))
+
+    deck.add("* TX data from the logic through 50 ohm, changing half a word after each capture")
+    for bit, shift in (("msb", 1), ("lsb", 0)):
+        for line in range(8):
+            steps = [(0.0, 0.0)]
+            for word in range(words):
+                symbol = symbols[(8 * word + line) % len(symbols)]
+                steps.append((timing.start + word * period8 - 4 * UI, float((symbol >> shift) & 1)))
+            node = f"d_{bit}{line}"
+            deck.add(pwl(f"vd_{bit}{line}", f"s_{node}", steps))
+            deck.add(f"rd_{bit}{line} s_{node} {node} 50", wire(node))
+        ports = " ".join(f"d_{bit}{line}" for line in range(8))
+        deck.add(f"xret_{bit} {ports} ck1p5 ck1p5b ck0 ck90 ck180 ck270 q_{bit}0 q_{bit}1 q_{bit}2 q_{bit}3 vdd_tx 0 tx_retime",
+                 *(wire(f"q_{bit}{index}") for index in range(4)),
+                 f"xmux_{bit} q_{bit}0 q_{bit}1 q_{bit}2 q_{bit}3 ck0 ck90 ck180 ck270 {bit} vdd_tx 0 tx_mux4", wire(bit))
+
+    deck.add("* driver with the trained codes, code bits tied to the rails")
+    pu = [rail(bit, "vdd_tx") for level in range(4) for bit in bits(codes.pu[level])]
+    pd = [rail(bit, "vdd_tx") for level in range(4) for bit in bits(codes.pd[level])]
+    deck.add(f"xdrv msb lsb {' '.join(pu)} {' '.join(pd)} txpad vdd_tx 0 tx_driver", "xtxpad txpad 0 pad_esd")
+
+
+def pam4_source(deck, name, node, symbols, timing, shift, count):
+    """A bench PAM-4 source through 50 ohm, synchronous with the victim at the TX pad."""
+    steps = [(0.0, 0.0)]
+    for n in range(count):
+        level = symbols[(n + shift) % len(symbols)]
+        steps.append((timing.pad(n), level / 3))
+    deck.add(pwl(f"v{name}", f"s_{name}", steps), f"r{name} s_{name} {node} 50")
+
+
+def board(deck, timing, symbols, count):
+    """The board channel, both neighbours driven, the forwarded clock launched by the bench."""
+    deck.add("* neighbours: bench PAM-4 sources at the TX end, terminated at the DRAM end")
+    pam4_source(deck, "agg_a", "a_in", symbols, timing, SHIFTS[0], count)
+    pam4_source(deck, "agg_b", "b_in", symbols, timing, SHIFTS[1], count)
+    deck.add("xtxpad_a a_in 0 pad_esd", "xtxpad_b b_in 0 pad_esd",
+             "xrxpad_a a_out 0 pad_esd", "rterm_a a_out 0 {50*rscale}", "xrxpad_b b_out 0 pad_esd", "rterm_b b_out 0 {50*rscale}")
+    deck.add("* forwarded clock: 6 GHz through 50 ohm, edges on the symbol boundaries at the TX pad")
+    period = 2 * UI
+    first = timing.pad(0) + timing.clock_offset
+    first -= period * np.floor((first - EDGE) / period)
+    for name, (low, high) in (("fckp", (0, CLOCK_LAUNCH)), ("fckn", (CLOCK_LAUNCH, 0))):
+        deck.add(f"v{name} s_{name} 0 pulse({low} {high} {(first - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+                 f"{(period / 2 - EDGE) * 1e12:.4f}p {period * 1e12:.4f}p)", f"r{name} s_{name} {name}_in 50")
+    deck.add("xtxpad_cp fckp_in 0 pad_esd", "xtxpad_cn fckn_in 0 pad_esd")
+    deck.add("xboard a_in txpad b_in fckp_in fckn_in a_out rxpad b_out fckp_out fckn_out 0 board_channel")
+
+
+def rx_pin(deck, codes):
+    """Termination, reference ladder, six slicers, the clock path and the deserialisers."""
+    deck.add("* RX pin", "vdd_rx vdd_rx 0 {vdd}", "xrxpad rxpad 0 pad_esd", "xterm rxpad 0 rx_term")
+    refs = " ".join(rail(bit, "vdd_rx") for threshold in range(3) for bit in bits(codes.refs[threshold]))
+    deck.add(f"xref {refs} ref0 ref1 ref2 vdd_rx 0 ref_ladder", *(wire(f"ref{k}") for k in range(3)))
+    deck.add("xckpad_p fckp_out 0 pad_esd", "xckpad_n fckn_out 0 pad_esd",
+             "xclkrx fckp_out fckn_out ck_rx vdd_rx 0 clk_rx", wire("ck_rx"))
+    strobe = " ".join(rail(bit, "vdd_rx") for bit in bits(codes.strobe))
+    deck.add(f"xdly ck_rx {strobe} ck_dly vdd_rx 0 strobe_dly", wire("ck_dly"),
+             "xbuf ck_dly ck_s ckb_s vdd_rx 0 clk_buf", wire("ck_s"), wire("ckb_s"))
+    # Each interleave's deserialisers run on the divider of the other clock phase, half a cycle after their slicers.
+    deck.add("xdiv0 ckb_s ck3_0 ck1p5_0 vdd_rx 0 clk_div", "xdiv1 ck_s ck3_1 ck1p5_1 vdd_rx 0 clk_div",
+             *(wire(node) for node in ("ck3_0", "ck1p5_0", "ck3_1", "ck1p5_1")))
+    for index, (interleave, threshold) in enumerate(SLICERS):
+        clock = "ck_s" if interleave == 0 else "ckb_s"
+        trim = " ".join(rail(bit, "vdd_rx") for bit in trim_bits(codes.trims[index]))
+        deck.add(f"xsl{interleave}{threshold} rxpad ref{threshold} {clock} 0 {trim} q{interleave}{threshold} vdd_rx 0 slicer",
+                 wire(f"q{interleave}{threshold}"),
+                 f"xdes{interleave}{threshold} q{interleave}{threshold} ck3_{interleave} ck1p5_{interleave} "
+                 + " ".join(f"d{interleave}{threshold}_{k}" for k in range(4)) + " vdd_rx 0 rx_deser",
+                 *(wire(f"d{interleave}{threshold}_{k}") for k in range(4)))
+
+
+def probes(debug=False):
+    nodes = ["rxpad", "txpad", "ck1p5_0", "ck1p5_1", "ck_s"]
+    if debug:
+        nodes += ["ckb_s", "ck3_0", "ck3_1"] + [f"q{interleave}{threshold}" for interleave, threshold in SLICERS]
+    nodes += [f"d{interleave}{threshold}_{k}" for interleave, threshold in SLICERS for k in range(4)]
+    return [f"v({node})" for node in nodes] + ["i(vdd_tx)", "i(vdd_rx)", "i(vfckp)", "i(vfckn)", "v(s_fckp)", "v(s_fckn)"]
+
+
+def control(deck, stop, step, output, debug=False):
+    vectors = probes(debug)
+    deck.add(".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
+             f"tran {step * 1e12:g}p {stop * 1e12:.4f}p", f"wrdata {output} " + " ".join(vectors), "rusage totcputime", ".endc")
+    return vectors
+
+
+def lane_deck(codes, timing, words, step=2e-12, output="lane.txt", debug=False):
+    """The whole lane. Returns (deck body, vectors written, sent symbols, stop time)."""
+    count = 8 * words
+    symbols = sent_symbols(127)
+    deck = Deck()
+    deck.add(".include channel/board.sp")
+    tx_pin(deck, codes, timing, symbols, words)
+    board(deck, timing, symbols, count + 16)
+    rx_pin(deck, codes)
+    stop = timing.start + (8 * words + 4) * UI
+    vectors = control(deck, stop, step, output, debug)
+    return deck.text(), vectors, symbols, stop
+
+
+@dataclasses.dataclass
+class LaneResult:
+    errors: int
+    bits: int
+    eye_height: float
+    eye_width: float
+    energy_per_bit: float
+    eye: object
+    streams: dict
+    latencies: dict
+    origin: float
+
+
+def decisions(data, interleave, edge="rise"):
+    """The interleave's PAM-4 decisions in time order, read from its deserialiser words once per ck1p5 period."""
+    from . import measure
+    vdd = float(np.max(data[f"v(ck1p5_{interleave})"]))
+    times = measure.crossings(data["x"], data[f"v(ck1p5_{interleave})"], vdd / 2, edge)
+    found = []
+    for time in times:
+        levels = []
+        for k in range(4):
+            bits = [np.interp(time, data["x"], data[f"v(d{interleave}{threshold}_{k})"]) > vdd / 2 for threshold in range(3)]
+            levels.append(bits)
+        for bits in levels:
+            found.append(measure.thermometer(np.array([bits[0]]), np.array([bits[1]]), np.array([bits[2]]))[0])
+    return np.array(found, dtype=int)
+
+
+def analyse(data, symbols, timing, words, thresholds, settle=40, compared=127, bit_rate=24e9):
+    """Bit errors over the compared symbols, the eye at the slicer input and the energy per bit."""
+    from . import measure
+    count = 8 * words
+    sent = np.array([symbols[n % len(symbols)] for n in range(count)], dtype=int)
+    streams, results, latencies = {}, {}, {}
+    for interleave, share in ((0, (compared + 1) // 2), (1, compared // 2)):
+        received = decisions(data, interleave)
+        streams[interleave] = received
+        best = None
+        for parity in (0, 1):
+            subset = sent[parity::2]
+            span = range(-len(received), len(received))
+            try:
+                found = measure.compare_symbols(subset, received, share, span)
+            except ValueError:
+                continue
+            first = 2 * (len(received) - share - found.latency) + parity
+            if best is None or found.errors < best[0].errors:
+                best = (found, first, parity)
+        if best is None:
+            raise ValueError(f"interleave {interleave}: no alignment of {len(received)} decisions to the sent symbols")
+        found, first, parity = best
+        if first < settle:
+            raise ValueError(f"interleave {interleave}: the compared symbols start at {first}, inside the {settle} of settling")
+        results[interleave], latencies[interleave] = found, (found.latency, parity, first)
+    errors = sum(result.errors for result in results.values())
+    bits = sum(result.bits for result in results.values())
+
+    t, v = data["x"], data["v(rxpad)"]
+    guess = (timing.pad(settle + 8), timing.pad(settle + compared - 8))
+    alignment = measure.find_origin(t, v, UI, sent, guess, timing.pad(0), range(0, 24))
+    window = (alignment.origin + settle * UI, alignment.origin + (settle + compared) * UI)
+    eye = measure.eye(t, v, UI, sent, alignment.origin, window, thresholds=thresholds)
+
+    powers = [-data["v(s_fckp)"] * data["i(vfckp)"], -data["v(s_fckn)"] * data["i(vfckn)"]]
+    vdd = float(np.max(data["v(ck1p5_0)"]))
+    powers += [-vdd * data["i(vdd_tx)"], -vdd * data["i(vdd_rx)"]]
+    energy = measure.energy_per_bit(t, powers, (timing.pad(settle), timing.pad(settle + compared)), bit_rate)
+    return LaneResult(errors, bits, eye.worst_height, eye.worst_width, energy, eye, streams, latencies, alignment.origin)

@@ -1,0 +1,143 @@
+"""Corners, deck headers and ngspice runs."""
+
+import dataclasses
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "breakoutdq.limits.toml"
+CELLS = ROOT / "cells"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rscale: float = 1.0
+    cscale: float = 1.0
+    wire: float = 1.0
+
+    def with_wire(self, wire):
+        return dataclasses.replace(self, wire=wire)
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    found = {}
+    for entry in table["corner"]:
+        params = entry.get("params", {})
+        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                      float(params.get("rscale", 1)), float(params.get("cscale", 1)), float(params.get("wire", 1)))
+    return found
+
+
+def corner_from_environment(default="tt"):
+    """The corner that signoff names in SIGNOFF_*, or one of ours by name when run by hand."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        return corners()[default]
+    return Corner(name, os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                  float(os.environ.get("SIGNOFF_RSCALE", 1)), float(os.environ.get("SIGNOFF_CSCALE", 1)),
+                  float(os.environ.get("SIGNOFF_WIRE", 1)))
+
+
+def header(corner):
+    return "\n".join([
+        f".include {KIT}/models/ngspice/7nm_{corner.process.upper()}.pm",
+        f".temp {corner.temp}",
+        f".param vdd={corner.vdd} rscale={corner.rscale} cscale={corner.cscale} wire={corner.wire}",
+    ]) + "\n"
+
+
+def cell_files(names=None):
+    files = sorted(CELLS.glob("*.sp"))
+    if names is not None:
+        files = [CELLS / f"{name}.sp" for name in names]
+    return files
+
+
+class Session:
+    """Where a bench runs: the header and cell netlist that signoff gives, or our own for a run by hand."""
+
+    def __init__(self, folder, corner=None, cells=None, files=None):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        given_header, given_netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        self.corner = corner or corner_from_environment()
+        self.given = bool(given_header and given_netlist and corner is None and files is None)
+        if self.given:
+            self.header_text = Path(given_header).read_text()
+            self.netlist = Path(given_netlist)
+            self.environment = dict(os.environ)
+        else:
+            self.header_text = header(self.corner)
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text("\n".join(Path(path).read_text() for path in (files if files is not None else cell_files(cells))))
+            init = self.folder / "spiceinit"
+            init.mkdir(exist_ok=True)
+            (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {KIT}/models/osdi/bsimcmg.osdi\n")
+            self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+        # Our header follows signoff's, so wire=2 runs and hand runs take the corner's parameters.
+        self.params = f".param vdd={self.corner.vdd} rscale={self.corner.rscale} cscale={self.corner.cscale} wire={self.corner.wire}\n"
+
+    def deck(self, title, body):
+        return f"* {title}\n{self.header_text}{self.params}.include {self.netlist}\n{body}\n.end\n"
+
+    def run(self, name, body, minutes=30):
+        """Run a deck body in its own file and return the log. Any ngspice error raises SimulationError."""
+        from . import kit
+        if not self.given and (names := kit.used(body)):
+            (self.folder / f"{name}.kit.spice").write_text(kit.netlist(names))
+            body = f".include {self.folder / f'{name}.kit.spice'}\n" + body
+        path = self.folder / f"{name}.sp"
+        path.write_text(self.deck(name, body))
+        log = self.folder / f"{name}.log"
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment, capture_output=True,
+                                  text=True, timeout=minutes * 60)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
+        text = done.stdout + done.stderr
+        log.write_text(text)
+        bad = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+        if done.returncode != 0 or bad:
+            raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit code {done.returncode}'}); see {log}")
+        if "run simulation(s) aborted" in text or ("tran" in body.lower() and "Transient analysis" not in text and "No. of Data Rows" not in text):
+            raise SimulationError(f"{name}: no analysis finished; see {log}")
+        return text
+
+
+def measures(text):
+    """{name: value} of the lines 'name = number' that .meas and print write."""
+    found = {}
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    for match in re.finditer(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({number})(?:\s+(?:targ|from|at|with)=.*)?\s*$", text):
+        found[match[1].lower()] = float(match[2])
+    return found
+
+
+def read_wrdata(path, names):
+    """A wrdata file of the vectors names, written with wr_singlescale and wr_vecnames: {name: array}, and 'x' for the scale."""
+    import numpy as np
+    lines = Path(path).read_text().strip().split("\n")
+    heading = lines[0].split()
+    if len(heading) != len(names) + 1:
+        raise SimulationError(f"{path}: expected {len(names) + 1} columns, found {heading}")
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names) + 1 or len(data) < 2:
+        raise SimulationError(f"{path}: garbled data ({data.shape})")
+    return {"x": data[:, 0]} | {name: data[:, index + 1] for index, name in enumerate(names)}

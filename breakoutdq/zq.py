@@ -1,0 +1,162 @@
+"""Four-level ZQ calibration on a copy of the transistor driver, and the driver's DC figures with the codes it finds.
+
+At one pad voltage the legs of a binary-weighted array are in parallel, so the current of any code is the sum of
+its legs' currents. One .dc sweep of the pad voltage on a copy of tx_driver records every leg's switch current,
+on and off. The node that the calibration comparator watches then follows for every code by solving the node's
+current balance, and each search walks those voltages the way the calibration logic walks its comparator.
+"""
+
+import dataclasses
+
+import numpy as np
+
+from . import measure
+from .spice import read_wrdata
+
+R_ZQ = 50.0  # the external calibration resistor, a bench part that does not scale
+CODES = 64
+BITS = 6
+REPLICA_CODES = 256  # the replicas' two extra legs of weight 1/2 and 1/4 make their codes 8 bits
+
+
+class CalibrationError(RuntimeError):
+    pass
+
+
+def driver_ports(pu, pd):
+    """The 48 code ports of tx_driver, as rails, from codes per level."""
+    ports = []
+    for codes in (pu, pd):
+        for level in range(4):
+            ports += ["vdd" if (codes[level] >> bit) & 1 else "0" for bit in range(BITS)]
+    return " ".join(ports)
+
+
+@dataclasses.dataclass
+class Legs:
+    """Switch current of every leg against pad voltage: current out of the pad for pull-up, into it for pull-down."""
+
+    volts: np.ndarray
+    up_on: np.ndarray  # [bit, point]
+    up_off: np.ndarray
+    down_on: np.ndarray
+    down_off: np.ndarray
+
+    def current(self, side, quarters, volts):
+        """The array's current at a code in quarter steps: bits 2..7 are the driver's legs, and bits 0 and 1 the
+        replica's extra legs, taken as the weight-1 leg scaled by 1/4 and 1/2 (a leg whose fins and conductance
+        scale together)."""
+        on, off = (self.up_on, self.up_off) if side == "up" else (self.down_on, self.down_off)
+        total = sum(np.interp(volts, self.volts, on[bit] if (quarters >> (bit + 2)) & 1 else off[bit]) for bit in range(BITS))
+        for bit, share in ((0, 0.25), (1, 0.5)):
+            if (quarters >> bit) & 1:
+                total = total + share * np.interp(volts, self.volts, on[0] - off[0])
+        return total
+
+    def node(self, up, down, load=None):
+        """The pad voltage, at codes in quarter steps, where the pull-up current equals the pull-down current
+        plus the load's."""
+        grid = self.volts
+        balance = self.current("up", up, grid) - self.current("down", down, grid) - (grid / load if load else 0)
+        if not (balance[0] > 0 > balance[-1]):
+            raise CalibrationError(f"no balance for pull-up {up}, pull-down {down} inside 0 to {grid[-1]:.3f} V")
+        at = int(np.argmax(balance < 0))
+        low, high = grid[at - 1], grid[at]
+        return float(low + balance[at - 1] / (balance[at - 1] - balance[at]) * (high - low))
+
+
+def leg_currents(session, vdd, step=0.005):
+    """One sweep of the pad voltage on two copies at level 3: all pull-up legs on, then all pull-down legs on."""
+    copies = {"up": ([0, 0, 0, CODES - 1], [0, 0, 0, 0]), "down": ([0, 0, 0, 0], [0, 0, 0, CODES - 1])}
+    lines = ["vdd vdd 0 {vdd}", "vpad pad 0 0"]
+    saves = []
+    for name, (pu, pd) in copies.items():
+        lines.append(f"x{name} vdd vdd {driver_ports(pu, pd)} pad vdd 0 tx_driver")
+        for side in ("pu", "pd"):
+            saves += [f"@n.x{name}.x{side}{bit}.nsw[ids]" for bit in range(BITS)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
+              f"dc vpad 0 {vdd} {step}", "wrdata legs.txt " + " ".join(saves), ".endc"]
+    session.run("legs", "\n".join(lines))
+    data = read_wrdata(session.folder / "legs.txt", saves)
+    if abs(data["x"][-1] - vdd) > step / 2:
+        raise CalibrationError(f"the leg sweep stopped at {data['x'][-1]:.3f} V")
+
+    def table(copy, side, sign):
+        return np.array([sign * data[f"@n.x{copy}.x{side}{bit}.nsw[ids]"] for bit in range(BITS)])
+
+    # The pmos switch's drain current is negative when it sources the pad.
+    return Legs(data["x"], table("up", "pu", -1), table("down", "pu", -1), table("down", "pd", 1), table("up", "pd", 1))
+
+
+def walk(volts, target, start):
+    """The calibration loop on a comparator: step up while the node is below the reference, down while above,
+    and end on the settled dither. Returns the code of the dither pair whose node is nearer the reference."""
+    rising = volts[-1] > volts[0]
+    code, seen = start, []
+    for _ in range(4 * len(volts)):
+        above = volts[code] > target
+        seen.append(code)
+        if len(seen) >= 3 and seen[-1] == seen[-3] and seen[-1] != seen[-2]:
+            return min(sorted(seen[-2:]), key=lambda c: abs(volts[c] - target))
+        step = -1 if above == rising else 1
+        if not 0 <= code + step < len(volts):
+            raise CalibrationError(f"the code reached {code} with the node at {volts[code]:.4f} V against {target:.4f} V")
+        code += step
+    raise CalibrationError("the search ran past its count")
+
+
+@dataclasses.dataclass
+class Calibration:
+    pu: list  # codes by level 0..3
+    pd: list
+    steps: dict  # the intermediate codes, for the record
+
+
+def calibrate(legs, vdd):
+    """The four-level sequence. Replica A drives R_ZQ, replica B an unloaded node; both search 8-bit codes
+    (quarter steps of the driver's 6-bit code)."""
+    level = [k * vdd / 6 for k in range(4)]
+    codes, middle = range(REPLICA_CODES), REPLICA_CODES // 2
+
+    # 2: pull-up alone into R_ZQ, crossing V_k
+    c = {k: walk([legs.node(code, 0, R_ZQ) for code in codes], level[k], middle) for k in (3, 2, 1)}
+
+    # 3: replica B, pull-up held at c_k, pull-down searched on the unloaded node
+    d = {k: walk([legs.node(c[k], code) for code in codes], level[k], middle) for k in (2, 1)}
+
+    # 4: the level codes by fixed ratios, rounded from the replicas' 8 bits to the driver's 6
+    pu = [0, round(5 * c[1] / 3 / 4), round(4 * c[2] / 3 / 4), round(c[3] / 4)]
+    pd = [round(d[1] / 4), round(2 * d[1] / 3 / 4), round(d[2] / 3 / 4), 0]
+    if max(pu + pd) >= CODES:
+        raise CalibrationError(f"a level code left the 6-bit range: pu {pu}, pd {pd}")
+    ratio = {"pu": list(pu), "pd": list(pd)}
+
+    # 5: replica A at (PU_k, PD_k) into R_ZQ, PD_k touched up in driver steps until the level crosses V_k
+    for k in (2, 1):
+        volts = [legs.node(4 * pu[k], 4 * code, R_ZQ) for code in range(CODES)]
+        pd[k] = walk(volts, level[k], start=pd[k])
+    return Calibration(pu, pd, {"c": c, "d": d, "ratio": ratio})
+
+
+def level_figures(session, calibration, span=4e-3):
+    """The driver held at each level into 50 ohm to vss: settled pad levels, and dV/dI at each level's pad voltage."""
+    # One swept current, copied into every pad, moves each level by about +-span/2.
+    lines = ["vdd vdd 0 {vdd}", "iprobe 0 inj dc 0", "vinj inj 0 0"]
+    vectors = []
+    ports = driver_ports(calibration.pu, calibration.pd)
+    for k in range(4):
+        msb, lsb = ("vdd" if k >> 1 else "0"), ("vdd" if k & 1 else "0")
+        lines += [f"xl{k} {msb} {lsb} {ports} drv{k} vdd 0 tx_driver",
+                  f"vm{k} drv{k} pad{k} 0", f"rl{k} pad{k} 0 50", f"fi{k} 0 pad{k} vinj 1"]
+        vectors += [f"v(pad{k})", f"i(vm{k})"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc iprobe {-span / 50:.6g} {span / 50:.6g} {span / 50 / 8:.6g}",
+              "wrdata levels.txt " + " ".join(vectors), ".endc"]
+    session.run("levels", "\n".join(lines))
+    data = read_wrdata(session.folder / "levels.txt", vectors)
+    if len(data["x"]) != 17:
+        raise CalibrationError(f"the level sweep stopped after {len(data['x'])} of 17 points")
+    middle = len(data["x"]) // 2
+    levels = [float(data[f"v(pad{k})"][middle]) for k in range(4)]
+    rout = [measure.output_resistance(data[f"v(pad{k})"], data[f"i(vm{k})"], levels[k], span) for k in range(4)]
+    return levels, rout
