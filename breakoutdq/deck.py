@@ -18,7 +18,8 @@ def expand(text):
 
 def run(path, corner, work=None):
     path = Path(path)
-    folder = Path(work or ROOT / "build" / "deck" / path.stem / corner.name)
+    label = corner.name + (f"_wire{corner.wire:g}" if corner.wire != 1 else "")
+    folder = Path(work or ROOT / "build" / "deck" / path.stem / label)
     session = Session(folder, corner, files=[])
     return session.run(path.stem, expand(path.read_text()))
 

@@ -5,12 +5,21 @@ import dataclasses
 import numpy as np
 
 from . import prbs
+from .spice import CHANNEL
 
 UI = 1 / 12e9
 EDGE = 25e-12  # 0-100 % ramp of every bench source: 15 ps from 20 to 80 %
 CLOCK_LAUNCH = 0.35  # open-circuit swing of the forwarded clock
 SHIFTS = (43, 86)  # the neighbours' PRBS7 shifts, in symbols
 SLICERS = [(interleave, threshold) for interleave in range(2) for threshold in range(3)]
+TRANSIENT = [".options method=gear"]
+RAMP = 100e-12
+
+
+def supply(name, node):
+    """A supply that powers up from 0 over RAMP. The dynamic latches of tx_retime and the dividers leave no
+    unique operating point, so every transient of the pin starts at rest (uic) and powers up."""
+    return f"v{name} {node} 0 pwl(0 0 {RAMP * 1e12:g}p {{vdd}})"
 
 
 @dataclasses.dataclass
@@ -91,15 +100,16 @@ class Deck:
         return "\n".join(self.lines)
 
 
-def tx_pin(deck, codes, timing, symbols, words, buffer="INVx4_ASAP7_75t_R"):
+def tx_pin(deck, codes, timing, symbols, words, buffer="INVx3_ASAP7_75t_R"):
     """Bench data and clocks through 50 ohm and the pin's kit clock buffers, both bits' retime and mux, the driver."""
     period4, period8 = 4 * UI, 8 * UI
-    deck.add("* TX clocks: bench sources through 50 ohm into the pin's kit inverters", "vdd_tx vdd_tx 0 {vdd}")
+    deck.add("* TX clocks: bench sources through 50 ohm into the pin's kit inverters", supply("dd_tx", "vdd_tx"))
+    # The 3 GHz phases are sines, so that they add no breakpoints: the kit inverters square them up.
     phases = {"ck0": 0, "ck90": 1, "ck180": 2, "ck270": 3}
     for name, index in phases.items():
         rise = timing.start + index * UI
-        deck.add(f"vs_{name} s_{name} 0 pulse({{vdd}} 0 {(rise - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
-                 f"{(period4 / 2 - EDGE) * 1e12:.4f}p {period4 * 1e12:.4f}p)",
+        phase = (180 - 360 * rise / period4) % 360
+        deck.add(f"vs_{name} s_{name} 0 sin({{vdd/2}} {{vdd/2}} {1 / period4:.8g} 0 0 {phase:.4f})",
                  f"rs_{name} s_{name} i_{name} 50", f"xb_{name} 0 vdd_tx i_{name} {name} {buffer}", wire(f"i_{name}"), wire(name))
     for name, inverted in (("ck1p5", False), ("ck1p5b", True)):
         low, high = ("0", "{vdd}") if inverted else ("{vdd}", "0")
@@ -155,27 +165,47 @@ def board(deck, timing, symbols, count):
     deck.add("xboard a_in txpad b_in fckp_in fckn_in a_out rxpad b_out fckp_out fckn_out 0 board_channel")
 
 
-def rx_pin(deck, codes):
-    """Termination, reference ladder, six slicers, the clock path and the deserialisers."""
-    deck.add("* RX pin", "vdd_rx vdd_rx 0 {vdd}", "xrxpad rxpad 0 pad_esd", "xterm rxpad 0 rx_term")
-    refs = " ".join(rail(bit, "vdd_rx") for threshold in range(3) for bit in bits(codes.refs[threshold]))
-    deck.add(f"xref {refs} ref0 ref1 ref2 vdd_rx 0 ref_ladder", *(wire(f"ref{k}") for k in range(3)))
+def rx_front(deck):
+    deck.add("* RX pin", supply("dd_rx", "vdd_rx"), "xrxpad rxpad 0 pad_esd", "xterm rxpad 0 rx_term")
+
+
+def rx_clock(deck, strobe):
+    """Clock pads, clock receiver, strobe delay, slicer clock buffer and the two dividers."""
     deck.add("xckpad_p fckp_out 0 pad_esd", "xckpad_n fckn_out 0 pad_esd",
              "xclkrx fckp_out fckn_out ck_rx vdd_rx 0 clk_rx", wire("ck_rx"))
-    strobe = " ".join(rail(bit, "vdd_rx") for bit in bits(codes.strobe))
-    deck.add(f"xdly ck_rx {strobe} ck_dly vdd_rx 0 strobe_dly", wire("ck_dly"),
+    code = " ".join(rail(bit, "vdd_rx") for bit in bits(strobe))
+    deck.add(f"xdly ck_rx {code} ck_dly vdd_rx 0 strobe_dly", wire("ck_dly"),
              "xbuf ck_dly ck_s ckb_s vdd_rx 0 clk_buf", wire("ck_s"), wire("ckb_s"))
     # Each interleave's deserialisers run on the divider of the other clock phase, half a cycle after their slicers.
     deck.add("xdiv0 ckb_s ck3_0 ck1p5_0 vdd_rx 0 clk_div", "xdiv1 ck_s ck3_1 ck1p5_1 vdd_rx 0 clk_div",
              *(wire(node) for node in ("ck3_0", "ck1p5_0", "ck3_1", "ck1p5_1")))
+
+
+def rx_slicers(deck, codes, deserialisers=True, refs=None):
+    """The reference ladder (or, with refs in volts, bench references), six slicers and their deserialisers."""
+    if refs is None:
+        taps = " ".join(rail(bit, "vdd_rx") for threshold in range(3) for bit in bits(codes.refs[threshold]))
+        deck.add(f"xref {taps} ref0 ref1 ref2 vdd_rx 0 ref_ladder", *(wire(f"ref{k}") for k in range(3)))
+    else:
+        for k in range(3):
+            deck.add(f"vref{k} sref{k} 0 {refs[k]:.6f}", f"rref{k} sref{k} ref{k} 2k", f"cref{k} ref{k} 0 {{200f*cscale}}")
     for index, (interleave, threshold) in enumerate(SLICERS):
         clock = "ck_s" if interleave == 0 else "ckb_s"
         trim = " ".join(rail(bit, "vdd_rx") for bit in trim_bits(codes.trims[index]))
         deck.add(f"xsl{interleave}{threshold} rxpad ref{threshold} {clock} 0 {trim} q{interleave}{threshold} vdd_rx 0 slicer",
-                 wire(f"q{interleave}{threshold}"),
-                 f"xdes{interleave}{threshold} q{interleave}{threshold} ck3_{interleave} ck1p5_{interleave} "
-                 + " ".join(f"d{interleave}{threshold}_{k}" for k in range(4)) + " vdd_rx 0 rx_deser",
-                 *(wire(f"d{interleave}{threshold}_{k}") for k in range(4)))
+                 wire(f"q{interleave}{threshold}"))
+        if deserialisers:
+            deck.add(f"xdes{interleave}{threshold} q{interleave}{threshold} ck3_{interleave} ck1p5_{interleave} "
+                     + " ".join(f"d{interleave}{threshold}_{k}" for k in range(4)) + " vdd_rx 0 rx_deser",
+                     *(wire(f"d{interleave}{threshold}_{k}") for k in range(4)))
+        else:
+            deck.add(f"cq{interleave}{threshold} q{interleave}{threshold} 0 1f")
+
+
+def rx_pin(deck, codes):
+    rx_front(deck)
+    rx_clock(deck, codes.strobe)
+    rx_slicers(deck, codes)
 
 
 def probes(debug=False):
@@ -186,24 +216,29 @@ def probes(debug=False):
     return [f"v({node})" for node in nodes] + ["i(vdd_tx)", "i(vdd_rx)", "i(vfckp)", "i(vfckn)", "v(s_fckp)", "v(s_fckn)"]
 
 
-def control(deck, stop, step, output, debug=False):
+def control(deck, stop, step, output, debug=False, initial=None):
+    """The transient from power-up: the dynamic latches leave no unique operating point, so it starts with uic,
+    and the slow nodes (the decoupled thresholds) start where they settle."""
     vectors = probes(debug)
-    deck.add(".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
-             f"tran {step * 1e12:g}p {stop * 1e12:.4f}p", f"wrdata {output} " + " ".join(vectors), "rusage totcputime", ".endc")
+    if initial:
+        deck.add(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in initial.items()))
+    deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
+             f"tran {step * 1e12:g}p {stop * 1e12:.4f}p uic", f"wrdata {output} " + " ".join(vectors), "rusage totcputime", ".endc")
     return vectors
 
 
-def lane_deck(codes, timing, words, step=2e-12, output="lane.txt", debug=False):
+def lane_deck(codes, timing, words, step=2e-12, output="lane.txt", debug=False, channel=None, thresholds=None):
     """The whole lane. Returns (deck body, vectors written, sent symbols, stop time)."""
     count = 8 * words
     symbols = sent_symbols(127)
     deck = Deck()
-    deck.add(".include channel/board.sp")
+    deck.add(f".include {channel or CHANNEL}")
     tx_pin(deck, codes, timing, symbols, words)
     board(deck, timing, symbols, count + 16)
     rx_pin(deck, codes)
     stop = timing.start + (8 * words + 4) * UI
-    vectors = control(deck, stop, step, output, debug)
+    initial = {f"ref{k}": volts for k, volts in enumerate(thresholds)} if thresholds else None
+    vectors = control(deck, stop, step, output, debug, initial)
     return deck.text(), vectors, symbols, stop
 
 
@@ -220,7 +255,7 @@ class LaneResult:
     origin: float
 
 
-def decisions(data, interleave, edge="rise"):
+def decisions(data, interleave, edge="fall"):
     """The interleave's PAM-4 decisions in time order, read from its deserialiser words once per ck1p5 period."""
     from . import measure
     vdd = float(np.max(data[f"v(ck1p5_{interleave})"]))
@@ -267,12 +302,14 @@ def analyse(data, symbols, timing, words, thresholds, settle=40, compared=127, b
 
     t, v = data["x"], data["v(rxpad)"]
     guess = (timing.pad(settle + 8), timing.pad(settle + compared - 8))
-    alignment = measure.find_origin(t, v, UI, sent, guess, timing.pad(0), range(0, 24))
-    window = (alignment.origin + settle * UI, alignment.origin + (settle + compared) * UI)
-    eye = measure.eye(t, v, UI, sent, alignment.origin, window, thresholds=thresholds)
+    alignment = measure.find_origin(t, v, UI, sent, guess, timing.pad(0) - UI / 2, range(0, 24))
+    # Put the symbol boundaries on the crossings, so no eye is split across two symbols' samples.
+    origin = alignment.origin + float(np.mean(alignment.eye.best_phases)) - UI / 2
+    window = (origin + settle * UI, origin + (settle + compared) * UI)
+    eye = measure.eye(t, v, UI, sent, origin, window, thresholds=thresholds)
 
     powers = [-data["v(s_fckp)"] * data["i(vfckp)"], -data["v(s_fckn)"] * data["i(vfckn)"]]
     vdd = float(np.max(data["v(ck1p5_0)"]))
     powers += [-vdd * data["i(vdd_tx)"], -vdd * data["i(vdd_rx)"]]
     energy = measure.energy_per_bit(t, powers, (timing.pad(settle), timing.pad(settle + compared)), bit_rate)
-    return LaneResult(errors, bits, eye.worst_height, eye.worst_width, energy, eye, streams, latencies, alignment.origin)
+    return LaneResult(errors, bits, eye.worst_height, eye.worst_width, energy, eye, streams, latencies, origin)

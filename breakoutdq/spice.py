@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "breakoutdq.limits.toml"
 CELLS = ROOT / "cells"
+CHANNEL = ROOT / "channel" / "board.sp"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"

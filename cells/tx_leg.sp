@@ -3,28 +3,40 @@
 .subckt tx_leg inner innerb outer outerb d0 d1 d2 d3 pad vdd vss weight=1 up=1
 .param ajf=9.2e-16 pjf=6.8e-8
 
-Nn0 y0 innerb d0 vss nmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
-Np0 y0 inner d0 vdd pmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
-Nn1 y0 inner d1 vss nmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
-Np1 y0 innerb d1 vdd pmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
-Nn2 y1 innerb d2 vss nmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
-Np2 y1 inner d2 vdd pmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
-Nn3 y1 inner d3 vss nmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
-Np3 y1 innerb d3 vdd pmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
+.if (up == 1)
+Nn0 y0 innerb d0 vss nmos_lvt l=20n nfin={2*weight+2} adej={(2*weight+2)*ajf} asej={(2*weight+2)*ajf} pdej={(2*weight+2)*pjf} psej={(2*weight+2)*pjf}
+Np0 y0 inner d0 vdd pmos_lvt l=20n nfin={2*weight+2} adej={(2*weight+2)*ajf} asej={(2*weight+2)*ajf} pdej={(2*weight+2)*pjf} psej={(2*weight+2)*pjf}
+Nn1 y0 inner d1 vss nmos_lvt l=20n nfin={2*weight+2} adej={(2*weight+2)*ajf} asej={(2*weight+2)*ajf} pdej={(2*weight+2)*pjf} psej={(2*weight+2)*pjf}
+Np1 y0 innerb d1 vdd pmos_lvt l=20n nfin={2*weight+2} adej={(2*weight+2)*ajf} asej={(2*weight+2)*ajf} pdej={(2*weight+2)*pjf} psej={(2*weight+2)*pjf}
+Nn2 y1 innerb d2 vss nmos_lvt l=20n nfin={2*weight+2} adej={(2*weight+2)*ajf} asej={(2*weight+2)*ajf} pdej={(2*weight+2)*pjf} psej={(2*weight+2)*pjf}
+Np2 y1 inner d2 vdd pmos_lvt l=20n nfin={2*weight+2} adej={(2*weight+2)*ajf} asej={(2*weight+2)*ajf} pdej={(2*weight+2)*pjf} psej={(2*weight+2)*pjf}
+Nn3 y1 inner d3 vss nmos_lvt l=20n nfin={2*weight+2} adej={(2*weight+2)*ajf} asej={(2*weight+2)*ajf} pdej={(2*weight+2)*pjf} psej={(2*weight+2)*pjf}
+Np3 y1 innerb d3 vdd pmos_lvt l=20n nfin={2*weight+2} adej={(2*weight+2)*ajf} asej={(2*weight+2)*ajf} pdej={(2*weight+2)*pjf} psej={(2*weight+2)*pjf}
 Nn4 sel outerb y0 vss nmos_lvt l=20n nfin={weight} adej={weight*ajf} asej={weight*ajf} pdej={weight*pjf} psej={weight*pjf}
 Np4 sel outer y0 vdd pmos_lvt l=20n nfin={weight} adej={weight*ajf} asej={weight*ajf} pdej={weight*pjf} psej={weight*pjf}
 Nn5 sel outer y1 vss nmos_lvt l=20n nfin={weight} adej={weight*ajf} asej={weight*ajf} pdej={weight*pjf} psej={weight*pjf}
 Np5 sel outerb y1 vdd pmos_lvt l=20n nfin={weight} adej={weight*ajf} asej={weight*ajf} pdej={weight*pjf} psej={weight*pjf}
-.if (up == 1)
-Nn6 gate sel vss vss nmos_lvt l=20n nfin={3*weight} adej={3*weight*ajf} asej={3*weight*ajf} pdej={3*weight*pjf} psej={3*weight*pjf}
+Nn6 gate sel vss vss nmos_lvt l=20n nfin={3*weight+1} adej={(3*weight+1)*ajf} asej={(3*weight+1)*ajf} pdej={(3*weight+1)*pjf} psej={(3*weight+1)*pjf}
 Np6 gate sel vdd vdd pmos_lvt l=20n nfin={4*weight} adej={4*weight*ajf} asej={4*weight*ajf} pdej={4*weight*pjf} psej={4*weight*pjf}
 Nsw drain gate vdd vdd pmos_slvt l=20n nfin={15*weight} adej={15*weight*ajf} asej={15*weight*ajf} pdej={15*weight*pjf} psej={15*weight*pjf}
 Rs drain pad {1540*rscale/weight}
 .else
-Nn6 selb sel vss vss nmos_lvt l=20n nfin={2*weight} adej={2*weight*ajf} asej={2*weight*ajf} pdej={2*weight*pjf} psej={2*weight*pjf}
-Np6 selb sel vdd vdd pmos_lvt l=20n nfin={2*weight} adej={2*weight*ajf} asej={2*weight*ajf} pdej={2*weight*pjf} psej={2*weight*pjf}
-Nn7 gate selb vss vss nmos_lvt l=20n nfin={3*weight} adej={3*weight*ajf} asej={3*weight*ajf} pdej={3*weight*pjf} psej={3*weight*pjf}
-Np7 gate selb vdd vdd pmos_lvt l=20n nfin={3*weight} adej={3*weight*ajf} asej={3*weight*ajf} pdej={3*weight*pjf} psej={3*weight*pjf}
+Nn0 y0 innerb d0 vss nmos_lvt l=20n nfin={4*weight+2} adej={(4*weight+2)*ajf} asej={(4*weight+2)*ajf} pdej={(4*weight+2)*pjf} psej={(4*weight+2)*pjf}
+Np0 y0 inner d0 vdd pmos_lvt l=20n nfin={4*weight+2} adej={(4*weight+2)*ajf} asej={(4*weight+2)*ajf} pdej={(4*weight+2)*pjf} psej={(4*weight+2)*pjf}
+Nn1 y0 inner d1 vss nmos_lvt l=20n nfin={4*weight+2} adej={(4*weight+2)*ajf} asej={(4*weight+2)*ajf} pdej={(4*weight+2)*pjf} psej={(4*weight+2)*pjf}
+Np1 y0 innerb d1 vdd pmos_lvt l=20n nfin={4*weight+2} adej={(4*weight+2)*ajf} asej={(4*weight+2)*ajf} pdej={(4*weight+2)*pjf} psej={(4*weight+2)*pjf}
+Nn2 y1 innerb d2 vss nmos_lvt l=20n nfin={4*weight+2} adej={(4*weight+2)*ajf} asej={(4*weight+2)*ajf} pdej={(4*weight+2)*pjf} psej={(4*weight+2)*pjf}
+Np2 y1 inner d2 vdd pmos_lvt l=20n nfin={4*weight+2} adej={(4*weight+2)*ajf} asej={(4*weight+2)*ajf} pdej={(4*weight+2)*pjf} psej={(4*weight+2)*pjf}
+Nn3 y1 inner d3 vss nmos_lvt l=20n nfin={4*weight+2} adej={(4*weight+2)*ajf} asej={(4*weight+2)*ajf} pdej={(4*weight+2)*pjf} psej={(4*weight+2)*pjf}
+Np3 y1 innerb d3 vdd pmos_lvt l=20n nfin={4*weight+2} adej={(4*weight+2)*ajf} asej={(4*weight+2)*ajf} pdej={(4*weight+2)*pjf} psej={(4*weight+2)*pjf}
+Nn4 sel outerb y0 vss nmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
+Np4 sel outer y0 vdd pmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
+Nn5 sel outer y1 vss nmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
+Np5 sel outerb y1 vdd pmos_lvt l=20n nfin={2*weight+1} adej={(2*weight+1)*ajf} asej={(2*weight+1)*ajf} pdej={(2*weight+1)*pjf} psej={(2*weight+1)*pjf}
+Nn6 selb sel vss vss nmos_lvt l=20n nfin={3*weight+1} adej={(3*weight+1)*ajf} asej={(3*weight+1)*ajf} pdej={(3*weight+1)*pjf} psej={(3*weight+1)*pjf}
+Np6 selb sel vdd vdd pmos_lvt l=20n nfin={3*weight+1} adej={(3*weight+1)*ajf} asej={(3*weight+1)*ajf} pdej={(3*weight+1)*pjf} psej={(3*weight+1)*pjf}
+Nn7 gate selb vss vss nmos_lvt l=20n nfin={3*weight+1} adej={(3*weight+1)*ajf} asej={(3*weight+1)*ajf} pdej={(3*weight+1)*pjf} psej={(3*weight+1)*pjf}
+Np7 gate selb vdd vdd pmos_lvt l=20n nfin={3*weight+1} adej={(3*weight+1)*ajf} asej={(3*weight+1)*ajf} pdej={(3*weight+1)*pjf} psej={(3*weight+1)*pjf}
 Cw_selb selb vss {0.15f*wire}
 Nsw drain gate vss vss nmos_slvt l=20n nfin={9*weight} adej={9*weight*ajf} asej={9*weight*ajf} pdej={9*weight*pjf} psej={9*weight*pjf}
 Rs drain pad {1450*rscale/weight}

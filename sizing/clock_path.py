@@ -115,7 +115,7 @@ def engineering(value):
             return text + suffix
 
 
-def plan():
+def sizes():
     """Every sized element as (cell, element, value, kind, reason); kind is fins, ohm or farad."""
     rows = []
     gate = gate_cap_ff()
@@ -227,7 +227,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--check", action="store_true")
     args = parser.parse_args()
-    rows, estimates = plan()
+    rows, estimates = sizes()
     print(f"{'cell':8} {'element':12} {'size':>7}  reason")
     for cell, name, value, kind, reason in rows:
         size = f"{value}" if kind == "fins" else engineering(value)
@@ -246,7 +246,7 @@ def main():
         for name in sorted(set(found) | set(wanted)):
             have, want = found.get(name), wanted.get(name)
             if have is None or want is None or not math.isclose(have, want, rel_tol=1e-3):
-                print(f"{cell}: {name} is {have}, the plan says {want}")
+                print(f"{cell}: {name} is {have}, the sizing gives {want}")
                 wrong += 1
     print(f"size_mismatches = {wrong}")
     return 1 if wrong else 0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizes clk_div and rx_deser from the swept delay tables; --check compares the sizes in the two cells."""
+"""Sizes clk_div and rx_deser from the swept delay tables and, with --check, compares the two cells against them."""
 
 import argparse
 import csv
@@ -12,15 +12,17 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "sizing" / "tables"
 CELLS = {"clk_div": ROOT / "cells" / "clk_div.sp", "rx_deser": ROOT / "cells" / "rx_deser.sp"}
 
-# Design corner for every target: slow process, doubled wire loads.
+# every target holds at ss with the wire doubled
 WIRE_FF = 0.15 * 2
 CSCALE_SS = 1.15
 LOGIC_LOAD_FF = 1.0
 WORD_CLOCK_FF = 2.0
 DESERIALISERS = 3
 
-# Targets at ss, in ps; a transfer gate in series counts as half a stack
+# a transfer gate in series adds half a stack
 THROUGH_GATE = 1.5
+
+# targets at ss, in ps
 OUTPUT_DELAY = 20.0
 LOCAL_CLOCK_DELAY = 6.0
 DIVIDER_SLEW = 15.0

@@ -120,7 +120,7 @@ def gate_cap(device, corner):
 
 
 # transient bench; level codes from tx_driver_dc at tt
-TRAN_CODES = {"pu": [0, 13, 27, 40], "pd": [40, 27, 13, 0]}
+TRAN_CODES = {"pu": [0, 14, 27, 40], "pd": [40, 27, 13, 0]}
 UI_PS = 1e12 / 12e9
 EDGE_PS = 15.0
 START_PS = 100.0

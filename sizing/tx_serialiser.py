@@ -96,6 +96,7 @@ def stage_delay(series, gate_fins, corner=SS):
 def sizes():
     """(cell, device, fins, reason) in netlist order."""
     rows = []
+    # the lane inverter's ratio and the output inverter were set for equal rise and fall at ss in the bench
     lane = {"Nni": 5, "Npi": 8, "Nne": 8, "Npe": 8, "Nnl": 4, "Npl": 4}
 
     def add(cell, devices, fins, reason):
@@ -132,7 +133,7 @@ def sizes():
     add("tx_mux4_lane", "Npi", lane["Npi"], f"chain time constant {tau:.1f} ps into z = {z:.2f} fF, under UI/5 = {UI / 5:.1f} ps")
     add("tx_mux4_lane", "Nne Npe", 8, "early gate: carries the lane current; off z, so its size costs z nothing")
     add("tx_mux4_lane", "Nnl Npl", 4, "late gate: all four hang on z, so larger ones slow z more than they help")
-    return rows, {"latch": latch, "gate": gate, "pick": pick, "tau": tau, "z": z}
+    return rows
 
 
 def clock_pins(rows):
@@ -140,6 +141,7 @@ def clock_pins(rows):
     fins = {row[1]: row[2] for row in rows if row[0] == "tx_mux4_lane"}
     per_bit = {}
     mux = fins["Nnl"] + fins["Npl"] + fins["Nne"] + fins["Npe"]
+    # gates of tx_retime on each clock, one fin each
     retime = {"ck0": 3, "ck180": 3, "ck90": 5, "ck270": 5, "ck1p5": 24, "ck1p5b": 24}
     for pin, count in retime.items():
         total = count + (mux if pin not in ("ck1p5", "ck1p5b") else 0)
@@ -148,7 +150,10 @@ def clock_pins(rows):
 
 
 def kit_inverter(per_bit):
-    """The smallest INVx<N> whose step-driven slew at ss into two bits and their wire is 12.5 ps or less."""
+    """The smallest INVx<N> whose step-driven slew at ss into two bits and their wire is 12.5 ps or less.
+
+    The clock edges open and close the mux windows, so they are kept to 0.15 UI.
+    """
     worst = max(capacitance for _, capacitance in per_bit.values())
     load = 2 * worst + 4 * WIRE
     for size in range(2, 9):
@@ -196,7 +201,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--check", action="store_true")
     args = parser.parse_args()
-    rows, figures = sizes()
+    rows = sizes()
     if args.check:
         return check(rows)
 

@@ -34,6 +34,8 @@ rb_far b_far 0 50
 * pads and receiver
 xpad_p pad_p 0 pad_esd
 xpad_n pad_n 0 pad_esd
+cw_pad_p pad_p 0 {0.15f*wire}
+cw_pad_n pad_n 0 {0.15f*wire}
 xrx pad_p pad_n ck vdd_rx 0 clk_rx
 
 * strobe_dly input stand-in: 2 fF of gate plus the ck wire
@@ -47,7 +49,11 @@ cw_ck ck 0 {0.15f*wire}
 op
 let stopped_power_uw = -i(vdd_rx)*v(vdd_rx)*1e6
 let stopped_ck_mv = v(ck)*1e3
-print stopped_power_uw stopped_ck_mv
+let tail_ua = -@n.xrx.ntail[ids]*1e6
+let pair_gm_us = @n.xrx.nin_p[gm]*1e6
+let drain_mv = v(xrx.drain_p)*1e3
+let trip_mv = v(xrx.mid)*1e3
+print stopped_power_uw stopped_ck_mv tail_ua pair_gm_us drain_mv trip_mv
 
 * nominal first, then every amplitude (percent) and common mode (mV, 0 for the natural level)
 set worst = 0

@@ -2,13 +2,17 @@
 .include cells/ref_ladder.sp
 vdd vdd 0 {vdd}
 vcode code 0 0
-* code bits from the swept code; they are static, so they are tied like the lane's code bits
-ba0 a0 0 v = {vdd} * (floor(v(code)/1 + 0.01) - 2*floor(v(code)/2 + 0.01))
-ba1 a1 0 v = {vdd} * (floor(v(code)/2 + 0.01) - 2*floor(v(code)/4 + 0.01))
-ba2 a2 0 v = {vdd} * (floor(v(code)/4 + 0.01) - 2*floor(v(code)/8 + 0.01))
-ba3 a3 0 v = {vdd} * (floor(v(code)/8 + 0.01) - 2*floor(v(code)/16 + 0.01))
-ba4 a4 0 v = {vdd} * (floor(v(code)/16 + 0.01) - 2*floor(v(code)/32 + 0.01))
-ba5 a5 0 v = {vdd} * (floor(v(code)/32 + 0.01) - 2*floor(v(code)/64 + 0.01))
+* code bits from the swept code, in quarter steps with a ramp between codes, since a jump of every tap
+* at once (31 to 32) defeats the operating-point solver
+.func codebit(n, k) = {floor(n/pow(2, k) + 1e-6) - 2*floor(n/pow(2, k + 1) + 1e-6)}
+.func coderamp(x) = {min(max(2*(x - floor(x + 1e-6)) - 1, 0), 1)}
+.func sweptbit(x, k) = {codebit(floor(x + 1e-6), k)*(1 - coderamp(x)) + codebit(floor(x + 1e-6) + 1, k)*coderamp(x)}
+ba0 a0 0 v = {vdd} * sweptbit(v(code), 0)
+ba1 a1 0 v = {vdd} * sweptbit(v(code), 1)
+ba2 a2 0 v = {vdd} * sweptbit(v(code), 2)
+ba3 a3 0 v = {vdd} * sweptbit(v(code), 3)
+ba4 a4 0 v = {vdd} * sweptbit(v(code), 4)
+ba5 a5 0 v = {vdd} * sweptbit(v(code), 5)
 bn0 na0 0 v = {vdd} - v(a0)
 bn1 na1 0 v = {vdd} - v(a1)
 bn2 na2 0 v = {vdd} - v(a2)
@@ -20,14 +24,16 @@ xdut a0 a1 a2 a3 a4 a5 na0 na1 na2 na3 na4 na5 a0 a1 a2 a3 a4 a5 ref0 ref1 ref2 
 .control
 set wr_singlescale
 set wr_vecnames
-dc vcode 0 63 1
+dc vcode 0 63 0.25
 wrdata ref_ladder.txt v(ref0) v(ref1) v(ref2) i(vdd)
 let ref = v(ref0)
+let other = v(ref1)
+let third = v(ref2)
 let largest = 0
 let smallest = 1
 let k = 1
 while k < 64
-  let step = ref[k] - ref[k - 1]
+  let step = ref[4*k] - ref[4*k - 4]
   if step > largest
     let largest = step
   end
@@ -39,8 +45,8 @@ end
 let step_max_mv = largest * 1000
 let step_min_mv = smallest * 1000
 let ref_code0_mv = ref[0] * 1000
-let ref_code63_mv = ref[63] * 1000
-let tap_spread_mv = abs(v(ref2)[40] - v(ref1)[23]) * 1000
+let ref_code63_mv = ref[252] * 1000
+let tap_spread_mv = abs(third[160] - other[92]) * 1000
 let power_uw = -mean(i(vdd) * v(vdd)) * 1e6
 echo step_max_mv = $&step_max_mv
 echo step_min_mv = $&step_min_mv

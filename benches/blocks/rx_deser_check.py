@@ -2,7 +2,6 @@
 """Writes the rx_deser and clk_div bench decks and checks the waveforms they leave behind."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 

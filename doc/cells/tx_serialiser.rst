@@ -130,7 +130,7 @@ Every lane reaches z the same way, so the timing of an edge depends neither on t
 the bits around it. The node between a lane's two gates is driven by the lane's inverter for a full UI before
 the window opens, and q only ever sees the inverter's gate.
 
-The planned NAND mux and two forms of clocked-inverter lanes came first. Their edges moved with the lane's
+A NAND mux and two forms of clocked-inverter lanes came first. Their edges moved with the lane's
 place in a series stack or with bits sent earlier (see the failure notes "Serialiser mux stack position",
 "Serialiser mux stale stack charge" and "Serialiser mux data transistor at the output").
 
@@ -174,8 +174,7 @@ Clocks
 
 Each of the six phases comes from one INVx3_ASAP7_75t_R on the pin supply, which drives both bits and the wire
 of four block pins. By the tables its step-driven slew at ss into that load is 11.7 ps. INVx2 would save 12
-transistors in the lane, but in an earlier form of the bench (1.5 fF on out) it raised the jitter at ss from
-1.7 ps to 2.2 ps. ck90 and ck270 carry 2 more fins of tx_retime per bit than ck0 and ck180, so their edges,
+transistors in the lane, but its slew would be 17 ps, and the clock edges are the edges of the mux windows. ck90 and ck270 carry 2 more fins of tx_retime per bit than ck0 and ck180, so their edges,
 and the odd boundaries with them, come a fraction of a picosecond later. The even UI is the longer one at
 every corner below.
 
@@ -295,8 +294,8 @@ with lsb low, the codes of a trained pin and the pad into pad_esd and rx_term. T
 The limits are 4 ps of jitter and 25 ps edges at ss, 1 mW for the two blocks of a bit and 2 mW for the clock
 buffers. Jitter is the spread of the 50 % crossings of out about the UI grid. The even and odd UI are the mean
 widths of the bits that start on even and odd boundaries. Latency runs from ck1p5 rising at tx_retime to the
-d0 crossing at out. The bench takes about 270 s of CPU at tt, half of it in tx_driver, which was loaded as it
-stood on the day of these runs.
+d0 crossing at out. The bench took 216 s of CPU at tt in its last run, a little under half of it in
+tx_driver, which was loaded as it stood on the day of these runs.
 
 A setup figure is the time from the last change of a held node to the edge that closes its latch. A hold
 figure is the time from that edge to the first change of the node the latch samples. Edges are 50 % crossings

@@ -1,7 +1,7 @@
 Serialiser mux stack position
 =============================
 
-The first tx_mux4 was the planned NAND mux: a three-input NAND per lane (data, ck(i), ck(i+3)) and a
+The first tx_mux4 was a NAND mux, with a three-input NAND per lane (data, ck(i), ck(i+3)) and a
 four-input NAND that combines the lanes. At tt it sent all 160 checked bits but with 9.5 ps of jitter, made
 almost entirely of fixed offsets by lane. Rising edges came -3.1, 0.0, +2.2 and +4.0 ps off the grid for lanes
 0 to 3, falling edges +1.1, -5.2, -2.5 and 0.0 ps for the boundaries after lanes 3, 0, 1 and 2, and the spread

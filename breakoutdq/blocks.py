@@ -1,0 +1,228 @@
+"""Block benches on the transistor cells: reference ladder, slicer trims, strobe delay line, clock path, transmitter."""
+
+import dataclasses
+
+import numpy as np
+
+from . import lane, measure
+from .lane import EDGE, TRANSIENT, UI, Deck, bits, pwl, rail, supply, trim_bits, wire
+from .spice import CHANNEL, read_wrdata
+
+# Between two codes the bits move in a ramp over the second half of the step, so that each point of a DC sweep
+# starts near its answer: a jump of every bit at once (31 to 32) defeats the operating-point solver.
+SWEPT_BITS = [
+    ".func codebit(n, k) = {floor(n/pow(2, k) + 1e-6) - 2*floor(n/pow(2, k + 1) + 1e-6)}",
+    ".func coderamp(x) = {min(max(2*(x - floor(x + 1e-6)) - 1, 0), 1)}",
+    ".func sweptbit(x, k) = {codebit(floor(x + 1e-6), k)*(1 - coderamp(x)) + codebit(floor(x + 1e-6) + 1, k)*coderamp(x)}",
+]
+SUBSTEPS = 4
+
+
+def ref_table(session):
+    """Threshold voltage of each of the three taps at every code, from one DC sweep of the ladder."""
+    lines = [*SWEPT_BITS, "vdd vdd 0 {vdd}", "vcode code 0 0"]
+    lines += [f"bs{bit} s{bit} 0 v = {{vdd}} * sweptbit(v(code), {bit})" for bit in range(6)]
+    code = " ".join(f"s{bit}" for bit in range(6))
+    lines += [f"xref {code} {code} {code} ref0 ref1 ref2 vdd 0 ref_ladder"]
+    vectors = ["v(ref0)", "v(ref1)", "v(ref2)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vcode 0 63 {1 / SUBSTEPS}",
+              "wrdata refs.txt " + " ".join(vectors), ".endc"]
+    session.run("refs", "\n".join(lines))
+    data = read_wrdata(session.folder / "refs.txt", vectors)
+    if len(data["x"]) != 63 * SUBSTEPS + 1:
+        raise RuntimeError(f"the ladder sweep stopped at code {data['x'][-1]:g}")
+    return np.array([data[vector][::SUBSTEPS] for vector in vectors])
+
+
+def nearest_code(table, volts):
+    return int(np.argmin(np.abs(table - volts)))
+
+
+def slicer_clock(deck, name, node, period=2 * UI, first=100e-12):
+    deck.add(f"vs_{name} s_{name} 0 pulse({{vdd}} 0 {(first - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+             f"{(period / 2 - EDGE) * 1e12:.4f}p {period * 1e12:.4f}p)",
+             f"rs_{name} s_{name} i_{name} 50", f"xb_{name} 0 vdd i_{name} {node} INVx4_ASAP7_75t_R", wire(f"i_{name}"), wire(node))
+
+
+def trims(session, refs, cycles=4):
+    """Signed trim of a slicer at each threshold, with its input tied to its reference (cal = 1): a binary
+    search for the trim at which the decisions turn to ones, as the offset search of the logic does."""
+    low, high = [-31] * 3, [31] * 3
+    first = 100e-12
+    while any(h - l > 1 for l, h in zip(low, high)):
+        trial = [(l + h) // 2 for l, h in zip(low, high)]
+        deck = Deck()
+        deck.add(supply("dd", "vdd"))
+        slicer_clock(deck, "ck", "ck", first=first)
+        for threshold in range(3):
+            trim = " ".join(rail(bit, "vdd") for bit in trim_bits(trial[threshold]))
+            deck.add(f"vr{threshold} sr{threshold} 0 {refs[threshold]:.6f}", f"rr{threshold} sr{threshold} ref{threshold} 2k",
+                     f"cr{threshold} ref{threshold} 0 {{200f*cscale}}",
+                     f"vi{threshold} si{threshold} 0 {refs[threshold]:.6f}", f"ri{threshold} si{threshold} in{threshold} 25",
+                     f"ci{threshold} in{threshold} 0 {{200f*cscale}}",
+                     f"xsl{threshold} in{threshold} ref{threshold} ck vdd {trim} q{threshold} vdd 0 slicer",
+                     f"cq{threshold} q{threshold} 0 1f", wire(f"q{threshold}"))
+        stop = first + cycles * 2 * UI
+        vectors = ["v(ck)"] + [f"v(q{threshold})" for threshold in range(3)]
+        deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e12:.3f}p uic",
+                 "wrdata trims.txt " + " ".join(vectors), ".endc")
+        session.run("trims", deck.text())
+        data = read_wrdata(session.folder / "trims.txt", vectors)
+        vdd = float(np.max(data["v(ck)"]))
+        edges = measure.crossings(data["x"], data["v(ck)"], vdd / 2, "rise")[1:]
+        for threshold in range(3):
+            if high[threshold] - low[threshold] <= 1:
+                continue
+            ones = sum(np.interp(edge + UI, data["x"], data[f"v(q{threshold})"]) > vdd / 2 for edge in edges)
+            if 2 * ones > len(edges):
+                high[threshold] = trial[threshold]
+            else:
+                low[threshold] = trial[threshold]
+    return high
+
+
+@dataclasses.dataclass
+class StrobeSweep:
+    delays: np.ndarray  # ck_in rise to ck_out rise, by code
+    slips: int
+
+
+def strobe_sweep(session, dwell=3, settle=1):
+    """The code stepped through every code with the clock running: delay at each code, and the dividers' slips."""
+    deck = Deck()
+    deck.add(supply("dd", "vdd"))
+    first = 100e-12
+    slicer_clock(deck, "ck", "ck_in", first=first)
+    start = first + 4 * 2 * UI
+    period = 2 * UI
+    steps = [(start + code * dwell * period + period / 2, code) for code in range(64)]
+    for bit in range(6):
+        levels = [(0.0, 0.0)] + [(time, float((code >> bit) & 1)) for time, code in steps]
+        deck.add(pwl(f"vc{bit}", f"s_c{bit}", levels), f"rc{bit} s_c{bit} c{bit} 50", wire(f"c{bit}"))
+    deck.add("xdly ck_in c0 c1 c2 c3 c4 c5 ck_out vdd 0 strobe_dly", wire("ck_out"),
+             "xbuf ck_out ck_s ckb_s vdd 0 clk_buf", wire("ck_s"), wire("ckb_s"),
+             "xdiv0 ckb_s ck3_0 ck1p5_0 vdd 0 clk_div", "xdiv1 ck_s ck3_1 ck1p5_1 vdd 0 clk_div",
+             *(wire(node) for node in ("ck3_0", "ck1p5_0", "ck3_1", "ck1p5_1")))
+    # the slicers' clock pins
+    for clock in ("ck_s", "ckb_s"):
+        for index in range(3):
+            deck.add(f"xsl_{clock}{index} ref_{clock}{index} ref_{clock}{index} {clock} 0 0 0 0 0 0 0 q_{clock}{index} vdd 0 slicer",
+                     f"rref_{clock}{index} ref_{clock}{index} 0 1k", f"cq_{clock}{index} q_{clock}{index} 0 1f")
+    stop = start + 64 * dwell * period
+    vectors = ["v(ck_in)", "v(ck_out)", "v(ck_s)", "v(ckb_s)", "v(ck1p5_0)", "v(ck1p5_1)"]
+    deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e12:.3f}p uic",
+             "wrdata strobe.txt " + " ".join(vectors), ".endc")
+    session.run("strobe", deck.text())
+    data = read_wrdata(session.folder / "strobe.txt", vectors)
+    vdd = float(np.max(data["v(ck_in)"]))
+    ins = measure.crossings(data["x"], data["v(ck_in)"], vdd / 2, "rise")
+    outs = measure.crossings(data["x"], data["v(ck_out)"], vdd / 2, "rise")
+    delays = []
+    for code in range(64):
+        begin = start + code * dwell * period + (settle + 0.5) * period
+        end = start + (code + 1) * dwell * period + period / 2
+        measured = []
+        for edge in ins[(ins > begin) & (ins < end - period / 2)]:
+            later = outs[outs > edge]
+            if later.size:
+                measured.append(later[0] - edge)
+        if not measured:
+            raise RuntimeError(f"strobe sweep: no clock edge measured at code {code}")
+        delays.append(float(np.mean(measured)))
+    slips = 0
+    for fast, slow in (("v(ckb_s)", "v(ck1p5_0)"), ("v(ck_s)", "v(ck1p5_1)")):
+        fast_edges = measure.crossings(data["x"], data[fast], vdd / 2, "rise")
+        slow_edges = measure.crossings(data["x"], data[slow], vdd / 2, "rise")
+        slips += measure.count_slips(fast_edges[fast_edges > start], slow_edges[slow_edges > start], 4)
+    return StrobeSweep(np.array(delays), slips)
+
+
+def terminate_clock_pair(deck):
+    deck.add("xckpad_p fckp_out 0 pad_esd", "xckpad_n fckn_out 0 pad_esd", "rckp fckp_out 0 {50*rscale}", "rckn fckn_out 0 {50*rscale}")
+
+
+@dataclasses.dataclass
+class ClockArrival:
+    rise: float  # a rising edge of ck_s (interleave 0 samples), bench time, at strobe code 0
+    fall: float  # a rising edge of ckb_s (interleave 1 samples)
+
+
+def clock_arrival(session, timing, codes, cycles=24):
+    """The forwarded clock through the board, pads, clock receiver, strobe delay at code 0 and slicer clock buffer,
+    loaded by the six slicers and both dividers: when the slicers' clocks rise."""
+    symbols = lane.sent_symbols(127)
+    deck = Deck()
+    deck.add("xtxpad txpad 0 pad_esd", "rtx txpad 0 50")
+    lane.board(deck, timing, symbols, 2 * cycles + 16)
+    lane.rx_front(deck)
+    lane.rx_clock(deck, 0)
+    refs = [(k + 0.5) * 0.7 / 6 for k in range(3)]
+    lane.rx_slicers(deck, dataclasses.replace(codes, trims=[0] * 6), deserialisers=False, refs=refs)
+    stop = timing.pad(0) + cycles * 2 * UI
+    vectors = ["v(ck_s)", "v(ckb_s)"]
+    deck.add(f".include {CHANNEL}")
+    deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop * 1e12:.3f}p uic",
+             "wrdata clock.txt " + " ".join(vectors), ".endc")
+    session.run("clock", deck.text())
+    data = read_wrdata(session.folder / "clock.txt", vectors)
+    vdd = float(np.max(data["v(ck_s)"]))
+    late = stop - 6 * 2 * UI
+    rise = measure.crossings(data["x"], data["v(ck_s)"], vdd / 2, "rise")
+    fall = measure.crossings(data["x"], data["v(ckb_s)"], vdd / 2, "rise")
+    rise, fall = rise[rise > late], fall[fall > late]
+    if len(rise) < 3 or len(fall) < 3:
+        raise RuntimeError("clock arrival: the slicer clocks do not toggle")
+    return ClockArrival(float(rise[0]), float(fall[0]))
+
+
+@dataclasses.dataclass
+class Transmitted:
+    tx_delay: float  # window edge to the symbol edge at the TX pad
+    centre: float  # the middle of symbol 0's eye at the RX pad, bench time
+    thresholds: list  # vertical middle of each eye at the RX pad
+    eye: object
+
+
+def tx_prerun(session, codes, timing, words=10, settle=24):
+    """The transmitting pin and the board into the receiving pad, termination and pad load: the received eye."""
+    symbols = lane.sent_symbols(127)
+    count = 8 * words
+    deck = Deck()
+    deck.add(f".include {CHANNEL}")
+    lane.tx_pin(deck, codes, timing, symbols, words)
+    lane.board(deck, timing, symbols, count + 16)
+    lane.rx_front(deck)
+    terminate_clock_pair(deck)
+    stop = timing.start + (count + 4) * UI
+    vectors = ["v(txpad)", "v(rxpad)"]
+    deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop * 1e12:.3f}p uic",
+             "wrdata tx.txt " + " ".join(vectors), ".endc")
+    session.run("tx", deck.text())
+    data = read_wrdata(session.folder / "tx.txt", vectors)
+    sent = np.array([symbols[n % len(symbols)] for n in range(count)])
+    last = count - 16
+    tx = measure.find_origin(data["x"], data["v(txpad)"], UI, sent, (timing.window(settle), timing.window(last)),
+                             timing.window(0) - UI / 2, range(0, 3))
+    tx_delay = tx.origin + float(np.mean(tx.eye.best_phases)) - UI / 2 - timing.window(0)
+    shifted = dataclasses.replace(timing, tx_delay=tx_delay)
+    rx = measure.find_origin(data["x"], data["v(rxpad)"], UI, sent, (shifted.pad(settle) + 10 * UI, shifted.pad(last)),
+                             shifted.pad(0) - UI / 2, range(0, 16))
+    phase = float(np.mean(rx.eye.best_phases))
+    # centre the window on the eye, then read the thresholds there
+    origin = rx.origin + phase - UI / 2
+    eye = measure.eye(data["x"], data["v(rxpad)"], UI, sent, origin, (shifted.pad(settle) + 10 * UI, shifted.pad(last)))
+    return Transmitted(tx_delay, origin + UI / 2, list(eye.thresholds), eye)
+
+
+def strobe_code(delays, arrival, centre):
+    """The code whose sampling edges, both interleaves, fall nearest the middle of the eyes."""
+    best, error = 0, None
+    for code, delay in enumerate(delays):
+        shift = delay - delays[0]
+        worst = 0.0
+        for edge in (arrival.rise + shift, arrival.fall + shift):
+            offset = (edge - centre) % UI
+            worst = max(worst, min(offset, UI - offset))
+        if error is None or worst < error:
+            best, error = code, worst
+    return best, error
