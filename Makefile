@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all venv tables lane lane-behavioural blocks test sizing-check channel-check signoff pending clean
+.PHONY: all venv tables lane lane-behavioural blocks eye-plot test sizing-check channel-check pending clean
 
 all: test
 
@@ -19,6 +19,9 @@ tables: venv
 # the main job: the typical lane on transistors
 lane: venv
 	$(PYTHON) benches/pin.py lane --corner $(CORNER)
+
+eye-plot: venv
+	$(PYTHON) benches/plot_eye.py --corner $(CORNER)
 
 lane-behavioural: venv
 	$(PYTHON) benches/pin.py lane --behavioural --corner $(CORNER)

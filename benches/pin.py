@@ -3,6 +3,7 @@
 
 import argparse
 import dataclasses
+import json
 import os
 import resource
 import sys
@@ -23,6 +24,11 @@ def figure(name, value):
 
 def note(text):
     print(f"# {text}", flush=True)
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def session_for(corner, name, files=None):
@@ -71,16 +77,20 @@ def run_lane(session, calibration, sweep, words=WORDS):
     note(f"trims {trims}, strobe code {codes.strobe} ({error * 1e12:.1f} ps from the eye centre)")
 
     body, vectors, symbols, _ = lane.lane_deck(codes, timing, words, thresholds=thresholds)
-    log = session.run("lane", body, minutes=50)
+    before = children_cpu()
+    session.run("lane", body, minutes=50)
+    lane_cpu = children_cpu() - before
     data = spice.read_wrdata(session.folder / "lane.txt", vectors)
     result = lane.analyse(data, symbols, timing, words, thresholds)
+    summary = {"vectors": vectors, "origin": result.origin, "settle": 40, "compared": 127, "thresholds": thresholds,
+               "codes": dataclasses.asdict(codes), "eye_heights": result.eye.heights, "eye_widths": result.eye.widths}
+    (session.folder / "lane.json").write_text(json.dumps(summary, indent=1))
     figure("prbs_errors", result.errors)
     figure("prbs_bits", result.bits)
     figure("eye_height_mv", result.eye_height * 1e3)
     figure("eye_width_ui", result.eye_width)
     figure("energy_pj_per_bit", result.energy_per_bit * 1e12)
-    if (cpu := spice.measures(log).get("totcputime")) is not None:
-        figure("lane_cpu_s", cpu)
+    figure("lane_cpu_s", lane_cpu)
     return result
 
 
@@ -118,8 +128,7 @@ def main():
     calibration, sweep = run_blocks(session)
     if args.bench == "lane":
         run_lane(session, calibration, sweep)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure(f"{args.bench}_bench_cpu_s", used.ru_utime + used.ru_stime)
+    figure(f"{args.bench}_bench_cpu_s", children_cpu())
     return 0
 
 

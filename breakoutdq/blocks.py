@@ -87,7 +87,7 @@ class StrobeSweep:
     slips: int
 
 
-def strobe_sweep(session, dwell=3, settle=1):
+def strobe_sweep(session, dwell=2, settle=1):
     """The code stepped through every code with the clock running: delay at each code, and the dividers' slips."""
     deck = Deck()
     deck.add(supply("dd", "vdd"))
@@ -95,7 +95,8 @@ def strobe_sweep(session, dwell=3, settle=1):
     slicer_clock(deck, "ck", "ck_in", first=first)
     start = first + 4 * 2 * UI
     period = 2 * UI
-    steps = [(start + code * dwell * period + period / 2, code) for code in range(64)]
+    # Each code arrives just before a clock edge, asynchronous to the delayed clock that retimes it.
+    steps = [(start + code * dwell * period - 0.1 * period, code) for code in range(64)]
     for bit in range(6):
         levels = [(0.0, 0.0)] + [(time, float((code >> bit) & 1)) for time, code in steps]
         deck.add(pwl(f"vc{bit}", f"s_c{bit}", levels), f"rc{bit} s_c{bit} c{bit} 50", wire(f"c{bit}"))
@@ -103,29 +104,30 @@ def strobe_sweep(session, dwell=3, settle=1):
              "xbuf ck_out ck_s ckb_s vdd 0 clk_buf", wire("ck_s"), wire("ckb_s"),
              "xdiv0 ckb_s ck3_0 ck1p5_0 vdd 0 clk_div", "xdiv1 ck_s ck3_1 ck1p5_1 vdd 0 clk_div",
              *(wire(node) for node in ("ck3_0", "ck1p5_0", "ck3_1", "ck1p5_1")))
-    # the slicers' clock pins
-    for clock in ("ck_s", "ckb_s"):
-        for index in range(3):
-            deck.add(f"xsl_{clock}{index} ref_{clock}{index} ref_{clock}{index} {clock} 0 0 0 0 0 0 0 q_{clock}{index} vdd 0 slicer",
-                     f"rref_{clock}{index} ref_{clock}{index} 0 1k", f"cq_{clock}{index} q_{clock}{index} 0 1f")
-    stop = start + 64 * dwell * period
+    # The three slicers on each clock are their clock pins' capacitance (0.7 fF each), so that this long run
+    # simulates no comparators. The clock arrival run loads the buffer with the slicers themselves.
+    deck.add("cslicers_ck ck_s 0 {3*0.7f}", "cslicers_ckb ckb_s 0 {3*0.7f}")
+    stop = start + (64 * dwell + 1) * period
     vectors = ["v(ck_in)", "v(ck_out)", "v(ck_s)", "v(ckb_s)", "v(ck1p5_0)", "v(ck1p5_1)"]
-    deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e12:.3f}p uic",
+    deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop * 1e12:.3f}p uic",
              "wrdata strobe.txt " + " ".join(vectors), ".endc")
     session.run("strobe", deck.text())
     data = read_wrdata(session.folder / "strobe.txt", vectors)
     vdd = float(np.max(data["v(ck_in)"]))
     ins = measure.crossings(data["x"], data["v(ck_in)"], vdd / 2, "rise")
     outs = measure.crossings(data["x"], data["v(ck_out)"], vdd / 2, "rise")
+    # A delay past one period reads as the next output edge, so each code's delay is unwrapped from the last.
     delays = []
-    for code in range(64):
-        begin = start + code * dwell * period + (settle + 0.5) * period
-        end = start + (code + 1) * dwell * period + period / 2
+    for code, (time, _) in enumerate(steps):
+        begin, end = time + (settle - 0.5) * period, time + (dwell - 0.5) * period
         measured = []
-        for edge in ins[(ins > begin) & (ins < end - period / 2)]:
+        for edge in ins[(ins > begin) & (ins <= end)]:
             later = outs[outs > edge]
             if later.size:
-                measured.append(later[0] - edge)
+                raw = later[0] - edge
+                if delays:
+                    raw += period * round((delays[-1] - raw) / period)
+                measured.append(raw)
         if not measured:
             raise RuntimeError(f"strobe sweep: no clock edge measured at code {code}")
         delays.append(float(np.mean(measured)))

@@ -223,7 +223,7 @@ def control(deck, stop, step, output, debug=False, initial=None):
     if initial:
         deck.add(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in initial.items()))
     deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
-             f"tran {step * 1e12:g}p {stop * 1e12:.4f}p uic", f"wrdata {output} " + " ".join(vectors), "rusage totcputime", ".endc")
+             f"tran {step * 1e12:g}p {stop * 1e12:.4f}p uic", f"wrdata {output} " + " ".join(vectors), ".endc")
     return vectors
 
 

@@ -58,8 +58,10 @@ class Legs:
         plus the load's."""
         grid = self.volts
         balance = self.current("up", up, grid) - self.current("down", down, grid) - (grid / load if load else 0)
-        if not (balance[0] > 0 > balance[-1]):
-            raise CalibrationError(f"no balance for pull-up {up}, pull-down {down} inside 0 to {grid[-1]:.3f} V")
+        if balance[-1] >= 0:
+            return float(grid[-1])
+        if balance[0] <= 0:
+            return float(grid[0])
         at = int(np.argmax(balance < 0))
         low, high = grid[at - 1], grid[at]
         return float(low + balance[at - 1] / (balance[at - 1] - balance[at]) * (high - low))

@@ -119,6 +119,122 @@ def gate_cap(device, corner):
     return float(row["cgg_af"]) / 1000
 
 
+def taper():
+    """Delay-table estimate of each predriver stage at tt, per unit weight, and the wire constant it calls for."""
+    corner = corners()["tt"]
+    fits = fit_inverter("tt")
+    lvt = (gate_cap("nmos_lvt", corner) + gate_cap("pmos_lvt", corner)) / 2
+    switch = {"up": SWITCH_FINS["up"] * gate_cap("pmos_slvt", corner), "down": SWITCH_FINS["down"] * gate_cap("nmos_slvt", corner)}
+    rows = []
+
+    def stage(name, n, p, load, reason):
+        fall = fits["tfall"][0] + fits["tfall"][1] * load / n[0]
+        rise = fits["trise"][0] + fits["trise"][1] * load / p[0]
+        # the extra fins that keep a weight-1 stage at the same load per fin as a weight-32 one
+        wire = n[0] * WIRE_FF / load
+        rows.append((name, n, p, load, fall, rise, wire, reason))
+        return (fall + rise) / 2
+
+    up, down = LEG["up"], LEG["down"]
+    stage("up inverter", up["Nn6"], up["Np6"], switch["up"], "one stage into the pmos switch gate")
+    second = down["Nn7"][0] + down["Np7"][0]
+    stage("down inverter 2", down["Nn7"], down["Np7"], switch["down"], "into the nmos switch gate")
+    stage("down inverter 1", down["Nn6"], down["Np6"], second * lvt, "into inverter 2")
+    return rows, lvt, switch
+
+
+# Cell sizes. Leg devices are (fins per unit weight, extra fins), so fins = per_weight*weight + extra, by
+# side and device name in cells/tx_leg.sp; the extra fins carry the wire of the small legs. The taper
+# starts from the delay-table estimate that taper() prints and was trimmed on the simulated spread of
+# switch-gate delays. The switch fins and resistors are what size_switch() finds.
+SWITCH_FINS = {"up": 15, "down": 9}
+RESISTOR = {"up": 1540, "down": 1450}
+
+
+LEG = {
+    "up": {
+        "Nn0": (2, 2), "Np0": (2, 2), "Nn1": (2, 2), "Np1": (2, 2), "Nn2": (2, 2), "Np2": (2, 2), "Nn3": (2, 2), "Np3": (2, 2),
+        "Nn4": (1, 0), "Np4": (1, 0), "Nn5": (1, 0), "Np5": (1, 0), "Nn6": (3, 1), "Np6": (4, 1),
+    },
+    "down": {
+        "Nn0": (3, 3), "Np0": (3, 3), "Nn1": (3, 3), "Np1": (3, 3), "Nn2": (3, 3), "Np2": (3, 3), "Nn3": (3, 3), "Np3": (3, 3),
+        "Nn4": (2, 1), "Np4": (2, 1), "Nn5": (2, 1), "Np5": (2, 1), "Nn6": (3, 2), "Np6": (3, 1), "Nn7": (3, 1), "Np7": (3, 1),
+    },
+}
+
+# select-line drivers in cells/tx_driver.sp, fins (n, p) by stage; m is the msb chain, l the lsb chain
+CHAIN = {
+    "l": {"x": (6, 8), "a": (20, 26), "t": (40, 70), "g": (30, 30), "": (110, 140), "b": (110, 123)},
+    "m": {"x": (2, 2), "a": (5, 6), "t": (10, 18), "g": (8, 8), "": (28, 35), "b": (35, 35)},
+}
+
+
+def expected():
+    """{(cell, branch, device): fins as (per weight, extra) or a plain count} and the resistors."""
+    sizes = {}
+    for side, devices in LEG.items():
+        for name, value in devices.items():
+            sizes[("tx_leg", side, name)] = value
+        sizes[("tx_leg", side, "Nsw")] = (SWITCH_FINS[side], 0)
+    for line, stages in CHAIN.items():
+        for stage, (n, p) in stages.items():
+            sizes[("tx_driver", "", f"Nn{line}{stage}")] = n
+            sizes[("tx_driver", "", f"Np{line}{stage}")] = p
+    return sizes
+
+
+def parse_fins(text):
+    """'3', '{3}', '{weight}', '{3*weight}', '{3*weight+1}' as a count or (per weight, extra)."""
+    text = text.strip("{}").replace(" ", "")
+    if "weight" not in text:
+        return int(text)
+    match = re.fullmatch(r"(?:(\d+)\*)?weight(?:\+(\d+))?", text)
+    if not match:
+        raise ValueError(f"unexpected nfin expression {text}")
+    return (int(match[1] or 1), int(match[2] or 0))
+
+
+def found():
+    """Sizes as the cells give them. tx_leg.sp holds the pull-up leg tx_leg and the pull-down leg tx_leg_down,
+    and a device that both carry alike is the shared gating."""
+    sizes, resistors = {}, {}
+    for cell in ("tx_leg", "tx_driver"):
+        branches, branch = {"": {}, "up": {}, "down": {}}, ""
+        for line in (CELLS / f"{cell}.sp").read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if cell == "tx_leg" and words[0].lower() == ".subckt":
+                branch = "down" if words[1] == "tx_leg_down" else "up"
+            elif words[0].lower() == ".ends":
+                branch = ""
+            elif words[0][0] in "Nn":
+                fins = re.search(r"\bnfin=(\S+)", line)
+                branches[branch][words[0]] = parse_fins(fins[1])
+            elif words[0].lower() == "rs":
+                value = re.fullmatch(r"\{(\d+)\*rscale/weight\}", words[3])
+                resistors[branch] = int(value[1]) if value else words[3]
+        up, down = branches["up"], branches["down"]
+        shared = {name for name in up if name in down and up[name] == down[name]}
+        for name in shared:
+            sizes[(cell, "", name)] = up[name]
+        for branch in ("up", "down"):
+            sizes |= {(cell, branch, name): fins for name, fins in branches[branch].items() if name not in shared}
+        sizes |= {(cell, "", name): fins for name, fins in branches[""].items()}
+    return sizes, resistors
+
+
+def check():
+    want, (have, resistors) = expected(), found()
+    bad = [f"{key}: cell {have.get(key)}, script {value}" for key, value in want.items() if have.get(key) != value]
+    bad += [f"{key}: in the cell, not in the script" for key in have if key not in want]
+    bad += [f"resistor {side}: cell {resistors.get(side)}, script {value}" for side, value in RESISTOR.items() if resistors.get(side) != value]
+    for line in bad:
+        print(line)
+    print("cells match the sizing" if not bad else f"{len(bad)} sizes differ")
+    return 1 if bad else 0
+
+
 # transient bench; level codes from tx_driver_dc at tt
 TRAN_CODES = {"pu": [0, 14, 27, 40], "pd": [40, 27, 13, 0]}
 UI_PS = 1e12 / 12e9
@@ -220,7 +336,7 @@ def bench(codes):
     lines += [f"xdut msb lsb {' '.join(ports[:24])}", f"+ {' '.join(ports[24:])} pad vdd 0 tx_driver", "",
               "* pad load", "xesd pad 0 pad_esd", "rterm pad 0 50", ""]
 
-    saves = ["v(msb)", "v(lsb)", "v(pad)", "i(vdd)", "i(vqmsb)", "i(vqlsb)", "v(xdut.m)", "v(xdut.mb)", "v(xdut.l)", "v(xdut.lb)"]
+    saves = ["v(vdd)", "v(msb)", "v(lsb)", "v(pad)", "i(vdd)", "i(vqmsb)", "i(vqlsb)", "v(xdut.m)", "v(xdut.mb)", "v(xdut.l)", "v(xdut.lb)"]
     saves += [f"v(xdut.x{side}{bit}.gate)" for side in ("pu", "pd") for bit in range(6)]
     saves += [f"@r.xdut.xpu{bit}.rs[i]" for bit in range(6)]
     lines += [".save " + " ".join(saves[:10])] + ["+ " + " ".join(saves[index:index + 6]) for index in range(10, len(saves), 6)]
@@ -291,116 +407,6 @@ def bench(codes):
               "print pad_rise_ps pad_fall_ps level0_mv level3_mv power_predriver_uw power_line_uw c_msb_ff c_lsb_ff",
               ".endc", ".end"]
     return lines
-
-
-# Leg devices in fins per unit weight plus a constant for the wire load (fins = per_weight*weight + extra),
-# by side and device name in cells/tx_leg.sp. The taper starts from the delay-table estimate printed
-# by taper() and was trimmed on the simulated spread of switch-gate delays (tx_driver_tran).
-LEG = {
-    "up": {
-        "Nn0": (2, 2), "Np0": (2, 2), "Nn1": (2, 2), "Np1": (2, 2), "Nn2": (2, 2), "Np2": (2, 2), "Nn3": (2, 2), "Np3": (2, 2),
-        "Nn4": (1, 0), "Np4": (1, 0), "Nn5": (1, 0), "Np5": (1, 0),
-        "Nn6": (3, 1), "Np6": (4, 0),
-    },
-    "down": {
-        "Nn0": (4, 2), "Np0": (4, 2), "Nn1": (4, 2), "Np1": (4, 2), "Nn2": (4, 2), "Np2": (4, 2), "Nn3": (4, 2), "Np3": (4, 2),
-        "Nn4": (2, 1), "Np4": (2, 1), "Nn5": (2, 1), "Np5": (2, 1),
-        "Nn6": (3, 1), "Np6": (3, 1), "Nn7": (3, 1), "Np7": (3, 1),
-    },
-}
-
-# select-line drivers in cells/tx_driver.sp, fins (n, p) by stage; m is the msb chain, l the lsb chain
-CHAIN = {
-    "l": {"x": (6, 8), "a": (20, 26), "t": (40, 70), "g": (30, 30), "": (110, 140), "b": (110, 123)},
-    "m": {"x": (2, 2), "a": (5, 6), "t": (10, 18), "g": (8, 8), "": (28, 35), "b": (28, 35)},
-}
-
-
-def taper():
-    """Delay-table estimate of each predriver stage at tt, per unit weight, and the wire constant it calls for."""
-    corner = corners()["tt"]
-    fits = fit_inverter("tt")
-    lvt = (gate_cap("nmos_lvt", corner) + gate_cap("pmos_lvt", corner)) / 2
-    switch = {"up": SWITCH_FINS["up"] * gate_cap("pmos_slvt", corner), "down": SWITCH_FINS["down"] * gate_cap("nmos_slvt", corner)}
-    rows = []
-
-    def stage(name, n, p, load, reason):
-        fall = fits["tfall"][0] + fits["tfall"][1] * load / n[0]
-        rise = fits["trise"][0] + fits["trise"][1] * load / p[0]
-        # the extra fins that keep a weight-1 stage at the same load per fin as a weight-32 one
-        wire = n[0] * WIRE_FF / load
-        rows.append((name, n, p, load, fall, rise, wire, reason))
-        return (fall + rise) / 2
-
-    up, down = LEG["up"], LEG["down"]
-    stage("up inverter", up["Nn6"], up["Np6"], switch["up"], "one stage into the pmos switch gate")
-    second = down["Nn7"][0] + down["Np7"][0]
-    stage("down inverter 2", down["Nn7"], down["Np7"], switch["down"], "into the nmos switch gate")
-    stage("down inverter 1", down["Nn6"], down["Np6"], second * lvt, "into inverter 2")
-    return rows, lvt, switch
-
-
-SWITCH_FINS = {"up": 15, "down": 9}
-RESISTOR = {"up": 1540, "down": 1450}
-
-
-def expected():
-    """{(cell, branch, device): fins as (per weight, extra) or a plain count} and the resistors."""
-    sizes = {}
-    for side, devices in LEG.items():
-        for name, value in devices.items():
-            sizes[("tx_leg", side, name)] = value
-        sizes[("tx_leg", side, "Nsw")] = (SWITCH_FINS[side], 0)
-    for line, stages in CHAIN.items():
-        for stage, (n, p) in stages.items():
-            sizes[("tx_driver", "", f"Nn{line}{stage}")] = n
-            sizes[("tx_driver", "", f"Np{line}{stage}")] = p
-    return sizes
-
-
-def parse_fins(text):
-    """'3', '{3}', '{weight}', '{3*weight}', '{3*weight+1}' as a count or (per weight, extra)."""
-    text = text.strip("{}").replace(" ", "")
-    if "weight" not in text:
-        return int(text)
-    match = re.fullmatch(r"(?:(\d+)\*)?weight(?:\+(\d+))?", text)
-    if not match:
-        raise ValueError(f"unexpected nfin expression {text}")
-    return (int(match[1] or 1), int(match[2] or 0))
-
-
-def found():
-    sizes, resistors = {}, {}
-    for cell in ("tx_leg", "tx_driver"):
-        branch = ""
-        for line in (CELLS / f"{cell}.sp").read_text().splitlines():
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".if":
-                branch = "up"
-            elif words[0].lower() == ".else":
-                branch = "down"
-            elif words[0].lower() == ".endif":
-                branch = ""
-            elif words[0][0] in "Nn":
-                fins = re.search(r"\bnfin=(\S+)", line)
-                sizes[(cell, branch, words[0])] = parse_fins(fins[1])
-            elif words[0].lower() == "rs":
-                value = re.fullmatch(r"\{(\d+)\*rscale/weight\}", words[3])
-                resistors[branch] = int(value[1]) if value else words[3]
-    return sizes, resistors
-
-
-def check():
-    want, (have, resistors) = expected(), found()
-    bad = [f"{key}: cell {have.get(key)}, script {value}" for key, value in want.items() if have.get(key) != value]
-    bad += [f"{key}: in the cell, not in the script" for key in have if key not in want]
-    bad += [f"resistor {side}: cell {resistors.get(side)}, script {value}" for side, value in RESISTOR.items() if resistors.get(side) != value]
-    for line in bad:
-        print(line)
-    print("cells match the sizing" if not bad else f"{len(bad)} sizes differ")
-    return 1 if bad else 0
 
 
 def report():
