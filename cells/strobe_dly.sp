@@ -6,7 +6,7 @@
 * tap chain: 16 inverters, each driving the next through 1.27 kOhm
 * The first pull-down carries the duty trim resistor. It delays every rising edge by the same amount and centres
 * the high time of ck_out on that of ck_in. The half taps (h nodes) carry 0.9 fF to balance the tree load on the taps.
-Nh0n h0pd ck_in vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf} $ 24 fins: tree load shifts a stage by under 0.1 ps
+Nh0n h0pd ck_in vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf} $ 24 fins: tree and wire small beside the stage load
 Nh0p h0 ck_in vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf} $ same as the nmos, stages pair up
 Rtrim h0pd h0 {805*rscale}
 Ch0 h0 vss {0.9f*cscale}
@@ -112,7 +112,7 @@ Nfan fa k1 vss vss nmos_slvt l=20n nfin=3 adej={3*ajf} asej={3*ajf} pdej={3*pjf}
 Nfap fa k1 vdd vdd pmos_slvt l=20n nfin=3 adej={3*ajf} asej={3*ajf} pdej={3*pjf} psej={3*pjf}
 Nfbn fb fa vss vss nmos_slvt l=20n nfin=3 adej={3*ajf} asej={3*ajf} pdej={3*pjf} psej={3*pjf} $ same as fa, so rise and fall see equal loads
 Nfbp fb fa vdd vdd pmos_slvt l=20n nfin=3 adej={3*ajf} asej={3*ajf} pdej={3*pjf} psej={3*pjf}
-Noutn ck_out fb vss vss nmos_slvt l=20n nfin=6 adej={6*ajf} asej={6*ajf} pdej={6*pjf} psej={6*pjf} $ 6 fins: 2 fF clock buffer input
+Noutn ck_out fb vss vss nmos_slvt l=20n nfin=6 adej={6*ajf} asej={6*ajf} pdej={6*pjf} psej={6*pjf} $ 6 fins: clock buffer input of up to 2 fF
 Noutp ck_out fb vdd vdd pmos_slvt l=20n nfin=6 adej={6*ajf} asej={6*ajf} pdej={6*pjf} psej={6*pjf}
 Nvara0 f0 fa f0 vdd pmos_slvt l=20n nfin=8 adej={8*ajf} asej={8*ajf} pdej={8*pjf} psej={8*pjf} $ 8 fins: half a step on each node at ss
 Nvarb0 f0 fb f0 vdd pmos_slvt l=20n nfin=8 adej={8*ajf} asej={8*ajf} pdej={8*pjf} psej={8*pjf}

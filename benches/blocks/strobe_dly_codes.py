@@ -21,7 +21,6 @@ PHASE = 130e-12
 DRIFT = 1.9e-12
 EDGE = 15e-12
 RUNT = 60e-12
-GUARD = 10e-12
 VECTORS = ["v(ck_in)", "v(ck_out)", "i(vdut)"]
 
 

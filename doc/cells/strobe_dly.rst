@@ -1,0 +1,312 @@
+Strobe delay line
+=================
+
+strobe_dly sits between clk_rx and clk_buf and moves the slicer sampling point across the eye. It delays the
+6 GHz forwarded clock by one of 64 settings: eight taps of a resistively loaded inverter chain, picked by a tree
+of pass gates, and eight steps of varactor load in a two-stage fine cell behind the tree. The code comes from the
+logic at 750 MHz with no timing relation to the clock, so the block retimes it on its own delayed clock and
+switches the tap only while the old and the new tap are at the same level. The cell has 156 transistors.
+
+.. list-table:: Ports of ``strobe_dly``
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``ck_in``
+     - in
+     - 6 GHz clock from clk_rx, full swing; loads it with one 24/24 inverter
+   * - ``c5`` .. ``c0``
+     - in
+     - strobe code, binary, ``c5`` the MSB; static between steps, no timing relation to ck_in
+   * - ``ck_out``
+     - out
+     - delayed clock to clk_buf, same polarity as ck_in; 6/6 output stage
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+The delay grows with the code at every corner. ``c5`` .. ``c3`` pick the tap and ``c2`` .. ``c0`` the fine load,
+so the delay of code n is roughly the tap delay of n // 8 plus (n mod 8) fine steps. We chose eight taps of eight
+steps over sixteen of four because the tap tree and the retiming for sixteen taps would not fit in the budget,
+and a tap step of about 16 ps at ss still leaves a window in every half period where two adjacent taps agree
+(see Switching).
+
+Tap chain
+---------
+
+The chain is sixteen 24/24 slvt inverters. Each one drives the next through a 1.27 kOhm resistor, and a tap is
+taken after every second inverter, at the inverter output (``tap0`` .. ``tap7``). A pair of equal stages delays a
+rising and a falling edge by the same amount, so the taps keep the duty cycle of ck_in. The resistor sets most
+of the tap step with the gate capacitance of the next stage. That product changes little from ss to ff,
+because the gates are larger at ff while the resistors are smaller, so the tap step is 16.3 ps at ss and 12.3 ps
+at ff. A chain of plain inverters would differ by a factor of 1.7 and lose the range at ff.
+
+The stages are large (24 fins) because every tap carries part of the tree, and how much depends on the Gray
+state of the selects. With 6-fin stages that load moved the taps ahead of the selected one by up to 1.5 ps and
+the duty cycle with them. At 24 fins what remains shows up at the tap boundaries: where the middle or root select
+flips, the old tap keeps part of the tree on it, and that step is 1.0 to 1.5 ps longer than one where only the
+leaves switch. The 24 fins also keep the 0.15 fF of wire on each node small beside the gate load. The odd nodes (``h0`` .. ``h7``) each carry 0.9 fF to stand in for
+the leaf pass gate on the even nodes, so the two stages of a pair stay matched and the duty cycle does not drift
+along the chain. A tail inverter after ``tap7`` gives the last tap the same load as the others.
+
+The first inverter has an 805 Ohm resistor in its pull-down. It delays every falling edge at ``h0``, and so every
+rising edge at ck_out, by about 3.5 ps at every corner, and centres the high time of ck_out on that of ck_in (see Duty cycle).
+
+Tap tree
+--------
+
+The tree has three levels of pass-gate muxes, 3 nmos and 6 pmos fins each. The wide pmos makes a rising and a
+falling edge take the same time through the tree at ss, where the pmos is weakest. The leaves switch on ``g0``,
+the middle on ``g1`` and the root on ``g2``, where ``g`` is the Gray code of ``c5 c4 c3``
+(g2 = c5, g1 = c5 xor c4, g0 = c4 xor c3). The taps go to the leaves in Gray order:
+
+.. list-table:: Tap at each select state
+   :header-rows: 1
+
+   * - g2 g1 g0
+     - 000
+     - 001
+     - 011
+     - 010
+     - 110
+     - 111
+     - 101
+     - 100
+   * - tap
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+
+An adjacent coarse step flips one select, and the one mux that switches swaps two subtrees which already carry
+the old and the new tap. The other muxes keep their inputs, so nothing else reaches the output while the tap
+changes. With binary selects a step such as 3 to 4 would switch every level at once and pass the output through
+tap 0 or tap 7 on the way.
+
+Fine cell
+---------
+
+The tree output ``mux`` drives ``k1`` (a 1/1 inverter), and ``k1`` drives two matched 3/3 inverters whose outputs
+``fa`` and ``fb`` carry the fine loads. Each node has three pmos varactors of 8, 16 and 32 fins, gate on the node
+and source and drain on ``f0``, ``f1`` and ``f2``. With its source and drain at vdd a varactor inverts over most of
+the swing and adds its gate charge. With them at vss it keeps only its overlap. One fine step is therefore one
+8-fin unit on both nodes, 2.1 ps at ss and 1.7 ps at ff. The loads sit on two nodes that move in opposite
+directions, so a rising and a falling clock edge each meet one node going up and one going down, and the
+varactors' dependence on voltage cancels between them. ``fb`` drives the 6/6 output stage.
+
+The fine step and the tap step track well between corners (2.1 and 16.3 ps at ss, 1.76 and 12.3 ps at ff), so
+the steps at the tap boundaries stay positive at ff, where only monotonicity is asked for.
+
+Switching
+---------
+
+Every code bit passes a master latch and a slave latch, each a transfer gate followed by an inverter, so all six
+bits are sampled at one moment and applied together.
+
+#. The masters are open in the low phase of the delayed clock, from ``k3`` rising until ck_out falls, and hold the
+   code from then on.
+#. The Gray code is formed by two transfer-gate xor gates from the held master outputs. Its inputs stand still
+   for half a period before any slave opens, so the xor hazards of a step such as 31 to 32 (six bits at once)
+   never reach a select line.
+#. The coarse slaves are open early in the high phase, from ``k1`` falling to ``k2`` falling. The selects change
+   about 15 ps after ``mux`` rises at ss. Both select polarities come from inverters.
+#. The fine slaves are open later in the high phase, from ``fb`` falling to ``k1`` rising, after the fine cell
+   has settled from the rising edge. The varactor lines then switch before the next falling edge reaches ``fa``.
+
+So the rising edge of a period runs entirely on the old code and the next falling edge on the new one. The tap
+switch falls in the window where two adjacent taps are both high: at ss the new tap rises one tap step (16 ps)
+after the old one and both stay high for another 60 ps, and the select change lands about 30 ps after the old
+tap's rise. The logic must hold each code for at least two clock periods.
+
+A step in either direction moves one clock edge by one step and makes no runt, glitch or missing edge. The first
+period after a step that also moves a large varactor can still be off by up to 2.2 ps at ss while the varactor
+kick settles. The second period is clean.
+
+A jump inside one tap only changes varactor loads and moves one edge. A jump that flips more than one select,
+or moves the tap by two or more, is not glitch-free: at ss two taps 32 ps apart are no longer both high when the
+select changes, and ck_out can show a short pulse or lose an edge for one period before it settles to the new
+delay. A code change that lands within
+a few ps of the master closing edge (ck_out falling) can leave a master undecided for one period, as in any
+synchroniser.
+
+Sizes
+-----
+
+``python3 sizing/strobe_dly.py`` derives the varactor unit and the chain resistor from the delay and
+gm/ID tables, with two fitted factors from the ss codes run, and ``--check`` compares the cell with it.
+
+.. list-table:: Sizes (fins are nmos/pmos)
+   :header-rows: 1
+
+   * - element
+     - size
+     - reason
+   * - chain inverters (17)
+     - 24/24 slvt
+     - tree and wire small beside the stage load
+   * - chain resistors (16)
+     - 1.27 kOhm
+     - predicted largest step 2.6 ps at ss, at least 1.09 kOhm for 90 ps at ff
+   * - odd-node caps (8)
+     - 0.9 fF
+     - match the leaf pass gate on the even node
+   * - duty trim
+     - 805 Ohm in the first pull-down
+     - centres the duty error over the three corners
+   * - tree pass gates (14)
+     - 3 n, 6 p slvt
+     - tree in about 15 ps at ss, rise and fall matched
+   * - k1, k2, k3
+     - 1/1, 2/2, 1/1
+     - k1 drives the fine cell with an edge that balances its duty residue over the corners
+   * - fine inverters ``fa``, ``fb``
+     - 3/3 slvt
+     - an 8-fin varactor unit then gives 2.1 ps at ss
+   * - varactors
+     - 8, 16, 32 fins on each node
+     - binary weights of the fine code
+   * - output stage
+     - 6/6 slvt
+     - clk_buf input with edges under 10 ps at ss
+   * - masters, slaves, xor gates
+     - lvt transfer gates, 1 fin
+     - low leakage on held nodes
+   * - varactor drivers
+     - 2/2, 4/4, 8/8
+     - one per weight, settle before the next edge
+
+.. list-table:: Transistors
+   :header-rows: 1
+
+   * - part
+     - count
+   * - tap chain and tail
+     - 34
+   * - tap tree
+     - 28
+   * - masters, c4 inverter, Gray xor gates
+     - 34
+   * - coarse slaves and select drivers
+     - 18
+   * - fine slaves and varactor drivers
+     - 12
+   * - clocks and windows
+     - 18
+   * - fine cell, varactors, output stage
+     - 12
+   * - total
+     - 156
+
+Code sweep
+----------
+
+The bench ``benches/blocks/strobe_dly_codes.sp`` is one transient of the cell from the schematic (transistor
+netlist, pre-layout). ck_in comes from INVx3 driven through 50 Ohm by a 6 GHz pulse with 15 ps edges, the code
+bits from PWL sources through 50 Ohm with 15 ps edges, and ck_out drives clk_buf with its own load of six 1.2 fF
+slicer inputs. The code walks from 0 to 63 holding each code two periods, then back to 0 at one period a code.
+Each change is timed half a period away from the master closing edge at every corner. The up-sweep figures
+come from the second period of each code. The down sweep is there for the first-period behaviour and the runt
+count. The deck is written and run, and the figures printed, by
+
+``python benches/blocks/strobe_dly_codes.py --corner CORNER [--wire 2]``
+
+with the run folder ``build/strobe_dly/codes_CORNER[_wire2]`` and a per-code table ``strobe_dly_codes.csv`` in it.
+Delays are ck_in to ck_out at vdd/2, rising to rising. The duty error is the fall delay minus the rise delay,
+which is the high time of ck_out minus that of ck_in.
+
+.. list-table:: Code sweep, schematic, wire = 1
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - tt
+     - ff
+     - limit
+   * - largest step (ps)
+     - 2.68
+     - 2.57
+     - 2.05
+     - 3 at ss
+   * - range, code 0 to 63 (ps)
+     - 129.5
+     - 109.2
+     - 98.3
+     - 84 at ff
+   * - delay at code 0 (ps)
+     - 88.1
+     - 67.9
+     - 55.8
+     -
+   * - worst duty error (ps)
+     - 0.90
+     - 1.24
+     - 0.99
+     - 1
+   * - monotonic
+     - yes
+     - yes
+     - yes
+     -
+   * - runts and missing edges
+     - 0
+     - 0
+     - 0
+     - 0
+   * - narrowest ck_out pulse (ps)
+     - 64.7
+     - 79.0
+     - 79.7
+     -
+   * - power at code 63 (uW)
+     - 389
+     - 447
+     - 568
+     - 1800 at tt
+   * - bench CPU (s)
+     - 87
+     - 93
+     - 114
+     - 60 at ss
+
+.. list-table:: Code sweep, schematic, wire = 2
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - ff
+     - shift from wire = 1
+   * - largest step (ps)
+     - 3.36
+     - 1.97
+     - +0.68 at ss
+   * - range (ps)
+     - 135.5
+     - 101.7
+     - +3.4 at ff
+   * - worst duty error (ps)
+     - 0.83
+     - 0.86
+     -
+   * - runts
+     - 1
+     - 1
+     -
+
+The step is smallest inside a tap (2.0 to 2.3 ps at ss) and largest where the root or a middle select flips,
+because the old tap then keeps part of the tree on it. The steps across ``g0`` boundaries run 0.9 to 1.2 ps at
+ss and the ones across ``g1`` and ``g2`` 2.0 to 2.7 ps. The ff sweep has its smallest step, 0.15 ps, across a
+tap boundary.
+
+The tt run did not meet the duty limit: the fine-7 codes of taps 2 and 6 reach 0.95 and 1.24 ps, while the
+lowest values are -0.90 ps at ss and -0.99 ps at ff. The fine cell leaves a duty residue that grows with the
+fine code, negative at ss and positive at tt and ff, and no trim centres all three at once. With doubled wire the
+one-period transient after a step down across a tap boundary grows to 16 ps at ss and leaves one 54 ps pulse at
+ss and one 50 ps pulse at ff. At wire = 1 the narrowest pulse is 64.7 ps. The bench runs one and a half to two
+times the 60 s asked of it, because 156 devices over 195 clock periods need about 53000 Newton iterations at
+3 ps steps (52645 at ss). The figures above were taken on a machine running other simulations. What was not
+run: the sweep at tt with doubled wire, mismatch, and a full-range code jump that counts edges.
