@@ -70,8 +70,8 @@ def run_lane(session, calibration, sweep, words=WORDS):
     note("received eye before training: " + ", ".join(f"{height * 1e3:.1f} mV" for height in received.eye.heights)
          + f"; thresholds {', '.join(f'{volts * 1e3:.1f}' for volts in received.thresholds)} mV, codes {codes.refs}")
 
-    trims = blocks.trims(session, thresholds)
-    codes.trims = trims + trims
+    codes.trims = blocks.trims(session, thresholds)
+    trims = codes.trims
     arrival = blocks.clock_arrival(session, timing, codes)
     codes.strobe, error = blocks.strobe_code(sweep.delays, arrival, received.centre)
     note(f"trims {trims}, strobe code {codes.strobe} ({error * 1e12:.1f} ps from the eye centre)")

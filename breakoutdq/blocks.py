@@ -44,40 +44,50 @@ def slicer_clock(deck, name, node, period=2 * UI, first=100e-12):
              f"rs_{name} s_{name} i_{name} 50", f"xb_{name} 0 vdd i_{name} {node} INVx4_ASAP7_75t_R", wire(f"i_{name}"), wire(node))
 
 
-def trims(session, refs, cycles=4):
-    """Signed trim of a slicer at each threshold, with its input tied to its reference (cal = 1): a binary
-    search for the trim at which the decisions turn to ones, as the offset search of the logic does."""
-    low, high = [-31] * 3, [31] * 3
+def trims(session, refs, cycles=10, skipped=4):
+    """Signed trim of each of the six slicers, with its input tied to its reference (cal = 1) and its clock from
+    the slicer clock buffer: a binary search for the trim at which the decisions turn to ones, as the offset
+    search of the logic does. Returns the trims by slicer, interleave-major."""
+    slicers = lane.SLICERS
+    low, high = [-31] * len(slicers), [31] * len(slicers)
     first = 100e-12
     while any(h - l > 1 for l, h in zip(low, high)):
         trial = [(l + h) // 2 for l, h in zip(low, high)]
         deck = Deck()
         deck.add(supply("dd", "vdd"))
         slicer_clock(deck, "ck", "ck", first=first)
+        deck.add("xbuf ck ck_s ckb_s vdd 0 clk_buf", wire("ck_s"), wire("ckb_s"),
+                 "xdiv0 ckb_s ck3_0 ck1p5_0 vdd 0 clk_div", "xdiv1 ck_s ck3_1 ck1p5_1 vdd 0 clk_div",
+                 *(wire(node) for node in ("ck3_0", "ck1p5_0", "ck3_1", "ck1p5_1")))
         for threshold in range(3):
-            trim = " ".join(rail(bit, "vdd") for bit in trim_bits(trial[threshold]))
             deck.add(f"vr{threshold} sr{threshold} 0 {refs[threshold]:.6f}", f"rr{threshold} sr{threshold} ref{threshold} 2k",
-                     f"cr{threshold} ref{threshold} 0 {{200f*cscale}}",
-                     f"vi{threshold} si{threshold} 0 {refs[threshold]:.6f}", f"ri{threshold} si{threshold} in{threshold} 25",
-                     f"ci{threshold} in{threshold} 0 {{200f*cscale}}",
-                     f"xsl{threshold} in{threshold} ref{threshold} ck vdd {trim} q{threshold} vdd 0 slicer",
-                     f"cq{threshold} q{threshold} 0 1f", wire(f"q{threshold}"))
+                     f"cr{threshold} ref{threshold} 0 {{200f*cscale}}")
+        deck.add("vi si 0 0.15", "ri si in 25", "cin in 0 {200f*cscale}")
+        for index, (interleave, threshold) in enumerate(slicers):
+            clock = "ck_s" if interleave == 0 else "ckb_s"
+            trim = " ".join(rail(bit, "vdd") for bit in trim_bits(trial[index]))
+            deck.add(f"xsl{index} in ref{threshold} {clock} vdd {trim} q{index} vdd 0 slicer",
+                     f"cq{index} q{index} 0 1f", wire(f"q{index}"))
         stop = first + cycles * 2 * UI
-        vectors = ["v(ck)"] + [f"v(q{threshold})" for threshold in range(3)]
+        vectors = ["v(ck_s)", "v(ckb_s)"] + [f"v(q{index})" for index in range(len(slicers))]
         deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e12:.3f}p uic",
                  "wrdata trims.txt " + " ".join(vectors), ".endc")
         session.run("trims", deck.text())
         data = read_wrdata(session.folder / "trims.txt", vectors)
-        vdd = float(np.max(data["v(ck)"]))
-        edges = measure.crossings(data["x"], data["v(ck)"], vdd / 2, "rise")[1:]
-        for threshold in range(3):
-            if high[threshold] - low[threshold] <= 1:
+        vdd = float(np.max(data["v(ck_s)"]))
+        for index, (interleave, _) in enumerate(slicers):
+            if high[index] - low[index] <= 1:
                 continue
-            ones = sum(np.interp(edge + UI, data["x"], data[f"v(q{threshold})"]) > vdd / 2 for edge in edges)
+            clock = data["v(ck_s)"] if interleave == 0 else data["v(ckb_s)"]
+            edges = measure.crossings(data["x"], clock, vdd / 2, "rise")[skipped:]
+            edges = edges[edges + UI < data["x"][-1]]
+            if len(edges) < 3:
+                raise RuntimeError(f"trim search: slicer {index} saw {len(edges)} settled clock edges")
+            ones = sum(np.interp(edge + UI, data["x"], data[f"v(q{index})"]) > vdd / 2 for edge in edges)
             if 2 * ones > len(edges):
-                high[threshold] = trial[threshold]
+                high[index] = trial[index]
             else:
-                low[threshold] = trial[threshold]
+                low[index] = trial[index]
     return high
 
 

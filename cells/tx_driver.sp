@@ -7,7 +7,7 @@
 * lsb into the inner select lines l and lb, four selector gates a leg
 * input stage, small to keep the lsb port light
 Nnlx lx lsb vss vss nmos_lvt l=20n nfin=6 adej={6*ajf} asej={6*ajf} pdej={6*pjf} psej={6*pjf}
-Nplx lx lsb vdd vdd pmos_lvt l=20n nfin=8 adej={8*ajf} asej={8*ajf} pdej={8*pjf} psej={8*pjf}
+Nplx lx lsb vdd vdd pmos_lvt l=20n nfin=7 adej={7*ajf} asej={7*ajf} pdej={7*pjf} psej={7*pjf}
 Nnla la lx vss vss nmos_lvt l=20n nfin=20 adej={20*ajf} asej={20*ajf} pdej={20*pjf} psej={20*pjf}
 Npla la lx vdd vdd pmos_lvt l=20n nfin=26 adej={26*ajf} asej={26*ajf} pdej={26*pjf} psej={26*pjf}
 * true line: two more inverters
@@ -19,24 +19,30 @@ Npl l lt vdd vdd pmos_lvt l=20n nfin=140 adej={140*ajf} asej={140*ajf} pdej={140
 Nnlg lg vdd la vss nmos_lvt l=20n nfin=30 adej={30*ajf} asej={30*ajf} pdej={30*pjf} psej={30*pjf}
 Nplg lg vss la vdd pmos_lvt l=20n nfin=30 adej={30*ajf} asej={30*ajf} pdej={30*pjf} psej={30*pjf}
 Nnlb lb lg vss vss nmos_lvt l=20n nfin=110 adej={110*ajf} asej={110*ajf} pdej={110*pjf} psej={110*pjf}
-Nplb lb lg vdd vdd pmos_lvt l=20n nfin=123 adej={123*ajf} asej={123*ajf} pdej={123*pjf} psej={123*pjf}
+Nplb lb lg vdd vdd pmos_lvt l=20n nfin=108 adej={108*ajf} asej={108*ajf} pdej={108*pjf} psej={108*pjf}
 
-* msb into the outer select lines m and mb, two selector gates a leg
+* msb into the outer select lines m and mb, two selector gates a leg and a dummy load
 * input stage, small to keep the msb port light
-Nnmx mx msb vss vss nmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
-Npmx mx msb vdd vdd pmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
-Nnma ma mx vss vss nmos_lvt l=20n nfin=5 adej={5*ajf} asej={5*ajf} pdej={5*pjf} psej={5*pjf}
-Npma ma mx vdd vdd pmos_lvt l=20n nfin=6 adej={6*ajf} asej={6*ajf} pdej={6*pjf} psej={6*pjf}
+Nnmx mx msb vss vss nmos_lvt l=20n nfin=6 adej={6*ajf} asej={6*ajf} pdej={6*pjf} psej={6*pjf}
+Npmx mx msb vdd vdd pmos_lvt l=20n nfin=7 adej={7*ajf} asej={7*ajf} pdej={7*pjf} psej={7*pjf}
+Nnma ma mx vss vss nmos_lvt l=20n nfin=20 adej={20*ajf} asej={20*ajf} pdej={20*pjf} psej={20*pjf}
+Npma ma mx vdd vdd pmos_lvt l=20n nfin=26 adej={26*ajf} asej={26*ajf} pdej={26*pjf} psej={26*pjf}
 * true line: two more inverters
-Nnmt mt ma vss vss nmos_lvt l=20n nfin=10 adej={10*ajf} asej={10*ajf} pdej={10*pjf} psej={10*pjf}
-Npmt mt ma vdd vdd pmos_lvt l=20n nfin=18 adej={18*ajf} asej={18*ajf} pdej={18*pjf} psej={18*pjf}
-Nnm m mt vss vss nmos_lvt l=20n nfin=28 adej={28*ajf} asej={28*ajf} pdej={28*pjf} psej={28*pjf}
-Npm m mt vdd vdd pmos_lvt l=20n nfin=35 adej={35*ajf} asej={35*ajf} pdej={35*pjf} psej={35*pjf}
+Nnmt mt ma vss vss nmos_lvt l=20n nfin=40 adej={40*ajf} asej={40*ajf} pdej={40*pjf} psej={40*pjf}
+Npmt mt ma vdd vdd pmos_lvt l=20n nfin=70 adej={70*ajf} asej={70*ajf} pdej={70*pjf} psej={70*pjf}
+Nnm m mt vss vss nmos_lvt l=20n nfin=110 adej={110*ajf} asej={110*ajf} pdej={110*pjf} psej={110*pjf}
+Npm m mt vdd vdd pmos_lvt l=20n nfin=140 adej={140*ajf} asej={140*ajf} pdej={140*pjf} psej={140*pjf}
 * complement line: the pass gate stands in for one inverter delay so both lines cross together
-Nnmg mg vdd ma vss nmos_lvt l=20n nfin=8 adej={8*ajf} asej={8*ajf} pdej={8*pjf} psej={8*pjf}
-Npmg mg vss ma vdd pmos_lvt l=20n nfin=8 adej={8*ajf} asej={8*ajf} pdej={8*pjf} psej={8*pjf}
-Nnmb mb mg vss vss nmos_lvt l=20n nfin=35 adej={35*ajf} asej={35*ajf} pdej={35*pjf} psej={35*pjf}
-Npmb mb mg vdd vdd pmos_lvt l=20n nfin=35 adej={35*ajf} asej={35*ajf} pdej={35*pjf} psej={35*pjf}
+Nnmg mg vdd ma vss nmos_lvt l=20n nfin=30 adej={30*ajf} asej={30*ajf} pdej={30*pjf} psej={30*pjf}
+Npmg mg vss ma vdd pmos_lvt l=20n nfin=30 adej={30*ajf} asej={30*ajf} pdej={30*pjf} psej={30*pjf}
+Nnmb mb mg vss vss nmos_lvt l=20n nfin=110 adej={110*ajf} asej={110*ajf} pdej={110*pjf} psej={110*pjf}
+Npmb mb mg vdd vdd pmos_lvt l=20n nfin=108 adej={108*ajf} asej={108*ajf} pdej={108*pjf} psej={108*pjf}
+* gate load that brings each msb line to the lsb lines' load, so the two chains can be the same;
+* a little over, so the msb lines cross about 1.5 ps after the lsb lines
+Nnmc vss m vss vss nmos_lvt l=20n nfin=500 adej={500*ajf} asej={500*ajf} pdej={500*pjf} psej={500*pjf}
+Npmc vdd m vdd vdd pmos_lvt l=20n nfin=500 adej={500*ajf} asej={500*ajf} pdej={500*pjf} psej={500*pjf}
+Nnmbc vss mb vss vss nmos_lvt l=20n nfin=500 adej={500*ajf} asej={500*ajf} pdej={500*pjf} psej={500*pjf}
+Npmbc vdd mb vdd vdd pmos_lvt l=20n nfin=500 adej={500*ajf} asej={500*ajf} pdej={500*pjf} psej={500*pjf}
 
 * legs: lsb is the inner select everywhere, the pull-down legs take the pull-down codes
 xpu0 l lb m mb pu0_0 pu1_0 pu2_0 pu3_0 pad vdd vss tx_leg weight=1

@@ -162,10 +162,11 @@ LEG = {
     },
 }
 
-# select-line drivers in cells/tx_driver.sp, fins (n, p) by stage; m is the msb chain, l the lsb chain
+# select-line drivers in cells/tx_driver.sp, fins (n, p) by stage; m is the msb chain, l the lsb chain,
+# c and bc are the dummy gate loads on m and mb
 CHAIN = {
-    "l": {"x": (6, 8), "a": (20, 26), "t": (40, 70), "g": (30, 30), "": (110, 140), "b": (110, 123)},
-    "m": {"x": (2, 2), "a": (5, 6), "t": (10, 18), "g": (8, 8), "": (28, 35), "b": (35, 35)},
+    "l": {"x": (6, 7), "a": (20, 26), "t": (40, 70), "g": (30, 30), "": (110, 140), "b": (110, 108)},
+    "m": {"x": (6, 7), "a": (20, 26), "t": (40, 70), "g": (30, 30), "": (110, 140), "b": (110, 108), "c": (500, 500), "bc": (500, 500)},
 }
 
 
@@ -195,32 +196,22 @@ def parse_fins(text):
 
 
 def found():
-    """Sizes as the cells give them. tx_leg.sp holds the pull-up leg tx_leg and the pull-down leg tx_leg_down,
-    and a device that both carry alike is the shared gating."""
+    """Sizes as the cells give them: tx_leg is the pull-up leg, tx_leg_down the pull-down leg."""
     sizes, resistors = {}, {}
     for cell in ("tx_leg", "tx_driver"):
-        branches, branch = {"": {}, "up": {}, "down": {}}, ""
+        branch = ""
         for line in (CELLS / f"{cell}.sp").read_text().splitlines():
             words = line.split()
             if not words:
                 continue
             if cell == "tx_leg" and words[0].lower() == ".subckt":
                 branch = "down" if words[1] == "tx_leg_down" else "up"
-            elif words[0].lower() == ".ends":
-                branch = ""
             elif words[0][0] in "Nn":
                 fins = re.search(r"\bnfin=(\S+)", line)
-                branches[branch][words[0]] = parse_fins(fins[1])
+                sizes[(cell, branch, words[0])] = parse_fins(fins[1])
             elif words[0].lower() == "rs":
                 value = re.fullmatch(r"\{(\d+)\*rscale/weight\}", words[3])
                 resistors[branch] = int(value[1]) if value else words[3]
-        up, down = branches["up"], branches["down"]
-        shared = {name for name in up if name in down and up[name] == down[name]}
-        for name in shared:
-            sizes[(cell, "", name)] = up[name]
-        for branch in ("up", "down"):
-            sizes |= {(cell, branch, name): fins for name, fins in branches[branch].items() if name not in shared}
-        sizes |= {(cell, "", name): fins for name, fins in branches[""].items()}
     return sizes, resistors
 
 

@@ -24,9 +24,8 @@ rin d4 in 25
 cin in 0 200f
 vin_meas in in_pin 0
 
-* fast step for the sampling window: two kit inverters into 70 kOhm. Section 2 raises the pad resistor
-* to 1 kOhm and takes the pad capacitance out, so the step at the pin is vdd/71 behind 1 kOhm.
-* Open (1 TOhm) outside section 2.
+* fast step for the sampling window: two kit inverters into 1750 Ohm, against the 25 Ohm pad resistor
+* with the pad capacitance out, a step of about 1/70 of the inverter swing. Open (1 TOhm) outside section 2.
 vstep step_src 0 pulse(0 {vdd} 1n 15p 15p 2n 4n)
 rstep step_src step_a 50
 xstep_a 0 vdd step_a step_b INVx8_ASAP7_75t_R
@@ -201,8 +200,7 @@ while r < 3
   destroy all
 
   * section 2: the step path in, the pad capacitance out, a low history bit before the second edge
-  alter rdiv = 70k
-  alter rin = 1k
+  alter rdiv = 1750
   alter cin = 1e-18
   alter @vpre[pulse] = [ -0.05 0 150p 20p 20p 1n 2n ]
   alter @vstep[pulse] = [ 0 $&vddc 1n 15p 15p 2n 4n ]
@@ -222,9 +220,15 @@ while r < 3
     destroy all
     let k = k + 1
   end
+  let step_size = 0
   let after_low = (lo + hi)/2
-  * the step in units of the bisected offset
-  let step_size = $&vddc/70
+  * the step in units of the bisected offset, from the inverter's levels into 1750 Ohm
+  alter @vstep[pulse] = [ 0 $&vddc 100p 15p 15p 2n 4n ]
+  tran 1p 340p
+  meas tran swing_lo find v(step_c) at=90p
+  meas tran swing_hi find v(step_c) at=330p
+  let step_size = (swing_hi - swing_lo)*25/1750
+  destroy all
 
   * steps from frac*step below the threshold to (1 - frac)*step above, frac = 0.9, 0.5 and 0.1
   let crossing = vector(3)
@@ -286,7 +290,6 @@ while r < 3
     print sample_offset_ref3_ps
   end
   alter rdiv = 1e12
-  alter rin = 25
   alter cin = 200f
   alter @vpre[pulse] = [ 0 0 150p 20p 20p 1n 2n ]
   alter @vstep[pulse] = [ 0 $&vddc 1n 15p 15p 2n 4n ]

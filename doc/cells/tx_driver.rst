@@ -16,8 +16,10 @@ Unit leg and resistor split
 ---------------------------
 
 A weight-w leg is w unit legs: every device's fin count is multiplied by the weight and the series
-resistor is divided by it, so the simulator sees twelve leg instances. The unit leg was sized by
-``sizing/tx_driver.py`` from the triode tables.
+resistor is divided by it, so the simulator sees twelve leg instances. ``cells/tx_leg.sp`` holds the
+pull-up leg ``tx_leg`` and the pull-down leg ``tx_leg_down``, which have the same kind of selector and
+differ in its size, the predriver and the switch (see doc/failures/driver-leg-conditional.rst for why
+they are two subcircuits). The unit leg was sized by ``sizing/tx_driver.py`` from the triode tables.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +62,8 @@ The code bits are static, so each leg selects among its four bits the way a look
 (the inner select) passes d0/d1 and d2/d3 onto two internal nodes, and msb (the outer select) passes
 one of those to the predriver. Every leg uses lsb as the inner select. An inner transition has to
 charge the internal node as well, which makes it about 2 ps slower than an outer one, so the msb lines
-are built to arrive about 2 ps after the lsb lines and the two kinds of transition line up at the
-switch gates. The selector passes the code bit itself, so the pull-down leg follows it with two
+are made to arrive about 1.5 ps after the lsb lines, which brings the two kinds of transition together
+at the switch gates. The selector passes the code bit itself, so the pull-down leg follows it with two
 inverters and the pull-up leg with one (its switch is on with the gate low). The pull-down selector is
 larger to make up for the extra stage.
 
@@ -77,21 +79,24 @@ Select lines
 tx_driver buffers msb and lsb itself. Each input goes through a small inverter and a second stage,
 then splits: two more inverters drive the true line, and a pass gate that stands in for one inverter
 delay feeds the inverter that drives the complement line. The lsb lines load four selector gates a leg
-and the msb lines two, so the lsb chain is about four times the size of the msb chain. Both inputs stay
-well under 1.5 fF.
+and the msb lines two, about 62 fF against 18 fF. Rather than scale the msb chain down, which left it
+sensitive to the fixed wire load and let the msb and lsb lines drift apart over the corners, both chains
+are the same and each msb line carries a dummy gate load (500 nmos and 500 pmos fins) that makes up the
+difference with a little to spare. That puts the msb lines about 1.5 ps behind the lsb lines at every
+corner. Both inputs take about 0.75 fF.
 
 Ports and parameters
 --------------------
 
-.. list-table:: tx_leg
+.. list-table:: tx_leg (pull-up) and tx_leg_down (pull-down)
    :header-rows: 1
 
    * - port or parameter
      - meaning
    * - inner, innerb
-     - inner select and its complement (lsb lines)
+     - inner select and its complement (the lsb lines l, lb)
    * - outer, outerb
-     - outer select and its complement (msb lines)
+     - outer select and its complement (the msb lines m, mb)
    * - d0 to d3
      - the leg's code bit for levels 0 to 3, static, 1 = leg on
    * - pad
@@ -99,13 +104,15 @@ Ports and parameters
    * - vdd, vss
      - supplies
    * - weight
-     - 1, 2, 4, 8, 16 or 32; scales every fin count and divides the resistor
-   * - up
-     - 1 for a pull-up leg (pmos switch to vdd), 0 for a pull-down leg (nmos switch to vss)
+     - 1, 2, 4, 8, 16 or 32; multiplies every fin count and divides the resistor
+   * - ajf, pjf
+     - junction area and perimeter of one fin, left at their defaults
 
 tx_driver has the ports ``msb lsb pu0_0 ... pu3_5 pd0_0 ... pd3_5 pad vdd vss``: the 24 pull-up bits
-level-major with bit 0 the weight-1 leg, then the 24 pull-down bits, then the pad. It contains 216
-transistors: 90 in the pull-up legs, 102 in the pull-down legs and 24 in the select-line drivers.
+level-major with bit 0 the weight-1 leg, then the 24 pull-down bits, then the pad. Leg xpu{b} takes
+pu0_b to pu3_b on d0 to d3 and xpd{b} takes pd0_b to pd3_b. tx_driver contains 220 transistors: 90 in
+the pull-up legs (15 each), 102 in the pull-down legs (17 each), 24 in the select-line drivers and
+4 dummy loads.
 
 Codes
 -----
