@@ -420,7 +420,7 @@ def report():
     print("  (n, p) = fins per weight and extra fins; the extra fins carry the 0.15 fF wire of a weight-1 leg")
     legs = sum(len(devices) + 1 for devices in LEG.values()) * 6
     chains = sum(2 * len(stages) for stages in CHAIN.values())
-    print(f"\ndevices: {legs} in the legs, {chains} in the select-line drivers, {legs + chains} in tx_driver")
+    print(f"\ndevices: {legs} in the legs, {chains} in the select-line drivers and their dummy loads, {legs + chains} in tx_driver")
 
 
 def main():

@@ -221,6 +221,8 @@ while r < 3
     let k = k + 1
   end
   let step_size = 0
+  let edge_10 = 0
+  let edge_90 = 0
   let after_low = (lo + hi)/2
   * the step in units of the bisected offset, from the inverter's levels into 1750 Ohm
   alter @vstep[pulse] = [ 0 $&vddc 100p 15p 15p 2n 4n ]
@@ -228,6 +230,8 @@ while r < 3
   meas tran swing_lo find v(step_c) at=90p
   meas tran swing_hi find v(step_c) at=330p
   let step_size = (swing_hi - swing_lo)*25/1750
+  let edge_10 = swing_lo + 0.1*(swing_hi - swing_lo)
+  let edge_90 = swing_lo + 0.9*(swing_hi - swing_lo)
   destroy all
 
   * steps from frac*step below the threshold to (1 - frac)*step above, frac = 0.9, 0.5 and 0.1
@@ -255,8 +259,8 @@ while r < 3
       end
       let crossing[f] = (tstep - tclk)*1e12
       if f = 1
-        meas tran edge_a when v(step_c)=$&lo_level rise=1
-        meas tran edge_b when v(step_c)=$&hi_level rise=1
+        meas tran edge_a when v(step_c)=$&edge_10 rise=1
+        meas tran edge_b when v(step_c)=$&edge_90 rise=1
         let step_edge = (edge_b - edge_a)*1e12
       end
       destroy all

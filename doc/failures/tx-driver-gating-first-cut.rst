@@ -15,4 +15,4 @@ both signs. The weight-1 legs were up to 3 ps slower again from the fixed 0.15 f
 The fix was to make lsb the inner select on every leg, to let the msb lines arrive about 2 ps after the
 lsb lines so the two kinds of transition meet, to size the selectors and predrivers per weight with a
 constant that carries the wire, and to rebuild the select-line drivers with four stages and a pass gate
-sized to one inverter delay. The remaining spread is recorded in tx-driver-gating-skew.rst.
+sized to one inverter delay. The remaining spread is in the note "Switch-gate delay spread over its limit".
