@@ -19,4 +19,4 @@ The cell has 33 transistors. The reasons for each size are in ``cells/slicer.sp`
 ``benches/blocks/slicer_offset.sp`` and ``benches/blocks/slicer_timing.sp``.
 
 In the lane bench's trim search at each corner (the sign-off run of the README), the six slicers at their
-trained thresholds came to trims of +1 or +2 steps, so the systematic offset of the cell is a few millivolts.
+trained thresholds came to trims of 0 to +2 steps, so the systematic offset of the cell is a few millivolts.
