@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all venv tables lane lane-behavioural blocks eye-plot test sizing-check channel-check pending clean
+.PHONY: all venv tables lane lane-behavioural blocks eye-plot test sizing-check channel-check pending clean model model-test
 
 all: test
 
@@ -38,9 +38,36 @@ sizing-check: venv
 channel-check: venv
 	$(PYTHON) channel/make_channel.py --check
 
+# lane model
+CXX ?= g++
+MODEL_FLAGS = -O2 -std=c++17 -fPIC -Wall -Wextra -Imodel/include -Imodel/src
+MODEL_SOURCES = $(filter-out model/src/ami.cpp,$(wildcard model/src/*.cpp))
+MODEL_HEADERS = $(wildcard model/include/*.h model/src/*.h)
+MODEL_LIBRARIES = build/model/libbreakoutdq_model.so build/model/libbreakoutdq_ami_tx.so build/model/libbreakoutdq_ami_rx.so
+
+model: $(MODEL_LIBRARIES)
+
+build/model/.compiler:
+	@command -v $(CXX) >/dev/null || { echo "model: $(CXX) is not on PATH" >&2; exit 1; }
+	mkdir -p build/model && touch $@
+
+build/model/libbreakoutdq_model.so: $(MODEL_SOURCES) $(MODEL_HEADERS) build/model/.compiler
+	$(CXX) $(MODEL_FLAGS) -shared -o $@ $(MODEL_SOURCES)
+
+build/model/libbreakoutdq_ami_%.so: model/src/ami.cpp build/model/.compiler
+	$(CXX) $(MODEL_FLAGS) -DBDQ_AMI_SIDE=$* -shared -o $@ $<
+
+build/model/test_model: model/tests/test_model.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) build/model/.compiler
+	$(CXX) $(MODEL_FLAGS) -o $@ model/tests/test_model.cpp $(MODEL_SOURCES)
+
+model-test: venv model build/model/test_model
+	build/model/test_model build/model/test-cases
+	$(PYTHON) tests/cases/make_model_params.py --check
+
 # what CI runs
 test: venv
 	mkdir -p build
+	$(MAKE) model-test
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) sizing-check channel-check
 	$(SIGNOFF) run signoff/breakoutdq.toml
