@@ -190,7 +190,14 @@ def test_zq_replica_b_is_the_unloaded_balance(steady, params):
 def test_zq_pull_up_search_crosses_where_the_tables_say(model, params):
     # every earlier decision was 0, so the hysteresis holds the reference half its width higher
     reference = params["zq"]["refs_v"][2] + params["zq"]["hysteresis_v"] / 2
-    expected = next(code for code in range(256) if balance(params, code, 0, params["zq"]["r_zq_ohm"]) > reference)
+    low, high = 0, 255
+    while low < high:
+        middle = (low + high) // 2
+        if balance(params, middle, 0, params["zq"]["r_zq_ohm"]) > reference:
+            high = middle
+        else:
+            low = middle + 1
+    expected = low
     decisions = [model.zq_compare(code, 0, 0, 0, 0, 2, 0) for code in range(256)]
     first_high = decisions.index(1)
     assert all(decisions[first_high:]) and not any(decisions[:first_high])
@@ -225,6 +232,41 @@ def test_prbs_decodes_error_free_at_a_centred_strobe(model):
     assert thermo.shape == (symbols.size, 3)
     assert np.all(thermo.sum(axis=1) == symbols)
     assert np.all(np.diff(thermo.astype(int), axis=1) <= 0)
+
+
+def test_decisions_do_not_depend_on_how_the_stream_is_cut(params):
+    symbols = np.tile(prbs_symbols(), 2)
+    with Model(PARAMS) as whole, Model(PARAMS) as pieces:
+        for opened in (whole, pieces):
+            trained(opened, strobe=9)
+        at_once = whole.rx_run(symbols)
+        in_words = np.concatenate([pieces.rx_run(symbols[start:start + 8]) for start in range(0, symbols.size, 8)])
+    assert np.array_equal(at_once, in_words)
+
+
+def test_decisions_are_the_waveform_at_the_sampling_instants(params):
+    # sampling instant = boundary + clock arrival of the interleave + strobe delay + clock-to-sample, averaged
+    # over the aperture; the stream's neighbours equal the whole sequence's after 127 - 43 symbols
+    symbols = np.tile(prbs_symbols(), 3)
+    ui, dt = params["ui_s"], params["dt_s"]
+    strobe, refs = 11, [17, 33, 50]
+    with Model(PARAMS) as opened:
+        opened.rx_set(strobe, refs, [0] * 6)
+        opened.advance(1e-6)
+        thermo = opened.rx_run(symbols)
+        wave = opened.waveform(symbols, int((symbols.size + 10) * ui / dt))
+    clock, slicer = params["clock"], params["slicer"]
+    index = np.arange(symbols.size)
+    instant = (index * ui + np.array(clock["arrival_s"])[index % 2] + clock["strobe_delay_s"][strobe]
+               - clock["strobe_delay_s"][0] + slicer["clk_to_sample_s"])
+    offsets = np.linspace(-0.5, 0.5, int(np.ceil(slicer["aperture_s"] / dt)) + 1) * slicer["aperture_s"]
+    t = np.arange(wave.size) * dt
+    sample = np.mean([np.interp(instant + offset, t, wave) for offset in offsets], axis=0)
+    taps = np.array([params["ladder"]["taps_v"][k][refs[k]] for k in range(3)])
+    expected = sample[:, None] > taps[None, :]
+    clear = np.all(np.abs(sample[:, None] - taps[None, :]) > 1e-6, axis=1)
+    assert np.array_equal(thermo[127:][clear[127:]], expected[127:][clear[127:]])
+    assert clear[127:].mean() > 0.95
 
 
 def test_prbs_fails_half_a_ui_away(model):

@@ -98,6 +98,31 @@ size_t argmax(const std::vector<double> &values)
 
 }
 
+size_t pulse_centre(const Model &model, double step)
+{
+    const Channel &channel = model.channel;
+    const double ui = model.p.ui_s;
+    size_t phases = static_cast<size_t>(std::ceil(channel.span() / step));
+    auto pulse = [&](size_t q) {
+        double lowest = infinity;
+        for (int k = 0; k < thresholds; ++k)
+            lowest = std::min(lowest, channel.transition(k, k + 1, q * step) - channel.transition(k, k + 1, q * step - ui));
+        return lowest;
+    };
+    std::vector<double> height(phases);
+    for (size_t q = 0; q < phases; ++q)
+        height[q] = pulse(q);
+    size_t centre = argmax(height);
+
+    // a flat top, as of an ideal channel, is centred on its middle
+    size_t start = centre, end = centre;
+    while (start > 0 && height[start - 1] >= height[centre] - 1e-12)
+        --start;
+    while (end + 1 < phases && height[end + 1] >= height[centre] - 1e-12)
+        ++end;
+    return (start + end) / 2;
+}
+
 double opening_width(const std::vector<double> &opening, size_t best)
 {
     if (opening.empty() || opening[best] <= 0)
@@ -186,8 +211,15 @@ Eyes sequence_eye(const Model &model, const Symbols &symbols)
 Eyes peak_distortion(const Model &model)
 {
     Terms terms{model, model.level_scale};
-    const double dt = model.p.dt_s;
-    size_t phases = static_cast<size_t>(std::ceil(model.channel.span() / dt));
+    const double dt = std::min(model.p.dt_s, model.p.ui_s / 64);
+    const double ui = model.p.ui_s;
+
+    // one and a half UI either side of the pulse holds the whole eye
+    long centre = pulse_centre(model, dt);
+    long reach = static_cast<long>(std::ceil(1.5 * ui / dt));
+    long first = std::max<long>(0, centre - reach);
+    long last = std::min<long>(static_cast<long>(std::ceil(model.channel.span() / dt)) - 1, centre + reach);
+    size_t phases = last - first + 1;
 
     std::array<std::vector<double>, thresholds> upper, lower;
     for (int k = 0; k < thresholds; ++k) {
@@ -195,7 +227,7 @@ Eyes peak_distortion(const Model &model)
         lower[k].resize(phases);
     }
     for (size_t q = 0; q < phases; ++q) {
-        double phase = q * dt;
+        double phase = (first + q) * dt;
         // two neighbours, each free to take its own worst sequence
         double crosstalk_low = 2 * neighbour_extreme(terms, model, phase, false);
         double crosstalk_high = 2 * neighbour_extreme(terms, model, phase, true);

@@ -23,6 +23,15 @@ struct Density {
 
     bool empty() const { return last < first; }
 
+    // zero only what was written, since the grid is long and mostly empty
+    void reset()
+    {
+        if (!empty())
+            std::fill(weight.begin() + first, weight.begin() + last + 1, 0.0);
+        first = 0;
+        last = -1;
+    }
+
     void add(long index, double w)
     {
         if (w == 0)
@@ -65,19 +74,26 @@ struct Chain {
 
 class Statistics {
 public:
-    Statistics(size_t size, long zero, double bin) : size(size), zero(zero), bin(bin) {}
-
-    // density of the chain's value, given the symbol at index 0 when cursor >= 0
-    Density value(const Chain &chain, int cursor) const
+    Statistics(size_t size, long zero, double bin) : size(size), zero(zero), bin(bin)
     {
-        const double negligible = bin / 100;
-        std::array<Density, levels> state;
         for (int s = 0; s < levels; ++s) {
             state[s] = Density(size);
-            if (chain.first_symbol == 0 && cursor >= 0)
-                state[s].add(zero, s == cursor ? 1.0 : 0.0);
-            else
+            next[s] = Density(size);
+        }
+    }
+
+    // density of the chain's value, given the symbol at index 0 when cursor >= 0
+    void value(const Chain &chain, int cursor, Density &out)
+    {
+        const double negligible = bin / 100;
+        for (int s = 0; s < levels; ++s) {
+            state[s].reset();
+            if (chain.first_symbol == 0 && cursor >= 0) {
+                if (s == cursor)
+                    state[s].add(zero, 1.0);
+            } else {
                 state[s].add(zero, 0.25);
+            }
         }
 
         for (long n = chain.first_symbol + 1; n <= chain.last_symbol; ++n) {
@@ -90,15 +106,13 @@ public:
                     largest = std::max(largest, std::fabs(term[before][s]));
                 }
 
-            std::array<Density, levels> next;
             for (int s = 0; s < levels; ++s)
-                next[s] = Density(size);
+                next[s].reset();
             if (largest < negligible && !fixed) {
-                Density mixed(size);
                 for (int before = 0; before < levels; ++before)
-                    state[before].shift_into(mixed, 0, 0.25);
-                for (int s = 0; s < levels; ++s)
-                    next[s] = mixed;
+                    state[before].shift_into(next[0], 0, 0.25);
+                for (int s = 1; s < levels; ++s)
+                    next[0].shift_into(next[s], 0, 1.0);
             } else {
                 for (int s = 0; s < levels; ++s) {
                     if (fixed && s != cursor)
@@ -108,19 +122,19 @@ public:
                         state[before].shift_into(next[s], std::lround(term[before][s] / bin), chance);
                 }
             }
-            state = std::move(next);
+            std::swap(state, next);
         }
 
-        Density out(size);
+        out.reset();
         for (int s = 0; s < levels; ++s)
             state[s].shift_into(out, std::lround(chain.end(s) / bin), 1.0);
-        return out;
     }
 
 private:
     size_t size;
     long zero;
     double bin;
+    std::array<Density, levels> state, next;
 };
 
 double tail(double x, double sigma)
@@ -150,28 +164,7 @@ Margin statistical_margin(const Model &model, double ber, double noise_rms_v, do
 
     // phases around the tallest single-symbol pulse, widened for the jitter
     size_t span_phases = static_cast<size_t>(std::ceil(channel.span() / step));
-    size_t centre = 0;
-    double tallest = -1e9;
-    auto pulse = [&](size_t q) {
-        double worst = 1e9;
-        for (int k = 0; k < thresholds; ++k)
-            worst = std::min(worst, channel.transition(k, k + 1, q * step) - channel.transition(k, k + 1, q * step - ui));
-        return worst;
-    };
-    for (size_t q = 0; q < span_phases; ++q) {
-        double worst = pulse(q);
-        if (worst > tallest) {
-            tallest = worst;
-            centre = q;
-        }
-    }
-    // a flat top, as of an ideal channel, is centred on its middle
-    size_t plateau_start = centre, plateau_end = centre;
-    while (plateau_start > 0 && pulse(plateau_start - 1) >= tallest - 1e-12)
-        --plateau_start;
-    while (plateau_end + 1 < span_phases && pulse(plateau_end + 1) >= tallest - 1e-12)
-        ++plateau_end;
-    centre = (plateau_start + plateau_end) / 2;
+    size_t centre = pulse_centre(model, step);
 
     long jitter_reach = jitter_rms_s > step / 4 ? static_cast<long>(std::ceil(8 * jitter_rms_s / step)) : 0;
     long reach = static_cast<long>(std::ceil(ui / step)) + jitter_reach;
@@ -198,6 +191,8 @@ Margin statistical_margin(const Model &model, double ber, double noise_rms_v, do
     for (int k = 0; k < thresholds; ++k)
         rate[k].assign(phases, std::vector<double>(to - from + 1, 0.0));
 
+    Density one(size), both(size), alone(size), total(size);
+    std::vector<double> cumulative(size + 1, 0.0);
     for (size_t q = 0; q < phases; ++q) {
         double phase = (first_phase + q) * step;
         long settled = static_cast<long>(std::floor((phase - channel.span()) / ui));
@@ -229,18 +224,17 @@ Margin statistical_margin(const Model &model, double ber, double noise_rms_v, do
                         [&](int s) { return crosstalk_end * s / 3.0; }};
 
         // two neighbours, independent of the victim and of each other
-        Density one = statistics.value(neighbour, -1);
-        Density both(size);
+        statistics.value(neighbour, -1, one);
+        both.reset();
         one.convolve_into(both, one, zero);
 
         for (int cursor = 0; cursor < levels; ++cursor) {
-            Density alone = statistics.value(victim, cursor);
-            Density total(size);
+            statistics.value(victim, cursor, alone);
+            total.reset();
             alone.convolve_into(total, both, zero);
 
             // chance that the sample lands above and below each threshold bin
             std::vector<double> above(to - from + 1), below(to - from + 1);
-            std::vector<double> cumulative(size + 1, 0.0);
             for (size_t i = 0; i < size; ++i)
                 cumulative[i + 1] = cumulative[i] + total.weight[i];
             for (long t = from; t <= to; ++t) {
