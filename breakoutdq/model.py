@@ -191,3 +191,36 @@ class Model:
         margin, height = ctypes.c_double(), ctypes.c_double()
         self._call("bdq_margin", ber, noise_rms_v, jitter_rms_s, ctypes.byref(margin), ctypes.byref(height))
         return margin.value, height.value
+
+
+def main():
+    import argparse
+    import time
+
+    from . import prbs
+
+    parser = argparse.ArgumentParser(description="Figures of the lane model on one parameter file.")
+    parser.add_argument("params", help="parameter file of one corner")
+    parser.add_argument("--ber", type=float, default=1e-12)
+    parser.add_argument("--noise", type=float, default=1.5e-3, help="rms noise at the slicer input, V")
+    parser.add_argument("--jitter", type=float, default=1e-12, help="rms jitter of the sampling instant, s")
+    args = parser.parse_args()
+
+    start = time.process_time()
+    with Model(args.params) as model:
+        symbols = prbs.to_symbols(prbs.prbs7(2 * prbs.PERIOD))
+        heights, widths = model.eye(symbols)
+        print(f"prbs7_eye_height_mv = {1e3 * heights.min():.2f}  ({', '.join(f'{1e3 * h:.2f}' for h in heights)})")
+        print(f"prbs7_eye_width_ui = {widths.min():.3f}  ({', '.join(f'{w:.3f}' for w in widths)})")
+        heights, widths = model.peak_distortion()
+        print(f"peak_distortion_height_mv = {1e3 * heights.min():.2f}  ({', '.join(f'{1e3 * h:.2f}' for h in heights)})")
+        print(f"peak_distortion_width_ui = {widths.min():.3f}  ({', '.join(f'{w:.3f}' for w in widths)})")
+        margin, height = model.margin(args.ber, args.noise, args.jitter)
+        print(f"timing_margin_ui = {margin:.3f}  (estimate at {args.ber:g}, {1e3 * args.noise:g} mV rms noise, "
+              f"{1e12 * args.jitter:g} ps rms jitter)")
+        print(f"statistical_height_mv = {1e3 * height:.2f}")
+    print(f"model_cpu_s = {time.process_time() - start:.2f}")
+
+
+if __name__ == "__main__":
+    main()
