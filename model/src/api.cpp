@@ -180,42 +180,7 @@ int bdq_rx_run(bdq_model *handle, const int *symbols, int count, unsigned char *
     return guarded(handle, [&](bdq::Model &model) {
         bdq::Symbols fresh = read_symbols(symbols, count);
         require(thermo != nullptr, "no output buffer");
-        const double ui = model.p.ui_s;
-
-        // neighbours send the victim's PRBS7 delayed, which is the same as ahead by their shift
-        long first = model.stream.size();
-        for (uint8_t s : fresh) {
-            long index = model.stream.size();
-            model.stream.push_back(s);
-            for (int which = 0; which < 2; ++which) {
-                long source = index + model.p.shifts[which] - 127;
-                uint8_t value = source >= 0 ? model.stream[source] : 0;
-                (which ? model.stream_second : model.stream_first).push_back(value);
-            }
-        }
-        model.stream_origin_s = model.now_s - first * ui;
-
-        // The aperture is a moving average, taken at the sample step.
-        double aperture = model.p.slicer.aperture_s;
-        int points = aperture > 0 ? std::max(2, static_cast<int>(std::ceil(aperture / model.p.dt_s)) + 1) : 1;
-        double noise = std::hypot(model.p.slicer.noise_v, model.noise_rms_v);
-        for (int j = 0; j < count; ++j) {
-            long index = first + j;
-            double instant = model.sampling_instant(index) + model.gaussian(model.jitter_rms_s);
-            double sum = 0.0;
-            for (int a = 0; a < points; ++a) {
-                double offset = points > 1 ? aperture * (static_cast<double>(a) / (points - 1) - 0.5) : 0.0;
-                sum += model.stream_at(instant + offset);
-            }
-            double sample = sum / points;
-            int interleave = index % 2;
-            for (int k = 0; k < bdq::thresholds; ++k) {
-                int slicer = 3 * interleave + k;
-                double level = model.threshold(slicer, model.stream_origin_s + instant);
-                thermo[3 * j + k] = sample + model.gaussian(noise) > level ? 1 : 0;
-            }
-        }
-        model.now_s += count * ui;
+        model.receive(fresh, thermo);
         return count;
     });
 }

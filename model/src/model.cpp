@@ -288,8 +288,56 @@ double Model::sampling_instant(long index) const
 
 double Model::stream_at(double t) const
 {
-    return received(channel.victim(stream, t),
-                    channel.neighbour(stream_first, t) + channel.neighbour(stream_second, t));
+    double local = t - stream_base * p.ui_s;
+    return received(channel.victim(stream, local),
+                    channel.neighbour(stream_first, local) + channel.neighbour(stream_second, local));
+}
+
+void Model::receive(const Symbols &fresh, unsigned char *thermo)
+{
+    const double ui = p.ui_s;
+
+    // neighbours send the victim's PRBS7 delayed, which is the same as ahead by their shift
+    long first = stream_base + static_cast<long>(stream.size());
+    for (uint8_t s : fresh) {
+        long index = stream_base + static_cast<long>(stream.size());
+        stream.push_back(s);
+        for (int which = 0; which < 2; ++which) {
+            long source = index + p.shifts[which] - prbs7_period - stream_base;
+            (which ? stream_second : stream_first).push_back(source >= 0 ? stream[source] : 0);
+        }
+    }
+    stream_origin_s = now_s - first * ui;
+
+    // The aperture is a moving average, taken at the sample step.
+    double aperture = p.slicer.aperture_s;
+    int points = aperture > 0 ? std::max(2, static_cast<int>(std::ceil(aperture / p.dt_s)) + 1) : 1;
+    double noise = std::hypot(p.slicer.noise_v, noise_rms_v);
+    for (size_t j = 0; j < fresh.size(); ++j) {
+        long index = first + static_cast<long>(j);
+        double instant = sampling_instant(index) + gaussian(jitter_rms_s);
+        double sum = 0.0;
+        for (int a = 0; a < points; ++a) {
+            double offset = points > 1 ? aperture * (static_cast<double>(a) / (points - 1) - 0.5) : 0.0;
+            sum += stream_at(instant + offset);
+        }
+        double sample = sum / points;
+        int interleave = index % 2;
+        for (int k = 0; k < thresholds; ++k) {
+            int slicer = 3 * interleave + k;
+            thermo[3 * j + k] = sample + gaussian(noise) > threshold(slicer, stream_origin_s + instant) ? 1 : 0;
+        }
+    }
+    now_s += fresh.size() * ui;
+
+    // Drop history that every later sample has settled past, and keep a PRBS7 period for the neighbours.
+    size_t keep = static_cast<size_t>(std::ceil(channel.span() / ui)) + prbs7_period + 64;
+    if (stream.size() > keep + 4096) {
+        size_t drop = stream.size() - keep;
+        for (Symbols *history : {&stream, &stream_first, &stream_second})
+            history->erase(history->begin(), history->begin() + drop);
+        stream_base += static_cast<long>(drop);
+    }
 }
 
 }

@@ -113,10 +113,12 @@ public:
     std::array<Tap, thresholds> taps;
     std::array<int, slicers> trims{};
     Symbols stream, stream_first, stream_second;
+    long stream_base = 0;
     double stream_origin_s = 0.0;
     double sampling_instant(long index) const;
     double driver_gain = 1.0;
     double stream_at(double t) const;
+    void receive(const Symbols &fresh, unsigned char *thermo);
     double threshold(int slicer, double time) const;
     double slicer_offset(int slicer, int trim) const;
 };

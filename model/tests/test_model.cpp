@@ -534,6 +534,45 @@ void test_slicer_timing()
     bdq_close(model);
 }
 
+void test_long_stream_in_words()
+{
+    // a long stream cut into 8-symbol words, with old history dropped, decides as one call does
+    Case c;
+    c.ui_samples = 40;
+    c.shape = [](int j) { return 1 - std::exp(-j / 8.0); };
+    c.crosstalk = [](int j) { return j < 60 ? -0.01 * std::sin(j / 19.0) : -0.01 * std::sin(60 / 19.0); };
+    c.arrival = 35e-12;
+    bdq_model *whole = open_case(c, "stream_whole");
+    bdq_model *words = open_case(c, "stream_words");
+    if (!whole || !words)
+        return;
+    int refs[3] = {10, 30, 50};
+    int trims[6] = {0, 0, 0, 0, 0, 0};
+    for (bdq_model *model : {whole, words}) {
+        bdq_rx_set(model, 0, refs, trims);
+        bdq_advance(model, 1e-6);
+    }
+    std::vector<int> symbols;
+    unsigned state = 3;
+    for (int i = 0; i < 12000; ++i) {
+        state = state * 1103515245u + 12345u;
+        symbols.push_back((state >> 16) & 3);
+    }
+    std::vector<unsigned char> at_once(3 * symbols.size()), in_words(3 * symbols.size());
+    bdq_rx_run(whole, symbols.data(), symbols.size(), at_once.data());
+    for (size_t start = 0; start < symbols.size(); start += 8)
+        bdq_rx_run(words, symbols.data() + start, 8, in_words.data() + 3 * start);
+    int differ = 0, errors = 0;
+    for (size_t i = 0; i < at_once.size(); ++i)
+        differ += at_once[i] != in_words[i];
+    for (size_t i = 0; i < symbols.size(); ++i)
+        errors += at_once[3 * i] + at_once[3 * i + 1] + at_once[3 * i + 2] != symbols[i];
+    check(differ == 0, "stream: words and one call agree (" + std::to_string(differ) + " differ)");
+    check(errors == 0, "stream: decodes without error (" + std::to_string(errors) + " errors)");
+    bdq_close(whole);
+    bdq_close(words);
+}
+
 void test_slicer_offsets_and_knobs()
 {
     Case c;
@@ -642,6 +681,7 @@ int main(int argc, char **argv)
     test_ladder_settling();
     test_ladder_through_decisions();
     test_slicer_timing();
+    test_long_stream_in_words();
     test_slicer_offsets_and_knobs();
     test_tx_codes_move_levels();
     test_bad_files();
