@@ -60,10 +60,12 @@ def load(path=None):
 
 
 def _ints(values, name, length=None):
-    array = np.ascontiguousarray(values, dtype=np.intc)
-    if array.ndim != 1 or (length is not None and array.size != length):
-        raise ValueError(f"{name}: expected {length or 'a 1-D array of'} integers, got shape {array.shape}")
-    return array
+    given = np.asarray(values)
+    if given.ndim != 1 or (length is not None and given.size != length):
+        raise ValueError(f"{name}: expected {length or 'a 1-D array of'} integers, got shape {given.shape}")
+    if given.dtype.kind not in "biu" and not np.all(np.mod(given, 1) == 0):
+        raise ValueError(f"{name}: expected integers, got {given.dtype}")
+    return np.ascontiguousarray(given, dtype=np.intc)
 
 
 def _pointer(array, kind):

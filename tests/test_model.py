@@ -131,6 +131,8 @@ def test_codes_move_the_levels(model, params):
 def test_bad_symbols_fail(model):
     with pytest.raises(ModelError, match="not 0 to 3"):
         model.waveform([0, 1, 4], 100)
+    with pytest.raises(ValueError, match="integers"):
+        model.waveform([0, 1.5, 2], 100)
 
 
 # ZQ

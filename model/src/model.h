@@ -68,6 +68,8 @@ struct Tap {
 class Model {
 public:
     explicit Model(const char *path);
+    Model(const Model &) = delete;
+    Model &operator=(const Model &) = delete;
 
     Parameters p;
     Legs legs;
