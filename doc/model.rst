@@ -95,7 +95,8 @@ under the new codes, and the comparator decides at the end of the cycle:
    cmp = \left[ V_{in} + n > V_{ref}[ref\_sel] + V_{os} + \sigma_{trim}\, trim\, \Delta V_{trim} \pm h/2 \right]
 
 ``+h/2`` applies after a 0 and ``-h/2`` after a 1 (``hysteresis_v``), and ``n`` is Gaussian noise when set.
-``bdq_zq_set_offset`` replaces ``offset_v``. ``bdq_zq_cal(model, ref_sel, trim)`` ties the comparator's input
+The offset is ``offsets_by_ref_v[ref_sel]`` when the file gives one for each tap, and ``offset_v`` otherwise.
+``bdq_zq_set_offset`` replaces it at every tap. ``bdq_zq_cal(model, ref_sel, trim)`` ties the comparator's input
 to its own reference, as ``cal = 1`` does in the cell, so the logic can trim the comparator at each tap. It is
 one cycle like a comparison.
 
@@ -111,7 +112,9 @@ Its sampling instant and threshold are
 
    V_{th} = V_{tap,k}(t_n) + V_{os}[slicer] + \sigma_{trim}\, trim\, \Delta V_{trim}
 
-and the decision is ``mean(v) + n > V_th``, where the mean is taken over the aperture at the sample step.
+and the decision is ``mean(v) + n > V_th ± h/2``, where the mean is taken over the aperture at the sample step
+and the slicer's hysteresis ``h`` (``slicer.hysteresis_v``, 0 when absent) favours its last decision as the ZQ
+comparator's does. ``t_clk→sample`` is ``clk_to_sample_by_interleave_s[n mod 2]`` when the file gives it.
 ``phi`` is the phase knob, ``j_n`` Gaussian jitter (one draw a symbol, shared by its three slicers) and ``n``
 Gaussian noise of ``sqrt(noise_v^2 + knob^2)`` for each decision. All random draws come from one generator
 seeded by ``bdq_set_noise``. A positive trim lowers the threshold in the cell, which the files state as
@@ -267,7 +270,9 @@ ignored, so a file can carry its own notes (the analytic file names its generato
      - reference ladder bench
      - 1 mV + code/64 x VDD/2; 25 ns for every tap, the value at the top of a sub-string
 
-Two optional keys have defaults: ``driver.load_ohm`` (50 Ohm) and ``zq.cycle_s`` (1/750 MHz). The level keys
+Optional keys have defaults: ``driver.load_ohm`` (50 Ohm), ``zq.cycle_s`` (1/750 MHz), ``zq.offsets_by_ref_v``
+(``offset_v`` at every tap), ``slicer.clk_to_sample_by_interleave_s`` (``clk_to_sample_s`` for both) and
+``slicer.hysteresis_v`` (0). The level keys
 (``levels_v``, ``step_v``, ``t0_note``) are read at the top level, or under ``driver`` if a file puts them
 there, but never from both.
 
@@ -320,7 +325,7 @@ What the model leaves out
   times.
 * The first clock periods after a strobe code change, and divider slips. A new strobe code acts at once.
 * A ladder time constant that changes with the code, and slicer kickback on the taps.
-* Slicer metastability, and any slicer memory. Only the ZQ comparator has hysteresis.
+* Slicer metastability. Slicer memory enters only as the hysteresis of the last decision.
 * Jitter other than the Gaussian draw of the phase knob, and noise other than Gaussian.
 * Neighbours other than PRBS7 copies of the victim at their shifts.
 * Equalisation and clock recovery in the AMI models.
@@ -344,7 +349,7 @@ analytic file against independent sums in numpy, the lane's eye measurement and 
      - s
    * - ``make model`` (three libraries)
      - 14.1
-   * - C++ tests (109 checks, binary only)
+   * - C++ tests (124 checks, binary only)
      - 5.9
    * - analytic file check (``make_model_params.py --check``)
      - 2.3

@@ -134,7 +134,7 @@ int bdq_zq_set_offset(bdq_model *handle, double volts)
 {
     return guarded(handle, [&](bdq::Model &model) {
         require(std::isfinite(volts), "offset must be finite");
-        model.zq_offset_v = volts;
+        model.zq_offset_v.fill(volts);
         return 0;
     });
 }
@@ -144,8 +144,7 @@ int bdq_slicer_cal(bdq_model *handle, int slicer, int trim)
     return guarded(handle, [&](bdq::Model &model) {
         require(slicer >= 0 && slicer < bdq::slicers, "slicer must be 0 to 5");
         check_trim(trim);
-        double noise = model.gaussian(std::hypot(model.p.slicer.noise_v, model.noise_rms_v));
-        return noise > model.slicer_offset(slicer, trim) ? 1 : 0;
+        return model.slicer_decide(slicer, 0.0, model.slicer_offset(slicer, trim));
     });
 }
 

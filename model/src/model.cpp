@@ -157,7 +157,7 @@ Model::Model(const char *path) : p(load_parameters(path)), legs(p.zq), channel(p
 {
     pu = p.pu;
     pd = p.pd;
-    zq_offset_v = p.zq.offset_v;
+    zq_offset_v = p.zq.offsets_by_ref_v;
     for (int th = 0; th < thresholds; ++th) {
         taps[th].start_v = taps[th].target_v = p.taps_v[th][0];
         taps[th].tau_s = p.tau_s[th];
@@ -262,7 +262,7 @@ void Model::zq_settle(double until)
 int Model::zq_decide(double input, int ref_sel, int trim)
 {
     double hysteresis = zq_last ? -p.zq.hysteresis_v / 2 : p.zq.hysteresis_v / 2;
-    double reference = p.zq.refs_v[ref_sel] + zq_offset_v + p.zq.trim_sign * trim * p.zq.trim_step_v + hysteresis;
+    double reference = p.zq.refs_v[ref_sel] + zq_offset_v[ref_sel] + p.zq.trim_sign * trim * p.zq.trim_step_v + hysteresis;
     double noise = gaussian(std::hypot(p.slicer.noise_v, noise_rms_v));
     zq_last = input + noise > reference ? 1 : 0;
     return zq_last;
@@ -275,6 +275,15 @@ double Model::slicer_offset(int slicer, int trim) const
     return p.slicer.offset_v[slicer] + p.slicer.trim_sign * trim * p.slicer.trim_step_v;
 }
 
+int Model::slicer_decide(int slicer, double input, double reference)
+{
+    // a slicer with memory favours its last decision
+    double hysteresis = last_decision[slicer] ? -p.slicer.hysteresis_v / 2 : p.slicer.hysteresis_v / 2;
+    double noise = gaussian(std::hypot(p.slicer.noise_v, noise_rms_v));
+    last_decision[slicer] = input + noise > reference + hysteresis ? 1 : 0;
+    return last_decision[slicer];
+}
+
 double Model::threshold(int slicer, double time) const
 {
     return taps[slicer % thresholds].at(time) + slicer_offset(slicer, trims[slicer]);
@@ -283,7 +292,7 @@ double Model::threshold(int slicer, double time) const
 double Model::sampling_instant(long index) const
 {
     return index * p.ui_s + p.arrival_s[index % 2] + p.strobe_delay_s[strobe] - p.strobe_delay_s[0] +
-           p.slicer.clk_to_sample_s + phase_s;
+           p.slicer.clk_to_sample_by_interleave_s[index % 2] + phase_s;
 }
 
 double Model::stream_at(double t) const
@@ -312,7 +321,6 @@ void Model::receive(const Symbols &fresh, unsigned char *thermo)
     // The aperture is a moving average, taken at the sample step.
     double aperture = p.slicer.aperture_s;
     int points = aperture > 0 ? std::max(2, static_cast<int>(std::ceil(aperture / p.dt_s)) + 1) : 1;
-    double noise = std::hypot(p.slicer.noise_v, noise_rms_v);
     for (size_t j = 0; j < fresh.size(); ++j) {
         long index = first + static_cast<long>(j);
         double instant = sampling_instant(index) + gaussian(jitter_rms_s);
@@ -325,7 +333,7 @@ void Model::receive(const Symbols &fresh, unsigned char *thermo)
         int interleave = index % 2;
         for (int k = 0; k < thresholds; ++k) {
             int slicer = 3 * interleave + k;
-            thermo[3 * j + k] = sample + gaussian(noise) > threshold(slicer, stream_origin_s + instant) ? 1 : 0;
+            thermo[3 * j + k] = slicer_decide(slicer, sample, threshold(slicer, stream_origin_s + instant));
         }
     }
     now_s += fresh.size() * ui;

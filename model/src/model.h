@@ -100,7 +100,7 @@ public:
 
     // ZQ
     int zq_fault = 0;
-    double zq_offset_v = 0.0;
+    std::array<double, 3> zq_offset_v{};
     double pad_v = 0.0;
     double node_v = 0.0;
     double zq_time_s = 0.0;
@@ -114,6 +114,8 @@ public:
     std::array<int, thresholds> ref_codes{};
     std::array<Tap, thresholds> taps;
     std::array<int, slicers> trims{};
+    std::array<int, slicers> last_decision{};
+    int slicer_decide(int slicer, double input, double reference);
     Symbols stream, stream_first, stream_second;
     long stream_base = 0;
     double stream_origin_s = 0.0;

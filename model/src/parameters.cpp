@@ -1,5 +1,6 @@
 #include "parameters.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -147,6 +148,11 @@ Parameters load_parameters(const std::string &path)
         for (int i = 0; i < 3; ++i)
             p.zq.refs_v[i] = refs[i];
         p.zq.offset_v = zq.at("offset_v").as_number();
+        p.zq.offsets_by_ref_v.fill(p.zq.offset_v);
+        if (const Json *by_ref = zq.find("offsets_by_ref_v")) {
+            auto offsets = by_ref->as_numbers(3);
+            std::copy(offsets.begin(), offsets.end(), p.zq.offsets_by_ref_v.begin());
+        }
         p.zq.trim_step_v = non_negative(zq.at("trim_step_v"));
         p.zq.trim_sign = sign(zq.at("trim_sign"));
         p.zq.hysteresis_v = non_negative(zq.at("hysteresis_v"));
@@ -161,8 +167,15 @@ Parameters load_parameters(const std::string &path)
         p.slicer.trim_step_v = non_negative(slicer.at("trim_step_v"));
         p.slicer.trim_sign = sign(slicer.at("trim_sign"));
         p.slicer.clk_to_sample_s = slicer.at("clk_to_sample_s").as_number();
+        p.slicer.clk_to_sample_by_interleave_s.fill(p.slicer.clk_to_sample_s);
+        if (const Json *by_interleave = slicer.find("clk_to_sample_by_interleave_s")) {
+            auto delays = by_interleave->as_numbers(2);
+            std::copy(delays.begin(), delays.end(), p.slicer.clk_to_sample_by_interleave_s.begin());
+        }
         p.slicer.aperture_s = non_negative(slicer.at("aperture_s"));
         p.slicer.noise_v = non_negative(slicer.at("noise_v"));
+        if (const Json *hysteresis = slicer.find("hysteresis_v"))
+            p.slicer.hysteresis_v = non_negative(*hysteresis);
 
         // clock
         const Json &clock = root.at("clock");

@@ -25,6 +25,7 @@ struct ZqParameters {
     double open_leak_s = 0.0;
     std::array<double, 3> refs_v{};
     double offset_v = 0.0;
+    std::array<double, 3> offsets_by_ref_v{};
     double trim_step_v = 0.0;
     int trim_sign = 1;
     double hysteresis_v = 0.0;
@@ -36,8 +37,10 @@ struct SlicerParameters {
     double trim_step_v = 0.0;
     int trim_sign = 1;
     double clk_to_sample_s = 0.0;
+    std::array<double, 2> clk_to_sample_by_interleave_s{};
     double aperture_s = 0.0;
     double noise_v = 0.0;
+    double hysteresis_v = 0.0;
 };
 
 struct Parameters {

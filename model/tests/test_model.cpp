@@ -54,7 +54,7 @@ struct Case {
     double tau = 25e-9;
     double arrival = 0.0;
     std::string drop;
-    std::string replace_from, replace_to;
+    std::vector<std::pair<std::string, std::string>> replacements;
 
     std::string json() const
     {
@@ -146,10 +146,10 @@ struct Case {
         }
         out << "}\n";
         std::string text = out.str();
-        if (!replace_from.empty()) {
-            size_t at = text.find(replace_from);
+        for (auto &[from, to] : replacements) {
+            size_t at = text.find(from);
             if (at != std::string::npos)
-                text.replace(at, replace_from.size(), replace_to);
+                text.replace(at, from.size(), to);
         }
         return text;
     }
@@ -534,6 +534,44 @@ void test_slicer_timing()
     bdq_close(model);
 }
 
+void test_optional_keys()
+{
+    // per-tap comparator offsets, per-interleave clock-to-sample delays and slicer hysteresis
+    Case c;
+    c.ui_samples = 40;
+    c.shape = [](int j) { return std::min(1.0, j / 20.0); };
+    c.arrival = 10e-12;
+    c.replacements = {{"\"hysteresis_v\": 0}", "\"hysteresis_v\": 0, \"offsets_by_ref_v\": [0.002, -0.003, 0.004]}"},
+                      {"\"noise_v\": 0}", "\"noise_v\": 0, \"hysteresis_v\": 0.004, "
+                                          "\"clk_to_sample_by_interleave_s\": [0, 3e-12]}"}};
+    bdq_model *model = open_case(c, "optional");
+    if (!model)
+        return;
+    check(bdq_zq_cal(model, 0, 0) == 0, "optional: tap 0 offset +2 mV reads 0");
+    check(bdq_zq_cal(model, 1, 0) == 1, "optional: tap 1 offset -3 mV reads 1");
+    check(bdq_zq_cal(model, 2, 2) == 0, "optional: tap 2 offset +4 mV, trim +2 leaves +0.8 mV");
+    check(bdq_zq_cal(model, 2, 3) == 1, "optional: tap 2 offset +4 mV, trim +3 leaves -0.8 mV");
+
+    // the slicer holds its last decision within half its hysteresis
+    check(bdq_slicer_cal(model, 0, 3) == 1, "optional: trim +3 (-4.8 mV) reads 1");
+    check(bdq_slicer_cal(model, 0, -1) == 1, "optional: +1.6 mV held at 1 by 2 mV of half hysteresis");
+    check(bdq_slicer_cal(model, 0, -2) == 0, "optional: +3.2 mV reads 0");
+    check(bdq_slicer_cal(model, 0, 1) == 0, "optional: -1.6 mV held at 0");
+
+    // a ramp crossing the thresholds 10 ps after each boundary: interleave 1 samples 3 ps later
+    int refs[3] = {30, 30, 30};
+    int trims[6] = {0, 0, 0, 0, 0, 0};
+    bdq_rx_set(model, 0, refs, trims);
+    bdq_advance(model, 1e-6);
+    bdq_set_phase(model, -2e-12);
+    std::vector<int> symbols = {0, 0, 0, 0, 3, 0, 0, 3, 0, 0};
+    unsigned char thermo[30];
+    bdq_rx_run(model, symbols.data(), symbols.size(), thermo);
+    check(thermo[3 * 4] == 0, "optional: interleave 0 samples 2 ps before the crossing");
+    check(thermo[3 * 7 + 1] == 1, "optional: interleave 1 samples 1 ps after it");
+    bdq_close(model);
+}
+
 void test_long_stream_in_words()
 {
     // a long stream cut into 8-symbol words, with old history dropped, decides as one call does
@@ -643,11 +681,11 @@ void test_bad_files()
     std::vector<Bad> cases = {
         {"missing_ladder", [](Case &c) { c.drop = "ladder"; }, "missing key $.ladder"},
         {"missing_zq", [](Case &c) { c.drop = "zq"; }, "missing key $.zq"},
-        {"string_ui", [](Case &c) { c.replace_from = "\"ui_s\": "; c.replace_to = "\"ui_s\": \"fast\", \"x\": "; },
+        {"string_ui", [](Case &c) { c.replacements = {{"\"ui_s\": ", "\"ui_s\": \"fast\", \"x\": "}}; },
          "$.ui_s must be a number"},
-        {"short_levels", [](Case &c) { c.replace_from = "\"levels_v\": ["; c.replace_to = "\"levels_v\": [0.4, "; },
+        {"short_levels", [](Case &c) { c.replacements = {{"\"levels_v\": [", "\"levels_v\": [0.4, "}}; },
          "$.levels_v must have 4 entries"},
-        {"garbled", [](Case &c) { c.replace_from = "\"corner\""; c.replace_to = "\"corner"; }, "JSON syntax error"},
+        {"garbled", [](Case &c) { c.replacements = {{"\"corner\"", "\"corner"}}; }, "JSON syntax error"},
         {"trim_sign", [](Case &c) { c.trim_sign = 2; }, "trim_sign must be +1 or -1"},
     };
     for (auto &bad : cases) {
@@ -681,6 +719,7 @@ int main(int argc, char **argv)
     test_ladder_settling();
     test_ladder_through_decisions();
     test_slicer_timing();
+    test_optional_keys();
     test_long_stream_in_words();
     test_slicer_offsets_and_knobs();
     test_tx_codes_move_levels();
