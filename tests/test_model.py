@@ -359,6 +359,17 @@ def test_margin_shrinks_with_noise_and_jitter(model):
     assert height <= noisy_height + 1e-9 and noisy_width < quiet_width
 
 
+def test_knobs_scale_the_figures_and_shift_none(model):
+    heights, widths = model.peak_distortion()
+    quiet = model.margin(1e-12, 0.0, 0.0)[1]
+    model.set_level_scale(0.92)
+    model.set_threshold_shift(0.03)
+    scaled, same_widths = model.peak_distortion()
+    assert scaled == pytest.approx(0.92 * heights, rel=1e-9)
+    assert same_widths == pytest.approx(widths, abs=1e-9)
+    assert model.margin(1e-12, 0.0, 0.0)[1] == pytest.approx(0.92 * quiet, abs=0.2e-3)
+
+
 def test_margin_refuses_a_bad_rate(model):
     with pytest.raises(ModelError, match="error rate"):
         model.margin(0.0, 1e-3, 0.0)
