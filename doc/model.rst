@@ -60,7 +60,9 @@ received level is fitted by least squares over the four levels at the fitted cod
    L'_k = L_k + G \left( V_k(pu', pd') - V_k(pu, pd) \right), \qquad
    d'_{ab}(\tau) = d_{ab}(\tau) \frac{L'_b - L'_a}{L_b - L_a}
 
-so the fitted codes give back the fitted levels exactly and the response shapes keep their form.
+so the fitted codes give back the fitted levels exactly and the response shapes keep their form. New codes
+apply to every symbol of a stream, including those already sent, so they must be written while the transmitter
+idles, as the logic does.
 
 ZQ front end
 ------------
@@ -198,7 +200,7 @@ and are in proportion.
      -
      -
 
-The whole command took 0.57 CPU seconds.
+The model's part of that command took 0.6 to 0.7 CPU seconds.
 
 Parameters
 ----------
@@ -268,7 +270,7 @@ ignored, so a file can carry its own notes (the analytic file names its generato
    * - ``ladder.taps_v``, ``tau_s``
      - each tap's threshold at each code, settling time constant
      - reference ladder bench
-     - 1 mV + code/64 x VDD/2; 25 ns for every tap, the value at the top of a sub-string
+     - 1 mV + code/64 x VDD/2; 25 ns for every tap
 
 Optional keys have defaults: ``driver.load_ohm`` (50 Ohm), ``zq.cycle_s`` (1/750 MHz), ``zq.offsets_by_ref_v``
 (``offset_v`` at every tap), ``slicer.clk_to_sample_by_interleave_s`` (``clk_to_sample_s`` for both) and
@@ -348,12 +350,12 @@ analytic file against independent sums in numpy, the lane's eye measurement and 
    * - step
      - s
    * - ``make model`` (three libraries)
-     - 14.1
+     - 13.7
    * - C++ tests (124 checks, binary only)
-     - 5.9
+     - 1.2
    * - analytic file check (``make_model_params.py --check``)
-     - 2.3
-   * - ``pytest tests/test_model.py`` (33 tests)
-     - 5.4
+     - 2.3 to 3.5
+   * - ``pytest tests/test_model.py`` (34 tests)
+     - 8.1
    * - ``bdq_margin`` on the analytic file, 1.5 mV and 1 ps
      - 0.5
