@@ -310,6 +310,19 @@ def test_slicer_cal_follows_offset_and_trim_sign(tmp_path, params):
         assert model.slicer_cal(5, 0) == 0
 
 
+def test_jitter_is_seeded_and_moves_decisions_near_an_edge():
+    symbols = np.tile(prbs_symbols(), 4)
+    runs = []
+    for jitter, seed in ((0.0, 3), (4e-12, 3), (4e-12, 3), (4e-12, 4)):
+        with Model(PARAMS) as opened:
+            trained(opened, strobe=9)
+            opened.set_noise(0.0, jitter, seed)
+            runs.append(opened.rx_run(symbols))
+    errors = [np.sum(run.sum(axis=1) != symbols) for run in runs]
+    assert errors[0] == 0 and errors[1] > 0
+    assert np.array_equal(runs[1], runs[2]) and not np.array_equal(runs[1], runs[3])
+
+
 def test_noise_is_seeded(model):
     model.set_noise(2e-3, 1e-12, 11)
     first = [model.slicer_cal(0, 0) for _ in range(200)]
