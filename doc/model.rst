@@ -126,8 +126,13 @@ Each ladder tap relaxes exponentially from where it was when its code changed to
 with ``tau_s[k]``. The taps start settled at code 0 when the model opens. The model keeps one clock:
 ``bdq_rx_run`` advances it by one UI a symbol, ``bdq_zq_compare`` by a comparator cycle and ``bdq_advance`` by
 the time given. The data stream is taken as continuous across ``bdq_advance``, so only the settling sees the
-pause. A call's last symbols are decided as if no later transition came, which is exact while each step stays
-flat for the channel's flight time (500 ps against a decision about 530 ps after the boundary).
+pause.
+
+A late sample reaches the step of the next symbol, which a call may not have given yet (on the analytic file
+from strobe code 28 on, past the right edge of the passing window). Once the stream has repeated with the
+PRBS7 period for two periods, the model takes the symbols not given yet from one period before, and otherwise
+it holds the last symbol. A PRBS7 stream cut into words of 8 symbols is then decided exactly as in one call
+after its first 254 symbols. Before that, late strobe codes gave 7 to 25 different decisions in 508 symbols.
 
 Figures
 -------

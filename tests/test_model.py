@@ -236,14 +236,17 @@ def test_prbs_decodes_error_free_at_a_centred_strobe(model):
     assert np.all(np.diff(thermo.astype(int), axis=1) <= 0)
 
 
-def test_decisions_do_not_depend_on_how_the_stream_is_cut(params):
-    symbols = np.tile(prbs_symbols(), 2)
+@pytest.mark.parametrize("strobe, start", [(9, 0), (33, 2 * 127 + 6)])
+def test_decisions_do_not_depend_on_how_the_stream_is_cut(strobe, start):
+    # Late samples reach the next symbol's step. Once the stream has repeated with the PRBS7 period, the model
+    # takes the symbols not given yet from one period before, so words of 8 decide as one call does.
+    symbols = np.tile(prbs_symbols(), 4)
     with Model(PARAMS) as whole, Model(PARAMS) as pieces:
         for opened in (whole, pieces):
-            trained(opened, strobe=9)
+            trained(opened, strobe=strobe)
         at_once = whole.rx_run(symbols)
-        in_words = np.concatenate([pieces.rx_run(symbols[start:start + 8]) for start in range(0, symbols.size, 8)])
-    assert np.array_equal(at_once, in_words)
+        in_words = np.concatenate([pieces.rx_run(symbols[first:first + 8]) for first in range(0, symbols.size, 8)])
+    assert np.array_equal(at_once[start:], in_words[start:])
 
 
 def test_decisions_are_the_waveform_at_the_sampling_instants(params):

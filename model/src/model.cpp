@@ -307,16 +307,31 @@ void Model::receive(const Symbols &fresh, unsigned char *thermo)
     const double ui = p.ui_s;
 
     // neighbours send the victim's PRBS7 delayed, which is the same as ahead by their shift
-    long first = stream_base + static_cast<long>(stream.size());
-    for (uint8_t s : fresh) {
+    auto append = [&](uint8_t s) {
         long index = stream_base + static_cast<long>(stream.size());
         stream.push_back(s);
         for (int which = 0; which < 2; ++which) {
             long source = index + p.shifts[which] - prbs7_period - stream_base;
             (which ? stream_second : stream_first).push_back(source >= 0 ? stream[source] : 0);
         }
-    }
+    };
+    long first = stream_base + static_cast<long>(stream.size());
+    for (uint8_t s : fresh)
+        append(s);
+    size_t given = stream.size();
     stream_origin_s = now_s - first * ui;
+
+    // The last decisions can reach the steps of symbols not given yet. A stream that has repeated with the
+    // PRBS7 period so far is taken to go on doing so, and any other stream to hold its last symbol.
+    bool periodic = given >= 2 * prbs7_period;
+    for (size_t j = given - prbs7_period; periodic && j < given; ++j)
+        periodic = stream[j] == stream[j - prbs7_period];
+    double reach = std::max(p.arrival_s[0], p.arrival_s[1]) + p.strobe_delay_s.back() - p.strobe_delay_s.front() +
+                   std::max(p.slicer.clk_to_sample_by_interleave_s[0], p.slicer.clk_to_sample_by_interleave_s[1]) +
+                   std::fabs(phase_s) + p.slicer.aperture_s + 8 * jitter_rms_s;
+    long ahead = std::clamp<long>(static_cast<long>(std::ceil(reach / ui)) + 2, 2, 4096);
+    for (long m = 0; m < ahead; ++m)
+        append(periodic ? stream[stream.size() - prbs7_period] : stream.back());
 
     // The aperture is a moving average, taken at the sample step.
     double aperture = p.slicer.aperture_s;
@@ -337,6 +352,8 @@ void Model::receive(const Symbols &fresh, unsigned char *thermo)
         }
     }
     now_s += fresh.size() * ui;
+    for (Symbols *history : {&stream, &stream_first, &stream_second})
+        history->resize(given);
 
     // Drop history that every later sample has settled past, and keep a PRBS7 period for the neighbours.
     size_t keep = static_cast<size_t>(std::ceil(channel.span() / ui)) + prbs7_period + 64;
