@@ -132,7 +132,8 @@ A late sample reaches the step of the next symbol, which a call may not have giv
 from strobe code 28 on, past the right edge of the passing window). Once the stream has repeated with the
 PRBS7 period for two periods, the model takes the symbols not given yet from one period before, and otherwise
 it holds the last symbol. A PRBS7 stream cut into words of 8 symbols is then decided exactly as in one call
-after its first 254 symbols. Before that, late strobe codes gave 7 to 25 different decisions in 508 symbols.
+after its first 254 symbols. Within those first 254, strobe codes 30 to 39 still give 7 to 25 decisions that
+differ from one call.
 
 Figures
 -------
