@@ -11,7 +11,7 @@ namespace {
 
 constexpr double infinity = std::numeric_limits<double>::infinity();
 
-// level transitions and neighbour steps as the slicer sees them, with the test knobs
+// terms with the test knobs
 struct Terms {
     const Model &model;
     double scale;
@@ -114,7 +114,7 @@ size_t pulse_centre(const Model &model, double step)
         height[q] = pulse(q);
     size_t centre = argmax(height);
 
-    // a flat top, as of an ideal channel, is centred on its middle
+    // middle of a flat top
     size_t start = centre, end = centre;
     while (start > 0 && height[start - 1] >= height[centre] - 1e-12)
         --start;
@@ -160,7 +160,7 @@ Eyes sequence_eye(const Model &model, const Symbols &symbols)
     for (size_t j = 0; j < samples; ++j)
         wave[j] = model.waveform_at(symbols, first, second, j * dt);
 
-    // level envelopes at every phase after a symbol boundary
+    // level envelopes by phase
     const double step = dt / 4;
     size_t phases = static_cast<size_t>(std::ceil(span / step));
     std::array<std::vector<double>, levels> lowest, highest;
@@ -179,7 +179,7 @@ Eyes sequence_eye(const Model &model, const Symbols &symbols)
             highest[s][q] = std::max(highest[s][q], v);
         }
 
-    // The phase that opens the worst eye most finds the cursor, then each eye is read in the UI around it.
+    // cursor from the worst eye
     std::vector<double> worst(phases);
     for (size_t q = 0; q < phases; ++q) {
         worst[q] = infinity;
@@ -214,7 +214,7 @@ Eyes peak_distortion(const Model &model)
     const double dt = std::min(model.p.dt_s, model.p.ui_s / 64);
     const double ui = model.p.ui_s;
 
-    // one and a half UI either side of the pulse holds the whole eye
+    // phases around the pulse
     long centre = pulse_centre(model, dt);
     long reach = static_cast<long>(std::ceil(1.5 * ui / dt));
     long first = std::max<long>(0, centre - reach);
@@ -228,7 +228,7 @@ Eyes peak_distortion(const Model &model)
     }
     for (size_t q = 0; q < phases; ++q) {
         double phase = (first + q) * dt;
-        // two neighbours, each free to take its own worst sequence
+        // worst neighbour sequences
         double crosstalk_low = 2 * neighbour_extreme(terms, model, phase, false);
         double crosstalk_high = 2 * neighbour_extreme(terms, model, phase, true);
         std::array<double, levels> low, high;

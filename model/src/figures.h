@@ -23,10 +23,10 @@ struct Margin {
 
 Margin statistical_margin(const Model &model, double ber, double noise_rms_v, double jitter_rms_s);
 
-// phase index, on a grid of `step` from the symbol boundary, of the middle of the tallest single-symbol pulse
+// middle of the tallest pulse, in steps
 size_t pulse_centre(const Model &model, double step);
 
-// the run of passing points around the best one, with its edges interpolated on the openings
+// passing run around the best point
 double opening_width(const std::vector<double> &opening, size_t best);
 
 }

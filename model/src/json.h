@@ -23,7 +23,7 @@ public:
     std::vector<Json> items;
     std::map<std::string, Json> members;
 
-    // Accessors name the key path in every error, so a bad file says where it is bad.
+    // errors name the key path
     std::string path = "$";
     const Json &at(const std::string &key) const;
     const Json *find(const std::string &key) const;

@@ -23,7 +23,7 @@ struct Density {
 
     bool empty() const { return last < first; }
 
-    // zero only what was written, since the grid is long and mostly empty
+    // clear the written span
     void reset()
     {
         if (!empty())
@@ -82,7 +82,7 @@ public:
         }
     }
 
-    // density of the chain's value, given the symbol at index 0 when cursor >= 0
+    // density given the cursor
     void value(const Chain &chain, int cursor, Density &out)
     {
         const double negligible = bin / 100;
@@ -139,7 +139,6 @@ private:
 
 double tail(double x, double sigma)
 {
-    // chance that a Gaussian of sigma exceeds x; a hard step without noise
     if (sigma <= 0)
         return x < 0 ? 1.0 : (x == 0 ? 0.5 : 0.0);
     return 0.5 * std::erfc(x / (sigma * std::sqrt(2.0)));
@@ -155,14 +154,14 @@ Margin statistical_margin(const Model &model, double ber, double noise_rms_v, do
         throw std::runtime_error("noise and jitter must not be negative");
 
     const double ui = model.p.ui_s;
-    // phases every sample, or finer where a UI holds few samples
+    // phase step
     const double step = std::min(model.p.dt_s, model.p.ui_s / 64);
     const double scale = model.level_scale;
     const double sigma = std::hypot(noise_rms_v, model.p.slicer.noise_v) / scale;
     const Channel &channel = model.channel;
     const auto &level = channel.levels_now();
 
-    // phases around the tallest single-symbol pulse, widened for the jitter
+    // phase window
     size_t span_phases = static_cast<size_t>(std::ceil(channel.span() / step));
     size_t centre = pulse_centre(model, step);
 
@@ -172,7 +171,7 @@ Margin statistical_margin(const Model &model, double ber, double noise_rms_v, do
     long last_phase = std::min<long>(span_phases - 1, static_cast<long>(centre) + reach);
     size_t phases = last_phase - first_phase + 1;
 
-    // voltage grid wide enough for every sequence, in unscaled volts
+    // voltage grid, unscaled volts
     double swing = level[3] - level[0];
     double bin = sigma > 0 ? std::clamp(sigma / 8, 0.05e-3, 0.25e-3) : 0.05e-3 / scale;
     long zero = static_cast<long>(std::ceil((swing * 1.5 - level[0]) / bin)) + 1;
@@ -186,7 +185,7 @@ Margin statistical_margin(const Model &model, double ber, double noise_rms_v, do
     for (long d = -noise_reach; d <= noise_reach; ++d)
         kernel[d + noise_reach] = tail(d * bin, sigma);
 
-    // error rate of each eye at every phase and threshold bin
+    // error rate per eye
     std::array<std::vector<std::vector<double>>, thresholds> rate;
     for (int k = 0; k < thresholds; ++k)
         rate[k].assign(phases, std::vector<double>(to - from + 1, 0.0));
@@ -197,7 +196,7 @@ Margin statistical_margin(const Model &model, double ber, double noise_rms_v, do
         double phase = (first_phase + q) * step;
         long settled = static_cast<long>(std::floor((phase - channel.span()) / ui));
         long latest = static_cast<long>(std::floor(phase / ui));
-        // symbols whose steps have not reached the pad yet change nothing
+        // symbols not arrived yet
         const double negligible = bin / 100;
         auto arrived = [&](long n) {
             double tau = phase - n * ui;
@@ -223,7 +222,7 @@ Margin statistical_margin(const Model &model, double ber, double noise_rms_v, do
                         },
                         [&](int s) { return crosstalk_end * s / 3.0; }};
 
-        // two neighbours, independent of the victim and of each other
+        // both neighbours
         statistics.value(neighbour, -1, one);
         both.reset();
         one.convolve_into(both, one, zero);
@@ -233,7 +232,7 @@ Margin statistical_margin(const Model &model, double ber, double noise_rms_v, do
             total.reset();
             alone.convolve_into(total, both, zero);
 
-            // chance that the sample lands above and below each threshold bin
+            // wrong-side chances
             std::vector<double> above(to - from + 1), below(to - from + 1);
             for (size_t i = 0; i < size; ++i)
                 cumulative[i + 1] = cumulative[i] + total.weight[i];
@@ -260,7 +259,7 @@ Margin statistical_margin(const Model &model, double ber, double noise_rms_v, do
         }
     }
 
-    // jitter moves the sampling instant
+    // jitter along the phase
     if (jitter_reach > 0) {
         std::vector<double> weights(2 * jitter_reach + 1);
         double sum = 0.0;
@@ -286,7 +285,7 @@ Margin statistical_margin(const Model &model, double ber, double noise_rms_v, do
         }
     }
 
-    // contour of each eye at the target rate
+    // contour of each eye
     Margin margin;
     margin.margin_ui = 1.0;
     margin.height_v = 1e9;

@@ -163,7 +163,7 @@ Model::Model(const char *path) : p(load_parameters(path)), legs(p.zq), channel(p
         taps[th].tau_s = p.tau_s[th];
     }
 
-    // Driver gain from the TX-side node balance to the received level, fitted over the four levels
+    // driver gain to the RX pad
     double cross = 0.0, square = 0.0;
     for (int level = 0; level < levels; ++level) {
         double node = driver_node(level, p.pu, p.pd);
@@ -277,7 +277,7 @@ double Model::slicer_offset(int slicer, int trim) const
 
 int Model::slicer_decide(int slicer, double input, double reference)
 {
-    // a slicer with memory favours its last decision
+    // hysteresis
     double hysteresis = last_decision[slicer] ? -p.slicer.hysteresis_v / 2 : p.slicer.hysteresis_v / 2;
     double noise = gaussian(std::hypot(p.slicer.noise_v, noise_rms_v));
     last_decision[slicer] = input + noise > reference + hysteresis ? 1 : 0;
@@ -333,7 +333,7 @@ void Model::receive(const Symbols &fresh, unsigned char *thermo)
     for (long m = 0; m < ahead; ++m)
         append(periodic ? stream[stream.size() - prbs7_period] : stream.back());
 
-    // The aperture is a moving average, taken at the sample step.
+    // aperture average
     double aperture = p.slicer.aperture_s;
     int points = aperture > 0 ? std::max(2, static_cast<int>(std::ceil(aperture / p.dt_s)) + 1) : 1;
     for (size_t j = 0; j < fresh.size(); ++j) {
@@ -355,7 +355,7 @@ void Model::receive(const Symbols &fresh, unsigned char *thermo)
     for (Symbols *history : {&stream, &stream_first, &stream_second})
         history->resize(given);
 
-    // Drop history that every later sample has settled past, and keep a PRBS7 period for the neighbours.
+    // Drop settled history, keeping a PRBS7 period for the neighbours.
     size_t keep = static_cast<size_t>(std::ceil(channel.span() / ui)) + prbs7_period + 64;
     if (stream.size() > keep + 4096) {
         size_t drop = stream.size() - keep;

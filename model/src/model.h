@@ -12,7 +12,7 @@ namespace bdq {
 
 using Symbols = std::vector<uint8_t>;
 
-// Driver legs of the ZQ replicas, against the node voltage
+// ZQ replica legs
 class Legs {
 public:
     explicit Legs(const ZqParameters &zq) : zq(zq) {}
@@ -24,7 +24,7 @@ public:
         double volts;
         double conductance;
     };
-    // where pull-up current equals pull-down current plus the load's
+    // node balance
     Node balance(int up_code, int down_code, double load_siemens) const;
 
 private:
@@ -32,7 +32,7 @@ private:
     double table(const std::vector<Record> &on, const std::vector<Record> &off, int code, double volts) const;
 };
 
-// Received waveform as superposed level-transition steps
+// superposed transition steps
 class Channel {
 public:
     explicit Channel(const Parameters &p);
@@ -44,7 +44,7 @@ public:
     double crosstalk(double tau) const;
     double crosstalk_end() const { return p.crosstalk_v.back(); }
 
-    // victim and neighbours at time t after the boundary of symbol 0
+    // voltage after symbol 0's boundary
     double victim(const Symbols &symbols, double t) const;
     double neighbour(const Symbols &symbols, double t) const;
 
@@ -91,7 +91,7 @@ public:
     double gaussian(double sigma);
     double received(double victim, double neighbours) const;
 
-    // whole-sequence waveform, neighbours cyclic over the PRBS7 period
+    // whole-sequence waveform
     void neighbours_of(const Symbols &symbols, Symbols &first, Symbols &second) const;
     double waveform_at(const Symbols &symbols, const Symbols &first, const Symbols &second, double t) const;
 

@@ -109,7 +109,6 @@ Parameters load_parameters(const std::string &path)
                     require(record.empty(), entry.path + " must be empty");
                     continue;
                 }
-                // 40 UI is the shortest record that settles on the 3.5 dB board
                 require(record.size() * p.dt_s >= 40 * p.ui_s, entry.path + " is shorter than 40 UI");
                 double swing = p.levels_v[b] - p.levels_v[a];
                 require(std::fabs(record.front() - p.levels_v[a]) <= 0.05 * std::fabs(swing),
