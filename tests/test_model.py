@@ -326,6 +326,35 @@ def test_jitter_is_seeded_and_moves_decisions_near_an_edge():
     assert np.array_equal(runs[1], runs[2]) and not np.array_equal(runs[1], runs[3])
 
 
+def test_training_on_the_model_finds_trims_strobe_and_thresholds(tmp_path, params):
+    # the loops the logic closes: offset trims by majority vote, strobe scan, one threshold scan
+    offsets = [0.006, -0.011, 0.003, -0.004, 0.009, -0.007]
+    spoiled = json.loads(json.dumps(params))
+    spoiled["slicer"]["offset_v"] = offsets
+    path = tmp_path / "offsets.json"
+    path.write_text(json.dumps(spoiled))
+    with Model(path) as opened:
+        opened.set_noise(0.5e-3, 0.0, 1)
+        trims = [next(trim for trim in range(-31, 32) if sum(opened.slicer_cal(s, trim) for _ in range(32)) >= 16)
+                 for s in range(6)]
+        # trim sign -1 and 1.6 mV a code: the first trim whose residual offset is negative, within the noise
+        assert trims == pytest.approx([offset / 1.6e-3 for offset in offsets], abs=1.0)
+
+        stream = np.tile(prbs_symbols(), 2)
+
+        def errors(strobe, refs):
+            opened.rx_set(strobe, refs, trims)
+            opened.advance(125e-9)
+            return np.sum(opened.rx_run(stream).sum(axis=1) != stream)
+
+        passing = [code for code in range(64) if errors(code, [17, 33, 50]) == 0]
+        assert passing == list(range(passing[0], passing[-1] + 1)) and 15 <= len(passing) <= 25
+        strobe = (passing[0] + passing[-1]) // 2
+        middle = [code for code in range(64) if errors(strobe, [17, code, 50]) == 0]
+        assert 30 <= (middle[0] + middle[-1]) // 2 <= 34
+        assert errors(strobe, [17, (middle[0] + middle[-1]) // 2, 50]) == 0
+
+
 def test_noise_is_seeded(model):
     model.set_noise(2e-3, 1e-12, 11)
     first = [model.slicer_cal(0, 0) for _ in range(200)]
