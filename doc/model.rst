@@ -348,7 +348,8 @@ noise-only eyes that must lose ``2 x 6.835`` sigma at 1e-12 with the worst eye f
 1 ps of jitter on sharp edges, the ZQ node balance against hand-solved resistor dividers, the comparator at plus
 and minus its offset with trim and hysteresis, the ZQ faults, the ladder after 1 and 5 tau, the sampling instant
 to 1 ps, and wrong, missing and garbled parameter files. ``tests/test_model.py`` checks the wrapper on the
-analytic file against independent sums in numpy, the lane's eye measurement and the leg tables.
+analytic file against independent sums in numpy, the lane's eye measurement and the leg tables, and runs the
+logic's loops (offset trims, strobe scan, a threshold scan) on it.
 
 .. list-table:: CPU time (user seconds, this machine)
    :header-rows: 1
@@ -361,7 +362,7 @@ analytic file against independent sums in numpy, the lane's eye measurement and 
      - 1.2
    * - analytic file check (``make_model_params.py --check``)
      - 2.3 to 3.5
-   * - ``pytest tests/test_model.py`` (34 tests)
-     - 8.1
+   * - ``pytest tests/test_model.py`` (37 tests)
+     - 8.8
    * - ``bdq_margin`` on the analytic file, 1.5 mV and 1 ps
      - 0.5
