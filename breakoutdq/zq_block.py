@@ -298,11 +298,12 @@ def run_legs(run):
         bench.add(f"vm_{name} force {name}_pad 0", f"vb_{name} force x{name}.node_b 0", f"xpad_{name} {name}_pad 0 pad_esd")
     saves = [resistor(copy, replica, side, bit) for copy in ("up", "down") for replica in ("a", "b")
              for side in ("up", "down") for bit in range(BITS)]
+    # The capacitances come first: after the sweep, the operating point at vdd/3 hung at ff.
     bench.add(".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves + ["i(vm_off)", "i(vb_off)"]),
-              f"dc vforce 0 {run.vdd:.6g} {SWEEP_STEP}", "wrdata legs.txt " + " ".join(saves),
               f"alter vforce dc = {run.vdd / 3:.6g}", "ac lin 1 1g 1g",
               "let pad_cap = imag(i(vm_off))/(2*pi*1e9)", "let node_cap = imag(i(vb_off))/(2*pi*1e9)",
-              "print pad_cap node_cap", ".endc")
+              "print pad_cap node_cap", "alter vforce dc = 0", f"dc vforce 0 {run.vdd:.6g} {SWEEP_STEP}",
+              "wrdata legs.txt " + " ".join(saves), ".endc")
     text = run.deck("legs", bench.text())
     data = run.read("legs.txt", saves)
     expected = int(round(run.vdd / SWEEP_STEP)) + 1
@@ -335,7 +336,7 @@ def run_points(run, points):
 def bisection(lines, node, low, high, steps, stop, sample, label):
     # The decision goes through a shell variable because vectors made while the tran plot is current die with it.
     lines += [f"let lo = {low}", f"let hi = {high}", "let k = 0", f"while k < {steps}", "let mid = (lo + hi)/2",
-              "alter vlevel dc = $&mid", f"tran 2p {stop * 1e12:.1f}p 0 5p", f"meas tran qv find v({node}) at={sample * 1e12:.1f}p",
+              "alter vlevel dc = $&mid", f"tran 1p {stop * 1e12:.1f}p", f"meas tran qv find v({node}) at={sample * 1e12:.1f}p",
               "set decided = $&qv", "destroy all", f"if $decided > {lines.vdd / 2:.6g}", "let hi = mid", "else", "let lo = mid", "end",
               "let k = k + 1", "end", "let found = (lo + hi)/2", f"echo {label} $&found"]
 
@@ -362,7 +363,7 @@ def run_thresholds(run):
         lines += ["op", "let reference = v(xc.reference)", f"echo reference {tap} $&reference", "destroy all"]
         for trim in TRIMS:
             lines += bench.alter("c", trim_bits(trim))
-            span, steps = (0.03, 11) if trim == 0 else (0.1, 12)
+            span, steps = (0.03, 9) if trim == 0 else (0.1, 10)
             bisection(lines, "c_cmp", f"{centre - span:.6g}", f"{centre + span:.6g}", steps, SHORT + 110e-12, SHORT + 100e-12,
                       f"threshold {tap} {trim}")
             if (tap, trim) == (1, 0):
@@ -371,7 +372,7 @@ def run_thresholds(run):
     lines += bench.alter("c", ref_bits(1) | trim_bits(0))
     for sign in (1, -1):
         lines += [f"alter @vpre[pulse] = [ {sign * 0.03:g} 0 {(SHORT + PERIOD / 2) * 1e12:.1f}p 20p 20p 1u 2u ]"]
-        bisection(lines, "c_cmp", "memory - 0.003", "memory + 0.003", 8, SHORT + PERIOD + 110e-12, SHORT + PERIOD + 100e-12,
+        bisection(lines, "c_cmp", "memory - 0.003", "memory + 0.003", 6, SHORT + PERIOD + 110e-12, SHORT + PERIOD + 100e-12,
                   f"after {sign}")
     lines += [".endc"]
     bench.add(".options method=gear", *lines)
@@ -381,6 +382,8 @@ def run_thresholds(run):
     after = {int(sign): float(value) for sign, value in re.findall(r"(?m)^after (-?1) (\S+)", text)}
     if len(references) != 3 or len(thresholds) != 3 * len(TRIMS) or len(after) != 2:
         raise BenchError("the threshold deck printed too few results")
+    if any(abs(value - thresholds[(1, 0)]) > 0.0029 for value in after.values()):
+        raise BenchError(f"the memory runs left their 3 mV window: {after}")
     return [references[tap] for tap in range(3)], thresholds, after[1] - after[-1]
 
 
@@ -397,7 +400,7 @@ def run_staircase(run, trips, step, levels=5):
         bench.copy(f"d{tap}", f"pad{tap}", fixed=ref_bits(tap))
     stop = FIRST + len(offsets) * PERIOD
     vectors = ["v(clk)"] + [f"v(d{tap}_cmp)" for tap in range(3)]
-    bench.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop * 1e12:.1f}p 0 5p",
+    bench.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e12:.1f}p",
               "wrdata staircase.txt " + " ".join(vectors), ".endc")
     run.deck("staircase", bench.text())
     data = run.read("staircase.txt", vectors)
