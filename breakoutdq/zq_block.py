@@ -1,8 +1,4 @@
-"""The zq block on its own testbench, and the model's "zq" parameters from what the bench measures.
-
-Run by hand with `python3 -m breakoutdq.zq_block --corner tt`. It prints its figures as `name = number`, writes
-them with the parameters to build/zq_block/CORNER/, and exits non-zero when a check misses or a run fails.
-"""
+"""The zq block on its own testbench (python3 -m breakoutdq.zq_block --corner tt), and the model's "zq" entry."""
 
 import argparse
 import dataclasses
@@ -333,18 +329,13 @@ def run_points(run, points):
     return {name: (float(found[f"v({name}_pad)"]), float(found[f"v(x{name}.node_b)"])) for name in points}
 
 
-def bisection(lines, node, low, high, steps, stop, sample, label):
-    # The decision goes through a shell variable because vectors made while the tran plot is current die with it.
-    lines += [f"let lo = {low}", f"let hi = {high}", "let k = 0", f"while k < {steps}", "let mid = (lo + hi)/2",
-              "alter vlevel dc = $&mid", f"tran 1p {stop * 1e12:.1f}p", f"meas tran qv find v({node}) at={sample * 1e12:.1f}p",
-              "set decided = $&qv", "destroy all", f"if $decided > {lines.vdd / 2:.6g}", "let hi = mid", "else", "let lo = mid", "end",
-              "let k = k + 1", "end", "let found = (lo + hi)/2", f"echo {label} $&found"]
-
-
-class Lines(list):
-    def __init__(self, vdd):
-        super().__init__()
-        self.vdd = vdd
+def bisection(vdd, node, low, high, steps, stop, sample, label):
+    """Control lines that bisect vlevel for the level at which the decision on node turns, and echo it."""
+    # The decision is copied to a variable before the plot is freed, and compared after.
+    return [f"let lo = {low}", f"let hi = {high}", "let k = 0", f"while k < {steps}", "let mid = (lo + hi)/2",
+            "alter vlevel dc = $&mid", f"tran 1p {stop * 1e12:.1f}p", f"meas tran qv find v({node}) at={sample * 1e12:.1f}p",
+            "set decided = $&qv", "destroy all", f"if $decided > {vdd / 2:.6g}", "let hi = mid", "else", "let lo = mid", "end",
+            "let k = k + 1", "end", "let found = (lo + hi)/2", f"echo {label} $&found"]
 
 
 def run_thresholds(run):
@@ -355,8 +346,7 @@ def run_thresholds(run):
     bench.clock(running=True, first=SHORT)
     bench.add("vlevel s_level 0 {vdd/3}", "vpre s_pad s_level pulse(0 0 0 20p 20p 1u 2u)", "rlevel s_pad pad 50", "xpad pad 0 pad_esd")
     bench.copy("c", "pad", altered=["ref_sel0", "ref_sel1"] + [f"t{bit}" for bit in range(6)])
-    lines = Lines(vdd)
-    lines += [".control"]
+    lines = [".control"]
     for tap in range(3):
         centre = (tap + 1) * vdd / 6
         lines += bench.alter("c", ref_bits(tap))
@@ -364,16 +354,16 @@ def run_thresholds(run):
         for trim in TRIMS:
             lines += bench.alter("c", trim_bits(trim))
             span, steps = (0.03, 9) if trim == 0 else (0.1, 10)
-            bisection(lines, "c_cmp", f"{centre - span:.6g}", f"{centre + span:.6g}", steps, SHORT + 110e-12, SHORT + 100e-12,
-                      f"threshold {tap} {trim}")
+            lines += bisection(vdd, "c_cmp", f"{centre - span:.6g}", f"{centre + span:.6g}", steps, SHORT + 110e-12,
+                               SHORT + 100e-12, f"threshold {tap} {trim}")
             if (tap, trim) == (1, 0):
                 lines += ["let memory = found"]
     # memory: threshold after a decision 30 mV above it less after one 30 mV below, one clock cycle apart
     lines += bench.alter("c", ref_bits(1) | trim_bits(0))
     for sign in (1, -1):
         lines += [f"alter @vpre[pulse] = [ {sign * 0.03:g} 0 {(SHORT + PERIOD / 2) * 1e12:.1f}p 20p 20p 1u 2u ]"]
-        bisection(lines, "c_cmp", "memory - 0.003", "memory + 0.003", 6, SHORT + PERIOD + 110e-12, SHORT + PERIOD + 100e-12,
-                  f"after {sign}")
+        lines += bisection(vdd, "c_cmp", "memory - 0.003", "memory + 0.003", 6, SHORT + PERIOD + 110e-12,
+                           SHORT + PERIOD + 100e-12, f"after {sign}")
     lines += [".endc"]
     bench.add(".options method=gear", *lines)
     text = run.deck("thresholds", bench.text())
