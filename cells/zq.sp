@@ -1,6 +1,6 @@
 * zq: calibration front end, two driver replicas and a comparator with input and reference select
 
-* pull-up leg of a replica: the driver leg's switch and resistor, the code bit on the predriver gate only
+* pull-up leg, the driver leg's switch and resistor behind a predriver, so the code bit drives a gate only
 .subckt zq_leg_up code node vdd vss fins=15 ohms=1540 predrive=1 ajf=9.2e-16 pjf=6.8e-8
 Npre_n gate code vss vss nmos_lvt l=20n nfin={predrive} adej={predrive*ajf} asej={predrive*ajf} pdej={predrive*pjf} psej={predrive*pjf}
 Npre_p gate code vdd vdd pmos_lvt l=20n nfin={predrive} adej={predrive*ajf} asej={predrive*ajf} pdej={predrive*pjf} psej={predrive*pjf}
@@ -10,7 +10,7 @@ Cw_gate gate vss {0.15f*wire}
 Cw_drain drain vss {0.15f*wire}
 .ends zq_leg_up
 
-* pull-down leg: two inverters, the nmos switch is on high
+* pull-down leg, two inverters because the nmos switch is on high
 .subckt zq_leg_down code node vdd vss fins=9 ohms=1450 first=1 predrive=1 ajf=9.2e-16 pjf=6.8e-8
 Nfirst_n codeb code vss vss nmos_lvt l=20n nfin={first} adej={first*ajf} asej={first*ajf} pdej={first*pjf} psej={first*pjf}
 Nfirst_p codeb code vdd vdd pmos_lvt l=20n nfin={first} adej={first*ajf} asej={first*ajf} pdej={first*pjf} psej={first*pjf}
@@ -23,18 +23,18 @@ Cw_gate gate vss {0.15f*wire}
 Cw_drain drain vss {0.15f*wire}
 .ends zq_leg_down
 
-* one replica: eight pull-up and eight pull-down legs on one node, bit 0 weight 1/4 and bit 7 weight 32
+* one replica, bit 0 weight 1/4 and bit 7 weight 32
 .subckt zq_replica u0 u1 u2 u3 u4 u5 u6 u7 d0 d1 d2 d3 d4 d5 d6 d7 node vdd vss
 
-* fractional legs, nearest fin count; the resistor puts the leg's tt conductance at its weight
-* within 0.5 % from vdd/6 to vdd/2, because the switch takes a different share than in a whole leg
+* fractional legs at the nearest fin count, with the resistor set for the weight's tt conductance
+* (within 0.5 % from vdd/6 to vdd/2), because the switch takes another share than in a whole leg
 xup0 u0 node vdd vss zq_leg_up fins=4 ohms=6285
 xup1 u1 node vdd vss zq_leg_up fins=8 ohms=3135
 xdown0 d0 node vdd vss zq_leg_down fins=2 ohms=5505
 xdown1 d1 node vdd vss zq_leg_down fins=5 ohms=3015
 
 * the driver's legs, 15 and 9 fins and 1540 and 1450 ohm per unit weight as in tx_leg
-* predrivers: static codes, so a fan-out near 15 settles each gate well inside a comparator cycle
+* the codes are static, so predrivers at a fan-out near 15 settle well inside a comparator cycle
 xup2 u2 node vdd vss zq_leg_up fins=15 ohms=1540
 xup3 u3 node vdd vss zq_leg_up fins=30 ohms=770 predrive=2
 xup4 u4 node vdd vss zq_leg_up fins=60 ohms=385 predrive=4
@@ -76,8 +76,8 @@ Nnode_n node_b in_sel input vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf}
 Nnode_p node_b in_sel_b input vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
 
 * reference string, taps at vdd/6, vdd/3 and vdd/2
-* 1 kOhm units (82 uW at tt): with the tap capacitors a time constant of 0.3 ns or less, so a tap
-* recovers from one decision's kickback before the next
+* 1 kOhm units (82 uW at tt) give the taps a time constant of 0.3 ns at tt with their capacitors,
+* so a tap recovers from one decision's kickback before the next
 Rtop vdd tap3 {3k*rscale}
 Rmid tap3 tap2 {1k*rscale}
 Rlow tap2 tap1 {1k*rscale}
@@ -88,7 +88,7 @@ Ctap2 tap2 vss {200f*cscale}
 Ctap3 tap3 vss {200f*cscale}
 
 * reference select, ref_sel = 0, 1, 2 for vdd/6, vdd/3, vdd/2 (3 also picks vdd/2)
-* nmos only, as every tap is at or below vdd/2; 8 fins slvt keep two in series near 3.7 kOhm at ss
+* nmos only, as every tap is at or below vdd/2, and 8 fins slvt keep two in series near 3.7 kOhm at ss
 Nref1 tap1 ref_sel0_b low vss nmos_slvt l=20n nfin=8 adej={8*ajf} asej={8*ajf} pdej={8*pjf} psej={8*pjf}
 Nref2 tap2 ref_sel0 low vss nmos_slvt l=20n nfin=8 adej={8*ajf} asej={8*ajf} pdej={8*pjf} psej={8*pjf}
 Nref_low low ref_sel1_b reference vss nmos_slvt l=20n nfin=8 adej={8*ajf} asej={8*ajf} pdej={8*pjf} psej={8*pjf}

@@ -271,8 +271,8 @@ crossing agree with the leg tables within 2 uV. The smallest code step at a cros
 V_1 (0.48 mV at ss). The staircase rows give the lowest level that read 1, in steps from the first-decision
 threshold. Both ways turn at the same level, except the vdd/6 tap at ff, where they are one step apart, and
 the memory stays within 0.2 mV, so the comparator resolves one code step at every tap. The offsets before
-trim are -0.9 to 3.8 mV, within two trim steps of zero, and the trim step is 1.8 to 2.1 mV, which leaves at
-most about 1 mV after trim.
+trim are -0.9 to 3.8 mV, about two trim steps at most, and the trim step is 1.8 to 2.1 mV. If the trim is
+linear near zero, that leaves about 1 mV after trim, but only trims 0 and ±31 were simulated.
 
 The open pad does not decay to vss. The off pull-up legs (slvt) leak more than the off pull-down legs, so a
 floating pad settles well above vdd/2 (0.47 V at ff, 0.64 V at tt, 0.65 V at ss) and the comparator keeps
