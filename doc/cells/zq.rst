@@ -261,9 +261,9 @@ it is not forced, R_ZQ or a 50 Ohm source. cmp is loaded with 1 fF and its wire.
      - 0
      - 0
    * - CPU, whole bench (s)
-     - 500
+     - 541
      - 488
-     - 502
+     - 547
 
 At every corner replica A's pull-up alone crosses V_1, V_2 and V_3 inside the 8-bit range (c_3 = 197 at ss
 leaves 58 codes), replica B's pull-down crosses V_1 and V_2, and the simulated nodes either side of each
@@ -276,9 +276,9 @@ linear near zero, that leaves about 1 mV after trim, but only trims 0 and ±31 w
 
 The open pad does not decay to vss. The off pull-up legs (slvt) leak more than the off pull-down legs, so a
 floating pad settles well above vdd/2 (0.47 V at ff, 0.64 V at tt, 0.65 V at ss) and the comparator keeps
-reading 1 at every tap. An open pad therefore shows as
-a pull-up search that walks to code 0 and still reads 1, which the logic must end with an error. The shorted
-pad reads 0 at pu_a = 255, and the search ends at the top code.
+reading 1 at every tap. An open pad therefore shows as a pull-up search that walks to code 0 and still
+reads 1, which the logic must end with an error. The shorted pad reads 0 at pu_a = 255, and the search ends
+at the top code.
 
 Model parameters
 ----------------
@@ -296,7 +296,7 @@ What was run
 
 Every figure above is from the schematic (pre-layout, estimated wire loads) in ngspice 45, one run a corner
 at the commit that added this note, and every check passed at every corner (no misses). The bench takes
-about 500 CPU seconds a corner, most of it in the 1 ps threshold and staircase runs.
+490 to 550 CPU seconds a corner on a loaded machine, most of it in the 1 ps threshold and staircase runs.
 
 .. list-table:: CPU seconds of each deck (ngspice, one thread)
    :header-rows: 1
@@ -306,33 +306,33 @@ about 500 CPU seconds a corner, most of it in the 1 ps threshold and staircase r
      - ss
      - ff
    * - legs
-     - 12
-     - 4
      - 11
+     - 4
+     - 10
    * - points
      - 6
      - 53
-     - 10
-   * - thresholds
-     - 242
-     - 200
-     - 247
-   * - staircase
-     - 212
-     - 209
-     - 205
-   * - faults
-     - 19
-     - 14
-     - 18
-   * - decay
      - 9
+   * - thresholds
+     - 263
+     - 200
+     - 263
+   * - staircase
+     - 224
+     - 209
+     - 229
+   * - faults
+     - 21
+     - 14
+     - 21
+   * - decay
+     - 16
      - 8
-     - 11
+     - 15
    * - whole bench
-     - 500
+     - 541
      - 488
-     - 502
+     - 547
 
 The threshold and staircase runs use a 1 ps time step. Against 1 ps, a 2 ps step moved the thresholds by
 0.1 to 0.3 mV and a 5 ps step by up to 0.8 mV, so the offsets carry a few tenths of a millivolt of numerical

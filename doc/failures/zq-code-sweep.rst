@@ -9,4 +9,4 @@ flip predrivers and switches at once, 244 of the 1021 points fell back to gmin s
 The bench now takes the leg currents from one sweep of the node voltage, finds each crossing code from
 them, and simulates only the two codes either side of each crossing as operating points. Those agree with
 the tables within 2 uV. Source stepping ended in NaN on that six-copy operating point, so that one deck
-steps gmin instead (``noopiter`` alone), which converges in about 5 s.
+steps gmin instead (``noopiter`` alone), which converges in 5 to 50 s.

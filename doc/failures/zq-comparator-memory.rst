@@ -9,5 +9,6 @@ codes.
 
 The capacitors now sit on the three taps (200 fF each, like a ref_ladder tap), the string is 6 kOhm, the
 reference switches have 8 fins and the input gates 4. Both comparator inputs see a select switch followed
-by a large capacitance (the pad, node_b or a tap) that recovers within the cycle. The memory is 0.2 mV at tt,
-and a staircase of one code step a cycle turns at the same step on the way up and down at every tap.
+by a large capacitance (the pad, node_b or a tap) that recovers within the cycle. The memory is 0.1 mV at tt and
+0.2 mV at ss and ff, and a staircase of one code step a cycle turns at the same step on the way up and down,
+or one step apart at the vdd/6 tap at ff.
