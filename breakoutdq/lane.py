@@ -4,7 +4,7 @@ import dataclasses
 
 import numpy as np
 
-from . import prbs
+from . import prbs, zq
 from .spice import CHANNEL
 
 UI = 1 / 12e9
@@ -132,10 +132,9 @@ def tx_pin(deck, codes, timing, symbols, words, buffer="INVx3_ASAP7_75t_R"):
                  *(wire(f"q_{bit}{index}") for index in range(4)),
                  f"xmux_{bit} q_{bit}0 q_{bit}1 q_{bit}2 q_{bit}3 ck0 ck90 ck180 ck270 {bit} vdd_tx 0 tx_mux4", wire(bit))
 
-    deck.add("* driver with the trained codes, code bits tied to the rails")
-    pu = [rail(bit, "vdd_tx") for level in range(4) for bit in bits(codes.pu[level])]
-    pd = [rail(bit, "vdd_tx") for level in range(4) for bit in bits(codes.pd[level])]
-    deck.add(f"xdrv msb lsb {' '.join(pu)} {' '.join(pd)} txpad vdd_tx 0 tx_driver", "xtxpad txpad 0 pad_esd")
+    deck.add("* driver with the trained codes, each code bit from a kit inverter as from the register")
+    cells, ports = zq.driver_ports("drv", codes.pu, codes.pd, "vdd_tx")
+    deck.add(*cells, f"xdrv msb lsb {ports} txpad vdd_tx 0 tx_driver", "xtxpad txpad 0 pad_esd")
 
 
 def pam4_source(deck, name, node, symbols, timing, shift, count):

@@ -17,19 +17,30 @@ R_ZQ = 50.0  # the external calibration resistor, a bench part that does not sca
 CODES = 64
 BITS = 6
 REPLICA_CODES = 256  # the replicas' two extra legs of weight 1/2 and 1/4 make their codes 8 bits
+CODE_CELL = "INVx1_ASAP7_75t_R"
+SELECT_CELL = "INVx3_ASAP7_75t_R"
 
 
 class CalibrationError(RuntimeError):
     pass
 
 
-def driver_ports(pu, pd):
-    """The 48 code ports of tx_driver, as rails, from codes per level."""
-    ports = []
-    for codes in (pu, pd):
+def held_bit(node, bit, supply="vdd", cell=CODE_CELL):
+    """A kit inverter on the given supply that holds node at bit, as a register's output would."""
+    return [f"x{node} 0 {supply} {'0' if bit else supply} {node} {cell}", f"cw_{node} {node} 0 {{0.15f*wire}}"]
+
+
+def driver_ports(name, pu, pd, supply="vdd"):
+    """The 48 code ports of tx_driver from codes per level, each bit from its own kit inverter.
+    Returns (netlist lines, ports)."""
+    lines, ports = [], []
+    for side, codes in (("pu", pu), ("pd", pd)):
         for level in range(4):
-            ports += ["vdd" if (codes[level] >> bit) & 1 else "0" for bit in range(BITS)]
-    return " ".join(ports)
+            for bit in range(BITS):
+                node = f"{name}_{side}{level}_{bit}"
+                lines += held_bit(node, (codes[level] >> bit) & 1, supply)
+                ports.append(node)
+    return lines, " ".join(ports)
 
 
 @dataclasses.dataclass
@@ -73,7 +84,9 @@ def leg_currents(session, vdd, step=0.005):
     lines = ["vdd vdd 0 {vdd}", "vpad pad 0 0"]
     saves = []
     for name, (pu, pd) in copies.items():
-        lines.append(f"x{name} vdd vdd {driver_ports(pu, pd)} pad vdd 0 tx_driver")
+        cells, ports = driver_ports(name, pu, pd)
+        lines += cells + held_bit(f"{name}_msb", 1, cell=SELECT_CELL) + held_bit(f"{name}_lsb", 1, cell=SELECT_CELL)
+        lines.append(f"x{name} {name}_msb {name}_lsb {ports} pad vdd 0 tx_driver")
         for side in ("pu", "pd"):
             saves += [f"@n.x{name}.x{side}{bit}.nsw[ids]" for bit in range(BITS)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
@@ -145,10 +158,10 @@ def level_figures(session, calibration, span=4e-3):
     # One swept current, copied into every pad, moves each level by about +-span/2.
     lines = ["vdd vdd 0 {vdd}", "iprobe 0 inj dc 0", "vinj inj 0 0"]
     vectors = []
-    ports = driver_ports(calibration.pu, calibration.pd)
     for k in range(4):
-        msb, lsb = ("vdd" if k >> 1 else "0"), ("vdd" if k & 1 else "0")
-        lines += [f"xl{k} {msb} {lsb} {ports} drv{k} vdd 0 tx_driver",
+        cells, ports = driver_ports(f"l{k}", calibration.pu, calibration.pd)
+        lines += cells + held_bit(f"l{k}_msb", k >> 1, cell=SELECT_CELL) + held_bit(f"l{k}_lsb", k & 1, cell=SELECT_CELL)
+        lines += [f"xl{k} l{k}_msb l{k}_lsb {ports} drv{k} vdd 0 tx_driver",
                   f"vm{k} drv{k} pad{k} 0", f"rl{k} pad{k} 0 50", f"fi{k} 0 pad{k} vinj 1"]
         vectors += [f"v(pad{k})", f"i(vm{k})"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",

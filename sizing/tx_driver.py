@@ -119,68 +119,88 @@ def gate_cap(device, corner):
     return float(row["cgg_af"]) / 1000
 
 
-def taper():
-    """Delay-table estimate of each predriver stage at tt, per unit weight, and the wire constant it calls for."""
-    corner = corners()["tt"]
-    fits = fit_inverter("tt")
-    lvt = (gate_cap("nmos_lvt", corner) + gate_cap("pmos_lvt", corner)) / 2
-    switch = {"up": SWITCH_FINS["up"] * gate_cap("pmos_slvt", corner), "down": SWITCH_FINS["down"] * gate_cap("nmos_slvt", corner)}
-    rows = []
-
-    def stage(name, n, p, load, reason):
-        fall = fits["tfall"][0] + fits["tfall"][1] * load / n[0]
-        rise = fits["trise"][0] + fits["trise"][1] * load / p[0]
-        # the extra fins that keep a weight-1 stage at the same load per fin as a weight-32 one
-        wire = n[0] * WIRE_FF / load
-        rows.append((name, n, p, load, fall, rise, wire, reason))
-        return (fall + rise) / 2
-
-    up, down = LEG["up"], LEG["down"]
-    stage("up inverter", up["Nn6"], up["Np6"], switch["up"], "one stage into the pmos switch gate")
-    second = down["Nn7"][0] + down["Np7"][0]
-    stage("down inverter 2", down["Nn7"], down["Np7"], switch["down"], "into the nmos switch gate")
-    stage("down inverter 1", down["Nn6"], down["Np6"], second * lvt, "into inverter 2")
-    return rows, lvt, switch
-
-
-# Cell sizes. Leg devices are (fins per unit weight, extra fins), so fins = per_weight*weight + extra, by
-# side and device name in cells/tx_leg.sp; the extra fins carry the wire of the small legs. The taper
-# starts from the delay-table estimate that taper() prints and was trimmed on the simulated spread of
-# switch-gate delays. The switch fins and resistors are what size_switch() finds.
+# Cell sizes. Leg devices are (fins per unit weight, extra fins), so fins = per_weight*weight + extra; the extra
+# fins carry the 0.15 fF wire of the small legs. The code inverters are plain counts, as they never switch in a
+# symbol. The switch fins and resistors are what size_switch() finds.
 SWITCH_FINS = {"up": 15, "down": 9}
 RESISTOR = {"up": 1540, "down": 1450}
 
-
 LEG = {
-    "up": {
-        "Nn0": (2, 2), "Np0": (2, 2), "Nn1": (2, 2), "Np1": (2, 2), "Nn2": (2, 2), "Np2": (2, 2), "Nn3": (2, 2), "Np3": (2, 2),
-        "Nn4": (1, 0), "Np4": (1, 0), "Nn5": (1, 0), "Np5": (1, 0), "Nn6": (3, 1), "Np6": (4, 1),
-    },
-    "down": {
-        "Nn0": (3, 3), "Np0": (3, 3), "Nn1": (3, 3), "Np1": (3, 3), "Nn2": (3, 3), "Np2": (3, 3), "Nn3": (3, 3), "Np3": (3, 3),
-        "Nn4": (2, 1), "Np4": (2, 1), "Nn5": (2, 1), "Np5": (2, 1), "Nn6": (3, 2), "Np6": (3, 1), "Nn7": (3, 1), "Np7": (3, 1),
-    },
+    "up": {"code": (1, 1), "tristate": {"Nnt": (2, 1), "Nnb": (2, 1), "Npt": (3, 1), "Npb": (3, 1)},
+           "predriver": {"Nnd": (3, 1), "Npd": (4, 1)}},
+    "down": {"code": None, "tristate": {"Nnt": (2, 1), "Nnb": (2, 1), "Npt": (3, 1), "Npb": (3, 1)},
+             "predriver": {"Nnd": (2, 1), "Npd": (2, 1)}},
 }
 
-# select-line drivers in cells/tx_driver.sp, fins (n, p) by stage; m is the msb chain, l the lsb chain,
-# c and bc are the dummy gate loads on m and mb
-CHAIN = {
-    "l": {"x": (6, 7), "a": (20, 26), "t": (40, 70), "g": (30, 30), "": (110, 140), "b": (110, 108)},
-    "m": {"x": (6, 7), "a": (20, 26), "t": (40, 70), "g": (30, 30), "": (110, 140), "b": (110, 108), "c": (500, 500), "bc": (500, 500)},
-}
+# select lines in cells/tx_driver.sp, fins (n, p) by stage, the same for the msb chain (m) and the lsb chain (l)
+CHAIN = {"x": (6, 7), "a": (28, 36), "t": (20, 28), "": (60, 75), "g": (14, 14), "b": (60, 75)}
+
+# level decoder, fins (n, p): each nand and nor is two stacks with the inputs in both orders
+DECODER = {"nand": (24, 36), "level": (46, 44), "nor": (32, 44), "levelb": (56, 100)}
+
+WEIGHTS = [1, 2, 4, 8, 16, 32]
+DRAIN_FF = 0.042  # junction capacitance at the drain of one fin
+SUPPLY_STEP_A = 17e-3  # supply current step after a 3-to-0 or 2-to-1 symbol
+DROOP = 0.01  # of vdd, over one UI of that step
+DECAP_PF = 200
+
+
+def fins_at(value, weight):
+    return value if isinstance(value, int) else value[0] * weight + value[1]
+
+
+def gating():
+    """Loads and fan-outs of the gating at tt from the gm/ID table, and the decoupling the supply step calls for."""
+    corner = corners()["tt"]
+    lvt = {kind: gate_cap(f"{kind}mos_lvt", corner) for kind in "np"}
+    rows = []
+    for line, device in (("level", "Nnt"), ("levelb", "Npt")):
+        fins = sum(fins_at(LEG[side]["tristate"][device], weight) for side in LEG for weight in WEIGHTS)
+        load = fins * lvt[device[1]] + WIRE_FF
+        driver = DECODER[line]
+        rows.append((f"{line} line", fins, load, load / ((driver[0] + driver[1]) * (lvt["n"] + lvt["p"]) / 2)))
+    nand, nor = DECODER["nand"], DECODER["nor"]
+    select = 2 * (2 * nand[0] + nand[1]) + 2 * (nor[0] + 2 * nor[1])
+    rows.append(("m, mb, l, lb each", select, select * (lvt["n"] + lvt["p"]) / 2 + WIRE_FF,
+                 select / (CHAIN[""][0] + CHAIN[""][1])))
+    legs = []
+    for side in LEG:
+        tristate, predriver = LEG[side]["tristate"], LEG[side]["predriver"]
+        for weight in (1, 32):
+            diffusion = 4 * (fins_at(tristate["Nnt"], weight) + fins_at(tristate["Npt"], weight)) * DRAIN_FF
+            gate = fins_at(predriver["Nnd"], weight) * lvt["n"] + fins_at(predriver["Npd"], weight) * lvt["p"]
+            load = diffusion + gate + WIRE_FF
+            legs.append((side, weight, load, load / fins_at(tristate["Nnt"], weight)))
+    decap = SUPPLY_STEP_A * UI_PS * 1e-12 / (DROOP * corner.vdd) * 1e12
+    return rows, legs, decap
 
 
 def expected():
-    """{(cell, branch, device): fins as (per weight, extra) or a plain count} and the resistors."""
+    """{(cell, branch, device): fins as (per weight, extra) or a plain count}."""
     sizes = {}
-    for side, devices in LEG.items():
-        for name, value in devices.items():
+    for side, groups in LEG.items():
+        for level in range(4):
+            if groups["code"]:
+                sizes[("tx_leg", side, f"Nnc{level}")], sizes[("tx_leg", side, f"Npc{level}")] = groups["code"]
+            for name, value in groups["tristate"].items():
+                sizes[("tx_leg", side, f"{name}{level}")] = value
+        for name, value in groups["predriver"].items():
             sizes[("tx_leg", side, name)] = value
         sizes[("tx_leg", side, "Nsw")] = (SWITCH_FINS[side], 0)
-    for line, stages in CHAIN.items():
-        for stage, (n, p) in stages.items():
+    for line in ("m", "l"):
+        for stage, (n, p) in CHAIN.items():
             sizes[("tx_driver", "", f"Nn{line}{stage}")] = n
             sizes[("tx_driver", "", f"Np{line}{stage}")] = p
+    for level in range(4):
+        for stack in "abcd":
+            sizes[("tx_driver", "", f"Nnand{level}{stack}")] = DECODER["nand"][0]
+            sizes[("tx_driver", "", f"Npnor{level}{stack}")] = DECODER["nor"][1]
+        for stack in "ab":
+            sizes[("tx_driver", "", f"Npnand{level}{stack}")] = DECODER["nand"][1]
+            sizes[("tx_driver", "", f"Nnnor{level}{stack}")] = DECODER["nor"][0]
+        for suffix, key in (("", "level"), ("b", "levelb")):
+            sizes[("tx_driver", "", f"Nnlevel{level}{suffix}")] = DECODER[key][0]
+            sizes[("tx_driver", "", f"Nplevel{level}{suffix}")] = DECODER[key][1]
     return sizes
 
 
@@ -196,8 +216,9 @@ def parse_fins(text):
 
 
 def found():
-    """Sizes as the cells give them: tx_leg is the pull-up leg, tx_leg_down the pull-down leg."""
-    sizes, resistors = {}, {}
+    """Sizes as the cells give them (tx_leg is the pull-up leg, tx_leg_down the pull-down leg), the series
+    resistors and the decoupling in pF."""
+    sizes, resistors, decap = {}, {}, None
     for cell in ("tx_leg", "tx_driver"):
         branch = ""
         for line in (CELLS / f"{cell}.sp").read_text().splitlines():
@@ -212,14 +233,19 @@ def found():
             elif words[0].lower() == "rs":
                 value = re.fullmatch(r"\{(\d+)\*rscale/weight\}", words[3])
                 resistors[branch] = int(value[1]) if value else words[3]
-    return sizes, resistors
+            elif words[0].lower() == "cdecap":
+                value = re.fullmatch(r"\{(\d+)p\*cscale\}", words[3])
+                decap = int(value[1]) if value else words[3]
+    return sizes, resistors, decap
 
 
 def check():
-    want, (have, resistors) = expected(), found()
+    want, (have, resistors, decap) = expected(), found()
     bad = [f"{key}: cell {have.get(key)}, script {value}" for key, value in want.items() if have.get(key) != value]
     bad += [f"{key}: in the cell, not in the script" for key in have if key not in want]
     bad += [f"resistor {side}: cell {resistors.get(side)}, script {value}" for side, value in RESISTOR.items() if resistors.get(side) != value]
+    if decap != DECAP_PF:
+        bad.append(f"decoupling: cell {decap}, script {DECAP_PF} pF")
     for line in bad:
         print(line)
     print("cells match the sizing" if not bad else f"{len(bad)} sizes differ")
@@ -231,7 +257,7 @@ TRAN_CODES = {"pu": [0, 14, 27, 40], "pd": [40, 27, 13, 0]}
 UI_PS = 1e12 / 12e9
 EDGE_PS = 15.0
 START_PS = 100.0
-PREAMBLE = [0] * 4 + [3] * 4 + [0] * 4
+PREAMBLE = [0] * 4 + [3] * 4 + [0] * 4 + [1] * 2 + [2] * 2 + [0] * 2
 
 
 def prbs7(count):
@@ -285,6 +311,37 @@ def input_crossings(levels, bit):
     return found
 
 
+def level_crossings(levels, level):
+    """{boundary: crossing number} of the level line of one level (its complement crosses at the same boundaries)."""
+    found, count = {}, 0
+    for index in range(1, len(levels)):
+        if (levels[index - 1] == level) != (levels[index] == level):
+            count += 1
+            found[index] = count
+    return found
+
+
+def longest_runs(levels, first):
+    """{level: (first symbol, length)} of the longest run of each level after the preamble."""
+    runs, index = {}, first
+    while index < len(levels):
+        end = index
+        while end < len(levels) and levels[end] == levels[index]:
+            end += 1
+        if end - index > runs.get(levels[index], (0, 0))[1]:
+            runs[levels[index]] = (index, end - index)
+        index = end
+    return runs
+
+
+def worst_pair(lines, first, second):
+    """The largest difference between any measure of the first group and any of the second, as ngspice lines."""
+    lines.append("let worst = 0")
+    for one in first:
+        for other in second:
+            lines += [f"let gap = abs({one} - {other})", "if gap > worst", "  let worst = gap", "end"]
+
+
 def bench(codes):
     levels = symbols()
     msb, lsb = input_crossings(levels, 1), input_crossings(levels, 0)
@@ -293,8 +350,10 @@ def bench(codes):
     lines = [
         "tx_driver_tran: PRBS7 PAM-4 symbols at 12 GBd into 200 fF and 50 Ohm (generated by sizing/tx_driver.py --bench)",
         "* msb and lsb come from kit inverters (INVx3) fed through 50 Ohm by 15 ps PWL edges, standing in for tx_mux4.",
+        "* Every code bit comes from its own kit inverter (INVx1) on the pin's supply, as from a register.",
         f"* Codes are the tt level codes from tx_driver_dc: pull-up {codes['pu']}, pull-down {codes['pd']} (levels 0 to 3).",
-        "* Twelve preamble symbols (0 0 0 0 3 3 3 3 0 0 0 0) give the 0-3 step, then 127 PRBS7 symbols (254 bits).",
+        "* Eighteen preamble symbols (0 0 0 0 3 3 3 3 0 0 0 0 1 1 2 2 0 0) give the 0-3 step and visit every level",
+        "* once, then 127 PRBS7 symbols (254 bits) follow.",
         "* The 50 Ohm to vss stands in for the far-end termination.",
         "",
         ".include cells/tx_leg.sp",
@@ -317,34 +376,56 @@ def bench(codes):
         "vqmsb msbo msb 0",
         "vqlsb lsbo lsb 0",
         "",
-        "* code bits tied to the rails",
+        "* code bits, one kit inverter each",
     ]
     ports = []
     for side in ("pu", "pd"):
         for level in range(4):
             for bit in range(6):
-                ports.append("vdd" if (codes[side][level] >> bit) & 1 else "0")
-    lines += [f"xdut msb lsb {' '.join(ports[:24])}", f"+ {' '.join(ports[24:])} pad vdd 0 tx_driver", "",
+                node = f"{side}{level}_{bit}"
+                held = "0" if (codes[side][level] >> bit) & 1 else "vdd"
+                lines += [f"xc_{node} 0 vdd {held} {node} INVx1_ASAP7_75t_R", f"Cw_{node} {node} 0 {{0.15f*wire}}"]
+                ports.append(node)
+    lines += ["", f"xdut msb lsb {' '.join(ports[:24])}", f"+ {' '.join(ports[24:])} pad vdd 0 tx_driver", "",
               "* pad load", "xesd pad 0 pad_esd", "rterm pad 0 50", ""]
 
-    saves = ["v(vdd)", "v(msb)", "v(lsb)", "v(pad)", "i(vdd)", "i(vqmsb)", "i(vqlsb)", "v(xdut.m)", "v(xdut.mb)", "v(xdut.l)", "v(xdut.lb)"]
+    saves = ["v(vdd)", "v(msb)", "v(lsb)", "v(pad)", "i(vdd)", "i(vqmsb)", "i(vqlsb)"]
+    saves += [f"v(xdut.level{level}{suffix})" for level in range(4) for suffix in ("", "b")]
     saves += [f"v(xdut.x{side}{bit}.gate)" for side in ("pu", "pd") for bit in range(6)]
     saves += [f"@r.xdut.xpu{bit}.rs[i]" for bit in range(6)]
-    lines += [".save " + " ".join(saves[:10])] + ["+ " + " ".join(saves[index:index + 6]) for index in range(10, len(saves), 6)]
+    lines += [".save " + " ".join(saves[:8])] + ["+ " + " ".join(saves[index:index + 6]) for index in range(8, len(saves), 6)]
     lines += ["", ".control", f"tran 1p {stop:.0f}p", "let supply = v(vdd)[0]", 'set supply = "$&supply"',
               "let half = supply/2", 'set half = "$&half"', ""]
 
-    lines.append("* select-line arrival, preamble edges with both inputs rising then both falling")
-    for edge, index in (("rise", 4), ("fall", 8)):
-        for source, line in (("msb", "m"), ("msb", "mb"), ("lsb", "l"), ("lsb", "lb")):
-            number = (msb if source == "msb" else lsb)[index]
-            lines.append(f"meas tran a_{line}_{edge} trig v({source}) val=$half cross={number} targ v(xdut.{line}) val=$half cross={number}")
+    # level lines on single-bit steps, each step's first time after the preamble
+    lines.append("* level lines: input edge to the crossing of the new level's lines and the old level's lines, on")
+    lines.append("* the first step of each kind where only msb or only lsb changes")
+    crossings = {level: level_crossings(levels, level) for level in range(4)}
+    groups = {(source, edge): [] for source in ("msb", "lsb") for edge in ("on", "onb", "off", "offb")}
+    seen = set()
+    for index in range(first + 1, len(levels)):
+        old, new = levels[index - 1], levels[index]
+        if (old ^ new) not in (1, 2) or (old, new) in seen:
+            continue
+        seen.add((old, new))
+        source, number = ("msb", msb[index]) if old ^ new == 2 else ("lsb", lsb[index])
+        trig = f"trig v({source}) val=$half cross={number}"
+        for edge, level, suffix in (("on", new, ""), ("onb", new, "b"), ("off", old, ""), ("offb", old, "b")):
+            name = f"s_{edge}_{old}{new}"
+            lines.append(f"meas tran {name} {trig} targ v(xdut.level{level}{suffix}) val=$half cross={crossings[level][index]}")
+            groups[(source, edge)].append(name)
     lines.append("let msb_lsb_skew_ps = 0")
-    for edge in ("rise", "fall"):
-        for true, complement in (("m", "l"), ("mb", "lb")):
-            lines += [f"let skew = 1e12*abs(a_{true}_{edge} - a_{complement}_{edge})",
-                      "if skew > msb_lsb_skew_ps", "  let msb_lsb_skew_ps = skew", "end"]
-    lines.append("")
+    for edge in ("on", "onb", "off", "offb"):
+        worst_pair(lines, groups[("msb", edge)], groups[("lsb", edge)])
+        lines += ["if 1e12*worst > msb_lsb_skew_ps", "  let msb_lsb_skew_ps = 1e12*worst", "end"]
+    pairs = [(f"s_on_{old}{new}", f"s_onb_{old}{new}") for old, new in sorted(seen)]
+    pairs += [(f"s_off_{old}{new}", f"s_offb_{old}{new}") for old, new in sorted(seen)]
+    lines.append("let line_pair_ps = 0")
+    for true, complement in pairs:
+        lines += [f"let gap = 1e12*abs({true} - {complement})", "if gap > line_pair_ps", "  let line_pair_ps = gap", "end"]
+    every = [name for group in groups.values() for name in group]
+    lines += [f"let lines = vector({len(every)})"] + [f"let lines[{index}] = {name}" for index, name in enumerate(every)]
+    lines += ["let line_delay_min_ps = 1e12*vecmin(lines)", "let line_delay_max_ps = 1e12*vecmax(lines)", ""]
 
     measures, names = [], []
     for side in ("pu", "pd"):
@@ -379,8 +460,14 @@ def bench(codes):
               'set low = "$&low"', 'set high = "$&high"',
               f"meas tran rise trig v(pad) val=$low rise=1 td={boundary_ps(4) - 20:.1f}p targ v(pad) val=$high rise=1 td={boundary_ps(4) - 20:.1f}p",
               f"meas tran fall trig v(pad) val=$high fall=1 td={boundary_ps(8) - 20:.1f}p targ v(pad) val=$low fall=1 td={boundary_ps(8) - 20:.1f}p",
-              "let pad_rise_ps = 1e12*rise", "let pad_fall_ps = 1e12*fall",
-              "let level0_mv = 1e3*level0", "let level3_mv = 1e3*level3", ""]
+              "let pad_rise_ps = 1e12*rise", "let pad_fall_ps = 1e12*fall", ""]
+
+    lines.append("* settled levels: the last 30 ps of the longest run of each level in the PRBS7 part")
+    for level, (start, length) in sorted(longest_runs(levels, first).items()):
+        end = boundary_ps(start + length)
+        lines += [f"meas tran settled{level} avg v(pad) from={end - 30:.1f}p to={end:.1f}p",
+                  f"let level{level}_mv = 1e3*settled{level}"]
+    lines.append("")
 
     window = f"from={boundary_ps(first):.1f}p to={boundary_ps(len(levels)):.1f}p"
     lines += ["* power over the 127 PRBS7 symbols; the line share is the current through the pull-up legs",
@@ -389,13 +476,20 @@ def bench(codes):
     lines += ["let power_line_uw = 1e6*supply*(leg0 + leg1 + leg2 + leg3 + leg4 + leg5)",
               "let power_predriver_uw = -1e6*supply*supply_current - power_line_uw", ""]
 
+    lines += ["* supply current swing over the PRBS7 part",
+              f"meas tran supply_min min i(vdd) {window}", f"meas tran supply_max max i(vdd) {window}",
+              "let supply_peak_ma = -1e3*supply_min", "let supply_low_ma = -1e3*supply_max", ""]
+
     rise = (boundary_ps(4) - 20, boundary_ps(4) + 80)
     lines += ["* input charge over the first rising edge of msb and lsb",
               f"meas tran qmsb integ i(vqmsb) from={rise[0]:.1f}p to={rise[1]:.1f}p",
               f"meas tran qlsb integ i(vqlsb) from={rise[0]:.1f}p to={rise[1]:.1f}p",
               "let c_msb_ff = 1e15*qmsb/supply", "let c_lsb_ff = 1e15*qlsb/supply", "",
-              "print gating_skew_ps gate_delay_min_ps gate_delay_max_ps msb_lsb_skew_ps",
-              "print pad_rise_ps pad_fall_ps level0_mv level3_mv power_predriver_uw power_line_uw c_msb_ff c_lsb_ff",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata tx_driver_tran.txt v(pad) i(vdd) v(msb) v(lsb)",
+              "print gating_skew_ps gate_delay_min_ps gate_delay_max_ps msb_lsb_skew_ps line_pair_ps line_delay_min_ps line_delay_max_ps",
+              "print pad_rise_ps pad_fall_ps level0_mv level1_mv level2_mv level3_mv",
+              "print power_predriver_uw power_line_uw supply_peak_ma supply_low_ma c_msb_ff c_lsb_ff",
               ".endc", ".end"]
     return lines
 
@@ -412,15 +506,21 @@ def report():
         print("  50 Ohm code (estimate): " + ", ".join(f"{name} {code:.1f}" for name, code in codes.items()))
         if (fins, round(resistor)) != (SWITCH_FINS[side], RESISTOR[side]):
             print(f"  the cells carry {SWITCH_FINS[side]} fins and {RESISTOR[side]} Ohm")
-    rows, lvt, switch = taper()
-    print(f"\npredriver at tt, per unit weight (lvt gate {lvt * 1e3:.0f} aF a fin, switch gate up {switch['up']:.2f} fF, down {switch['down']:.2f} fF)")
-    print("  stage            n        p        load_fF  fall_ps  rise_ps  wire_fins  reason")
-    for name, n, p, load, fall, rise, wire, reason in rows:
-        print(f"  {name:16} {str(n):8} {str(p):8} {load:7.2f} {fall:8.1f} {rise:8.1f} {wire:9.2f}  {reason}")
-    print("  (n, p) = fins per weight and extra fins; the extra fins carry the 0.15 fF wire of a weight-1 leg")
-    legs = sum(len(devices) + 1 for devices in LEG.values()) * 6
-    chains = sum(2 * len(stages) for stages in CHAIN.values())
-    print(f"\ndevices: {legs} in the legs, {chains} in the select-line drivers and their dummy loads, {legs + chains} in tx_driver")
+    rows, legs, decap = gating()
+    print("\ngating loads at tt")
+    print("  net                 fins   load_fF  fan-out")
+    for name, fins, load, fanout in rows:
+        print(f"  {name:18} {fins:6} {load:8.2f} {fanout:8.2f}")
+    print("  tristate output z: load per nmos fin of one tristate, which the extra fins hold level over the weights")
+    for side, weight, load, per_fin in legs:
+        print(f"  {side:4} weight {weight:2}  {load:6.2f} fF  {per_fin:5.3f} fF a fin")
+    print(f"\ndecoupling: {SUPPLY_STEP_A * 1e3:.0f} mA for one UI at {DROOP * 100:.0f} % droop needs {decap:.0f} pF; the cell carries {DECAP_PF} pF")
+    legs_count = 0
+    for groups in LEG.values():
+        legs_count += (8 if groups["code"] else 0) + 16 + 2 + 1
+    legs_count *= 6
+    select = 2 * 2 * len(CHAIN) + 4 * 16
+    print(f"\ndevices: {legs_count} in the legs, {select} in the select lines and the decoder, {legs_count + select} in tx_driver")
 
 
 def main():
