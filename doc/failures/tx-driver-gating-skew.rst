@@ -2,17 +2,16 @@ Switch-gate delay spread over its limit
 =======================================
 
 The switch-gate delays must agree within +-1.5 ps (a 3 ps spread) over every leg and level transition.
-The final driver spreads 3.6 ps at tt, 6.1 ps at ss and 3.5 ps at ff (tx_driver_tran), and 5.9 ps at tt
-with the wire doubled. Three things set the spread. On the steps where msb and lsb both change
-(0-3, 1-2) both levels of the selector switch at once and the select-line ramps act in series, so
-those steps come late or early against single-bit steps. The complement lines are driven through the
-pass gate and have slower edges than the true lines (about 11 against 8 ps, 20-80 % at tt), so a
-rising and a falling selector transition differ. The wire constants in the small legs are whole fins,
-so the weight-1 and weight-2 legs keep a fraction of a picosecond of their own. All three grow at ss
-and with doubled wire, where the edges slow and the fixed loads weigh more.
+With the level tristates the driver spreads 3.4 ps at tt and 5.5 ps at ss (tx_driver_tran, 76 edges),
+against 3.6 ps and 6.1 ps for the transmission-gate selector before it. The msb-to-lsb skew at the level
+lines is 1.8 ps at both corners. Three things set what is left. The pull-up legs switch about 1.5 ps (tt)
+to 2.5 ps (ss) after the pull-down legs, mostly on their rising gate edges, where the pull-up predriver's
+pmos charges the larger pmos switch gate. Steps where msb and lsb both change (0-3, 1-2) come about 1 ps
+late, because both inputs of the level NAND2 and NOR2 move at once and their ramps act in series. And a
+leg's z can fight briefly with the tristate that is turning off when the outgoing complement line is
+late, which the NOR path was sized against (note "Level lines out of step"). The first two grow at ss,
+where the edges slow.
 
-The sizes were trimmed on the simulated spread at tt and ss together, which took it from 19 ps in the
-first cut to the figures above, and making the msb and lsb chains the same (with a dummy load on the
-msb lines) brought the msb-to-lsb skew to 1.6 to 2.0 ps at every corner. Closing the rest needs sharper
-and symmetric complement edges, for example a complement generator that does not pass through a pass
-gate, and the driver is already at its 220-device budget. This is left open.
+Closing the rest needs the pull-up and pull-down gate edges trimmed against each other at tt and ss
+together, and sharper select-line edges for the two-bit steps. Each trial of the transient bench costs
+about 250 CPU seconds, and this cut stopped at the figures above. This is left open.
