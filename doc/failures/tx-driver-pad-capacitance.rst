@@ -2,8 +2,9 @@ Driver capacitance at the pad above its limit
 =============================================
 
 The driver adds about 52 fF at the pad while driving and 66 fF with every leg off (tx_driver_dc, tt,
-6 GHz), against a limit of 30 fF. The figure was 50.5 fF before the level gating was rebuilt, and the
-switches and resistors did not change, so the gating itself moves it by under 2 fF. The switch drains sit
+6 GHz), against a limit of 30 fF. It was 50.5 fF before the level gating was rebuilt, with the same switches
+and resistors. At ss it now reads 57 fF driving against 47 fF before, while the all-off figure (65 fF) did
+not move, so the change is in the legs that are on. We did not trace it further. The switch drains sit
 behind the series resistors, but a unit leg's resistor (about 1.5 kOhm) times its drain capacitance is
 under a picosecond, so all of it shows at the pad. Each fin carries about 0.042 fF at its drain, and three
 quarters of that is the junction sidewall (the project's 68 nm of perimeter a fin at the model's default
