@@ -2,8 +2,9 @@ Switch-gate delay spread over its limit
 =======================================
 
 The switch-gate delays must agree within +-1.5 ps (a 3 ps spread) over every leg and level transition.
-With the level tristates the driver spreads 3.4 ps at tt and 5.5 ps at ss (tx_driver_tran, 76 edges),
-against 3.6 ps and 6.1 ps for the transmission-gate selector before it. The msb-to-lsb skew at the level
+With the level tristates the driver spreads 3.4 ps at tt, 5.5 ps at ss, 3.3 ps at ff and 3.8 ps at tt
+with the wire doubled (tx_driver_tran, 76 edges), against 3.6, 6.1, 3.5 and 5.9 ps for the
+transmission-gate selector before it. The msb-to-lsb skew at the level
 lines is 1.8 ps at both corners. Three things set what is left. The pull-up legs switch about 1.5 ps (tt)
 to 2.5 ps (ss) after the pull-down legs, mostly on their rising gate edges, where the pull-up predriver's
 pmos charges the larger pmos switch gate. Steps where msb and lsb both change (0-3, 1-2) come about 1 ps
