@@ -7,7 +7,8 @@ the inner pass gates, so at every level change the newly selected code line had 
 predriver input and, in the weight-32 leg, a 226-fin gate. Every bench tied the code ports to ideal rails, which
 supply any current, so nothing showed it. With each code bit driven from a kit INVx1, as from a register,
 level 3 settled at 250 mV instead of 350 mV, and with INVx4 drivers the switch-gate delays spread over 47 ps
-because each leg now waited on its own code line.
+because each leg now waited on its own code line. Those two figures come from short runs on the first
+driver, which were not repeated after the rebuild.
 
 The code bits now drive gates only. tx_driver decodes msb and lsb once into four one-hot level lines and
 their complements, and each leg selects its bit with four tristate inverters whose enables are the level
