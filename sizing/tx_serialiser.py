@@ -93,11 +93,21 @@ def stage_delay(series, gate_fins, corner=SS):
     return series * corner.at("lvt", "trise", load)
 
 
+# gates of tx_retime on each clock pin, one fin each
+RETIME_CLOCK = {"ck0": 3, "ck180": 3, "ck90": 5, "ck270": 5, "ck1p5": 24, "ck1p5b": 24}
+
+
+def junction(fins):
+    """Drain junction and overlap of fins devices on a node (fF), half a unit inverter's self load a fin."""
+    return fins * SELF / 2
+
+
 def sizes():
     """(cell, device, fins, reason) in netlist order."""
     rows = []
-    # the lane inverter's ratio and the output inverter were set for equal rise and fall at ss in the bench
-    lane = {"Nni": 5, "Npi": 8, "Nne": 8, "Npe": 8, "Nnl": 4, "Npl": 4}
+    # the lane's NAND3 and the NAND2 ratios were set for equal rise and fall of out at ss in the bench
+    lane = {"Nni": 2, "Npi": 3, "Npo": 2, "Npc": 2, "Npx": 2, "Nno": 5, "Nnc": 5, "Nnx": 5}
+    merge = {"p": 3, "n": 3}
 
     def add(cell, devices, fins, reason):
         for device in devices.split():
@@ -113,38 +123,52 @@ def sizes():
     add("tx_retime_pick", "Npe Nne Npas Npad Nnas Nnad Npbs Npbd Nnbs Nnbd", 1,
         f"3-stack into a mux lane input: {pick:.0f} ps at ss against a 2 UI open phase")
 
-    # mux output: the step-driven slew into the driver input at ss is held to 10 ps, so that the
-    # in-circuit edge, driven by z through the pass gates, stays inside the 25 ps limit
+    # NOR2 to out: step-driven slew at ss into the driver input held to 12.5 ps (0.15 UI), the same rule as
+    # the clock edges. Each PMOS stack pair pulls up like one device of its fins.
     load = DRIVER_INPUT + WIRE
-    rise = math.ceil(load / SS.load_for("lvt", "srise", 10))
-    fall = math.ceil(load / SS.load_for("lvt", "sfall", 10))
-    output_p, output_n = max(rise, 6), max(fall, 6)
-    add("tx_mux4", "Npo", output_p, f"slew rule needs {rise} (10 ps at ss into {load:.2f} fF, the stated driver input and 2x wire); 6 balances rise and fall")
-    add("tx_mux4", "Nno", output_n, f"slew rule needs {fall}; raised to 6 because z rises slower than it falls at ss")
+    rise = math.ceil(load / SS.load_for("lvt", "srise", 12.5))
+    fall = math.ceil(load / SS.load_for("lvt", "sfall", 12.5))
+    output_p, output_n = rise, max(fall, rise)
+    add("tx_mux4", "Nne Nno", output_n,
+        f"slew rule needs {fall} (12.5 ps at ss into {load:.2f} fF, the stated driver input and 2x wire); {output_n} matches the pull-up")
+    add("tx_mux4", "Npet Npob Npot Npeb", output_p, f"slew rule needs {rise}; two stacks of two pull up like one device of {output_p}")
 
-    # mux lane: inverter, then early and late pass gates in series into z; z settles within a UI when
-    # the chain's time constant is a fifth of a UI or less
-    rn, rp = SS.resistance("nmos_lvt"), SS.resistance("pmos_lvt")
-    gate_r = 1 / (1 / (rn / lane["Nne"]) + 1 / (rp / lane["Npe"])) + 1 / (1 / (rn / lane["Nnl"]) + 1 / (rp / lane["Npl"]))
-    inverter_r = (rn / lane["Nni"] + rp / lane["Npi"]) / 2
-    z = 4 * (lane["Nnl"] + lane["Npl"]) * SELF / 2 + (output_n + output_p) * CGG + WIRE
-    tau = (inverter_r + gate_r) * z * 1e-3
-    add("tx_mux4_lane", "Nni", lane["Nni"], "drives the pass-gate chain; 5:8 sets equal rise and fall at ss")
-    add("tx_mux4_lane", "Npi", lane["Npi"], f"chain time constant {tau:.1f} ps into z = {z:.2f} fF, under UI/5 = {UI / 5:.1f} ps")
-    add("tx_mux4_lane", "Nne Npe", 8, "early gate: carries the lane current; off z, so its size costs z nothing")
-    add("tx_mux4_lane", "Nnl Npl", 4, "late gate: all four hang on z, so larger ones slow z more than they help")
+    # NAND2 of two lanes into one NOR2 input
+    node = (output_n + 2 * output_p) * CGG + WIRE + junction(2 * merge["p"] + 2 * merge["n"])
+    merge_fall = SS.at("lvt", "tfall", node / merge["n"])
+    merge_rise = SS.at("lvt", "trise", node / merge["p"])
+    add("tx_mux4_nand2", "Np0 Np1", merge["p"], f"{merge_rise:.1f} ps at ss into {node:.2f} fF; sets the falling edge of out")
+    add("tx_mux4_nand2", "Nn0t Nn1b Nn1t Nn0b", merge["n"],
+        f"two stacks pull down like one {merge['n']}-fin device, {merge_fall:.1f} ps at ss; sets the rising edge of out")
+
+    # lane: inverter, then a NAND3 whose open device turns on last
+    g = (2 * merge["n"] + merge["p"]) * CGG + WIRE + junction(lane["Npo"] + lane["Npc"] + lane["Npx"] + lane["Nno"])
+    stack = 3 * SS.at("lvt", "tfall", (g + 2 * junction(lane["Nno"])) / lane["Nno"])
+    pull_up = SS.at("lvt", "trise", g / lane["Npc"])
+    x = (lane["Npx"] + lane["Nnx"]) * CGG + WIRE + junction(lane["Nni"] + lane["Npi"])
+    settle = max(SS.at("lvt", "trise", x / lane["Npi"]), SS.at("lvt", "tfall", x / lane["Nni"]))
+    add("tx_mux4_lane", "Nni", lane["Nni"], f"x settles in {settle:.0f} ps at ss against a UI, and d sees a small gate pair")
+    add("tx_mux4_lane", "Npi", lane["Npi"], "2:3 for equal rise and fall at ss")
+    add("tx_mux4_lane", "Npo Npc Npx", lane["Npc"],
+        f"g rises in {pull_up:.1f} ps at ss into {g:.2f} fF through the close device; each adds to the clock load")
+    add("tx_mux4_lane", "Nno Nnc Nnx", lane["Nno"],
+        f"3-stack, {stack:.1f} ps at ss by the tables; 5 against Npc's 2 gives equal rise and fall of out in the bench")
+
+    # clock dummies balance tx_retime's extra gates on ck90 and ck270
+    dummy = RETIME_CLOCK["ck90"] - RETIME_CLOCK["ck0"]
+    add("tx_mux4", "Nnd Npd", dummy, "tx_retime puts this many more fins on ck90 and ck270 than on ck0 and ck180")
     return rows
 
 
 def clock_pins(rows):
     """Gate fins and capacitance per clock pin of one bit (tx_retime and tx_mux4 together)."""
-    fins = {row[1]: row[2] for row in rows if row[0] == "tx_mux4_lane"}
+    fins = {(row[0], row[1]): row[2] for row in rows}
+    # each phase opens one lane and closes another
+    mux = sum(fins[("tx_mux4_lane", device)] for device in ("Npo", "Nno", "Npc", "Nnc"))
+    dummy = {"ck0": fins[("tx_mux4", "Nnd")], "ck180": fins[("tx_mux4", "Npd")]}
     per_bit = {}
-    mux = fins["Nnl"] + fins["Npl"] + fins["Nne"] + fins["Npe"]
-    # gates of tx_retime on each clock, one fin each
-    retime = {"ck0": 3, "ck180": 3, "ck90": 5, "ck270": 5, "ck1p5": 24, "ck1p5b": 24}
-    for pin, count in retime.items():
-        total = count + (mux if pin not in ("ck1p5", "ck1p5b") else 0)
+    for pin, count in RETIME_CLOCK.items():
+        total = count + (mux if pin not in ("ck1p5", "ck1p5b") else 0) + dummy.get(pin, 0)
         per_bit[pin] = (total, total * CGG)
     return per_bit
 
@@ -189,7 +213,7 @@ def check(rows):
             bad += 1
     counts = {}
     instances = {"tx_retime": {"tx_retime_pass": 4, "tx_retime_latch": 12, "tx_retime_gate": 2, "tx_retime_pick": 4},
-                 "tx_mux4": {"tx_mux4_lane": 4, "tx_mux4": 1}}
+                 "tx_mux4": {"tx_mux4_lane": 4, "tx_mux4_nand2": 2, "tx_mux4": 1}}
     for cell, parts in instances.items():
         counts[cell] = sum(count * sum(1 for key in found if key[0] == part) for part, count in parts.items())
     print(f"devices: tx_retime {counts['tx_retime']}, tx_mux4 {counts['tx_mux4']}")

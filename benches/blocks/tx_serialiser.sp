@@ -9,6 +9,10 @@ tx_serialiser: tx_retime into tx_mux4 for one bit, PRBS7 at 12 GBd
 
 .param ui={1/12g} t0={4*ui} edge=25p
 
+* clock phase errors at the source: ck90 and ck270 late by quadrature, every 3 GHz phase high for
+* duty longer than 2 UI, and ck1p5 and ck1p5b late by word_skew
+.param quadrature=3p duty=0 word_skew=0
+
 * one data pin, a 50 Ohm source with 25 ps ramps (15 ps from 20 to 80 %)
 * b<k> is driven from 4 UI before capture edge k, at t0 + 8k UI, to 4 UI after it
 .subckt data_pin pin b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=0 b10=0 b11=0 b12=0 b13=0 b14=0 b15=0
@@ -60,12 +64,12 @@ cw_d6 d6 0 {0.15f*wire}
 cw_d7 d7 0 {0.15f*wire}
 
 * clock sources, the inverse of each phase: ck(i) rises at t0 + i UI, ck1p5 at t0
-vck0 ck0_src 0 pulse({vdd} 0 {t0-edge/2} {edge} {edge} {2*ui-edge} {4*ui})
-vck90 ck90_src 0 pulse({vdd} 0 {t0+ui-edge/2} {edge} {edge} {2*ui-edge} {4*ui})
-vck180 ck180_src 0 pulse(0 {vdd} {t0-edge/2} {edge} {edge} {2*ui-edge} {4*ui})
-vck270 ck270_src 0 pulse(0 {vdd} {t0+ui-edge/2} {edge} {edge} {2*ui-edge} {4*ui})
-vck1p5 ck1p5_src 0 pulse({vdd} 0 {t0-edge/2} {edge} {edge} {4*ui-edge} {8*ui})
-vck1p5b ck1p5b_src 0 pulse(0 {vdd} {t0-edge/2} {edge} {edge} {4*ui-edge} {8*ui})
+vck0 ck0_src 0 pulse({vdd} 0 {t0-edge/2} {edge} {edge} {2*ui-edge+duty} {4*ui})
+vck90 ck90_src 0 pulse({vdd} 0 {t0+ui+quadrature-edge/2} {edge} {edge} {2*ui-edge+duty} {4*ui})
+vck180 ck180_src 0 pulse(0 {vdd} {t0+duty-edge/2} {edge} {edge} {2*ui-edge-duty} {4*ui})
+vck270 ck270_src 0 pulse(0 {vdd} {t0+ui+quadrature+duty-edge/2} {edge} {edge} {2*ui-edge-duty} {4*ui})
+vck1p5 ck1p5_src 0 pulse({vdd} 0 {t0+word_skew-edge/2} {edge} {edge} {4*ui-edge} {8*ui})
+vck1p5b ck1p5b_src 0 pulse(0 {vdd} {t0+word_skew-edge/2} {edge} {edge} {4*ui-edge} {8*ui})
 
 * local clock buffers, on their own supply
 rck0 ck0_src ck0_in 50
@@ -83,10 +87,10 @@ xck1p5b 0 vdd_clk ck1p5b_in ck1p5b INVx3_ASAP7_75t_R
 
 * the other bit's clock pins as their gate capacitance (sizing/tx_serialiser.py), and the wire of four block
 * pins, two for ck1p5 and ck1p5b
-cbit_ck0 ck0 0 1.09f
-cbit_ck90 ck90 0 1.17f
-cbit_ck180 ck180 0 1.09f
-cbit_ck270 ck270 0 1.17f
+cbit_ck0 ck0 0 0.77f
+cbit_ck90 ck90 0 0.77f
+cbit_ck180 ck180 0 0.77f
+cbit_ck270 ck270 0 0.77f
 cbit_ck1p5 ck1p5 0 0.97f
 cbit_ck1p5b ck1p5b 0 0.97f
 cw_ck0 ck0 0 {0.6f*wire}
@@ -212,6 +216,27 @@ if bit_errors eq 0
   let dcd_ps = ui_even_ps - ui_odd_ps
   let delay_ps = mean(offset)*1e12
   print jitter_pp_ps out_rise_ps out_fall_ps ui_even_ps ui_odd_ps dcd_ps delay_ps
+
+* runt: the largest move of out toward the other level across a boundary between equal bits, where one
+* lane closes as the next opens
+  let runt_mv = 0
+  let n = first + 1
+  while n le last
+    if bit[n] eq bit[n-1]
+      let start = floor((t0 + (n + 4)*ui)/grid)
+      let seg = v(out)[start, start + 84]
+      if bit[n] eq 1
+        let excursion = (supply - vecmin(seg))*1e3
+      else
+        let excursion = vecmax(seg)*1e3
+      end
+      if excursion gt runt_mv
+        let runt_mv = excursion
+      end
+    end
+    let n = n + 1
+  end
+  print runt_mv
 
 * latency from the ck1p5 rising edge at tx_retime to the start of d0 at out
   let start = floor((t0 + 40*ui)/grid)
