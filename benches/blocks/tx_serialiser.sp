@@ -239,8 +239,8 @@ if bit_errors eq 0
   print runt_mv
 
 * latency from the ck1p5 rising edge at tx_retime to the start of d0 at out
-  let start = floor((t0 + 40*ui)/grid)
-  let seg = v(ck1p5)[start, start + 42]
+  let start = floor((t0 + 40*ui)/grid) - 42
+  let seg = v(ck1p5)[start, start + 126]
   let at = length(seg) - mean(seg gt half)*length(seg)
   let capture = (start + at - 1 + (half - seg[at-1])/(seg[at] - seg[at-1]))*grid
   let latency_ui = (t0 + 44*ui + mean(offset) - capture)/ui
@@ -256,10 +256,10 @@ end
 
 * Setup is the closing edge less the last change of the held node in the open phase before it. Hold is
 * the first change of the sampled node after the closing edge less that edge. Edges are 50 % crossings
-* at the cell pins, searched within half a UI after the source edge. Each row: group (1 capture,
-* 2 re-latch, 3 hand-off inside a flip-flop or to a hold latch), sampled node, held node, closing clock,
-* closing edge (1 rising), source edge in UI within the period, period, and the spans searched before
-* and after the edge, in UI.
+* at the cell pins, searched from half a UI before to a UI after the source edge, so that word_skew can move
+* ck1p5. Each row: group (1 capture, 2 re-latch, 3 hand-off inside a flip-flop or to a hold latch), sampled
+* node, held node, closing clock, closing edge (1 rising), source edge in UI within the period, period, and
+* the spans searched before and after the edge, in UI.
 set group = ( 1 1 1 1 1 1 1 1 3 3 3 3 3 3 3 3 2 2 3 2 2 3 2 2 2 2 )
 set sampled = ( d0 d1 d2 d3 d4 d5 d6 d7 xretime.m4 xretime.m5 xretime.m6 xretime.m7 xretime.s6 xretime.s7 xretime.a2 xretime.a3 xretime.a0 xretime.s4 xretime.x0 xretime.a1 xretime.s5 xretime.x1 xretime.b2 xretime.y6 xretime.b3 xretime.y7 )
 set held = ( xretime.a0 xretime.a1 xretime.a2 xretime.a3 xretime.m4 xretime.m5 xretime.m6 xretime.m7 xretime.s4 xretime.s5 xretime.s6 xretime.s7 xretime.y6 xretime.y7 xretime.b2 xretime.b3 xretime.x0 xretime.x0 q0 xretime.x1 xretime.x1 q1 q2 q2 q3 q3 )
@@ -275,8 +275,8 @@ foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let cycle = 2
   while (t0 + (cycle*$period[$row] + $phase[$row])*ui) lt (t0 + 178*ui)
     let source = t0 + (cycle*$period[$row] + $phase[$row])*ui
-    let start = floor(source/grid)
-    let seg = v($clock[$row])[start, start + 42]
+    let start = floor(source/grid) - 42
+    let seg = v($clock[$row])[start, start + 126]
     if $closing[$row] eq 1
       let at = length(seg) - mean(seg gt half)*length(seg)
     else
