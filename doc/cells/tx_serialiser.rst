@@ -5,8 +5,8 @@ Each bit of the pin, msb and lsb, has its own tx_retime and tx_mux4. tx_retime t
 the logic on every rising edge of ck1p5 and hands it on as four lanes q0 to q3 that change at 3 GHz. tx_mux4
 sends lane i while ck(i) is high and ck(i+1) is low, so out carries d0 to d7 of each word in order at 12 GBd.
 The d0 of a word captured on a ck1p5 rising edge goes out in the window that ck0 opens 4 UI later. With
-tx_mux4's own delay, the d0 crossing at out comes 4.25 UI after the ck1p5 edge at tx_retime at tt (4.19 UI at
-ff and 4.33 UI at ss, from the runs under Results).
+tx_mux4's own delay, the d0 crossing at out comes 4.32 UI after the ck1p5 edge at tx_retime at tt (4.26 UI at
+ff and 4.43 UI at ss, from the runs under Results).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -14,30 +14,39 @@ ff and 4.33 UI at ss, from the runs under Results).
    * - cell
      - port
      - use
+     - tolerance
    * - tx_retime
      - ``d0`` .. ``d7``
      - word from the logic, d0 sent first, steady around the ck1p5 rising edge
+     - changes 4 UI after the capture edge in every run below
    * - tx_retime
      - ``ck1p5``, ``ck1p5b``
      - word clock at 1.5 GHz and its complement
-   * - tx_retime
+     - skew to the 3 GHz phases within 40 ps either way
+   * - both
      - ``ck0``, ``ck90``, ``ck180``, ``ck270``
      - 3 GHz phases, ck(i) rising at i UI
+     - quadrature error and duty error of each phase together at most 3 ps
    * - tx_retime
      - ``q0`` .. ``q3``
      - lanes to tx_mux4 and nothing else (held nodes, see below)
+     -
    * - tx_mux4
      - ``d0`` .. ``d3``
      - lanes from tx_retime
-   * - tx_mux4
-     - ``ck0``, ``ck90``, ``ck180``, ``ck270``
-     - the same four phases
+     - steady from ck(i) rising to ck(i+3) falling
    * - tx_mux4
      - ``out``
      - full-swing serial data to the driver's msb or lsb input
+     -
    * - both
      - ``vdd``, ``vss``
      - supply
+     -
+
+The quadrature error is how late the ck90 and ck270 pair is against its place 1 UI after ck0 and ck180. The
+duty error of a phase is its high time less 2 UI. Both are taken at the cell pins, so they include the clock
+buffers. Clock tolerance, below, explains the figures.
 
 tx_retime
 ---------
@@ -122,17 +131,94 @@ with the branches behind it.
 tx_mux4
 -------
 
-Each lane inverts its q in a static inverter and passes it to a shared node z through two pass gates in
-series. The gate on the data side conducts while ck(i+3) is high and closes the window, and the gate on z's
-side conducts while ck(i) is high and opens it. An inverter drives out from z. At each boundary one pair of
-complementary clock edges, ck(i) rising and ck(i+2) falling, opens the next lane and closes the last one.
-Every lane reaches z the same way, so the timing of an edge depends neither on the lane that sends it nor on
-the bits around it. The node between a lane's two gates is driven by the lane's inverter for a full UI before
-the window opens, and q only ever sees the inverter's gate.
+Each lane inverts its q into x and gates x in a NAND3 with the two clocks that bound its window, so the lane's
+output g is low while ck(i) and ck(i+3) are both high and q is low. In the NAND3's pull-down the opening clock
+ck(i) sits next to g, then the closing clock ck(i+3), then x. Whenever x is high the two lower devices are on
+for a UI before the window opens, so every falling g starts from the same discharged stack. The even lanes
+(0 and 2) meet in one NAND2 and the odd lanes in another, and a NOR2 of the two drives out. Every boundary hands
+over from one NAND2 to the other, so all four boundaries take the same path, and out follows q as before.
 
-A NAND mux and two forms of clocked-inverter lanes came first. Their edges moved with the lane's
-place in a series stack or with bits sent earlier (see the failure notes "Serialiser mux stack position",
-"Serialiser mux stale stack charge" and "Serialiser mux data transistor at the output").
+A falling edge of out starts when ck(i) rises and the NAND3 stack pulls g down. A rising edge starts when
+ck(i+3) falls and one PMOS pulls the closing lane's g up. These two are sized against each other for equal
+rise and fall at ss (see the failure note "Serialiser NAND mux rise and fall"). The NAND2 and the NOR2 each
+have two series stacks in opposite order, so every input sits once next to the output and once next to the
+rail, and no lane's edge depends on its place in a stack. That place cost the first NAND mux 9.5 ps of jitter
+(see "Serialiser mux stack position"). In the bench each group of edges (one direction at one boundary) now
+spreads by less than 0.5 ps at ss.
+
+Where two low bits meet, the closing lane's NAND2 falls while the other rises, and out moves briefly toward
+vdd. The bench reports the largest such move as the runt (34 mV at ss). The lane inverter keeps q, a held
+node of tx_retime, on one small gate pair whose output does not move inside the window.
+
+tx_mux4 loads each phase with the opening and closing inputs of two NAND3s. Two dummy gates, 2 NMOS fins on
+ck0 and 2 PMOS fins on ck180, match the extra gates that tx_retime puts on ck90 and ck270. Without them the
+odd boundaries came about 0.4 ps late at ss.
+
+A pass-gate mux and two forms of clocked-inverter lanes came before this cell. Their edges moved with the
+bits sent earlier or with z's settling (see the failure notes "Serialiser mux stale stack charge",
+"Serialiser mux data transistor at the output" and "Serialiser mux settling at ss").
+
+Clock tolerance
+---------------
+
+Every edge of out is a clock edge. A falling edge follows ck(i) rising as lane i opens, and a rising edge
+follows ck(i+3) falling as lane i-1 closes. So an error of the phases reaches out one to one, in this mux as in
+any quarter-rate mux. A quadrature error q moves the odd boundaries by q, so the jitter grows by q and the duty
+error at out (even UI less odd UI) by 2q. A duty error e of the phases moves every rising edge of out against
+the falling ones by e. ck1p5 clocks tx_retime alone, and its skew to the 3 GHz phases only moves the
+retiming margins.
+
+The serialiser may spend 4 ps of jitter at ss, peak to peak about the UI grid, and the duty error at out is a
+part of that figure because it moves every other boundary. The mux's own jitter at ss is 0.82 ps with clean
+phases, and every picosecond of quadrature error or of duty error adds one, so the phases may carry at most
+3 ps of the two together. The bench's 3 ps of quadrature error sits at that bound and gives 3.79 ps. The duty
+error at out is then 6 ps, and half of it comes off the short UI. A negative duty error of the phases, which was
+not simulated, would first cancel the 0.8 ps by which the rising edges of out trail the falling ones, so the
+bound should be conservative on that side.
+
+.. list-table:: Clock errors at ss (schematic)
+   :header-rows: 1
+
+   * - errors at the sources
+     - jitter (ps)
+     - duty error at out (ps)
+     - bit errors (of 160)
+     - smallest setup / hold (ps)
+     - CPU (s)
+   * - none
+     - 0.82
+     - -0.01
+     - 0
+     - 119 / 90
+     - 282
+   * - 3 ps quadrature (the bench)
+     - 3.79
+     - 6.02
+     - 0
+     - 119 / 87
+     - 316
+   * - 2 ps duty
+     - 2.85
+     - 0.34
+     - 0
+     - 120 / 88
+     - 304
+   * - 3 ps quadrature, ck1p5 40 ps late
+     - 3.81
+     - 6.06
+     - 0
+     - 78 / 97
+     - 328
+   * - 3 ps quadrature, ck1p5 40 ps early
+     - 3.78
+     - 6.02
+     - 0
+     - 132 / 53
+     - 335
+
+Each row is the bench at ss with ``quadrature``, ``duty`` and ``word_skew`` set as named. The smallest setup
+and hold are taken over the capture and re-latch latches. A ck1p5 skew of 40 ps either way moves them by 34 to
+41 ps and leaves out as it was, so ck1p5 may be skewed by 40 ps either way. Larger skews were not simulated.
 
 Sizes
 -----
@@ -148,154 +234,165 @@ fails if a netlist differs.
      - reason
    * - all of tx_retime
      - 1
-     - the slowest stage, a 3-stack into a mux lane input, takes about 55 ps at ss by the tables against an
+     - the slowest stage, a 3-stack into a mux lane input, takes about 40 ps at ss by the tables against an
        open phase of 2 UI
    * - lane inverter, NMOS:PMOS
-     - 5:8
-     - the chain of inverter and pass gates charges z with a time constant under UI/5 at ss, and the ratio
-       gives equal rise and fall there
-   * - gate on the data side
-     - 8 and 8
-     - carries the lane current and does not load z
-   * - gate on z's side
-     - 4 and 4
-     - all four load z, so larger ones cost more than they give
-   * - output inverter
-     - 6 and 6
-     - the slew rule (10 ps step-driven at ss into 1.5 fF and twice the wire) needs 5 and 4, and 6 and 6
+     - 2:3
+     - x has a UI to settle, and q sees one small gate pair
+   * - NAND3 PMOS (open, close, x)
+     - 2 each
+     - the close device times the rising edge of out, and each clock gate adds to the clock load
+   * - NAND3 stack (open, close, x)
+     - 5 each
+     - times the falling edge of out, 5 against 2 gives equal rise and fall at ss
+   * - NAND2 PMOS, stack devices
+     - 3, 3
+     - two stacks of two pull down like one 3-fin device
+   * - NOR2 NMOS, stack devices
+     - 4, 4
+     - the slew rule (12.5 ps step-driven at ss into 1.5 fF and twice the wire) needs 3 and 4, and 4 and 4
        balance rise and fall
+   * - clock dummies on ck0 and ck180
+     - 2
+     - match tx_retime's extra gates on ck90 and ck270
 
-tx_retime has 108 transistors (budget 110) and tx_mux4 26 (budget 40). The tables give 0.041 fF of gate a
-fin, so one bit loads ck0 and ck180 with 1.09 fF each, ck90 and ck270 with 1.17 fF and ck1p5 and ck1p5b with
-0.97 fF. The longest hold, b2 and b3 for 6 UI, loses about 1 mV to leakage at ss.
+tx_retime has 108 transistors (budget 110) and tx_mux4 52, over its budget of 40 (see the failure note
+"Serialiser NAND mux device count"). The tables give 0.041 fF of gate a fin, so one bit loads each of the four
+phases with 19 fins (0.77 fF) and ck1p5 and ck1p5b with 24 fins (0.97 fF). The longest hold, b2 and b3 for 6 UI,
+loses about 1 mV to leakage at ss.
 
 Clocks
 ------
 
 Each of the six phases comes from one INVx3_ASAP7_75t_R on the pin supply, which drives both bits and the wire
-of four block pins. By the tables its step-driven slew at ss into that load is 11.7 ps. INVx2 would save 12
-transistors in the lane, but its slew would be 17 ps, and the clock edges are the edges of the mux windows. ck90 and ck270 carry 2 more fins of tx_retime per bit than ck0 and ck180, so their edges,
-and the odd boundaries with them, come a fraction of a picosecond later. The even UI is the longer one at
-every corner below.
+of four block pins. By the tables its step-driven slew at ss into that load is 10.5 ps. INVx2 would save 12
+transistors in the lane, but its slew would be 15 ps, over the 12.5 ps rule, and the clock edges are the
+edges of the mux windows. With the dummies every phase carries the same load.
 
 Results
 -------
 
 All figures are from the schematic (transistor netlist, pre-layout) in the bench
 ``benches/blocks/tx_serialiser.sp``, which checks 160 bits (words 2 to 21 of PRBS7) of one bit of the pin. The
-data pins are 50 Ohm sources that change 4 UI after each capture edge, and the clocks come through the six kit
-inverters. The other bit's clock pins are the capacitances above, and out drives the msb input of tx_driver
-with lsb low, the codes of a trained pin and the pad into pad_esd and rx_term. The columns are the runs
+data pins are 50 Ohm sources that change 4 UI after each capture edge, and the clocks are 50 Ohm sources with
+25 ps ramps into the six kit inverters. The sources put 3 ps of quadrature error on ck90 and ck270
+(``quadrature=3p``), and the bench has ``duty`` and ``word_skew`` for the other two errors. The other bit's
+clock pins are the capacitances above, and out drives the msb input of tx_driver with lsb low, the codes of a
+trained pin and the pad into pad_esd and rx_term. The columns are the runs
 ``python3 -m breakoutdq.deck benches/blocks/tx_serialiser.sp --corner tt``, ``--corner ss`` and
-``--corner ff``, then the same three with ``--wire 2``.
+``--corner ff`` of commit 7ec3fa1, each in its own folder under ``build/``.
 
-.. list-table:: Results (schematic)
+.. list-table:: Results with 3 ps of quadrature error (schematic)
    :header-rows: 1
 
    * - figure
      - tt
      - ss
      - ff
-     - tt, 2x wire
-     - ss, 2x wire
-     - ff, 2x wire
    * - bit errors (of 160)
      - 0
      - 0
      - 0
-     - 0
-     - 0
-     - 0
    * - jitter, peak to peak (ps)
-     - 1.50
-     - 1.57
-     - 1.79
-     - 1.60
-     - 2.23
-     - 1.85
+     - 3.33
+     - 3.79
+     - 3.82
    * - out rise, 20 to 80 % (ps)
-     - 7.8
-     - 10.9
-     - 6.2
-     - 8.5
-     - 12.3
-     - 6.7
-   * - out fall, 80 to 20 % (ps)
      - 7.0
      - 9.9
-     - 5.5
-     - 7.6
-     - 10.9
-     - 6.0
+     - 5.7
+   * - out fall, 80 to 20 % (ps)
+     - 7.2
+     - 9.6
+     - 5.9
    * - even UI (ps)
-     - 83.74
-     - 83.72
-     - 83.72
-     - 83.73
-     - 83.68
-     - 83.72
+     - 86.29
+     - 86.34
+     - 86.24
    * - odd UI (ps)
-     - 82.92
-     - 82.94
-     - 82.94
-     - 82.93
-     - 82.99
-     - 82.94
-   * - duty-cycle distortion (ps)
-     - 0.82
-     - 0.78
-     - 0.78
-     - 0.80
-     - 0.70
-     - 0.78
+     - 80.38
+     - 80.32
+     - 80.43
+   * - duty error (ps)
+     - 5.91
+     - 6.02
+     - 5.81
+   * - runt (mV)
+     - 35
+     - 34
+     - 38
    * - latency (UI)
-     - 4.25
-     - 4.33
-     - 4.19
-     - 4.27
-     - 4.37
-     - 4.21
+     - 4.32
+     - 4.43
+     - 4.26
    * - power of both blocks (uW)
-     - 18.3
-     - 16.5
-     - 21.7
-     - 21.7
-     - 19.7
-     - 25.6
+     - 21.1
+     - 18.5
+     - 25.1
    * - power of the six clock buffers (uW)
-     - 24.8
-     - 21.9
-     - 28.7
-     - 28.9
-     - 25.6
-     - 33.2
+     - 20.6
+     - 18.3
+     - 23.8
    * - capture setup / hold (ps)
      - 322 / 322
      - 317 / 320
      - 325 / 324
-     - 316 / 322
-     - 308 / 319
-     - 320 / 323
    * - re-latch setup / hold (ps)
-     - 121 / 87
-     - 104 / 88
-     - 130 / 87
-     - 108 / 88
-     - 80 / 90
-     - 121 / 87
+     - 133 / 85
+     - 119 / 87
+     - 141 / 85
    * - hand-off setup / hold (ps)
-     - 143 / 7.7
-     - 135 / 10.1
-     - 147 / 6.1
-     - 137 / 10.1
-     - 127 / 13.5
-     - 143 / 7.9
+     - 148 / 8.3
+     - 142 / 10.6
+     - 152 / 6.9
+   * - CPU of the run (s)
+     - 302
+     - 316
+     - 320
 
 The limits are 4 ps of jitter and 25 ps edges at ss, 1 mW for the two blocks of a bit and 2 mW for the clock
 buffers. Jitter is the spread of the 50 % crossings of out about the UI grid. The even and odd UI are the mean
-widths of the bits that start on even and odd boundaries. Latency runs from ck1p5 rising at tx_retime to the
-d0 crossing at out. The bench took 216 s of CPU at tt in its last run, a little under half of it in
-tx_driver, which was loaded as it stood on the day of these runs.
+widths of the bits that start on even and odd boundaries, and the duty error is their difference. The runt is
+the largest move of out toward the other level across a boundary between equal bits. Latency runs from ck1p5
+rising at tx_retime to the d0 crossing at out.
+
+The pass-gate mux that came before this cell gave the first column below at ss, in the bench as it stood
+before this change with the same 3 ps of quadrature error added. That bench loaded the other bit's clock pins
+with the pass-gate mux's gates and had no runt figure.
+
+.. list-table:: tx_mux4 before and after, ss, 3 ps of quadrature error (schematic)
+   :header-rows: 1
+
+   * - figure
+     - pass-gate mux
+     - NAND mux
+   * - bit errors (of 160)
+     - 0
+     - 0
+   * - jitter, peak to peak (ps)
+     - 4.66
+     - 3.79
+   * - out rise, 20 to 80 % (ps)
+     - 11.0
+     - 9.9
+   * - out fall, 80 to 20 % (ps)
+     - 10.0
+     - 9.6
+   * - even UI (ps)
+     - 86.80
+     - 86.34
+   * - odd UI (ps)
+     - 79.87
+     - 80.32
+   * - duty error (ps)
+     - 6.93
+     - 6.02
+   * - latency (UI)
+     - 4.35
+     - 4.43
+   * - CPU of the run (s)
+     - 310
+     - 316
 
 A setup figure is the time from the last change of a held node to the edge that closes its latch. A hold
 figure is the time from that edge to the first change of the node the latch samples. Edges are 50 % crossings
@@ -306,9 +403,15 @@ one, as inside any master-slave flop, so their hold figure is the clock-to-outpu
 front. Both latches are clocked inverters on the same two clock nets, and such a pair does not pass data
 through an overlap of the two phases.
 
-What was not simulated: layout, device mismatch, supply noise, skew between the clock buffers beyond what
-their loads give, the other bit as transistors, data that changes at other times than 4 UI after capture,
-and driver codes other than the set above.
+With this mux the lane at tt (``benches/pin.py lane --corner tt``, the current driver, 3 GHz phases from sine
+sources with no quadrature error) compared 254 bits with 0 errors. At the slicer input its eye was 51.9 mV
+high and 0.458 UI wide, and the energy was 0.275 pJ/bit, all from the schematic. Its lane deck took 1016 CPU s
+and the whole bench 1542 CPU s. The run with the pass-gate mux in the README gave 53.1 mV, 0.45 UI and
+0.273 pJ/bit.
+
+What was not simulated: layout, device mismatch, supply noise, the other bit as transistors, data that
+changes at other times than 4 UI after capture, driver codes other than the set above, and doubled wire
+loads with this mux (the runs with ``--wire 2`` were made with the pass-gate mux and are not repeated).
 
 Using the blocks
 ----------------

@@ -9,5 +9,7 @@ within each of those groups stayed under 0.7 ps. Each lane drives a transistor a
 output NAND's series stack, and a deeper lane's edge has to move the stack nodes above it, each with its own
 0.15 fF of wire.
 
-No ordering of the four inputs removes that, so the lanes now meet on a shared node through four identical
-paths (see the note on stale stack charge for the first of them).
+No ordering of the four inputs removes that, so the next cells met the lanes on a shared node through four
+identical paths (see the note on stale stack charge for the first of them). The NAND mux that came back later
+merges even and odd lanes in two NAND2s and a NOR2, each with two stacks in opposite order, so every input sits
+once at each depth.
