@@ -280,7 +280,7 @@ data pins are 50 Ohm sources that change 4 UI after each capture edge, and the c
 clock pins are the capacitances above, and out drives the msb input of tx_driver with lsb low, the codes of a
 trained pin and the pad into pad_esd and rx_term. The columns are the runs
 ``python3 -m breakoutdq.deck benches/blocks/tx_serialiser.sp --corner tt``, ``--corner ss`` and
-``--corner ff`` of commit 7ec3fa1, each in its own folder under ``build/``.
+``--corner ff`` on the cells and bench of commit b7f55a6, each in its own folder under ``build/``.
 
 .. list-table:: Results with 3 ps of quadrature error (schematic)
    :header-rows: 1
@@ -346,9 +346,9 @@ trained pin and the pad into pad_esd and rx_term. The columns are the runs
      - 142 / 10.6
      - 152 / 6.9
    * - CPU of the run (s)
-     - 302
+     - 318
      - 316
-     - 320
+     - 307
 
 The limits are 4 ps of jitter and 25 ps edges at ss, 1 mW for the two blocks of a bit and 2 mW for the clock
 buffers. Jitter is the spread of the 50 % crossings of out about the UI grid. The even and odd UI are the mean
@@ -409,9 +409,14 @@ high and 0.458 UI wide, and the energy was 0.275 pJ/bit, all from the schematic.
 and the whole bench 1542 CPU s. The run with the pass-gate mux in the README gave 53.1 mV, 0.45 UI and
 0.273 pJ/bit.
 
+With doubled wire loads at ss (``--wire 2``) the bench sent all 160 bits with 4.12 ps of jitter, 6.10 ps
+of duty error, 11.1 and 11.0 ps edges, a 37 mV runt and 99 / 88 ps of smallest setup and hold, in 297 CPU s.
+The jitter is 0.12 ps over the 4 ps there, so with that wire the phases may carry about 2.9 ps of error
+instead of 3 ps (see the failure note "Serialiser NAND mux with doubled wire").
+
 What was not simulated: layout, device mismatch, supply noise, the other bit as transistors, data that
 changes at other times than 4 UI after capture, driver codes other than the set above, and doubled wire
-loads with this mux (the runs with ``--wire 2`` were made with the pass-gate mux and are not repeated).
+loads at tt and ff.
 
 Using the blocks
 ----------------
