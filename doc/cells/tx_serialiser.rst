@@ -154,9 +154,10 @@ tx_mux4 loads each phase with the opening and closing inputs of two NAND3s. Two 
 ck0 and 2 PMOS fins on ck180, match the extra gates that tx_retime puts on ck90 and ck270. Without them the
 odd boundaries came about 0.4 ps late at ss.
 
-A pass-gate mux and two forms of clocked-inverter lanes came before this cell. Their edges moved with the
-bits sent earlier or with z's settling (see the failure notes "Serialiser mux stale stack charge",
-"Serialiser mux data transistor at the output" and "Serialiser mux settling at ss").
+A pass-gate mux and two forms of clocked-inverter lanes came before this cell. The clocked-inverter lanes
+moved their edges with the bits sent earlier, and the pass-gate mux had to be widened before its shared node
+settled at ss (see the failure notes "Serialiser mux stale stack charge", "Serialiser mux data transistor at
+the output" and "Serialiser mux settling at ss").
 
 Clock tolerance
 ---------------
