@@ -9,6 +9,10 @@ tx_serialiser: tx_retime into tx_mux4 for one bit, PRBS7 at 12 GBd
 
 .param ui={1/12g} t0={4*ui} edge=25p
 
+* clock phase errors at the source: ck90 and ck270 late by quadrature, every 3 GHz phase high for
+* duty longer than 2 UI, and ck1p5 and ck1p5b late by word_skew
+.param quadrature=3p duty=0 word_skew=0
+
 * one data pin, a 50 Ohm source with 25 ps ramps (15 ps from 20 to 80 %)
 * b<k> is driven from 4 UI before capture edge k, at t0 + 8k UI, to 4 UI after it
 .subckt data_pin pin b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=0 b10=0 b11=0 b12=0 b13=0 b14=0 b15=0
@@ -60,12 +64,12 @@ cw_d6 d6 0 {0.15f*wire}
 cw_d7 d7 0 {0.15f*wire}
 
 * clock sources, the inverse of each phase: ck(i) rises at t0 + i UI, ck1p5 at t0
-vck0 ck0_src 0 pulse({vdd} 0 {t0-edge/2} {edge} {edge} {2*ui-edge} {4*ui})
-vck90 ck90_src 0 pulse({vdd} 0 {t0+ui-edge/2} {edge} {edge} {2*ui-edge} {4*ui})
-vck180 ck180_src 0 pulse(0 {vdd} {t0-edge/2} {edge} {edge} {2*ui-edge} {4*ui})
-vck270 ck270_src 0 pulse(0 {vdd} {t0+ui-edge/2} {edge} {edge} {2*ui-edge} {4*ui})
-vck1p5 ck1p5_src 0 pulse({vdd} 0 {t0-edge/2} {edge} {edge} {4*ui-edge} {8*ui})
-vck1p5b ck1p5b_src 0 pulse(0 {vdd} {t0-edge/2} {edge} {edge} {4*ui-edge} {8*ui})
+vck0 ck0_src 0 pulse({vdd} 0 {t0-edge/2} {edge} {edge} {2*ui-edge+duty} {4*ui})
+vck90 ck90_src 0 pulse({vdd} 0 {t0+ui+quadrature-edge/2} {edge} {edge} {2*ui-edge+duty} {4*ui})
+vck180 ck180_src 0 pulse(0 {vdd} {t0+duty-edge/2} {edge} {edge} {2*ui-edge-duty} {4*ui})
+vck270 ck270_src 0 pulse(0 {vdd} {t0+ui+quadrature+duty-edge/2} {edge} {edge} {2*ui-edge-duty} {4*ui})
+vck1p5 ck1p5_src 0 pulse({vdd} 0 {t0+word_skew-edge/2} {edge} {edge} {4*ui-edge} {8*ui})
+vck1p5b ck1p5b_src 0 pulse(0 {vdd} {t0+word_skew-edge/2} {edge} {edge} {4*ui-edge} {8*ui})
 
 * local clock buffers, on their own supply
 rck0 ck0_src ck0_in 50
@@ -83,10 +87,10 @@ xck1p5b 0 vdd_clk ck1p5b_in ck1p5b INVx3_ASAP7_75t_R
 
 * the other bit's clock pins as their gate capacitance (sizing/tx_serialiser.py), and the wire of four block
 * pins, two for ck1p5 and ck1p5b
-cbit_ck0 ck0 0 1.09f
-cbit_ck90 ck90 0 1.17f
-cbit_ck180 ck180 0 1.09f
-cbit_ck270 ck270 0 1.17f
+cbit_ck0 ck0 0 0.77f
+cbit_ck90 ck90 0 0.77f
+cbit_ck180 ck180 0 0.77f
+cbit_ck270 ck270 0 0.77f
 cbit_ck1p5 ck1p5 0 0.97f
 cbit_ck1p5b ck1p5b 0 0.97f
 cw_ck0 ck0 0 {0.6f*wire}
@@ -213,9 +217,30 @@ if bit_errors eq 0
   let delay_ps = mean(offset)*1e12
   print jitter_pp_ps out_rise_ps out_fall_ps ui_even_ps ui_odd_ps dcd_ps delay_ps
 
+* runt: the largest move of out toward the other level across a boundary between equal bits, where one
+* lane closes as the next opens
+  let runt_mv = 0
+  let n = first + 1
+  while n le last
+    if bit[n] eq bit[n-1]
+      let start = floor((t0 + (n + 4)*ui)/grid)
+      let seg = v(out)[start, start + 84]
+      if bit[n] eq 1
+        let excursion = (supply - vecmin(seg))*1e3
+      else
+        let excursion = vecmax(seg)*1e3
+      end
+      if excursion gt runt_mv
+        let runt_mv = excursion
+      end
+    end
+    let n = n + 1
+  end
+  print runt_mv
+
 * latency from the ck1p5 rising edge at tx_retime to the start of d0 at out
-  let start = floor((t0 + 40*ui)/grid)
-  let seg = v(ck1p5)[start, start + 42]
+  let start = floor((t0 + 40*ui)/grid) - 42
+  let seg = v(ck1p5)[start, start + 126]
   let at = length(seg) - mean(seg gt half)*length(seg)
   let capture = (start + at - 1 + (half - seg[at-1])/(seg[at] - seg[at-1]))*grid
   let latency_ui = (t0 + 44*ui + mean(offset) - capture)/ui
@@ -231,10 +256,10 @@ end
 
 * Setup is the closing edge less the last change of the held node in the open phase before it. Hold is
 * the first change of the sampled node after the closing edge less that edge. Edges are 50 % crossings
-* at the cell pins, searched within half a UI after the source edge. Each row: group (1 capture,
-* 2 re-latch, 3 hand-off inside a flip-flop or to a hold latch), sampled node, held node, closing clock,
-* closing edge (1 rising), source edge in UI within the period, period, and the spans searched before
-* and after the edge, in UI.
+* at the cell pins, searched from half a UI before to a UI after the source edge, so that word_skew can move
+* ck1p5. Each row: group (1 capture, 2 re-latch, 3 hand-off inside a flip-flop or to a hold latch), sampled
+* node, held node, closing clock, closing edge (1 rising), source edge in UI within the period, period, and
+* the spans searched before and after the edge, in UI.
 set group = ( 1 1 1 1 1 1 1 1 3 3 3 3 3 3 3 3 2 2 3 2 2 3 2 2 2 2 )
 set sampled = ( d0 d1 d2 d3 d4 d5 d6 d7 xretime.m4 xretime.m5 xretime.m6 xretime.m7 xretime.s6 xretime.s7 xretime.a2 xretime.a3 xretime.a0 xretime.s4 xretime.x0 xretime.a1 xretime.s5 xretime.x1 xretime.b2 xretime.y6 xretime.b3 xretime.y7 )
 set held = ( xretime.a0 xretime.a1 xretime.a2 xretime.a3 xretime.m4 xretime.m5 xretime.m6 xretime.m7 xretime.s4 xretime.s5 xretime.s6 xretime.s7 xretime.y6 xretime.y7 xretime.b2 xretime.b3 xretime.x0 xretime.x0 q0 xretime.x1 xretime.x1 q1 q2 q2 q3 q3 )
@@ -250,8 +275,8 @@ foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let cycle = 2
   while (t0 + (cycle*$period[$row] + $phase[$row])*ui) lt (t0 + 178*ui)
     let source = t0 + (cycle*$period[$row] + $phase[$row])*ui
-    let start = floor(source/grid)
-    let seg = v($clock[$row])[start, start + 42]
+    let start = floor(source/grid) - 42
+    let seg = v($clock[$row])[start, start + 126]
     if $closing[$row] eq 1
       let at = length(seg) - mean(seg gt half)*length(seg)
     else
