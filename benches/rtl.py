@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""The logic's bench: dq_top in Icarus with its loops closed through the lane model, cocotb cases."""
+
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ["dq_pkg.sv", "clock_select.sv", "prbs_gen.sv", "dq_tx.sv", "dq_rx.sv", "regs.sv", "zq_cal.sv", "offset_cal.sv",
+       "vref_scan.sv", "strobe_scan.sv", "train.sv", "dq_top.sv"]
+TESTS = ROOT / "tests" / "rtl"
+PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def build_model():
+    result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        raise BenchError(f"make model failed:\n{result.stdout}{result.stderr}")
+
+
+def build_logic(build):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    sources = [ROOT / "rtl" / name for name in RTL] + [TESTS / "tb_top.sv"]
+    try:
+        runner.build(sources=sources, hdl_toplevel="tb_top", build_dir=build / "sim", build_args=["-g2012"],
+                     timescale=("1ps", "1ps"), always=True, log_file=build / "build.log")
+    except RuntimeError as error:
+        raise BenchError(f"Icarus could not build the logic ({error}), see {build / 'build.log'}") from error
+    return runner
+
+
+def run_module(runner, build, module, cases, environment):
+    results = build / "results.xml"
+    if results.exists():
+        results.unlink()
+    # The runner hands this process's sys.path to the simulator as its PYTHONPATH.
+    sys.path[:0] = [str(TESTS), str(ROOT)]
+    try:
+        runner.test(test_module=module, hdl_toplevel="tb_top", build_dir=build / "sim", test_dir=TESTS,
+                    testcase=cases or None, seed=1, results_xml=str(results), extra_env=environment,
+                    log_file=build / f"{module}.log")
+    except RuntimeError as error:
+        raise BenchError(f"the simulation failed ({error}), see {build / (module + '.log')}") from error
+    return results
+
+
+def run_cases(build, cases, params):
+    runner = build_logic(build)
+    return run_module(runner, build, "test_dq", cases, {"BDQ_RESULTS": str(build / "cases"), "BDQ_PARAMS": str(params)})
+
+
+def read_results(results):
+    if not results.exists():
+        raise BenchError(f"{results} was not written; the simulation did not finish")
+    cases, failed = [], []
+    for case in ElementTree.parse(results).getroot().iter("testcase"):
+        name = case.get("name")
+        cases.append(name)
+        if case.find("failure") is not None or case.find("error") is not None:
+            failed.append(name)
+    return cases, failed
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--case", action="append", default=[], help="run only this case (repeatable)")
+    parser.add_argument("--params", type=Path, default=PARAMS, help="model parameter file")
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "rtl" / "bench")
+    options = parser.parse_args()
+
+    started = time.time()
+    try:
+        if not options.params.exists():
+            raise BenchError(f"{options.params} is missing")
+        build_model()
+        options.build.mkdir(parents=True, exist_ok=True)
+        results = run_cases(options.build.resolve(), options.case, options.params.resolve())
+        cases, failed = read_results(results)
+        if not cases:
+            raise BenchError("no case ran")
+        if not options.case and "reset_unknown" not in cases:
+            raise BenchError("the reset case did not run")
+        unknown = None
+        reset = options.build / "cases" / "reset_unknown.json"
+        if "reset_unknown" in cases:
+            if not reset.exists():
+                raise BenchError(f"{reset} was not written")
+            unknown = json.loads(reset.read_text())["unknown_bits"]
+    except BenchError as error:
+        print(f"rtl: {error}", file=sys.stderr)
+        return 1
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name in cases:
+        print(f"# {name}: {'miss' if name in failed else 'pass'}")
+    print(f"# wall {time.time() - started:.0f} s, simulator CPU {children.ru_utime + children.ru_stime:.0f} s")
+    print(f"failures = {len(failed)}")
+    print(f"cases = {len(cases)}")
+    if unknown is not None:
+        print(f"reset_unknown_bits = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

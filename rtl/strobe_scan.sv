@@ -1,0 +1,302 @@
+// Strobe scans of one pin, shared among the pins. The joint search moves the three
+// thresholds together through a few common offsets and, at each, tries every
+// eighth strobe code, until some code decodes every slicer without error. The fine
+// scan then counts errors at all 64 codes, resynchronising the checker after each
+// step because a step can slip the dividers, and picks the centre of the widest
+// passing window. A window cut by an end of the range takes its missing edge from
+// the window one UI (ui_codes) away. The strobe moves only through the pin's walk.
+module strobe_scan
+  import dq_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start_joint,
+  input  logic        start_fine,
+  input  logic [6:0]  ui_codes,
+  input  logic [11:0] settle_cycles,
+  input  logic [17:0] refs_before,
+  input  logic        strobe_settled,
+  output logic        strobe_write,
+  output logic [5:0]  strobe_value,
+  output logic        refs_write,
+  output logic [17:0] refs_value,
+  output logic        meas_start,
+  output logic        meas_resync,
+  input  logic        meas_done,
+  input  logic        meas_locked,
+  input  logic [47:0] meas_counts,
+  output logic        busy,
+  output logic        done,
+  output logic [3:0]  error
+);
+
+  localparam int MEASURE_LIMIT = 2048;
+  localparam int WALK_SETTLE = 16;
+  localparam int OFFSETS = 7;
+
+  // Common threshold offsets, nearest first
+  function automatic logic signed [6:0] offset_of(input logic [2:0] index);
+    case (index)
+      3'd1: return 7'sd4;
+      3'd2: return -7'sd4;
+      3'd3: return 7'sd8;
+      3'd4: return -7'sd8;
+      3'd5: return 7'sd12;
+      3'd6: return -7'sd12;
+      default: return 7'sd0;
+    endcase
+  endfunction
+
+  localparam logic [3:0] IDLE = 4'd0;
+  localparam logic [3:0] SET_REFS = 4'd1;
+  localparam logic [3:0] REFS_SETTLING = 4'd2;
+  localparam logic [3:0] STEP = 4'd3;
+  localparam logic [3:0] WALKING = 4'd4;
+  localparam logic [3:0] MEASURING = 4'd5;
+  localparam logic [3:0] JOINT_NEXT = 4'd6;
+  localparam logic [3:0] FINE_PICK = 4'd7;
+  localparam logic [3:0] FINE_MOVE = 4'd8;
+  localparam logic [3:0] FINISH = 4'd9;
+  logic [3:0] state;
+
+  logic        joint;
+  logic [17:0] base;
+  logic [2:0]  offset_index;
+  logic [5:0]  code;
+  logic [11:0] timer;
+  logic [7:0]  coarse;
+  logic        pass;
+  logic [5:0]  chosen;
+
+  assign pass = meas_locked && meas_counts == '0;
+
+  // Thresholds at the current offset
+  always_comb begin
+    for (int k = 0; k < 3; k++) begin
+      logic signed [7:0] moved;
+      moved = $signed({2'b0, base[6 * k +: 6]}) + 8'(offset_of(offset_index));
+      refs_value[6 * k +: 6] = (moved < 0) ? 6'd0 : (moved > 8'sd63) ? 6'd63 : moved[5:0];
+    end
+  end
+
+  // Coarse pick: middle of the longest run of passing coarse codes
+  logic [2:0] coarse_pick;
+  always_comb begin
+    logic [3:0] length, best, first, best_first;
+    length = 0;
+    best = 0;
+    first = 0;
+    best_first = 0;
+    coarse_pick = 0;
+    for (int i = 0; i < 8; i++) begin
+      if (coarse[i]) begin
+        if (length == 0) first = 4'(i);
+        length = length + 1;
+        if (length > best) begin
+          best = length;
+          best_first = first;
+        end
+      end else begin
+        length = 0;
+      end
+    end
+    coarse_pick = 3'(best_first + ((best - 4'd1) >> 1));
+  end
+
+  // Passing windows of the fine scan, at most four
+  logic [5:0] run_start [4];
+  logic [5:0] run_end [4];
+  logic [2:0] runs;
+  logic       in_run;
+
+  function automatic logic [5:0] pick(input logic [23:0] starts, input logic [23:0] ends, input logic [2:0] count,
+                                      input logic [6:0] ui);
+    logic signed [8:0] left, right, width, middle, best_width, best_middle;
+    logic in_range, best_in_range;
+    best_width = 0;
+    best_middle = 0;
+    best_in_range = 1'b0;
+    for (int r = 0; r < 4; r++) begin
+      if (3'(r) < count) begin
+        left = $signed({3'b0, starts[6 * r +: 6]});
+        right = $signed({3'b0, ends[6 * r +: 6]});
+        if (starts[6 * r +: 6] == 6'd0 && 3'(r + 1) < count)
+          left = $signed({3'b0, starts[6 * ((r + 1) % 4) +: 6]}) - $signed({2'b0, ui});
+        if (ends[6 * r +: 6] == 6'd63 && r > 0)
+          right = $signed({3'b0, ends[6 * ((r + 3) % 4) +: 6]}) + $signed({2'b0, ui});
+        width = right - left + 9'sd1;
+        middle = (left + right) >>> 1;
+        in_range = middle >= 0 && middle <= 9'sd63;
+        if (width > best_width || (width == best_width && in_range && !best_in_range)) begin
+          best_width = width;
+          best_middle = middle;
+          best_in_range = in_range;
+        end
+      end
+    end
+    return (best_middle < 0) ? 6'd0 : (best_middle > 9'sd63) ? 6'd63 : best_middle[5:0];
+  endfunction
+
+  assign chosen = pick({run_start[3], run_start[2], run_start[1], run_start[0]},
+                       {run_end[3], run_end[2], run_end[1], run_end[0]}, runs, ui_codes);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      joint <= 1'b0;
+      base <= '0;
+      offset_index <= '0;
+      code <= '0;
+      timer <= '0;
+      coarse <= '0;
+      runs <= '0;
+      in_run <= 1'b0;
+      for (int r = 0; r < 4; r++) begin
+        run_start[r] <= '0;
+        run_end[r] <= '0;
+      end
+      strobe_write <= 1'b0;
+      strobe_value <= '0;
+      refs_write <= 1'b0;
+      meas_start <= 1'b0;
+      meas_resync <= 1'b0;
+      busy <= 1'b0;
+      done <= 1'b0;
+      error <= ERROR_NONE;
+    end else begin
+      strobe_write <= 1'b0;
+      refs_write <= 1'b0;
+      meas_start <= 1'b0;
+      done <= 1'b0;
+
+      case (state)
+        IDLE: begin
+          offset_index <= '0;
+          runs <= '0;
+          in_run <= 1'b0;
+          code <= '0;
+          error <= ERROR_NONE;
+          if (start_joint) begin
+            busy <= 1'b1;
+            joint <= 1'b1;
+            base <= refs_before;
+            state <= SET_REFS;
+          end else if (start_fine) begin
+            busy <= 1'b1;
+            joint <= 1'b0;
+            state <= STEP;
+          end
+        end
+
+        // Joint search: thresholds at one offset, then the coarse codes
+        SET_REFS: begin
+          refs_write <= 1'b1;
+          coarse <= '0;
+          timer <= '0;
+          state <= REFS_SETTLING;
+        end
+        REFS_SETTLING: begin
+          timer <= timer + 12'd1;
+          if (timer == settle_cycles) state <= STEP;
+        end
+
+        // Walk to the code, let it settle, then count with a fresh lock
+        STEP: begin
+          strobe_write <= 1'b1;
+          strobe_value <= code;
+          timer <= '0;
+          state <= WALKING;
+        end
+        WALKING: begin
+          timer <= timer + 12'd1;
+          if (!strobe_settled) timer <= '0;
+          if (timer == 12'(WALK_SETTLE)) begin
+            meas_start <= 1'b1;
+            meas_resync <= 1'b1;
+            timer <= '0;
+            state <= MEASURING;
+          end
+        end
+        MEASURING: begin
+          timer <= timer + 12'd1;
+          if (meas_done) begin
+            if (joint) begin
+              coarse[code[5:3]] <= pass;
+              if ((!offset_index[0] && code == 6'd56) || (offset_index[0] && code == 6'd0)) begin
+                state <= JOINT_NEXT;
+              end else begin
+                code <= offset_index[0] ? code - 6'd8 : code + 6'd8;
+                state <= STEP;
+              end
+            end else begin
+              if (pass && !in_run && runs < 3'd4) begin
+                run_start[runs[1:0]] <= code;
+                run_end[runs[1:0]] <= code;
+                runs <= runs + 3'd1;
+                in_run <= 1'b1;
+              end else if (pass && in_run) begin
+                run_end[runs[1:0] - 2'd1] <= code;
+              end else begin
+                in_run <= 1'b0;
+              end
+              if (code == 6'd63) begin
+                state <= FINE_PICK;
+              end else begin
+                code <= code + 6'd1;
+                state <= STEP;
+              end
+            end
+          end else if (timer == 12'(MEASURE_LIMIT - 1)) begin
+            error <= ERROR_TIMEOUT;
+            offset_index <= '0;
+            state <= FINISH;
+          end
+        end
+        JOINT_NEXT: begin
+          if (coarse != '0) begin
+            strobe_write <= 1'b1;
+            strobe_value <= {coarse_pick, 3'b000};
+            timer <= '0;
+            state <= FINE_MOVE;
+          end else if (offset_index == 3'(OFFSETS - 1)) begin
+            // back to offset 0, which is where the thresholds were
+            error <= ERROR_NO_EYE;
+            offset_index <= '0;
+            state <= FINISH;
+          end else begin
+            offset_index <= offset_index + 3'd1;
+            state <= SET_REFS;
+          end
+        end
+
+        // Fine scan result
+        FINE_PICK: begin
+          if (runs == '0) begin
+            error <= ERROR_STROBE_WINDOW;
+            state <= FINISH;
+          end else begin
+            strobe_write <= 1'b1;
+            strobe_value <= chosen;
+            timer <= '0;
+            state <= FINE_MOVE;
+          end
+        end
+        // Stay until the walk has arrived
+        FINE_MOVE: begin
+          timer <= timer + 12'd1;
+          if (strobe_settled && timer > 12'd2) state <= FINISH;
+        end
+
+        FINISH: begin
+          if (joint && error != ERROR_NONE) refs_write <= 1'b1;
+          meas_resync <= 1'b0;
+          busy <= 1'b0;
+          done <= 1'b1;
+          state <= IDLE;
+        end
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,24 @@
+"""One whole training of pin 0 on the model, for benches/train.py."""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from harness import ZQ_STATUS, Lane, fields, signed_trim
+
+
+@cocotb.test()
+async def train_once(dut):
+    lane = Lane(dut)
+    await lane.start()
+    status = await lane.train()
+    pu, pd = await lane.codes()
+    rx = await lane.rx_codes()
+    zq_trims = [signed_trim(code) for code in fields(await lane.read(ZQ_STATUS), 3, 8)]
+    result = {"params": str(lane.params_file), "pu": pu, "pd": pd, "refs": rx["refs"], "trims": rx["trims"],
+              "strobe": rx["strobe"], "zq_trims": zq_trims, "status": status, "trace": lane.trace,
+              "cycles": lane.cycles}
+    Path(os.environ["BDQ_TRAIN_OUT"]).write_text(json.dumps(result, indent=1) + "\n")
+    assert status["done"], f"training ended in {status}"
