@@ -3,7 +3,8 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all venv tables lane lane-behavioural blocks eye-plot test sizing-check channel-check pending clean model model-test
+.PHONY: all venv tables lane lane-behavioural blocks eye-plot test sizing-check channel-check pending clean model model-test \
+	rtl-lint rtl
 
 all: test
 
@@ -63,6 +64,16 @@ build/model/test_model: model/tests/test_model.cpp $(MODEL_SOURCES) $(MODEL_HEAD
 model-test: venv model build/model/test_model
 	build/model/test_model build/model/test-cases
 	$(PYTHON) tests/cases/make_model_params.py --check
+
+# logic
+RTL_SOURCES = rtl/dq_pkg.sv $(filter-out rtl/dq_pkg.sv,$(wildcard rtl/*.sv))
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module dq_top $(RTL_SOURCES)
+
+# the cocotb cases on the model; signoff runs the same bench
+rtl: venv
+	$(PYTHON) benches/rtl.py
 
 # what CI runs
 test: venv

@@ -22,6 +22,20 @@ class BenchError(RuntimeError):
     pass
 
 
+def lint():
+    """Verilator's -Wall lint of the whole logic: the list of its warnings, empty when clean."""
+    sources = [str(ROOT / "rtl" / name) for name in RTL]
+    try:
+        result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "dq_top", *sources],
+                                capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise BenchError("verilator is not on PATH") from error
+    warnings = [line for line in result.stderr.splitlines() if line.startswith("%")]
+    if result.returncode and not warnings:
+        raise BenchError(f"verilator failed:\n{result.stderr}")
+    return warnings
+
+
 def build_model():
     result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode:
@@ -58,7 +72,7 @@ def run_module(runner, build, module, cases, environment):
 
 def run_cases(build, cases, params):
     runner = build_logic(build)
-    return run_module(runner, build, "test_dq", cases, {"BDQ_RESULTS": str(build / "cases"), "BDQ_PARAMS": str(params)})
+    return run_module(runner, build, "logic_cases", cases, {"BDQ_RESULTS": str(build / "cases"), "BDQ_PARAMS": str(params)})
 
 
 def read_results(results):
@@ -90,6 +104,12 @@ def main():
         cases, failed = read_results(results)
         if not cases:
             raise BenchError("no case ran")
+        if not options.case:
+            warnings = lint()
+            cases.append("lint")
+            if warnings:
+                failed.append("lint")
+                print("\n".join(f"# {line}" for line in warnings))
         if not options.case and "reset_unknown" not in cases:
             raise BenchError("the reset case did not run")
         unknown = None
