@@ -127,6 +127,11 @@ module regs
   logic [15:0] check_passed;
   logic [$clog2(WALK_INTERVAL)-1:0] walk_timer;
 
+  // Everything a pin shows on the bus, selected by a single index
+  logic [115:0] bundle [16];
+  logic [115:0] selected;
+  assign selected = bundle[pin];
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       control <= '0;
@@ -214,6 +219,8 @@ module regs
     end
 
     assign strobe_settled[p] = strobe_current[p] == strobe_target[p];
+    assign bundle[p] = {check_passed[p], strobe_settled[p], strobe_current[p], strobe_target[p], trims[36 * p +: 36],
+                        refs[18 * p +: 18], pd[24 * p +: 24], pu[24 * p +: 24]};
     for (genvar level = 0; level < 4; level++) begin : levels
       assign pu[24 * p + 6 * level +: 6] = pu_code[p][level];
       assign pd[24 * p + 6 * level +: 6] = pd_code[p][level];
@@ -245,12 +252,12 @@ module regs
       if (pin_space) begin
         case (offset)
           4'h0, 4'h1, 4'h2, 4'h3:
-            bus_read_data <= {18'd0, pd_code[pin][offset[1:0]], 2'd0, pu_code[pin][offset[1:0]]};
-          4'h4: bus_read_data <= {10'd0, ref_code[pin][2], 2'd0, ref_code[pin][1], 2'd0, ref_code[pin][0]};
-          4'h5: bus_read_data <= {10'd0, trim_code[pin][2], 2'd0, trim_code[pin][1], 2'd0, trim_code[pin][0]};
-          4'h6: bus_read_data <= {10'd0, trim_code[pin][5], 2'd0, trim_code[pin][4], 2'd0, trim_code[pin][3]};
-          4'h7: bus_read_data <= {15'd0, strobe_settled[pin], 2'd0, strobe_current[pin], 2'd0, strobe_target[pin]};
-          4'h8: bus_read_data <= {18'd0, check_passed[pin], check_last};
+            bus_read_data <= {18'd0, selected[24 + 6 * offset[1:0] +: 6], 2'd0, selected[6 * offset[1:0] +: 6]};
+          4'h4: bus_read_data <= {10'd0, selected[60 +: 6], 2'd0, selected[54 +: 6], 2'd0, selected[48 +: 6]};
+          4'h5: bus_read_data <= {10'd0, selected[78 +: 6], 2'd0, selected[72 +: 6], 2'd0, selected[66 +: 6]};
+          4'h6: bus_read_data <= {10'd0, selected[96 +: 6], 2'd0, selected[90 +: 6], 2'd0, selected[84 +: 6]};
+          4'h7: bus_read_data <= {15'd0, selected[114], 2'd0, selected[108 +: 6], 2'd0, selected[102 +: 6]};
+          4'h8: bus_read_data <= {18'd0, selected[115], check_last};
           default: ;
         endcase
       end else if (bus_address[11:8] == 4'h0) begin

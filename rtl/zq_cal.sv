@@ -52,6 +52,8 @@ module zq_cal
   localparam logic [3:0] SEARCH_WAIT = 4'd5;
   localparam logic [3:0] SEARCH_DECIDE = 4'd6;
   localparam logic [3:0] RATIOS = 4'd7;
+  localparam logic [3:0] DIVIDE = 4'd10;
+  localparam logic [3:0] RATIO_CHECK = 4'd11;
   localparam logic [3:0] FINISH = 4'd8;
   localparam logic [3:0] FAIL = 4'd9;
   logic [3:0] state;
@@ -118,31 +120,35 @@ module zq_cal
   end
 
   // Fixed ratios
-  // round(S * n / d) from a sum S of two turn points, as ((2 n S + d) * M) >> s.
-  function automatic logic [5:0] ratio(input logic [8:0] sum, input int n, input int d, input int m, input int s);
-    logic [31:0] product;
-    product = (32'(2 * n) * 32'(sum) + 32'(d)) * 32'(m);
-    return 6'((product >> s) > 63 ? 63 : (product >> s));
-  endfunction
+  // Each level code is round(S * n / d) from the sum S of a dither's two turn points, found by dividing
+  // 2 n S + d by 2 d one bit a cycle, which costs far less than six constant multipliers.
+  logic [2:0]  ratio_index;
+  logic [3:0]  divide_step;
+  logic [12:0] dividend, quotient;
+  logic [5:0]  remainder;
+  logic [6:0]  trial;
+  logic [5:0]  divisor;
+  logic [8:0]  ratio_sum;
+  logic        times_five;
+  logic [4:0]  half_divisor;
 
-  logic [3:0][5:0] ratio_pu;
-  logic [3:0][5:0] ratio_pd;
   always_comb begin
-    ratio_pu[0] = '0;
-    ratio_pu[1] = ratio(pu_sum[1], 5, 24, 2731, 17);
-    ratio_pu[2] = ratio(pu_sum[2], 1, 6, 171, 11);
-    ratio_pu[3] = ratio(pu_sum[3], 1, 8, 2, 5);
-    ratio_pd[0] = ratio(pd_sum[1], 1, 8, 2, 5);
-    ratio_pd[1] = ratio(pd_sum[1], 1, 12, 683, 14);
-    ratio_pd[2] = ratio(pd_sum[2], 1, 24, 171, 13);
-    ratio_pd[3] = '0;
+    case (ratio_index)
+      3'd0: {ratio_sum, times_five, half_divisor} = {pu_sum[3], 1'b0, 5'd8};
+      3'd1: {ratio_sum, times_five, half_divisor} = {pu_sum[2], 1'b0, 5'd6};
+      3'd2: {ratio_sum, times_five, half_divisor} = {pu_sum[1], 1'b1, 5'd24};
+      3'd3: {ratio_sum, times_five, half_divisor} = {pd_sum[1], 1'b0, 5'd8};
+      3'd4: {ratio_sum, times_five, half_divisor} = {pd_sum[1], 1'b0, 5'd12};
+      default: {ratio_sum, times_five, half_divisor} = {pd_sum[2], 1'b0, 5'd24};
+    endcase
   end
+  assign trial = {remainder, dividend[divide_step]};
 
   logic ratios_legal;
   always_comb begin
     ratios_legal = 1'b1;
     for (int k = 1; k < 4; k++) begin
-      if (!in_window(ratio_pu[k], k) || !in_window(ratio_pd[3 - k], k)) ratios_legal = 1'b0;
+      if (!in_window(level_pu[k], k) || !in_window(level_pd[3 - k], k)) ratios_legal = 1'b0;
     end
   end
 
@@ -173,6 +179,12 @@ module zq_cal
       vote_count <= '0;
       ones <= '0;
       job <= '0;
+      ratio_index <= '0;
+      divide_step <= '0;
+      dividend <= '0;
+      quotient <= '0;
+      remainder <= '0;
+      divisor <= '0;
       code <= '0;
       turns <= '0;
       last_up <= 1'b0;
@@ -306,6 +318,7 @@ module zq_cal
             end else if (!touch_job) begin
               pd_sum[level] <= pair_sum;
               job <= job + 3'd1;
+              ratio_index <= '0;
               state <= (job == 3'd4) ? RATIOS : SEARCH_START;
             end else if (!touched_legal) begin
               error <= ERROR_ZQ_WINDOW;
@@ -330,8 +343,41 @@ module zq_cal
         end
 
         RATIOS: begin
-          level_pu <= ratio_pu;
-          level_pd <= ratio_pd;
+          dividend <= (times_five ? {1'b0, ratio_sum, 3'b000} + {3'b000, ratio_sum, 1'b0} : {3'b000, ratio_sum, 1'b0})
+                      + {8'd0, half_divisor};
+          divisor <= {half_divisor, 1'b0};
+          remainder <= '0;
+          quotient <= '0;
+          divide_step <= 4'd12;
+          state <= DIVIDE;
+        end
+        DIVIDE: begin
+          logic [12:0] bits;
+          bits = quotient;
+          if (trial >= {1'b0, divisor}) begin
+            remainder <= 6'(trial - {1'b0, divisor});
+            bits[divide_step] = 1'b1;
+          end else begin
+            remainder <= trial[5:0];
+          end
+          quotient <= bits;
+          divide_step <= divide_step - 4'd1;
+          if (divide_step == 4'd0) begin
+            logic [5:0] code_found;
+            code_found = (bits > 13'd63) ? 6'd63 : bits[5:0];
+            case (ratio_index)
+              3'd0: level_pu[3] <= code_found;
+              3'd1: level_pu[2] <= code_found;
+              3'd2: level_pu[1] <= code_found;
+              3'd3: level_pd[0] <= code_found;
+              3'd4: level_pd[1] <= code_found;
+              default: level_pd[2] <= code_found;
+            endcase
+            ratio_index <= ratio_index + 3'd1;
+            state <= (ratio_index == 3'd5) ? RATIO_CHECK : RATIOS;
+          end
+        end
+        RATIO_CHECK: begin
           if (ratios_legal) begin
             state <= SEARCH_START;
           end else begin

@@ -7,6 +7,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+from cocotb.utils import get_sim_time
 
 from breakoutdq.model import Model
 from breakoutdq.prbs import prbs7, to_symbols
@@ -65,7 +66,6 @@ class Lane:
         self.strobe_changes = 0
         self.slips = 0
         self.trace = []
-        self.cycles = 0
         self.zq_calls = 0
         self.rx_cycles = 0
         self.tasks = []
@@ -170,32 +170,32 @@ class Lane:
 
     async def _monitor(self):
         dut = self.dut
-        last = None
         while True:
-            await FallingEdge(dut.clk)
-            self.cycles += 1
-            word = int(dut.train_status.value) & 0x3FFF
-            if word != last:
-                fields_now = self.status(word)
-                self.trace.append({"cycle": self.cycles, **fields_now})
-                last = word
+            value = dut.train_status.value
+            if value.is_resolvable:
+                self.trace.append({"cycle": self.cycle(), **self.status(int(value) & 0x3FFF)})
+            await dut.train_status.value_change
+
+    @staticmethod
+    def cycle():
+        return int(get_sim_time("ps") // CLOCK_PS)
 
     async def _zq(self):
         dut = self.dut
         while True:
-            await FallingEdge(dut.clk)
-            if not int(dut.zq_busy.value):
-                continue
-            trim = signed_trim(int(dut.zq_trim.value))
-            ref_sel = int(dut.zq_ref_sel.value)
-            if int(dut.zq_cal.value):
-                decision = self.model.zq_cal(ref_sel, trim)
-            else:
-                decision = self.model.zq_compare(int(dut.zq_pu_a.value), int(dut.zq_pd_a.value),
-                                                 int(dut.zq_pu_b.value), int(dut.zq_pd_b.value),
-                                                 int(dut.zq_in_sel.value), ref_sel, trim)
-            self.zq_calls += 1
-            dut.zq_cmp.value = decision
+            await RisingEdge(dut.zq_busy)
+            while int(dut.zq_busy.value):
+                await FallingEdge(dut.clk)
+                trim = signed_trim(int(dut.zq_trim.value))
+                ref_sel = int(dut.zq_ref_sel.value)
+                if int(dut.zq_cal.value):
+                    decision = self.model.zq_cal(ref_sel, trim)
+                else:
+                    decision = self.model.zq_compare(int(dut.zq_pu_a.value), int(dut.zq_pd_a.value),
+                                                     int(dut.zq_pu_b.value), int(dut.zq_pd_b.value),
+                                                     int(dut.zq_in_sel.value), ref_sel, trim)
+                self.zq_calls += 1
+                dut.zq_cmp.value = decision
 
     async def _receiver(self):
         dut = self.dut

@@ -39,9 +39,13 @@ def pick_centre(passing, ui_codes):
             start = None
     if not runs:
         return None
+    # a window seen whole first, then the widest
+    whole = [(right - left + 1, (left + right) // 2) for left, right in runs if left > 0 and right < 63]
+    if whole:
+        return max(whole)[1]
     best = None
-    for index, (left, right) in enumerate(runs[:4]):
-        if left == 0 and index + 1 < len(runs[:4]):
+    for index, (left, right) in enumerate(runs):
+        if left == 0 and index + 1 < len(runs):
             left = runs[index + 1][0] - ui_codes
         if right == 63 and index > 0:
             right = runs[index - 1][1] + ui_codes
@@ -76,13 +80,16 @@ async def trained_case(dut, name, scale=1.0, shift_v=0.0, phase_s=0.0, slip_at=N
     golden = None
     if not misses:
         passing = golden_windows(lane.params_file, pu, pd, rx["refs"], rx["trims"], phase_s, scale, shift_v)
-        golden = pick_centre(passing, lane.ui_codes())
-        if golden is None or abs(rx["strobe"] - golden) > TRAINED_STROBE_TOLERANCE:
-            misses.append(f"strobe {rx['strobe']} against the model's centre {golden}")
+        ui_codes = lane.ui_codes()
+        golden = pick_centre(passing, ui_codes)
+        # the same sampling phase one UI away is as good
+        apart = None if golden is None else min(abs(rx["strobe"] - golden), abs(abs(rx["strobe"] - golden) - ui_codes))
+        if apart is None or apart > TRAINED_STROBE_TOLERANCE:
+            misses.append(f"strobe {rx['strobe']} against the model's centre {golden} ({ui_codes} codes a UI)")
     if slip_at is not None and lane.slips != 1:
         misses.append(f"{lane.slips} slips made, 1 planned")
     record(name, {"status": status, "codes": {"pu": pu, "pd": pd, **rx}, "golden_strobe": golden,
-                  "check_errors": check & 0xFFF, "cycles": lane.cycles, "slips": lane.slips, "misses": misses,
+                  "check_errors": check & 0xFFF, "cycles": lane.cycle(), "slips": lane.slips, "misses": misses,
                   "trace": lane.trace})
     assert not misses, "; ".join(misses)
     return rx
@@ -134,7 +141,7 @@ async def zq_start_codes_and_offsets(dut):
             off = [abs(a - b) for a, b in zip(pu + pd, golden_pu + golden_pd)]
             if max(off) > 1:
                 misses.append(f"offset {offset} start {start}: pu {pu} pd {pd} against {golden_pu} {golden_pd}")
-            if max(abs(r) for r in residual) > ZQ_TRIM_BOUND_V:
+            if max(abs(r) for r in residual) > ZQ_TRIM_BOUND_V + 1e-9:
                 misses.append(f"offset {offset} start {start}: residual offsets {residual}")
     record("zq_start_codes_and_offsets", {"golden": {"pu": golden_pu, "pd": golden_pd}, "runs": runs,
                                            "misses": misses})

@@ -19,6 +19,6 @@ async def train_once(dut):
     zq_trims = [signed_trim(code) for code in fields(await lane.read(ZQ_STATUS), 3, 8)]
     result = {"params": str(lane.params_file), "pu": pu, "pd": pd, "refs": rx["refs"], "trims": rx["trims"],
               "strobe": rx["strobe"], "zq_trims": zq_trims, "status": status, "trace": lane.trace,
-              "cycles": lane.cycles}
+              "cycles": lane.cycle()}
     Path(os.environ["BDQ_TRAIN_OUT"]).write_text(json.dumps(result, indent=1) + "\n")
     assert status["done"], f"training ended in {status}"
