@@ -86,11 +86,9 @@ module dq_top
 
   // Selected pin
   logic [23:0] pin_q;
-  logic [35:0] pin_trims;
   logic [17:0] pin_refs;
   logic        pin_settled;
   assign pin_q = rx_q[24 * pin +: 24];
-  assign pin_trims = trims[36 * pin +: 36];
   assign pin_refs = refs[18 * pin +: 18];
   assign pin_settled = strobe_settled[pin];
 
@@ -143,7 +141,7 @@ module dq_top
   logic [3:0] offset_error;
 
   offset_cal offset (
-    .clk, .rst_n, .start(offset_start), .trim_polarity, .meas_cycles, .trims_before(pin_trims),
+    .clk, .rst_n, .start(offset_start), .trim_polarity, .meas_cycles,
     .cal(offset_cal_on), .trims_write(offset_trims_write), .trims_value, .meas_start(offset_meas_start),
     .meas_done, .meas_counts, .busy(offset_busy), .done(offset_done), .error(offset_error)
   );

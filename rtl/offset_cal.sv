@@ -2,7 +2,7 @@
 // inputs tied to their own references, the six signed trims are bisected together,
 // and each step keeps the half in which the majority of a slicer's decisions turns
 // from zeros to ones. A trim pinned at an end of its range, or a measurement that
-// never returns, ends with an error and restores the trims found before.
+// never returns, ends with an error, and the trims stay where the search left them.
 module offset_cal
   import dq_pkg::*;
 (
@@ -11,7 +11,6 @@ module offset_cal
   input  logic        start,
   input  logic        trim_polarity,
   input  logic [7:0]  meas_cycles,
-  input  logic [35:0] trims_before,
   output logic        cal,
   output logic        trims_write,
   output logic [35:0] trims_value,
@@ -36,10 +35,9 @@ module offset_cal
   logic signed [6:0] low [6];
   logic signed [6:0] high [6];
   logic signed [6:0] middle [6];
-  logic [35:0] saved;
   logic [11:0] timer;
   logic [8:0]  half;
-  logic        last_step, restore;
+  logic        last_step;
 
   assign half = {meas_cycles, 1'b0};
   assign last_step = (high[0] - low[0]) == 7'sd2;
@@ -51,7 +49,6 @@ module offset_cal
       value = trim_polarity ? -middle[s] : middle[s];
       trims_value[6 * s +: 6] = sign_magnitude(value);
     end
-    if (restore) trims_value = saved;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -63,8 +60,6 @@ module offset_cal
       busy <= 1'b0;
       done <= 1'b0;
       error <= ERROR_NONE;
-      saved <= '0;
-      restore <= 1'b0;
       timer <= '0;
       for (int s = 0; s < 6; s++) begin
         low[s] <= -7'sd32;
@@ -80,8 +75,6 @@ module offset_cal
           busy <= 1'b1;
           cal <= 1'b1;
           error <= ERROR_NONE;
-          saved <= trims_before;
-          restore <= 1'b0;
           for (int s = 0; s < 6; s++) begin
             low[s] <= -7'sd32;
             high[s] <= 7'sd32;
@@ -133,7 +126,6 @@ module offset_cal
         FINISH: begin
           // The final trims are the middles of the last brackets.
           trims_write <= 1'b1;
-          restore <= error != ERROR_NONE;
           cal <= 1'b0;
           busy <= 1'b0;
           done <= 1'b1;

@@ -281,4 +281,22 @@ async def vref_scan_up_and_down(dut):
 @cocotb.test()
 async def divider_slip(dut):
     """A two-symbol slip of the deserialiser words at a strobe step in the middle of the scans."""
-    await trained_case(dut, "divider_slip", slip_at=90)
+    await trained_case(dut, "divider_slip", slip_at=130)
+
+
+@cocotb.test()
+async def prbs_polynomials(dut):
+    """Training on PRBS7, then the check alone on PRBS15 and PRBS31 with the trained codes held."""
+    lane = Lane(dut)
+    await lane.start()
+    results = {"prbs7": await lane.train()}
+    await lane.write(HOLD, 0x0001_0001)
+    for name, select in (("prbs15", 1), ("prbs31", 2)):
+        results[name] = await lane.train(control=select << 3)
+        results[name + "_check"] = await lane.read(pin_register(0, 8))
+    record("prbs_polynomials", results)
+    misses = [f"{name}: {status}" for name, status in results.items() if isinstance(status, dict)
+              and not status["done"]]
+    misses += [f"{name}: {word & 0xFFF} errors, locked {word >> 12 & 1}" for name, word in results.items()
+               if isinstance(word, int) and (word & 0xFFF or not word >> 12 & 1)]
+    assert not misses, "; ".join(misses)
