@@ -178,8 +178,6 @@ module strobe_scan
       case (state)
         IDLE: begin
           offset_index <= '0;
-          runs <= '0;
-          in_run <= 1'b0;
           code <= '0;
           error <= ERROR_NONE;
           if (start_joint) begin
@@ -190,6 +188,8 @@ module strobe_scan
           end else if (start_fine) begin
             busy <= 1'b1;
             joint <= 1'b0;
+            runs <= '0;
+            in_run <= 1'b0;
             state <= STEP;
           end
         end

@@ -204,7 +204,8 @@ class Lane:
         tx_codes = rx_codes = None
         strobe, trims, refs, calibrating, quiet = 0, [0] * 6, [0] * 3, False, True
         while True:
-            await RisingEdge(dut.rx_clock)
+            # rx_q changes on the falling edge, as rx_deser's outputs do, clear of the checker's rising edge
+            await FallingEdge(dut.rx_clock)
             self.rx_cycles += 1
             msb, lsb = int(dut.pin_msb.value), int(dut.pin_lsb.value)
             symbols = [2 * ((msb >> i) & 1) + ((lsb >> i) & 1) for i in range(8)]
@@ -280,7 +281,8 @@ def golden_zq(params_file):
 
 def golden_windows(params_file, pu, pd, refs, trims, phase_s=0.0, scale=1.0, shift_v=0.0):
     """Passing strobe codes of every slicer at these thresholds, from the decisions on 254 PRBS7 symbols after 64
-    of settling at each code."""
+    of settling at each code. A late strobe decides on a later symbol than the one it is named for, so a code
+    passes when the decisions match the symbols at any offset from -2 to 3."""
     model = Model(params_file)
     model.set_tx_codes(pu, pd)
     model.set_phase(phase_s)
@@ -294,6 +296,8 @@ def golden_windows(params_file, pu, pd, refs, trims, phase_s=0.0, scale=1.0, shi
         model.rx_set(strobe, refs, trims)
         model.advance(10 * tau)
         thermo = model.rx_run(symbols)
-        passing.append(bool(np.all(thermo[64:] == expected[64:])))
+        count = len(symbols)
+        passing.append(any(np.array_equal(thermo[64:count - 3], expected[64 + offset:count - 3 + offset])
+                           for offset in range(-2, 4)))
     model.close()
     return passing

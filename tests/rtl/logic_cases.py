@@ -70,6 +70,9 @@ async def trained_case(dut, name, scale=1.0, shift_v=0.0, phase_s=0.0, slip_at=N
         rx = await lane.rx_codes()
         pu, pd = await lane.codes()
         check = await lane.read(pin_register(0, 8))
+        engine = dut.dut.strobe_engine
+        windows = [(int(engine.run_start[r].value), int(engine.run_end[r].value))
+                   for r in range(int(engine.runs.value))]
     finally:
         lane.stop()
     misses = []
@@ -88,7 +91,7 @@ async def trained_case(dut, name, scale=1.0, shift_v=0.0, phase_s=0.0, slip_at=N
             misses.append(f"strobe {rx['strobe']} against the model's centre {golden} ({ui_codes} codes a UI)")
     if slip_at is not None and lane.slips != 1:
         misses.append(f"{lane.slips} slips made, 1 planned")
-    record(name, {"status": status, "codes": {"pu": pu, "pd": pd, **rx}, "golden_strobe": golden,
+    record(name, {"status": status, "codes": {"pu": pu, "pd": pd, **rx}, "golden_strobe": golden, "windows": windows,
                   "check_errors": check & 0xFFF, "cycles": lane.cycle(), "slips": lane.slips, "misses": misses,
                   "trace": lane.trace})
     assert not misses, "; ".join(misses)
