@@ -112,11 +112,10 @@ module strobe_scan
   function automatic logic [5:0] pick(input logic [23:0] starts, input logic [23:0] ends, input logic [2:0] count,
                                       input logic [6:0] ui);
     logic signed [8:0] left, right, width, middle, best_width, best_middle;
-    logic in_range, best_in_range, whole, best_whole, better;
+    logic in_range, best_in_range;
     best_width = 0;
     best_middle = 0;
     best_in_range = 1'b0;
-    best_whole = 1'b0;
     for (int r = 0; r < 4; r++) begin
       if (3'(r) < count) begin
         left = $signed({3'b0, starts[6 * r +: 6]});
@@ -128,15 +127,10 @@ module strobe_scan
         width = right - left + 9'sd1;
         middle = (left + right) >>> 1;
         in_range = middle >= 0 && middle <= 9'sd63;
-        // A window seen whole beats one whose edge is borrowed, whatever their widths.
-        whole = starts[6 * r +: 6] != 6'd0 && ends[6 * r +: 6] != 6'd63;
-        better = (whole && !best_whole)
-                 || (whole == best_whole && (width > best_width || (width == best_width && in_range && !best_in_range)));
-        if (better) begin
+        if (width > best_width || (width == best_width && in_range && !best_in_range)) begin
           best_width = width;
           best_middle = middle;
           best_in_range = in_range;
-          best_whole = whole;
         end
       end
     end

@@ -39,10 +39,6 @@ def pick_centre(passing, ui_codes):
             start = None
     if not runs:
         return None
-    # a window seen whole first, then the widest
-    whole = [(right - left + 1, (left + right) // 2) for left, right in runs if left > 0 and right < 63]
-    if whole:
-        return max(whole)[1]
     best = None
     for index, (left, right) in enumerate(runs):
         if left == 0 and index + 1 < len(runs):

@@ -1,0 +1,401 @@
+Pin logic
+=========
+
+The logic in ``rtl/`` drives 16 DQ pins. Each pin takes a 32-bit word every cycle of the 750 MHz word clock
+and sends it as 8 MSB and 8 LSB bits on each 1.5 GHz cycle to tx_retime. On the receive side each pin gets the
+24 slicer bits of rx_deser every cycle of its own 1.5 GHz RX clock. Each pin keeps its own driver codes,
+thresholds, slicer trims and strobe code. The PRBS source, the PRBS checker, the ZQ engine, the offset engine
+and the two scan engines are shared, and the training sequencer hands them one pin at a time.
+
+.. list-table:: Modules
+   :header-rows: 1
+   :widths: 18 82
+
+   * - module
+     - function
+   * - ``dq_top``
+     - the 16 pins, the shared engines, and the muxes that give the engines the selected pin
+   * - ``dq_tx``
+     - one a pin: picks data, PRBS or a static level and serialises the word to 8 + 8 bits at 1.5 GHz
+   * - ``prbs_gen``
+     - PRBS7, 15 or 31, 32 bits a word cycle, shared by the pins
+   * - ``dq_rx``
+     - the shared checker on the selected pin's RX clock: decode by counting ones, self-synchronising PRBS
+       checker, six slicer counters, hand-over to the word clock
+   * - ``clock_select``
+     - glitch-free choice of the selected pin's RX clock for the checker
+   * - ``regs``
+     - registers, code rules, the strobe walk of every pin
+   * - ``zq_cal``
+     - four-level ZQ calibration, one engine for all pins
+   * - ``offset_cal``
+     - offset trims of one pin's six slicers
+   * - ``strobe_scan``
+     - joint strobe and threshold search, fine strobe scan
+   * - ``vref_scan``
+     - scan of one threshold
+   * - ``train``
+     - the training sequence with its time-outs and status
+
+Ports of dq_top
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 56
+
+   * - port
+     - dir
+     - clock
+     - description
+   * - ``clk``, ``rst_n``
+     - in
+     -
+     - 750 MHz word clock, asynchronous reset (low)
+   * - ``clk_ser``
+     - in
+     -
+     - 1.5 GHz serial clock, twice ``clk`` and rising with it
+   * - ``bus_write``, ``bus_read``, ``bus_address[11:0]``, ``bus_write_data[31:0]``
+     - in
+     - clk
+     - register bus, one cycle a transfer
+   * - ``bus_read_data[31:0]``
+     - out
+     - clk
+     - read data, the cycle after ``bus_read``
+   * - ``bus_refused``
+     - out
+     - clk
+     - a driver code write was refused, the cycle after it
+   * - ``train_status[15:0]``
+     - out
+     - clk
+     - the status word of the register STATUS
+   * - ``tx_data[16*32-1:0]``
+     - in
+     - clk
+     - data words, bit 2i the MSB and 2i+1 the LSB of symbol i
+   * - ``tx_msb[16*8-1:0]``, ``tx_lsb[16*8-1:0]``
+     - out
+     - clk_ser
+     - to tx_retime, bit i is symbol i in time order
+   * - ``rx_clk[15:0]``
+     - in
+     -
+     - each pin's 1.5 GHz RX clock from clk_div
+   * - ``rx_q[16*24-1:0]``
+     - in
+     - rx_clk
+     - from rx_deser, ``rx_q[3i+k]`` is threshold k on symbol i
+   * - ``rx_bits[16*16-1:0]``
+     - out
+     - rx_clk
+     - decoded received bits in the same order as ``tx_msb``/``tx_lsb``
+   * - ``pu``, ``pd`` ``[16*24-1:0]``
+     - out
+     - clk
+     - driver codes, 6 bits a level, level 0 lowest
+   * - ``refs[16*18-1:0]``
+     - out
+     - clk
+     - threshold codes, 6 bits each
+   * - ``trims[16*36-1:0]``
+     - out
+     - clk
+     - slicer trims, sign-magnitude (bit 5 set for negative), slicer 3·interleave + threshold
+   * - ``strobe[16*6-1:0]``
+     - out
+     - clk
+     - strobe code, Gray coded
+   * - ``cal[15:0]``
+     - out
+     - clk
+     - slicer calibration switch of each pin
+   * - ``zq_pu_a``, ``zq_pd_a``, ``zq_pu_b``, ``zq_pd_b`` ``[7:0]``
+     - out
+     - clk
+     - replica codes in quarter steps of a driver code
+   * - ``zq_in_sel``, ``zq_ref_sel[1:0]``, ``zq_cal``, ``zq_trim[5:0]``
+     - out
+     - clk
+     - comparator input (0 pad A, 1 node B), reference tap (0, 1, 2 for VDD/6, VDD/3, VDD/2), calibration
+       switch and sign-magnitude trim
+   * - ``zq_cmp``
+     - in
+     - clk
+     - comparator decision, synchronised in two flip-flops
+
+The strobe code leaves the logic Gray coded, so every step of the walk changes one bit where strobe_dly
+retimes it. strobe_dly's ports are binary today (``c5`` .. ``c0``), so the cell needs a Gray decoder behind its
+retiming flip-flops before the two are connected.
+
+Registers
+---------
+
+Addresses are word addresses. Per-pin registers sit at ``0x100 + 16·pin + offset``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 44 30
+
+   * - address
+     - name
+     - fields
+     - reset
+   * - 0x000
+     - CONTROL
+     - [0] start training (reads 0), [2:1] TX mode (0 idle, 1 data, 2 PRBS, 3 static level), [4:3] PRBS
+       (0 PRBS7, 1 PRBS15, 2 PRBS31), [6:5] static level, [7] trim polarity, [8] threshold scans downwards
+     - 0
+   * - 0x001
+     - STATUS
+     - [3:0] stage, [7:4] error, [11:8] pin, [12] busy, [13] done, [16] a code write was refused (sticky)
+     - 0
+   * - 0x002
+     - PIN_ENABLE
+     - [15:0] pins that training visits
+     - 0xffff
+   * - 0x003
+     - HOLD
+     - [15:0] keep the pin's trims, [31:16] keep the pin's thresholds and strobe
+     - 0
+   * - 0x004
+     - ZQ_CONFIG
+     - [7:0] start code of the first searches, [11:8] cycles from a code change to a decision, [16:12] votes a
+       trim step
+     - 128, 4, 15
+   * - 0x005
+     - ZQ_STATUS
+     - comparator trims of taps 0, 1, 2 at [5:0], [13:8], [21:16], [27:24] the ZQ error
+     - 0
+   * - 0x006
+     - MEASURE
+     - [7:0] RX cycles counted a point, [15:8] RX cycles allowed to lock, [23:16] measurements in the check,
+       [30:24] strobe codes in one UI
+     - 32, 24, 4, 34
+   * - 0x007
+     - VREF_SETTLE
+     - [11:0] word cycles waited after each threshold move, five ladder time constants
+     - 96
+   * - 0x008
+     - TIMEOUTS
+     - time-out of the ZQ, offset, scan and check stages at [7:0], [15:8], [23:16], [31:24], in 4096 cycles
+     - 255 each
+   * - 0x009
+     - CLEAR
+     - write [0] = 1 to clear the refusal flag
+     -
+   * - pin + 0..3
+     - DRIVER0..3
+     - [5:0] PU, [13:8] PD of that level
+     - 0 (high impedance)
+   * - pin + 4
+     - REFS
+     - thresholds 0, 1, 2 at [5:0], [13:8], [21:16]
+     - 10, 29, 49
+   * - pin + 5, 6
+     - TRIMS
+     - trims of slicers 0..2 and 3..5, 6 bits each at [5:0], [13:8], [21:16]
+     - 0
+   * - pin + 7
+     - STROBE
+     - [5:0] target (write), [13:8] current code, [16] arrived
+     - 0
+   * - pin + 8
+     - CHECK
+     - [11:0] errors of the last check (any pin), [12] it locked, [13] this pin passed its check
+     - 0
+
+A driver write is refused, and STATUS[16] set, when the transmitter is not idle (this is the "level in use"
+case, because an idle pin still drives its level 0), when PU0 or PD3 would be nonzero, or when PU + PD at the
+level would exceed 63. ZQ results pass the same rules. Thresholds, trims and the strobe target can be written
+at any time. A new strobe target is reached through the walk, one adjacent code every eight word cycles, so a
+written override moves exactly as a trained code does.
+
+Training
+--------
+
+Writing CONTROL[0] starts the sequence. The transmitters are held idle through reset, ZQ and offset trims,
+and send PRBS from the joint search to the end of the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 78
+
+   * - stage
+     - name
+     - what happens
+   * - 1
+     - reset
+     - 64 cycles with every engine idle
+   * - 2
+     - zq
+     - the four-level sequence below, once for all pins; on success every pin gets the codes
+   * - 3
+     - offset
+     - each enabled pin's six trims, unless HOLD keeps them
+   * - 4
+     - joint
+     - per pin: the three thresholds moved together by 0, +4, -4, +8, -8, +12, -12 codes, and at each offset
+       strobe codes 0, 8, ..., 56, until a code decodes all six slicers without error
+   * - 5
+     - vref
+     - the three thresholds in turn, 33 codes around the current one each
+   * - 6
+     - strobe
+     - fine scan of all 64 strobe codes
+   * - 7
+     - check
+     - CHECK_REPEATS measurements, the first with a fresh lock; the pin passes with zero errors
+   * - 8
+     - done
+     - every enabled pin trained
+
+.. list-table:: Error codes (STATUS[7:4])
+   :header-rows: 1
+   :widths: 8 20 72
+
+   * - code
+     - name
+     - cause
+   * - 1
+     - timeout
+     - a stage ran past its TIMEOUTS field, or a measurement never returned
+   * - 2
+     - zq_trim
+     - a comparator trim came out at an end of its range
+   * - 3
+     - zq_rail
+     - a search wanted to step past code 0 or 255 (252 for the touch-up)
+   * - 4
+     - zq_dither_rail
+     - a search settled on a dither that touches a rail
+   * - 5
+     - zq_window
+     - a level code left its window, or PU + PD exceeded 63 after the touch-up
+   * - 6
+     - zq_count
+     - a search took more than 600 decisions
+   * - 7
+     - offset_range
+     - a slicer trim came out at an end of its range
+   * - 8
+     - no_eye
+     - the joint search found no passing point
+   * - 9
+     - no_lock
+     - the checker did not lock before a threshold scan
+   * - 10
+     - vref_window
+     - a threshold scan found no passing code
+   * - 11
+     - strobe_window
+     - the fine strobe scan found no passing code
+   * - 12
+     - check
+     - the final check saw errors or did not lock
+
+ZQ calibration
+~~~~~~~~~~~~~~
+
+zq_cal follows the four-level sequence of the architecture. First the comparator is trimmed at each reference
+tap with its calibration switch closed: the signed trim is bisected in six steps, each step taking the majority
+of 15 decisions, and the first trim whose majority is one is kept for that tap. The three trims are applied by
+``ref_sel`` from then on. Replica A's pull-up is searched against V3, V2 and V1, replica B's pull-down against V2
+and V1 with its pull-up held at the middle of the dither just found, and the six level codes follow from the
+sums of the turn points by the fixed ratios (PU3 = c3, PU2 = 4c2/3, PU1 = 5c1/3, PD2 = d2/3, PD1 = 2d1/3,
+PD0 = d1, each rounded from quarter steps to a driver code). A small divider works these out one bit a cycle.
+Finally PD2 and PD1 are stepped on replica A at their level until the comparison toggles.
+
+Every search takes one decision per code and steps one code toward the reference. It records the code at each
+change of direction and ends when the last four turn points alternate between two codes no more than four
+steps apart, so a dither widened by the comparator's hysteresis still ends. The result uses the comparator's
+decisions alone. A search that wants to step past a rail, a dither on a rail, a code outside its level's window
+(PU3 and PD0 20 to 62, PU2 and PD1 12 to 50, PU1 and PD2 5 to 30) or more than 600 decisions ends the
+calibration with an error, and the driver registers keep the codes they held. With the ZQ pad open every
+pull-up code holds the pad above V3, so the search walks down to code 0 and stops there with zq_rail.
+
+Offset trims and scans
+~~~~~~~~~~~~~~~~~~~~~~
+
+offset_cal closes the selected pin's calibration switches and bisects all six trims together in six steps. At
+each step the checker counts each slicer's ones over MEASURE[7:0] RX cycles (four decisions a cycle), and the
+majority picks the half. The last bracket's middle is kept.
+
+The checker decodes each symbol by counting the ones of its three slicer bits and hunts by predicting each bit
+from the received ones. After three clean cycles on a history that is not all zero it locks and runs free, and
+then compares every slicer with the bit it should have given for the predicted symbol. Its counts are therefore
+per slicer, and a threshold far out of its eye counts its own errors without disturbing the others. A strobe
+step can slip the dividers, so every strobe point starts with a fresh hunt, while a threshold scan keeps the
+lock it took at the start.
+
+The joint search exists because the thresholds start at the midpoints of the nominal levels, and a shifted
+eye (for example all levels 30 mV up) leaves no strobe code that decodes every slicer. The fine strobe scan
+records up to four passing windows. A window at code 0 takes its left edge from the next window less one UI
+(MEASURE[30:24] codes), a window at code 63 its right edge from the previous one plus one UI, and the code
+nearest the centre of the widest is chosen. The same eye seen twice, one UI apart, gives two equal windows,
+and either centre samples the same point of the data. Each threshold scan waits VREF_SETTLE word cycles after every move, and takes the centre of
+its widest passing run, so scans up and down agree.
+
+Bench
+-----
+
+``benches/rtl.py`` (``make rtl``) builds the model library, compiles ``rtl/`` with ``tests/rtl/tb_top.sv``
+in Icarus, runs the cocotb cases of ``tests/rtl/logic_cases.py`` with fixed seed 1 and lints the logic with
+``verilator --lint-only -Wall``. Pin 0 is closed through the lane model (``breakoutdq/model.py``) at
+``tests/cases/model_params_tt.json``: its TX symbols go into ``bdq_rx_run`` and the decisions come back as its
+``rx_q``, the calibration switch calls ``bdq_slicer_cal``, and the ZQ outputs call ``bdq_zq_compare`` or
+``bdq_zq_cal`` once a word cycle. It prints ``failures``, ``cases`` and ``reset_unknown_bits``, and exits
+non-zero when anything cannot be built or run. A case that fails stays in the count. The bench writes each
+case's codes, stage trace and misses to ``build/rtl/bench/cases/``.
+
+``benches/train.py --params FILE --out FILE`` runs one whole training of pin 0 on a given parameter file and
+writes ``pu``, ``pd``, ``refs``, ``trims``, ``strobe``, ``zq_trims``, ``status`` and ``trace`` as JSON.
+
+.. list-table:: Cases
+   :header-rows: 1
+   :widths: 26 74
+
+   * - case
+     - what it holds
+   * - reset_unknown
+     - no unknown bit on any output of dq_top in reset and 64 cycles after, every driver code 0
+   * - zq_start_codes_and_offsets
+     - ZQ from start codes 8, 72, 128, 184, 248 with the comparator offset at +-2 mV and +-34 mV; every code
+       within one of the codes a Python walk on the model finds, and the residual offset within 2 mV at
+       every tap
+   * - zq_shorted_pad, zq_open_pad_holding, zq_open_pad_decaying
+     - a ZQ error in the zq stage, and the driver codes written beforehand kept
+   * - illegal_codes
+     - reset codes 0; shoot-through, PU0 nonzero, PD3 nonzero and writes during a static level and during
+       PRBS refused and flagged with the codes unchanged; legal writes taken
+   * - train_nominal
+     - whole training done, check clean, strobe within 2 codes of the centre that the model's own decisions
+       give at the trained thresholds (or of that centre one UI away)
+   * - levels_scaled_up, levels_scaled_down
+     - the same with the received levels scaled by 1.08 and 0.92
+   * - threshold_shift_up, threshold_shift_down
+     - the same with every received level moved by +30 mV and -30 mV
+   * - phase_sweep
+     - the same at clock-to-data phases of 2/8, 4/8, 5/8 and 6/8 UI (phase 0 is train_nominal); at 4/8 UI
+       the eye is cut in two by the ends of the strobe range
+   * - vref_scan_up_and_down
+     - training with threshold scans upwards, then again downwards with the trims held; thresholds within
+       one code
+   * - divider_slip
+     - a two-symbol slip of the words at the 130th strobe step, in the fine scan; training done, check clean, strobe as above
+   * - prbs_polynomials
+     - training on PRBS7, then the check alone on PRBS15 and on PRBS31 with the trained codes held; both clean
+   * - lint
+     - Verilator -Wall reports nothing
+
+Results
+~~~~~~~
+
+RESULTS
+
+Synthesis
+---------
+
+SYNTHESIS
