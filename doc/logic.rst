@@ -334,8 +334,9 @@ The joint search exists because the thresholds start at the midpoints of the nom
 eye (for example all levels 30 mV up) leaves no strobe code that decodes every slicer. The fine strobe scan
 records up to four passing windows. A window at code 0 takes its left edge from the next window less one UI
 (MEASURE[30:24] codes), a window at code 63 its right edge from the previous one plus one UI, and the code
-nearest the centre of the widest is chosen. The same eye seen twice, one UI apart, gives two equal windows,
-and either centre samples the same point of the data. Each threshold scan waits VREF_SETTLE word cycles after every move, and takes the centre of
+nearest the centre of the widest is chosen. The same eye is often seen twice, one UI apart, and windows
+within two codes of each other count as equal, so the earlier one is kept and the strobe samples as little
+late as it can. Each threshold scan waits VREF_SETTLE word cycles after every move, and takes the centre of
 its widest passing run, so scans up and down agree.
 
 Bench

@@ -127,7 +127,9 @@ module strobe_scan
         width = right - left + 9'sd1;
         middle = (left + right) >>> 1;
         in_range = middle >= 0 && middle <= 9'sd63;
-        if (width > best_width || (width == best_width && in_range && !best_in_range)) begin
+        // Windows within two codes of each other count as equal, and the earlier one stays, because a
+        // shorter strobe delay samples less late after the clock.
+        if (width > best_width + 9'sd2 || (width >= best_width - 9'sd2 && in_range && !best_in_range)) begin
           best_width = width;
           best_middle = middle;
           best_in_range = in_range;
