@@ -333,8 +333,9 @@ lock it took at the start.
 The joint search exists because the thresholds start at the midpoints of the nominal levels, and a shifted
 eye (for example all levels 30 mV up) leaves no strobe code that decodes every slicer. The fine strobe scan
 records up to four passing windows. A window at code 0 takes its left edge from the next window less one UI
-(MEASURE[30:24] codes), a window at code 63 its right edge from the previous one plus one UI, and the code
-nearest the centre of the widest is chosen. The same eye is often seen twice, one UI apart, and windows
+(MEASURE[30:24] codes), and a window at code 63 its right edge from the previous one plus one UI. The scan
+then takes the widest window whose centre lies inside the range, and only when there is none the widest
+window with its centre clamped to the range. The same eye is often seen twice, one UI apart, and windows
 within two codes of each other count as equal, so the earlier one is kept and the strobe samples as little
 late as it can. Each threshold scan waits VREF_SETTLE word cycles after every move, and takes the centre of
 its widest passing run, so scans up and down agree.
@@ -399,4 +400,52 @@ RESULTS
 Synthesis
 ---------
 
-SYNTHESIS
+Yosys 0.69 reads the logic with ``read_slang`` and ``synth -top dq_top`` gives 21,071 generic cells, 3,308
+of them flip-flops. Mapped to the kit's standard cells (``dfflibmap`` and ``abc`` on the ASAP7 7.5-track RVT
+TT libraries of the installed flow) the count is 19,874, including 3,308 ``DFFASRHQNx1`` and 2,822 ``INVx1``.
+This is over the plan's 15,000 cells by about a third. Both counts are from the code at the commit that made
+the bench results above.
+
+.. list-table:: Generic cells by module (each synthesised alone)
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - module
+     - cells
+     - note
+   * - regs
+     - 9,374
+     - 16 pins of 116 bits of codes, their write enables, the strobe walks and the read mux
+   * - dq_tx
+     - 121 a pin, 1,936 in all
+     -
+   * - strobe_scan
+     - 1,837
+     -
+   * - zq_cal
+     - 1,777
+     - 2,450 while the ratios were six constant multipliers
+   * - offset_cal
+     - 1,214
+     -
+   * - train
+     - 1,033
+     -
+   * - dq_rx
+     - 849
+     - one, shared; 952 a pin when every pin had its own
+   * - vref_scan
+     - 644
+     -
+   * - prbs_gen
+     - 332
+     - one, shared
+   * - clock_select
+     - 156
+     -
+
+The per-pin codes dominate: 1,936 of the flip-flops hold the 16 pins' driver codes, thresholds, trims and
+strobe codes, and every one of them needs a write enable and a path to the bus. The largest cuts left are
+one set of driver codes for all pins (about 770 flip-flops and their muxes, at the cost of per-pin driver
+overrides) and a narrower read-back of the per-pin codes. Neither is made here, because each pin keeping its
+own codes is part of the design.

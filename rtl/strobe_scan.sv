@@ -127,9 +127,9 @@ module strobe_scan
         width = right - left + 9'sd1;
         middle = (left + right) >>> 1;
         in_range = middle >= 0 && middle <= 9'sd63;
-        // Windows within two codes of each other count as equal, and the earlier one stays, because a
-        // shorter strobe delay samples less late after the clock.
-        if (width > best_width + 9'sd2 || (width >= best_width - 9'sd2 && in_range && !best_in_range)) begin
+        // A centre inside the range beats a wider window whose centre would be clamped. Windows within two
+        // codes of each other count as equal, and the earlier stays, because it samples less late.
+        if ((in_range && !best_in_range) || (in_range == best_in_range && width > best_width + 9'sd2)) begin
           best_width = width;
           best_middle = middle;
           best_in_range = in_range;

@@ -47,7 +47,7 @@ def pick_centre(passing, ui_codes):
             right = runs[index - 1][1] + ui_codes
         width, middle = right - left + 1, (left + right) // 2
         inside = 0 <= middle <= 63
-        if best is None or width > best[0] + 2 or (width >= best[0] - 2 and inside and not best[2]):
+        if best is None or (inside and not best[2]) or (inside == best[2] and width > best[0] + 2):
             best = (width, middle, inside)
     return min(max(best[1], 0), 63)
 
