@@ -207,9 +207,9 @@ Addresses are word addresses. Per-pin registers sit at ``0x100 + 16·pin + offse
      - [11:0] errors of the last check (any pin), [12] it locked, [13] this pin passed its check
      - 0
 
-A driver write is refused, and STATUS[16] set, when the transmitter is not idle (this is the "level in use"
-case, because an idle pin still drives its level 0), when PU0 or PD3 would be nonzero, or when PU + PD at the
-level would exceed 63. ZQ results pass the same rules. Thresholds, trims and the strobe target can be written
+A driver write is refused, and STATUS[16] set, when the transmitter is not idle, so no level can change while
+it is in use, when PU0 or PD3 would be nonzero, or when PU + PD at the level would exceed 63. An idle pin sits
+at level 0, so a write to level 0 moves a pad that carries no data. ZQ results pass the same rules. Thresholds, trims and the strobe target can be written
 at any time. A new strobe target is reached through the walk, one adjacent code every eight word cycles, so a
 written override moves exactly as a trained code does.
 
@@ -247,7 +247,7 @@ and send PRBS from the joint search to the end of the check.
      - fine scan of all 64 strobe codes
    * - 7
      - check
-     - CHECK_REPEATS measurements, the first with a fresh lock; the pin passes with zero errors
+     - MEASURE[23:16] measurements, the first with a fresh lock; the pin passes with zero errors
    * - 8
      - done
      - every enabled pin trained
@@ -395,14 +395,91 @@ writes ``pu``, ``pd``, ``refs``, ``trims``, ``strobe``, ``zq_trims``, ``status``
 Results
 ~~~~~~~
 
-RESULTS
+These figures are from the model, never from transistors: ``benches/rtl.py`` at the commit that adds this
+table, on ``tests/cases/model_params_tt.json`` (the model's analytic tt file, not fitted to transistor runs),
+seed 1, noise and jitter 0. Training takes about 18,000 word cycles (24 us of simulated time), of which the
+three threshold scans take 11,000.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 68
+
+   * - case
+     - result
+     - figures
+   * - reset_unknown
+     - pass
+     - 0 unknown output bits in reset and after it
+   * - zq_start_codes_and_offsets
+     - pass
+     - 20 runs, all done. PU 0, 15, 29, 43 with PD 41, 25, 13, 0 (10 runs) or PU 0, 15, 29, 42 with PD 41, 27,
+       14, 0 (10 runs), against 0, 15, 29, 42 and 41, 26, 13, 0 from the Python walk. Trims -20, 0, +1 and
+       +21 steps; the worst residual offset is 2.0 mV, at -34 mV before trim, where the comparator's 1 mV
+       hysteresis holds the vote one step short
+   * - zq_shorted_pad
+     - pass
+     - zq_rail, codes kept
+   * - zq_open_pad_holding
+     - pass
+     - zq_rail, codes kept
+   * - zq_open_pad_decaying
+     - pass
+     - zq_rail, codes kept: the pad decays with 50 ns, slower than the four cycles a decision waits, so the
+       search asks for a code below 0 before it can dither
+   * - illegal_codes
+     - pass
+     - every refusal flagged, codes unchanged
+   * - train_nominal
+     - pass
+     - refs 13, 31, 50, trims +1, strobe 18 (model's centre 18), check 0 errors in 4 x 32 cycles
+   * - levels_scaled_up
+     - pass
+     - refs 14, 34, 54, strobe 18 (18)
+   * - levels_scaled_down
+     - pass
+     - refs 12, 29, 46, strobe 18 (18)
+   * - threshold_shift_up
+     - pass
+     - refs 18, 37, 56, strobe 18 (18)
+   * - threshold_shift_down
+     - pass
+     - refs 7, 26, 45, strobe 18 (18)
+   * - phase_sweep
+     - miss
+     - 2/8 UI: strobe 6 (model 6). 4/8 UI: strobe 36 (model 39). 5/8 UI: strobe 39, check 1 error. 6/8 UI:
+       strobe 26 (model 29). See below
+   * - vref_scan_up_and_down
+     - pass
+     - refs 13, 31, 50 both ways
+   * - divider_slip
+     - pass
+     - one slip made, strobe 18 (18), check 0 errors
+   * - prbs_polynomials
+     - pass
+     - PRBS15 and PRBS31 checks locked with 0 errors
+   * - lint
+     - pass
+     - Verilator 5.046 -Wall, no warning
+
+The misses of phase_sweep have one cause that lies outside the logic. At every phase a single strobe code
+in the middle of an eye counts one error: code 54 at 2/8 UI, 43 at 4/8 UI and 33 at 5/8 and 6/8 UI, always
+about 123 ps of strobe delay plus phase, that is a decision about 660 ps after the TX symbol boundary. The
+error is the last symbol of one of the bench's 8-symbol calls to ``bdq_rx_run``, read as 3 where the PRBS
+gives 0. The fine scan then sees the eye as two windows and centres on the wider piece, 3 codes from the
+model's centre, and at 5/8 UI the trained code 39 sits at that delay, so the check counts the same error. The
+same model fed a clean PRBS7 in calls of 8 symbols at 2/8 UI and strobe 54 decides 1,462 symbols without
+error, so the condition that the bench adds is not known yet.
+
+The whole bench reported ``failures = 1``, ``cases = 16`` and ``reset_unknown_bits = 0`` and took 1,073 CPU s (19 min of wall time). ``benches/train.py`` took 84 CPU s (3 min 52 s of wall time on a loaded machine)
+for one training, so it does not meet the one-minute aim. Most of the time goes to the model, about 30 us a
+symbol in ``bdq_rx_run``, and to cocotb's two wake-ups a word cycle.
 
 Synthesis
 ---------
 
-Yosys 0.69 reads the logic with ``read_slang`` and ``synth -top dq_top`` gives 21,071 generic cells, 3,308
+Yosys 0.69 reads the logic with ``read_slang`` and ``synth -top dq_top`` gives 20,885 generic cells, 3,308
 of them flip-flops. Mapped to the kit's standard cells (``dfflibmap`` and ``abc`` on the ASAP7 7.5-track RVT
-TT libraries of the installed flow) the count is 19,874, including 3,308 ``DFFASRHQNx1`` and 2,822 ``INVx1``.
+TT libraries of the installed flow) the count is 19,679, including 3,308 ``DFFASRHQNx1`` and 2,810 ``INVx1``.
 This is over the plan's 15,000 cells by about a third. Both counts are from the code at the commit that made
 the bench results above.
 
@@ -420,7 +497,7 @@ the bench results above.
      - 121 a pin, 1,936 in all
      -
    * - strobe_scan
-     - 1,837
+     - 1,688
      -
    * - zq_cal
      - 1,777
