@@ -352,6 +352,10 @@ in Icarus, runs the cocotb cases of ``tests/rtl/logic_cases.py`` with fixed seed
 non-zero when anything cannot be built or run. A case that fails stays in the count. The bench writes each
 case's codes, stage trace and misses to ``build/rtl/bench/cases/``.
 
+The logic fault ``tests/faults/zq_pulldown_sense.patch`` makes the pull-down searches step the wrong way. On a
+copy with the patch applied, ``benches/rtl.py --case zq_start_codes_and_offsets --case train_nominal``
+reported ``failures = 2`` of 2 cases, because every calibration then ends in zq_rail.
+
 ``benches/train.py --params FILE --out FILE`` runs one whole training of pin 0 on a given parameter file and
 writes ``pu``, ``pd``, ``refs``, ``trims``, ``strobe``, ``zq_trims``, ``status`` and ``trace`` as JSON.
 
