@@ -13,7 +13,7 @@ Nclk_p clk_b clk vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={
 * tail and input pair
 * 32 fins: 55 mV across the tail at ss, so the pair keeps its headroom at the top reference
 Ntail tail clk_b vdd vdd pmos_slvt l=20n nfin=32 adej={32*ajf} asej={32*ajf} pdej={32*pjf} psej={32*pjf}
-* 14 fins: largest even pair inside the 1.5 fF input budget at ff
+* 14 fins: largest even pair inside the 1.5 fF pin budget at ff, after the switch channel
 Nin_p int_p gate_p tail vdd pmos_slvt l=20n nfin=14 adej={14*ajf} asej={14*ajf} pdej={14*pjf} psej={14*pjf}
 Nin_n int_n gate_n tail vdd pmos_slvt l=20n nfin=14 adej={14*ajf} asej={14*ajf} pdej={14*pjf} psej={14*pjf}
 
@@ -34,11 +34,12 @@ Nreset_ip int_p clk_b vss vss nmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pd
 Nreset_in int_n clk_b vss vss nmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
 
 * calibration switch
-* 3 fins each: 3.8 kOhm at ss with the top reference, 4 ps into the gate node
-Ncal_in gate_p cal_b in vss nmos_slvt l=20n nfin=3 adej={3*ajf} asej={3*ajf} pdej={3*pjf} psej={3*pjf}
-Ncal_ref gate_p cal ref vss nmos_slvt l=20n nfin=3 adej={3*ajf} asej={3*ajf} pdej={3*pjf} psej={3*pjf}
+* 4 fins each: 2.9 kOhm at ss with the top reference, 2.7 ps into the gate node. The whole channel
+* loads in, so a larger switch would spend the pin budget on a small gain in sampling window.
+Ncal_in gate_p cal_b in vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Ncal_ref gate_p cal ref vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
 * always on, so the ref side sees the same switch and kickback path as the in side
-Ncal_dummy gate_n vdd ref vss nmos_slvt l=20n nfin=3 adej={3*ajf} asej={3*ajf} pdej={3*pjf} psej={3*pjf}
+Ncal_dummy gate_n vdd ref vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
 * 1 fin each: static, but cal_b must be stiff because a soft gate on the in switch holds the last symbol
 Ncalinv_n cal_b cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Ncalinv_p cal_b cal vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}

@@ -87,11 +87,12 @@ def size(tables):
     # input pair: gate charge at ff and the bottom reference inside the 1.5 fF pin budget
     cgg_pair = tables.device(ff, "pmos_slvt", VDD[ff] - bottom_ff - 0.05, "cgg_af") / 1000
     cgg_switch = tables.device(ff, "nmos_slvt", VDD[ff] - bottom_ff, "cgg_af", "low") / 1000
-    switch_fins = 3
-    budget = 1.5 - switch_fins * cgg_switch / 2 - 2 * WIRE_FF
+    # the switch channel moves with in at both ends, so all of it loads the pin
+    switch_fins = 4
+    budget = 1.5 - switch_fins * cgg_switch - WIRE_FF
     pair = even_below(budget / cgg_pair)
-    reason = (f"pin budget 1.5 fF less {switch_fins * cgg_switch / 2:.2f} fF switch channel and {2 * WIRE_FF:.2f} fF wire "
-              f"(wire = 2), {1000 * cgg_pair:.0f} aF a fin at ff: {budget / cgg_pair:.1f}, even below")
+    reason = (f"pin budget 1.5 fF less {switch_fins * cgg_switch:.2f} fF switch channel and {WIRE_FF:.2f} fF wire, "
+              f"{1000 * cgg_pair:.0f} aF a fin at ff with the pair on: {budget / cgg_pair:.1f}, even below")
     rows += [("Nin_p", "pmos_slvt", pair, reason), ("Nin_n", "pmos_slvt", pair, "matches Nin_p")]
 
     # tail: 55 mV of drop at ss while the pair carries its current at the top reference
@@ -139,13 +140,13 @@ def size(tables):
               f"drains through the pair: {r_reset * (c_int + c_tail / 2) * 1e-3 / tau:.2f}, up"),
              ("Nreset_in", "nmos_lvt", reset_int, "matches Nreset_ip")]
 
-    # calibration switch: 4 ps with the gate node at ss and the top reference
+    # calibration switch: 2.7 ps with the gate node at ss and the top reference
     r_switch = 0.05 / (tables.device(ss, "nmos_slvt", VDD[ss] - top_ss, "id_ua", "low") * 1e-6)
     c_gate = pair * tables.device(ss, "pmos_slvt", VDD[ss] - top_ss, "cgg_af") / 1000 + 2 * WIRE_FF
-    switch = math.ceil(r_switch * c_gate * 1e-15 / 4e-12)
+    switch = math.ceil(r_switch * c_gate * 1e-15 / 2.7e-12)
     assert switch == switch_fins, "the pin budget above assumed a different switch"
     rows += [("Ncal_in", "nmos_slvt", switch, f"{r_switch / 1000:.1f} kOhm a fin at ss with the top reference, "
-              f"{c_gate:.2f} fF gate node: {r_switch * c_gate * 1e-3 / 4:.2f} for 4 ps, up"),
+              f"{c_gate:.2f} fF gate node: {r_switch * c_gate * 1e-3 / 2.7:.2f} for 2.7 ps, up"),
              ("Ncal_ref", "nmos_slvt", switch, "matches Ncal_in"),
              ("Ncal_dummy", "nmos_slvt", switch, "matches Ncal_in, so the ref side has the same path"),
              ("Ncalinv_n", "nmos_lvt", 1, "static"), ("Ncalinv_p", "pmos_lvt", 1, "static, stiff cal_b")]

@@ -319,6 +319,7 @@ alter vlevel dc = $&lev
 alter @vpattern[pulse] = [ 0 0 118p 15p 15p 151.667p 333.333p ]
 let slope = 0.1/2n
 let current = vector(2)
+let clk_load_ff = 0
 let s = 0
 while s < 2
   let v_start = -0.05 + 0.1*s
