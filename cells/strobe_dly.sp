@@ -120,8 +120,9 @@ Nvara1 f1 fa f1 vdd pmos_slvt l=20n nfin=16 adej={16*ajf} asej={16*ajf} pdej={16
 Nvarb1 f1 fb f1 vdd pmos_slvt l=20n nfin=16 adej={16*ajf} asej={16*ajf} pdej={16*pjf} psej={16*pjf}
 Nvara2 f2 fa f2 vdd pmos_slvt l=20n nfin=32 adej={32*ajf} asej={32*ajf} pdej={32*pjf} psej={32*pjf} $ four units
 Nvarb2 f2 fb f2 vdd pmos_slvt l=20n nfin=32 adej={32*ajf} asej={32*ajf} pdej={32*pjf} psej={32*pjf}
-* stands in for the fine window gate that hangs on fb
-Cfa fa vss {0.3f*cscale}
+* copy of the fine window's fb input, so fa carries the same gate
+Nfdn fd fa vss vss nmos_slvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf} $ 2 fins: as Nfwnb
+Nfdp fd fa vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf} $ 4 fins: as Nfwpb
 
 * master window: open from k3 rising to ck_out falling, in the low phase
 Nmwna mwb k3 mwx vss nmos_slvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf} $ 2 fins: six master pass gates per line
@@ -261,6 +262,7 @@ Cw_k2 k2 vss {0.15f*wire}
 Cw_k3 k3 vss {0.15f*wire}
 Cw_fa fa vss {0.15f*wire}
 Cw_fb fb vss {0.15f*wire}
+Cw_fd fd vss {0.15f*wire}
 Cw_f0 f0 vss {0.15f*wire}
 Cw_f1 f1 vss {0.15f*wire}
 Cw_f2 f2 vss {0.15f*wire}

@@ -110,6 +110,8 @@ def size():
         "fine_fins": FINE_FINS,
         "varactor_unit_fins": unit,
         "output_fins": 6,
+        "window_nmos_fins": 2,
+        "window_pmos_fins": 4,
     }
 
 
@@ -164,6 +166,11 @@ def check(sizes):
     for bit in range(3):
         wanted[f"Nvara{bit}"] = wanted[f"Nvarb{bit}"] = unit << bit
     wanted["Noutn"] = wanted["Noutp"] = sizes["output_fins"]
+    # fa carries a copy of the fine window's gate on fb
+    for name in ("Nfwnb", "Nfdn"):
+        wanted[name] = sizes["window_nmos_fins"]
+    for name in ("Nfwpb", "Nfdp"):
+        wanted[name] = sizes["window_pmos_fins"]
     wrong = [f"{name}: cell {cell.get(name)}, sizing {value}" for name, value in wanted.items() if cell.get(name) != value]
     for line in wrong:
         print(f"differs: {line}")

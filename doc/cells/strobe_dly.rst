@@ -5,7 +5,7 @@ strobe_dly sits between clk_rx and clk_buf and moves the slicer sampling point a
 6 GHz forwarded clock by one of 64 settings: eight taps of a resistively loaded inverter chain, picked by a tree
 of pass gates, and eight steps of varactor load in a two-stage fine cell behind the tree. The code comes from the
 logic at 750 MHz with no timing relation to the clock, so the block retimes it on its own delayed clock and
-switches the tap only while the old and the new tap are at the same level. The cell has 156 transistors.
+switches the tap only while the old and the new tap are at the same level. The cell has 158 transistors.
 
 .. list-table:: Ports of ``strobe_dly``
    :header-rows: 1
@@ -97,7 +97,9 @@ and source and drain on ``f0``, ``f1`` and ``f2``. With its source and drain at 
 the swing and adds its gate charge. With them at vss it keeps only its overlap. One fine step is therefore one
 8-fin unit on both nodes, 2.1 ps at ss and 1.7 ps at ff. The loads sit on two nodes that move in opposite
 directions, so a rising and a falling clock edge each meet one node going up and one going down, and the
-varactors' dependence on voltage cancels between them. ``fb`` drives the 6/6 output stage.
+varactors' dependence on voltage cancels between them. ``fb`` drives the 6/6 output stage and the fine
+window's gate (2/4 fins, see Switching). ``fa`` carries a copy of that gate, whose output ``fd`` drives nothing,
+so the extra load on ``fb`` has its twin on ``fa`` at every corner and voltage.
 
 The fine step and the tap step track well between corners (2.1 and 16.3 ps at ss, 1.76 and 12.3 ps at ff), so
 the steps at the tap boundaries stay positive at ff, where only monotonicity is asked for.
@@ -173,6 +175,9 @@ gm/ID tables, with two fitted factors from the ss codes run, and ``--check`` com
    * - output stage
      - 6/6 slvt
      - clk_buf input with edges under 10 ps at ss
+   * - copy of the fine window gate on ``fa``
+     - 2/4 slvt
+     - the same gate as the fine window puts on ``fb``
    * - masters, slaves, xor gates
      - lvt transfer gates, 1 fin
      - low leakage on held nodes
@@ -197,10 +202,10 @@ gm/ID tables, with two fitted factors from the ss codes run, and ``--check`` com
      - 12
    * - clocks and windows
      - 18
-   * - fine cell, varactors, output stage
-     - 12
+   * - fine cell, varactors, output stage, fine window copy
+     - 14
    * - total
-     - 156
+     - 158
 
 Code sweep
 ----------
