@@ -13,7 +13,8 @@ Ntrue2_p ck_s true1 vdd vdd pmos_lvt l=20n nfin=13 adej={13*ajf} asej={13*ajf} p
 Ndummy_n spare true1 vss vss nmos_lvt l=20n nfin=3 adej={3*ajf} asej={3*ajf} pdej={3*pjf} psej={3*pjf} $ 3 fins: gate load that tracks the process
 Ndummy_p spare true1 vdd vdd pmos_lvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf} $ 4 fins: same ratio as the first stage
 * the trim cap grows with cscale and the gate load does not, so together they hold the skew flat from ss to ff
-Ctrim true1 vss {0.3f*cscale}
+* 0.2 fF: puts the rises of ck_s and ckb_s half a period apart under slicer load, ss and ff split evenly
+Ctrim true1 vss {0.2f*cscale}
 
 * complement path, three stages to ckb_s
 Ncomp1_n comp1 ck vss vss nmos_lvt l=20n nfin=3 adej={3*ajf} asej={3*ajf} pdej={3*pjf} psej={3*pjf} $ 3 fins: same input stage as the true path

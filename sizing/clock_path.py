@@ -41,7 +41,7 @@ SWEPT = {
     "output_extra_p": (1, "13 rather than 12 took the ck_s duty error from -0.25 to -0.05 ps at tt"),
     "middle_p": (7, "4:7 leaves 0.05 ps of ckb_s duty error at tt where 4:6 leaves 0.9 ps"),
     "dummy": ((3, 4), "with the trim cap it slows the two-stage path by the 3 ps that the bench found at tt"),
-    "trim_ff": (0.3, "a 5/7 dummy alone left -1.1 ps of skew at ss with doubled wire, the cap follows cscale"),
+    "trim_ff": (0.2, "0.3 fF put the ckb_s rise 1.0 ps early at ss with slicers as the load, none 0.9 ps late at ff"),
 }
 
 

@@ -151,9 +151,17 @@ Slicer clock buffer
 
 clk_buf has two inverter paths from ck. The true path has two stages to ck_s (3/4 fins, then 9/13) and the
 complement path has three to ckb_s (3/4, 4/7, then 9/13). Left alone the two-stage path is about 3 ps ahead, so
-its middle node ``true1`` also drives a 3/4 dummy inverter and a 0.3 fF trim capacitor. The dummy's gate follows
+its middle node ``true1`` also drives a 3/4 dummy inverter and a 0.2 fF trim capacitor. The dummy's gate follows
 the process and the capacitor follows cscale, and their trends across the corners cancel (see the note on the
 skew across corners). The dummy's output ``spare`` drives nothing.
+
+The slicers sample on the rising edges of ck_s and ckb_s only, so what the two interleaves see is the time from
+a ck_s rise to the next ckb_s rise. We call its difference from half a period the rise spacing error. The two
+sampling intervals then differ by twice that figure, and the plan's 2 ps budget for the CK/CKB duty error holds
+that difference. A slicer's clock pin is a 10/4 inverter whose gate charge grows as the pin rises, so the rising
+edges come early and the falling ones late by a different amount on each path, and a capacitor stand-in hides
+this. The trim was therefore set with the slicer cells as the load (see the note on uneven rising edges under
+slicer load).
 
 Both first stages are 3/4 because ck arrives with 10 to 15 ps edges. There, a trip point 10 mV off vdd/2 moves
 the rising and falling edges of ck by about 0.25 ps each in opposite directions, which is a duty error of 0.5 ps
@@ -181,8 +189,8 @@ path keeps the duty cycle of ck.
      - 3, 4
      - with the trim cap, the 3 ps that the bench found between the paths at tt
    * - ``Ctrim``
-     - 0.3 fF
-     - a 5/7 dummy alone left -1.1 ps of skew at ss with doubled wire
+     - 0.2 fF
+     - 0.3 fF put the ckb_s rise 1.0 ps early at ss with slicers as the load, none put it 0.9 ps late at ff
 
 Sizing
 ------
@@ -192,9 +200,9 @@ with the cells and exits with 1 if one differs. The script reads the gm/ID table
 pair and the gate capacitance, and the unit-inverter delay tables for the output stages. The sizes that could
 only be set in simulation (the keepers, the two duty-cycle ratios of clk_buf, the dummy and the trim) are held
 in one dictionary in the script, each with the bench result that fixed it. From the delay table the script also
-estimates the two clk_buf paths at tt: 11.9 ps for the bare true path, 13.8 ps with the dummy and the trim, and
-15.0 ps for the complement path. The table model gives the dummy and the trim 1.9 ps where the bench found
-3 ps, which is why the balance was set in the bench.
+estimates the two clk_buf paths at tt: 11.9 ps for the bare true path, 13.6 ps with the dummy and the trim, and
+15.0 ps for the complement path. The table model gives the dummy and the trim 1.7 ps, less than the bench
+needed, which is why the balance was set in the bench.
 
 Results
 -------
