@@ -34,15 +34,22 @@ Nreset_ip int_p clk_b vss vss nmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pd
 Nreset_in int_n clk_b vss vss nmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
 
 * calibration switch
-* 4 fins each: 2.9 kOhm at ss with the top reference, 2.7 ps into the gate node. The whole channel
-* loads in, so a larger switch would spend the pin budget on a small gain in sampling window.
-Ncal_in gate_p cal_b in vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Ncal_ref gate_p cal ref vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+* 4 nmos + 1 pmos fins: the fastest transmission gate into the gate node that leaves the 14-fin pair inside
+* the 1.5 fF pin budget at ff. A pmos fin gives a third of an nmos fin's conductance at the top reference for
+* about the same channel charge, so the gate stays mostly nmos.
+Ncal_in_n gate_p cal_b in vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Ncal_in_p gate_p cal_t in vdd pmos_slvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Ncal_ref_n gate_p cal_t ref vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Ncal_ref_p gate_p cal_b ref vdd pmos_slvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 * always on, so the ref side sees the same switch and kickback path as the in side
-Ncal_dummy gate_n vdd ref vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-* 1 fin each: static, but cal_b must be stiff because a soft gate on the in switch holds the last symbol
+Ncal_dummy_n gate_n vdd ref vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Ncal_dummy_p gate_n vss ref vdd pmos_slvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+* 1 fin each: static, but both switch gates must be stiff because a soft gate on the in switch holds the
+* last symbol. cal_t is made here rather than taken from the pin, which six slicers share.
 Ncalinv_n cal_b cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Ncalinv_p cal_b cal vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Ncalbuf_n cal_t cal_b vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Ncalbuf_p cal_t cal_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 
 * set-reset latch
 * 5/1 fins: set_b falls in 3.4 ps at ss and trips low on the rising out_n
@@ -96,6 +103,7 @@ Cw_out_n out_n vss {0.15f*wire}
 Cw_gate_p gate_p vss {0.15f*wire}
 Cw_gate_n gate_n vss {0.15f*wire}
 Cw_cal_b cal_b vss {0.15f*wire}
+Cw_cal_t cal_t vss {0.15f*wire}
 Cw_set_b set_b vss {0.15f*wire}
 Cw_qb qb vss {0.15f*wire}
 Cw_sink_p sink_p vss {0.15f*wire}

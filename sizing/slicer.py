@@ -18,6 +18,8 @@ WIRE_FF = 0.15
 DRAIN_FF = 0.012
 # a toggle of the low phase that the resets can use, after the clock edge
 RESET_PS = 73.0
+# input pair kept from the first cut, on which the tail, the cross pair and the trim sinks were sized
+PAIR = 14
 
 
 def read(name):
@@ -77,6 +79,56 @@ def nearest_even(value):
     return int(round(value / 2) * 2)
 
 
+def switch_channel(tables, device):
+    """Channel charge a fin puts on the pin (fF): ff, bottom reference, where the pin budget is tightest."""
+    vgs = VDD["ff"] * 11 / 12 if device.startswith("n") else VDD["ff"] / 12
+    return tables.device("ff", device, vgs, "cgg_af", "low") / 1000
+
+
+def switch_delay(tables, nmos, pmos):
+    """Worst time constant (ps) of the switch into the gate node of a PAIR-fin device, over the corners and
+    the three references."""
+    worst = 0.0
+    for corner in VDD:
+        for share in (1, 3, 5):
+            level = share * VDD[corner] / 12
+            current = (nmos * tables.device(corner, "nmos_slvt", VDD[corner] - level, "id_ua", "low")
+                       + pmos * tables.device(corner, "pmos_slvt", level, "id_ua", "low"))
+            resistance = 0.05 / (current * 1e-6)
+            gate = (PAIR * tables.device(corner, "pmos_slvt", VDD[corner] - level, "cgg_af") / 1000
+                    + (nmos + pmos) * DRAIN_FF + 2 * WIRE_FF)
+            worst = max(worst, resistance * gate * 1e-3)
+    return worst
+
+
+def calibration_switch(tables):
+    """The transmission gate with the least worst time constant whose channel leaves the pair its PAIR fins
+    inside the pin budget."""
+    cgg_pair = tables.device("ff", "pmos_slvt", VDD["ff"] * 11 / 12 - 0.05, "cgg_af") / 1000
+    best = None
+    for nmos in range(1, 9):
+        for pmos in range(1, 9):
+            channel = nmos * switch_channel(tables, "nmos_slvt") + pmos * switch_channel(tables, "pmos_slvt")
+            if even_below((1.5 - channel - WIRE_FF) / cgg_pair) < PAIR:
+                continue
+            delay = switch_delay(tables, nmos, pmos)
+            if best is None or delay < best[0]:
+                best = (delay, nmos, pmos, channel)
+    delay, nmos, pmos, channel = best
+    wider = [nmos * switch_channel(tables, "nmos_slvt") + (pmos + 1) * switch_channel(tables, "pmos_slvt"),
+             (nmos + 1) * switch_channel(tables, "nmos_slvt") + pmos * switch_channel(tables, "pmos_slvt")]
+    assert all(even_below((1.5 - value - WIRE_FF) / cgg_pair) < PAIR for value in wider), "a wider gate would fit"
+    rows = [("Ncal_in_n", "nmos_slvt", nmos, f"fastest gate with its {channel:.2f} fF channel inside the pin budget: "
+             f"{delay:.2f} ps worst into the gate node (one nmos fin less: {switch_delay(tables, nmos - 1, pmos):.2f} ps)"),
+            ("Ncal_in_p", "pmos_slvt", pmos, f"one more fin on either side leaves the pair less than {PAIR} fins"),
+            ("Ncal_ref_n", "nmos_slvt", nmos, "matches Ncal_in_n"), ("Ncal_ref_p", "pmos_slvt", pmos, "matches Ncal_in_p"),
+            ("Ncal_dummy_n", "nmos_slvt", nmos, "matches Ncal_in_n, so the ref side has the same path"),
+            ("Ncal_dummy_p", "pmos_slvt", pmos, "matches Ncal_in_p"),
+            ("Ncalinv_n", "nmos_lvt", 1, "static"), ("Ncalinv_p", "pmos_lvt", 1, "static, stiff cal_b"),
+            ("Ncalbuf_n", "nmos_lvt", 1, "static"), ("Ncalbuf_p", "pmos_lvt", 1, "static, stiff cal_t")]
+    return nmos, pmos, rows
+
+
 def size(tables):
     """Every device, resistor and capacitor of the cell: (name, kind, value, reason)."""
     rows = []
@@ -84,14 +136,15 @@ def size(tables):
     top_ss = 5 * VDD[ss] / 12
     bottom_ff = VDD[ff] / 12
 
-    # input pair: gate charge at ff and the bottom reference inside the 1.5 fF pin budget
+    # input pair: gate charge at ff and the bottom reference inside the 1.5 fF pin budget, with the
+    # calibration switch below. The switch channel moves with in at both ends, so all of it loads the pin.
     cgg_pair = tables.device(ff, "pmos_slvt", VDD[ff] - bottom_ff - 0.05, "cgg_af") / 1000
-    cgg_switch = tables.device(ff, "nmos_slvt", VDD[ff] - bottom_ff, "cgg_af", "low") / 1000
-    # the switch channel moves with in at both ends, so all of it loads the pin
-    switch_fins = 4
-    budget = 1.5 - switch_fins * cgg_switch - WIRE_FF
+    switch_n, switch_p, switch_rows = calibration_switch(tables)
+    channel = switch_n * switch_channel(tables, "nmos_slvt") + switch_p * switch_channel(tables, "pmos_slvt")
+    budget = 1.5 - channel - WIRE_FF
     pair = even_below(budget / cgg_pair)
-    reason = (f"pin budget 1.5 fF less {switch_fins * cgg_switch:.2f} fF switch channel and {WIRE_FF:.2f} fF wire, "
+    assert pair == PAIR, "the switch search assumed a different pair"
+    reason = (f"pin budget 1.5 fF less {channel:.2f} fF switch channel and {WIRE_FF:.2f} fF wire, "
               f"{1000 * cgg_pair:.0f} aF a fin at ff with the pair on: {budget / cgg_pair:.1f}, even below")
     rows += [("Nin_p", "pmos_slvt", pair, reason), ("Nin_n", "pmos_slvt", pair, "matches Nin_p")]
 
@@ -140,16 +193,7 @@ def size(tables):
               f"drains through the pair: {r_reset * (c_int + c_tail / 2) * 1e-3 / tau:.2f}, up"),
              ("Nreset_in", "nmos_lvt", reset_int, "matches Nreset_ip")]
 
-    # calibration switch: 2.7 ps with the gate node at ss and the top reference
-    r_switch = 0.05 / (tables.device(ss, "nmos_slvt", VDD[ss] - top_ss, "id_ua", "low") * 1e-6)
-    c_gate = pair * tables.device(ss, "pmos_slvt", VDD[ss] - top_ss, "cgg_af") / 1000 + 2 * WIRE_FF
-    switch = math.ceil(r_switch * c_gate * 1e-15 / 2.7e-12)
-    assert switch == switch_fins, "the pin budget above assumed a different switch"
-    rows += [("Ncal_in", "nmos_slvt", switch, f"{r_switch / 1000:.1f} kOhm a fin at ss with the top reference, "
-              f"{c_gate:.2f} fF gate node: {r_switch * c_gate * 1e-3 / 2.7:.2f} for 2.7 ps, up"),
-             ("Ncal_ref", "nmos_slvt", switch, "matches Ncal_in"),
-             ("Ncal_dummy", "nmos_slvt", switch, "matches Ncal_in, so the ref side has the same path"),
-             ("Ncalinv_n", "nmos_lvt", 1, "static"), ("Ncalinv_p", "pmos_lvt", 1, "static, stiff cal_b")]
+    rows += switch_rows
 
     # latch: q load is 1 fF, its wire at wire = 2, the driver drains and the keeper gates
     c_q = 1.0 + 2 * WIRE_FF
@@ -243,10 +287,10 @@ def main():
     args = parser.parse_args()
     rows = size(Tables())
     if not args.check:
-        print(f"{'name':<12}{'kind':<11}{'size':>10}  reason")
+        print(f"{'name':<14}{'kind':<11}{'size':>10}  reason")
         for name, kind, value, reason in rows:
             shown = f"{value:.4g}" if kind in "rc" else str(value)
-            print(f"{name:<12}{kind:<11}{shown:>10}  {reason}")
+            print(f"{name:<14}{kind:<11}{shown:>10}  {reason}")
         print(f"{sum(1 for row in rows if row[1] not in 'rc')} transistors")
         return 0
     cell = parse_cell(CELL.read_text())

@@ -20,13 +20,21 @@ vclk clk_src 0 pulse({vdd} 0 50p 15p 15p 68.333p 166.667p)
 rclk clk_src clk_a 50
 xclk 0 vdd clk_a clk INVx4_ASAP7_75t_R
 
-vcal cal 0 0
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 0
+* cal and trim bits through kit inverters, so each source holds the complement of its bit
+vcal cal_n 0 {vdd}
+xcal 0 vdd cal_n cal INVx1_ASAP7_75t_R
+vt0 t0_n 0 {vdd}
+xt0 0 vdd t0_n t0 INVx1_ASAP7_75t_R
+vt1 t1_n 0 {vdd}
+xt1 0 vdd t1_n t1 INVx1_ASAP7_75t_R
+vt2 t2_n 0 {vdd}
+xt2 0 vdd t2_n t2 INVx1_ASAP7_75t_R
+vt3 t3_n 0 {vdd}
+xt3 0 vdd t3_n t3 INVx1_ASAP7_75t_R
+vt4 t4_n 0 {vdd}
+xt4 0 vdd t4_n t4 INVx1_ASAP7_75t_R
+vt5 t5_n 0 {vdd}
+xt5 0 vdd t5_n t5 INVx1_ASAP7_75t_R
 
 xslicer in ref clk cal t0 t1 t2 t3 t4 t5 q vdd 0 slicer
 
@@ -81,12 +89,18 @@ while r < 3
     let v3 = (floor(mag/8) - 2*floor(mag/16))*$&vddc
     let v4 = floor(mag/16)*$&vddc
     let v5 = sgn*$&vddc
-    alter vt0 dc = $&v0
-    alter vt1 dc = $&v1
-    alter vt2 dc = $&v2
-    alter vt3 dc = $&v3
-    alter vt4 dc = $&v4
-    alter vt5 dc = $&v5
+    let n0 = $&vddc - v0
+    alter vt0 dc = $&n0
+    let n1 = $&vddc - v1
+    alter vt1 dc = $&n1
+    let n2 = $&vddc - v2
+    alter vt2 dc = $&n2
+    let n3 = $&vddc - v3
+    alter vt3 dc = $&n3
+    let n4 = $&vddc - v4
+    alter vt4 dc = $&n4
+    let n5 = $&vddc - v5
+    alter vt5 dc = $&n5
     if n < 3
       let lo = -0.1
       let hi = 0.1
@@ -194,7 +208,7 @@ while r < 3
 
   * calibration: cal = 1 with in parked at 0 V and the codes stepped upwards. q must turn to 1 at the
   * code where the transfer above crosses zero, whatever in does.
-  alter vcal dc = $&vddc
+  alter vcal dc = 0
   let park = -levels[r]
   alter vdelta dc = $&park
   let first_one = 99
@@ -213,12 +227,18 @@ while r < 3
     let v3 = (floor(mag/8) - 2*floor(mag/16))*$&vddc
     let v4 = floor(mag/16)*$&vddc
     let v5 = sgn*$&vddc
-    alter vt0 dc = $&v0
-    alter vt1 dc = $&v1
-    alter vt2 dc = $&v2
-    alter vt3 dc = $&v3
-    alter vt4 dc = $&v4
-    alter vt5 dc = $&v5
+    let n0 = $&vddc - v0
+    alter vt0 dc = $&n0
+    let n1 = $&vddc - v1
+    alter vt1 dc = $&n1
+    let n2 = $&vddc - v2
+    alter vt2 dc = $&n2
+    let n3 = $&vddc - v3
+    alter vt3 dc = $&n3
+    let n4 = $&vddc - v4
+    alter vt4 dc = $&n4
+    let n5 = $&vddc - v5
+    alter vt5 dc = $&n5
     tran 1p 165p
     meas tran qv find v(q) at=160p
     if qv > $&vddc/2
@@ -251,18 +271,18 @@ while r < 3
     let cal_miss_ref3 = first_one - expect
     print cal_miss_ref3
   end
-  alter vcal dc = 0
+  alter vcal dc = $&vddc
   alter vdelta dc = 0
   let r = r + 1
 end
 
 * decision memory at the middle reference and trim 0: threshold after a 1 less threshold after a 0
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-alter vt4 dc = 0
-alter vt5 dc = 0
+alter vt0 dc = $&vddc
+alter vt1 dc = $&vddc
+alter vt2 dc = $&vddc
+alter vt3 dc = $&vddc
+alter vt4 dc = $&vddc
+alter vt5 dc = $&vddc
 let mid_level = levels[1]
 alter vlevel dc = $&mid_level
 let after = vector(2)

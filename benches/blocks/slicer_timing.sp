@@ -38,15 +38,11 @@ rclk clk_src clk_a 50
 xclk 0 vdd clk_a clk INVx4_ASAP7_75t_R
 vclk_meas clk clk_pin 0
 
-vcal cal 0 0
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 0
+* cal and trim 0 from a kit tie cell
+xtie 0 vdd low TIELOx1_ASAP7_75t_R
+cwlow low 0 {0.15f*wire}
 
-xslicer in_pin ref clk_pin cal t0 t1 t2 t3 t4 t5 q vdd_s 0 slicer
+xslicer in_pin ref clk_pin low low low low low low low q vdd_s 0 slicer
 
 * deserialiser input and its wire
 cq q 0 1f

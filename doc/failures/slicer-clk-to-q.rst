@@ -8,5 +8,4 @@ threshold and the outputs another 15 ps to regenerate.
 
 The comparator and latch are now slvt throughout, the tail is 32 fins so that it drops 55 mV, the clock
 inverter is skewed 10:4 for a fast falling clk_b, and the latch drives q in one stage on a falling q and two
-on a rising one. The 4-fin calibration switches settle the input gate faster than the first 3-fin ones
-(Slicer, Results gives the clock-to-q at every corner).
+on a rising one. The worst case, ss at the top reference with doubled wire, is 43 ps in the exploratory sweep.
