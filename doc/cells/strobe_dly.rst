@@ -224,6 +224,9 @@ with the run folder ``build/strobe_dly/codes_CORNER[_wire2]`` and a per-code tab
 Delays are ck_in to ck_out at vdd/2, rising to rising. The duty error is the fall delay minus the rise delay,
 which is the high time of ck_out minus that of ck_in.
 
+The two tables below come from the cell as it was before the fine window copy replaced a 0.3 fF capacitor on
+``fa``, with 0.3 fF of trim in clk_buf. They were not rerun after either change. The blocks bench below was.
+
 .. list-table:: Code sweep, schematic, wire = 1
    :header-rows: 1
 
@@ -315,3 +318,58 @@ ss and one 50 ps pulse at ff. At wire = 1 the narrowest pulse is 64.7 ps. The be
 times the 60 s asked of it, because 156 devices over 195 clock periods need about 53000 Newton iterations at
 3 ps steps (52645 at ss). The figures above were taken on a machine running other simulations. What was not
 run: the sweep at tt with doubled wire, mismatch, and a full-range code jump that counts edges.
+
+Blocks bench
+------------
+
+The blocks bench steps every code with the clock running, two periods a code, with the strobe line driving
+clk_buf, both dividers and 2.1 fF for each output's three slicer clock pins. It prints the largest step, the
+range, whether every step is positive and the divider slips. The figures below are from the schematic, by
+``benches/pin.py blocks --corner CORNER``, whose run folder ``build/pin/CORNER/blocks`` holds the sweep. The
+column before the change is the README's sign-off run at ss and the same sweep on a copy of the earlier cells at
+ff (``build/baseline``).
+
+.. list-table:: Strobe sweep of the blocks bench, schematic, wire = 1
+   :header-rows: 1
+
+   * - figure
+     - ss, capacitor
+     - ss, gate copy
+     - ff, capacitor
+     - ff, gate copy
+     - limit
+   * - largest step (ps)
+     - 2.61
+     - 2.53
+     - 8.27
+     - 8.40
+     - 3 at ss
+   * - range (ps)
+     - 128.2
+     - 128.3
+     - 98.8
+     - 98.8
+     - 84 at ff
+   * - monotonic
+     - not in the README
+     - yes
+     - no
+     - no
+     - yes
+   * - divider slips
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bench CPU (s)
+     -
+     - 137
+     - 120 (sweep alone)
+     - 141
+     -
+
+The step and range rows hold with the gate copy. At ff the first five codes of the sweep are wrong with and
+without the change, and every later step is positive (failure note "Strobe sweep at ff not monotonic over the
+first codes"). The ff step is not a row. The bench CPU includes the driver part of the blocks bench.
+
