@@ -103,7 +103,8 @@ def switch_delay(tables, nmos, pmos):
 
 def calibration_switch(tables):
     """The transmission gate with the least worst time constant whose channel leaves the pair its PAIR fins
-    inside the pin budget."""
+    inside the pin budget. A weaker gate puts the decision earlier, and more so at the bottom reference than at
+    the top (timing bench at ss), so the fastest gate keeps the three thresholds' decisions closest together."""
     cgg_pair = tables.device("ff", "pmos_slvt", VDD["ff"] * 11 / 12 - 0.05, "cgg_af") / 1000
     best = None
     for nmos in range(1, 9):

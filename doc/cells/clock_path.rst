@@ -323,83 +323,112 @@ normal wire, 20.6 ps across the corners, and doubled wire adds 2.6 ps to 5.2 ps.
 a limit of 1.0 mW.
 
 The clk_buf bench drives ck from two kit inverters (INVx1) with 0.6 fF on their output, which gives 11 ps edges
-at tt and 16 ps at ss. Each output carries a clk_div and three 1.2 fF capacitors for the slicer clock pins, since
-the slicer has no cell yet. A divider's clock pin loads alternate ck edges differently, so the bench measures two
-consecutive periods from 0.6 ns and reports the worst. The added duty error of ck_s is its duty error minus that
-of ck, and that of ckb_s is its duty error plus that of ck, since ckb_s should be high while ck is low. The input
-capacitance is the charge of one rising ck edge over vdd and includes the ck wire.
+at tt and 16 ps at ss. Each output drives three slicer cells (one at each threshold, fed from a 25 Ohm pad and
+2 kOhm reference taps, cal and trims from a kit tie cell) and a clk_div, whose ck3 and ck1p5 clock the three
+deserialisers of the slicers on the other output, as in the lane. The supplies ramp up from 0 over 100 ps and
+the transient starts without an operating point, because the dividers and latches have none that is unique.
+A divider's clock pin loads alternate ck edges differently, so the bench measures two consecutive periods from
+0.6 ns and reports the worst.
 
-.. list-table:: clk_buf bench, times in ps
+The rise spacing error is the time from a ck_s rise to the next ckb_s rise, less 83.33 ps, and includes the duty
+error of ck itself (the ck row). The two sampling intervals differ by twice this figure, and that difference
+is the one held to the 2 ps budget. The added duty error of ck_s is its duty error minus that of ck, and that of
+ckb_s is its duty error plus that of ck, since ckb_s should be high while ck is low. The input capacitance is
+the charge of one rising ck edge over vdd and includes the ck wire.
+
+.. list-table:: clk_buf bench with slicer loads, schematic, times in ps
    :header-rows: 1
 
-   * - corner, wire
+   * - figure
      - tt, 1
      - ss, 1
      - ff, 1
-     - tt, 2
-     - ss, 2
-     - ff, 2
+     - ss, 1, 0.3 fF trim
+     - limit
    * - ck edge, 20-80 %
-     - 11.1
+     - 11.2
      - 16.2
      - 8.5
-     - 12.0
-     - 17.5
-     - 9.1
+     - 16.2
+     -
+   * - duty error of ck
+     - -0.16
+     - -0.25
+     - -0.04
+     - -0.25
+     -
+   * - rise spacing error, worst
+     - +0.15
+     - -0.27
+     - +0.35
+     - -1.02
+     -
+   * - difference between the two sampling intervals
+     - 0.30
+     - 0.53
+     - 0.71
+     - 2.05
+     - 2
    * - skew, worst
-     - 0.41
-     - 0.80
-     - 0.18
-     - -0.53
-     - -0.22
-     - -0.62
+     - -0.75
+     - -0.86
+     - -0.75
+     - 0.77
+     - 2
    * - added duty error, worst
-     - -0.37
-     - 0.54
-     - -0.26
-     - -0.45
-     - -0.63
-     - -0.31
+     - 0.45
+     - 0.87
+     - 0.45
+     - 0.87
+     - 1
    * - rise, 20-80 %
-     - 8.0
-     - 11.6
-     - 6.1
-     - 8.3
-     - 12.0
-     - 6.3
+     - 7.3
+     - 9.9
+     - 6.0
+     - 10.1
+     -
    * - fall, 20-80 %
-     - 8.4
-     - 11.7
-     - 6.5
+     - 6.6
      - 8.7
-     - 12.1
-     - 6.8
+     - 5.6
+     - 8.8
+     -
    * - delay, ck to ck_s
-     - 19.6
-     - 26.9
-     - 15.1
-     - 20.6
-     - 28.5
-     - 15.8
+     - 17.3
+     - 23.2
+     - 13.7
+     - 23.9
+     -
    * - input capacitance with the ck wire (fF)
      - 0.96
+     - 0.87
+     - 1.11
      - 0.86
-     - 1.11
-     - 1.11
-     - 1.01
-     - 1.26
+     -
    * - power (uW)
-     - 50
-     - 45
-     - 59
-     - 53
-     - 47
-     - 62
+     - 44
+     - 37
+     - 55
+     - 37
+     - 800 at tt
+   * - bench CPU (s)
+     - 114
+     - 123
+     - 116
+     - 159
+     -
 
-The skew stays within 0.8 ps (limit 2 ps), the added duty error within 0.63 ps (limit 1 ps) and the edges within
-12.1 ps at ss (limit 15 ps). Power at tt is 50 uW against a limit of 0.8 mW.
+The first three columns are the cell as it stands (0.2 fF trim), each from
+``python3 -m breakoutdq.deck benches/blocks/clk_buf.sp --corner <corner>`` with its run folder under
+``build/clk_buf``. The last column is the cell with the 0.3 fF trim it had before, from the first version of this
+bench, which started the transient from an operating point. With the slicer cells as the load that trim left
+the two sampling intervals 2.05 ps apart at ss, over the 2 ps budget. The slicer cells in these runs have the
+4/1 calibration switch. The largest added duty error is the high time of ckb_s at ss, which only the slicers'
+reset phase sees. Power is lower than with the stand-in loads because a slicer's clock pin takes 0.74 to 1.03 fF
+a rising edge in the slicer timing bench, less than the 1.2 fF capacitor.
 
-Both limits of clk_buf depend on the edge of ck. The table below repeats the bench with 0.1 fF and 1.2 fF on the
+Both limits of clk_buf depend on the edge of ck. The table below is from the earlier bench, with 1.2 fF
+capacitors for the slicer clock pins and the 0.3 fF trim, and was not rerun. It repeats that bench with 0.1 fF and 1.2 fF on the
 driver instead of 0.6 fF (the same deck with ``csrc`` changed, run folders ``build/clk_buf/source_0.1`` and
 ``build/clk_buf/source_1.2``). With edges up to 17.5 ps at ss the added duty error stays within 0.63 ps. At 22 ps
 it reaches -0.92 ps, and -1.03 ps with doubled wire, so strobe_dly's output edges must stay within about 17 ps
@@ -480,6 +509,6 @@ at ss.
      - -0.36
 
 What was not run: device mismatch, transient noise and jitter, supply noise, layout parasitics, clk_rx with
-strobe_dly as its load, clk_rx and clk_buf in one deck, and clk_buf with slicer cells. A bench run at tt takes
-40 to 50 CPU seconds for clk_rx (nine transients through the board model) and 10 to 12 CPU seconds for
-clk_buf.
+strobe_dly as its load, clk_rx and clk_buf in one deck, and the clk_buf bench with slicer loads at doubled wire.
+A bench run at tt takes 40 to 50 CPU seconds for clk_rx (nine transients through the board model), and the
+clk_buf bench with its six slicers and six deserialisers takes 110 to 125 CPU seconds.
