@@ -277,117 +277,118 @@ pointed at that cell. The nmos 3 run at ss used the bench as it was then, with c
      - ff, nmos 3
      - ff, gate 4/1
    * - clock-to-sample delay, vdd/12
-     - @@tt_n_so1
+     - 5.04
      - 5.10
      - 6.75
      - 6.76
-     - @@ff_n_so1
+     - 3.91
      - 3.98
    * - clock-to-sample delay, vdd/4
-     - @@tt_n_so2
+     - 5.61
      - 5.68
      - 7.07
      - 7.21
-     - @@ff_n_so2
+     - 4.45
      - 4.52
    * - clock-to-sample delay, 5 vdd/12
-     - @@tt_n_so3
+     - 6.91
      - 7.05
      - 8.30
      - 8.44
-     - @@ff_n_so3
+     - 5.62
      - 5.76
    * - aperture, vdd/12
-     - @@tt_n_ap1
+     - 7.28
      - 7.08
      - 10.95
      - 11.56
-     - @@ff_n_ap1
+     - 6.27
      - 5.86
    * - aperture, vdd/4
-     - @@tt_n_ap2
+     - 7.90
      - 7.56
      - 11.64
      - 11.23
-     - @@ff_n_ap2
+     - 6.41
      - 6.07
    * - aperture, 5 vdd/12
-     - @@tt_n_ap3
+     - 10.91
      - 10.16
      - 15.07
      - 14.38
-     - @@ff_n_ap3
+     - 8.53
      - 7.91
    * - clk to q, 10 mV, worst reference
-     - @@tt_n_cq
+     - 30.0
      - 29.3
      - 39.6
      - 39.5
-     - @@ff_n_cq
+     - 23.8
      - 23.2
    * - clk to q, 2 mV, worst reference
-     - @@tt_n_cq2
+     - 43.9
      - 44.0
      - 60.2
      - 60.0
-     - @@ff_n_cq2
+     - 37.5
      - 37.6
    * - wrong decisions at 10 mV and 2 mV (of 48)
-     - @@tt_n_err
      - 0
      - 0
      - 0
-     - @@ff_n_err
+     - 0
+     - 0
      - 0
    * - input load at vdd/4 (fF)
-     - @@tt_n_in
+     - 0.93
      - 1.24
      - 0.89
      - 1.20
-     - @@ff_n_in
+     - 0.98
      - 1.31
    * - clock load (fF)
-     - @@tt_n_ck
+     - 0.85
      - 0.85
      - 0.74
      - 0.74
-     - @@ff_n_ck
+     - 1.03
      - 1.03
    * - kickback on in, worst reference (mV)
-     - @@tt_n_kin
+     - 1.25
      - 1.28
      - 0.86
      - 0.88
-     - @@ff_n_kin
+     - 1.77
      - 1.81
    * - kickback on ref, worst reference (mV)
-     - @@tt_n_kref
+     - 2.83
      - 2.83
      - 2.39
      - 2.39
-     - @@ff_n_kref
+     - 3.53
      - 3.52
    * - power at vdd/4 (uW)
-     - @@tt_n_pw
+     - 56
      - 56
      - 47
      - 48
-     - @@ff_n_pw
+     - 75
      - 75
    * - bench CPU (s)
-     - @@tt_n_cpu
+     - 539
      - 672
      - 663
      - 629
-     - @@ff_n_cpu
+     - 561
      - 653
 
-The transmission gate did not shorten the clock-to-sample delay. At ss it is 0.0 to 0.14 ps longer than with
-the 3-fin nmos switch at every reference, while the aperture moves by -0.7 to +0.6 ps and the input load rises
-by 0.3 fF, to 1.2 to 1.3 fF, still inside the 1.5 fF pin budget. The switch does not hold 3 ps of the delay,
+The transmission gate did not shorten the clock-to-sample delay. At every corner and reference it is 0.0 to
+0.14 ps longer than with the 3-fin nmos switch. The aperture narrows by 0.2 to 0.75 ps, except at ss on the
+bottom reference where it widens by 0.6 ps, and the input load rises by 0.3 fF, to 1.2 to 1.3 fF, still inside
+the 1.5 fF pin budget. The switch does not hold 3 ps of the delay,
 as was estimated from its time constant (see Calibration switch). The aperture misses the 8 ps of
-the timing budget at the top reference at tt and at every reference at ss (failure note "Slicer aperture over
-8 ps").
+the timing budget at the top reference at tt and at every reference at ss, and meets it at ff, where the
+nmos switch gave 8.53 ps (failure note "Slicer aperture over 8 ps").
 
 .. list-table:: Offset bench at ss, gate 4/1, thresholds in mV
    :header-rows: 1
