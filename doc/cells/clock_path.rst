@@ -343,85 +343,112 @@ the charge of one rising ck edge over vdd and includes the ck wire.
      - tt, 1
      - ss, 1
      - ff, 1
+     - ss, 2
+     - ff, 2
      - ss, 1, 0.3 fF trim
      - limit
    * - ck edge, 20-80 %
      - 11.2
      - 16.2
      - 8.5
+     - 17.5
+     - 9.1
      - 16.2
      -
    * - duty error of ck
      - -0.16
      - -0.25
      - -0.04
+     - -0.43
+     - -0.08
      - -0.25
      -
    * - rise spacing error, worst
      - +0.15
      - -0.27
      - +0.35
+     - +0.30
+     - +0.74
      - -1.02
      -
    * - difference between the two sampling intervals
      - 0.30
      - 0.53
      - 0.71
+     - 0.60
+     - 1.48
      - 2.05
      - 2
    * - skew, worst
      - -0.75
      - -0.86
      - -0.75
+     - -1.63
+     - -1.20
      - 0.77
      - 2
    * - added duty error, worst
      - 0.45
      - 0.87
      - 0.45
+     - 0.92
+     - 0.39
      - 0.87
      - 1
    * - rise, 20-80 %
      - 7.3
      - 9.9
      - 6.0
+     - 10.3
+     - 6.2
      - 10.1
      -
    * - fall, 20-80 %
      - 6.6
      - 8.7
      - 5.6
+     - 9.1
+     - 5.8
      - 8.8
      -
    * - delay, ck to ck_s
      - 17.3
      - 23.2
      - 13.7
+     - 24.7
+     - 14.4
      - 23.9
      -
    * - input capacitance with the ck wire (fF)
      - 0.96
      - 0.87
      - 1.11
+     - 1.01
+     - 1.26
      - 0.86
      -
    * - power (uW)
      - 44
      - 37
      - 55
+     - 40
+     - 58
      - 37
      - 800 at tt
    * - bench CPU (s)
      - 114
      - 123
      - 116
+     - 119
+     - 123
      - 159
      -
 
-The first three columns are the cell as it stands (0.2 fF trim), each from
-``python3 -m breakoutdq.deck benches/blocks/clk_buf.sp --corner <corner>`` with its run folder under
-``build/clk_buf``. The last column is the cell with the 0.3 fF trim it had before, from the first version of this
-bench, which started the transient from an operating point. With the slicer cells as the load that trim left
+The first five columns are the cell as it stands (0.2 fF trim), each from
+``python3 -m breakoutdq.deck benches/blocks/clk_buf.sp --corner <corner> [--wire 2]`` with its run folder
+under ``build/clk_buf``. With doubled wire the two intervals differ by 1.48 ps at worst (ff), the skew reaches
+1.63 ps and the added duty error 0.92 ps (ss), all inside their limits. The last column is the cell with
+the 0.3 fF trim it had before, from the first version of this bench, which started the transient from an operating point. With the slicer cells as the load that trim left
 the two sampling intervals 2.05 ps apart at ss, over the 2 ps budget. The slicer cells in these runs have the
 4/1 calibration switch. The largest added duty error is the high time of ckb_s at ss, which only the slicers'
 reset phase sees. Power is lower than with the stand-in loads because a slicer's clock pin takes 0.74 to 1.03 fF
@@ -509,6 +536,7 @@ at ss.
      - -0.36
 
 What was not run: device mismatch, transient noise and jitter, supply noise, layout parasitics, clk_rx with
-strobe_dly as its load, clk_rx and clk_buf in one deck, and the clk_buf bench with slicer loads at doubled wire.
+strobe_dly as its load, clk_rx and clk_buf in one deck, and the clk_buf bench with slicer loads at tt with
+doubled wire.
 A bench run at tt takes 40 to 50 CPU seconds for clk_rx (nine transients through the board model), and the
 clk_buf bench with its six slicers and six deserialisers takes 110 to 125 CPU seconds.

@@ -261,8 +261,8 @@ Results
 
 Every figure below is from the schematic at wire = 1, trim 0 for the timing figures, with no device mismatch
 and no noise. "nmos 3" is the cell with the first calibration switch (3-fin nmos switches, commit c40f10d),
-"gate 4/1" the cell as it stands. The run folders are ``build/slicer_timing/<corner>_<cell>`` and
-``build/slicer_offset/<corner>_<cell>``, each holding the deck that ran: the bench with its ``.include``
+"gate 4/1" the cell as it stands. The run folders are ``build/slicer_timing/<corner>_nmos3`` or ``_tg4p1`` and
+``build/slicer_offset/ss_tg4p1``, each holding the deck that ran: the bench with its ``.include``
 pointed at that cell. The nmos 3 run at ss used the bench as it was then, with cal and the trims on ideal
 0 V sources in place of the tie cell.
 
