@@ -9,6 +9,6 @@ gate charge changes with the voltage, so the capacitors had balanced the wrong e
 
 The 0.3 fF trim capacitor on the true path's middle node was what held ck_s back. With none, the error went
 to +1.19 ps at ss and +0.91 ps at ff, so it moves the rise spacing by 7 ps/fF at ss and 2.6 ps/fF at ff.
-0.2 fF splits the remaining trend: -0.27 ps at ss, +0.15 ps at tt and +0.35 ps at ff. The skew between opposite edges grows
-from 0.8 to 0.9 ps at worst, inside its 2 ps. With doubled wire the
-intervals differ by 0.60 ps at ss and 1.48 ps at ff.
+0.2 fF splits the remaining trend: -0.27 ps at ss, +0.15 ps at tt and +0.35 ps at ff. The skew between
+opposite edges grows from 0.8 to 0.9 ps at worst, inside its 2 ps. With doubled wire the intervals differ by
+0.60 ps at ss and 1.48 ps at ff, and the skew reaches 1.63 ps.
