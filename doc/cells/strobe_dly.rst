@@ -225,7 +225,9 @@ Delays are ck_in to ck_out at vdd/2, rising to rising. The duty error is the fal
 which is the high time of ck_out minus that of ck_in.
 
 The two tables below come from the cell as it was before the fine window copy replaced a 0.3 fF capacitor on
-``fa``, with 0.3 fF of trim in clk_buf. They were not rerun after either change. The blocks bench below was.
+``fa``, with 0.3 fF of trim in clk_buf. After both changes the sweep was rerun at ss only (97 CPU seconds):
+largest step 2.59 ps, range 129.6 ps, delay at code 0 88.0 ps, worst duty error 0.94 ps, monotonic, no
+runts, 392 uW at code 63. The other columns were not rerun.
 
 .. list-table:: Code sweep, schematic, wire = 1
    :header-rows: 1
