@@ -5,7 +5,7 @@ strobe_dly sits between clk_rx and clk_buf and moves the slicer sampling point a
 6 GHz forwarded clock by one of 64 settings: eight taps of a resistively loaded inverter chain, picked by a tree
 of pass gates, and eight steps of varactor load in a two-stage fine cell behind the tree. The code comes from the
 logic at 750 MHz with no timing relation to the clock, so the block retimes it on its own delayed clock and
-switches the tap only while the old and the new tap are at the same level. The cell has 156 transistors.
+switches the tap only while the old and the new tap are at the same level. The cell has 158 transistors.
 
 .. list-table:: Ports of ``strobe_dly``
    :header-rows: 1
@@ -97,7 +97,9 @@ and source and drain on ``f0``, ``f1`` and ``f2``. With its source and drain at 
 the swing and adds its gate charge. With them at vss it keeps only its overlap. One fine step is therefore one
 8-fin unit on both nodes, 2.1 ps at ss and 1.7 ps at ff. The loads sit on two nodes that move in opposite
 directions, so a rising and a falling clock edge each meet one node going up and one going down, and the
-varactors' dependence on voltage cancels between them. ``fb`` drives the 6/6 output stage.
+varactors' dependence on voltage cancels between them. ``fb`` drives the 6/6 output stage and the fine
+window's gate (2/4 fins, see Switching). ``fa`` carries a copy of that gate, whose output ``fd`` drives nothing,
+so the extra load on ``fb`` has its twin on ``fa`` at every corner and voltage.
 
 The fine step and the tap step track well between corners (2.1 and 16.3 ps at ss, 1.76 and 12.3 ps at ff), so
 the steps at the tap boundaries stay positive at ff, where only monotonicity is asked for.
@@ -173,6 +175,9 @@ gm/ID tables, with two fitted factors from the ss codes run, and ``--check`` com
    * - output stage
      - 6/6 slvt
      - clk_buf input with edges under 10 ps at ss
+   * - copy of the fine window gate on ``fa``
+     - 2/4 slvt
+     - the same gate as the fine window puts on ``fb``
    * - masters, slaves, xor gates
      - lvt transfer gates, 1 fin
      - low leakage on held nodes
@@ -197,10 +202,10 @@ gm/ID tables, with two fitted factors from the ss codes run, and ``--check`` com
      - 12
    * - clocks and windows
      - 18
-   * - fine cell, varactors, output stage
-     - 12
+   * - fine cell, varactors, output stage, fine window copy
+     - 14
    * - total
-     - 156
+     - 158
 
 Code sweep
 ----------
@@ -218,6 +223,11 @@ count. The deck is written and run, and the figures printed, by
 with the run folder ``build/strobe_dly/codes_CORNER[_wire2]`` and a per-code table ``strobe_dly_codes.csv`` in it.
 Delays are ck_in to ck_out at vdd/2, rising to rising. The duty error is the fall delay minus the rise delay,
 which is the high time of ck_out minus that of ck_in.
+
+The two tables below come from the cell as it was before the fine window copy replaced a 0.3 fF capacitor on
+``fa``, with 0.3 fF of trim in clk_buf. After both changes the sweep was rerun at ss only (97 CPU seconds):
+largest step 2.59 ps, range 129.6 ps, delay at code 0 88.0 ps, worst duty error 0.94 ps, monotonic, no
+runts, 392 uW at code 63. The other columns were not rerun.
 
 .. list-table:: Code sweep, schematic, wire = 1
    :header-rows: 1
@@ -310,3 +320,58 @@ ss and one 50 ps pulse at ff. At wire = 1 the narrowest pulse is 64.7 ps. The be
 times the 60 s asked of it, because 156 devices over 195 clock periods need about 53000 Newton iterations at
 3 ps steps (52645 at ss). The figures above were taken on a machine running other simulations. What was not
 run: the sweep at tt with doubled wire, mismatch, and a full-range code jump that counts edges.
+
+Blocks bench
+------------
+
+The blocks bench steps every code with the clock running, two periods a code, with the strobe line driving
+clk_buf, both dividers and 2.1 fF for each output's three slicer clock pins. It prints the largest step, the
+range, whether every step is positive and the divider slips. The figures below are from the schematic, by
+``benches/pin.py blocks --corner CORNER``, whose run folder ``build/pin/CORNER/blocks`` holds the sweep. The
+column before the change is the README's sign-off run at ss and the same sweep on a copy of the earlier cells at
+ff (``build/baseline``).
+
+.. list-table:: Strobe sweep of the blocks bench, schematic, wire = 1
+   :header-rows: 1
+
+   * - figure
+     - ss, capacitor
+     - ss, gate copy
+     - ff, capacitor
+     - ff, gate copy
+     - limit
+   * - largest step (ps)
+     - 2.61
+     - 2.53
+     - 8.27
+     - 8.40
+     - 3 at ss
+   * - range (ps)
+     - 128.2
+     - 128.3
+     - 98.8
+     - 98.8
+     - 84 at ff
+   * - monotonic
+     - not in the README
+     - yes
+     - no
+     - no
+     - yes
+   * - divider slips
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bench CPU (s)
+     -
+     - 137
+     - 120 (sweep alone)
+     - 141
+     -
+
+The step and range rows hold with the gate copy. At ff the first five codes of the sweep are wrong with and
+without the change, and every later step is positive (failure note "Strobe sweep at ff not monotonic over the
+first codes"). The ff step is not a row. The bench CPU includes the driver part of the blocks bench.
+
