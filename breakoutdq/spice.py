@@ -64,11 +64,27 @@ def header(corner):
     ]) + "\n"
 
 
+# Levels above the leaf cells, with the cells they call. Sign-off lists leaf cells only, so every deck on the
+# transistor cells includes these itself.
+PARENTS = {"tx_driver": ("tx_leg",)}
+
+
 def cell_files(names=None):
-    files = sorted(CELLS.glob("*.sp"))
-    if names is not None:
-        files = [CELLS / f"{name}.sp" for name in names]
-    return files
+    """The leaf cells' netlists, every leaf by default."""
+    if names is None:
+        return sorted(path for path in CELLS.glob("*.sp") if path.stem not in PARENTS)
+    return [CELLS / f"{name}.sp" for name in names]
+
+
+def defined(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def parent_files(netlist_text):
+    """The parents whose cells the netlist holds and which it does not define itself."""
+    found = defined(netlist_text)
+    return [CELLS / f"{parent}.sp" for parent, children in PARENTS.items()
+            if parent not in found and all(child in found for child in children)]
 
 
 class Session:
@@ -92,11 +108,13 @@ class Session:
             init.mkdir(exist_ok=True)
             (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {KIT}/models/osdi/bsimcmg.osdi\n")
             self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+        self.parents = parent_files(self.netlist.read_text()) if files is None else []
         # Our header follows signoff's, so wire=2 runs and hand runs take the corner's parameters.
         self.params = f".param vdd={self.corner.vdd} rscale={self.corner.rscale} cscale={self.corner.cscale} wire={self.corner.wire}\n"
 
     def deck(self, title, body):
-        return f"* {title}\n{self.header_text}{self.params}.include {self.netlist}\n{body}\n.end\n"
+        parents = "".join(f".include {path}\n" for path in self.parents)
+        return f"* {title}\n{self.header_text}{self.params}.include {self.netlist}\n{parents}{body}\n.end\n"
 
     def run(self, name, body, minutes=30):
         """Run a deck body in its own file and return the log. Any ngspice error raises SimulationError."""
