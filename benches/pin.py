@@ -33,7 +33,10 @@ def children_cpu():
 
 def session_for(corner, name, files=None):
     given = os.environ.get("SIGNOFF_DIR")
-    folder = Path(given) / name if given else spice.ROOT / "build" / "pin" / (corner.name if corner else "signoff") / name
+    label = "signoff"
+    if corner:
+        label = corner.name + (f"_wire{corner.wire:g}" if corner.wire != 1 else "")
+    folder = Path(given) / name if given else spice.ROOT / "build" / "pin" / label / name
     return spice.Session(folder, corner, files=files)
 
 
@@ -81,7 +84,7 @@ def run_lane(session, calibration, sweep, words=WORDS):
     session.run("lane", body, minutes=50)
     lane_cpu = children_cpu() - before
     data = spice.read_wrdata(session.folder / "lane.txt", vectors)
-    result = lane.analyse(data, symbols, timing, words, thresholds)
+    result = lane.analyse(data, symbols, timing, words, thresholds, vdd)
     summary = {"vectors": vectors, "origin": result.origin, "settle": 40, "compared": 127, "thresholds": thresholds,
                "codes": dataclasses.asdict(codes), "eye_heights": result.eye.heights, "eye_widths": result.eye.widths}
     (session.folder / "lane.json").write_text(json.dumps(summary, indent=1))
@@ -117,7 +120,7 @@ def main():
         session.run("lane", ".param strobe_td=32p\n" + body)
         data = spice.read_wrdata(session.folder / "lane.txt", vectors)
         vdd = session.corner.vdd
-        result = lane.analyse(data, symbols, timing, WORDS, [(k + 0.5) * vdd / 6 for k in range(3)])
+        result = lane.analyse(data, symbols, timing, WORDS, [(k + 0.5) * vdd / 6 for k in range(3)], vdd)
         figure("prbs_errors", result.errors)
         figure("prbs_bits", result.bits)
         figure("eye_height_mv", result.eye_height * 1e3)

@@ -168,7 +168,8 @@ def clock_arrival(session, timing, codes, cycles=24):
     lane.board(deck, timing, symbols, 2 * cycles + 16)
     lane.rx_front(deck)
     lane.rx_clock(deck, 0)
-    refs = [(k + 0.5) * 0.7 / 6 for k in range(3)]
+    vdd = session.corner.vdd
+    refs = [(k + 0.5) * vdd / 6 for k in range(3)]
     lane.rx_slicers(deck, dataclasses.replace(codes, trims=[0] * 6), deserialisers=False, refs=refs)
     stop = timing.pad(0) + cycles * 2 * UI
     vectors = ["v(ck_s)", "v(ckb_s)"]
@@ -177,7 +178,6 @@ def clock_arrival(session, timing, codes, cycles=24):
              "wrdata clock.txt " + " ".join(vectors), ".endc")
     session.run("clock", deck.text())
     data = read_wrdata(session.folder / "clock.txt", vectors)
-    vdd = float(np.max(data["v(ck_s)"]))
     late = stop - 6 * 2 * UI
     rise = measure.crossings(data["x"], data["v(ck_s)"], vdd / 2, "rise")
     fall = measure.crossings(data["x"], data["v(ckb_s)"], vdd / 2, "rise")
@@ -213,17 +213,13 @@ def tx_prerun(session, codes, timing, words=10, settle=24):
     data = read_wrdata(session.folder / "tx.txt", vectors)
     sent = np.array([symbols[n % len(symbols)] for n in range(count)])
     last = count - 16
-    tx = measure.find_origin(data["x"], data["v(txpad)"], UI, sent, (timing.window(settle), timing.window(last)),
-                             timing.window(0) - UI / 2, range(0, 3))
-    tx_delay = tx.origin + float(np.mean(tx.eye.best_phases)) - UI / 2 - timing.window(0)
+    tx = measure.align(data["x"], data["v(txpad)"], UI, sent, (timing.window(settle), timing.window(last)),
+                       timing.window(0) - UI / 2, range(0, 3))
+    tx_delay = tx.origin - timing.window(0)
     shifted = dataclasses.replace(timing, tx_delay=tx_delay)
-    rx = measure.find_origin(data["x"], data["v(rxpad)"], UI, sent, (shifted.pad(settle) + 10 * UI, shifted.pad(last)),
-                             shifted.pad(0) - UI / 2, range(0, 16))
-    phase = float(np.mean(rx.eye.best_phases))
-    # centre the window on the eye, then read the thresholds there
-    origin = rx.origin + phase - UI / 2
-    eye = measure.eye(data["x"], data["v(rxpad)"], UI, sent, origin, (shifted.pad(settle) + 10 * UI, shifted.pad(last)))
-    return Transmitted(tx_delay, origin + UI / 2, list(eye.thresholds), eye)
+    rx = measure.align(data["x"], data["v(rxpad)"], UI, sent, (shifted.pad(settle) + 10 * UI, shifted.pad(last)),
+                       shifted.pad(0) - UI / 2, range(0, 16))
+    return Transmitted(tx_delay, rx.origin + UI / 2, list(rx.eye.thresholds), rx.eye)
 
 
 def strobe_code(delays, arrival, centre):

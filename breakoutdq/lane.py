@@ -1,6 +1,7 @@
 """The lane deck: a transmitting pin and a receiving pin at the two ends of the board channel."""
 
 import dataclasses
+import typing
 
 import numpy as np
 
@@ -251,65 +252,95 @@ class LaneResult:
     energy_per_bit: float
     eye: object
     streams: dict
-    latencies: dict
+    latency: int  # sent symbols between the first decision and the symbol it decides
+    first: int  # the first symbol compared
     origin: float
 
 
-def decisions(data, interleave, edge="fall"):
-    """The interleave's PAM-4 decisions in time order, read from its deserialiser words once per ck1p5 period."""
+class Decisions(typing.NamedTuple):
+    times: np.ndarray
+    levels: np.ndarray
+
+
+def decisions(data, interleave, vdd, edge="fall"):
+    """The interleave's PAM-4 decisions in time order, read from its deserialiser words once per ck1p5 period.
+
+    Each decision is timed by its slicer clock edge, counted back from the edge that reads its word, so the time
+    carries the pipeline delay of rx_deser. Both interleaves carry the same delay.
+    """
     from . import measure
-    vdd = float(np.max(data[f"v(ck1p5_{interleave})"]))
-    times = measure.crossings(data["x"], data[f"v(ck1p5_{interleave})"], vdd / 2, edge)
-    found = []
-    for time in times:
-        levels = []
+    reads = measure.crossings(data["x"], data[f"v(ck1p5_{interleave})"], vdd / 2, edge)
+    times, levels = [], []
+    for read in reads:
         for k in range(4):
-            bits = [np.interp(time, data["x"], data[f"v(d{interleave}{threshold}_{k})"]) > vdd / 2 for threshold in range(3)]
-            levels.append(bits)
-        for bits in levels:
-            found.append(measure.thermometer(np.array([bits[0]]), np.array([bits[1]]), np.array([bits[2]]))[0])
-    return np.array(found, dtype=int)
+            bits = [np.interp(read, data["x"], data[f"v(d{interleave}{threshold}_{k})"]) > vdd / 2 for threshold in range(3)]
+            levels.append(measure.thermometer(np.array([bits[0]]), np.array([bits[1]]), np.array([bits[2]]))[0])
+            times.append(read - (4 - k) * 2 * UI)
+    return Decisions(np.array(times), np.array(levels, dtype=int))
 
 
-def analyse(data, symbols, timing, words, thresholds, settle=40, compared=127, bit_rate=24e9):
+def merged_decisions(data, vdd):
+    """Both interleaves' decisions in the order they were taken, from the span that both cover."""
+    streams = [decisions(data, interleave, vdd) for interleave in range(2)]
+    if any(stream.times.size == 0 for stream in streams):
+        raise ValueError("an interleave's word clock never toggles")
+    start = max(stream.times[0] for stream in streams) - UI / 2
+    stop = min(stream.times[-1] for stream in streams) + UI / 2
+    times = np.concatenate([stream.times for stream in streams])
+    levels = np.concatenate([stream.levels for stream in streams])
+    owner = np.concatenate([np.full(stream.times.size, interleave) for interleave, stream in enumerate(streams)])
+    kept = (times >= start) & (times <= stop)
+    order = np.argsort(times[kept], kind="stable")
+    return Decisions(times[kept][order], levels[kept][order]), owner[kept][order]
+
+
+def compare(sent, merged, owner, settle, compared):
+    """Bit errors of the last compared decisions against the sent symbols, at one latency from 0 for both
+    interleaves: interleave 1 decides the symbol after the one interleave 0 decided a UI earlier.
+    Returns (comparison, first symbol compared)."""
+    from . import measure
+    if merged.levels.size < compared:
+        raise ValueError(f"{merged.levels.size} decisions, fewer than the {compared} to compare")
+    tail = slice(merged.levels.size - compared, None)
+    spacing = np.diff(merged.times[tail])
+    if np.any(np.abs(spacing - UI) > UI / 2) or np.any(owner[tail][1:] == owner[tail][:-1]):
+        worst = float(spacing[np.argmax(np.abs(spacing - UI))])
+        raise ValueError(f"the compared decisions do not alternate between the interleaves a UI apart "
+                         f"(a step of {worst * 1e12:.1f} ps)")
+    found = measure.compare_symbols(sent, merged.levels, compared, range(0, merged.levels.size))
+    first = merged.levels.size - compared - found.latency
+    if first < settle:
+        raise ValueError(f"the compared symbols start at {first}, inside the {settle} of settling")
+    return found, first
+
+
+def slicer_eye(t, v, sent, timing, thresholds, settle=40, compared=127):
+    """The eye at the slicer input over the compared symbols, with the symbol boundaries on the crossings.
+    Returns (origin, eye)."""
+    from . import measure
+    guess = (timing.pad(settle + 8), timing.pad(settle + compared - 8))
+    alignment = measure.align(t, v, UI, sent, guess, timing.pad(0) - UI / 2, range(0, 24), thresholds)
+    origin = alignment.origin
+    window = (origin + settle * UI, origin + (settle + compared) * UI)
+    return origin, measure.eye(t, v, UI, sent, origin, window, thresholds=thresholds)
+
+
+def analyse(data, symbols, timing, words, thresholds, vdd, settle=40, compared=127, bit_rate=24e9):
     """Bit errors over the compared symbols, the eye at the slicer input and the energy per bit."""
     from . import measure
     count = 8 * words
     sent = np.array([symbols[n % len(symbols)] for n in range(count)], dtype=int)
-    streams, results, latencies = {}, {}, {}
-    for interleave, share in ((0, (compared + 1) // 2), (1, compared // 2)):
-        received = decisions(data, interleave)
-        streams[interleave] = received
-        best = None
-        for parity in (0, 1):
-            subset = sent[parity::2]
-            span = range(-len(received), len(received))
-            try:
-                found = measure.compare_symbols(subset, received, share, span)
-            except ValueError:
-                continue
-            first = 2 * (len(received) - share - found.latency) + parity
-            if best is None or found.errors < best[0].errors:
-                best = (found, first, parity)
-        if best is None:
-            raise ValueError(f"interleave {interleave}: no alignment of {len(received)} decisions to the sent symbols")
-        found, first, parity = best
-        if first < settle:
-            raise ValueError(f"interleave {interleave}: the compared symbols start at {first}, inside the {settle} of settling")
-        results[interleave], latencies[interleave] = found, (found.latency, parity, first)
-    errors = sum(result.errors for result in results.values())
-    bits = sum(result.bits for result in results.values())
 
-    t, v = data["x"], data["v(rxpad)"]
-    guess = (timing.pad(settle + 8), timing.pad(settle + compared - 8))
-    alignment = measure.find_origin(t, v, UI, sent, guess, timing.pad(0) - UI / 2, range(0, 24))
-    # Put the symbol boundaries on the crossings, so no eye is split across two symbols' samples.
-    origin = alignment.origin + float(np.mean(alignment.eye.best_phases)) - UI / 2
-    window = (origin + settle * UI, origin + (settle + compared) * UI)
-    eye = measure.eye(t, v, UI, sent, origin, window, thresholds=thresholds)
+    merged, owner = merged_decisions(data, vdd)
+    found, first = compare(sent, merged, owner, settle, compared)
+    streams = {interleave: merged.levels[owner == interleave] for interleave in range(2)}
 
-    powers = [-data["v(s_fckp)"] * data["i(vfckp)"], -data["v(s_fckn)"] * data["i(vfckn)"]]
-    vdd = float(np.max(data["v(ck1p5_0)"]))
-    powers += [-vdd * data["i(vdd_tx)"], -vdd * data["i(vdd_rx)"]]
+    t = data["x"]
+    origin, eye = slicer_eye(t, data["v(rxpad)"], sent, timing, thresholds, settle, compared)
+
+    # both pins and the clock launch
+    powers = [-data["v(s_fckp)"] * data["i(vfckp)"], -data["v(s_fckn)"] * data["i(vfckn)"],
+              -vdd * data["i(vdd_tx)"], -vdd * data["i(vdd_rx)"]]
     energy = measure.energy_per_bit(t, powers, (timing.pad(settle), timing.pad(settle + compared)), bit_rate)
-    return LaneResult(errors, bits, eye.worst_height, eye.worst_width, energy, eye, streams, latencies, origin)
+    return LaneResult(found.errors, found.bits, eye.worst_height, eye.worst_width, energy, eye, streams,
+                      found.latency, first, origin)

@@ -273,6 +273,65 @@ def find_origin(t, v, ui, symbols, window, reference, latencies, step=0.25e-12):
     return best
 
 
+def _closed_arc(phases, ui):
+    """The shortest arc of the UI circle that holds every phase: where the eye is closed."""
+    ordered = np.sort(phases)
+    gaps = np.diff(np.concatenate((ordered, [ordered[0] + ui])))
+    widest = int(np.argmax(gaps))
+    start = ordered[(widest + 1) % ordered.size]
+    return start, start + ui - gaps[widest]
+
+
+def boundary(t, v, ui, centre, window, thresholds):
+    """The symbol boundary just before centre, a time inside the eyes, placed on the thresholds' crossings.
+
+    The crossings of each threshold in the window, folded onto one UI, mark where that eye is closed. The
+    boundary is the middle of the phases where all three eyes are closed, or, when no phase closes all three,
+    the mean of each eye's middle.
+    """
+    t, v = _waveform(t, v)
+    ui = _scalar("ui", ui)
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui!r}")
+    centre = _scalar("centre", centre)
+    start, stop = _window(t, window)
+    thresholds = _series("thresholds", thresholds)
+
+    arcs = []
+    for index, threshold in enumerate(thresholds):
+        times = crossings(t, v, threshold, "both")
+        times = times[(times >= start) & (times <= stop)]
+        if times.size == 0:
+            raise MissingLevelError(f"threshold {index} ({threshold:g} V) is never crossed in the window")
+        arcs.append(_closed_arc(np.mod(times, ui), ui))
+
+    # Unwrap onto the narrowest arc
+    reference = min(arcs, key=lambda arc: arc[1] - arc[0])
+    middle = (reference[0] + reference[1]) / 2
+    lows, highs = [], []
+    for low, high in arcs:
+        shift = ui * round((middle - (low + high) / 2) / ui)
+        lows.append(low + shift)
+        highs.append(high + shift)
+    low, high = max(lows), min(highs)
+    phase = (low + high) / 2 if low <= high else float(np.mean([(a + b) / 2 for a, b in zip(lows, highs)]))
+    return centre - float(np.mod(centre - phase, ui))
+
+
+def align(t, v, ui, symbols, window, reference, latencies, thresholds=None, step=0.25e-12):
+    """find_origin, with the origin then moved onto the symbol boundary at the crossings.
+
+    The coarse eye's tallest point says which symbol is where, and the crossings say where its UI begins.
+    The eye returned is taken at the new origin. Without thresholds the coarse eye's vertical middles are used.
+    """
+    coarse = find_origin(t, v, ui, symbols, window, reference, latencies, step)
+    tallest = int(np.argmax(coarse.eye.heights))
+    centre = coarse.origin + coarse.eye.best_phases[tallest]
+    levels = coarse.eye.thresholds if thresholds is None else thresholds
+    origin = boundary(t, v, ui, centre, window, levels)
+    return Alignment(coarse.latency, origin, eye(t, v, ui, symbols, origin, window, thresholds=thresholds, step=step))
+
+
 # Power
 
 def average_power(t, powers, window):
@@ -300,11 +359,17 @@ def average_power(t, powers, window):
 
 
 def energy_per_bit(t, powers, window, bit_rate):
-    """Average power divided by the bit rate (bit/s), in joules."""
+    """Average power divided by the bit rate (bit/s), in joules.
+
+    A pin only draws power, so an average of zero or less is refused: it means a current taken with the wrong sign.
+    """
     bit_rate = _scalar("bit_rate", bit_rate)
     if bit_rate <= 0:
         raise ValueError(f"bit_rate must be positive, got {bit_rate!r}")
-    return average_power(t, powers, window) / bit_rate
+    power = average_power(t, powers, window)
+    if power <= 0:
+        raise ValueError(f"the supplies deliver {power:g} W on average, which a pin cannot draw")
+    return power / bit_rate
 
 
 # Driver
