@@ -292,9 +292,30 @@ def test_average_power_of_a_pulse():
     assert measure.average_power(t, [pulse], (0.0, 4e-9)) == pytest.approx(5e-3)
 
 
+ENERGY_PJ = 0.1  # 2 mW of supply and 0.4 mW of clock at 24 Gb/s
+
+
+def energy_matches(joules):
+    """In pJ, since an absolute tolerance in joules would swallow the whole figure."""
+    return joules * 1e12 == pytest.approx(ENERGY_PJ, rel=1e-9)
+
+
 def test_energy_per_bit():
     t = np.linspace(0, 2e-9, 11)
-    assert measure.energy_per_bit(t, [np.full(11, 1e-3)], (0.5e-9, 1.5e-9), 24e9) == pytest.approx(1e-3 / 24e9)
+    ramp = 0.4e-3 * (1 + np.sin(2 * np.pi * t / 1e-9))
+    assert energy_matches(measure.energy_per_bit(t, [np.full(11, 2e-3), ramp], (0.5e-9, 1.5e-9), 24e9))
+
+
+@pytest.mark.parametrize("wrong", [2 * ENERGY_PJ * 1e-12, 0.5 * ENERGY_PJ * 1e-12, 0.0, -ENERGY_PJ * 1e-12])
+def test_energy_comparison_rejects(wrong):
+    assert not energy_matches(wrong)
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0])
+def test_energy_per_bit_refuses_power_a_pin_cannot_draw(scale):
+    t = np.linspace(0, 2e-9, 11)
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(t, [scale * np.full(11, 1e-3)], (0.5e-9, 1.5e-9), 24e9)
 
 
 @pytest.mark.parametrize("powers, span, rate", [

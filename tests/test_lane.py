@@ -1,0 +1,237 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from breakoutdq import lane, measure
+
+UI = lane.UI
+EDGE = 30e-12
+STEP = 0.5e-12
+WORDS = 25
+LEVELS = np.array([0.0, 0.1, 0.2, 0.3])
+THRESHOLDS = [0.05, 0.15, 0.25]
+TIMING = lane.Timing(tx_delay=30e-12)
+FLIGHT = 2.3 * UI  # TX pad to slicer input, not a whole number of UI
+SYMBOLS = lane.sent_symbols(127)
+COUNT = 8 * WORDS
+SENT = np.array([SYMBOLS[n % 127] for n in range(COUNT)])
+VDD = 0.665
+CLOCK_PEAK = 0.7
+
+
+# Synthetic slicer input
+
+@dataclasses.dataclass
+class Edges:
+    """Symbol n settles at settled[n] and starts at boundary[n], the centre of a raised-cosine edge of EDGE."""
+
+    boundary: np.ndarray
+    settled: np.ndarray
+
+
+def edges(isi=0.0, jitter=0.0, jitter_period=13.7 * UI):
+    """Each settled level is (1 - isi) of its own level and isi of the one before, and each boundary moves by
+    jitter * sin(2 pi t / jitter_period)."""
+    numbers = np.arange(COUNT + 8)
+    boundary = TIMING.pad(0) + FLIGHT + numbers * UI
+    boundary = boundary + jitter * np.sin(2 * np.pi * boundary / jitter_period)
+    own = LEVELS[[SYMBOLS[n % 127] for n in numbers]]
+    before = LEVELS[[SYMBOLS[(n - 1) % 127] for n in numbers]]
+    return Edges(boundary, (1 - isi) * own + isi * before)
+
+
+def waveform(found, stop):
+    t = np.arange(0, stop, STEP)
+    v = np.full(t.size, found.settled[0])
+    for n in range(1, found.boundary.size):
+        begin = found.boundary[n] - EDGE / 2
+        inside = t >= begin
+        share = (1 - np.cos(np.pi * np.clip((t[inside] - begin) / EDGE, 0, 1))) / 2
+        v[inside] = found.settled[n - 1] + (found.settled[n] - found.settled[n - 1]) * share
+    return t, v
+
+
+def crossing_width(found, k, first, last):
+    """One UI less the spread of the threshold-k crossings of edges first to last, from the edge formula."""
+    threshold = THRESHOLDS[k]
+    phases = []
+    for n in range(first, last + 1):
+        low, high = found.settled[n - 1], found.settled[n]
+        if (low - threshold) * (high - threshold) >= 0:
+            continue
+        share = (threshold - low) / (high - low)
+        time = found.boundary[n] - EDGE / 2 + EDGE / math.pi * math.acos(1 - 2 * share)
+        phases.append(time - n * UI)
+    return 1 - (max(phases) - min(phases)) / UI
+
+
+STOP = TIMING.start + (COUNT + 4) * UI
+
+
+# Eye width at the slicer input
+
+@pytest.mark.parametrize("isi, jitter", [(0.0, 0.0), (0.15, 0.0), (0.0, 5e-12), (0.1, 3e-12)],
+                         ids=["clean", "isi", "sinusoidal jitter", "both"])
+def test_slicer_eye_width_against_the_crossings(isi, jitter):
+    found = edges(isi, jitter)
+    t, v = waveform(found, STOP)
+    origin, eye = lane.slicer_eye(t, v, SENT, TIMING, THRESHOLDS)
+    expected = [crossing_width(found, k, 40, 167) for k in range(3)]
+    assert eye.widths == pytest.approx(expected, rel=0.02)
+    assert eye.worst_width == pytest.approx(min(expected), rel=0.02)
+    assert origin == pytest.approx(TIMING.pad(0) + FLIGHT, abs=1e-12)
+
+
+def test_slicer_eye_clean_width_by_hand():
+    """The outer eyes close from 8.0 to 22.0 ps into a 30 ps edge (0 to 3 and 3 to 0 crossing 50 mV), so they
+    open for 0.833 UI. The middle one closes from 10 to 20 ps (1 to 3 and 0 to 2) and opens for 0.880 UI."""
+    t, v = waveform(edges(), STOP)
+    _, eye = lane.slicer_eye(t, v, SENT, TIMING, THRESHOLDS)
+    assert eye.widths == pytest.approx([0.833, 0.880, 0.833], rel=0.02)
+
+
+@pytest.mark.parametrize("offset", [-0.3, -0.1, 0.0, 0.1, 0.3])
+def test_boundary_does_not_depend_on_the_centre(offset):
+    found = edges(0.15)
+    t, v = waveform(found, STOP)
+    centre = found.boundary[60] + (0.5 + offset) * UI
+    window = (found.boundary[45], found.boundary[160])
+    assert measure.boundary(t, v, UI, centre, window, THRESHOLDS) == pytest.approx(found.boundary[60], abs=0.5e-12)
+
+
+def test_align_from_a_reference_in_mid_eye():
+    """The coarse origin falls 0.4 UI into the eye, where the old placement lost a fifth of the width."""
+    found = edges(0.1, 3e-12)
+    t, v = waveform(found, STOP)
+    window = (found.boundary[48], found.boundary[160])
+    aligned = measure.align(t, v, UI, SENT, window, found.boundary[0] - 3.6 * UI, range(8), THRESHOLDS)
+    assert aligned.origin == pytest.approx(found.boundary[0], abs=3e-12)
+    expected = [crossing_width(found, k, 48, 160) for k in range(3)]
+    assert aligned.eye.widths == pytest.approx(expected, rel=0.02)
+
+
+def test_boundary_refuses_an_uncrossed_threshold():
+    t, v = waveform(edges(), STOP)
+    window = (TIMING.pad(50), TIMING.pad(150))
+    with pytest.raises(measure.MissingLevelError):
+        measure.boundary(t, v, UI, TIMING.pad(60), window, [0.05, 0.15, 0.45])
+    with pytest.raises(ValueError):
+        measure.boundary(t, v, UI, TIMING.pad(60), window, [0.05, np.nan, 0.25])
+    with pytest.raises(ValueError):
+        measure.boundary(t, v[:-1], UI, TIMING.pad(60), window, THRESHOLDS)
+
+
+# Bit compare
+
+def read_times(interleave, offset):
+    """Word reads of an interleave every 8 UI. The divider of interleave 1 starts offset UI (odd) after interleave 0's."""
+    sample = TIMING.pad(0) + FLIGHT + UI / 2
+    first = sample - 8 * UI + (offset if interleave else 0) * UI
+    reads = first + 8 * UI * np.arange(40)
+    return reads[(reads > 2 * UI) & (reads < STOP - 2 * UI)]
+
+
+def decided(interleave, offset, rule):
+    """The symbol index that each of the interleave's decisions reads, under rule(interleave, n)."""
+    sample = TIMING.pad(0) + FLIGHT + UI / 2
+    found = []
+    for read in read_times(interleave, offset):
+        for k in range(4):
+            n = int(round((read - (4 - k) * 2 * UI - sample) / UI))
+            found.append(rule(interleave, n))
+    return found
+
+
+def lane_data(rule=lambda interleave, n: n, offset=5, flips=()):
+    t, rxpad = waveform(edges(), STOP)
+    data = {"x": t, "v(rxpad)": rxpad}
+    for interleave in range(2):
+        reads = read_times(interleave, offset)
+        high = np.zeros(t.size, dtype=bool)
+        for read in reads:
+            high |= (t >= read - 4 * UI) & (t < read)
+        data[f"v(ck1p5_{interleave})"] = CLOCK_PEAK * high
+
+        levels = []
+        for index, n in enumerate(decided(interleave, offset, rule)):
+            level = SYMBOLS[n % 127] if n >= 0 else 0
+            levels.append(3 - level if (interleave, index) in flips else level)
+        word = np.clip(np.searchsorted(reads - 4 * UI, t, side="right") - 1, 0, len(reads) - 1)
+        for threshold in range(3):
+            for k in range(4):
+                bits = np.array([int(levels[4 * number + k] > threshold) for number in range(len(reads))])
+                data[f"v(d{interleave}{threshold}_{k})"] = CLOCK_PEAK * bits[word]
+
+    ones = np.ones(t.size)
+    data |= {"i(vdd_tx)": -2e-3 * ones, "i(vdd_rx)": -1e-3 * ones, "i(vfckp)": -1e-3 * ones, "i(vfckn)": -1e-3 * ones,
+             "v(s_fckp)": 0.35 * ones, "v(s_fckn)": 0.35 * ones}
+    return data
+
+
+def analyse(data):
+    return lane.analyse(data, SYMBOLS, TIMING, WORDS, THRESHOLDS, VDD)
+
+
+def test_compare_of_a_clean_lane():
+    result = analyse(lane_data())
+    assert (result.errors, result.bits) == (0, 254)
+    assert result.first >= 40
+    assert result.latency >= 0
+
+
+@pytest.mark.parametrize("offset", [1, 3, 5, 7])
+def test_compare_whatever_the_divider_phase(offset):
+    result = analyse(lane_data(offset=offset))
+    assert (result.errors, result.bits) == (0, 254)
+
+
+def test_compare_counts_a_planted_error():
+    """A level turned upside down (0 and 3, or 1 and 2) costs both bits."""
+    index = len(decided(1, 5, lambda interleave, n: n)) - 12
+    result = analyse(lane_data(flips={(1, index)}))
+    assert (result.errors, result.bits) == (2, 254)
+
+
+# The clean lane decides symbol m - 8 at decision m, so a lead of 10 would need a latency of -2.
+FAULTS = {
+    "both on the even symbols": lambda interleave, n: n - interleave,
+    "interleaves swapped": lambda interleave, n: n + 1 if interleave == 0 else n - 1,
+    "interleave 1 a word late": lambda interleave, n: n - 8 * interleave,
+    "interleave 1 five words late": lambda interleave, n: n - 40 * interleave,
+    "interleave 0 a word late": lambda interleave, n: n - 8 * (1 - interleave),
+    "interleave 0 five words late": lambda interleave, n: n - 40 * (1 - interleave),
+    "decisions two symbols ahead of the sending": lambda interleave, n: n + 10,
+}
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_compare_catches(fault):
+    try:
+        result = analyse(lane_data(FAULTS[fault]))
+    except ValueError:
+        return
+    assert result.errors > 0
+
+
+def test_compare_refuses_a_slipped_interleave():
+    """Interleave 1 reads its words a UI late, so its decisions land on interleave 0's."""
+    data = lane_data()
+    data["v(ck1p5_1)"] = np.interp(data["x"] - UI, data["x"], data["v(ck1p5_1)"])
+    with pytest.raises(ValueError):
+        analyse(data)
+
+
+def test_compare_refuses_a_start_inside_the_settling():
+    with pytest.raises(ValueError):
+        lane.analyse(lane_data(), SYMBOLS, TIMING, WORDS, THRESHOLDS, VDD, settle=100)
+
+
+# Energy
+
+def test_lane_energy_at_the_corner_supply():
+    """0.665 V x 3 mA from the supplies and 2 x 0.35 mW from the clock sources: 2.695 mW, 0.11229 pJ/bit.
+    The clocks peak at 0.7 V, which would give 0.11667 pJ/bit."""
+    result = analyse(lane_data())
+    assert result.energy_per_bit * 1e12 == pytest.approx(0.112292, rel=1e-4)
