@@ -129,3 +129,52 @@ Second reading of the plan
      - serious
      - The comparator is trimmed at each reference tap and keeps three trims, chosen by ref_sel.
      - To be built with the zq block and the mismatch bench (the comparator at all three taps).
+
+Reading of the first lane
+-------------------------
+
+The first transistor lane was read with its benches and measurements. Each fault below was shown on a
+synthetic waveform or decision stream with a known answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L2
+     - The lane and the transmitter pre-run placed the symbol boundaries at the mean best phase less half a UI.
+       A best phase is the first sample of a flat maximum, so the boundaries fell about 21 to 26 ps early, inside
+       the eye, and the samples of its first part were counted against the next symbol. On a PRBS7 PAM-4
+       waveform with 30 ps raised-cosine edges the worst width came out 28 % low when clean, 24 % low with ISI
+       and 17 % low with 5 ps of sinusoidal jitter.
+     - serious
+     - ``measure.boundary`` folds each threshold's crossings onto one UI, takes the arc where each eye is
+       closed, and puts the boundary in the middle of the arc that all three share. ``measure.align`` uses it
+       after the coarse latency search, in ``lane.slicer_eye`` and in ``blocks.tx_prerun``.
+     - ``tests/test_lane.py``: widths through ``lane.slicer_eye`` within 2 % of the crossing spread computed
+       from the edge formula (clean, ISI, sinusoidal jitter, both), the clean widths by hand, and the
+       boundary independent of where the search starts.
+   * - L3
+     - Each interleave was aligned on its own latency and parity. Both interleaves on the even symbols,
+       swapped interleaves, or one interleave one word late all reported 0 errors in 254 bits, and a negative
+       latency was accepted when the stream was short enough.
+     - serious
+     - Each decision is timed by the slicer clock edge that its word read implies, both interleaves are merged
+       in time order, and one latency from 0 aligns the merged stream. The compared decisions must alternate
+       between the interleaves a UI apart, or the compare fails.
+     - ``tests/test_lane.py``: a clean lane gives 0 errors in 254 bits at every divider phase, one flipped
+       level gives exactly 2, and each misalignment above (and interleave 0 late, and a lead that needs a
+       negative latency) reports errors or fails.
+   * - L8
+     - ``test_energy_per_bit`` compared joules with an absolute tolerance of 1e-12, so twice the answer, zero
+       or a negative value passed. The lane took its supply voltage from the peak of a clock, and the clock
+       arrival run used 0.7 V for its references at every corner.
+     - minor
+     - The test compares in pJ against 0.1 pJ/bit, and ``energy_per_bit`` refuses an average power of zero or
+       less. The lane and the clock arrival take the corner's vdd.
+     - ``tests/test_measure.py``: the known answer, and 2x, 0.5x, 0 and a negative value rejected.
+       ``tests/test_lane.py`` and ``tests/test_spice.py``: energy and references at 0.665 V.

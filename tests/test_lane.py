@@ -112,6 +112,17 @@ def test_align_from_a_reference_in_mid_eye():
     assert aligned.eye.widths == pytest.approx(expected, rel=0.02)
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_boundary_whatever_the_order_of_the_eyes(order):
+    """The middle eye's closed arc is the narrowest, and the answer must not depend on where it stands."""
+    found = edges(0.15, 2e-12)
+    t, v = waveform(found, STOP)
+    window = (found.boundary[45], found.boundary[160])
+    thresholds = [THRESHOLDS[k] for k in order]
+    assert measure.boundary(t, v, UI, found.boundary[60] + UI / 2, window, thresholds) == pytest.approx(
+        TIMING.pad(60) + FLIGHT, abs=1e-12)
+
+
 def test_boundary_refuses_an_uncrossed_threshold():
     t, v = waveform(edges(), STOP)
     window = (TIMING.pad(50), TIMING.pad(150))
