@@ -157,7 +157,12 @@ synthetic waveform or decision stream with a known answer.
        after the coarse latency search, in ``lane.slicer_eye`` and in ``blocks.tx_prerun``.
      - ``tests/test_lane.py``: widths through ``lane.slicer_eye`` within 2 % of the crossing spread computed
        from the edge formula (clean, ISI, sinusoidal jitter, both), the clean widths by hand, and the
-       boundary independent of where the search starts.
+       boundary independent of where the search starts. ``pin.py lane --corner tt`` on the schematic (commit
+       040f89e, 1037 CPU s for the lane deck and 1567 CPU s for the bench, one thread): 0 errors in 254 bits,
+       eye height 55.1 mV, eye width 0.46 UI. On that run's own waveform the old placement gives the same
+       width, because its boundary, 12 ps early, still fell where all three eyes are closed. The transmitter
+       pre-run's boundary had been 30 ps late against the 0-to-3 crossings at the TX pad, and it now lands
+       within 2.2 ps of them, so the neighbours and the forwarded clock now switch on the victim's edges.
    * - L3
      - Each interleave was aligned on its own latency and parity. Both interleaves on the even symbols,
        swapped interleaves, or one interleave one word late all reported 0 errors in 254 bits, and a negative
@@ -168,7 +173,8 @@ synthetic waveform or decision stream with a known answer.
        between the interleaves a UI apart, or the compare fails.
      - ``tests/test_lane.py``: a clean lane gives 0 errors in 254 bits at every divider phase, one flipped
        level gives exactly 2, and each misalignment above (and interleave 0 late, and a lead that needs a
-       negative latency) reports errors or fails.
+       negative latency) reports errors or fails. The same tt run compares 254 bits at one latency of 14
+       decisions, from symbol 59.
    * - L8
      - ``test_energy_per_bit`` compared joules with an absolute tolerance of 1e-12, so twice the answer, zero
        or a negative value passed. The lane took its supply voltage from the peak of a clock, and the clock
