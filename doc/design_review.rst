@@ -183,4 +183,5 @@ synthetic waveform or decision stream with a known answer.
      - The test compares in pJ against 0.1 pJ/bit, and ``energy_per_bit`` refuses an average power of zero or
        less. The lane and the clock arrival take the corner's vdd.
      - ``tests/test_measure.py``: the known answer, and 2x, 0.5x, 0 and a negative value rejected.
-       ``tests/test_lane.py`` and ``tests/test_spice.py``: energy and references at 0.665 V.
+       ``tests/test_lane.py`` and ``tests/test_spice.py``: energy and references at 0.665 V. The tt run gives
+       0.269 pJ/bit, where the clock's peak on the same waveform gave 0.273 pJ/bit.
