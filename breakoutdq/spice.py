@@ -76,14 +76,24 @@ def cell_files(names=None):
     return [CELLS / f"{name}.sp" for name in names]
 
 
-def defined(text):
-    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+def defined(path, seen=None):
+    """Names of the subcircuits that a netlist defines, through its .include lines."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen or not path.is_file():
+        return set()
+    seen.add(path)
+    text = path.read_text(errors="replace")
+    names = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    for included in re.findall(r"(?im)^\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", text):
+        names |= defined(path.parent / included, seen)
+    return names
 
 
-def parent_files(netlist_text):
+def parent_files(netlist):
     """The parents whose cells the netlist holds and which it does not define itself."""
-    found = defined(netlist_text)
-    return [CELLS / f"{parent}.sp" for parent, children in PARENTS.items()
+    found = defined(netlist)
+    return [(CELLS / f"{parent}.sp").resolve() for parent, children in PARENTS.items()
             if parent not in found and all(child in found for child in children)]
 
 
@@ -108,11 +118,21 @@ class Session:
             init.mkdir(exist_ok=True)
             (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {KIT}/models/osdi/bsimcmg.osdi\n")
             self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-        self.parents = parent_files(self.netlist.read_text()) if files is None else []
+        self.parents = parent_files(self.netlist) if files is None else []
         # Our header follows signoff's, so wire=2 runs and hand runs take the corner's parameters.
         self.params = f".param vdd={self.corner.vdd} rscale={self.corner.rscale} cscale={self.corner.cscale} wire={self.corner.wire}\n"
 
+    def _repeats_parent(self, line):
+        match = re.match(r"(?i)^\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", line)
+        if not match:
+            return False
+        path = Path(match[1])
+        return any((base / path).resolve() in self.parents for base in (self.folder, ROOT))
+
     def deck(self, title, body):
+        # ngspice ignores a second copy of a parent but fails on the .param inside it, so a body's own include
+        # of a parent is dropped.
+        body = "\n".join(line for line in body.split("\n") if not self._repeats_parent(line))
         parents = "".join(f".include {path}\n" for path in self.parents)
         return f"* {title}\n{self.header_text}{self.params}.include {self.netlist}\n{parents}{body}\n.end\n"
 

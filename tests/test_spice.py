@@ -24,7 +24,7 @@ def by_hand(monkeypatch):
 
 def test_hand_netlist_holds_leaves_and_the_deck_includes_the_driver(tmp_path, by_hand):
     session = spice.Session(tmp_path, spice.corners()["tt"])
-    names = spice.defined(session.netlist.read_text())
+    names = spice.defined(session.netlist)
     assert "tx_leg" in names and "tx_driver" not in names
     assert driver_includes(session) == 1
 
@@ -43,6 +43,22 @@ def test_signoff_netlist_gets_the_driver(tmp_path, monkeypatch):
     session = spice.Session(tmp_path / "run")
     assert session.given
     assert driver_includes(session) == 1
+
+
+def test_signoff_netlist_of_includes_gets_the_driver(tmp_path, monkeypatch):
+    leaves = tmp_path / "leaves.spice"
+    leaves.write_text("".join(f".include {path}\n" for path in spice.cell_files()))
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header(spice.corners()["tt"]))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(leaves))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    assert driver_includes(spice.Session(tmp_path / "run")) == 1
+    leaves.write_text(leaves.read_text() + f".include {ROOT / 'cells' / 'tx_driver.sp'}\n")
+    assert driver_includes(spice.Session(tmp_path / "again")) == 0
 
 
 @pytest.mark.parametrize("cells", [["tx_leg", "tx_driver"], ["tx_driver", "tx_leg", "slicer"]])
@@ -106,3 +122,19 @@ def test_clock_arrival_uses_the_corner_supply(tmp_path):
     # ck_s crosses 0.3325 V 8.31 ps into its 20 ps edge, where the clock's own half swing would give 10 ps
     assert np.mod(arrival.rise, 2 * lane.UI) == pytest.approx(0.3325 / 0.8 * 20e-12, abs=0.1e-12)
     assert np.mod(arrival.fall - lane.UI, 2 * lane.UI) == pytest.approx(0.3325 / 0.8 * 20e-12, abs=0.1e-12)
+
+
+def test_driver_included_twice_still_runs(tmp_path, by_hand):
+    """ngspice ignores a second tx_driver but fails on the .param inside it, so the session drops the body's
+    includes of the driver. Level 3 with the tt codes drives 350 mV into 50 ohm."""
+    session = spice.Session(tmp_path, spice.corners()["tt"])
+    pu = " ".join(str(bit) for code in (0, 14, 27, 40) for bit in lane.bits(code)).replace("1", "vdd")
+    pd = " ".join(str(bit) for code in (41, 29, 14, 0) for bit in lane.bits(code)).replace("1", "vdd")
+    body = "\n".join([DRIVER, ".include cells/tx_driver.sp",
+                      "vdd vdd 0 {vdd}", "vm msb 0 {vdd}", "vl lsb 0 {vdd}",
+                      f"xdrv msb lsb {pu} {pd} pad vdd 0 tx_driver", "rload pad 0 50",
+                      ".control", "op", "print v(pad)", ".endc"])
+    assert ".include" not in session.deck("twice", body).split(DRIVER, 1)[1]
+    text = session.run("twice", body)
+    assert "redefinition" not in text
+    assert float(re.search(r"v\(pad\) = (\S+)", text)[1]) == pytest.approx(0.35, abs=0.01)
