@@ -147,10 +147,10 @@ synthetic waveform or decision stream with a known answer.
      - Test or run
    * - L2
      - The lane and the transmitter pre-run placed the symbol boundaries at the mean best phase less half a UI.
-       A best phase is the first sample of a flat maximum, so the boundaries fell about 21 to 26 ps early, inside
-       the eye, and the samples of its first part were counted against the next symbol. On a PRBS7 PAM-4
-       waveform with 30 ps raised-cosine edges the worst width came out 28 % low when clean, 24 % low with ISI
-       and 17 % low with 5 ps of sinusoidal jitter.
+       A best phase is the first sample of a flat maximum, so on a PRBS7 PAM-4 waveform with 30 ps
+       raised-cosine edges the boundaries fell 21 to 26 ps early, inside the eye, and the samples of its first
+       part were counted against the next symbol. The worst width came out 28 % low when clean, 24 % low with
+       ISI and 17 % low with 5 ps of sinusoidal jitter.
      - serious
      - ``measure.boundary`` folds each threshold's crossings onto one UI, takes the arc where each eye is
        closed, and puts the boundary in the middle of the arc that all three share. ``measure.align`` uses it
@@ -160,7 +160,7 @@ synthetic waveform or decision stream with a known answer.
        boundary independent of where the search starts. ``pin.py lane --corner tt`` on the schematic (commit
        040f89e, 1037 CPU s for the lane deck and 1567 CPU s for the bench, one thread): 0 errors in 254 bits,
        eye height 55.1 mV, eye width 0.46 UI. On that run's own waveform the old placement gives the same
-       width, because its boundary, 12 ps early, still fell where all three eyes are closed. The transmitter
+       width, because its boundary, 12 ps late, still fell where all three eyes are closed. The transmitter
        pre-run's boundary had been 30 ps late against the 0-to-3 crossings at the TX pad, and it now lands
        within 2.2 ps of them, so the neighbours and the forwarded clock now switch on the victim's edges.
    * - L3
