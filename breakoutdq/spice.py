@@ -66,7 +66,7 @@ def header(corner):
 
 # Levels above the leaf cells, with the cells they call. Sign-off lists leaf cells only, so every deck on the
 # transistor cells includes these itself.
-PARENTS = {"tx_driver": ("tx_leg",)}
+PARENTS = {"tx_driver": ("tx_leg", "tx_leg_down")}
 
 
 def cell_files(names=None):
