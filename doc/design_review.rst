@@ -163,6 +163,8 @@ synthetic waveform or decision stream with a known answer.
        width, because its boundary, 12 ps late, still fell where all three eyes are closed. The transmitter
        pre-run's boundary had been 30 ps late against the 0-to-3 crossings at the TX pad, and it now lands
        within 2.2 ps of them, so the neighbours and the forwarded clock now switch on the victim's edges.
+       The same code by hand at ss gave 0 errors, 50.1 mV and 0.40 UI (961 and 1448 CPU s), and at ff 0 errors,
+       54.9 mV and 0.49 UI (1038 and 1564 CPU s).
    * - L3
      - Each interleave was aligned on its own latency and parity. Both interleaves on the even symbols,
        swapped interleaves, or one interleave one word late all reported 0 errors in 254 bits, and a negative
@@ -184,4 +186,4 @@ synthetic waveform or decision stream with a known answer.
        less. The lane and the clock arrival take the corner's vdd.
      - ``tests/test_measure.py``: the known answer, and 2x, 0.5x, 0 and a negative value rejected.
        ``tests/test_lane.py`` and ``tests/test_spice.py``: energy and references at 0.665 V. The tt run gives
-       0.269 pJ/bit, where the clock's peak on the same waveform gave 0.273 pJ/bit.
+       0.269 pJ/bit, where the clock's peak on the same waveform gave 0.273 pJ/bit (ss 0.235, ff 0.311).
