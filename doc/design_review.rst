@@ -164,7 +164,8 @@ synthetic waveform or decision stream with a known answer.
        pre-run's boundary had been 30 ps late against the 0-to-3 crossings at the TX pad, and it now lands
        within 2.2 ps of them, so the neighbours and the forwarded clock now switch on the victim's edges.
        The same code by hand at ss gave 0 errors, 50.1 mV and 0.40 UI (961 and 1448 CPU s), and at ff 0 errors,
-       54.9 mV and 0.49 UI (1038 and 1564 CPU s).
+       54.9 mV and 0.49 UI (1038 and 1564 CPU s). ``signoff sim`` of the lane bench at tt (commit ac1e694)
+       repeated the tt figures exactly.
    * - L3
      - Each interleave was aligned on its own latency and parity. Both interleaves on the even symbols,
        swapped interleaves, or one interleave one word late all reported 0 errors in 254 bits, and a negative
