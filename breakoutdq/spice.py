@@ -64,11 +64,37 @@ def header(corner):
     ]) + "\n"
 
 
+# Levels above the leaf cells, with the cells they call. Sign-off lists leaf cells only, so every deck on the
+# transistor cells includes these itself.
+PARENTS = {"tx_driver": ("tx_leg", "tx_leg_down")}
+
+
 def cell_files(names=None):
-    files = sorted(CELLS.glob("*.sp"))
-    if names is not None:
-        files = [CELLS / f"{name}.sp" for name in names]
-    return files
+    """The leaf cells' netlists, every leaf by default."""
+    if names is None:
+        return sorted(path for path in CELLS.glob("*.sp") if path.stem not in PARENTS)
+    return [CELLS / f"{name}.sp" for name in names]
+
+
+def defined(path, seen=None):
+    """Names of the subcircuits that a netlist defines, through its .include lines."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen or not path.is_file():
+        return set()
+    seen.add(path)
+    text = path.read_text(errors="replace")
+    names = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    for included in re.findall(r"(?im)^\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", text):
+        names |= defined(path.parent / included, seen)
+    return names
+
+
+def parent_files(netlist):
+    """The parents whose cells the netlist holds and which it does not define itself."""
+    found = defined(netlist)
+    return [(CELLS / f"{parent}.sp").resolve() for parent, children in PARENTS.items()
+            if parent not in found and all(child in found for child in children)]
 
 
 class Session:
@@ -92,11 +118,23 @@ class Session:
             init.mkdir(exist_ok=True)
             (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {KIT}/models/osdi/bsimcmg.osdi\n")
             self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+        self.parents = parent_files(self.netlist) if files is None else []
         # Our header follows signoff's, so wire=2 runs and hand runs take the corner's parameters.
         self.params = f".param vdd={self.corner.vdd} rscale={self.corner.rscale} cscale={self.corner.cscale} wire={self.corner.wire}\n"
 
+    def _repeats_parent(self, line):
+        match = re.match(r"(?i)^\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", line)
+        if not match:
+            return False
+        path = Path(match[1])
+        return any((base / path).resolve() in self.parents for base in (self.folder, ROOT))
+
     def deck(self, title, body):
-        return f"* {title}\n{self.header_text}{self.params}.include {self.netlist}\n{body}\n.end\n"
+        # ngspice ignores a second copy of a parent but fails on the .param inside it, so a body's own include
+        # of a parent is dropped.
+        body = "\n".join(line for line in body.split("\n") if not self._repeats_parent(line))
+        parents = "".join(f".include {path}\n" for path in self.parents)
+        return f"* {title}\n{self.header_text}{self.params}.include {self.netlist}\n{parents}{body}\n.end\n"
 
     def run(self, name, body, minutes=30):
         """Run a deck body in its own file and return the log. Any ngspice error raises SimulationError."""

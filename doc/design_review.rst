@@ -129,3 +129,62 @@ Second reading of the plan
      - serious
      - The comparator is trimmed at each reference tap and keeps three trims, chosen by ref_sel.
      - To be built with the zq block and the mismatch bench (the comparator at all three taps).
+
+Reading of the first lane
+-------------------------
+
+The first transistor lane was read with its benches and measurements. Each fault below was shown on a
+synthetic waveform or decision stream with a known answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L2
+     - The lane and the transmitter pre-run placed the symbol boundaries at the mean best phase less half a UI.
+       A best phase is the first sample of a flat maximum, so on a PRBS7 PAM-4 waveform with 30 ps
+       raised-cosine edges the boundaries fell 21 to 26 ps early, inside the eye, and the samples of its first
+       part were counted against the next symbol. The worst width came out 28 % low when clean, 24 % low with
+       ISI and 17 % low with 5 ps of sinusoidal jitter.
+     - serious
+     - ``measure.boundary`` folds each threshold's crossings onto one UI, takes the arc where each eye is
+       closed, and puts the boundary in the middle of the arc that all three share. ``measure.align`` uses it
+       after the coarse latency search, in ``lane.slicer_eye`` and in ``blocks.tx_prerun``.
+     - ``tests/test_lane.py``: widths through ``lane.slicer_eye`` within 2 % of the crossing spread computed
+       from the edge formula (clean, ISI, sinusoidal jitter, both), the clean widths by hand, and the
+       boundary independent of where the search starts. ``pin.py lane --corner tt`` on the schematic (commit
+       040f89e, 1037 CPU s for the lane deck and 1567 CPU s for the bench, one thread): 0 errors in 254 bits,
+       eye height 55.1 mV, eye width 0.46 UI. On that run's own waveform the old placement gives the same
+       width, because its boundary, 12 ps late, still fell where all three eyes are closed. The transmitter
+       pre-run's boundary had been 30 ps late against the 0-to-3 crossings at the TX pad, and it now lands
+       within 2.2 ps of them, so the neighbours and the forwarded clock now switch on the victim's edges.
+       The same code by hand at ss gave 0 errors, 50.1 mV and 0.40 UI (961 and 1448 CPU s), and at ff 0 errors,
+       54.9 mV and 0.49 UI (1038 and 1564 CPU s). ``signoff sim`` of the lane bench at tt (commit ac1e694)
+       repeated the tt figures exactly.
+   * - L3
+     - Each interleave was aligned on its own latency and parity. Both interleaves on the even symbols,
+       swapped interleaves, or one interleave one word late all reported 0 errors in 254 bits, and a negative
+       latency was accepted when the stream was short enough.
+     - serious
+     - Each decision is timed by the slicer clock edge that its word read implies, both interleaves are merged
+       in time order, and one latency from 0 aligns the merged stream. The compared decisions must alternate
+       between the interleaves a UI apart, or the compare fails.
+     - ``tests/test_lane.py``: a clean lane gives 0 errors in 254 bits at every divider phase, one flipped
+       level gives exactly 2, and each misalignment above (and interleave 0 late, and a lead that needs a
+       negative latency) reports errors or fails. The same tt run compares 254 bits at one latency of 14
+       decisions, from symbol 59.
+   * - L8
+     - ``test_energy_per_bit`` compared joules with an absolute tolerance of 1e-12, so twice the answer, zero
+       or a negative value passed. The lane took its supply voltage from the peak of a clock, and the clock
+       arrival run used 0.7 V for its references at every corner.
+     - minor
+     - The test compares in pJ against 0.1 pJ/bit, and ``energy_per_bit`` refuses an average power of zero or
+       less. The lane and the clock arrival take the corner's vdd.
+     - ``tests/test_measure.py``: the known answer, and 2x, 0.5x, 0 and a negative value rejected.
+       ``tests/test_lane.py`` and ``tests/test_spice.py``: energy and references at 0.665 V. The tt run gives
+       0.269 pJ/bit, where the clock's peak on the same waveform gave 0.273 pJ/bit (ss 0.235, ff 0.311).
