@@ -3,19 +3,26 @@
 
 import argparse
 import dataclasses
+import importlib.util
 import json
 import os
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from breakoutdq import blocks, lane, measure, spice, zq  # noqa: E402
+from breakoutdq import blocks, fit, lane, measure, spice, zq  # noqa: E402
 
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural"
 WORDS = 25  # 200 symbols: 40 of settling, 127 compared, and the pipeline of both pins
 TX_LATENCY = 4  # UI from the capture edge of tx_retime to the NAND window of the word's first symbol
+TRAIN = Path(__file__).resolve().parent / "train.py"
+SETTLE, COMPARED = 40, 127
+NOISE_RMS, JITTER_RMS, BER = 1.5e-3, 1e-12, 1e-12
 
 
 def figure(name, value):
@@ -37,16 +44,34 @@ def session_for(corner, name, files=None):
     return spice.Session(folder, corner, files=files)
 
 
+def model_library():
+    """The lane model's ctypes wrapper, or None while it is not on this branch."""
+    if importlib.util.find_spec("breakoutdq.model") is None:
+        return None
+    from breakoutdq import model
+    return model
+
+
+def train(session, params_path):
+    """The logic's training on the model (RTL in Icarus): every code it found, or None while the logic is not
+    on this branch."""
+    if not TRAIN.exists():
+        return None
+    out = session.folder / "trained.json"
+    out.unlink(missing_ok=True)
+    done = subprocess.run([sys.executable, str(TRAIN), "--params", str(params_path), "--out", str(out)],
+                          capture_output=True, text=True, timeout=30 * 60)
+    (session.folder / "train.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not out.exists():
+        raise RuntimeError(f"training on the model failed (exit code {done.returncode}); see {session.folder / 'train.log'}")
+    return json.loads(out.read_text())
+
+
 def run_blocks(session):
     vdd = session.corner.vdd
     legs = zq.leg_currents(session, vdd)
     calibration = zq.calibrate(legs, vdd)
-    note(f"driver codes: pull-up {calibration.pu}, pull-down {calibration.pd} by level 0..3")
-    levels, rout = zq.level_figures(session, calibration)
-    note("pad levels into 50 ohm: " + ", ".join(f"{level * 1e3:.2f} mV" for level in levels))
-    figure("rlm", measure.rlm(levels))
-    for level, value in enumerate(rout):
-        figure(f"rout_level{level}_ohm", value)
+    note(f"ZQ sequence on the driver copy: pull-up {calibration.pu}, pull-down {calibration.pd} by level 0..3")
 
     sweep = blocks.strobe_sweep(session)
     steps = measure.delay_steps(sweep.delays)
@@ -54,35 +79,87 @@ def run_blocks(session):
     figure("delay_range_ps", steps.range * 1e12)
     figure("delay_monotonic", int(steps.monotonic))
     figure("divider_slips", sweep.slips)
-    return calibration, sweep
-
-
-def run_lane(session, calibration, sweep, words=WORDS):
-    vdd = session.corner.vdd
-    timing = lane.Timing(tx_latency=TX_LATENCY)
-    codes = lane.Codes(pu=calibration.pu, pd=calibration.pd)
 
     refs = blocks.ref_table(session)
+    before = children_cpu()
+    params = fit.parameters(session, legs, calibration, sweep, refs)
+    path = fit.write(params, session.folder / "params.json")
+    note(f"model parameters {path}: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items())
+         + f" CPU s, {children_cpu() - before:.0f} in all")
+
+    trained = train(session, path)
+    if trained is None:
+        note("the logic is not on this branch: the driver codes below are those of the ZQ sequence on the driver copy")
+        codes = lane.Codes(pu=calibration.pu, pd=calibration.pd)
+    else:
+        codes = lane.Codes(pu=trained["pu"], pd=trained["pd"], refs=trained["refs"], trims=trained["trims"],
+                           strobe=trained["strobe"])
+        note(f"codes found by the logic on the model: {dataclasses.asdict(codes)}")
+
+    levels, rout = zq.level_figures(session, codes)
+    note("pad levels into 50 ohm: " + ", ".join(f"{level * 1e3:.2f} mV" for level in levels))
+    figure("rlm", measure.rlm(levels))
+    for level, value in enumerate(rout):
+        figure(f"rout_level{level}_ohm", value)
+
+    model = model_library()
+    if model is None:
+        note("the lane model is not on this branch: no model figures")
+    else:
+        with model.Model(path) as lane_model:
+            lane_model.set_tx_codes(codes.pu, codes.pd)
+            symbols = lane.sent_symbols(127)
+            sent = [int(symbols[n % len(symbols)]) for n in range(SETTLE + COMPARED)]
+            heights, _ = lane_model.eye(sent)
+            figure("model_eye_height_mv", min(heights) * 1e3)
+            margin, _ = lane_model.margin(BER, NOISE_RMS, JITTER_RMS)
+            note(f"statistical margin at {BER:g}: {NOISE_RMS * 1e3:g} mV rms noise and {JITTER_RMS * 1e12:g} ps rms jitter assumed")
+            figure("margin_1e12_ui", margin)
+    return codes, trained is not None, sweep, refs, params
+
+
+def decision_errors(data, result, symbols, params, thresholds):
+    """The trained decision instant of each interleave (its slicer clock's rising edges plus the fitted
+    clock-to-sample delay) against the middle of the transistor eye at each threshold, worst over the
+    compared symbols' clock edges."""
+    vdd = float(np.max(data["v(ck_s)"]))
+    sent = np.array([symbols[n % len(symbols)] for n in range(8 * WORDS)])
+    window = (result.origin + SETTLE * lane.UI, result.origin + (SETTLE + COMPARED) * lane.UI)
+    centres = fit.eye_centres(data["x"], data["v(rxpad)"], lane.UI, sent, result.origin, window, thresholds)
+    errors = {}
+    for interleave, clock in enumerate(("v(ck_s)", "v(ckb_s)")):
+        edges = measure.crossings(data["x"], data[clock], vdd / 2, "rise")
+        edges = edges[(edges > window[0]) & (edges < window[1])]
+        instants = edges + params["slicer"]["clk_to_sample_s"]
+        for k, centre in enumerate(centres):
+            found = [fit.phase_error(instant, result.origin, centre) for instant in instants]
+            errors[(interleave, k)] = float(np.mean(found))
+    return errors
+
+
+def run_lane(session, codes, trained, sweep, refs, params, words=WORDS):
+    timing = lane.Timing(tx_latency=TX_LATENCY)
+
+    # The TX run gives the symbol boundary at the TX pad, which times the neighbours and the forwarded clock.
     received = blocks.tx_prerun(session, codes, timing)
     timing = dataclasses.replace(timing, tx_delay=received.tx_delay)
-    codes.refs = [blocks.nearest_code(refs[k], received.thresholds[k]) for k in range(3)]
+    if not trained:
+        codes.refs = [blocks.nearest_code(refs[k], received.thresholds[k]) for k in range(3)]
+        thresholds = [float(refs[k][codes.refs[k]]) for k in range(3)]
+        codes.trims = blocks.trims(session, thresholds)
+        arrival = blocks.clock_arrival(session, timing, codes)
+        codes.strobe, error = blocks.strobe_code(sweep.delays, arrival, received.centre)
+        note(f"stand-in training on transistor blocks: refs {codes.refs}, trims {codes.trims}, strobe code "
+             f"{codes.strobe} ({error * 1e12:.1f} ps from the eye centre)")
     thresholds = [float(refs[k][codes.refs[k]]) for k in range(3)]
-    note("received eye before training: " + ", ".join(f"{height * 1e3:.1f} mV" for height in received.eye.heights)
-         + f"; thresholds {', '.join(f'{volts * 1e3:.1f}' for volts in received.thresholds)} mV, codes {codes.refs}")
 
-    codes.trims = blocks.trims(session, thresholds)
-    trims = codes.trims
-    arrival = blocks.clock_arrival(session, timing, codes)
-    codes.strobe, error = blocks.strobe_code(sweep.delays, arrival, received.centre)
-    note(f"trims {trims}, strobe code {codes.strobe} ({error * 1e12:.1f} ps from the eye centre)")
-
-    body, vectors, symbols, _ = lane.lane_deck(codes, timing, words, thresholds=thresholds)
+    body, vectors, symbols, _ = lane.lane_deck(codes, timing, words, thresholds=thresholds, debug=True)
     before = children_cpu()
     session.run("lane", body, minutes=50)
     lane_cpu = children_cpu() - before
     data = spice.read_wrdata(session.folder / "lane.txt", vectors)
     result = lane.analyse(data, symbols, timing, words, thresholds)
-    summary = {"vectors": vectors, "origin": result.origin, "settle": 40, "compared": 127, "thresholds": thresholds,
+    summary = {"vectors": vectors, "origin": result.origin, "settle": SETTLE, "compared": COMPARED, "thresholds": thresholds,
                "codes": dataclasses.asdict(codes), "eye_heights": result.eye.heights, "eye_widths": result.eye.widths}
     (session.folder / "lane.json").write_text(json.dumps(summary, indent=1))
     figure("prbs_errors", result.errors)
@@ -91,6 +168,29 @@ def run_lane(session, calibration, sweep, words=WORDS):
     figure("eye_width_ui", result.eye_width)
     figure("energy_pj_per_bit", result.energy_per_bit * 1e12)
     figure("lane_cpu_s", lane_cpu)
+
+    errors = decision_errors(data, result, symbols, params, thresholds)
+    note("decision instant from the transistor eye's centre (ps), interleave 0 then 1, thresholds 0..2: "
+         + ", ".join(f"{value * 1e12:+.1f}" for value in errors.values()))
+    figure("decision_error_ps", max(abs(value) for value in errors.values()) * 1e12)
+
+    model = model_library()
+    if model is None:
+        note("the lane model is not on this branch: no comparison with the model")
+        return result
+    with model.Model(session.folder / "params.json") as lane_model:
+        lane_model.set_tx_codes(codes.pu, codes.pd)
+        count = 8 * words
+        sent = [int(symbols[n % len(symbols)]) for n in range(count)]
+        wave = lane_model.waveform(sent)
+        t = timing.pad(0) + np.arange(len(wave)) * fit.DT
+        origin = measure.find_origin(t, wave, lane.UI, np.array(sent), (timing.pad(SETTLE + 8), timing.pad(SETTLE + COMPARED - 8)),
+                                     timing.pad(0) - lane.UI / 2, range(0, 24))
+        start = origin.origin + float(np.mean(origin.eye.best_phases)) - lane.UI / 2
+        eye = measure.eye(t, wave, lane.UI, np.array(sent), start,
+                          (start + SETTLE * lane.UI, start + (SETTLE + COMPARED) * lane.UI), thresholds=thresholds)
+    figure("model_eye_error_pct", 100 * (eye.worst_height - result.eye_height) / result.eye_height)
+    figure("model_width_error_ui", eye.worst_width - result.eye_width)
     return result
 
 
@@ -125,9 +225,9 @@ def main():
         return 0
 
     session = session_for(corner, args.bench)
-    calibration, sweep = run_blocks(session)
+    codes, trained, sweep, refs, params = run_blocks(session)
     if args.bench == "lane":
-        run_lane(session, calibration, sweep)
+        run_lane(session, codes, trained, sweep, refs, params)
     figure(f"{args.bench}_bench_cpu_s", children_cpu())
     return 0
 

@@ -1,0 +1,630 @@
+"""Parameters of the lane model, fitted from transistor block runs at one corner."""
+
+import dataclasses
+import json
+import math
+import resource
+
+import numpy as np
+
+from . import blocks, lane, measure, zq
+from .lane import EDGE, TRANSIENT, UI, Deck, bits, pwl, trim_bits, wire
+from .spice import CHANNEL, read_wrdata
+
+DT = 1e-12
+WALK = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]  # every one of the twelve level changes once
+HOLD = 42  # UI each level of the walk is held
+RESPONSE = 40  # UI kept of each response
+CODE_CELL = "INVx3_ASAP7_75t_R"
+CLOCK_CELL = "INVx4_ASAP7_75t_R"
+SLICER_LOAD = 1.5e-15  # input of one slicer at the pad, from the slicer timing bench
+LADDER_STEPS = ((4, 12), (28, 36), (44, 52))  # one coarse segment up, at the middle of a sub-string
+# Where the driver run needs short time steps, from each input edge: the driver switching, and the edge at the
+# RX pad with its ringing (times at tt with room for the other corners).
+FINE_WINDOWS = ((-10e-12, 150e-12), (500e-12, 820e-12))
+FINE_STEP = 8e-12
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+class Costs:
+    """CPU seconds of each block run, by name."""
+
+    def __init__(self):
+        self.seconds = {}
+
+    def run(self, session, name, body, minutes=30):
+        before = children_cpu()
+        text = session.run(name, body, minutes=minutes)
+        self.seconds[name] = self.seconds.get(name, 0.0) + children_cpu() - before
+        return text
+
+
+# Waveform figures
+
+def transitions(walk):
+    """The (from, to) level pairs of a walk, in order. Every pair of different levels must appear."""
+    pairs = list(zip(walk[:-1], walk[1:]))
+    missing = [(a, b) for a in range(4) for b in range(4) if a != b and (a, b) not in pairs]
+    if missing or any(a == b for a, b in pairs):
+        raise ValueError(f"the walk {walk} misses {missing} or repeats a level")
+    return pairs
+
+
+def settled_levels(t, v, edges, walk, tail):
+    """Mean of v over the last tail seconds before each change, and before the end for the last level,
+    averaged by level."""
+    t, v = measure._waveform(t, v)
+    ends = list(edges) + [t[-1]]
+    found = [[] for _ in range(4)]
+    for level, end in zip(walk, ends):
+        inside = (t >= end - tail) & (t < end)
+        if inside.sum() < 2:
+            raise ValueError(f"no samples in the last {tail:g} s before {end:g} s")
+        found[level].append(float(np.mean(v[inside])))
+    if any(not values for values in found):
+        raise ValueError("a level never appears in the walk")
+    return [float(np.mean(values)) for values in found]
+
+
+def resample(t, v, start, count, dt=DT):
+    t, v = measure._waveform(t, v)
+    stop = start + (count - 1) * dt
+    if start < t[0] or stop > t[-1] + dt / 2:
+        raise ValueError(f"({start:g}, {stop:g}) lies outside the data ({t[0]:g}, {t[-1]:g})")
+    return np.interp(start + np.arange(count) * dt, t, v)
+
+
+def boundary_delay(t, v, edges, walk, levels):
+    """Mean time from each input edge to the crossing of the middle of its two levels: the symbol boundary."""
+    delays = []
+    for edge, (a, b) in zip(edges, transitions(walk)):
+        middle = (levels[a] + levels[b]) / 2
+        found = measure.crossings(t, v, middle, "rise" if b > a else "fall")
+        found = found[found > edge]
+        if not found.size:
+            raise ValueError(f"the {a} to {b} step never crosses {middle * 1e3:.1f} mV")
+        delays.append(float(found[0] - edge))
+    return float(np.mean(delays))
+
+
+def step_responses(t, v, starts, walk, length):
+    """step[a][b]: v from each change of level, sampled every DT for length seconds; empty where a == b."""
+    count = int(round(length / DT))
+    steps = [[[] for _ in range(4)] for _ in range(4)]
+    for start, (a, b) in zip(starts, transitions(walk)):
+        steps[a][b] = resample(t, v, start, count).tolist()
+    return steps
+
+
+def split(values, decisions, rising=True):
+    """The value that best separates decisions 0 below from 1 above (or 1 below and 0 above when not rising):
+    the middle of the gap with fewest decisions on the wrong side."""
+    values = np.asarray(values, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if values.size != decisions.size or values.size < 2:
+        raise ValueError("split: need two or more values, one decision each")
+    if not rising:
+        decisions = 1 - decisions
+    order = np.argsort(values)
+    values, decisions = values[order], decisions[order]
+    if decisions.min() == decisions.max():
+        raise ValueError(f"split: every decision is {decisions[0]}, so the threshold lies outside "
+                         f"{values[0]:g} to {values[-1]:g}")
+    # wrong[i]: ones below the cut plus zeros above it, for a cut between values[i - 1] and values[i]
+    ones_below = np.concatenate(([0], np.cumsum(decisions)))
+    zeros_above = np.concatenate((np.cumsum((1 - decisions)[::-1])[::-1], [0]))
+    wrong = ones_below + zeros_above
+    cuts = np.flatnonzero(wrong[1:-1] == wrong[1:-1].min()) + 1
+    cut = cuts[len(cuts) // 2]
+    return float((values[cut - 1] + values[cut]) / 2)
+
+
+def time_constant(t, v, start, final, low=0.1, high=0.6):
+    """Exponential time constant of v settling to final after start, from a straight line through
+    log |v - final| where the remaining step lies between low and high of the initial one."""
+    t, v = measure._waveform(t, v)
+    initial = float(np.interp(start, t, v)) - final
+    if initial == 0:
+        raise ValueError("time_constant: the waveform starts at its final value")
+    share = (v - final) / initial
+    after = t > start
+    inside = after & (share > low) & (share < high)
+    if inside.sum() < 4:
+        raise ValueError(f"time_constant: only {int(inside.sum())} samples settle between {high} and {low} of the step")
+    slope = np.polyfit(t[inside], np.log(share[inside]), 1)[0]
+    if slope >= 0:
+        raise ValueError("time_constant: the waveform does not settle")
+    return float(-1 / slope)
+
+
+def decay_time(volts, current, capacitance, start):
+    """Time for a floating node of the capacitance, charged by current(volts) (into the node positive), to
+    cover 1 - 1/e of the way from start to where the current stops it."""
+    volts = np.asarray(volts, dtype=float)
+    current = np.asarray(current, dtype=float)
+    direction = np.sign(np.interp(start, volts, current))
+    if direction == 0:
+        raise ValueError("decay_time: the node does not move from its start")
+    grid = np.sort(volts[volts >= start]) if direction > 0 else np.sort(volts[volts <= start])[::-1]
+    stopped = np.flatnonzero(np.sign(np.interp(grid, volts, current)) != direction)
+    rest = float(grid[stopped[0]]) if stopped.size else float(grid[-1])
+    path = np.linspace(start, start + (rest - start) * (1 - 1 / math.e), 400)
+    speed = np.abs(np.interp(path, volts, current)) / capacitance
+    return float(abs(np.trapezoid(1 / speed, path)))
+
+
+def reduce_arrival(edge, boundary, rx_delay, clk_to_sample, period=2 * UI):
+    """The clock edge from the TX-pad boundary of the symbol it samples: the value of edge - boundary, modulo
+    one clock period, at which the sample falls from one UI before to one UI after the start of that
+    symbol at the RX pad."""
+    raw = edge - boundary
+    low = rx_delay - clk_to_sample - UI
+    return float(raw - period * math.floor((raw - low) / period))
+
+
+# Block runs
+
+def code_cells(deck, prefix, ports, supply):
+    """Each static code bit from its own kit inverter, whose input is tied to the opposite rail."""
+    for name, bit in ports:
+        deck.add(f"xc_{prefix}{name} 0 {supply} {'0' if bit else supply} {prefix}{name} {CODE_CELL}", wire(f"{prefix}{name}"))
+
+
+def driver_code_cells(deck, pu, pd, supply):
+    """The driver's 48 code bits from kit inverters. A code line carries the current that switches its leg's
+    predriver, so each leg and value has its own cell. The four levels' bits of one leg can share it, since
+    only the selected level's bit is connected at a time. Returns the nets in the driver's port order."""
+    nets, cells = [], set()
+    for side, codes in (("pu", pu), ("pd", pd)):
+        for level in range(4):
+            for bit in range(6):
+                value = (codes[level] >> bit) & 1
+                cells.add((f"c_{side}{bit}_{value}", value))
+                nets.append(f"c_{side}{bit}_{value}")
+    code_cells(deck, "", sorted(cells), supply)
+    return nets
+
+
+def quiet_board(deck):
+    """The board with the neighbours and the clock pair held at 0 V through 50 ohm, every far end terminated."""
+    for name in ("a", "b", "fckp", "fckn"):
+        deck.add(f"r{name}_src {name}_in 0 50", f"xtxpad_{name} {name}_in 0 pad_esd")
+    deck.add("xrxpad_a a_out 0 pad_esd", "rterm_a a_out 0 {50*rscale}", "xrxpad_b b_out 0 pad_esd", "rterm_b b_out 0 {50*rscale}")
+    blocks.terminate_clock_pair(deck)
+
+
+def receiver(deck):
+    deck.add("xrxpad rxpad 0 pad_esd", "xterm rxpad 0 rx_term", f"cslicers rxpad 0 {6 * SLICER_LOAD:.4g}")
+
+
+@dataclasses.dataclass
+class DriverFit:
+    levels: list
+    steps: list
+    tx_delay: float  # bench input edge to the TX-pad symbol boundary
+    rx_delay: float  # TX-pad boundary to the crossing at the RX pad
+    tx_levels: list
+
+
+def driver(session, costs, pu, pd, walk=WALK, hold=HOLD, length=RESPONSE):
+    """The transmitting pin, board and receiving pad on a walk through every level change."""
+    pairs = transitions(walk)
+    start = 4 * UI
+    edges = [start + (n + 1) * hold * UI for n in range(len(pairs))]
+    stop = start + len(walk) * hold * UI
+    deck = Deck()
+    deck.add(f".include {CHANNEL}", "vdd_tx vdd_tx 0 {vdd}")
+
+    # MSB and LSB through 50 ohm and a kit inverter each
+    for name, shift in (("msb", 1), ("lsb", 0)):
+        steps = [(0.0, float(1 - ((walk[0] >> shift) & 1)))]
+        steps += [(edge, float(1 - ((b >> shift) & 1))) for edge, (_, b) in zip(edges, pairs)]
+        deck.add(pwl(f"v{name}", f"s_{name}", steps), f"r{name} s_{name} i_{name} 50",
+                 f"x{name} 0 vdd_tx i_{name} {name} INVx3_ASAP7_75t_R", wire(f"i_{name}"), wire(name))
+
+    deck.add(f"xdrv msb lsb {' '.join(driver_code_cells(deck, pu, pd, 'vdd_tx'))} txpad vdd_tx 0 tx_driver", "xtxpad txpad 0 pad_esd")
+    quiet_board(deck)
+    deck.add("xboard a_in txpad b_in fckp_in fckn_in a_out rxpad b_out fckp_out fckn_out 0 board_channel")
+    receiver(deck)
+
+    # The solver takes steps of up to 20 ps while a level holds, which blurs the edges at the RX pad by up to
+    # 17 mV, so a source that drives nothing puts a breakpoint every 8 ps where the edges pass. After each
+    # breakpoint the solver restarts from a short step, so the edges get steps of 1 to 4 ps.
+    grid = sorted({round((edge + offset) * 1e15) for edge in edges for start, end in FINE_WINDOWS
+                   for offset in np.arange(start, end, FINE_STEP)})
+    deck.add("vgrid grid 0 pwl(" + " ".join(f"{time / 1e3:.3f}p 0" for time in grid if time > 0) + ")", "rgrid grid 0 1")
+    vectors = ["v(txpad)", "v(rxpad)"]
+    deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 1p {stop * 1e12:.3f}p 0 20p", "wrdata driver.txt " + " ".join(vectors), ".endc")
+    costs.run(session, "driver", deck.text())
+    data = read_wrdata(session.folder / "driver.txt", vectors)
+    t = data["x"]
+
+    tail = 4 * UI
+    tx_levels = settled_levels(t, data["v(txpad)"], edges, walk, tail)
+    levels = settled_levels(t, data["v(rxpad)"], edges, walk, tail)
+    tx_delay = boundary_delay(t, data["v(txpad)"], edges, walk, tx_levels)
+    boundaries = [edge + tx_delay for edge in edges]
+    rx_delay = boundary_delay(t, data["v(rxpad)"], boundaries, walk, levels)
+    if (hold - length) * UI < tx_delay:
+        raise ValueError(f"the hold of {hold} UI leaves no room for {length} UI after a {tx_delay * 1e12:.1f} ps delay")
+    steps = step_responses(t, data["v(rxpad)"], boundaries, walk, length * UI)
+
+    # every response must have settled on its new level
+    for a, b in pairs:
+        last = np.asarray(steps[a][b][-int(4 * UI / DT):])
+        if np.max(np.abs(last - levels[b])) > 0.05 * abs(levels[b] - levels[a]):
+            raise ValueError(f"the {a} to {b} response is still {np.max(np.abs(last - levels[b])) * 1e3:.1f} mV "
+                             f"from level {b} after {length} UI")
+    return DriverFit(levels, steps, tx_delay, rx_delay, tx_levels)
+
+
+def crosstalk(session, costs, length=RESPONSE):
+    """Both neighbours stepping from level 0 to 3 together, the victim terminated at both ends: half of it is
+    one neighbour's far-end crosstalk."""
+    start = 8 * UI
+    stop = start + length * UI
+    deck = Deck()
+    deck.add(f".include {CHANNEL}")
+    for name in ("a", "b"):
+        deck.add(pwl(f"v{name}", f"s_{name}", [(0.0, 0.0), (start, 1.0)]), f"r{name} s_{name} {name}_in 50",
+                 f"xtxpad_{name} {name}_in 0 pad_esd", f"xrxpad_{name} {name}_out 0 pad_esd", f"rterm_{name} {name}_out 0 {{50*rscale}}")
+    for name in ("fckp", "fckn"):
+        deck.add(f"r{name}_src {name}_in 0 50", f"xtxpad_{name} {name}_in 0 pad_esd")
+    blocks.terminate_clock_pair(deck)
+    deck.add("xtxpad txpad 0 pad_esd", "rtx txpad 0 50")
+    deck.add("xboard a_in txpad b_in fckp_in fckn_in a_out rxpad b_out fckp_out fckn_out 0 board_channel")
+    receiver(deck)
+    vectors = ["v(rxpad)"]
+    deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 1p {stop * 1e12:.3f}p 0 2p", "wrdata crosstalk.txt " + " ".join(vectors), ".endc")
+    costs.run(session, "crosstalk", deck.text())
+    data = read_wrdata(session.folder / "crosstalk.txt", vectors)
+    count = int(round((stop - start) / DT))
+    return (resample(data["x"], data["v(rxpad)"], start, count) / 2).tolist()
+
+
+def pad_capacitance(session, costs, frequency=1e9):
+    """Capacitance at the pad of a driver copy with every leg off, alone (replica B's node) and with pad_esd
+    (replica A's pad), from one AC point."""
+    deck = Deck()
+    deck.add("vdd vdd 0 {vdd}")
+    ties(deck)
+    codes = " ".join(["tie0"] * 48)
+    deck.add(f"xa tie0 tie0 {codes} pada vdd 0 tx_driver", "xpada pada 0 pad_esd", "va pada 0 dc {vdd/2} ac 1",
+             f"xb tie0 tie0 {codes} padb vdd 0 tx_driver", "vb padb 0 dc {vdd/2} ac 1")
+    deck.add(".control", f"ac lin 1 {frequency:g} {frequency:g}",
+             "let cap_pad = -imag(i(va))/(2*pi*frequency)", "let cap_node = -imag(i(vb))/(2*pi*frequency)",
+             "print cap_pad cap_node", ".endc")
+    found = measure_values(costs.run(session, "padcap", deck.text()), ("cap_pad", "cap_node"))
+    return found["cap_pad"], found["cap_node"]
+
+
+def measure_values(text, names):
+    from .spice import measures
+    found = measures(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"the run printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def ties(deck, supply="vdd"):
+    """tie0 and tie1 from kit inverters. Trim, cal and ladder code bits drive gates and megohm resistors only,
+    so one cell can hold many of them."""
+    deck.add(f"xtie0 0 {supply} {supply} tie0 {CODE_CELL}", f"xtie1 0 {supply} 0 tie1 {CODE_CELL}", wire("tie0"), wire("tie1"))
+
+
+def slicer_bench(deck, first, dividers=True):
+    """Supply, the slicer clock from a kit inverter through clk_buf, and the dividers on it as in the lane."""
+    deck.add("vdd vdd 0 {vdd}")
+    ties(deck)
+    blocks.slicer_clock(deck, "ck", "ck", first=first)
+    deck.add("xbuf ck ck_s ckb_s vdd 0 clk_buf", wire("ck_s"), wire("ckb_s"))
+    if dividers:
+        deck.add("xdiv0 ckb_s ck3_0 ck1p5_0 vdd 0 clk_div", "xdiv1 ck_s ck3_1 ck1p5_1 vdd 0 clk_div",
+                 *(wire(node) for node in ("ck3_0", "ck1p5_0", "ck3_1", "ck1p5_1")))
+
+
+def slicer_instance(deck, index, interleave, ref, trim, node):
+    clock = "ck_s" if interleave == 0 else "ckb_s"
+    deck.add(f"vr{index} sr{index} 0 {ref:.6f}", f"rr{index} sr{index} ref{index} 2k", f"cr{index} ref{index} 0 {{200f*cscale}}")
+    trims = " ".join("tie1" if value else "tie0" for value in trim_bits(trim))
+    deck.add(f"xsl{index} {node} ref{index} {clock} tie0 {trims} q{index} vdd 0 slicer", f"cq{index} q{index} 0 1f", wire(f"q{index}"))
+
+
+def step_chain(deck, name, times):
+    """A fast step: a pulse source through 50 ohm and two kit inverters, high from each (rise, fall) pair."""
+    pulses = [(0.0, 0.0)]
+    for rise, fall in times:
+        pulses += [(rise, 1.0), (fall, 0.0)]
+    deck.add(pwl(f"vp{name}", f"sp{name}", pulses), f"rp{name} sp{name} pa{name} 50",
+             f"xpa{name} 0 vdd pa{name} pb{name} {CLOCK_CELL}", f"xpb{name} 0 vdd pb{name} step{name} {CLOCK_CELL}",
+             wire(f"pa{name}"), wire(f"pb{name}"))
+
+
+def decisions_at(data, index, clock, skipped):
+    """Each settled rising edge of the slicer's clock and the decision it made, read one UI later."""
+    vdd = float(np.max(data[f"v({clock})"]))
+    edges = measure.crossings(data["x"], data[f"v({clock})"], vdd / 2, "rise")[skipped:]
+    edges = edges[edges + UI < data["x"][-1]]
+    q = np.interp(edges + UI, data["x"], data[f"v(q{index})"]) > vdd / 2
+    return edges, q.astype(int)
+
+
+def ramp_thresholds(data, index, clock, skipped, turn):
+    """The input at which the decisions turn to ones on the way up and back to zeros on the way down."""
+    edges, q = decisions_at(data, index, clock, skipped)
+    values = np.interp(edges, data["x"], data[f"v(in{index})"])
+    up, down = edges < turn, edges >= turn
+    return split(values[up], q[up]), split(values[down], q[down])
+
+
+def mean_delay(later, earlier):
+    """Mean time from each of the earlier events to the first of the later ones after it."""
+    later = np.asarray(later)
+    found = [later[later > time][0] - time for time in earlier if np.any(later > time)]
+    if not found:
+        raise ValueError("no event follows another")
+    return float(np.mean(found))
+
+
+@dataclasses.dataclass
+class SlicerFit:
+    offsets: dict  # offset before trim by reference voltage
+    hysteresis: float
+    trim_step: float
+    trim_sign: int
+    clk_to_sample: float
+    aperture: float
+
+    def offset_at(self, volts):
+        references = sorted(self.offsets)
+        return float(np.interp(volts, references, [self.offsets[ref] for ref in references]))
+
+
+def sampling_line(fractions, instants):
+    """Clock-to-sample delay (the instant at half the step) and aperture (from 90 to 10 %) of a straight line
+    through the instants at which the decisions turn, against the share of the step below the threshold."""
+    slope, intercept = np.polyfit(fractions, instants, 1)
+    if slope >= 0:
+        raise ValueError("the sampling instant does not move later as less of the step is needed")
+    return float(intercept + 0.5 * slope), float(-0.8 * slope)
+
+
+def slicers(session, costs, vdd, cycles=40, skipped=8, span=10e-3, divider=850, window=(1e-12, 36e-12)):
+    """One short run of six slicers on clk_buf, loaded as in the lane.
+
+    On CKB, two inputs ramp up and down across the ZQ references at vdd/6 and vdd/2 with trim 0, for the offset
+    and the hysteresis, and one ramps down across vdd/3 with trim -16, for the trim step. On CK, three see a
+    step of about 10 mV (kit inverters through 850 ohm) that moves 0.9 ps later against their clock every cycle,
+    starting 90, 50 and 10 % of the step below the threshold. The instant where the decisions turn gives the
+    clock-to-sample delay and the aperture."""
+    first = 100e-12
+    period = 2 * UI
+    begin = first + skipped * period
+    stop = begin + cycles * period
+    turn = begin + cycles * period / 2
+    sources = [first + cycle * period for cycle in range(skipped + cycles)]
+    deck = Deck()
+    slicer_bench(deck, first)
+
+    def ramp(index, points):
+        text = " ".join(f"{time * 1e12:.4f}p {volts:.6f}" for time, volts in points)
+        deck.add(f"vi{index} si{index} 0 pwl({text})", f"ri{index} si{index} in{index} 25", f"ci{index} in{index} 0 {{200f*cscale}}")
+
+    # offsets and hysteresis at two ZQ references, trim step at the third
+    references = {3: vdd / 6, 4: vdd / 2}
+    for index, ref in references.items():
+        ramp(index, [(0.0, ref - span), (begin, ref - span), (turn, ref + span), (stop, ref - span)])
+        slicer_instance(deck, index, 1, ref, 0, f"in{index}")
+    trimmed = vdd / 3
+    ramp(5, [(0.0, trimmed + 5 * span), (begin, trimmed + 5 * span), (stop, trimmed)])
+    slicer_instance(deck, 5, 1, trimmed, -16, f"in5")
+
+    # Each step is timed for tt, where the clock arrives 11 ps after the step chain's output.
+    middle = vdd / 4
+    fractions = [0.9, 0.5, 0.1]
+    nominal_step, chain_low = 10e-3, 0.06
+    for index, fraction in enumerate(fractions):
+        source = ((middle - fraction * nominal_step) * (divider + 25) - chain_low * 25) / divider
+        times = []
+        for cycle, time in enumerate(sources):
+            shift = window[0] + max(cycle - skipped, 0) * (window[1] - window[0]) / (cycles - 1)
+            times.append((time + shift, time + UI))
+        step_chain(deck, str(index), times)
+        deck.add(f"vl{index} sl{index} 0 {source:.6f}", f"rl{index} sl{index} in{index} 25", f"rd{index} step{index} in{index} {divider}")
+        slicer_instance(deck, index, 0, middle, 0, f"in{index}")
+
+    vectors = (["v(ck_s)", "v(ckb_s)"] + [f"v(step{index})" for index in range(3)] + [f"v(in{index})" for index in range(6)]
+               + [f"v(q{index})" for index in range(6)])
+    deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e12:.3f}p 0 2p uic",
+             "wrdata slicers.txt " + " ".join(vectors), ".endc")
+    costs.run(session, "slicers", deck.text())
+    data = read_wrdata(session.folder / "slicers.txt", vectors)
+
+    offsets, hysteresis = {}, []
+    for index, ref in references.items():
+        up, down = ramp_thresholds(data, index, "ckb_s", skipped, turn)
+        offsets[ref] = (up + down) / 2 - ref
+        hysteresis.append(up - down)
+    # A hysteresis below the ramp's step of 1 mV can read slightly negative, which means none.
+    fitted = SlicerFit(offsets, max(float(np.mean(hysteresis)), 0.0), 0.0, 0, 0.0, 0.0)
+    edges, q = decisions_at(data, 5, "ckb_s", skipped)
+    raised = split(np.interp(edges, data["x"], data["v(in5)"]), q) - trimmed - fitted.offset_at(trimmed)
+    fitted.trim_step, fitted.trim_sign = abs(raised) / 16, (-1 if raised > 0 else 1)
+
+    # the share of each step below the threshold, from the step chain's own swing and the offset
+    threshold = middle + fitted.offset_at(middle)
+    late = data["x"] > begin
+    shares, instants = [], []
+    for index, fraction in enumerate(fractions):
+        edges, q = decisions_at(data, index, "ck_s", skipped)
+        low, high = np.percentile(data[f"v(step{index})"][late], [1, 99])
+        source = ((middle - fraction * nominal_step) * (divider + 25) - chain_low * 25) / divider
+        node_low, node_high = ((source * divider + level * 25) / (divider + 25) for level in (low, high))
+        shares.append((threshold - node_low) / (node_high - node_low))
+        steps = measure.crossings(data["x"], data[f"v(step{index})"], (low + high) / 2, "rise")
+        delays = np.array([steps[np.argmin(np.abs(steps - edge))] - edge for edge in edges])
+        instants.append(split(delays, q, rising=False))
+    fitted.clk_to_sample, fitted.aperture = sampling_line(shares, instants)
+    return fitted
+
+
+def ladder(session, costs, table, steps=LADDER_STEPS, stop=120e-9):
+    """Each tap's time constant after a coarse code step, code bits from kit inverters through 50 ohm."""
+    start = 1e-9
+    deck = Deck()
+    deck.add("vdd vdd 0 {vdd}")
+    ports = []
+    for tap, (before, after) in enumerate(steps):
+        for bit in range(6):
+            old, new = (before >> bit) & 1, (after >> bit) & 1
+            node = f"s{tap}_{bit}"
+            deck.add(pwl(f"v{node}", f"i{node}", [(0.0, float(1 - old)), (start, float(1 - new))]),
+                     f"r{node} i{node} j{node} 50", f"x{node} 0 vdd j{node} {node} {CODE_CELL}", wire(node))
+            ports.append(node)
+    deck.add(f"xref {' '.join(ports)} ref0 ref1 ref2 vdd 0 ref_ladder", *(wire(f"ref{k}") for k in range(3)))
+    vectors = ["v(ref0)", "v(ref1)", "v(ref2)"]
+    deck.add(".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop * 1e12:.1f}p 0 200p",
+             "wrdata ladder.txt " + " ".join(vectors), ".endc")
+    costs.run(session, "ladder", deck.text())
+    data = read_wrdata(session.folder / "ladder.txt", vectors)
+    return [time_constant(data["x"], data[f"v(ref{tap})"], start + EDGE, float(table[tap][after]))
+            for tap, (_, after) in enumerate(steps)]
+
+
+def zq_front_end(session, costs, legs, vdd, slicer):
+    """The ZQ part of the parameters. The zq cell is not in the library yet, so this stands in for it: the leg
+    tables of the driver copy, its pad capacitance, the floating pad's decay through the off legs, and the
+    slicer cell as the comparator at nominal reference taps. A zq cell replaces this function alone."""
+    pad_cap, node_cap = pad_capacitance(session, costs)
+
+    def eight(table):
+        return np.vstack([0.25 * table[0], 0.5 * table[0], table]).tolist()
+
+    net = legs.down_off.sum(axis=0) - legs.up_off.sum(axis=0) + 0.75 * (legs.down_off[0] - legs.up_off[0])
+    leak = decay_time(legs.volts, -net, pad_cap, float(legs.volts[-1]))
+    refs = [vdd / 6, vdd / 3, vdd / 2]
+    offsets = [slicer.offset_at(ref) for ref in refs]
+    return {"r_zq_ohm": zq.R_ZQ, "volts": legs.volts.tolist(),
+            "up_on": eight(legs.up_on), "up_off": eight(legs.up_off),
+            "down_on": eight(legs.down_on), "down_off": eight(legs.down_off),
+            "pad_cap_f": pad_cap, "node_cap_f": node_cap, "open_leak_s": leak,
+            "refs_v": refs, "offset_v": float(np.mean(offsets)), "offsets_by_ref_v": offsets,
+            "trim_step_v": slicer.trim_step, "trim_sign": slicer.trim_sign, "hysteresis_v": slicer.hysteresis,
+            "note": "stand-in: driver copy and slicer cell, nominal reference taps"}
+
+
+def clock(session, costs, sweep, driver_fit, slicer):
+    """Slicer clock edges at strobe code 0 from the TX-pad boundary of the symbol each samples, lane-loaded."""
+    timing = lane.Timing()
+    before = children_cpu()
+    arrival = blocks.clock_arrival(session, timing, lane.Codes(pu=[0] * 4, pd=[0] * 4, strobe=0))
+    costs.seconds["clock"] = children_cpu() - before
+    arrivals = [reduce_arrival(edge, timing.pad(interleave), driver_fit.rx_delay, slicer.clk_to_sample)
+                for interleave, edge in enumerate((arrival.rise, arrival.fall))]
+    return {"arrival_s": arrivals, "strobe_delay_s": (np.asarray(sweep.delays) - sweep.delays[0]).tolist()}
+
+
+def parameters(session, legs, calibration, sweep, refs):
+    """Every block run of the fit at the session's corner, as the model's parameter dictionary, and the CPU
+    seconds of each run."""
+    corner = session.corner
+    vdd = corner.vdd
+    costs = Costs()
+    driver_fit = driver(session, costs, calibration.pu, calibration.pd)
+    coupled = crosstalk(session, costs)
+    slicer = slicers(session, costs, vdd)
+    taus = ladder(session, costs, refs)
+    params = {
+        "corner": {"name": corner.name, "vdd": vdd, "temp": corner.temp},
+        "ui_s": UI,
+        "dt_s": DT,
+        "driver": {"pu": list(calibration.pu), "pd": list(calibration.pd), "levels_v": driver_fit.levels,
+                   "step_v": driver_fit.steps, "tx_levels_v": driver_fit.tx_levels,
+                   "tx_delay_s": driver_fit.tx_delay, "rx_delay_s": driver_fit.rx_delay,
+                   "t0_note": "t = 0 is the symbol boundary at the TX pad: the driver input edge (kit inverter fed "
+                              "through 50 ohm) plus tx_delay_s, the mean time to the middle of the two levels. "
+                              "clock.arrival_s is measured from the same boundary."},
+        "crosstalk": {"step_v": coupled, "shifts": list(lane.SHIFTS)},
+        "zq": zq_front_end(session, costs, legs, vdd, slicer),
+        "slicer": {"offset_v": [slicer.offset_at((2 * k + 1) * vdd / 12) for _ in range(2) for k in range(3)],
+                   "trim_step_v": slicer.trim_step, "trim_sign": slicer.trim_sign,
+                   "clk_to_sample_s": slicer.clk_to_sample, "aperture_s": slicer.aperture, "noise_v": 0.0,
+                   "hysteresis_v": slicer.hysteresis},
+        "clock": None,
+        "ladder": {"taps_v": np.asarray(refs).tolist(), "tau_s": taus, "steps": [list(pair) for pair in LADDER_STEPS]},
+    }
+    params["clock"] = clock(session, costs, sweep, driver_fit, slicer)
+    params["cpu_s"] = costs.seconds
+    return params
+
+
+def write(params, path):
+    path.write_text(json.dumps(params, indent=1))
+    return path
+
+
+def read(path):
+    params = json.loads(path.read_text())
+    missing = [key for key in ("corner", "ui_s", "dt_s", "driver", "crosstalk", "zq", "slicer", "clock", "ladder")
+               if key not in params]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return params
+
+
+# The trained sampling instant against the transistor eye
+
+def eye_centres(t, v, ui, symbols, origin, window, thresholds, step=0.25e-12):
+    """Phase, in seconds from the start of the UI, of the middle of each eye's widest open span at its
+    threshold. Symbol n occupies [origin + n*ui, origin + (n+1)*ui), as in measure.eye."""
+    t, v = measure._waveform(t, v)
+    symbols = np.asarray(symbols, dtype=int)
+    start, stop = measure._window(t, window)
+    count = max(1, math.ceil(ui / step * (1 - 1e-9)))
+    phases = np.arange(count) * (ui / count)
+    index = np.arange(max(0, math.floor((start - origin) / ui) - 1), min(symbols.size, math.ceil((stop - origin) / ui) + 1))
+    times = origin + index[None, :] * ui + phases[:, None]
+    inside = (times >= start) & (times <= stop)
+    samples = np.interp(times, t, v)
+    centres = []
+    for k, threshold in enumerate(thresholds):
+        below = inside & (symbols[index][None, :] <= k)
+        above = inside & (symbols[index][None, :] > k)
+        if not below.any() or not above.any():
+            raise measure.MissingLevelError(f"eye {k}: a side has no samples in the window")
+        highest = np.where(below, samples, -np.inf).max(axis=1)
+        lowest = np.where(above, samples, np.inf).min(axis=1)
+        clear = (highest < threshold) & (threshold < lowest)
+        if not clear.any():
+            raise ValueError(f"eye {k} is closed at {threshold * 1e3:.1f} mV")
+        if clear.all():
+            raise ValueError(f"eye {k} is open at every phase, so it has no middle")
+        # longest cyclic run of open phases
+        first = int(np.argmin(clear))
+        rolled = np.roll(clear, -first)
+        best, length, run_start = (0, 0), 0, 0
+        for position, open_ in enumerate(rolled):
+            if open_:
+                if length == 0:
+                    run_start = position
+                length += 1
+                if length > best[1]:
+                    best = (run_start, length)
+            else:
+                length = 0
+        middle = (first + best[0] + (best[1] - 1) / 2) % count
+        centres.append(float(middle * ui / count))
+    return centres
+
+
+def phase_error(instant, origin, centre, ui=UI):
+    """Signed time from an eye's centre to a sampling instant, folded into one UI."""
+    offset = (instant - origin) % ui - centre
+    return float((offset + ui / 2) % ui - ui / 2)

@@ -1,0 +1,200 @@
+import math
+
+import numpy as np
+import pytest
+
+from breakoutdq import fit
+
+UI = 1 / 12e9
+LEVELS = [0.0, 0.1, 0.2, 0.3]
+HOLD = 10 * UI
+DELAY = 30e-12
+TAU = 8e-12
+
+
+def walk_waveform(walk=fit.WALK, levels=LEVELS, delay=DELAY, tau=TAU, step=0.5e-12):
+    """Each level change begins delay after its edge and settles exponentially with tau."""
+    edges = [(n + 1) * HOLD for n in range(len(walk) - 1)]
+    t = np.arange(0, len(walk) * HOLD, step)
+    v = np.full_like(t, levels[walk[0]])
+    for edge, (a, b) in zip(edges, zip(walk[:-1], walk[1:])):
+        moving = t >= edge + delay
+        v[moving] += (levels[b] - levels[a]) * (1 - np.exp(-(t[moving] - edge - delay) / tau))
+    return t, v, edges
+
+
+def test_the_walk_holds_every_level_change_once():
+    pairs = fit.transitions(fit.WALK)
+    assert sorted(pairs) == [(a, b) for a in range(4) for b in range(4) if a != b]
+
+
+def test_a_walk_that_misses_a_change_or_repeats_a_level_fails():
+    with pytest.raises(ValueError):
+        fit.transitions([0, 1, 2, 3, 0])
+    with pytest.raises(ValueError):
+        fit.transitions(fit.WALK[:6] + [fit.WALK[5]] + fit.WALK[6:])
+
+
+def test_settled_levels_are_the_held_levels():
+    t, v, edges = walk_waveform()
+    levels = fit.settled_levels(t, v, edges, fit.WALK, 2 * UI)
+    assert levels == pytest.approx(LEVELS, abs=1e-6)
+
+
+def test_settled_levels_keep_their_order_when_unequal():
+    uneven = [0.02, 0.09, 0.23, 0.31]
+    t, v, edges = walk_waveform(levels=uneven)
+    assert fit.settled_levels(t, v, edges, fit.WALK, 2 * UI) == pytest.approx(uneven, abs=1e-6)
+
+
+def test_boundary_delay_is_the_mean_time_to_the_middle_of_the_levels():
+    t, v, edges = walk_waveform()
+    # an exponential reaches half way after tau * ln 2
+    assert fit.boundary_delay(t, v, edges, fit.WALK, LEVELS) == pytest.approx(DELAY + TAU * math.log(2), abs=0.3e-12)
+
+
+def test_boundary_delay_fails_when_a_step_never_crosses():
+    t, v, edges = walk_waveform()
+    with pytest.raises(ValueError):
+        fit.boundary_delay(t, v, edges, fit.WALK, [0.0, 0.1, 0.2, 0.9])
+
+
+def test_step_responses_start_at_level_a_and_end_at_level_b():
+    t, v, edges = walk_waveform()
+    steps = fit.step_responses(t, v, edges, fit.WALK, 8 * UI)
+    for a, b in fit.transitions(fit.WALK):
+        response = np.asarray(steps[a][b])
+        assert response.size == round(8 * UI / fit.DT)
+        assert response[0] == pytest.approx(LEVELS[a], abs=1e-9)
+        assert response[-1] == pytest.approx(LEVELS[b], abs=1e-3)
+        # the response leaves level a exactly DELAY after its edge
+        assert np.argmax(np.abs(response - LEVELS[a]) > 1e-6) * fit.DT == pytest.approx(DELAY, abs=1.5e-12)
+    assert steps[2][2] == []
+
+
+def test_resample_outside_the_data_fails():
+    t, v, _ = walk_waveform()
+    with pytest.raises(ValueError):
+        fit.resample(t, v, t[-1] - 5e-12, 100)
+
+
+def test_split_finds_the_threshold_from_either_side():
+    values = np.linspace(-0.01, 0.01, 21)
+    decisions = (values > 0.0025).astype(int)
+    assert fit.split(values, decisions) == pytest.approx(0.0025, abs=0.0005)
+    assert fit.split(values[::-1], decisions[::-1]) == pytest.approx(0.0025, abs=0.0005)
+    assert fit.split(values, 1 - decisions, rising=False) == pytest.approx(0.0025, abs=0.0005)
+
+
+def test_split_takes_the_middle_of_a_dither():
+    values = np.arange(10.0)
+    decisions = np.array([0, 0, 0, 0, 1, 0, 1, 1, 1, 1])
+    assert fit.split(values, decisions) == pytest.approx(4.5, abs=1.0)
+
+
+def test_split_fails_when_the_decisions_never_turn():
+    with pytest.raises(ValueError):
+        fit.split(np.arange(5.0), np.ones(5, dtype=int))
+    with pytest.raises(ValueError):
+        fit.split([1.0], [0])
+
+
+def test_time_constant_of_an_exponential():
+    t = np.arange(0, 200e-9, 50e-12)
+    for tau in (5e-9, 25e-9):
+        v = 0.2 + (0.1 - 0.2) * np.exp(-np.clip(t - 1e-9, 0, None) / tau)
+        assert fit.time_constant(t, v, 1e-9, 0.2) == pytest.approx(tau, rel=0.01)
+
+
+def test_time_constant_fails_when_the_run_is_too_short():
+    t = np.arange(0, 2e-9, 50e-12)
+    v = 0.2 - 0.1 * np.exp(-t / 25e-9)
+    with pytest.raises(ValueError):
+        fit.time_constant(t, v, 0.0, 0.2)
+
+
+def test_decay_time_of_a_resistor_leak():
+    volts = np.linspace(0, 0.7, 141)
+    capacitance, resistance = 250e-15, 1e6
+    # a resistor to vss discharges the node: current into it is -v/r, so the time to 1/e is r*c
+    assert fit.decay_time(volts, -volts / resistance, capacitance, 0.7) == pytest.approx(resistance * capacitance, rel=0.01)
+    # towards a rest point at 0.2 V, charging from below
+    assert fit.decay_time(volts, (0.2 - volts) / resistance, capacitance, 0.0) == pytest.approx(resistance * capacitance, rel=0.01)
+
+
+def test_decay_time_fails_on_a_node_that_does_not_move():
+    volts = np.linspace(0, 0.7, 141)
+    with pytest.raises(ValueError):
+        fit.decay_time(volts, np.zeros_like(volts), 250e-15, 0.7)
+
+
+def test_reduce_arrival_puts_the_sample_within_a_ui_of_the_symbol():
+    rx_delay, sample = 180e-12, 8e-12
+    for edge in np.arange(0, 400e-12, 7e-12):
+        found = fit.reduce_arrival(edge + 5e-9, 5e-9, rx_delay, sample)
+        assert -UI <= found + sample - rx_delay < UI
+        assert (found - edge) / (2 * UI) == pytest.approx(round((found - edge) / (2 * UI)), abs=1e-9)
+
+
+def pam4_waveform(symbols, levels, origin, rise=20e-12, step=0.5e-12):
+    """Levels joined by linear edges of rise that start at each symbol boundary."""
+    t = np.arange(0, origin + (len(symbols) + 1) * UI, step)
+    index = np.clip(np.floor((t - origin) / UI).astype(int), 0, len(symbols) - 1)
+    moved = np.clip((t - origin - index * UI) / rise, 0, 1)
+    previous = np.asarray(levels)[np.asarray(symbols)[np.maximum(index - 1, 0)]]
+    current = np.asarray(levels)[np.asarray(symbols)[index]]
+    return t, previous + (current - previous) * moved
+
+
+def test_eye_centres_sit_between_the_edges():
+    from breakoutdq.prbs import prbs7, to_symbols
+    symbols = to_symbols(prbs7(2 * 200))
+    origin = 0.2e-9
+    t, v = pam4_waveform(symbols, LEVELS, origin)
+    window = (origin + 10 * UI, origin + 190 * UI)
+    thresholds = [0.05, 0.15, 0.25]
+    centres = fit.eye_centres(t, v, UI, symbols, origin, window, thresholds)
+    # the last edges to cross the middle threshold are 0 to 2 and 3 to 1, three quarters of the way through
+    # their 20 ps, and the next edges start at UI: the middle eye is open from 15 to 83.3 ps
+    assert centres[1] == pytest.approx((15e-12 + UI) / 2, abs=0.5e-12)
+    # the outer thresholds sit a sixth of the way: the 0 to 3 edge crosses 0.05 after 3.3 ps and the 3 to 0 edge
+    # after 16.7 ps, so eye 0 opens at 16.7 ps and closes at the 0 to 3 edges of the next UI
+    assert centres[0] == pytest.approx((16.67e-12 + UI) / 2, abs=0.5e-12)
+
+
+def test_eye_centres_fail_on_a_closed_eye():
+    from breakoutdq.prbs import prbs7, to_symbols
+    symbols = to_symbols(prbs7(2 * 200))
+    origin = 0.2e-9
+    t, v = pam4_waveform(symbols, [0.0, 0.1, 0.1, 0.3], origin)
+    with pytest.raises(ValueError):
+        fit.eye_centres(t, v, UI, symbols, origin, (origin + 10 * UI, origin + 190 * UI), [0.05, 0.1, 0.25])
+
+
+def test_phase_error_folds_into_one_ui_with_its_sign():
+    origin, centre = 1e-9, 40e-12
+    assert fit.phase_error(origin + 5 * UI + 43e-12, origin, centre) == pytest.approx(3e-12)
+    assert fit.phase_error(origin + 5 * UI + 37e-12, origin, centre) == pytest.approx(-3e-12)
+    assert fit.phase_error(origin + 5 * UI + 43e-12 - UI, origin, centre) == pytest.approx(3e-12)
+
+
+def test_sampling_line_gives_the_middle_and_the_spread():
+    # turning instants 2, 6 and 10 ps at 90, 50 and 10 % of the step below the threshold
+    delay, aperture = fit.sampling_line([0.9, 0.5, 0.1], [2e-12, 6e-12, 10e-12])
+    assert delay == pytest.approx(6e-12)
+    assert aperture == pytest.approx(8e-12)
+    # unequal shares in either order give the same line
+    delay, aperture = fit.sampling_line([0.3, 0.8], [8e-12, 3e-12])
+    assert (delay, aperture) == pytest.approx((6e-12, 8e-12))
+
+
+def test_sampling_line_fails_when_the_instants_run_backwards():
+    with pytest.raises(ValueError):
+        fit.sampling_line([0.9, 0.5, 0.1], [10e-12, 6e-12, 2e-12])
+
+
+def test_offset_is_interpolated_between_references():
+    slicer = fit.SlicerFit({0.1: 2e-3, 0.3: -2e-3}, 0.0, 1.7e-3, -1, 6e-12, 8e-12)
+    assert slicer.offset_at(0.2) == pytest.approx(0.0, abs=1e-12)
+    assert slicer.offset_at(0.15) == pytest.approx(1e-3)
+    assert slicer.offset_at(0.05) == pytest.approx(2e-3)
