@@ -17,7 +17,7 @@ tables: venv
 	$(PYTHON) sizing/tables.py
 
 # the main job: the typical lane on transistors
-lane: venv
+lane: venv model
 	$(PYTHON) benches/pin.py lane --corner $(CORNER)
 
 eye-plot: venv
@@ -26,7 +26,7 @@ eye-plot: venv
 lane-behavioural: venv
 	$(PYTHON) benches/pin.py lane --behavioural --corner $(CORNER)
 
-blocks: venv
+blocks: venv model
 	$(PYTHON) benches/pin.py blocks --corner $(CORNER)
 
 sizing-check: venv

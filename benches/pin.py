@@ -67,6 +67,21 @@ def train(session, params_path):
     return json.loads(out.read_text())
 
 
+def model_eye(lane_model, thresholds=None, words=WORDS):
+    """The model's slicer-input waveform on the lane's symbols, through the lane's eye measurement: boundaries
+    on the crossings, SETTLE symbols of settling, COMPARED symbols in the eye."""
+    symbols = lane.sent_symbols(127)
+    sent = np.array([symbols[n % len(symbols)] for n in range(8 * words)])
+    samples = int((8 * words + 4) * lane.UI / fit.DT)
+    wave = lane_model.waveform(sent, samples)
+    t = np.arange(samples) * fit.DT
+    alignment = measure.find_origin(t, wave, lane.UI, sent, ((SETTLE + 8) * lane.UI, (SETTLE + COMPARED - 8) * lane.UI),
+                                    -lane.UI / 2, range(0, 24))
+    origin = alignment.origin + float(np.mean(alignment.eye.best_phases)) - lane.UI / 2
+    window = (origin + SETTLE * lane.UI, origin + (SETTLE + COMPARED) * lane.UI)
+    return measure.eye(t, wave, lane.UI, sent, origin, window, thresholds=thresholds)
+
+
 def run_blocks(session):
     vdd = session.corner.vdd
     legs = zq.leg_currents(session, vdd)
@@ -106,15 +121,17 @@ def run_blocks(session):
     if model is None:
         note("the lane model is not on this branch: no model figures")
     else:
+        thresholds = [float(refs[k][codes.refs[k]]) for k in range(3)] if trained else None
         with model.Model(path) as lane_model:
             lane_model.set_tx_codes(codes.pu, codes.pd)
-            symbols = lane.sent_symbols(127)
-            sent = [int(symbols[n % len(symbols)]) for n in range(SETTLE + COMPARED)]
-            heights, _ = lane_model.eye(sent)
-            figure("model_eye_height_mv", min(heights) * 1e3)
+            eye = model_eye(lane_model, thresholds)
             margin, _ = lane_model.margin(BER, NOISE_RMS, JITTER_RMS)
-            note(f"statistical margin at {BER:g}: {NOISE_RMS * 1e3:g} mV rms noise and {JITTER_RMS * 1e12:g} ps rms jitter assumed")
-            figure("margin_1e12_ui", margin)
+        note(f"model eye on the lane's PRBS7, {SETTLE} symbols of settling and {COMPARED} compared: heights "
+             + ", ".join(f"{height * 1e3:.1f}" for height in eye.heights) + " mV")
+        figure("model_eye_height_mv", eye.worst_height * 1e3)
+        note(f"statistical margin, an estimate at {BER:g} with {NOISE_RMS * 1e3:g} mV rms noise and "
+             f"{JITTER_RMS * 1e12:g} ps rms jitter")
+        figure("margin_1e12_ui", margin)
     return codes, trained is not None, sweep, refs, params
 
 
@@ -180,15 +197,9 @@ def run_lane(session, codes, trained, sweep, refs, params, words=WORDS):
         return result
     with model.Model(session.folder / "params.json") as lane_model:
         lane_model.set_tx_codes(codes.pu, codes.pd)
-        count = 8 * words
-        sent = [int(symbols[n % len(symbols)]) for n in range(count)]
-        wave = lane_model.waveform(sent)
-        t = timing.pad(0) + np.arange(len(wave)) * fit.DT
-        origin = measure.find_origin(t, wave, lane.UI, np.array(sent), (timing.pad(SETTLE + 8), timing.pad(SETTLE + COMPARED - 8)),
-                                     timing.pad(0) - lane.UI / 2, range(0, 24))
-        start = origin.origin + float(np.mean(origin.eye.best_phases)) - lane.UI / 2
-        eye = measure.eye(t, wave, lane.UI, np.array(sent), start,
-                          (start + SETTLE * lane.UI, start + (SETTLE + COMPARED) * lane.UI), thresholds=thresholds)
+        eye = model_eye(lane_model, thresholds, words)
+    note("model eye: heights " + ", ".join(f"{height * 1e3:.1f}" for height in eye.heights) + " mV, widths "
+         + ", ".join(f"{width:.3f}" for width in eye.widths) + " UI")
     figure("model_eye_error_pct", 100 * (eye.worst_height - result.eye_height) / result.eye_height)
     figure("model_width_error_ui", eye.worst_width - result.eye_width)
     return result

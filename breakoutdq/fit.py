@@ -175,18 +175,12 @@ def code_cells(deck, prefix, ports, supply):
 
 
 def driver_code_cells(deck, pu, pd, supply):
-    """The driver's 48 code bits from kit inverters. A code line carries the current that switches its leg's
-    predriver, so each leg and value has its own cell. The four levels' bits of one leg can share it, since
-    only the selected level's bit is connected at a time. Returns the nets in the driver's port order."""
-    nets, cells = [], set()
-    for side, codes in (("pu", pu), ("pd", pd)):
-        for level in range(4):
-            for bit in range(6):
-                value = (codes[level] >> bit) & 1
-                cells.add((f"c_{side}{bit}_{value}", value))
-                nets.append(f"c_{side}{bit}_{value}")
-    code_cells(deck, "", sorted(cells), supply)
-    return nets
+    """The driver's 48 code bits, each from its own kit inverter, since a code line carries the current that
+    switches its leg's predriver. Returns the nets in the driver's port order."""
+    ports = [(f"c_{side}{level}_{bit}", (codes[level] >> bit) & 1)
+             for side, codes in (("pu", pu), ("pd", pd)) for level in range(4) for bit in range(6)]
+    code_cells(deck, "", ports, supply)
+    return [name for name, _ in ports]
 
 
 def quiet_board(deck):
@@ -298,7 +292,7 @@ def pad_capacitance(session, costs, frequency=1e9):
     deck.add(f"xa tie0 tie0 {codes} pada vdd 0 tx_driver", "xpada pada 0 pad_esd", "va pada 0 dc {vdd/2} ac 1",
              f"xb tie0 tie0 {codes} padb vdd 0 tx_driver", "vb padb 0 dc {vdd/2} ac 1")
     deck.add(".control", f"ac lin 1 {frequency:g} {frequency:g}",
-             "let cap_pad = -imag(i(va))/(2*pi*frequency)", "let cap_node = -imag(i(vb))/(2*pi*frequency)",
+             "let cap_pad = real(-imag(i(va))/(2*pi*real(frequency)))", "let cap_node = real(-imag(i(vb))/(2*pi*real(frequency)))",
              "print cap_pad cap_node", ".endc")
     found = measure_values(costs.run(session, "padcap", deck.text()), ("cap_pad", "cap_node"))
     return found["cap_pad"], found["cap_node"]
