@@ -93,7 +93,7 @@ def boundary_delay(t, v, edges, walk, levels):
 
 def step_responses(t, v, starts, walk, length):
     """step[a][b]: v from each change of level, sampled every DT for length seconds; empty where a == b."""
-    count = int(round(length / DT))
+    count = math.ceil(length / DT - 1e-6)
     steps = [[[] for _ in range(4)] for _ in range(4)]
     for start, (a, b) in zip(starts, transitions(walk)):
         steps[a][b] = resample(t, v, start, count).tolist()
@@ -278,7 +278,7 @@ def crosstalk(session, costs, length=RESPONSE):
              f"tran 1p {stop * 1e12:.3f}p 0 2p", "wrdata crosstalk.txt " + " ".join(vectors), ".endc")
     costs.run(session, "crosstalk", deck.text())
     data = read_wrdata(session.folder / "crosstalk.txt", vectors)
-    count = int(round((stop - start) / DT))
+    count = math.ceil((stop - start) / DT - 1e-6)
     return (resample(data["x"], data["v(rxpad)"], start, count) / 2).tolist()
 
 
