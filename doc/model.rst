@@ -60,7 +60,9 @@ received level is fitted by least squares over the four levels at the fitted cod
    L'_k = L_k + G \left( V_k(pu', pd') - V_k(pu, pd) \right), \qquad
    d'_{ab}(\tau) = d_{ab}(\tau) \frac{L'_b - L'_a}{L_b - L_a}
 
-so the fitted codes give back the fitted levels exactly and the response shapes keep their form.
+so the fitted codes give back the fitted levels exactly and the response shapes keep their form. New codes
+apply to every symbol of a stream, including those already sent, so they must be written while the transmitter
+idles, as the logic does.
 
 ZQ front end
 ------------
@@ -124,8 +126,14 @@ Each ladder tap relaxes exponentially from where it was when its code changed to
 with ``tau_s[k]``. The taps start settled at code 0 when the model opens. The model keeps one clock:
 ``bdq_rx_run`` advances it by one UI a symbol, ``bdq_zq_compare`` by a comparator cycle and ``bdq_advance`` by
 the time given. The data stream is taken as continuous across ``bdq_advance``, so only the settling sees the
-pause. A call's last symbols are decided as if no later transition came, which is exact while each step stays
-flat for the channel's flight time (500 ps against a decision about 530 ps after the boundary).
+pause.
+
+A late sample reaches the step of the next symbol, which a call may not have given yet (on the analytic file
+from strobe code 28 on, past the right edge of the passing window). Once the stream has repeated with the
+PRBS7 period for two periods, the model takes the symbols not given yet from one period before, and otherwise
+it holds the last symbol. A PRBS7 stream cut into words of 8 symbols is then decided exactly as in one call
+after its first 254 symbols. Within those first 254, strobe codes 30 to 39 still give 7 to 25 decisions that
+differ from one call.
 
 Figures
 -------
@@ -198,7 +206,7 @@ and are in proportion.
      -
      -
 
-The whole command took 0.57 CPU seconds.
+The model's part of that command took 0.6 to 0.7 CPU seconds.
 
 Parameters
 ----------
@@ -268,7 +276,7 @@ ignored, so a file can carry its own notes (the analytic file names its generato
    * - ``ladder.taps_v``, ``tau_s``
      - each tap's threshold at each code, settling time constant
      - reference ladder bench
-     - 1 mV + code/64 x VDD/2; 25 ns for every tap, the value at the top of a sub-string
+     - 1 mV + code/64 x VDD/2; 25 ns for every tap
 
 Optional keys have defaults: ``driver.load_ohm`` (50 Ohm), ``zq.cycle_s`` (1/750 MHz), ``zq.offsets_by_ref_v``
 (``offset_v`` at every tap), ``slicer.clk_to_sample_by_interleave_s`` (``clk_to_sample_s`` for both) and
@@ -340,7 +348,8 @@ noise-only eyes that must lose ``2 x 6.835`` sigma at 1e-12 with the worst eye f
 1 ps of jitter on sharp edges, the ZQ node balance against hand-solved resistor dividers, the comparator at plus
 and minus its offset with trim and hysteresis, the ZQ faults, the ladder after 1 and 5 tau, the sampling instant
 to 1 ps, and wrong, missing and garbled parameter files. ``tests/test_model.py`` checks the wrapper on the
-analytic file against independent sums in numpy, the lane's eye measurement and the leg tables.
+analytic file against independent sums in numpy, the lane's eye measurement and the leg tables, and runs the
+logic's loops (offset trims, strobe scan, a threshold scan) on it.
 
 .. list-table:: CPU time (user seconds, this machine)
    :header-rows: 1
@@ -348,12 +357,12 @@ analytic file against independent sums in numpy, the lane's eye measurement and 
    * - step
      - s
    * - ``make model`` (three libraries)
-     - 14.1
+     - 13.7
    * - C++ tests (124 checks, binary only)
-     - 5.9
+     - 1.2
    * - analytic file check (``make_model_params.py --check``)
-     - 2.3
-   * - ``pytest tests/test_model.py`` (33 tests)
-     - 5.4
+     - 2.3 to 3.5
+   * - ``pytest tests/test_model.py`` (37 tests)
+     - 8.8
    * - ``bdq_margin`` on the analytic file, 1.5 mV and 1 ps
      - 0.5

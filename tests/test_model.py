@@ -236,14 +236,17 @@ def test_prbs_decodes_error_free_at_a_centred_strobe(model):
     assert np.all(np.diff(thermo.astype(int), axis=1) <= 0)
 
 
-def test_decisions_do_not_depend_on_how_the_stream_is_cut(params):
-    symbols = np.tile(prbs_symbols(), 2)
+@pytest.mark.parametrize("strobe, start", [(9, 0), (33, 2 * 127 + 6)])
+def test_decisions_do_not_depend_on_how_the_stream_is_cut(strobe, start):
+    # Late samples reach the next symbol's step. Once the stream has repeated with the PRBS7 period, the model
+    # takes the symbols not given yet from one period before, so words of 8 decide as one call does.
+    symbols = np.tile(prbs_symbols(), 4)
     with Model(PARAMS) as whole, Model(PARAMS) as pieces:
         for opened in (whole, pieces):
-            trained(opened, strobe=9)
+            trained(opened, strobe=strobe)
         at_once = whole.rx_run(symbols)
-        in_words = np.concatenate([pieces.rx_run(symbols[start:start + 8]) for start in range(0, symbols.size, 8)])
-    assert np.array_equal(at_once, in_words)
+        in_words = np.concatenate([pieces.rx_run(symbols[first:first + 8]) for first in range(0, symbols.size, 8)])
+    assert np.array_equal(at_once[start:], in_words[start:])
 
 
 def test_decisions_are_the_waveform_at_the_sampling_instants(params):
@@ -310,6 +313,48 @@ def test_slicer_cal_follows_offset_and_trim_sign(tmp_path, params):
         assert model.slicer_cal(5, 0) == 0
 
 
+def test_jitter_is_seeded_and_moves_decisions_near_an_edge():
+    symbols = np.tile(prbs_symbols(), 4)
+    runs = []
+    for jitter, seed in ((0.0, 3), (4e-12, 3), (4e-12, 3), (4e-12, 4)):
+        with Model(PARAMS) as opened:
+            trained(opened, strobe=9)
+            opened.set_noise(0.0, jitter, seed)
+            runs.append(opened.rx_run(symbols))
+    errors = [np.sum(run.sum(axis=1) != symbols) for run in runs]
+    assert errors[0] == 0 and errors[1] > 0
+    assert np.array_equal(runs[1], runs[2]) and not np.array_equal(runs[1], runs[3])
+
+
+def test_training_on_the_model_finds_trims_strobe_and_thresholds(tmp_path, params):
+    # the loops the logic closes: offset trims by majority vote, strobe scan, one threshold scan
+    offsets = [0.006, -0.011, 0.003, -0.004, 0.009, -0.007]
+    spoiled = json.loads(json.dumps(params))
+    spoiled["slicer"]["offset_v"] = offsets
+    path = tmp_path / "offsets.json"
+    path.write_text(json.dumps(spoiled))
+    with Model(path) as opened:
+        opened.set_noise(0.5e-3, 0.0, 1)
+        trims = [next(trim for trim in range(-31, 32) if sum(opened.slicer_cal(s, trim) for _ in range(32)) >= 16)
+                 for s in range(6)]
+        # trim sign -1 and 1.6 mV a code: the first trim whose residual offset is negative, within the noise
+        assert trims == pytest.approx([offset / 1.6e-3 for offset in offsets], abs=1.0)
+
+        stream = np.tile(prbs_symbols(), 2)
+
+        def errors(strobe, refs):
+            opened.rx_set(strobe, refs, trims)
+            opened.advance(125e-9)
+            return np.sum(opened.rx_run(stream).sum(axis=1) != stream)
+
+        passing = [code for code in range(64) if errors(code, [17, 33, 50]) == 0]
+        assert passing == list(range(passing[0], passing[-1] + 1)) and 15 <= len(passing) <= 25
+        strobe = (passing[0] + passing[-1]) // 2
+        middle = [code for code in range(64) if errors(strobe, [17, code, 50]) == 0]
+        assert 30 <= (middle[0] + middle[-1]) // 2 <= 34
+        assert errors(strobe, [17, (middle[0] + middle[-1]) // 2, 50]) == 0
+
+
 def test_noise_is_seeded(model):
     model.set_noise(2e-3, 1e-12, 11)
     first = [model.slicer_cal(0, 0) for _ in range(200)]
@@ -357,6 +402,17 @@ def test_margin_shrinks_with_noise_and_jitter(model):
     # 1 ps of jitter costs less than 2 x 7 ps of width here, because the error rate rises gently at these edges
     assert 2 * 2e-12 * 12e9 < noisy_width - width < 2 * 7e-12 * 12e9
     assert height <= noisy_height + 1e-9 and noisy_width < quiet_width
+
+
+def test_knobs_scale_the_figures_and_shift_none(model):
+    heights, widths = model.peak_distortion()
+    quiet = model.margin(1e-12, 0.0, 0.0)[1]
+    model.set_level_scale(0.92)
+    model.set_threshold_shift(0.03)
+    scaled, same_widths = model.peak_distortion()
+    assert scaled == pytest.approx(0.92 * heights, rel=1e-9)
+    assert same_widths == pytest.approx(widths, abs=1e-9)
+    assert model.margin(1e-12, 0.0, 0.0)[1] == pytest.approx(0.92 * quiet, abs=0.2e-3)
 
 
 def test_margin_refuses_a_bad_rate(model):

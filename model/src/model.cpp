@@ -163,7 +163,7 @@ Model::Model(const char *path) : p(load_parameters(path)), legs(p.zq), channel(p
         taps[th].tau_s = p.tau_s[th];
     }
 
-    // Driver gain from the TX-side node balance to the received level, fitted over the four levels
+    // driver gain to the RX pad
     double cross = 0.0, square = 0.0;
     for (int level = 0; level < levels; ++level) {
         double node = driver_node(level, p.pu, p.pd);
@@ -277,7 +277,7 @@ double Model::slicer_offset(int slicer, int trim) const
 
 int Model::slicer_decide(int slicer, double input, double reference)
 {
-    // a slicer with memory favours its last decision
+    // hysteresis
     double hysteresis = last_decision[slicer] ? -p.slicer.hysteresis_v / 2 : p.slicer.hysteresis_v / 2;
     double noise = gaussian(std::hypot(p.slicer.noise_v, noise_rms_v));
     last_decision[slicer] = input + noise > reference + hysteresis ? 1 : 0;
@@ -307,18 +307,33 @@ void Model::receive(const Symbols &fresh, unsigned char *thermo)
     const double ui = p.ui_s;
 
     // neighbours send the victim's PRBS7 delayed, which is the same as ahead by their shift
-    long first = stream_base + static_cast<long>(stream.size());
-    for (uint8_t s : fresh) {
+    auto append = [&](uint8_t s) {
         long index = stream_base + static_cast<long>(stream.size());
         stream.push_back(s);
         for (int which = 0; which < 2; ++which) {
             long source = index + p.shifts[which] - prbs7_period - stream_base;
             (which ? stream_second : stream_first).push_back(source >= 0 ? stream[source] : 0);
         }
-    }
+    };
+    long first = stream_base + static_cast<long>(stream.size());
+    for (uint8_t s : fresh)
+        append(s);
+    size_t given = stream.size();
     stream_origin_s = now_s - first * ui;
 
-    // The aperture is a moving average, taken at the sample step.
+    // The last decisions can reach the steps of symbols not given yet. A stream that has repeated with the
+    // PRBS7 period so far is taken to go on doing so, and any other stream to hold its last symbol.
+    bool periodic = given >= 2 * prbs7_period;
+    for (size_t j = given - prbs7_period; periodic && j < given; ++j)
+        periodic = stream[j] == stream[j - prbs7_period];
+    double reach = std::max(p.arrival_s[0], p.arrival_s[1]) + p.strobe_delay_s.back() - p.strobe_delay_s.front() +
+                   std::max(p.slicer.clk_to_sample_by_interleave_s[0], p.slicer.clk_to_sample_by_interleave_s[1]) +
+                   std::fabs(phase_s) + p.slicer.aperture_s + 8 * jitter_rms_s;
+    long ahead = std::clamp<long>(static_cast<long>(std::ceil(reach / ui)) + 2, 2, 4096);
+    for (long m = 0; m < ahead; ++m)
+        append(periodic ? stream[stream.size() - prbs7_period] : stream.back());
+
+    // aperture average
     double aperture = p.slicer.aperture_s;
     int points = aperture > 0 ? std::max(2, static_cast<int>(std::ceil(aperture / p.dt_s)) + 1) : 1;
     for (size_t j = 0; j < fresh.size(); ++j) {
@@ -337,8 +352,10 @@ void Model::receive(const Symbols &fresh, unsigned char *thermo)
         }
     }
     now_s += fresh.size() * ui;
+    for (Symbols *history : {&stream, &stream_first, &stream_second})
+        history->resize(given);
 
-    // Drop history that every later sample has settled past, and keep a PRBS7 period for the neighbours.
+    // Drop settled history, keeping a PRBS7 period for the neighbours.
     size_t keep = static_cast<size_t>(std::ceil(channel.span() / ui)) + prbs7_period + 64;
     if (stream.size() > keep + 4096) {
         size_t drop = stream.size() - keep;
