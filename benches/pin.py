@@ -3,7 +3,6 @@
 
 import argparse
 import dataclasses
-import importlib.util
 import json
 import os
 import resource
@@ -15,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from breakoutdq import blocks, fit, lane, measure, spice, zq  # noqa: E402
+from breakoutdq import blocks, fit, lane, measure, model, spice, zq  # noqa: E402
 
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural"
 WORDS = 25  # 200 symbols: 40 of settling, 127 compared, and the pipeline of both pins
@@ -44,27 +43,26 @@ def session_for(corner, name, files=None):
     return spice.Session(folder, corner, files=files)
 
 
-def model_library():
-    """The lane model's ctypes wrapper, or None while it is not on this branch."""
-    if importlib.util.find_spec("breakoutdq.model") is None:
-        return None
-    from breakoutdq import model
-    return model
+class TrainingError(RuntimeError):
+    pass
 
 
 def train(session, params_path):
-    """The logic's training on the model (RTL in Icarus): every code it found, or None while the logic is not
-    on this branch."""
-    if not TRAIN.exists():
-        return None
+    """The logic's training on the model (RTL in Icarus): the codes it holds at the end and its status."""
     out = session.folder / "trained.json"
     out.unlink(missing_ok=True)
     done = subprocess.run([sys.executable, str(TRAIN), "--params", str(params_path), "--out", str(out)],
                           capture_output=True, text=True, timeout=30 * 60)
     (session.folder / "train.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not out.exists():
-        raise RuntimeError(f"training on the model failed (exit code {done.returncode}); see {session.folder / 'train.log'}")
-    return json.loads(out.read_text())
+    if not out.exists():
+        raise TrainingError(f"training on the model wrote no codes (exit code {done.returncode}); see {session.folder / 'train.log'}")
+    trained = json.loads(out.read_text())
+    status = trained["status"]
+    trained["complete"] = done.returncode == 0 and bool(status["done"]) and status["error"] == "none"
+    if not trained["complete"] and status["stage"] in ("idle", "reset", "zq"):
+        raise TrainingError(f"training on the model stopped in stage {status['stage']} with error {status['error']}, "
+                            "before it had driver codes")
+    return trained
 
 
 def model_eye(lane_model, thresholds=None, words=WORDS):
@@ -103,13 +101,14 @@ def run_blocks(session):
          + f" CPU s, {children_cpu() - before:.0f} in all")
 
     trained = train(session, path)
-    if trained is None:
-        note("the logic is not on this branch: the driver codes below are those of the ZQ sequence on the driver copy")
-        codes = lane.Codes(pu=calibration.pu, pd=calibration.pd)
-    else:
-        codes = lane.Codes(pu=trained["pu"], pd=trained["pd"], refs=trained["refs"], trims=trained["trims"],
-                           strobe=trained["strobe"])
+    codes = lane.Codes(pu=trained["pu"], pd=trained["pd"], refs=trained["refs"], trims=trained["trims"],
+                       strobe=trained["strobe"])
+    if trained["complete"]:
         note(f"codes found by the logic on the model: {dataclasses.asdict(codes)}")
+    else:
+        status = trained["status"]
+        note(f"training on the model stopped in stage {status['stage']} with error {status['error']}: the driver "
+             f"codes {codes.pu}, {codes.pd} are the logic's ZQ result, and the receiver has no trained codes")
 
     levels, rout = zq.level_figures(session, codes)
     note("pad levels into 50 ohm: " + ", ".join(f"{level * 1e3:.2f} mV" for level in levels))
@@ -117,22 +116,18 @@ def run_blocks(session):
     for level, value in enumerate(rout):
         figure(f"rout_level{level}_ohm", value)
 
-    model = model_library()
-    if model is None:
-        note("the lane model is not on this branch: no model figures")
-    else:
-        thresholds = [float(refs[k][codes.refs[k]]) for k in range(3)] if trained else None
-        with model.Model(path) as lane_model:
-            lane_model.set_tx_codes(codes.pu, codes.pd)
-            eye = model_eye(lane_model, thresholds)
-            margin, _ = lane_model.margin(BER, NOISE_RMS, JITTER_RMS)
-        note(f"model eye on the lane's PRBS7, {SETTLE} symbols of settling and {COMPARED} compared: heights "
-             + ", ".join(f"{height * 1e3:.1f}" for height in eye.heights) + " mV")
-        figure("model_eye_height_mv", eye.worst_height * 1e3)
-        note(f"statistical margin, an estimate at {BER:g} with {NOISE_RMS * 1e3:g} mV rms noise and "
-             f"{JITTER_RMS * 1e12:g} ps rms jitter")
-        figure("margin_1e12_ui", margin)
-    return codes, trained is not None, sweep, refs, params
+    thresholds = [float(refs[k][codes.refs[k]]) for k in range(3)] if trained["complete"] else None
+    with model.Model(path) as lane_model:
+        lane_model.set_tx_codes(codes.pu, codes.pd)
+        eye = model_eye(lane_model, thresholds)
+        margin, _ = lane_model.margin(BER, NOISE_RMS, JITTER_RMS)
+    note(f"model eye on the lane's PRBS7, {SETTLE} symbols of settling and {COMPARED} compared: heights "
+         + ", ".join(f"{height * 1e3:.1f}" for height in eye.heights) + " mV")
+    figure("model_eye_height_mv", eye.worst_height * 1e3)
+    note(f"statistical margin, an estimate at {BER:g} with {NOISE_RMS * 1e3:g} mV rms noise and "
+         f"{JITTER_RMS * 1e12:g} ps rms jitter")
+    figure("margin_1e12_ui", margin)
+    return codes, trained["complete"], sweep, refs, params
 
 
 def decision_errors(data, result, symbols, params, thresholds):
@@ -157,17 +152,13 @@ def decision_errors(data, result, symbols, params, thresholds):
 def run_lane(session, codes, trained, sweep, refs, params, words=WORDS):
     timing = lane.Timing(tx_latency=TX_LATENCY)
 
+    if not trained:
+        raise TrainingError("the logic's training did not finish on the model, so the lane has no thresholds, "
+                            "trims or strobe code to run with")
+
     # The TX run gives the symbol boundary at the TX pad, which times the neighbours and the forwarded clock.
     received = blocks.tx_prerun(session, codes, timing)
     timing = dataclasses.replace(timing, tx_delay=received.tx_delay)
-    if not trained:
-        codes.refs = [blocks.nearest_code(refs[k], received.thresholds[k]) for k in range(3)]
-        thresholds = [float(refs[k][codes.refs[k]]) for k in range(3)]
-        codes.trims = blocks.trims(session, thresholds)
-        arrival = blocks.clock_arrival(session, timing, codes)
-        codes.strobe, error = blocks.strobe_code(sweep.delays, arrival, received.centre)
-        note(f"stand-in training on transistor blocks: refs {codes.refs}, trims {codes.trims}, strobe code "
-             f"{codes.strobe} ({error * 1e12:.1f} ps from the eye centre)")
     thresholds = [float(refs[k][codes.refs[k]]) for k in range(3)]
 
     body, vectors, symbols, _ = lane.lane_deck(codes, timing, words, thresholds=thresholds, debug=True)
@@ -191,17 +182,16 @@ def run_lane(session, codes, trained, sweep, refs, params, words=WORDS):
          + ", ".join(f"{value * 1e12:+.1f}" for value in errors.values()))
     figure("decision_error_ps", max(abs(value) for value in errors.values()) * 1e12)
 
-    model = model_library()
-    if model is None:
-        note("the lane model is not on this branch: no comparison with the model")
-        return result
     with model.Model(session.folder / "params.json") as lane_model:
         lane_model.set_tx_codes(codes.pu, codes.pd)
         eye = model_eye(lane_model, thresholds, words)
+    height_error = 100 * (eye.worst_height - result.eye_height) / result.eye_height
+    width_error = eye.worst_width - result.eye_width
     note("model eye: heights " + ", ".join(f"{height * 1e3:.1f}" for height in eye.heights) + " mV, widths "
-         + ", ".join(f"{width:.3f}" for width in eye.widths) + " UI")
-    figure("model_eye_error_pct", 100 * (eye.worst_height - result.eye_height) / result.eye_height)
-    figure("model_width_error_ui", eye.worst_width - result.eye_width)
+         + ", ".join(f"{width:.3f}" for width in eye.widths) + f" UI; worst height {height_error:+.1f} % and worst "
+         f"width {width_error:+.3f} UI against the transistor lane")
+    figure("model_eye_error_pct", abs(height_error))
+    figure("model_width_error_ui", abs(width_error))
     return result
 
 
