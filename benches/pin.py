@@ -100,7 +100,9 @@ def run_blocks(session):
     note(f"model parameters {path}: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items())
          + f" CPU s, {children_cpu() - before:.0f} in all")
 
+    before = children_cpu()
     trained = train(session, path)
+    note(f"training on the model: {children_cpu() - before:.0f} CPU s")
     codes = lane.Codes(pu=trained["pu"], pd=trained["pd"], refs=trained["refs"], trims=trained["trims"],
                        strobe=trained["strobe"])
     if trained["complete"]:
