@@ -22,8 +22,8 @@ eyes over 127 symbols after 40 of settling, show what that costs:
      - 0.31, 0.57, 0.07
 
 With kit inverters the driver also stops being a function of the two levels of each transition, because a code
-line recovers over more than one UI. The model built from the walk's responses then gives 30, 47 and 21 mV on
-the same symbols, and the logic's joint scan of strobe and thresholds on that model ends with no passing eye.
+line recovers over more than one UI. The walk's responses added up on the same symbols give 30.2, 47.1 and
+21.1 mV, and the logic's joint scan of strobe and thresholds on that model ends with no passing eye.
 
 The cure is in the driver, which must take its code bits on gates only. Until the lane and the fit see the same
 driver with the same code drivers, the model is not held against the lane.
