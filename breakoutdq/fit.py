@@ -8,8 +8,8 @@ import resource
 import numpy as np
 
 from . import blocks, lane, measure, zq
-from .lane import EDGE, TRANSIENT, UI, Deck, bits, pwl, trim_bits, wire
-from .spice import CHANNEL, read_wrdata
+from .lane import EDGE, TRANSIENT, UI, Deck, pwl, trim_bits, wire
+from .spice import CHANNEL, measures, read_wrdata
 
 DT = 1e-12
 WALK = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]  # every one of the twelve level changes once
@@ -19,8 +19,8 @@ CODE_CELL = "INVx3_ASAP7_75t_R"
 CLOCK_CELL = "INVx4_ASAP7_75t_R"
 SLICER_LOAD = 1.5e-15  # input of one slicer at the pad, from the slicer timing bench
 LADDER_STEPS = ((4, 12), (28, 36), (44, 52))  # one coarse segment up, at the middle of a sub-string
-# Where the driver run needs short time steps, from each input edge: the driver switching, and the edge at the
-# RX pad with its ringing (times at tt with room for the other corners).
+# Windows after each input edge that the driver run takes in short steps, the driver switching and then the edge
+# at the RX pad with its ringing (times at tt with room for the other corners)
 FINE_WINDOWS = ((-10e-12, 150e-12), (500e-12, 820e-12))
 FINE_STEP = 8e-12
 
@@ -114,7 +114,7 @@ def split(values, decisions, rising=True):
     if decisions.min() == decisions.max():
         raise ValueError(f"split: every decision is {decisions[0]}, so the threshold lies outside "
                          f"{values[0]:g} to {values[-1]:g}")
-    # wrong[i]: ones below the cut plus zeros above it, for a cut between values[i - 1] and values[i]
+    # misplaced decisions at each cut
     ones_below = np.concatenate(([0], np.cumsum(decisions)))
     zeros_above = np.concatenate((np.cumsum((1 - decisions)[::-1])[::-1], [0]))
     wrong = ones_below + zeros_above
@@ -299,7 +299,6 @@ def pad_capacitance(session, costs, frequency=1e9):
 
 
 def measure_values(text, names):
-    from .spice import measures
     found = measures(text)
     missing = [name for name in names if name not in found]
     if missing:
@@ -411,7 +410,7 @@ def slicers(session, costs, vdd, cycles=40, skipped=8, span=10e-3, divider=850, 
         text = " ".join(f"{time * 1e12:.4f}p {volts:.6f}" for time, volts in points)
         deck.add(f"vi{index} si{index} 0 pwl({text})", f"ri{index} si{index} in{index} 25", f"ci{index} in{index} 0 {{200f*cscale}}")
 
-    # offsets and hysteresis at two ZQ references, trim step at the third
+    # ZQ references and trim step
     references = {3: vdd / 6, 4: vdd / 2}
     for index, ref in references.items():
         ramp(index, [(0.0, ref - span), (begin, ref - span), (turn, ref + span), (stop, ref - span)])
@@ -452,7 +451,7 @@ def slicers(session, costs, vdd, cycles=40, skipped=8, span=10e-3, divider=850, 
     raised = split(np.interp(edges, data["x"], data["v(in5)"]), q) - trimmed - fitted.offset_at(trimmed)
     fitted.trim_step, fitted.trim_sign = abs(raised) / 16, (-1 if raised > 0 else 1)
 
-    # the share of each step below the threshold, from the step chain's own swing and the offset
+    # share of each step below the threshold
     threshold = middle + fitted.offset_at(middle)
     late = data["x"] > begin
     shares, instants = [], []
@@ -573,7 +572,7 @@ def read(path):
     return params
 
 
-# The trained sampling instant against the transistor eye
+# Sampling instant against the transistor eye
 
 def eye_centres(t, v, ui, symbols, origin, window, thresholds, step=0.25e-12):
     """Phase, in seconds from the start of the UI, of the middle of each eye's widest open span at its
