@@ -134,8 +134,8 @@ def run_blocks(session):
 
 def decision_errors(data, result, symbols, params, thresholds):
     """The trained decision instant of each interleave (its slicer clock's rising edges plus the fitted
-    clock-to-sample delay) against the middle of the transistor eye at each threshold, worst over the
-    compared symbols' clock edges."""
+    clock-to-sample delay) against the middle of the transistor eye at each threshold, by (interleave,
+    threshold), averaged over the clock edges of the compared symbols."""
     vdd = float(np.max(data["v(ck_s)"]))
     sent = np.array([symbols[n % len(symbols)] for n in range(8 * WORDS)])
     window = (result.origin + SETTLE * lane.UI, result.origin + (SETTLE + COMPARED) * lane.UI)
