@@ -184,7 +184,14 @@ def clock_arrival(session, timing, codes, cycles=24):
     rise, fall = rise[rise > late], fall[fall > late]
     if len(rise) < 3 or len(fall) < 3:
         raise RuntimeError("clock arrival: the slicer clocks do not toggle")
-    return ClockArrival(float(rise[0]), float(fall[0]))
+
+    # The neighbours' crosstalk moves single edges by about 0.5 ps, so the first late edge is placed at the
+    # mean phase of all of them.
+    def settled(edges):
+        period = 2 * UI
+        return float(edges[0] + np.mean(edges - edges[0] - period * np.round((edges - edges[0]) / period)))
+
+    return ClockArrival(settled(rise), settled(fall))
 
 
 @dataclasses.dataclass

@@ -517,7 +517,8 @@ def clock(session, costs, sweep, driver_fit, slicer):
     """Slicer clock edges at strobe code 0 from the TX-pad boundary of the symbol each samples, lane-loaded."""
     timing = lane.Timing()
     before = children_cpu()
-    arrival = blocks.clock_arrival(session, timing, lane.Codes(pu=[0] * 4, pd=[0] * 4, strobe=0))
+    # 14 clock cycles: the edges settle within 1.2 ns at tt and the last six are read
+    arrival = blocks.clock_arrival(session, timing, lane.Codes(pu=[0] * 4, pd=[0] * 4, strobe=0), cycles=14)
     costs.seconds["clock"] = children_cpu() - before
     arrivals = [reduce_arrival(edge, timing.pad(interleave), driver_fit.rx_delay, slicer.clk_to_sample)
                 for interleave, edge in enumerate((arrival.rise, arrival.fall))]
