@@ -394,8 +394,8 @@ def slicers(session, costs, vdd, cycles=40, skipped=8, span=10e-3, divider=850, 
 
     On CKB, two inputs ramp up and down across the ZQ references at vdd/6 and vdd/2 with trim 0, for the offset
     and the hysteresis, and one ramps down across vdd/3 with trim -16, for the trim step. On CK, three see a
-    step of about 10 mV (kit inverters through 850 ohm) that moves 0.9 ps later against their clock every cycle,
-    starting 90, 50 and 10 % of the step below the threshold. The instant where the decisions turn gives the
+    step of 7 to 10 mV (kit inverters through 850 ohm) that moves 0.9 ps later against their clock every cycle,
+    starting 5.6, 4 and 2.4 mV below the threshold. The instant where the decisions turn gives the
     clock-to-sample delay and the aperture."""
     first = 100e-12
     period = 2 * UI
@@ -421,8 +421,9 @@ def slicers(session, costs, vdd, cycles=40, skipped=8, span=10e-3, divider=850, 
 
     # Each step is timed for tt, where the clock arrives 11 ps after the step chain's output.
     middle = vdd / 4
-    fractions = [0.9, 0.5, 0.1]
-    nominal_step, chain_low = 10e-3, 0.06
+    # The step is sized for the weakest inverters (ss), and the shares are recomputed from the swing seen.
+    fractions = [0.7, 0.5, 0.3]
+    nominal_step, chain_low = 8e-3, 0.06
     for index, fraction in enumerate(fractions):
         source = ((middle - fraction * nominal_step) * (divider + 25) - chain_low * 25) / divider
         times = []
