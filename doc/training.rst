@@ -47,8 +47,8 @@ driver copy (``zq.leg_currents``), the strobe sweep and the ladder's DC sweep.
      - ``zq.pad_cap_f``, ``zq.node_cap_f``
    * - ``slicers``
      - Six slicers on clk_buf with both dividers, as in the lane. On CKB two inputs ramp up and down across
-       vdd/6 and vdd/2 at trim 0 and one ramps down across vdd/3 at trim -16. On CK three see a 10 mV step
-       from kit inverters that moves 0.9 ps later against the clock every cycle.
+       vdd/6 and vdd/2 at trim 0 and one ramps down across vdd/3 at trim -16. On CK three see a step of 7 to
+       10 mV from kit inverters that moves 0.9 ps later against the clock every cycle.
      - offsets, hysteresis, trim step and sign, clock-to-sample delay, aperture
    * - ``ladder``
      - The ladder with its code bits from kit inverters, each tap stepped up one coarse segment
@@ -87,11 +87,12 @@ the hysteresis their difference. The trim step is the threshold at trim -16 less
 there, divided by 16. A positive trim lowers the threshold, which the file gives as ``trim_sign = -1``. The
 offset at any other voltage is interpolated between vdd/6 and vdd/2.
 
-For the sampling instant, each of the three stepped slicers starts its step 90, 50 or 10 % below its threshold.
-The share is recomputed from the step chain's own swing and the offset, and a straight line through the three
-turning instants against the shares gives the instant at 50 % (``clk_to_sample_s``) and the time from 90 to
-10 % (``aperture_s``). The instants count from the 50 % crossing of ck_s to that of the step. CKB's slicers
-take the same delay, since the cell and the buffer's output stage are the same.
+For the sampling instant, the three stepped slicers start 5.6, 4 and 2.4 mV below their threshold, so that
+even the 7.5 mV step of the weakest inverters (ss) crosses it. The share of the step below the threshold is then
+recomputed from the step chain's own swing and the offset, and a straight line through the three turning
+instants against the shares gives the instant at half the step (``clk_to_sample_s``) and the time from 90 to
+10 % (``aperture_s``). The instants count from the 50 % crossing of ck_s to that of the step. CKB's slicers take
+the same delay, since the cell and the buffer's output stage are the same.
 
 ``ladder.tau_s`` is fitted on log |v - v_final| between 60 and 10 % of the step, with v_final from the DC sweep.
 The steps (4 to 12, 28 to 36, 44 to 52) cross a coarse segment at the middle of the sub-string, where a tap's
