@@ -204,6 +204,7 @@ class Transmitted:
 
 def tx_prerun(session, codes, timing, words=10, settle=24):
     """The transmitting pin and the board into the receiving pad, termination and pad load: the received eye."""
+    from . import fit
     symbols = lane.sent_symbols(127)
     count = 8 * words
     deck = Deck()
@@ -222,7 +223,15 @@ def tx_prerun(session, codes, timing, words=10, settle=24):
     last = count - 16
     tx = measure.find_origin(data["x"], data["v(txpad)"], UI, sent, (timing.window(settle), timing.window(last)),
                              timing.window(0) - UI / 2, range(0, 3))
-    tx_delay = tx.origin + float(np.mean(tx.eye.best_phases)) - UI / 2 - timing.window(0)
+    centred = tx.origin + float(np.mean(tx.eye.best_phases)) - UI / 2 - timing.window(0)
+
+    # The model's times count from the middle-level crossings at the TX pad, which sit up to 30 ps before the
+    # eye's centre less half a UI, so the boundary that times the neighbours and the clock is taken there too.
+    inside = range(settle, last)
+    levels = [float(np.median([np.interp(timing.window(n) + centred + UI / 2, data["x"], data["v(txpad)"])
+                               for n in inside if sent[n] == level])) for level in range(4)]
+    edges = [timing.window(n) for n in range(count)]
+    tx_delay = fit.crossing_delay(data["x"], data["v(txpad)"], edges[settle:last], sent[settle:last], levels, centred)
     shifted = dataclasses.replace(timing, tx_delay=tx_delay)
     rx = measure.find_origin(data["x"], data["v(rxpad)"], UI, sent, (shifted.pad(settle) + 10 * UI, shifted.pad(last)),
                              shifted.pad(0) - UI / 2, range(0, 16))

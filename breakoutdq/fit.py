@@ -91,6 +91,25 @@ def boundary_delay(t, v, edges, walk, levels):
     return float(np.mean(delays))
 
 
+def crossing_delay(t, v, edges, symbols, levels, guess, ui=UI):
+    """Mean time from each edge to the crossing of the middle of the two levels that its symbol changes between,
+    taking the crossing within half a UI of edge + guess: the symbol boundary of a stream that changes every UI.
+    edges[n] is the edge of symbols[n], and a symbol equal to the one before it is skipped."""
+    t, v = measure._waveform(t, v)
+    delays = []
+    for n in range(1, len(symbols)):
+        a, b = int(symbols[n - 1]), int(symbols[n])
+        if a == b:
+            continue
+        found = measure.crossings(t, v, (levels[a] + levels[b]) / 2, "rise" if b > a else "fall")
+        near = found[np.abs(found - edges[n] - guess) < ui / 2]
+        if near.size:
+            delays.append(float(near[np.argmin(np.abs(near - edges[n] - guess))] - edges[n]))
+    if not delays:
+        raise ValueError("no symbol change crosses the middle of its levels near the guess")
+    return float(np.mean(delays))
+
+
 def step_responses(t, v, starts, walk, length):
     """step[a][b]: v from each change of level, sampled every DT for length seconds; empty where a == b."""
     count = math.ceil(length / DT - 1e-6)

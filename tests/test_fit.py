@@ -198,3 +198,18 @@ def test_offset_is_interpolated_between_references():
     assert slicer.offset_at(0.2) == pytest.approx(0.0, abs=1e-12)
     assert slicer.offset_at(0.15) == pytest.approx(1e-3)
     assert slicer.offset_at(0.05) == pytest.approx(2e-3)
+
+
+def test_crossing_delay_of_a_stream():
+    from breakoutdq.prbs import prbs7, to_symbols
+    symbols = to_symbols(prbs7(2 * 100))
+    origin, delay = 0.2e-9, 30e-12
+    # linear edges of 20 ps cross the middle 10 ps after they start
+    t, v = pam4_waveform(symbols, LEVELS, origin + delay)
+    edges = [origin + n * UI for n in range(len(symbols))]
+    assert fit.crossing_delay(t, v, edges, symbols, LEVELS, 35e-12) == pytest.approx(delay + 10e-12, abs=0.3e-12)
+    # the same edges 5 ps later read 5 ps less
+    later = [edge + 5e-12 for edge in edges]
+    assert fit.crossing_delay(t, v, later, symbols, LEVELS, 35e-12) == pytest.approx(delay + 5e-12, abs=0.3e-12)
+    with pytest.raises(ValueError):
+        fit.crossing_delay(t, np.full_like(v, 0.15), edges, symbols, LEVELS, 35e-12)
