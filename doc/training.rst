@@ -109,94 +109,135 @@ to cover 1 - 1/e of its way from vdd to rest, integrated from the off currents o
 the nominal vdd/6, vdd/3 and vdd/2, and the comparator is the slicer cell, with the offsets of the slicer run at
 each reference.
 
-Results at tt
--------------
+Results
+-------
 
-The figures below come from one run of ``benches/pin.py blocks --corner tt`` (transistor schematic, kit models)
-on the branch's cells, whose driver still takes its code bits on the sources of its select gates. With a kit
-inverter on every code bit that driver closes the top eye (see the failure note "Code bits from kit inverters
-close the top eye"), so the logic's joint scan of strobe and thresholds found no passing eye on the model and
-stopped with ``no_eye``. Its ZQ stage had finished, so the driver rows below use the logic's codes. The lane
-bench refuses to run without trained receiver codes, and was not run.
+The figures below come from ``benches/pin.py blocks --corner tt`` and ``--corner ss`` (transistor schematic,
+kit models) on this branch's cells, whose driver still takes its code bits on the sources of its select gates.
+With a kit inverter on every code bit that driver closes the top eye at tt (see the failure note "Code bits from
+kit inverters close the top eye"), so at tt the logic's joint scan of strobe and thresholds found no passing eye
+on the model and stopped with ``no_eye``. Its ZQ stage had finished, so the tt driver rows use the logic's codes.
+At ss the training finished.
 
-.. list-table:: Parameters fitted at tt
+.. list-table:: Parameters fitted
    :header-rows: 1
 
    * - Key
-     - Value
-   * - ``driver.levels_v`` (codes PU 0, 14, 27, 40 and PD 41, 29, 14, 0)
-     - 1.8, 115.6, 229.1, 343.8 mV
-   * - ``driver.tx_delay_s``, ``driver.rx_delay_s``
-     - 84.0 ps, 517.3 ps
-   * - ``crosstalk.step_v``, largest value
-     - 4.1 mV
-   * - ``zq.pad_cap_f``, ``node_cap_f``, ``open_leak_s``
-     - 266 fF, 66 fF, 42.8 ns
-   * - ``zq.offsets_by_ref_v``
-     - +0.49, -0.01, -0.51 mV
-   * - ``slicer.trim_step_v``, ``trim_sign``
-     - 1.79 mV, -1
-   * - ``slicer.clk_to_sample_s``, ``aperture_s``
-     - 5.9 ps, 9.9 ps
-   * - ``slicer.hysteresis_v``
+     - tt
+     - ss
+   * - ``driver.pu``, ``driver.pd`` (ZQ sequence on the driver copy)
+     - 0, 14, 27, 40 and 41, 29, 14, 0
+     - 0, 17, 33, 49 and 48, 33, 16, 0
+   * - ``driver.levels_v`` (mV)
+     - 1.8, 115.6, 229.1, 343.8
+     - 2.0, 117.8, 234.3, 349.8
+   * - ``driver.tx_delay_s``, ``driver.rx_delay_s`` (ps)
+     - 84.0, 517.3
+     - 102.1, 515.7
+   * - ``crosstalk.step_v``, largest value (mV)
+     - 4.06
+     - 3.89
+   * - ``zq.pad_cap_f``, ``node_cap_f`` (fF)
+     - 266, 66
+     - 295, 65
+   * - ``zq.open_leak_s`` (ns)
+     - 42.8
+     - 1.9
+   * - ``zq.offsets_by_ref_v`` (mV)
+     - +0.49, -0.01, -0.51
+     - -0.01, -0.26, -0.50
+   * - ``slicer.trim_step_v`` (mV), ``trim_sign``
+     - 1.79, -1
+     - 1.80, -1
+   * - ``slicer.clk_to_sample_s``, ``aperture_s`` (ps)
+     - 6.1, 9.1
+     - 7.9, 11.6
+   * - ``slicer.hysteresis_v``, ``zq.hysteresis_v``
      - 0 (below the 1 mV ramp step)
-   * - ``clock.arrival_s``
-     - 468.1 ps, 468.9 ps
-   * - ``clock.strobe_delay_s``, last code
-     - 108.3 ps
-   * - ``ladder.tau_s``
-     - 17.3, 18.1, 18.8 ns
+     - 0
+   * - ``clock.arrival_s`` (ps)
+     - 467.8, 469.0
+     - 506.5, 509.0
+   * - ``clock.strobe_delay_s``, last code (ps)
+     - 108.3
+     - 128.2
+   * - ``ladder.tau_s`` (ns)
+     - 17.3, 18.1, 18.8
+     - 23.2, 24.6, 25.9
 
 The offsets sit within the ramp's resolution of zero. The trim step agrees with the cell's design of about
 50 mV over 31 steps.
 
-.. list-table:: Blocks bench at tt
+.. list-table:: Blocks bench
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - logic's driver codes (ZQ on the model)
-     - PU 0, 14, 27, 40 and PD 41, 29, 13, 0
-   * - ``rlm``
-     - 0.981
-   * - ``rout_level0..3_ohm``
-     - 48.7, 47.9, 52.0, 51.1
-   * - ``model_eye_height_mv`` (heights 32.0, 50.9, 19.2)
-     - 19.2
-   * - ``margin_1e12_ui`` (1.5 mV rms noise, 1 ps rms jitter, an estimate)
-     - 0
+     - tt
+     - ss
    * - training on the model
      - stopped in the joint scan, ``no_eye``
+     - finished
+   * - logic's driver codes, PU and PD
+     - 0, 14, 27, 40 and 41, 29, 13, 0
+     - 0, 17, 33, 49 and 49, 33, 16, 0
+   * - logic's threshold codes, trims, strobe code
+     - none
+     - 14, 31, 51; all 0; 22
+   * - ``rlm``
+     - 0.981
+     - 0.999
+   * - ``rout_level0..3_ohm``
+     - 48.7, 47.9, 52.0, 51.1
+     - 48.8, 50.8, 52.9, 51.9
+   * - model eye heights, levels 0-1, 1-2, 2-3 (mV)
+     - 32.0, 50.9, 19.2
+     - 39.0, 44.5, 39.4
+   * - ``model_eye_height_mv``
+     - 19.2
+     - 39.0
+   * - ``margin_1e12_ui`` (an estimate, 1.5 mV rms noise and 1 ps rms jitter)
+     - 0
+     - 0
 
-The logic's ZQ puts PD2 one code below the ZQ sequence on the driver copy (13 against 14), which raises level 2
-by 2.9 mV and takes the RLM from 0.995 to 0.981.
+At tt the logic's ZQ puts PD2 one code below the ZQ sequence on the driver copy (13 against 14), which raises
+level 2 by 2.9 mV and takes the RLM from 0.995 to 0.981.
 
 Cost
 ----
 
-.. list-table:: CPU seconds at tt (machine shared with other runs)
+.. list-table:: CPU seconds of the fit's runs (machine shared with other runs)
    :header-rows: 1
 
    * - Run
-     - CPU s
+     - tt
+     - ss
    * - ``driver``
-     - 131
+     - 127
+     - 107
    * - ``slicers``
-     - 84
+     - 98
+     - 85
    * - ``clock``
-     - 71
+     - 49
+     - 42
    * - ``ladder``
-     - 6
+     - 7
+     - 8
    * - ``padcap``
-     - 0.7
+     - 0.6
+     - 9.5
    * - ``crosstalk``
      - 0.3
+     - 0.3
    * - the fit in all
-     - 293
-   * - training in Icarus (a separate run of ``benches/train.py`` on a file of this run)
-     - 51
+     - 282
+     - 252
+   * - training in Icarus
+     - 35
+     - 93
    * - blocks bench in all
-     - 492
+     - 500
+     - 496
 
-The bench ran at 156 CPU s before the fit, against a plan of 200. Most of the driver run's cost is its 48 code
-inverters, which a run with the code bits on the rails showed (42 CPU s).
+The blocks bench ran at 156 CPU s at tt before the fit, against a plan of 200. Most of the driver run's cost is
+its 48 code inverters: with the code bits on the rails the same run took 42 CPU s.
