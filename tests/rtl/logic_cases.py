@@ -39,10 +39,6 @@ def pick_centre(passing, ui_codes):
             start = None
     if not runs:
         return None
-    # a window seen whole first, then the widest
-    whole = [(right - left + 1, (left + right) // 2) for left, right in runs if left > 0 and right < 63]
-    if whole:
-        return max(whole)[1]
     best = None
     for index, (left, right) in enumerate(runs):
         if left == 0 and index + 1 < len(runs):
@@ -51,7 +47,7 @@ def pick_centre(passing, ui_codes):
             right = runs[index - 1][1] + ui_codes
         width, middle = right - left + 1, (left + right) // 2
         inside = 0 <= middle <= 63
-        if best is None or width > best[0] or (width == best[0] and inside and not best[2]):
+        if best is None or width > best[0] + 2 or (width >= best[0] - 2 and inside and not best[2]):
             best = (width, middle, inside)
     return min(max(best[1], 0), 63)
 
