@@ -8,7 +8,7 @@ import resource
 import numpy as np
 
 from . import blocks, lane, measure, zq
-from .lane import EDGE, TRANSIENT, UI, Deck, pwl, trim_bits, wire
+from .lane import TRANSIENT, UI, Deck, pwl, trim_bits, wire
 from .spice import CHANNEL, measures, read_wrdata
 
 DT = 1e-12
@@ -18,7 +18,7 @@ RESPONSE = 40  # UI kept of each response
 CODE_CELL = "INVx3_ASAP7_75t_R"
 CLOCK_CELL = "INVx4_ASAP7_75t_R"
 SLICER_LOAD = 1.5e-15  # input of one slicer at the pad, from the slicer timing bench
-LADDER_STEPS = ((4, 12), (28, 36), (44, 52))  # one coarse segment up, at the middle of a sub-string
+LADDER_CODES = (12, 36, 52)  # the middle of a sub-string, near the nominal thresholds
 # Windows after each input edge that the driver run takes in short steps, the driver switching and then the edge
 # at the RX pad with its ringing (times at tt with room for the other corners)
 FINE_WINDOWS = ((-10e-12, 150e-12), (500e-12, 820e-12))
@@ -140,24 +140,6 @@ def split(values, decisions, rising=True):
     cuts = np.flatnonzero(wrong[1:-1] == wrong[1:-1].min()) + 1
     cut = cuts[len(cuts) // 2]
     return float((values[cut - 1] + values[cut]) / 2)
-
-
-def time_constant(t, v, start, final, low=0.1, high=0.6):
-    """Exponential time constant of v settling to final after start, from a straight line through
-    log |v - final| where the remaining step lies between low and high of the initial one."""
-    t, v = measure._waveform(t, v)
-    initial = float(np.interp(start, t, v)) - final
-    if initial == 0:
-        raise ValueError("time_constant: the waveform starts at its final value")
-    share = (v - final) / initial
-    after = t > start
-    inside = after & (share > low) & (share < high)
-    if inside.sum() < 4:
-        raise ValueError(f"time_constant: only {int(inside.sum())} samples settle between {high} and {low} of the step")
-    slope = np.polyfit(t[inside], np.log(share[inside]), 1)[0]
-    if slope >= 0:
-        raise ValueError("time_constant: the waveform does not settle")
-    return float(-1 / slope)
 
 
 def decay_time(volts, current, capacitance, start):
@@ -488,27 +470,25 @@ def slicers(session, costs, vdd, cycles=40, skipped=8, span=10e-3, divider=850, 
     return fitted
 
 
-def ladder(session, costs, table, steps=LADDER_STEPS, stop=120e-9):
-    """Each tap's time constant after a coarse code step, code bits from kit inverters through 50 ohm."""
-    start = 1e-9
+def ladder(session, costs, codes=LADDER_CODES, frequency=1e6):
+    """Each tap's settling time constant at a code in the middle of a sub-string, where its source resistance is
+    highest, from its impedance at one AC point: -Im(Z) / (w Re(Z)) for a single pole. A transient of a code
+    step stopped the solver at ff while the trees switched."""
     deck = Deck()
     deck.add("vdd vdd 0 {vdd}")
-    ports = []
-    for tap, (before, after) in enumerate(steps):
-        for bit in range(6):
-            old, new = (before >> bit) & 1, (after >> bit) & 1
-            node = f"s{tap}_{bit}"
-            deck.add(pwl(f"v{node}", f"i{node}", [(0.0, float(1 - old)), (start, float(1 - new))]),
-                     f"r{node} i{node} j{node} 50", f"x{node} 0 vdd j{node} {node} {CODE_CELL}", wire(node))
-            ports.append(node)
-    deck.add(f"xref {' '.join(ports)} ref0 ref1 ref2 vdd 0 ref_ladder", *(wire(f"ref{k}") for k in range(3)))
-    vectors = ["v(ref0)", "v(ref1)", "v(ref2)"]
-    deck.add(".control", "set wr_singlescale", "set wr_vecnames", f"tran 10p {stop * 1e12:.1f}p 0 200p",
-             "wrdata ladder.txt " + " ".join(vectors), ".endc")
-    costs.run(session, "ladder", deck.text())
-    data = read_wrdata(session.folder / "ladder.txt", vectors)
-    return [time_constant(data["x"], data[f"v(ref{tap})"], start + EDGE, float(table[tap][after]))
-            for tap, (_, after) in enumerate(steps)]
+    ties(deck)
+    ports = " ".join("tie1" if (code >> bit) & 1 else "tie0" for code in codes for bit in range(6))
+    deck.add(f"xref {ports} ref0 ref1 ref2 vdd 0 ref_ladder", *(wire(f"ref{k}") for k in range(3)))
+    deck.add(*(f"ii{k} 0 ref{k} dc 0 ac 1" for k in range(3)))
+    names = [f"tau{k}" for k in range(3)]
+    deck.add(".control", f"ac lin 1 {frequency:g} {frequency:g}",
+             *(f"let tau{k} = real(-imag(v(ref{k}))/(2*pi*real(frequency)*real(v(ref{k}))))" for k in range(3)),
+             "print " + " ".join(names), ".endc")
+    found = measure_values(costs.run(session, "ladder", deck.text()), names)
+    taus = [found[name] for name in names]
+    if any(not 0 < tau < 1e-6 for tau in taus):
+        raise ValueError(f"ladder time constants out of range: {taus}")
+    return taus
 
 
 def zq_front_end(session, costs, legs, vdd, slicer):
@@ -554,7 +534,7 @@ def parameters(session, legs, calibration, sweep, refs):
     driver_fit = driver(session, costs, calibration.pu, calibration.pd)
     coupled = crosstalk(session, costs)
     slicer = slicers(session, costs, vdd)
-    taus = ladder(session, costs, refs)
+    taus = ladder(session, costs)
     params = {
         "corner": {"name": corner.name, "vdd": vdd, "temp": corner.temp},
         "ui_s": UI,
@@ -572,7 +552,7 @@ def parameters(session, legs, calibration, sweep, refs):
                    "clk_to_sample_s": slicer.clk_to_sample, "aperture_s": slicer.aperture, "noise_v": 0.0,
                    "hysteresis_v": slicer.hysteresis},
         "clock": None,
-        "ladder": {"taps_v": np.asarray(refs).tolist(), "tau_s": taus, "steps": [list(pair) for pair in LADDER_STEPS]},
+        "ladder": {"taps_v": np.asarray(refs).tolist(), "tau_s": taus, "tau_codes": list(LADDER_CODES)},
     }
     params["clock"] = clock(session, costs, sweep, driver_fit, slicer)
     params["cpu_s"] = costs.seconds

@@ -51,7 +51,7 @@ driver copy (``zq.leg_currents``), the strobe sweep and the ladder's DC sweep.
        10 mV from kit inverters that moves 0.9 ps later against the clock every cycle.
      - offsets, hysteresis, trim step and sign, clock-to-sample delay, aperture
    * - ``ladder``
-     - The ladder with its code bits from kit inverters, each tap stepped up one coarse segment
+     - The ladder with its code bits from kit inverters at codes 12, 36 and 52, an AC current into each tap
      - ``ladder.tau_s``
    * - ``clock``
      - The forwarded clock through the board, pads, clk_rx, strobe_dly at code 0 and clk_buf, loaded by the six
@@ -94,9 +94,9 @@ instants against the shares gives the instant at half the step (``clk_to_sample_
 10 % (``aperture_s``). The instants count from the 50 % crossing of ck_s to that of the step. CKB's slicers take
 the same delay, since the cell and the buffer's output stage are the same.
 
-``ladder.tau_s`` is fitted on log |v - v_final| between 60 and 10 % of the step, with v_final from the DC sweep.
-The steps (4 to 12, 28 to 36, 44 to 52) cross a coarse segment at the middle of the sub-string, where a tap's
-source resistance is highest, so the figure is the slowest of its segment.
+``ladder.tau_s`` is -Im(Z) / (w Re(Z)) of each tap's impedance at 1 MHz, which is the time constant of a single
+pole. The codes sit in the middle of a sub-string, where a tap's source resistance is highest, so the figure is
+the slowest of its segment (see the failure note "Ladder code step stops the solver at ff").
 
 ZQ
 --
@@ -163,7 +163,7 @@ At ss the training finished.
      - 128.2
    * - ``ladder.tau_s`` (ns)
      - 17.3, 18.1, 18.8
-     - 23.2, 24.6, 25.9
+     - 23.2, 24.6, 25.9 (transient of a code step, see below)
 
 The offsets sit within the ramp's resolution of zero. The trim step agrees with the cell's design of about
 50 mV over 31 steps.

@@ -99,20 +99,6 @@ def test_split_fails_when_the_decisions_never_turn():
         fit.split([1.0], [0])
 
 
-def test_time_constant_of_an_exponential():
-    t = np.arange(0, 200e-9, 50e-12)
-    for tau in (5e-9, 25e-9):
-        v = 0.2 + (0.1 - 0.2) * np.exp(-np.clip(t - 1e-9, 0, None) / tau)
-        assert fit.time_constant(t, v, 1e-9, 0.2) == pytest.approx(tau, rel=0.01)
-
-
-def test_time_constant_fails_when_the_run_is_too_short():
-    t = np.arange(0, 2e-9, 50e-12)
-    v = 0.2 - 0.1 * np.exp(-t / 25e-9)
-    with pytest.raises(ValueError):
-        fit.time_constant(t, v, 0.0, 0.2)
-
-
 def test_decay_time_of_a_resistor_leak():
     volts = np.linspace(0, 0.7, 141)
     capacitance, resistance = 250e-15, 1e6
