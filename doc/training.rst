@@ -163,9 +163,11 @@ At ss the training finished.
      - 128.2
    * - ``ladder.tau_s`` (ns)
      - 17.3, 18.1, 18.8
-     - 23.2, 24.6, 25.9 (transient of a code step, see below)
+     - 23.2, 24.6, 25.9
 
-The offsets sit within the ramp's resolution of zero. The trim step agrees with the cell's design of about
+These runs still took the ladder's time constants from a transient of a code step. The AC point that replaced
+it gives 17.5, 18.2, 18.7 ns at tt and 23.4, 24.8, 25.8 ns at ss. The offsets sit within the ramp's resolution
+of zero. The trim step agrees with the cell's design of about
 50 mV over 31 steps.
 
 .. list-table:: Blocks bench
@@ -239,5 +241,6 @@ Cost
      - 500
      - 496
 
-The blocks bench ran at 156 CPU s at tt before the fit, against a plan of 200. Most of the driver run's cost is
+The ladder's AC point takes under a CPU second in place of the transient's 7 or 8. The blocks bench ran at
+156 CPU s at tt before the fit, against a plan of 200. Most of the driver run's cost is
 its 48 code inverters: with the code bits on the rails the same run took 42 CPU s.
