@@ -112,12 +112,12 @@ each reference.
 Results
 -------
 
-The figures below come from ``benches/pin.py blocks --corner tt`` and ``--corner ss`` (transistor schematic,
-kit models) on this branch's cells, whose driver still takes its code bits on the sources of its select gates.
-With a kit inverter on every code bit that driver closes the top eye at tt (see the failure note "Code bits from
-kit inverters close the top eye"), so at tt the logic's joint scan of strobe and thresholds found no passing eye
-on the model and stopped with ``no_eye``. Its ZQ stage had finished, so the tt driver rows use the logic's codes.
-At ss the training finished.
+The figures below come from ``benches/pin.py blocks --corner tt``, ``ss`` and ``ff`` (transistor schematic, kit
+models) on this branch's cells, whose driver still takes its code bits on the sources of its select gates. With a
+kit inverter on every code bit that driver closes the top eye (see the failure note "Code bits from kit inverters
+close the top eye"). At tt and ff the logic's joint scan of strobe and thresholds found no passing eye on the
+model and stopped with ``no_eye``. Its ZQ stage had finished, so the driver rows use the logic's codes at every
+corner. At ss the training finished.
 
 .. list-table:: Parameters fitted
    :header-rows: 1
@@ -125,50 +125,68 @@ At ss the training finished.
    * - Key
      - tt
      - ss
-   * - ``driver.pu``, ``driver.pd`` (ZQ sequence on the driver copy)
-     - 0, 14, 27, 40 and 41, 29, 14, 0
-     - 0, 17, 33, 49 and 48, 33, 16, 0
+     - ff
+   * - ``driver.pu`` (ZQ sequence on the driver copy)
+     - 0, 14, 27, 40
+     - 0, 17, 33, 49
+     - 0, 11, 22, 33
+   * - ``driver.pd``
+     - 41, 29, 14, 0
+     - 48, 33, 16, 0
+     - 34, 22, 11, 0
    * - ``driver.levels_v`` (mV)
      - 1.8, 115.6, 229.1, 343.8
      - 2.0, 117.8, 234.3, 349.8
+     - 1.8, 110.7, 220.8, 330.3
    * - ``driver.tx_delay_s``, ``driver.rx_delay_s`` (ps)
      - 84.0, 517.3
      - 102.1, 515.7
+     - 69.1, 517.4
    * - ``crosstalk.step_v``, largest value (mV)
      - 4.06
      - 3.89
+     - 4.15
    * - ``zq.pad_cap_f``, ``node_cap_f`` (fF)
      - 266, 66
      - 295, 65
+     - 237, 67
    * - ``zq.open_leak_s`` (ns)
      - 42.8
      - 1.9
+     - 245
    * - ``zq.offsets_by_ref_v`` (mV)
      - +0.49, -0.01, -0.51
      - -0.01, -0.26, -0.50
+     - +0.99, +0.49, -0.01
    * - ``slicer.trim_step_v`` (mV), ``trim_sign``
      - 1.79, -1
      - 1.80, -1
+     - 1.84, -1
    * - ``slicer.clk_to_sample_s``, ``aperture_s`` (ps)
      - 6.1, 9.1
      - 7.9, 11.6
-   * - ``slicer.hysteresis_v``, ``zq.hysteresis_v``
-     - 0 (below the 1 mV ramp step)
+     - 4.7, 5.4
+   * - ``slicer.hysteresis_v`` (mV)
      - 0
+     - 0
+     - 0.17
    * - ``clock.arrival_s`` (ps)
      - 467.8, 469.0
      - 506.5, 509.0
+     - 443.4, 444.0
    * - ``clock.strobe_delay_s``, last code (ps)
      - 108.3
      - 128.2
+     - 98.8
    * - ``ladder.tau_s`` (ns)
-     - 17.3, 18.1, 18.8
-     - 23.2, 24.6, 25.9
+     - 17.5, 18.2, 18.7
+     - 23.4, 24.8, 25.8
+     - 12.6, 13.0, 13.3
 
-These runs still took the ladder's time constants from a transient of a code step. The AC point that replaced
-it gives 17.5, 18.2, 18.7 ns at tt and 23.4, 24.8, 25.8 ns at ss. The offsets sit within the ramp's resolution
-of zero. The trim step agrees with the cell's design of about
-50 mV over 31 steps.
+The tt and ss runs took the ladder's time constants from a transient of a code step (17.3, 18.1, 18.8 ns and
+23.2, 24.6, 25.9 ns). The values above are those of the AC point that replaced it, run alone. The offsets and
+the hysteresis sit within the ramp's 1 mV resolution of zero, where a slightly negative hysteresis is written as
+0. The trim step agrees with the cell's design of about 50 mV over 31 steps.
 
 .. list-table:: Blocks bench
    :header-rows: 1
@@ -176,28 +194,41 @@ of zero. The trim step agrees with the cell's design of about
    * - Figure
      - tt
      - ss
+     - ff
    * - training on the model
-     - stopped in the joint scan, ``no_eye``
+     - stopped, ``no_eye``
      - finished
-   * - logic's driver codes, PU and PD
-     - 0, 14, 27, 40 and 41, 29, 13, 0
-     - 0, 17, 33, 49 and 49, 33, 16, 0
+     - stopped, ``no_eye``
+   * - logic's driver codes, PU
+     - 0, 14, 27, 40
+     - 0, 17, 33, 49
+     - 0, 11, 22, 33
+   * - logic's driver codes, PD
+     - 41, 29, 13, 0
+     - 49, 33, 16, 0
+     - 34, 22, 11, 0
    * - logic's threshold codes, trims, strobe code
      - none
      - 14, 31, 51; all 0; 22
+     - none
    * - ``rlm``
      - 0.981
      - 0.999
+     - 0.995
    * - ``rout_level0..3_ohm``
      - 48.7, 47.9, 52.0, 51.1
      - 48.8, 50.8, 52.9, 51.9
+     - 49.3, 51.8, 51.9, 51.0
    * - model eye heights, levels 0-1, 1-2, 2-3 (mV)
      - 32.0, 50.9, 19.2
      - 39.0, 44.5, 39.4
+     - 36.3, 47.4, 28.9
    * - ``model_eye_height_mv``
      - 19.2
      - 39.0
+     - 28.9
    * - ``margin_1e12_ui`` (an estimate, 1.5 mV rms noise and 1 ps rms jitter)
+     - 0
      - 0
      - 0
 
@@ -213,34 +244,43 @@ Cost
    * - Run
      - tt
      - ss
+     - ff
    * - ``driver``
      - 127
      - 107
+     - 122
    * - ``slicers``
      - 98
      - 85
+     - 73
    * - ``clock``
      - 49
      - 42
-   * - ``ladder``
+     - 46
+   * - ``ladder`` (transient at tt and ss, AC point at ff)
      - 7
      - 8
+     - 0.5
    * - ``padcap``
      - 0.6
      - 9.5
+     - 1.1
    * - ``crosstalk``
+     - 0.3
      - 0.3
      - 0.3
    * - the fit in all
      - 282
      - 252
+     - 242
    * - training in Icarus
      - 35
      - 93
+     - 30
    * - blocks bench in all
      - 500
      - 496
+     - 442
 
-The ladder's AC point takes under a CPU second in place of the transient's 7 or 8. The blocks bench ran at
-156 CPU s at tt before the fit, against a plan of 200. Most of the driver run's cost is
+The blocks bench ran at 156 CPU s at tt before the fit, against a plan of 200. Most of the driver run's cost is
 its 48 code inverters: with the code bits on the rails the same run took 42 CPU s.
