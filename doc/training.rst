@@ -232,6 +232,35 @@ the hysteresis sit within the ramp's 1 mV resolution of zero, where a slightly n
      - 0
      - 0
 
+The lane bench ran at ss (``benches/pin.py lane --corner ss``) with the codes that the logic found there. The
+TX-pad boundary that times its neighbours and clock was already taken at the crossings (failure note "Lane clock
+launched off the model's boundary").
+
+.. list-table:: Lane bench at ss, transistor lane against the model on the same symbols
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``prbs_errors`` / ``prbs_bits`` (127 symbols after 40 of settling)
+     - 0 / 254
+   * - ``eye_height_mv``, ``eye_width_ui`` (transistors)
+     - 50.6, 0.392
+   * - decision instant from the eye's centre, CK then CKB, thresholds 0..2 (ps)
+     - -3.8, -3.3, -2.1, -2.2, -1.7, -0.4
+   * - model eye heights (mV) and widths (UI)
+     - 39.0, 44.5, 39.4 and 0.347, 0.482, 0.275
+   * - ``model_eye_error_pct`` (model low)
+     - 23.0
+   * - ``model_width_error_ui`` (model narrow)
+     - 0.117
+   * - ``lane_cpu_s``, lane bench in all (CPU s)
+     - 972, 1613
+
+The model's eye comes out low and narrow by about as much as the added-up responses did against a transistor
+PRBS run (failure note "Added-up responses close the eye by a quarter"), so both comparison rows stay unmet until
+the responses carry the driver's memory. Training on that pessimistic model still put every decision within
+3.8 ps of the eye's centre, against a budget of 3 ps.
+
 At tt the logic's ZQ puts PD2 one code below the ZQ sequence on the driver copy (13 against 14), which raises
 level 2 by 2.9 mV and takes the RLM from 0.995 to 0.981.
 
