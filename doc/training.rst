@@ -1,0 +1,315 @@
+Training chain
+==============
+
+The pin's codes are found the way the chip finds them: the logic trains on what it can see, which is the ZQ
+comparator's and the slicers' decisions. In the benches the logic runs in Icarus against the lane model, and the
+model takes its parameters from transistor runs of the blocks at the same corner. At each corner the blocks bench
+(``benches/pin.py blocks``) does the following:
+
+#. It runs the block simulations of ``breakoutdq/fit.py`` and writes the model's parameter file,
+   ``params.json``, in the run folder.
+#. It runs the logic's training on the model (``benches/train.py --params params.json --out trained.json``),
+   which returns every code: driver pull-up and pull-down per level, the three threshold codes, the six trims
+   and the strobe code.
+#. It loads the driver codes into the transistor driver and prints ``rlm`` and ``rout_level0..3``.
+#. It prints the model's eye height on the lane's symbols and its statistical margin.
+
+The lane bench (``pin.py lane``) goes on to the whole transistor lane at that corner with the same codes, and
+holds the model against it: the model's waveform on the lane's symbols goes through the same eye measurement as
+the transistor lane's slicer input. It also prints the trained decision instant against the middle of the
+transistor eye.
+
+Nothing in the chain reads a simulated voltage to pick a code. The fit reads voltages to make the model, and the
+model answers the logic only with decisions.
+
+Block runs
+----------
+
+The fit adds six runs to the blocks bench, and reuses three that the bench makes anyway: the leg sweep of the
+driver copy (``zq.leg_currents``), the strobe sweep and the ladder's DC sweep.
+
+.. list-table:: Block runs of the fit
+   :header-rows: 1
+
+   * - Run
+     - What it simulates
+     - Gives
+   * - ``driver``
+     - MSB and LSB from kit inverters fed through 50 Ohm (15 ps edges), every code bit from its own kit inverter,
+       tx_driver, pads, the board channel with quiet neighbours, pad_esd, rx_term and the six slicers' input
+       load. The symbols walk 0 1 0 2 0 3 1 2 1 3 2 3 0, which holds every level change once, 42 UI a level.
+     - ``driver.levels_v``, ``driver.step_v``, the TX and RX delays
+   * - ``crosstalk``
+     - Both neighbours stepping from level 0 to 3 through 50 Ohm, the victim terminated at both ends
+     - ``crosstalk.step_v`` (half the victim's response)
+   * - ``padcap``
+     - Two driver copies with every leg off, one with pad_esd, one AC point
+     - ``zq.pad_cap_f``, ``zq.node_cap_f``
+   * - ``slicers``
+     - Six slicers on clk_buf with both dividers, as in the lane. On CKB two inputs ramp up and down across
+       vdd/6 and vdd/2 at trim 0 and one ramps down across vdd/3 at trim -16. On CK three see a step of 7 to
+       10 mV from kit inverters that moves 0.9 ps later against the clock every cycle.
+     - offsets, hysteresis, trim step and sign, clock-to-sample delay, aperture
+   * - ``ladder``
+     - The ladder with its code bits from kit inverters at codes 12, 36 and 52, an AC current into each tap
+     - ``ladder.tau_s``
+   * - ``clock``
+     - The forwarded clock through the board, pads, clk_rx, strobe_dly at code 0 and clk_buf, loaded by the six
+       slicers and both dividers (``blocks.clock_arrival``)
+     - ``clock.arrival_s``
+
+Time origin
+-----------
+
+Every time in the file counts from the symbol boundary at the TX pad. For the driver's responses that boundary
+is the bench's input edge plus the mean time from the edge to the middle of the two levels at the TX pad (84 ps
+at tt, 12 edges). The same boundary times the neighbours and the forwarded clock in the lane, so
+``clock.arrival_s`` counts from it too. The arrival is given modulo one clock period (2 UI) such that the
+sample at strobe code 0 falls from one UI before to one UI after the start of its symbol at the RX pad. CK
+samples the even symbols and CKB the odd ones.
+
+How each figure is read
+-----------------------
+
+Each response ``step_v[a][b]`` starts at the boundary of the change from level a to b and is 40 UI long on the
+1 ps grid. The run fails when a response is still more than 5 % of its step from its new level in the last
+4 UI. ``levels_v`` is the mean of the last 4 UI of every hold of a level.
+
+The driver run holds each level for 42 UI, so the solver may take steps of up to 20 ps while it holds. A
+source that drives nothing places a breakpoint every 8 ps from 10 ps before each input edge to 150 ps after it,
+and from 500 to 820 ps after it, where the edge reaches the RX pad and rings. Without them the edges came out up
+to 17 mV off (see the failure note "Driver responses blurred by long time steps").
+
+A slicer's threshold is the input at which its decisions turn, found as the cut with the fewest decisions on the
+wrong side. The ramps move 1 mV a cycle at trim 0 and 1.1 mV at trim -16, and the first eight cycles after
+power-up are skipped. The offset is the mean of the thresholds on the way up and down, less the reference, and
+the hysteresis their difference. The trim step is the threshold at trim -16 less the reference and the offset
+there, divided by 16. A positive trim lowers the threshold, which the file gives as ``trim_sign = -1``. The
+offset at any other voltage is interpolated between vdd/6 and vdd/2.
+
+For the sampling instant, the three stepped slicers start 5.6, 4 and 2.4 mV below their threshold, so that
+even the 7.5 mV step of the weakest inverters (ss) crosses it. The share of the step below the threshold is then
+recomputed from the step chain's own swing and the offset, and a straight line through the three turning
+instants against the shares gives the instant at half the step (``clk_to_sample_s``) and the time from 90 to
+10 % (``aperture_s``). The instants count from the 50 % crossing of ck_s to that of the step. CKB's slicers take
+the same delay, since the cell and the buffer's output stage are the same.
+
+``ladder.tau_s`` is -Im(Z) / (w Re(Z)) of each tap's impedance at 1 MHz, which is the time constant of a single
+pole. The codes sit in the middle of a sub-string, where a tap's source resistance is highest, so the figure is
+the slowest of its segment (see the failure note "Ladder code step stops the solver at ff").
+
+ZQ
+--
+
+The zq cell is not in the library yet. Until it is, ``fit.zq_front_end`` stands in for it, and it is the only
+function that changes when the cell lands. The leg tables are the driver copy's sweep, extended to the model's
+8 bits with bits 0 and 1 as the weight-1 leg scaled by 1/4 and 1/2, on and off. ``pad_cap_f`` is a driver copy
+with pad_esd and ``node_cap_f`` a copy alone. ``open_leak_s`` is the time for a floating pad with every leg off
+to cover 1 - 1/e of its way from vdd to rest, integrated from the off currents of the tables. The references are
+the nominal vdd/6, vdd/3 and vdd/2, and the comparator is the slicer cell, with the offsets of the slicer run at
+each reference.
+
+Results
+-------
+
+The figures below come from ``benches/pin.py blocks --corner tt``, ``ss`` and ``ff`` (transistor schematic, kit
+models) on this branch's cells, whose driver still takes its code bits on the sources of its select gates. With a
+kit inverter on every code bit that driver closes the top eye (see the failure note "Code bits from kit inverters
+close the top eye"). At tt and ff the logic's joint scan of strobe and thresholds found no passing eye on the
+model and stopped with ``no_eye``. Its ZQ stage had finished, so the driver rows use the logic's codes at every
+corner. At ss the training finished.
+
+.. list-table:: Parameters fitted
+   :header-rows: 1
+
+   * - Key
+     - tt
+     - ss
+     - ff
+   * - ``driver.pu`` (ZQ sequence on the driver copy)
+     - 0, 14, 27, 40
+     - 0, 17, 33, 49
+     - 0, 11, 22, 33
+   * - ``driver.pd``
+     - 41, 29, 14, 0
+     - 48, 33, 16, 0
+     - 34, 22, 11, 0
+   * - ``driver.levels_v`` (mV)
+     - 1.8, 115.6, 229.1, 343.8
+     - 2.0, 117.8, 234.3, 349.8
+     - 1.8, 110.7, 220.8, 330.3
+   * - ``driver.tx_delay_s``, ``driver.rx_delay_s`` (ps)
+     - 84.0, 517.3
+     - 102.1, 515.7
+     - 69.1, 517.4
+   * - ``crosstalk.step_v``, largest value (mV)
+     - 4.06
+     - 3.89
+     - 4.15
+   * - ``zq.pad_cap_f``, ``node_cap_f`` (fF)
+     - 266, 66
+     - 295, 65
+     - 237, 67
+   * - ``zq.open_leak_s`` (ns)
+     - 42.8
+     - 1.9
+     - 245
+   * - ``zq.offsets_by_ref_v`` (mV)
+     - +0.49, -0.01, -0.51
+     - -0.01, -0.26, -0.50
+     - +0.99, +0.49, -0.01
+   * - ``slicer.trim_step_v`` (mV), ``trim_sign``
+     - 1.79, -1
+     - 1.80, -1
+     - 1.84, -1
+   * - ``slicer.clk_to_sample_s``, ``aperture_s`` (ps)
+     - 6.1, 9.1
+     - 7.9, 11.6
+     - 4.7, 5.4
+   * - ``slicer.hysteresis_v`` (mV)
+     - 0
+     - 0
+     - 0.17
+   * - ``clock.arrival_s`` (ps)
+     - 467.8, 469.0
+     - 506.5, 509.0
+     - 443.4, 444.0
+   * - ``clock.strobe_delay_s``, last code (ps)
+     - 108.3
+     - 128.2
+     - 98.8
+   * - ``ladder.tau_s`` (ns)
+     - 17.5, 18.2, 18.7
+     - 23.4, 24.8, 25.8
+     - 12.6, 13.0, 13.3
+
+The tt and ss runs took the ladder's time constants from a transient of a code step (17.3, 18.1, 18.8 ns and
+23.2, 24.6, 25.9 ns). The values above are those of the AC point that replaced it, run alone. The offsets and
+the hysteresis sit within the ramp's 1 mV resolution of zero, where a slightly negative hysteresis is written as
+0. The trim step agrees with the cell's design of about 50 mV over 31 steps.
+
+.. list-table:: Blocks bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - training on the model
+     - stopped, ``no_eye``
+     - finished
+     - stopped, ``no_eye``
+   * - logic's driver codes, PU
+     - 0, 14, 27, 40
+     - 0, 17, 33, 49
+     - 0, 11, 22, 33
+   * - logic's driver codes, PD
+     - 41, 29, 13, 0
+     - 49, 33, 16, 0
+     - 34, 22, 11, 0
+   * - logic's threshold codes, trims, strobe code
+     - none
+     - 14, 31, 51; all 0; 22
+     - none
+   * - ``rlm``
+     - 0.981
+     - 0.999
+     - 0.995
+   * - ``rout_level0..3_ohm``
+     - 48.7, 47.9, 52.0, 51.1
+     - 48.8, 50.8, 52.9, 51.9
+     - 49.3, 51.8, 51.9, 51.0
+   * - model eye heights, levels 0-1, 1-2, 2-3 (mV)
+     - 32.0, 50.9, 19.2
+     - 39.0, 44.5, 39.4
+     - 36.3, 47.4, 28.9
+   * - ``model_eye_height_mv``
+     - 19.2
+     - 39.0
+     - 28.9
+   * - ``margin_1e12_ui`` (an estimate, 1.5 mV rms noise and 1 ps rms jitter)
+     - 0
+     - 0
+     - 0
+
+The lane bench ran at ss (``benches/pin.py lane --corner ss``) with the codes that the logic found there. The
+TX-pad boundary that times its neighbours and clock was already taken at the crossings (failure note "Lane clock
+launched off the model's boundary").
+
+.. list-table:: Lane bench at ss, transistor lane against the model on the same symbols
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``prbs_errors`` / ``prbs_bits`` (127 symbols after 40 of settling)
+     - 0 / 254
+   * - ``eye_height_mv``, ``eye_width_ui`` (transistors)
+     - 50.6, 0.392
+   * - decision instant from the eye's centre, CK then CKB, thresholds 0..2 (ps)
+     - -3.8, -3.3, -2.1, -2.2, -1.7, -0.4
+   * - model eye heights (mV) and widths (UI)
+     - 39.0, 44.5, 39.4 and 0.347, 0.482, 0.275
+   * - ``model_eye_error_pct`` (model low)
+     - 23.0
+   * - ``model_width_error_ui`` (model narrow)
+     - 0.117
+   * - ``lane_cpu_s``, lane bench in all (CPU s)
+     - 972, 1613
+
+The model's eye comes out low and narrow by about as much as the added-up responses did against a transistor
+PRBS run (failure note "Added-up responses close the eye by a quarter"), so both comparison rows stay unmet until
+the responses carry the driver's memory. Training on that pessimistic model still put every decision within
+3.8 ps of the eye's centre, against a budget of 3 ps.
+
+At tt the logic's ZQ puts PD2 one code below the ZQ sequence on the driver copy (13 against 14), which raises
+level 2 by 2.9 mV and takes the RLM from 0.995 to 0.981.
+
+Cost
+----
+
+.. list-table:: CPU seconds of the fit's runs (machine shared with other runs)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - ``driver``
+     - 127
+     - 107
+     - 122
+   * - ``slicers``
+     - 98
+     - 85
+     - 73
+   * - ``clock``
+     - 49
+     - 42
+     - 46
+   * - ``ladder`` (transient at tt and ss, AC point at ff)
+     - 7
+     - 8
+     - 0.5
+   * - ``padcap``
+     - 0.6
+     - 9.5
+     - 1.1
+   * - ``crosstalk``
+     - 0.3
+     - 0.3
+     - 0.3
+   * - the fit in all
+     - 282
+     - 252
+     - 242
+   * - training in Icarus
+     - 35
+     - 93
+     - 30
+   * - blocks bench in all
+     - 500
+     - 496
+     - 442
+
+The blocks bench ran at 156 CPU s at tt before the fit, against a plan of 200. Most of the driver run's cost is
+its 48 code inverters: with the code bits on the rails the same run took 42 CPU s.
