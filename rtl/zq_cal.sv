@@ -312,7 +312,9 @@ module zq_cal
               error <= ERROR_ZQ_DITHER_RAIL;
               state <= FAIL;
             end else if (pull_up_job) begin
-              pu_sum[level] <= pair_sum;
+              // Keep the first code that reaches the level, not the dither's middle: level 1's resistance
+              // moves about 6 % a PU1 code after the pull-down touch-up, and at ss it already sits high.
+              pu_sum[level] <= {pair_high, 1'b0};
               job <= job + 3'd1;
               state <= SEARCH_START;
             end else if (!touch_job) begin
