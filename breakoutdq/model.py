@@ -26,6 +26,7 @@ _SIGNATURES = {
     "bdq_slicer_cal": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_int, ctypes.c_int]),
     "bdq_rx_set": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_int, _int_p, _int_p]),
     "bdq_rx_run": (ctypes.c_int, [ctypes.c_void_p, _int_p, ctypes.c_int, _uchar_p]),
+    "bdq_rx_latency": (ctypes.c_int, [ctypes.c_void_p]),
     "bdq_advance": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_double]),
     "bdq_set_phase": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_double]),
     "bdq_set_level_scale": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_double]),
@@ -149,8 +150,14 @@ class Model:
         refs, trims = _ints(refs, "refs", 3), _ints(trims, "trims", 6)
         self._call("bdq_rx_set", strobe, _pointer(refs, _int_p), _pointer(trims, _int_p))
 
+    @property
+    def latency(self):
+        """Symbols between one being sent and its decision coming out of rx_run."""
+        return self._call("bdq_rx_latency")
+
     def rx_run(self, symbols):
-        """Decisions on more symbols of the stream, shape (n, 3): [i, k] is threshold k on symbol i."""
+        """Decisions on as many symbols as are sent, shape (n, 3), each ``latency`` symbols behind the symbols
+        sent: [i, k] is threshold k on stream symbol (sent count + i - latency)."""
         symbols = _ints(symbols, "symbols")
         thermo = np.zeros(3 * symbols.size, dtype=np.ubyte)
         self._call("bdq_rx_run", _pointer(symbols, _int_p), symbols.size, _pointer(thermo, _uchar_p))

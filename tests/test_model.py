@@ -28,6 +28,12 @@ def prbs_symbols(count=127):
     return prbs.to_symbols(prbs.prbs7(2 * count)).astype(int)
 
 
+def run(model, symbols):
+    """Decisions on the symbols sent in this call that have left the receiver's pipeline, and those symbols."""
+    latency = model.latency
+    return model.rx_run(symbols)[latency:], np.asarray(symbols)[:len(symbols) - latency]
+
+
 def hand_sum(params, symbols, samples):
     """Superposed level-transition steps and the neighbours' crosstalk, summed independently of the model."""
     ui, dt = params["ui_s"], params["dt_s"]
@@ -230,23 +236,41 @@ def trained(model, strobe=16):
 def test_prbs_decodes_error_free_at_a_centred_strobe(model):
     trained(model)
     symbols = np.tile(prbs_symbols(), 3)
-    thermo = model.rx_run(symbols)
-    assert thermo.shape == (symbols.size, 3)
-    assert np.all(thermo.sum(axis=1) == symbols)
+    assert model.rx_run(symbols[:8]).shape == (8, 3)
+    thermo, decided = run(model, symbols[8:])
+    assert np.all(thermo.sum(axis=1) == decided)
     assert np.all(np.diff(thermo.astype(int), axis=1) <= 0)
 
 
-@pytest.mark.parametrize("strobe, start", [(9, 0), (33, 2 * 127 + 6)])
-def test_decisions_do_not_depend_on_how_the_stream_is_cut(strobe, start):
-    # Late samples reach the next symbol's step. Once the stream has repeated with the PRBS7 period, the model
-    # takes the symbols not given yet from one period before, so words of 8 decide as one call does.
+@pytest.mark.parametrize("strobe, phase_ui", [(9, 0.0), (33, 0.0), (63, 1.0), (63, -1.0)])
+def test_decisions_do_not_depend_on_how_the_stream_is_cut(strobe, phase_ui):
+    # a decision leaves the pipeline once every symbol its sample can see has been sent
     symbols = np.tile(prbs_symbols(), 4)
+    cuts = np.cumsum(np.resize([8, 1, 5, 13, 2, 8, 7], symbols.size))
+    cuts = np.concatenate([[0], cuts[cuts < symbols.size], [symbols.size]])
     with Model(PARAMS) as whole, Model(PARAMS) as pieces:
         for opened in (whole, pieces):
             trained(opened, strobe=strobe)
+            opened.set_phase(phase_ui / 12e9)
         at_once = whole.rx_run(symbols)
         in_words = np.concatenate([pieces.rx_run(symbols[first:first + 8]) for first in range(0, symbols.size, 8)])
-    assert np.array_equal(at_once[start:], in_words[start:])
+    with Model(PARAMS) as cut:
+        trained(cut, strobe=strobe)
+        cut.set_phase(phase_ui / 12e9)
+        in_pieces = np.concatenate([cut.rx_run(symbols[a:b]) for a, b in zip(cuts[:-1], cuts[1:])])
+    assert np.array_equal(at_once, in_words)
+    assert np.array_equal(at_once, in_pieces)
+
+
+def test_latency_covers_the_latest_sample(params):
+    clock, slicer, ui = params["clock"], params["slicer"], params["ui_s"]
+    reach = (max(clock["arrival_s"]) + max(clock["strobe_delay_s"]) - clock["strobe_delay_s"][0]
+             + slicer["clk_to_sample_s"] + slicer["aperture_s"] / 2 + ui + ui / 2)
+    latency = int(np.ceil(reach / ui))
+    with Model(PARAMS) as opened:
+        assert opened.latency == latency + latency % 2 == 10
+        with pytest.raises(ModelError, match="within one UI"):
+            opened.set_phase(1.01 * ui)
 
 
 def test_decisions_are_the_waveform_at_the_sampling_instants(params):
@@ -258,10 +282,10 @@ def test_decisions_are_the_waveform_at_the_sampling_instants(params):
     with Model(PARAMS) as opened:
         opened.rx_set(strobe, refs, [0] * 6)
         opened.advance(1e-6)
-        thermo = opened.rx_run(symbols)
+        thermo = opened.rx_run(symbols)[opened.latency:]
         wave = opened.waveform(symbols, int((symbols.size + 10) * ui / dt))
     clock, slicer = params["clock"], params["slicer"]
-    index = np.arange(symbols.size)
+    index = np.arange(thermo.shape[0])
     instant = (index * ui + np.array(clock["arrival_s"])[index % 2] + clock["strobe_delay_s"][strobe]
                - clock["strobe_delay_s"][0] + slicer["clk_to_sample_s"])
     offsets = np.linspace(-0.5, 0.5, int(np.ceil(slicer["aperture_s"] / dt)) + 1) * slicer["aperture_s"]
@@ -276,27 +300,26 @@ def test_decisions_are_the_waveform_at_the_sampling_instants(params):
 
 def test_prbs_fails_half_a_ui_away(model):
     trained(model, strobe=40)
-    symbols = np.tile(prbs_symbols(), 2)
-    errors = np.sum(model.rx_run(symbols).sum(axis=1) != symbols)
-    assert errors > 50
+    thermo, decided = run(model, np.tile(prbs_symbols(), 2))
+    assert np.sum(thermo.sum(axis=1) != decided) > 50
 
 
 def test_phase_knob_moves_the_sampling_instant_like_the_strobe(model):
     trained(model, strobe=40)
     model.set_phase(-24 * 1.9e-12)
-    symbols = np.tile(prbs_symbols(), 2)
-    assert np.all(model.rx_run(symbols).sum(axis=1) == symbols)
+    thermo, decided = run(model, np.tile(prbs_symbols(), 2))
+    assert np.all(thermo.sum(axis=1) == decided)
 
 
 def test_threshold_shift_beyond_half_the_eye_breaks_trained_thresholds(model):
     # the analytic eyes are about 80 mV tall, so 30 mV leaves them clear and 50 mV does not
     trained(model)
     model.set_threshold_shift(0.03)
-    symbols = np.tile(prbs_symbols(), 2)
-    assert np.all(model.rx_run(symbols).sum(axis=1) == symbols)
+    thermo, decided = run(model, np.tile(prbs_symbols(), 2))
+    assert np.all(thermo.sum(axis=1) == decided)
     model.set_threshold_shift(0.05)
-    symbols = np.tile(prbs_symbols(), 2)
-    assert np.sum(model.rx_run(symbols).sum(axis=1) != symbols) > 20
+    thermo, decided = run(model, np.tile(prbs_symbols(), 2))
+    assert np.sum(thermo.sum(axis=1) != decided) > 20
 
 
 def test_slicer_cal_follows_offset_and_trim_sign(tmp_path, params):
@@ -320,10 +343,10 @@ def test_jitter_is_seeded_and_moves_decisions_near_an_edge():
         with Model(PARAMS) as opened:
             trained(opened, strobe=9)
             opened.set_noise(0.0, jitter, seed)
-            runs.append(opened.rx_run(symbols))
-    errors = [np.sum(run.sum(axis=1) != symbols) for run in runs]
+            runs.append(run(opened, symbols))
+    errors = [np.sum(thermo.sum(axis=1) != decided) for thermo, decided in runs]
     assert errors[0] == 0 and errors[1] > 0
-    assert np.array_equal(runs[1], runs[2]) and not np.array_equal(runs[1], runs[3])
+    assert np.array_equal(runs[1][0], runs[2][0]) and not np.array_equal(runs[1][0], runs[3][0])
 
 
 def test_training_on_the_model_finds_trims_strobe_and_thresholds(tmp_path, params):
@@ -345,7 +368,8 @@ def test_training_on_the_model_finds_trims_strobe_and_thresholds(tmp_path, param
         def errors(strobe, refs):
             opened.rx_set(strobe, refs, trims)
             opened.advance(125e-9)
-            return np.sum(opened.rx_run(stream).sum(axis=1) != stream)
+            thermo, decided = run(opened, stream)
+            return np.sum(thermo.sum(axis=1) != decided)
 
         passing = [code for code in range(64) if errors(code, [17, 33, 50]) == 0]
         assert passing == list(range(passing[0], passing[-1] + 1)) and 15 <= len(passing) <= 25

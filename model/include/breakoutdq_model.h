@@ -27,6 +27,7 @@ int bdq_zq_set_offset(bdq_model *model, double volts);
 int bdq_slicer_cal(bdq_model *model, int slicer, int trim);
 int bdq_rx_set(bdq_model *model, int strobe, const int refs[3], const int trims[6]);
 int bdq_rx_run(bdq_model *model, const int *symbols, int count, unsigned char *thermo);
+int bdq_rx_latency(bdq_model *model);
 int bdq_advance(bdq_model *model, double seconds);
 
 /* test knobs */

@@ -184,6 +184,11 @@ int bdq_rx_run(bdq_model *handle, const int *symbols, int count, unsigned char *
     });
 }
 
+int bdq_rx_latency(bdq_model *handle)
+{
+    return guarded(handle, [&](bdq::Model &model) { return model.latency; });
+}
+
 int bdq_advance(bdq_model *handle, double seconds)
 {
     return guarded(handle, [&](bdq::Model &model) {
@@ -196,7 +201,8 @@ int bdq_advance(bdq_model *handle, double seconds)
 int bdq_set_phase(bdq_model *handle, double seconds)
 {
     return guarded(handle, [&](bdq::Model &model) {
-        require(std::isfinite(seconds), "phase must be finite");
+        require(std::isfinite(seconds) && std::fabs(seconds) <= model.phase_limit_s,
+                "phase must be within one UI, which the receiver latency allows for");
         model.phase_s = seconds;
         return 0;
     });
@@ -224,6 +230,7 @@ int bdq_set_noise(bdq_model *handle, double noise_rms_v, double jitter_rms_s, un
 {
     return guarded(handle, [&](bdq::Model &model) {
         require(noise_rms_v >= 0 && jitter_rms_s >= 0, "noise and jitter must not be negative");
+        require(jitter_rms_s <= model.jitter_limit_s / 8, "jitter must be at most 1/16 UI rms");
         model.noise_rms_v = noise_rms_v;
         model.jitter_rms_s = jitter_rms_s;
         model.random.seed(seed);

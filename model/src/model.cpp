@@ -173,6 +173,16 @@ Model::Model(const char *path) : p(load_parameters(path)), legs(p.zq), channel(p
     if (!(square > 0))
         throw std::runtime_error(std::string(path) + ": the ZQ leg tables give no driver level at the fitted codes");
     driver_gain = cross / square;
+
+    // receiver latency, even so that every decision keeps its interleave
+    phase_limit_s = p.ui_s;
+    jitter_limit_s = p.ui_s / 2;
+    double reach = std::max(p.arrival_s[0], p.arrival_s[1]) +
+                   *std::max_element(p.strobe_delay_s.begin(), p.strobe_delay_s.end()) - p.strobe_delay_s.front() +
+                   std::max(p.slicer.clk_to_sample_by_interleave_s[0], p.slicer.clk_to_sample_by_interleave_s[1]) +
+                   p.slicer.aperture_s / 2 + phase_limit_s + jitter_limit_s;
+    latency = std::max(0, static_cast<int>(std::ceil(reach / p.ui_s - 1e-9)));
+    latency += latency % 2;
 }
 
 double Model::driver_node(int level, const std::array<int, levels> &pu_codes,
@@ -291,8 +301,8 @@ double Model::threshold(int slicer, double time) const
 
 double Model::sampling_instant(long index) const
 {
-    return index * p.ui_s + p.arrival_s[index % 2] + p.strobe_delay_s[strobe] - p.strobe_delay_s[0] +
-           p.slicer.clk_to_sample_by_interleave_s[index % 2] + phase_s;
+    return index * p.ui_s + p.arrival_s[index & 1] + p.strobe_delay_s[strobe] - p.strobe_delay_s[0] +
+           p.slicer.clk_to_sample_by_interleave_s[index & 1] + phase_s;
 }
 
 double Model::stream_at(double t) const
@@ -302,61 +312,126 @@ double Model::stream_at(double t) const
                     channel.neighbour(stream_first, local) + channel.neighbour(stream_second, local));
 }
 
+double Model::stream_sample(double instant) const
+{
+    double aperture = p.slicer.aperture_s;
+    int points = aperture > 0 ? std::max(2, static_cast<int>(std::ceil(aperture / p.dt_s)) + 1) : 1;
+    double sum = 0.0;
+    for (int a = 0; a < points; ++a) {
+        double offset = points > 1 ? aperture * (static_cast<double>(a) / (points - 1) - 0.5) : 0.0;
+        sum += stream_at(instant + offset);
+    }
+    return sum / points;
+}
+
+void Model::build_windows()
+{
+    const double ui = p.ui_s;
+    double aperture = p.slicer.aperture_s;
+    int points = aperture > 0 ? std::max(2, static_cast<int>(std::ceil(aperture / p.dt_s)) + 1) : 1;
+    for (int interleave = 0; interleave < 2; ++interleave) {
+        Window &window = windows[interleave];
+        double offset = sampling_instant(interleave) - interleave * ui;
+        double earliest = offset - aperture / 2;
+        window.depth = std::max(1, static_cast<int>(std::ceil((channel.span() - earliest) / ui)) + 1);
+        int size = latency + window.depth;
+
+        // mean over the aperture of every step, d symbols after the one it is sampled for
+        auto mean = [&](auto &&response, int d) {
+            double sum = 0.0;
+            for (int a = 0; a < points; ++a) {
+                double shift = points > 1 ? aperture * (static_cast<double>(a) / (points - 1) - 0.5) : 0.0;
+                sum += response(d * ui + offset + shift);
+            }
+            return sum / points;
+        };
+        for (int from = 0; from < levels; ++from)
+            for (int to = 0; to < levels; ++to) {
+                auto &step = window.step[from * levels + to];
+                step.assign(size, 0.0);
+                if (from == to)
+                    continue;
+                for (int d = -latency; d < window.depth; ++d)
+                    step[d + latency] = mean([&](double tau) { return channel.transition(from, to, tau); }, d);
+            }
+        window.crosstalk.assign(size, 0.0);
+        for (int d = -latency; d < window.depth; ++d)
+            window.crosstalk[d + latency] = mean([&](double tau) { return channel.crosstalk(tau); }, d);
+    }
+    window_strobe = strobe;
+    window_phase_s = phase_s;
+    window_levels = channel.levels_now();
+}
+
+double Model::table_sample(long index) const
+{
+    const Window &window = windows[index & 1];
+    long local = index - stream_base;
+    long settled = std::max<long>(local - window.depth, 0);
+    long last = local + latency;
+
+    // settled part
+    double victim = channel.levels_now()[stream[settled]];
+    double neighbours = channel.crosstalk_end() / 3.0 * (stream_first[settled] + stream_second[settled]);
+
+    // transitions since
+    for (long m = settled + 1; m <= last; ++m) {
+        long row = local - m + latency;
+        if (stream[m] != stream[m - 1])
+            victim += window.step[stream[m - 1] * levels + stream[m]][row];
+        int change = (stream_first[m] - stream_first[m - 1]) + (stream_second[m] - stream_second[m - 1]);
+        if (change)
+            neighbours += change / 3.0 * window.crosstalk[row];
+    }
+    return received(victim, neighbours);
+}
+
 void Model::receive(const Symbols &fresh, unsigned char *thermo)
 {
     const double ui = p.ui_s;
 
     // neighbours send the victim's PRBS7 delayed, which is the same as ahead by their shift
-    auto append = [&](uint8_t s) {
+    long first = stream_base + static_cast<long>(stream.size());
+    for (uint8_t s : fresh) {
         long index = stream_base + static_cast<long>(stream.size());
         stream.push_back(s);
         for (int which = 0; which < 2; ++which) {
             long source = index + p.shifts[which] - prbs7_period - stream_base;
             (which ? stream_second : stream_first).push_back(source >= 0 ? stream[source] : 0);
         }
-    };
-    long first = stream_base + static_cast<long>(stream.size());
-    for (uint8_t s : fresh)
-        append(s);
-    size_t given = stream.size();
+        if (index == 0)
+            first_symbols = {stream[0], stream_first[0], stream_second[0]};
+    }
     stream_origin_s = now_s - first * ui;
 
-    // The last decisions can reach the steps of symbols not given yet. A stream that has repeated with the
-    // PRBS7 period so far is taken to go on doing so, and any other stream to hold its last symbol.
-    bool periodic = given >= 2 * prbs7_period;
-    for (size_t j = given - prbs7_period; periodic && j < given; ++j)
-        periodic = stream[j] == stream[j - prbs7_period];
-    double reach = std::max(p.arrival_s[0], p.arrival_s[1]) + p.strobe_delay_s.back() - p.strobe_delay_s.front() +
-                   std::max(p.slicer.clk_to_sample_by_interleave_s[0], p.slicer.clk_to_sample_by_interleave_s[1]) +
-                   std::fabs(phase_s) + p.slicer.aperture_s + 8 * jitter_rms_s;
-    long ahead = std::clamp<long>(static_cast<long>(std::ceil(reach / ui)) + 2, 2, 4096);
-    for (long m = 0; m < ahead; ++m)
-        append(periodic ? stream[stream.size() - prbs7_period] : stream.back());
+    bool tables = use_tables && jitter_rms_s == 0.0;
+    if (tables && (window_strobe != strobe || window_phase_s != phase_s || window_levels != channel.levels_now()))
+        build_windows();
 
-    // aperture average
-    double aperture = p.slicer.aperture_s;
-    int points = aperture > 0 ? std::max(2, static_cast<int>(std::ceil(aperture / p.dt_s)) + 1) : 1;
+    // Symbol n is decided once symbol n + latency is sent. Symbols before the stream see its first level.
     for (size_t j = 0; j < fresh.size(); ++j) {
-        long index = first + static_cast<long>(j);
-        double instant = sampling_instant(index) + gaussian(jitter_rms_s);
-        double sum = 0.0;
-        for (int a = 0; a < points; ++a) {
-            double offset = points > 1 ? aperture * (static_cast<double>(a) / (points - 1) - 0.5) : 0.0;
-            sum += stream_at(instant + offset);
-        }
-        double sample = sum / points;
-        int interleave = index % 2;
+        long index = first + static_cast<long>(j) - latency;
+        double jitter = std::clamp(gaussian(jitter_rms_s), -jitter_limit_s, jitter_limit_s);
+        double instant = sampling_instant(index) + jitter;
+        double sample;
+        if (index < 0)
+            sample = received(channel.levels_now()[first_symbols[0]],
+                              channel.crosstalk_end() / 3.0 * (first_symbols[1] + first_symbols[2]));
+        else if (tables)
+            sample = table_sample(index);
+        else
+            sample = stream_sample(instant);
+        int interleave = index & 1;
         for (int k = 0; k < thresholds; ++k) {
             int slicer = 3 * interleave + k;
             thermo[3 * j + k] = slicer_decide(slicer, sample, threshold(slicer, stream_origin_s + instant));
         }
+        ++decided;
     }
     now_s += fresh.size() * ui;
-    for (Symbols *history : {&stream, &stream_first, &stream_second})
-        history->resize(given);
 
     // Drop settled history, keeping a PRBS7 period for the neighbours.
-    size_t keep = static_cast<size_t>(std::ceil(channel.span() / ui)) + prbs7_period + 64;
+    size_t keep = static_cast<size_t>(std::ceil(channel.span() / ui)) + prbs7_period + latency + 64;
     if (stream.size() > keep + 4096) {
         size_t drop = stream.size() - keep;
         for (Symbols *history : {&stream, &stream_first, &stream_second})

@@ -123,6 +123,28 @@ public:
     double driver_gain = 1.0;
     double stream_at(double t) const;
     void receive(const Symbols &fresh, unsigned char *thermo);
+
+    // receiver pipeline
+    double phase_limit_s = 0.0;
+    double jitter_limit_s = 0.0;
+    int latency = 0;
+    long decided = 0;
+    std::array<uint8_t, 3> first_symbols{};
+    double stream_sample(double instant) const;
+
+    // step samples at the sampling offsets
+    bool use_tables = true;
+    struct Window {
+        int depth = 0;
+        std::array<std::vector<double>, levels * levels> step;
+        std::vector<double> crosstalk;
+    };
+    std::array<Window, 2> windows;
+    int window_strobe = -1;
+    double window_phase_s = 0.0;
+    std::array<double, levels> window_levels{};
+    void build_windows();
+    double table_sample(long index) const;
     double threshold(int slicer, double time) const;
     double slicer_offset(int slicer, int trim) const;
 };

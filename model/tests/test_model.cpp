@@ -179,6 +179,17 @@ std::vector<int> every_transition()
     return twice;
 }
 
+// decisions on these symbols, the pipeline flushed with the last one
+std::vector<unsigned char> decide(bdq_model *model, std::vector<int> symbols)
+{
+    int latency = bdq_rx_latency(model);
+    size_t count = symbols.size();
+    symbols.insert(symbols.end(), latency, symbols.back());
+    std::vector<unsigned char> thermo(3 * symbols.size());
+    bdq_rx_run(model, symbols.data(), symbols.size(), thermo.data());
+    return std::vector<unsigned char>(thermo.begin() + 3 * latency, thermo.begin() + 3 * (latency + count));
+}
+
 void test_linear_waveform_is_the_hand_sum()
 {
     Case c;
@@ -509,9 +520,8 @@ void test_slicer_timing()
     bdq_advance(model, 1e-6);
     // threshold 0.15 V is half the ramp, 10 ps after the boundary: at strobe 0 the sample is on it
     std::vector<int> symbols = {0, 0, 0, 0, 0, 3, 3, 3};
-    unsigned char thermo[24];
     bdq_set_phase(model, 1e-12);
-    bdq_rx_run(model, symbols.data(), 8, thermo);
+    std::vector<unsigned char> thermo = decide(model, symbols);
     check(thermo[3 * 5] == 1, "timing: 1 ps after the crossing reads 1");
     check(thermo[3 * 4] == 0, "timing: the symbol before reads 0");
     bdq_close(model);
@@ -520,7 +530,7 @@ void test_slicer_timing()
     bdq_rx_set(model, 0, refs, trims);
     bdq_advance(model, 1e-6);
     bdq_set_phase(model, -1e-12);
-    bdq_rx_run(model, symbols.data(), 8, thermo);
+    thermo = decide(model, symbols);
     check(thermo[3 * 5] == 0, "timing: 1 ps before the crossing reads 0");
     bdq_close(model);
 
@@ -529,7 +539,7 @@ void test_slicer_timing()
     bdq_rx_set(model, 1, refs, trims);
     bdq_advance(model, 1e-6);
     bdq_set_phase(model, -1e-12);
-    bdq_rx_run(model, symbols.data(), 8, thermo);
+    thermo = decide(model, symbols);
     check(thermo[3 * 5] == 1, "timing: strobe code 1 moves the sample past the crossing");
     bdq_close(model);
 }
@@ -565,8 +575,7 @@ void test_optional_keys()
     bdq_advance(model, 1e-6);
     bdq_set_phase(model, -2e-12);
     std::vector<int> symbols = {0, 0, 0, 0, 3, 0, 0, 3, 0, 0};
-    unsigned char thermo[30];
-    bdq_rx_run(model, symbols.data(), symbols.size(), thermo);
+    std::vector<unsigned char> thermo = decide(model, symbols);
     check(thermo[3 * 4] == 0, "optional: interleave 0 samples 2 ps before the crossing");
     check(thermo[3 * 7 + 1] == 1, "optional: interleave 1 samples 1 ps after it");
     bdq_close(model);
@@ -603,12 +612,109 @@ void test_long_stream_in_words()
     int differ = 0, errors = 0;
     for (size_t i = 0; i < at_once.size(); ++i)
         differ += at_once[i] != in_words[i];
-    for (size_t i = 0; i < symbols.size(); ++i)
-        errors += at_once[3 * i] + at_once[3 * i + 1] + at_once[3 * i + 2] != symbols[i];
+    size_t latency = bdq_rx_latency(whole);
+    for (size_t i = latency; i < symbols.size(); ++i)
+        errors += at_once[3 * i] + at_once[3 * i + 1] + at_once[3 * i + 2] != symbols[i - latency];
     check(differ == 0, "stream: words and one call agree (" + std::to_string(differ) + " differ)");
     check(errors == 0, "stream: decodes without error (" + std::to_string(errors) + " errors)");
     bdq_close(whole);
     bdq_close(words);
+}
+
+void test_receiver_pipeline()
+{
+    // latency from the latest sampling instant: 126 ps of strobe range, 35 ps arrival, 4 ps of half aperture,
+    // one UI of phase and half a UI of jitter on a 40 ps UI give 226 ps, so 6 symbols
+    Case c;
+    c.ui_samples = 40;
+    c.shape = [](int j) { return 1 - std::exp(-j / 30.0); };
+    c.crosstalk = [](int j) { return j < 200 ? -0.01 * std::sin(j / 37.0) : -0.01 * std::sin(200 / 37.0); };
+    c.arrival = 35e-12;
+    c.aperture = 8e-12;
+    bdq_model *whole = open_case(c, "pipeline_whole");
+    bdq_model *cut = open_case(c, "pipeline_cut");
+    if (!whole || !cut)
+        return;
+    check(bdq_rx_latency(whole) == 6, "pipeline: latency " + std::to_string(bdq_rx_latency(whole)) + ", 6 expected");
+    check(bdq_set_phase(whole, 41e-12) < 0, "pipeline: a phase past one UI is refused");
+    check(bdq_set_noise(whole, 0.0, 3e-12, 1) < 0, "pipeline: jitter past 1/16 UI rms is refused");
+
+    // latest strobe code and largest phase, cut at every word length from 1 to 13
+    int refs[3] = {10, 30, 50};
+    int trims[6] = {0, 0, 0, 0, 0, 0};
+    for (bdq_model *model : {whole, cut}) {
+        bdq_rx_set(model, 63, refs, trims);
+        bdq_advance(model, 1e-6);
+        bdq_set_phase(model, 40e-12);
+    }
+    std::vector<int> symbols;
+    unsigned state = 7;
+    for (int i = 0; i < 3000; ++i) {
+        state = state * 1103515245u + 12345u;
+        symbols.push_back((state >> 16) & 3);
+    }
+    std::vector<unsigned char> at_once(3 * symbols.size()), in_pieces(3 * symbols.size());
+    bdq_rx_run(whole, symbols.data(), symbols.size(), at_once.data());
+    size_t start = 0;
+    for (int length = 1; start < symbols.size(); length = length % 13 + 1) {
+        int count = std::min<int>(length, symbols.size() - start);
+        bdq_rx_run(cut, symbols.data() + start, count, in_pieces.data() + 3 * start);
+        start += count;
+    }
+    int differ = 0;
+    for (size_t i = 0; i < at_once.size(); ++i)
+        differ += at_once[i] != in_pieces[i];
+    check(differ == 0, "pipeline: pieces and one call agree (" + std::to_string(differ) + " differ)");
+
+    // the first decisions are the settled first level
+    int before = 0;
+    for (int i = 0; i < 6; ++i)
+        before += at_once[3 * i] + at_once[3 * i + 1] + at_once[3 * i + 2] != symbols[0];
+    check(before == 0, "pipeline: symbols before the stream decide as its first level");
+    bdq_close(whole);
+    bdq_close(cut);
+}
+
+void test_tables_match_the_waveform()
+{
+    // the precomputed step samples give the decisions of the summed waveform at every strobe code
+    Case c;
+    c.ui_samples = 40;
+    c.shape = [](int j) { return 1 - std::exp(-j / 30.0); };
+    c.crosstalk = [](int j) { return j < 200 ? -0.02 * std::sin(j / 37.0) : -0.02 * std::sin(200 / 37.0); };
+    c.arrival = 35e-12;
+    c.aperture = 8e-12;
+    std::string path = c.write("tables");
+    std::vector<uint8_t> symbols;
+    unsigned state = 11;
+    for (int i = 0; i < 6000; ++i) {
+        state = state * 1103515245u + 12345u;
+        symbols.push_back((state >> 16) & 3);
+    }
+    int differ = 0, decisions = 0;
+    for (int strobe : {0, 9, 21, 40, 63}) {
+        bdq::Model fast(path.c_str()), reference(path.c_str());
+        reference.use_tables = false;
+        std::vector<unsigned char> answers[2];
+        int which = 0;
+        for (bdq::Model *model : {&fast, &reference}) {
+            model->strobe = strobe;
+            model->phase_s = strobe % 2 ? 13e-12 : -7e-12;
+            for (int k = 0; k < 3; ++k)
+                model->taps[k].start_v = model->taps[k].target_v = model->p.taps_v[k][10 + 20 * k] + 0.003 * k;
+            answers[which].resize(3 * symbols.size());
+            for (size_t first = 0; first < symbols.size(); first += 8) {
+                bdq::Symbols word(symbols.begin() + first, symbols.begin() + first + 8);
+                model->receive(word, answers[which].data() + 3 * first);
+            }
+            ++which;
+        }
+        for (size_t i = 0; i < answers[0].size(); ++i)
+            differ += answers[0][i] != answers[1][i];
+        decisions += answers[0].size();
+    }
+    check(differ == 0, "tables: " + std::to_string(differ) + " of " + std::to_string(decisions) +
+                           " decisions differ from the summed waveform");
 }
 
 void test_slicer_offsets_and_knobs()
@@ -721,6 +827,8 @@ int main(int argc, char **argv)
     test_slicer_timing();
     test_optional_keys();
     test_long_stream_in_words();
+    test_receiver_pipeline();
+    test_tables_match_the_waveform();
     test_slicer_offsets_and_knobs();
     test_tx_codes_move_levels();
     test_bad_files();
