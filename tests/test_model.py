@@ -226,6 +226,20 @@ def test_zq_open_pad_decays_only_when_told(model, params):
         assert model.zq_compare(0, 0, 0, 0, 0, 2, 0) == expected
 
 
+def test_zq_open_pad_decays_towards_its_rest(tmp_path, params):
+    # the transistor pad rests above every tap, so pulled to 0 V it reads 1 again once it has decayed
+    resting = json.loads(json.dumps(params))
+    resting["zq"]["open_rest_v"] = 0.639
+    path = tmp_path / "rest.json"
+    path.write_text(json.dumps(resting))
+    with Model(path) as opened:
+        opened.zq_set_fault(3)
+        assert opened.zq_compare(0, 255, 0, 0, 0, 0, 0) == 0
+        opened.zq_compare(0, 0, 0, 0, 0, 0, 0)
+        opened.advance(5 * params["zq"]["open_leak_s"])
+        assert [opened.zq_compare(0, 0, 0, 0, 0, tap, 0) for tap in range(3)] == [1, 1, 1]
+
+
 # receiver
 
 def trained(model, strobe=16):

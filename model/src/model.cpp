@@ -45,12 +45,12 @@ double Legs::pull_up(int code, double volts) const { return table(zq.up_on, zq.u
 
 double Legs::pull_down(int code, double volts) const { return table(zq.down_on, zq.down_off, code, volts); }
 
-Legs::Node Legs::balance(int up_code, int down_code, double load_siemens) const
+Legs::Node Legs::balance(int up_code, int down_code, double load_siemens, double rest_v) const
 {
     // The tables are linear between grid points, so the balance is too and its root is exact.
     const auto &grid = zq.volts;
     auto excess = [&](size_t i) {
-        return pull_up(up_code, grid[i]) - pull_down(down_code, grid[i]) - load_siemens * grid[i];
+        return pull_up(up_code, grid[i]) - pull_down(down_code, grid[i]) - load_siemens * (grid[i] - rest_v);
     };
     auto slope = [&](size_t i) { return -(excess(i + 1) - excess(i)) / (grid[i + 1] - grid[i]); };
 
@@ -259,12 +259,15 @@ void Model::zq_settle(double until)
     if (zq_fault == 1) {
         pad_v = 0.0;
     } else {
-        double load = 0.0;
-        if (zq_fault == 0)
+        // an open pad leaks towards the rest voltage of its off legs
+        double load = 0.0, rest = 0.0;
+        if (zq_fault == 0) {
             load = 1.0 / p.zq.r_zq_ohm;
-        else if (zq_fault == 3)
+        } else if (zq_fault == 3) {
             load = p.zq.pad_cap_f / p.zq.open_leak_s;
-        relax(pad_v, legs.balance(zq_codes[0], zq_codes[1], load), p.zq.pad_cap_f);
+            rest = p.zq.open_rest_v;
+        }
+        relax(pad_v, legs.balance(zq_codes[0], zq_codes[1], load, rest), p.zq.pad_cap_f);
     }
     relax(node_v, legs.balance(zq_codes[2], zq_codes[3], 0.0), p.zq.node_cap_f);
 }

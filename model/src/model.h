@@ -24,8 +24,8 @@ public:
         double volts;
         double conductance;
     };
-    // node balance
-    Node balance(int up_code, int down_code, double load_siemens) const;
+    // node balance, the load returning to rest_v
+    Node balance(int up_code, int down_code, double load_siemens, double rest_v = 0.0) const;
 
 private:
     const ZqParameters &zq;

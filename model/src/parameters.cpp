@@ -143,6 +143,8 @@ Parameters load_parameters(const std::string &path)
         p.zq.pad_cap_f = positive(zq.at("pad_cap_f"));
         p.zq.node_cap_f = positive(zq.at("node_cap_f"));
         p.zq.open_leak_s = positive(zq.at("open_leak_s"));
+        if (const Json *rest = zq.find("open_rest_v"))
+            p.zq.open_rest_v = rest->as_number();
         auto refs = zq.at("refs_v").as_numbers(3);
         for (int i = 0; i < 3; ++i)
             p.zq.refs_v[i] = refs[i];

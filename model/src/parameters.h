@@ -23,6 +23,7 @@ struct ZqParameters {
     double pad_cap_f = 0.0;
     double node_cap_f = 0.0;
     double open_leak_s = 0.0;
+    double open_rest_v = 0.0;
     std::array<double, 3> refs_v{};
     double offset_v = 0.0;
     std::array<double, 3> offsets_by_ref_v{};

@@ -455,6 +455,17 @@ void test_zq_faults()
     check(bdq_zq_compare(model, 0, 0, 0, 0, 0, 2, 0) == 1, "faults: held pad above VDD/2 after 40 ns");
     check(bdq_zq_set_fault(model, 4) < 0, "faults: fault 4 is refused");
     bdq_close(model);
+
+    // an open pad resting at 0.6 V: from 0 V with every leg off it covers 1 - 1/e of the way in 50 ns
+    c.replacements = {{"\"open_leak_s\": 50e-9", "\"open_leak_s\": 50e-9, \"open_rest_v\": 0.6"}};
+    bdq::Model rest(c.write("faults_rest").c_str());
+    rest.zq_fault = 3;
+    rest.pad_v = 0.0;
+    rest.zq_settle(50e-9);
+    near(rest.pad_v, 0.6 * (1 - std::exp(-1.0)), 1e-6, "faults: open pad towards its rest after one time constant (V)");
+    rest.zq_settle(1e-6);
+    near(rest.pad_v, 0.6, 1e-6, "faults: open pad at its rest (V)");
+    near(rest.zq_decide(rest.pad_v, 2, 0), 1, 0, "faults: a pad resting at 0.6 V reads above VDD/2");
 }
 
 void test_ladder_settling()
