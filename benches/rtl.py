@@ -2,6 +2,7 @@
 """The logic's bench: dq_top in Icarus with its loops closed through the lane model, cocotb cases."""
 
 import argparse
+import ast
 import json
 import os
 import resource
@@ -9,6 +10,7 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +18,10 @@ RTL = ["dq_pkg.sv", "clock_select.sv", "prbs_gen.sv", "dq_tx.sv", "dq_rx.sv", "r
        "vref_scan.sv", "strobe_scan.sv", "train.sv", "dq_top.sv"]
 TESTS = ROOT / "tests" / "rtl"
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+WORKERS = 4
+PHASE_STEPS = ["2", "4", "5", "6"]
+# started first, since each holds several trainings
+LONG_CASES = ["phase_sweep", "zq_start_codes_and_offsets", "vref_scan_up_and_down", "prbs_polynomials"]
 
 
 class BenchError(RuntimeError):
@@ -70,9 +76,45 @@ def run_module(runner, build, module, cases, environment):
     return results
 
 
-def run_cases(build, cases, params):
-    runner = build_logic(build)
-    return run_module(runner, build, "logic_cases", cases, {"BDQ_RESULTS": str(build / "cases"), "BDQ_PARAMS": str(params)})
+def case_names():
+    """The cocotb cases of logic_cases.py in file order."""
+    tree = ast.parse((TESTS / "logic_cases.py").read_text())
+    return [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
+            and any(ast.unparse(decorator).startswith("cocotb.test") for decorator in node.decorator_list)]
+
+
+def run_case(build, case, params, step=None):
+    """One case in its own process and build folder, or one phase step of the sweep: did it pass, and why not."""
+    folder = build / (case if step is None else f"{case}_{step}")
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = {"BDQ_RESULTS": str(build / "cases"), "BDQ_PARAMS": str(params)}
+    if step is not None:
+        environment["BDQ_PHASE_STEPS"] = step
+    try:
+        runner = build_logic(folder)
+        results = run_module(runner, folder, "logic_cases", [case], environment)
+        cases, failed = read_results(results)
+    except BenchError as error:
+        return False, str(error)
+    if case not in cases:
+        return False, f"{case} did not run"
+    return case not in failed, None
+
+
+def run_cases(build, cases, params, workers=WORKERS):
+    names = cases or case_names()
+    order = [name for name in LONG_CASES if name in names] + [name for name in names if name not in LONG_CASES]
+    jobs = [(name, step) for name in order for step in (PHASE_STEPS if name == "phase_sweep" else [None])]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        outcomes = list(pool.map(run_case, [build] * len(jobs), [name for name, _ in jobs], [params] * len(jobs),
+                                 [step for _, step in jobs]))
+    failed = []
+    for (name, step), (passed, error) in zip(jobs, outcomes):
+        if error:
+            print(f"# {name}{'' if step is None else ' step ' + step}: {error}", file=sys.stderr)
+        if not passed and name not in failed:
+            failed.append(name)
+    return list(names), failed
 
 
 def read_results(results):
@@ -92,7 +134,9 @@ def main():
     parser.add_argument("--case", action="append", default=[], help="run only this case (repeatable)")
     parser.add_argument("--params", type=Path, default=PARAMS, help="model parameter file")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "rtl" / "bench")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="cases run at once, at most 4")
     options = parser.parse_args()
+    options.workers = min(max(options.workers, 1), WORKERS)
 
     started = time.time()
     try:
@@ -100,8 +144,7 @@ def main():
             raise BenchError(f"{options.params} is missing")
         build_model()
         options.build.mkdir(parents=True, exist_ok=True)
-        results = run_cases(options.build.resolve(), options.case, options.params.resolve())
-        cases, failed = read_results(results)
+        cases, failed = run_cases(options.build.resolve(), options.case, options.params.resolve(), options.workers)
         if not cases:
             raise BenchError("no case ran")
         if not options.case:

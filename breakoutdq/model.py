@@ -163,6 +163,14 @@ class Model:
         self._call("bdq_rx_run", _pointer(symbols, _int_p), symbols.size, _pointer(thermo, _uchar_p))
         return thermo.reshape(-1, 3)
 
+    def rx_word(self, symbols):
+        """rx_run on a short list of symbols, its decisions packed as an integer with bit 3 i + k for [i, k]."""
+        count = len(symbols)
+        sent = (ctypes.c_int * count)(*symbols)
+        thermo = (ctypes.c_ubyte * (3 * count))()
+        self._call("bdq_rx_run", sent, count, thermo)
+        return sum(bit << index for index, bit in enumerate(thermo))
+
     def advance(self, seconds):
         self._call("bdq_advance", seconds)
 

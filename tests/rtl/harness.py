@@ -199,8 +199,7 @@ class Lane:
 
     async def _receiver(self):
         dut = self.dut
-        rows = np.zeros((0, 3), dtype=np.uint8)
-        weights = (1 << np.arange(24, dtype=np.int64)).reshape(8, 3)
+        pending, pending_bits = 0, 0
         tx_codes = rx_codes = None
         strobe, trims, refs, calibrating, quiet = 0, [0] * 6, [0] * 3, False, True
         while True:
@@ -229,25 +228,22 @@ class Lane:
                     self.strobe_changes += 1
                     if self.slip_at is not None and self.strobe_changes == self.slip_at:
                         # a divider slip: the word boundary moves by two symbols
-                        rows = np.concatenate([rows, np.zeros((2, 3), np.uint8)])
+                        pending_bits += 6
                         self.slips += 1
 
             if quiet:
-                fresh = np.zeros((8, 3), dtype=np.uint8)
+                fresh = 0
             elif calibrating:
-                fresh = np.array([[self.model.slicer_cal(3 * (i % 2) + k, trims[3 * (i % 2) + k]) for k in range(3)]
-                                  for i in range(8)], dtype=np.uint8)
+                fresh = sum(self.model.slicer_cal(3 * (i % 2) + k, trims[3 * (i % 2) + k]) << (3 * i + k)
+                            for i in range(8) for k in range(3))
             else:
                 if (strobe, refs, trims) != rx_codes:
                     rx_codes = (strobe, refs, trims)
                     self.model.rx_set(strobe, refs, trims)
-                fresh = self.model.rx_run(symbols)
-            if len(rows):
-                rows = np.concatenate([rows, fresh])
-                out, rows = rows[:8], rows[8:]
-            else:
-                out = fresh
-            dut.rx_q.value = int((out * weights).sum())
+                fresh = self.model.rx_word(symbols)
+            pending |= fresh << pending_bits
+            dut.rx_q.value = pending & 0xFFFFFF
+            pending >>= 24
 
 
 # Golden figures straight from the model, for comparison with what the logic found
@@ -281,8 +277,9 @@ def golden_zq(params_file):
 
 def golden_windows(params_file, pu, pd, refs, trims, phase_s=0.0, scale=1.0, shift_v=0.0):
     """Passing strobe codes of every slicer at these thresholds, from the decisions on 254 PRBS7 symbols after 64
-    of settling at each code. A late strobe decides on a later symbol than the one it is named for, so a code
-    passes when the decisions match the symbols at any offset from -2 to 3."""
+    of settling at each code. The model's decisions come out its latency behind the symbols sent, and a late
+    strobe decides on a later symbol than the one it is named for, so a code passes when the decisions match the
+    symbols at any offset from -2 to 3."""
     model = Model(params_file)
     model.set_tx_codes(pu, pd)
     model.set_phase(phase_s)
@@ -292,11 +289,12 @@ def golden_windows(params_file, pu, pd, refs, trims, phase_s=0.0, scale=1.0, shi
     symbols = to_symbols(prbs7(2 * (64 + 254)))
     expected = np.stack([symbols > k for k in range(3)], axis=1).astype(np.uint8)
     passing = []
+    latency = model.latency
     for strobe in range(64):
         model.rx_set(strobe, refs, trims)
         model.advance(10 * tau)
-        thermo = model.rx_run(symbols)
-        count = len(symbols)
+        thermo = model.rx_run(symbols)[latency:]
+        count = len(symbols) - latency
         passing.append(any(np.array_equal(thermo[64:count - 3], expected[64 + offset:count - 3 + offset])
                            for offset in range(-2, 4)))
     model.close()

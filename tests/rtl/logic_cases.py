@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import ClockCycles
 
 from harness import (CLEAR, CONTROL, HOLD, PIN_ENABLE, STATUS, TX_LEVEL, TX_PRBS, ZQ_CONFIG, ZQ_ERRORS, ZQ_STATUS,
-                     Lane, fields, golden_windows, golden_zq, pin_register, signed_trim)
+                     Lane, fields, golden_windows, golden_zq, params_path, pin_register, signed_trim)
 
 RESULTS = Path(os.environ.get("BDQ_RESULTS", "build/rtl"))
 VREF_DOWN = 1 << 8
@@ -17,6 +17,7 @@ ZQ_TRIM_BOUND_V = 0.002
 UNTRIMMED_OFFSET_V = 0.034  # three sigma of a pair of 8 mV input devices
 FITTED_PU = [0, 16, 31, 43]
 FITTED_PD = [40, 30, 17, 0]
+OPEN_PAD_REST_V = 0.639  # transistor zq block at tt, above every reference tap
 
 OUTPUTS = ["bus_read_data", "bus_refused", "train_status", "tx_msb", "tx_lsb", "rx_bits", "pu", "pd", "refs",
            "trims", "strobe", "cal", "zq_pu_a", "zq_pd_a", "zq_pu_b", "zq_pd_b", "zq_in_sel", "zq_ref_sel", "zq_cal",
@@ -147,8 +148,8 @@ async def zq_start_codes_and_offsets(dut):
     assert not misses, "; ".join(misses)
 
 
-async def zq_fault_case(dut, name, fault):
-    lane = Lane(dut)
+async def zq_fault_case(dut, name, fault, params=None):
+    lane = Lane(dut, params)
     await lane.start()
     await lane.write(PIN_ENABLE, 0)
     for level in range(4):
@@ -156,7 +157,8 @@ async def zq_fault_case(dut, name, fault):
     lane.model.zq_set_fault(fault)
     status = await lane.train()
     pu, pd = await lane.codes()
-    record(name, {"status": status, "pu": pu, "pd": pd, "trace": lane.trace})
+    rest = lane.params["zq"].get("open_rest_v", 0.0)
+    record(name, {"status": status, "pu": pu, "pd": pd, "open_rest_v": rest, "trace": lane.trace})
     assert status["error"] in ZQ_ERRORS and status["stage"] == "zq", f"calibration ended in {status}"
     assert (pu, pd) == (FITTED_PU, FITTED_PD), f"codes moved to {pu} {pd}"
 
@@ -175,8 +177,19 @@ async def zq_open_pad_holding(dut):
 
 @cocotb.test()
 async def zq_open_pad_decaying(dut):
-    """ZQ pad open and decaying: error, codes kept."""
+    """ZQ pad open and decaying to VSS: error, codes kept."""
     await zq_fault_case(dut, "zq_open_pad_decaying", 3)
+
+
+@cocotb.test()
+async def zq_open_pad_decaying_to_rest(dut):
+    """ZQ pad open and decaying to the transistor pad's rest voltage: error, codes kept."""
+    params = json.loads(params_path().read_text())
+    params["zq"]["open_rest_v"] = OPEN_PAD_REST_V
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    path = RESULTS / "open_rest_params.json"
+    path.write_text(json.dumps(params))
+    await zq_fault_case(dut, "zq_open_pad_decaying_to_rest", 3, path)
 
 
 @cocotb.test()
@@ -253,7 +266,9 @@ async def phase_sweep(dut):
     strobe range and, at half a UI, is cut in two by them."""
     ui = 1 / 12e9
     misses = []
-    for step in (2, 4, 5, 6):
+    # the bench runs the steps in separate processes
+    steps = [int(step) for step in os.environ.get("BDQ_PHASE_STEPS", "2,4,5,6").split(",")]
+    for step in steps:
         try:
             await trained_case(dut, f"phase_{step}", phase_s=step * ui / 8)
         except AssertionError as failure:
