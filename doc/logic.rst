@@ -345,10 +345,14 @@ Bench
 
 ``benches/rtl.py`` (``make rtl``) builds the model library, compiles ``rtl/`` with ``tests/rtl/tb_top.sv``
 in Icarus, runs the cocotb cases of ``tests/rtl/logic_cases.py`` with fixed seed 1 and lints the logic with
-``verilator --lint-only -Wall``. Pin 0 is closed through the lane model (``breakoutdq/model.py``) at
+``verilator --lint-only -Wall``. The cases run in up to four processes (``--workers``), each case in its own
+Icarus build under ``build/rtl/bench/CASE/``, the longest first. phase_sweep is split by phase step into four
+processes (``BDQ_PHASE_STEPS``) and counts as one case that misses when any step misses. Pin 0 is closed through the lane model (``breakoutdq/model.py``) at
 ``tests/cases/model_params_tt.json``: its TX symbols go into ``bdq_rx_run`` and the decisions come back as its
 ``rx_q``, the calibration switch calls ``bdq_slicer_cal``, and the ZQ outputs call ``bdq_zq_compare`` or
-``bdq_zq_cal`` once a word cycle. It prints ``failures``, ``cases`` and ``reset_unknown_bits``, and exits
+``bdq_zq_cal`` once a word cycle. The model decides each symbol 10 symbols after it is sent (its
+receiver latency on this file), so ``rx_q`` carries each symbol a word and a quarter late. The checker aligns
+itself to the stream, so only the harness's own expectations take the latency into account. It prints ``failures``, ``cases`` and ``reset_unknown_bits``, and exits
 non-zero when anything cannot be built or run. A case that fails stays in the count. The bench writes each
 case's codes, stage trace and misses to ``build/rtl/bench/cases/``.
 
@@ -371,8 +375,10 @@ writes ``pu``, ``pd``, ``refs``, ``trims``, ``strobe``, ``zq_trims``, ``status``
      - ZQ from start codes 8, 72, 128, 184, 248 with the comparator offset at +-2 mV and +-34 mV; every code
        within one of the codes a Python walk on the model finds, and the residual offset within 2 mV at
        every tap
-   * - zq_shorted_pad, zq_open_pad_holding, zq_open_pad_decaying
-     - a ZQ error in the zq stage, and the driver codes written beforehand kept
+   * - zq_shorted_pad, zq_open_pad_holding, zq_open_pad_decaying, zq_open_pad_decaying_to_rest
+     - a ZQ error in the zq stage, and the driver codes written beforehand kept. The open pad decays to 0 V in
+       zq_open_pad_decaying and to 0.639 V, the transistor pad's rest at tt, in
+       zq_open_pad_decaying_to_rest
    * - illegal_codes
      - reset codes 0; shoot-through, PU0 nonzero, PD3 nonzero and writes during a static level and during
        PRBS refused and flagged with the codes unchanged; legal writes taken
@@ -399,8 +405,8 @@ writes ``pu``, ``pd``, ``refs``, ``trims``, ``strobe``, ``zq_trims``, ``status``
 Results
 ~~~~~~~
 
-These figures are from the model, never from transistors: ``benches/rtl.py`` at the commit that adds this
-table, on ``tests/cases/model_params_tt.json`` (the model's analytic tt file, not fitted to transistor runs),
+These figures are from the model, never from transistors: ``benches/rtl.py`` at the commit that updates this
+table (the pipelined model receiver), on ``tests/cases/model_params_tt.json`` (the model's analytic tt file, not fitted to transistor runs),
 seed 1, noise and jitter 0. Training takes about 18,000 word cycles (24 us of simulated time), of which the
 three threshold scans take 11,000.
 
@@ -430,6 +436,9 @@ three threshold scans take 11,000.
      - pass
      - zq_rail, codes kept: the pad decays with 50 ns, slower than the four cycles a decision waits, so the
        search asks for a code below 0 before it can dither
+   * - zq_open_pad_decaying_to_rest
+     - pass
+     - zq_rail, codes kept: the pad rests at 0.639 V, above every tap, so the pull-up search walks to code 0
    * - illegal_codes
      - pass
      - every refusal flagged, codes unchanged
@@ -449,9 +458,9 @@ three threshold scans take 11,000.
      - pass
      - refs 7, 26, 45, strobe 18 (18)
    * - phase_sweep
-     - miss
-     - 2/8 UI: strobe 6 (model 6). 4/8 UI: strobe 36 (model 39). 5/8 UI: strobe 39, check 1 error. 6/8 UI:
-       strobe 26 (model 29). See below
+     - pass
+     - strobe 6 (6) at 2/8 UI, 40 (40) at 4/8 UI, 34 (34) at 5/8 UI and 29 (29) at 6/8 UI, every check 0
+       errors
    * - vref_scan_up_and_down
      - pass
      - refs 13, 31, 50 both ways
@@ -465,18 +474,17 @@ three threshold scans take 11,000.
      - pass
      - Verilator 5.046 -Wall, no warning
 
-The misses of phase_sweep have one cause that lies outside the logic. At every phase a single strobe code
-in the middle of an eye counts one error: code 54 at 2/8 UI, 43 at 4/8 UI and 33 at 5/8 and 6/8 UI, always
-about 123 ps of strobe delay plus phase, that is a decision about 660 ps after the TX symbol boundary. The
-error is the last symbol of one of the bench's 8-symbol calls to ``bdq_rx_run``, read as 3 where the PRBS
-gives 0. The fine scan then sees the eye as two windows and centres on the wider piece, 3 codes from the
-model's centre, and at 5/8 UI the trained code 39 sits at that delay, so the check counts the same error. The
-same model fed a clean PRBS7 in calls of 8 symbols at 2/8 UI and strobe 54 decides 1,462 symbols without
-error, so the condition that the bench adds is not known yet.
+phase_sweep used to miss at three phases. One strobe code in the middle of each eye, about 660 ps after the TX
+boundary, read the last symbol of an 8-symbol model call wrong, because the model guessed the symbols not sent
+yet (``doc/failures/model-late-samples.rst``). With the model's receiver pipelined, every phase now trains to
+the model's own centre.
 
-The whole bench reported ``failures = 1``, ``cases = 16`` and ``reset_unknown_bits = 0`` and took 1,073 CPU s (19 min of wall time). ``benches/train.py`` took 84 CPU s (3 min 52 s of wall time on a loaded machine)
-for one training, so it does not meet the one-minute aim. Most of the time goes to the model, about 30 us a
-symbol in ``bdq_rx_run``, and to cocotb's two wake-ups a word cycle.
+The whole bench reported ``failures = 0``, ``cases = 17`` and ``reset_unknown_bits = 0``. It took 372 s of
+wall time and 993 CPU s in four processes, on a machine shared with other runs (load average 8 on 8 cores), so
+it missed the five-minute aim. The longest process was vref_scan_up_and_down (two trainings, 177 s), and a
+single training took 70 to 106 s under that load. ``benches/train.py`` took 58 s of wall time and 58 CPU s for
+one training on the same machine. Icarus now takes most of that time. Under cProfile one training (36,409 RX
+cycles) spent 17.6 s of its 76 s in Python, 1.4 s of that in calls to the model.
 
 Synthesis
 ---------

@@ -86,7 +86,8 @@ has no conductance and keeps its charge.
    * - 2
      - open, so only the replica's legs drive it and it holds its charge when they are off
    * - 3
-     - open with a leak to VSS of ``pad_cap_f / open_leak_s``, so a floating pad decays with ``open_leak_s``
+     - open with a leak of ``pad_cap_f / open_leak_s`` to ``open_rest_v``, so a floating pad decays towards
+       that rest with ``open_leak_s``
 
 Every call of ``bdq_zq_compare`` is one comparator cycle of the logic's 750 MHz clock (``zq.cycle_s`` when
 given). The nodes first settle for the time since the last call under the previous codes, then for one cycle
@@ -128,12 +129,29 @@ with ``tau_s[k]``. The taps start settled at code 0 when the model opens. The mo
 the time given. The data stream is taken as continuous across ``bdq_advance``, so only the settling sees the
 pause.
 
-A late sample reaches the step of the next symbol, which a call may not have given yet (on the analytic file
-from strobe code 28 on, past the right edge of the passing window). Once the stream has repeated with the
-PRBS7 period for two periods, the model takes the symbols not given yet from one period before, and otherwise
-it holds the last symbol. A PRBS7 stream cut into words of 8 symbols is then decided exactly as in one call
-after its first 254 symbols. Within those first 254, strobe codes 30 to 39 still give 7 to 25 decisions that
-differ from one call.
+Receiver latency
+~~~~~~~~~~~~~~~~
+
+A late sample sees the step of the symbols after its own, so the receiver works as a pipeline of fixed
+latency, as a real one does. Symbol n is decided in the call that sends symbol ``n + L``, where
+
+.. math::
+
+   L = 2 \left\lceil \frac{1}{2} \left\lceil \frac{\max t_{arrival} + \max_{code} t_{strobe} - t_{strobe}[0]
+       + \max t_{clk\to sample} + t_{aperture}/2 + \phi_{max} + j_{max}}{T} \right\rceil \right\rceil
+
+with ``phi_max`` one UI and ``j_max`` half a UI. L is even, so a decision's position in the output keeps the
+interleave of its symbol. ``bdq_rx_latency`` returns it, and on the analytic tt file it is 10 (788 ps of reach
+on an 83.3 ps UI). Decision i of a call is therefore on stream symbol ``s + i - L``, where ``s`` symbols were
+sent before the call, and the first L decisions of a stream read the settled level of its first symbol. To
+keep every sample inside the symbols sent, ``bdq_set_phase`` refuses more than one UI either way, the jitter
+draw is clipped to half a UI, and ``bdq_set_noise`` refuses more than 1/16 UI rms. The decisions then do not
+depend on how the stream is cut into calls.
+
+For speed the model keeps, for each interleave, every transition step and the crosstalk step sampled at the
+symbol's own sampling offsets and averaged over the aperture, and sums one table entry per symbol of the
+record. The tables are rebuilt when the strobe code, the phase or the driver levels change. With jitter the
+model sums the records at each jittered instant instead.
 
 Figures
 -------
@@ -280,7 +298,8 @@ ignored, so a file can carry its own notes (the analytic file names its generato
 
 Optional keys have defaults: ``driver.load_ohm`` (50 Ohm), ``zq.cycle_s`` (1/750 MHz), ``zq.offsets_by_ref_v``
 (``offset_v`` at every tap), ``slicer.clk_to_sample_by_interleave_s`` (``clk_to_sample_s`` for both) and
-``slicer.hysteresis_v`` (0). The level keys
+``slicer.hysteresis_v`` (0) and ``zq.open_rest_v`` (0 V, the voltage an open ZQ pad decays to). The level
+keys
 (``levels_v``, ``step_v``, ``t0_note``) are read at the top level, or under ``driver`` if a file puts them
 there, but never from both.
 
@@ -307,8 +326,9 @@ value on error, with the reason in ``bdq_error()``. The wrapper raises ``ModelEr
      - faults 0 to 3, comparator offset
    * - ``bdq_slicer_cal``
      - one slicer's decision with its input on its own reference, with noise if set; does not move the clock
-   * - ``bdq_rx_set``, ``bdq_rx_run``, ``bdq_advance``
-     - strobe, threshold codes and trims; decisions on more symbols (``thermo[3 i + k]``); time with no symbols
+   * - ``bdq_rx_set``, ``bdq_rx_run``, ``bdq_rx_latency``, ``bdq_advance``
+     - strobe, threshold codes and trims; decisions on more symbols (``thermo[3 i + k]``, L symbols behind);
+       the latency L; time with no symbols
    * - ``bdq_set_phase``, ``bdq_set_level_scale``, ``bdq_set_threshold_shift``, ``bdq_set_noise``
      - test knobs
    * - ``bdq_eye``, ``bdq_peak_distortion``, ``bdq_margin``
@@ -346,10 +366,20 @@ crosstalk (to 1e-12 V), a single pole of 2 samples in a 10-sample UI whose eyes 
 the sequence eye and the peak-distortion eye, ramp edges whose eye widths must be ``T - R/2`` and ``T - 2R/3``,
 noise-only eyes that must lose ``2 x 6.835`` sigma at 1e-12 with the worst eye first and last, the width lost to
 1 ps of jitter on sharp edges, the ZQ node balance against hand-solved resistor dividers, the comparator at plus
-and minus its offset with trim and hysteresis, the ZQ faults, the ladder after 1 and 5 tau, the sampling instant
-to 1 ps, and wrong, missing and garbled parameter files. ``tests/test_model.py`` checks the wrapper on the
+and minus its offset with trim and hysteresis, the ZQ faults and an open pad's decay towards its rest, the
+ladder after 1 and 5 tau, the sampling instant to 1 ps, the receiver latency, a stream cut into calls of 1 to
+13 symbols at the latest strobe code and one UI of phase against the same stream in one call, the tables
+against the summed records at five strobe codes (18,000 decisions each, which must all agree), and wrong,
+missing and garbled parameter files. ``tests/test_model.py`` checks the wrapper on the
 analytic file against independent sums in numpy, the lane's eye measurement and the leg tables, and runs the
-logic's loops (offset trims, strobe scan, a threshold scan) on it.
+logic's loops (offset trims, strobe scan, a threshold scan) on it. It also cuts a PRBS7 stream into words
+of 8 and into uneven calls at strobe codes 9, 33 and 63, the last at plus and minus one UI of phase, and
+requires the decisions of one call.
+
+Before the tables, ``bdq_rx_run`` spent 59,000 instructions a symbol (callgrind, 8,000 random symbols in words
+of 8 on the analytic file), two thirds of them interpolating the step and crosstalk records at each of the
+nine aperture points. It now spends 3,000. Through the Python wrapper in words of 8 a symbol costs 4.6 us
+instead of 25 us, most of it the ctypes call.
 
 .. list-table:: CPU time (user seconds, this machine)
    :header-rows: 1
@@ -357,12 +387,12 @@ logic's loops (offset trims, strobe scan, a threshold scan) on it.
    * - step
      - s
    * - ``make model`` (three libraries)
-     - 13.7
-   * - C++ tests (124 checks, binary only)
-     - 1.2
+     - 12.0
+   * - C++ tests (135 checks, binary only)
+     - 1.8
    * - analytic file check (``make_model_params.py --check``)
-     - 2.3 to 3.5
-   * - ``pytest tests/test_model.py`` (37 tests)
-     - 8.8
+     - 3.5
+   * - ``pytest tests/test_model.py`` (41 tests)
+     - 10.0
    * - ``bdq_margin`` on the analytic file, 1.5 mV and 1 ps
      - 0.5

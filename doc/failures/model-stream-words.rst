@@ -10,3 +10,6 @@ that the scan picks, then depended on how the bench cut the stream.
 Once the stream has repeated with the PRBS7 period for two periods, the model now takes the symbols not given
 yet from one period before, and otherwise it holds the last symbol. After 254 symbols a PRBS7 stream decides the
 same in words of 8 as in one call, at every strobe code.
+
+The pipelined receiver has since replaced this (model-late-samples.rst): a symbol is decided only once every
+symbol its sample can see has been sent, so nothing is guessed.

@@ -23,7 +23,12 @@ int bdq_zq_cal(bdq_model *model, int ref_sel, int trim);
 int bdq_zq_set_fault(bdq_model *model, int fault);
 int bdq_zq_set_offset(bdq_model *model, double volts);
 
-/* receiver */
+/* receiver
+   bdq_rx_run decides each symbol once L = bdq_rx_latency() more symbols have been sent, so call i's decision k
+   is on stream symbol (sent before the call) + k - L. L covers the latest sampling instant the file allows
+   (clock arrival, whole strobe range, clock-to-sample, half the aperture, 1 UI of phase knob, 1/2 UI of
+   jitter), rounded up to even, and is 10 on the analytic tt file. Symbols before the stream read as its first
+   level. */
 int bdq_slicer_cal(bdq_model *model, int slicer, int trim);
 int bdq_rx_set(bdq_model *model, int strobe, const int refs[3], const int trims[6]);
 int bdq_rx_run(bdq_model *model, const int *symbols, int count, unsigned char *thermo);
