@@ -1,6 +1,7 @@
 // Strobe scans of one pin, shared among the pins. The joint search moves the three
-// thresholds together through a few common offsets and, at each, tries every
-// eighth strobe code, until some code decodes every slicer without error. The fine
+// thresholds through a few common offsets, each with the outer two spread in or out,
+// and at each tries every eighth strobe code, until some code decodes every slicer
+// without error. The fine
 // scan then counts errors at all 64 codes, resynchronising the checker after each
 // step because a step can slip the dividers, and picks the centre of the widest
 // passing window. A window cut by an end of the range takes its missing edge from
@@ -33,6 +34,7 @@ module strobe_scan
   localparam int MEASURE_LIMIT = 2048;
   localparam int WALK_SETTLE = 16;
   localparam int OFFSETS = 7;
+  localparam int SPREADS = 3;
 
   // Common threshold offsets, nearest first
   function automatic logic signed [6:0] offset_of(input logic [2:0] index);
@@ -43,6 +45,16 @@ module strobe_scan
       3'd4: return -7'sd8;
       3'd5: return 7'sd12;
       3'd6: return -7'sd12;
+      default: return 7'sd0;
+    endcase
+  endfunction
+
+  // The termination's spread scales the received levels (about 10 % at ff), which moves the outer
+  // thresholds' eyes against the middle one, so the outer thresholds also move by a spread.
+  function automatic logic signed [6:0] spread_of(input logic [1:0] index);
+    case (index)
+      2'd1: return -7'sd2;
+      2'd2: return 7'sd2;
       default: return 7'sd0;
     endcase
   endfunction
@@ -62,6 +74,8 @@ module strobe_scan
   logic        joint;
   logic [17:0] base;
   logic [2:0]  offset_index;
+  logic [1:0]  spread_index;
+  logic        descending;
   logic [5:0]  code;
   logic [11:0] timer;
   logic [7:0]  coarse;
@@ -74,7 +88,8 @@ module strobe_scan
   always_comb begin
     for (int k = 0; k < 3; k++) begin
       logic signed [7:0] moved;
-      moved = $signed({2'b0, base[6 * k +: 6]}) + 8'(offset_of(offset_index));
+      moved = $signed({2'b0, base[6 * k +: 6]}) + 8'(offset_of(offset_index))
+              + 8'(spread_of(spread_index)) * 8'(k - 1);
       refs_value[6 * k +: 6] = (moved < 0) ? 6'd0 : (moved > 8'sd63) ? 6'd63 : moved[5:0];
     end
   end
@@ -148,6 +163,8 @@ module strobe_scan
       joint <= 1'b0;
       base <= '0;
       offset_index <= '0;
+      spread_index <= '0;
+      descending <= 1'b0;
       code <= '0;
       timer <= '0;
       coarse <= '0;
@@ -174,6 +191,8 @@ module strobe_scan
       case (state)
         IDLE: begin
           offset_index <= '0;
+          spread_index <= '0;
+          descending <= 1'b0;
           code <= '0;
           error <= ERROR_NONE;
           if (start_joint) begin
@@ -224,10 +243,10 @@ module strobe_scan
           if (meas_done) begin
             if (joint) begin
               coarse[code[5:3]] <= pass;
-              if ((!offset_index[0] && code == 6'd56) || (offset_index[0] && code == 6'd0)) begin
+              if ((!descending && code == 6'd56) || (descending && code == 6'd0)) begin
                 state <= JOINT_NEXT;
               end else begin
-                code <= offset_index[0] ? code - 6'd8 : code + 6'd8;
+                code <= descending ? code - 6'd8 : code + 6'd8;
                 state <= STEP;
               end
             end else begin
@@ -251,6 +270,7 @@ module strobe_scan
           end else if (timer == 12'(MEASURE_LIMIT - 1)) begin
             error <= ERROR_TIMEOUT;
             offset_index <= '0;
+            spread_index <= '0;
             state <= FINISH;
           end
         end
@@ -260,13 +280,21 @@ module strobe_scan
             strobe_value <= {coarse_pick, 3'b000};
             timer <= '0;
             state <= FINE_MOVE;
-          end else if (offset_index == 3'(OFFSETS - 1)) begin
+          end else if (offset_index == 3'(OFFSETS - 1) && spread_index == 2'(SPREADS - 1)) begin
             // back to offset 0, which is where the thresholds were
             error <= ERROR_NO_EYE;
             offset_index <= '0;
+            spread_index <= '0;
             state <= FINISH;
           end else begin
-            offset_index <= offset_index + 3'd1;
+            // the next coarse pass walks back from where this one ended
+            descending <= !descending;
+            if (spread_index == 2'(SPREADS - 1)) begin
+              spread_index <= '0;
+              offset_index <= offset_index + 3'd1;
+            end else begin
+              spread_index <= spread_index + 2'd1;
+            end
             state <= SET_REFS;
           end
         end
