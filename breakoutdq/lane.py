@@ -68,8 +68,16 @@ def rail(bit, supply):
     return supply if bit else "0"
 
 
-def pwl(name, node, steps):
-    """A PWL source from (time, share of vdd) steps, each a linear ramp of EDGE centred on its time."""
+def instant(time):
+    """A source time in ps, rounded to whole femtoseconds.
+
+    Sources whose edges share a nominal time must give ngspice exactly the same breakpoint: two breakpoints a few
+    attoseconds apart force a step that small and a restart of the integration order at each."""
+    return f"{round(time * 1e15) / 1000:.3f}p"
+
+
+def pwl(name, node, steps, full="vdd"):
+    """A PWL source from (time, share of full scale) steps, each a linear ramp of EDGE centred on its time."""
     points, last = [(0.0, steps[0][1])], steps[0][1]
     for time, value in steps[1:]:
         if value == last:
@@ -81,7 +89,13 @@ def pwl(name, node, steps):
         else:
             points += [(time - EDGE / 2, last), (time + EDGE / 2, value)]
         last = value
-    text = " ".join(f"{time * 1e12:.4f}p " + ("0" if value == 0 else f"{{vdd*{value:.6g}}}") for time, value in points)
+
+    def level(value):
+        if value == 0:
+            return "0"
+        return f"{{vdd*{value:.6g}}}" if full == "vdd" else f"{full * value:.6g}"
+
+    text = " ".join(f"{instant(time)} {level(value)}" for time, value in points)
     return f"{name} {node} 0 pwl({text})"
 
 
@@ -104,7 +118,7 @@ def tx_pin(deck, codes, timing, symbols, words, buffer="INVx3_ASAP7_75t_R"):
     """Bench data and clocks through 50 ohm and the pin's kit clock buffers, both bits' retime and mux, the driver."""
     period4, period8 = 4 * UI, 8 * UI
     deck.add("* TX clocks: bench sources through 50 ohm into the pin's kit inverters", supply("dd_tx", "vdd_tx"))
-    # The 3 GHz phases are sines, so that they add no breakpoints: the kit inverters square them up.
+    # The clocks are sines, so that they add no breakpoints: the kit inverters square them up.
     phases = {"ck0": 0, "ck90": 1, "ck180": 2, "ck270": 3}
     for name, index in phases.items():
         rise = timing.start + index * UI
@@ -112,18 +126,20 @@ def tx_pin(deck, codes, timing, symbols, words, buffer="INVx3_ASAP7_75t_R"):
         deck.add(f"vs_{name} s_{name} 0 sin({{vdd/2}} {{vdd/2}} {1 / period4:.8g} 0 0 {phase:.4f})",
                  f"rs_{name} s_{name} i_{name} 50", f"xb_{name} 0 vdd_tx i_{name} {name} {buffer}", wire(f"i_{name}"), wire(name))
     for name, inverted in (("ck1p5", False), ("ck1p5b", True)):
-        low, high = ("0", "{vdd}") if inverted else ("{vdd}", "0")
-        deck.add(f"vs_{name} s_{name} 0 pulse({low} {high} {(timing.start - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p "
-                 f"{EDGE * 1e12:g}p {(period8 / 2 - EDGE) * 1e12:.4f}p {period8 * 1e12:.4f}p)",
+        phase = (180 - 360 * timing.start / period8 + (180 if inverted else 0)) % 360
+        deck.add(f"vs_{name} s_{name} 0 sin({{vdd/2}} {{vdd/2}} {1 / period8:.8g} 0 0 {phase:.4f})",
                  f"rs_{name} s_{name} i_{name} 50", f"xb_{name} 0 vdd_tx i_{name} {name} {buffer}", wire(f"i_{name}"), wire(name))
 
-    deck.add("* TX data from the logic through 50 ohm, changing half a word after each capture")
+    deck.add("* TX data from the logic through 50 ohm, changing about half a word after each capture")
+    # The data change on the symbol grid of the TX pad, so that their breakpoints are those of the neighbours and
+    # the forwarded clock. That moves them by less than half a UI from the middle of the word.
+    changes = [timing.pad(round((timing.start + word * period8 - 4 * UI - timing.pad(0)) / UI)) for word in range(words)]
     for bit, shift in (("msb", 1), ("lsb", 0)):
         for line in range(8):
             steps = [(0.0, 0.0)]
             for word in range(words):
                 symbol = symbols[(8 * word + line) % len(symbols)]
-                steps.append((timing.start + word * period8 - 4 * UI, float((symbol >> shift) & 1)))
+                steps.append((changes[word], float((symbol >> shift) & 1)))
             node = f"d_{bit}{line}"
             deck.add(pwl(f"vd_{bit}{line}", f"s_{node}", steps))
             deck.add(f"rd_{bit}{line} s_{node} {node} 50", wire(node))
@@ -155,12 +171,11 @@ def board(deck, timing, symbols, count):
     deck.add("xtxpad_a a_in 0 pad_esd", "xtxpad_b b_in 0 pad_esd",
              "xrxpad_a a_out 0 pad_esd", "rterm_a a_out 0 {50*rscale}", "xrxpad_b b_out 0 pad_esd", "rterm_b b_out 0 {50*rscale}")
     deck.add("* forwarded clock: 6 GHz through 50 ohm, edges on the symbol boundaries at the TX pad")
-    period = 2 * UI
-    first = timing.pad(0) + timing.clock_offset
-    first -= period * np.floor((first - EDGE) / period)
-    for name, (low, high) in (("fckp", (0, CLOCK_LAUNCH)), ("fckn", (CLOCK_LAUNCH, 0))):
-        deck.add(f"v{name} s_{name} 0 pulse({low} {high} {(first - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
-                 f"{(period / 2 - EDGE) * 1e12:.4f}p {period * 1e12:.4f}p)", f"r{name} s_{name} {name}_in 50")
+    first = -2 * int(np.floor((timing.pad(0) + timing.clock_offset - EDGE) / (2 * UI)))
+    edges = [(timing.pad(n) + timing.clock_offset, (n - first) % 2 == 0) for n in range(first, count)]
+    for name, inverted in (("fckp", False), ("fckn", True)):
+        steps = [(0.0, float(inverted))] + [(time, float(rising != inverted)) for time, rising in edges]
+        deck.add(pwl(f"v{name}", f"s_{name}", steps, full=CLOCK_LAUNCH), f"r{name} s_{name} {name}_in 50")
     deck.add("xtxpad_cp fckp_in 0 pad_esd", "xtxpad_cn fckn_in 0 pad_esd")
     deck.add("xboard a_in txpad b_in fckp_in fckn_in a_out rxpad b_out fckp_out fckn_out 0 board_channel")
 
