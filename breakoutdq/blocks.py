@@ -39,20 +39,26 @@ def nearest_code(table, volts):
 
 
 def slicer_clock(deck, name, node, period=2 * UI, first=100e-12):
-    deck.add(f"vs_{name} s_{name} 0 pulse({{vdd}} 0 {(first - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
-             f"{(period / 2 - EDGE) * 1e12:.4f}p {period * 1e12:.4f}p)",
+    # A sine, so that the clock adds no breakpoints: the kit inverter squares it up and rises at first.
+    phase = (180 - 360 * first / period) % 360
+    deck.add(f"vs_{name} s_{name} 0 sin({{vdd/2}} {{vdd/2}} {1 / period:.8g} 0 0 {phase:.4f})",
              f"rs_{name} s_{name} i_{name} 50", f"xb_{name} 0 vdd i_{name} {node} INVx4_ASAP7_75t_R", wire(f"i_{name}"), wire(node))
 
 
 def trims(session, refs, cycles=10, skipped=4):
     """Signed trim of each of the six slicers, with its input tied to its reference (cal = 1) and its clock from
-    the slicer clock buffer: a binary search for the trim at which the decisions turn to ones, as the offset
-    search of the logic does. Returns the trims by slicer, interleave-major."""
+    the slicer clock buffer: a search for the trim at which the decisions turn to ones, as the offset search of
+    the logic does. Returns the trims by slicer, interleave-major.
+
+    The search starts at 0 and doubles its distance from 0 until the decisions change, then halves the bracket.
+    While the decisions are monotonic in the trim it finds what a binary search over the whole range finds, in
+    at most three runs instead of six for trims of -1 to 2, five for -3 to 4, and up to eleven near the ends."""
     slicers = lane.SLICERS
     low, high = [-31] * len(slicers), [31] * len(slicers)
+    tested = [(False, False)] * len(slicers)
     first = 100e-12
     while any(h - l > 1 for l, h in zip(low, high)):
-        trial = [(l + h) // 2 for l, h in zip(low, high)]
+        trial = [next_trial(*bounds, *seen) for bounds, seen in zip(zip(low, high), tested)]
         deck = Deck()
         deck.add(supply("dd", "vdd"))
         slicer_clock(deck, "ck", "ck", first=first)
@@ -86,9 +92,22 @@ def trims(session, refs, cycles=10, skipped=4):
             ones = sum(np.interp(edge + UI, data["x"], data[f"v(q{index})"]) > vdd / 2 for edge in edges)
             if 2 * ones > len(edges):
                 high[index] = trial[index]
+                tested[index] = (tested[index][0], True)
             else:
                 low[index] = trial[index]
+                tested[index] = (True, tested[index][1])
     return high
+
+
+def next_trial(low, high, low_tested, high_tested):
+    """The next trim to try between a trim that gave zeros (low) and one that gave ones (high)."""
+    if high - low <= 1:
+        return low
+    if low_tested and not high_tested:
+        return min(2 * low if low > 0 else 1, high - 1)
+    if high_tested and not low_tested:
+        return max(2 * high if high < 0 else -1, low + 1)
+    return (low + high) // 2
 
 
 @dataclasses.dataclass
