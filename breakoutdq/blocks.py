@@ -52,7 +52,7 @@ def trims(session, refs, cycles=10, skipped=4):
 
     The search starts at 0 and doubles its distance from 0 until the decisions change, then halves the bracket.
     While the decisions are monotonic in the trim it finds what a binary search over the whole range finds, in
-    at most three runs instead of six for trims of -1 to 2, five for -3 to 4, and up to eleven near the ends."""
+    at most three runs instead of five or six for trims of -1 to 2, five for -3 to 4, and up to eleven near the ends."""
     slicers = lane.SLICERS
     low, high = [-31] * len(slicers), [31] * len(slicers)
     tested = [(False, False)] * len(slicers)
