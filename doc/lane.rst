@@ -10,17 +10,19 @@ What the bench drives
 ---------------------
 
 The logic's side of the transmitter is a set of bench sources through 50 Ohm with 25 ps ramps (15 ps from 20 to
-80 %): eight MSB and eight LSB lines at 1.5 GHz, which change 4 UI after each ck1p5 rising edge. The TX clocks
-come through one INVx3_ASAP7_75t_R per phase on the pin's own supply, which is the pin's clock buffer: the four
-3 GHz phases are sines into those inverters and ck1p5 and its complement are pulses. Symbol n carries bits
+80 %): eight MSB and eight LSB lines at 1.5 GHz, which change on the symbol boundary at the transmit pad nearest
+4 UI after each ck1p5 rising edge. The TX clocks come through one INVx3_ASAP7_75t_R per phase on the pin's own
+supply, which is the pin's clock buffer: the four 3 GHz phases, ck1p5 and its complement are sines into those
+inverters. Symbol n carries bits
 2n and 2n+1 of PRBS7 as MSB and LSB. A word's first symbol leaves in the NAND window that opens 4 UI after its
 capture edge.
 
 Neighbours A and B are bench PAM-4 sources through 50 Ohm, on PRBS7 shifted by 43 and 86 symbols, with their
-symbol edges aligned to the victim's at the transmit pad. The forwarded clock is a differential 6 GHz pulse
+symbol edges aligned to the victim's at the transmit pad. The forwarded clock is a differential 6 GHz PWL
 pair through 50 Ohm each, 0 to 0.35 V open circuit with 25 ps ramps, whose edges fall on the victim's symbol
 boundaries at the transmit pad. Every neighbour and clock line ends in pad_esd and a 50 Ohm termination (inside
-clk_rx for the clock pair).
+clk_rx for the clock pair). Each PWL time is rounded to a whole femtosecond, so the data lines, the neighbours
+and the clock share their breakpoints exactly (see the note on the lane's cost).
 
 Both pins have their own supply, vdd_tx and vdd_rx, which ramp from 0 to vdd in the first 100 ps. The deck
 starts at rest (``uic``) because the dynamic latches of tx_retime and the dividers leave no unique operating
@@ -42,7 +44,7 @@ corner:
 * Thresholds: a run of the transmitting pin into the board and the receiving pad (10 words) gives the received
   eye. Each threshold is the ladder code nearest the vertical middle of its eye at its best phase.
 * Trims: three slicers with their input tied to their reference (cal = 1) at the chosen threshold voltages,
-  with a binary search on the signed trim for the code at which the decisions turn to ones. Both interleaves
+  with a search on the signed trim, outward from 0, for the code at which the decisions turn to ones. Both interleaves
   take the same trims, since the lane has no mismatch.
 * Strobe code: the forwarded clock through the board, pads, clk_rx, strobe_dly at code 0 and clk_buf, loaded by
   the six slicers and both dividers, gives the slicer clock edges. The strobe sweep of the block bench gives
