@@ -39,9 +39,8 @@ def nearest_code(table, volts):
 
 
 def slicer_clock(deck, name, node, period=2 * UI, first=100e-12):
-    # A sine, so that the clock adds no breakpoints: the kit inverter squares it up and rises at first.
-    phase = (180 - 360 * first / period) % 360
-    deck.add(f"vs_{name} s_{name} 0 sin({{vdd/2}} {{vdd/2}} {1 / period:.8g} 0 0 {phase:.4f})",
+    deck.add(f"vs_{name} s_{name} 0 pulse({{vdd}} 0 {(first - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+             f"{(period / 2 - EDGE) * 1e12:.4f}p {period * 1e12:.4f}p)",
              f"rs_{name} s_{name} i_{name} 50", f"xb_{name} 0 vdd i_{name} {node} INVx4_ASAP7_75t_R", wire(f"i_{name}"), wire(node))
 
 
@@ -52,7 +51,8 @@ def trims(session, refs, cycles=10, skipped=4):
 
     The search starts at 0 and doubles its distance from 0 until the decisions change, then halves the bracket.
     While the decisions are monotonic in the trim it finds what a binary search over the whole range finds, in
-    at most three runs instead of five or six for trims of -1 to 2, five for -3 to 4, and up to eleven near the ends."""
+    at most three runs instead of five or six for trims of -1 to 2, five for -3 to 4, and up to eleven near the
+    ends."""
     slicers = lane.SLICERS
     low, high = [-31] * len(slicers), [31] * len(slicers)
     tested = [(False, False)] * len(slicers)
