@@ -171,6 +171,8 @@ def board(deck, timing, symbols, count):
     deck.add("xtxpad_a a_in 0 pad_esd", "xtxpad_b b_in 0 pad_esd",
              "xrxpad_a a_out 0 pad_esd", "rterm_a a_out 0 {50*rscale}", "xrxpad_b b_out 0 pad_esd", "rterm_b b_out 0 {50*rscale}")
     deck.add("* forwarded clock: 6 GHz through 50 ohm, edges on the symbol boundaries at the TX pad")
+    # A PWL on the neighbours' own symbol times, not a pulse: a pulse's rounded period drifts off them by
+    # attoseconds, and each near miss costs a dozen tiny steps.
     first = -2 * int(np.floor((timing.pad(0) + timing.clock_offset - EDGE) / (2 * UI)))
     edges = [(timing.pad(n) + timing.clock_offset, (n - first) % 2 == 0) for n in range(first, count)]
     for name, inverted in (("fckp", False), ("fckn", True)):
