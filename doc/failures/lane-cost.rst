@@ -66,14 +66,16 @@ energy within 1 %, the same bit errors and bits compared, the same trims, and no
      - Result
    * - 1. Every source breakpoint on one femtosecond grid (``lane.instant``), the forwarded clock as PWL on the
        neighbours' edge times, the TX data changes moved onto the pad's symbol grid, ck1p5 from sines
-     - lane 999.5 and 750.1 (9,777 points), tx 141.2 and 108.6 (4,119 points)
+     - lane 999.5 and 750.1 (51,975 and 38,023 iterations), tx 141.2 and 108.6, clock 74.1 and 64.0 (12,898
+       and 9,930 iterations)
      - lane 0 / 254 and 0 / 254 errors, 53.13 and 53.10 mV, 0.452 and 0.452 UI, 0.27348 and 0.27348 pJ/bit;
-       tx received heights 62.23, 59.31, 62.54 and 62.29, 59.10, 62.47 mV, ``tx_delay`` 135.56 and 135.31 ps
+       tx received heights 62.23, 59.31, 62.54 and 62.29, 59.10, 62.47 mV, ``tx_delay`` 135.56 and 135.31 ps;
+       clock arrival within 0.03 ps
      - kept
    * - 2. Slicer clock of the block benches from a sine into its INVx4
      - strobe 103.6 and 92.6 (11,484 points) at tt
      - tt: step 2.417 and 2.416 ps, range 108.32 and 108.42 ps, slips 0 and 0; ss: step 2.61 and 5.75 ps, and no
-       longer monotonic; ff: step 8.27 and 5.03 ps
+       longer monotonic; ff: step 8.27 and 5.03 ps, codes 1 and 2 read late with both
      - not kept
    * - 3. Trim search outward from 0 (``blocks.next_trial``)
      - trims 121.2 (6 runs) and 67.4 (3 runs)
@@ -98,14 +100,18 @@ changes move by less than half a UI, so they stay at least 290 ps from either ck
 sine, the only breakpoints left in the lane are the forwarded clock's, two a UI, and the neighbours and data
 lines share them. No eye height moved by more than 0.12 mV.
 
-We had set no tolerance for the strobe sweep before attempt 2. At tt it moved every code's delay by +0.57 ps,
-since the INVx4 output edge into ``ck_in`` is a little slower, and each code's delay relative to code 0 by at most
-0.24 ps, and it saved 11 s. At ss and ff it failed. Code 62 at ss and code 1 at ff read the delay of the code
-before them, so they took effect one period after the edge that the sweep reads, and the largest step came to
-5.75 ps at ss against the 2.61 ps of the pulse source (the sign-off run in the README, same cells and sweep).
-The sweep's code arrives 0.1 period before a source edge, and the sine's slower edge moves ``ck_in`` by a few
-picoseconds against it, which was enough to move the switch across the read edge. We went back to the pulse
-source. The sweep's reading on the second period after each code change has little margin at ss and ff, and a
+We had set no tolerance for the strobe sweep before attempt 2, which ran in the strobe-only run at tt and in the
+whole bench at ss and ff, stopped in the lane deck once the strobe figures were out. At tt it moved every code's
+delay by +0.57 ps, since the INVx4 output edge into ``ck_in`` is a little slower, and each code's delay relative to
+code 0 by at most 0.24 ps, and it saved 11 s. At ss it failed. Code 62 read the delay of code 61, so it took effect
+one period after the edge that the sweep reads, and the step to code 63 came to 5.75 ps against 2.61 ps with the
+pulse source. The sweep's code arrives 0.1 period before a source edge, and the sine's slower edge moves
+``ck_in`` by a few picoseconds against it, which was enough to move that switch across the read edge. We went
+back to the pulse source.
+
+At ff the sweep reads codes 1 and 2 at the delay of code 0 with either source, and code 4 as well with the pulse
+source (55.64, 55.64, 55.64, 60.58 and 55.62 ps for codes 0 to 4). That is the 8.27 ps step of the README's ff
+column, which is not a row. The reading on the second period after each code change has little margin, and a
 longer dwell would cost a period a code.
 
 Attempt 3 finds what the binary search finds whenever the decisions are monotonic in the trim
@@ -116,12 +122,72 @@ Attempts 4 and 5 were tried on the transmit run first. Both lower the eye height
 the symbol timing, so a larger ceiling is a looser control and was dropped before any lane run. Attempt 6
 suggests that the 2 ps ceiling is itself about 0.5 mV from a finer solution, and it costs more.
 
+Results at every corner
+-----------------------
+
+The whole ``pin.py lane`` sequence ran once at ss and once at ff at commit b64dfae, with attempts 1 and 3. The
+figures before are those of the sign-off run in the README (commit d0fb601), whose cells, benches and sources are
+those of commit b1a2c27. At tt the changed runs were made one at a time as above, and the tt figure for the runs
+before the lane deck adds them to the unchanged runs of the profile run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before and after
+     - ss, before and after
+     - ff, before and after
+   * - PRBS errors / bits compared
+     - 0 / 254, 0 / 254
+     - 1 / 254, 1 / 254
+     - 0 / 254, 0 / 254
+   * - Worst eye height (mV)
+     - 53.13, 53.10
+     - 47.1, 47.11
+     - 52.3, 52.24
+   * - Worst eye width (UI)
+     - 0.452, 0.452
+     - 0.38, 0.380
+     - 0.47, 0.473
+   * - Energy (pJ/bit)
+     - 0.2735, 0.2735
+     - 0.238, 0.2377
+     - 0.317, 0.3169
+   * - Strobe step and range (ps), slips
+     - 2.417 and 108.32, 0, not rerun
+     - 2.61 and 128.2, 2.605 and 128.24, 0 and 0
+     - 8.27 and 98.8, 8.270 and 98.78, 0 and 0
+   * - Lane deck CPU (s)
+     - 999.5, 750.1
+     - 964, 736.9
+     - 1026, 762.1
+   * - Lane deck points, iterations
+     - 16,436 and 51,975, 9,777 and 38,023
+     - 9,975 and 37,270 after
+     - 9,882 and 39,686 after
+   * - Runs before the lane deck, CPU (s)
+     - 479.0, 382.5
+     - 361.1 after
+     - 409.6 after
+
+The trims came out +1 at every slicer at ss in two runs, and +2 +2 +1 +2 +2 +1 at ff in three. The strobe sweep
+took 151 s at ss and 140 s at ff, against 104 s at tt.
+
 What is left
 ------------
 
-At tt the lane deck now costs about 750 s, and 79 % of its 9,777 points sit at the 2 ps ceiling that its
-accuracy needs. The deck is within 14 % of the 8,600 points that the ceiling allows over 17.2 ns, so sources
-and breakpoints cannot bring it to 400 s. That would take about 46 ms a point against the 77 ms that 1418
-BSIM-CMG devices take now, or fewer simulated symbols. The lane could drop one word (``WORDS = 24`` in
-``benches/pin.py``), since the compared symbols start 14 symbols after the 40 of settling. That saves about
-8 of 204 UI (about 30 s), and it was not tried here because the bench's word count is outside these files.
+The lane deck now costs 740 to 760 s a corner, and about 77 % of its points sit at the 2 ps ceiling that its
+accuracy needs. It is within 16 % of the 8,600 points that the ceiling allows over 17.2 ns, so sources and
+breakpoints cannot bring it to 400 s. That would take about 40 ms a point against the 75 ms that 1418 BSIM-CMG
+devices take now, or fewer simulated symbols. The compared symbols started at symbol 53 or later at the three
+corners, 13 or more after the 40 of settling, so the lane could drop one word (``WORDS = 24`` in
+``benches/pin.py``). That saves 8 of 204 UI (about 30 s) and leaves 5 symbols of slack. It was not tried here,
+because the bench's word count is outside these files.
+
+The runs before the lane deck now take 360 to 410 s against 200. The strobe sweep (104 to 151 s) is at its
+2 ps ceiling on 76 % of its steps, and its reading on the second period after each code change has no room for a
+shorter dwell. ``tx_prerun`` (93 to 115 s) and ``clock_arrival`` (53 to 64 s) are now at their ceilings too, and
+their lengths (10 words, 24 clock cycles) are set outside these files. ``pin.py blocks`` alone runs the leg
+sweep, the levels and the strobe sweep (117 s at tt), which none of the kept attempts changes. With five lane
+runs and six blocks benches, CI's simulations come to about 5 x (380 + 750) + 6 x 120 = 6,400 CPU s, against
+about 8,100 before.
