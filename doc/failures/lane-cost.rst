@@ -170,6 +170,11 @@ before the lane deck adds them to the unchanged runs of the profile run.
      - 361.1 after
      - 409.6 after
 
+A last run of ``benches/pin.py lane --corner tt`` at commit 41f9aad, with attempts 1 and 3, gave 0 errors in 254
+bits, 53.12 mV, 0.452 UI and 0.2735 pJ/bit, the same trims and strobe code (41) as the profile run, and a strobe
+step and range of 2.417 and 108.32 ps. It printed ``lane_cpu_s`` = 751.8 and ``lane_bench_cpu_s`` = 1081, against
+999.5 and 1478 in the profile run.
+
 The trims came out +1 at every slicer at ss in two runs, and +2 +2 +1 +2 +2 +1 at ff in three. The strobe sweep
 took 151 s at ss and 140 s at ff, against 104 s at tt.
 
