@@ -303,10 +303,17 @@ zq_cal follows the four-level sequence of the architecture. First the comparator
 tap with its calibration switch closed: the signed trim is bisected in six steps, each step taking the majority
 of 15 decisions, and the first trim whose majority is one is kept for that tap. The three trims are applied by
 ``ref_sel`` from then on. Replica A's pull-up is searched against V3, V2 and V1, replica B's pull-down against V2
-and V1 with its pull-up held at the middle of the dither just found, and the six level codes follow from the
-sums of the turn points by the fixed ratios (PU3 = c3, PU2 = 4c2/3, PU1 = 5c1/3, PD2 = d2/3, PD1 = 2d1/3,
-PD0 = d1, each rounded from quarter steps to a driver code). A small divider works these out one bit a cycle.
-Finally PD2 and PD1 are stepped on replica A at their level until the comparison toggles.
+and V1 with its pull-up held at the code just found. A pull-up search keeps the first code of its dither that
+reaches the level (the upper turn point), and a pull-down search the middle of its dither. The six level codes
+follow by the fixed ratios (PU3 = c3, PU2 = 4c2/3, PU1 = 5c1/3, PD2 = d2/3, PD1 = 2d1/3, PD0 = d1, each rounded
+from quarter steps to a driver code). A small divider works these out one bit a cycle. Finally PD2 and PD1 are
+stepped on replica A at their level until the comparison toggles.
+
+The pull-up rule matters at level 1. The touch-up holds level 1 by lowering PD1, so a PU1 that is one code weak
+raises level 1's output resistance by about 6 %, and at ss the small-signal resistance there already sits a few
+per cent above the chord that calibration sets. On the ss blocks run the middle of the dither gave PU1 = 16 and
+56.5 Ohm, against 45 to 55 Ohm, and the upper turn point gives PU1 = 17, the code the transistor stand-in had found
+(50.8 Ohm). The margin at level 1 is about one PU1 code, which is a limit of the 6-bit driver code there.
 
 Every search takes one decision per code and steps one code toward the reference. It records the code at each
 change of direction and ends when the last four turn points alternate between two codes no more than four
@@ -331,7 +338,11 @@ step can slip the dividers, so every strobe point starts with a fresh hunt, whil
 lock it took at the start.
 
 The joint search exists because the thresholds start at the midpoints of the nominal levels, and a shifted
-eye (for example all levels 30 mV up) leaves no strobe code that decodes every slicer. The fine strobe scan
+eye (for example all levels 30 mV up) leaves no strobe code that decodes every slicer. It tries seven common
+offsets (0, ±4, ±8, ±12 codes), each with the outer thresholds spread by 0, -2 and +2 codes, because the
+termination's ±15 % scales the received levels rather than shifting them. At ff the levels came out about 10 %
+low, the top eye 31 mV below its nominal threshold and the bottom one 5 mV, so no common offset decoded all
+three slicers and training stopped with no_eye; offset -4 with spread -2 finds it. The fine strobe scan
 records up to four passing windows. A window at code 0 takes its left edge from the next window less one UI
 (MEASURE[30:24] codes), and a window at code 63 its right edge from the previous one plus one UI. The scan
 then takes the widest window whose centre lies inside the range, and only when there is none the widest
