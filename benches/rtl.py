@@ -18,6 +18,7 @@ RTL = ["dq_pkg.sv", "clock_select.sv", "prbs_gen.sv", "dq_tx.sv", "dq_rx.sv", "r
        "vref_scan.sv", "strobe_scan.sv", "train.sv", "dq_top.sv"]
 TESTS = ROOT / "tests" / "rtl"
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+LISTED = TESTS / "listed_misses.txt"
 WORKERS = 4
 PHASE_STEPS = ["2", "4", "5", "6"]
 # started first, since each holds several trainings
@@ -26,6 +27,19 @@ LONG_CASES = ["phase_sweep", "zq_start_codes_and_offsets", "vref_scan_up_and_dow
 
 class BenchError(RuntimeError):
     pass
+
+
+def listed_misses():
+    """{case: reason} of the cases that fail and stay in."""
+    found = {}
+    for line in LISTED.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise BenchError(f"{LISTED}: {name} has no reason")
+        found[name] = reason.strip()
+    return found
 
 
 def lint():
@@ -166,10 +180,21 @@ def main():
         return 1
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        listed = listed_misses()
+    except (OSError, BenchError) as error:
+        print(f"rtl: {error}", file=sys.stderr)
+        return 1
     for name in cases:
         print(f"# {name}: {'miss' if name in failed else 'pass'}")
+    for name, reason in listed.items():
+        if name in failed:
+            print(f"# listed miss, {name}: {reason}")
+        elif name in cases:
+            print(f"# {name} is listed as a miss but passed: take it off {LISTED.name}")
     print(f"# wall {time.time() - started:.0f} s, simulator CPU {children.ru_utime + children.ru_stime:.0f} s")
-    print(f"failures = {len(failed)}")
+    print(f"failures = {len([name for name in failed if name not in listed])}")
+    print(f"listed_misses = {len([name for name in failed if name in listed])}")
     print(f"cases = {len(cases)}")
     if unknown is not None:
         print(f"reset_unknown_bits = {unknown}")

@@ -253,16 +253,17 @@ def golden_zq(params_file):
     within one step."""
     model = Model(params_file)
 
-    def switch_points(compare, rising):
+    def switch_points(compare, rising, upper=False):
         up = next((c for c in range(256) if compare(c) == (1 if rising else 0)), None)
         down = next((c for c in range(255, -1, -1) if compare(c) == (0 if rising else 1)), None)
         if up is None or down is None:
             raise RuntimeError("golden ZQ: a search found no switch")
-        return up + down
+        return 2 * up if upper else up + down
 
+    # pull-ups keep the first code that reaches the level, pull-downs the dither's middle
     pu_sum, pd_sum = {}, {}
     for k in (3, 2, 1):
-        pu_sum[k] = switch_points(lambda c: model.zq_compare(c, 0, 0, 0, 0, k - 1, 0), rising=True)
+        pu_sum[k] = switch_points(lambda c: model.zq_compare(c, 0, 0, 0, 0, k - 1, 0), rising=True, upper=True)
     for k in (2, 1):
         hold = (pu_sum[k] + 1) // 2
         pd_sum[k] = switch_points(lambda c: model.zq_compare(0, 0, hold, c, 1, k - 1, 0), rising=False)
