@@ -153,6 +153,7 @@ def decision_errors(data, result, symbols, params, thresholds):
 
 
 def run_lane(session, codes, trained, sweep, refs, params, words=WORDS):
+    vdd = session.corner.vdd
     timing = lane.Timing(tx_latency=TX_LATENCY)
 
     if not trained:

@@ -25,15 +25,15 @@ Findings on the plan
        ratios from 8-bit replicas, pull-down is touched up for the level, and a search ends on a settled
        dither.
      - The blocks bench runs this sequence on a copy of the transistor driver at every corner and prints
-       ``rlm`` and ``rout_level0..3``. The logic bench with many start codes and the comparator offset at its
-       bound is to be built with the logic.
+       ``rlm`` and ``rout_level0..3``. The logic bench case ``zq_start_codes_and_offsets`` runs five start codes
+       with the comparator offset at +-2 mV and +-34 mV (a listed miss at +2 mV, see L5).
    * - 2
      - Fixed thresholds at ff (42.5 Ohm termination) put the top tap above the lowest level-3 samples, so every
        0-to-3 step read as 2.
      - serious
      - ref_ladder has a 6-bit tap per threshold, and the thresholds are trained on the received eye.
-     - The lane at ff (row ``prbs``), with thresholds taken from the received eye by the lane bench. The logic
-       case with the received levels scaled by 8 % is to be built with the logic.
+     - The lane at ff (row ``prbs``), with thresholds taken from the received eye by the lane bench. Logic bench cases
+       ``levels_scaled_up`` and ``levels_scaled_down`` (received levels scaled by 8 %).
    * - 3
      - PD0 calibrated at VDD/2 gave 43 to 45 Ohm at level 0 (ss), and tangent and chord resistance were mixed.
      - serious
@@ -44,8 +44,9 @@ Findings on the plan
      - With R_ZQ on the node where the pull-down is searched, the node never crosses VDD/2 and PD0 walks to 0.
      - serious
      - Replica B drives an unloaded internal node, and the comparator selects its input.
-     - The blocks bench's calibration searches pull-down on an unloaded copy. The zq block and its logic
-       cases are to be built.
+     - The blocks bench's calibration searches pull-down on an unloaded copy. The zq block (``cells/zq.sp``) puts replica B
+       on its own node, and its bench (``breakoutdq/zq_block.py``) finds every crossing inside the 8-bit range
+       at tt, ss and ff. Logic bench ZQ cases on the model.
    * - 5
      - tx_retime re-latched its inputs over 7 of 8 UI, so the logic had one UI to change all 16 outputs.
      - serious
@@ -58,7 +59,7 @@ Findings on the plan
      - The strobe code is retimed on the delayed clock and switched while the selected taps agree, and the
        checker resynchronises after every step.
      - ``divider_slips`` from the blocks bench: every strobe code stepped with the clock running into the slicer
-       clock buffer and both dividers, held at 0. The logic bench scan with a slip is to be built.
+       clock buffer and both dividers, held at 0. Logic bench case ``divider_slip``.
    * - 7
      - With mismatch missing or equal on both input devices, pre-trim and residual offsets read near 0 and the
        row passed.
@@ -70,8 +71,8 @@ Findings on the plan
      - Two synchronous -35 dB aggressors and ISI left about 8 mV of peak-distortion eye at ss.
      - serious
      - The budget carries a peak-distortion and a PRBS7 column, and the row is measured on the PRBS7 eye.
-     - ``eye_height`` at ss on the lane, aggressors on PRBS7 shifted by 43 and 86 symbols. The model's
-       peak-distortion figure is to be built with the model.
+     - ``eye_height`` at ss on the lane, aggressors on PRBS7 shifted by 43 and 86 symbols. The model gives the
+       peak-distortion eye (``bdq_peak_distortion``) for the datasheet.
    * - 9
      - Nine lane runs of 720 CPU s did not fit CI on 2 cores.
      - serious
@@ -102,22 +103,26 @@ Second reading of the plan
      - serious
      - The logic walks to every new strobe code one adjacent code at a time, overrides included, with a
        single-bit-change code across the clock crossing.
-     - The blocks bench steps every adjacent code with the clock running (``divider_slips``). A transistor run
-       of a full-range move that counts clock edges, and the logic's walk, are to be built.
+     - The blocks bench steps every adjacent code with the clock running (``divider_slips``). The logic walks
+       every move one adjacent code at a time in Gray code (cases ``phase_sweep`` and ``divider_slip``).
+       strobe_dly still takes a binary code, so its Gray decoder and a transistor run of a full-range move
+       that counts clock edges are listed.
    * - 12
      - The strobe scan runs before the thresholds are trained. At ff the top eye moves by about 25 mV, every
        strobe code gives errors, and training times out.
      - serious
      - Errors are counted per slicer against its expected thermometer bit, and strobe and threshold are
        searched jointly on a coarse grid before each is centred.
-     - To be built with the logic (a case with the full 30 mV shift).
+     - Logic bench cases ``threshold_shift_up`` and ``threshold_shift_down`` (every level moved by
+       30 mV), and the blocks bench's training at ff, where the joint search also spreads the outer
+       thresholds.
    * - 13
      - At ff the line spans 84 ps and eyes repeat every 83.3 ps, so an eye centred at delay 0 appears as two
        truncated windows and the scan picks a point 9.7 ps off centre.
      - serious
      - A window that touches an end of the range takes its missing edge from the window one UI away, and the
        code nearest the true centre is chosen.
-     - To be built with the logic (clock-to-data phase swept over one UI in the logic bench).
+     - Logic bench case ``phase_sweep`` (clock-to-data phase at 2/8, 4/8, 5/8 and 6/8 UI).
    * - 14
      - The 24 bits from rx_deser to the logic carry no input delays, so the flow leaves them unconstrained.
      - serious
@@ -128,13 +133,16 @@ Second reading of the plan
      - One ZQ comparator trim, taken at VDD/2, can leave 7 mV of offset at VDD/6 and RLM near 0.94.
      - serious
      - The comparator is trimmed at each reference tap and keeps three trims, chosen by ref_sel.
-     - To be built with the zq block and the mismatch bench (the comparator at all three taps).
+     - zq_cal trims the comparator at each tap and applies the three trims by ``ref_sel``
+       (case ``zq_start_codes_and_offsets``), and the zq block's bench gives the offset at each tap. The
+       mismatch bench at all three taps is to be built.
 
 Reading of the first lane
 -------------------------
 
-The first transistor lane was read with its benches and measurements. Each fault below was shown on a
-synthetic waveform or decision stream with a known answer.
+The first transistor lane was read with its cells, benches and measurements, its debug waveforms at ss and at
+tt with doubled wire loads, and short runs of the block benches. Rows L2, L3 and L8 were shown on a synthetic
+waveform or decision stream with a known answer.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +153,17 @@ synthetic waveform or decision stream with a known answer.
      - Severity
      - Fix
      - Test or run
+   * - L1
+     - At ss the top slicer of interleave 1 decides about 8 ps after ckb_s crosses, and the strobe put the
+       crossing at the tallest point of the pad's eye. The short level 3 of 0 0 3 0 (symbol 73) fell through
+       the threshold 9 ps after the crossing and read as 2, so the lane made 1 error in 254 bits at ss.
+     - serious
+     - The logic's strobe scan counts errors on the decisions of the lane model, whose sampling instant carries
+       the clock chain from the bench source (lane-loaded arrival at code 0, every strobe code's delay) and the
+       slicer's fitted clock-to-sample delay. The lane takes its strobe, thresholds and trims from that
+       training.
+     - ``prbs`` at ss on the lane bench, and ``decision_error_ps``, the trained decision instant against the
+       centre of the transistor eye at each threshold (budget 3 ps), in the runs below the table.
    * - L2
      - The lane and the transmitter pre-run placed the symbol boundaries at the mean best phase less half a UI.
        A best phase is the first sample of a flat maximum, so on a PRBS7 PAM-4 waveform with 30 ps
@@ -178,6 +197,42 @@ synthetic waveform or decision stream with a known answer.
        level gives exactly 2, and each misalignment above (and interleave 0 late, and a lead that needs a
        negative latency) reports errors or fails. The same tt run compares 254 bits at one latency of 14
        decisions, from symbol 59.
+   * - L4
+     - The code bits fed the sources of tx_leg's inner pass gates, so each level change drew the leg's
+       switching current from the code lines. Every bench tied the codes to ideal rails.
+     - serious
+     - The MSB and LSB are decoded once in tx_driver into four one-hot level lines, and each leg selects its
+       level with a tristate inverter a level whose code bit sits on a gate. A 200 pF decoupling capacitor
+       in tx_driver is sized for 17 mA for one UI at 1 % droop. Every bench drives the code bits from kit
+       inverters.
+     - ``benches/blocks/tx_driver_tran.sp`` with an INVx1 on each code bit: level 3 settles at 349.9 mV at tt
+       (250 mV before), gating spread 3.4 ps at tt and 5.5 ps at ss (still listed), MSB to LSB skew 1.8 ps.
+       The lane bench drives the codes from kit inverters at every corner.
+   * - L5
+     - The stand-in calibration kept the code of a dither pair nearer the reference by voltage. A comparator
+       can't tell that, and with a decision-only end rule level 1 read 55.8 Ohm at tt.
+     - serious
+     - zq_cal decides on comparator decisions alone. Pull-up searches keep the first code that reaches the
+       level, pull-down searches the middle of the dither, and PD2 and PD1 are touched up at their levels.
+     - ``rout_level0..3`` and ``rlm`` on the logic's codes at every corner (blocks bench). The logic bench
+       case ``zq_start_codes_and_offsets`` runs five start codes at +-2 mV and +-34 mV of comparator offset;
+       its +2 mV and +34 mV runs are a listed miss, because 2 mV at V1 moves PU1 by about 1.4 codes.
+   * - L6
+     - PU = PD = 63 at one level drew 13.6 mA at tt and 16.7 mA at ff, and a code written to the level in use
+       moved the pad mid-symbol.
+     - serious
+     - regs resets the driver codes to high impedance, takes a write only while the transmitter idles, and
+       refuses PU0 or PD3 other than 0 and PU_k + PD_k over 63, with a flag.
+     - Logic bench case ``illegal_codes``.
+   * - L7
+     - tx_mux4 was a pass-gate mux where the specification names a NAND mux. 3 ps of quadrature error on ck90
+       and ck270 gave 4.66 ps of jitter and 6.93 ps of duty error at ss.
+     - serious
+     - A quarter-rate NAND mux: a NAND3 a lane on the data and two clock phases, two NAND2 into a NOR2, with
+       clock dummies so every phase carries the same load. The clock-phase tolerance is in the serialiser's
+       port table.
+     - ``benches/blocks/tx_serialiser.sp`` at ss with 3 ps of quadrature error: 3.79 ps of jitter and 6.02 ps of
+       duty error, 0 wrong bits (tt 3.33 ps, ff 3.82 ps). With doubled wire at ss 4.12 ps, which is listed.
    * - L8
      - ``test_energy_per_bit`` compared joules with an absolute tolerance of 1e-12, so twice the answer, zero
        or a negative value passed. The lane took its supply voltage from the peak of a clock, and the clock
@@ -188,3 +243,59 @@ synthetic waveform or decision stream with a known answer.
      - ``tests/test_measure.py``: the known answer, and 2x, 0.5x, 0 and a negative value rejected.
        ``tests/test_lane.py`` and ``tests/test_spice.py``: energy and references at 0.665 V. The tt run gives
        0.269 pJ/bit, where the clock's peak on the same waveform gave 0.273 pJ/bit (ss 0.235, ff 0.311).
+
+The lane runs that L1 and C1 name were made by hand with ``benches/pin.py lane`` at tt, ss and ff on commit
+f11aa91 (transistor schematic, the codes from the logic's training on the fitted model). Each compared 254 bits
+with 0 errors. The trained decision instants sat +0.6 to +5.8 ps from the transistor eye's centre at tt, -1.5 to
++2.2 ps at ss and +1.7 to +5.1 ps at ff, so the 3 ps budget holds at ss only and stays listed.
+
+Reading of the changed plan
+---------------------------
+
+The training chain and the leg gating changed, so the plan was read again by a reviewer with no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A model without the slicer's clock-to-sample delay, or with a clk_rx delay taken from a clean clock,
+       moves the trained centre by 5 to 10 ps on transistors, while about 9 ps is left at ss.
+     - serious
+     - The fit takes the slicer clocks' arrival from the forwarded clock through the board, pads, clk_rx,
+       strobe_dly and clk_buf with the six slicers and both dividers as loads, the delay of every strobe code,
+       and each slicer's clock-to-sample delay and aperture.
+     - ``decision_error_ps`` on the lane bench at every corner (budget 3 ps).
+   * - C2
+     - A ladder tap settles with a time constant near 25 ns at ss, so a scan that counts right after a move
+       lags by about two codes.
+     - serious
+     - The fit measures each tap's time constant, the model settles the taps with it, and vref_scan waits
+       VREF_SETTLE word cycles after every move.
+     - Logic bench case ``vref_scan_up_and_down``: the centres up and down agree.
+   * - C3
+     - Five lane, six blocks and six mismatch runs, a flow and the faults' reruns come to about 37 minutes on
+       8 cores.
+     - serious
+     - Four faults only, cost targets with recorded attempts, and CI wall time and CPU recorded at each
+       landing.
+     - ``doc/failures/lane-cost.rst`` records the attempts. CI wall time and CPU are recorded at each landing.
+   * - C4
+     - ami_eye could read an IBIS file from older cells and codes.
+     - serious
+     - Each lane run builds its own corner's IBIS model from its own runs and codes.
+     - To be built with the IBIS file and the AMI run.
+   * - C5
+     - With the ZQ pad open, every pull-up code holds the pad high, the search walks to code 0, and a model
+       that reads the floating pad as 0 V dithers at the rail and reports success.
+     - serious
+     - A dither at a rail or a code outside its level's window is an error that keeps the previous codes.
+       The zq block's bench shows that an open pad rests at 0.47 to 0.65 V, above every tap, and the model's
+       open pad decays towards a given rest.
+     - Logic bench cases ``zq_open_pad_holding``, ``zq_open_pad_decaying`` (to 0 V) and
+       ``zq_open_pad_decaying_to_rest`` (to 0.639 V), each ending in zq_rail with the codes kept.

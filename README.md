@@ -18,33 +18,44 @@ forwarded clock 6 GHz -> clock pair -> pad_esd -> clk_rx -> strobe_dly -> clk_bu
 
 ## Results
 
-Every figure below is from the transistor schematic (pre-layout, estimated wire loads), made by
-`signoff run signoff/breakoutdq.toml` at commit d0fb601: the bench `blocks` (`benches/pin.py blocks`) and
-the bench `lane` (`benches/pin.py lane`) at each corner. Nothing here comes from the model, which is not built
-yet. The PRBS figures count the bits simulated; 254 error-free bits prove no low error rate.
+The figures below come from hand runs of `benches/pin.py lane --corner tt|ss|ff` (and `--wire 2` at tt and ss,
+`blocks --corner ff --wire 2`) on the cells and logic of commit f11aa91, one ngspice thread a run. Each run
+measures the blocks, fits the lane model from transistor block runs, lets the logic (rtl/, in Icarus) train on
+the model, and runs the whole transistor lane with the codes the logic found. The lane figures were read from
+the finished waveforms after a fault in the bench's last step (an undefined name, now mended), so the lane
+deck's CPU time of that run was not recorded. Rows marked (model) come from the C++ lane model; every other
+figure comes from the transistor schematic (pre-layout, estimated wire loads). The PRBS figures count the bits
+simulated, and 254 error-free bits prove no low error rate.
 
 | Row (limit) | tt | ss | ff | Status |
 |---|---|---|---|---|
-| RLM at the TX pad, trained codes (≥ 0.95) | 0.995 | 0.999 | 0.995 | met |
-| Output resistance, level 0 / 1 / 2 / 3 (45 to 55 Ω) | 48.7 / 47.9 / 50.8 / 51.1 | 49.9 / 50.8 / 52.9 / 51.9 | 49.3 / 51.8 / 51.9 / 51.0 | met |
-| Strobe delay step (≤ 3 ps at ss) | 2.42 | 2.61 | 8.27 (not a row) | met at ss |
-| Strobe delay range (≥ 84 ps at ff) | 108.3 | 128.2 | 98.8 | met at ff |
+| Codes found by the logic: PU / PD by level 0..3 | 0 14 27 40 / 41 28 13 0 | 0 17 33 49 / 48 33 16 0 | 0 11 22 33 / 34 22 10 0 | |
+| RLM at the TX pad, trained codes (≥ 0.95) | 0.981 | 0.999 | 0.969 | met |
+| Output resistance, level 0 / 1 / 2 / 3 (45 to 55 Ω) | 48.7 / 49.1 / 52.0 / 51.1 | 49.9 / 50.8 / 52.9 / 51.9 | 49.3 / 51.8 / 53.5 / 51.0 | met |
+| Strobe delay step (≤ 3 ps at ss) | 2.38 | 2.53 | 8.40 (not a row) | met at ss |
+| Strobe delay range (≥ 84 ps at ff) | 108.4 | 128.3 | 98.8 | met at ff |
 | Divider slips, every strobe code stepped (0) | 0 | 0 | 0 | met |
-| PRBS7 bit errors / bits compared, 127 symbols after 40 of settling (0 / ≥ 254) | 0 / 254 | 1 / 254 | 0 / 254 | met at tt; ss pending |
-| Worst eye height at the slicer input (≥ 25 mV at ss) | 53.1 | 47.1 | 52.3 | met at ss |
-| Worst eye width at the slicer input (≥ 0.30 UI at ss) | 0.45 | 0.38 | 0.47 | met at ss |
-| Energy per bit, both pins and the forwarded clock's launch (≤ 0.8 pJ/bit at tt) | 0.273 | 0.238 | 0.317 | met at tt |
-| With wire loads doubled: eye height / width at ss, energy at tt (reported) | 0.276 pJ/bit | 46.8 mV / 0.38 UI | | met |
-| With wire loads doubled: strobe step at ss / range at ff (reported) | | 10.2 ps | 102.8 ps | step missed (stretch) |
-| CPU of one lane deck (plan budget 400 s) | 1011 s | 964 s | 1026 s | over budget |
+| PRBS7 bit errors / bits compared, 127 symbols after 40 of settling (0 / ≥ 254) | 0 / 254 | 0 / 254 | 0 / 254 | met |
+| Worst eye height at the slicer input (≥ 25 mV at ss) | 54.3 | 52.6 | 54.0 | met |
+| Worst eye width at the slicer input (≥ 0.30 UI at ss) | 0.44 | 0.47 | 0.51 | met |
+| Energy per bit, both pins and the forwarded clock's launch (≤ 0.8 pJ/bit at tt) | 0.268 | 0.235 | 0.311 | met |
+| Model's worst eye height at the slicer input (≥ 25 mV at ss) (model) | 44.4 | 40.9 | 43.3 | met |
+| Model's worst eye height against the lane (within 20 %) (model) | −18.4 % | −22.2 % | −19.9 % | pending |
+| Model's worst eye width against the lane (within 0.05 UI) (model) | −0.015 | −0.033 | −0.084 | pending |
+| Trained decision instant from the transistor eye's centre (budget 3 ps) | 5.8 | 2.2 | 5.1 | over budget |
+| Timing margin estimate at 1e-12, 1.5 mV and 1 ps rms (≥ 0.2 UI at tt, stretch) (model) | 0 | 0 | 0 | missed |
+| With wire loads doubled: RLM, strobe step, strobe range (reported) | 0.981, 3.46 ps, 113.0 ps | 0.989, 9.95 ps, 136.4 ps | 0.969, 5.13 ps, 102.8 ps | step missed at ss (stretch) |
 
-The rows of the slicer mismatch bench, the lane model, the IBIS-AMI model, the logic and its flow are not built
-yet and stand on the pending list, which `make pending` prints with every other open item and its reason.
-That run ended SIGNOFF FAIL on one item, the `prbs` row at ss, which was not yet on the pending list; it now
-is, with its best figure. The lane at tt with doubled wire loads, which no PRBS row judges, made 1 error in 254
-bits.
+The logic's own bench (`benches/rtl.py`, around the model at `tests/cases/model_params_tt.json`) ran 17 cases
+with 0 failures, 1 listed miss (`zq_start_codes_and_offsets` at +2 mV of comparator offset, in
+`tests/rtl/listed_misses.txt`) and 0 unknown output bits after reset, at commit 7d259ed, in 348 s of wall time and 922 CPU s of
+simulation. The blocks part of each run takes 700 to 750 CPU s, and a lane deck about 750 CPU s.
 
-![Eye at the slicer input, tt, lane bench of the run above](doc/plots/eye_tt.png)
+What is still open stands on the pending list, which `make pending` prints with its reasons: the model's
+agreement with the lane, the mismatch bench, the logic's flow, the IBIS-AMI model, two circuit faults and the
+layout fault, and the plan budgets that are missed.
+
+![Eye at the slicer input, tt, lane bench of the first lane](doc/plots/eye_tt.png)
 
 The board channel is the project's own coupled RLGC model (`channel/make_channel.py`, `doc/channel.rst`):
 3.5 dB at 6 GHz on the victim and -35 dB far-end coupling from each neighbour.
@@ -53,17 +64,20 @@ The board channel is the project's own coupled RLGC model (`channel/make_channel
 
 ## Running it
 
-The project needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Python 3.11, and the sign-off command
+The project needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Python 3.11, g++, Icarus Verilog 13, Verilator,
+and the sign-off command
 `signoff`, which is installed on the build machine and judges every row of the specification. Only a run whose
 last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending
 list, `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make lane` | The main job: the calibration and trims on the transistor blocks, then the whole transistor lane at the typical corner. It prints bit errors, bits compared, eye height and width at the slicer input, and energy per bit (`CORNER=ss` or `ff` for the others). |
-| `make test` | What CI runs: the unit tests, the sizing and channel checks, then `signoff run signoff/breakoutdq.toml`. |
+| `make lane` | The main job: the block runs, the model's fit and the logic's training on it, then the whole transistor lane at the typical corner with the codes the logic found. It prints bit errors, bits compared, eye height and width at the slicer input, and energy per bit (`CORNER=ss` or `ff` for the others). |
+| `make test` | What CI runs: the model's C++ tests, the unit tests, the sizing and channel checks, then `signoff run signoff/breakoutdq.toml`. |
 | `make blocks` | The block figures alone: RLM, output resistance per level, strobe delay step and range, divider slips. |
 | `make lane-behavioural` | The same lane on behavioural stand-ins (`benches/behavioural/`), which closed the lane before the transistor blocks. |
+| `make rtl` | The logic's bench: the cocotb cases in Icarus around the lane model, the reset test and Verilator's lint (`make rtl-lint` alone). |
+| `make model` / `make model-test` | Builds the C++ lane model and its Tx and Rx AMI libraries, and runs its C++ tests. |
 | `make tables` | Regenerates the device tables in `sizing/tables/` that the sizing scripts read. |
 
 `.ci/run` sets up a Python venv with the pinned packages of `requirements.txt` and calls `make test`.
@@ -75,8 +89,10 @@ list, `signoff/pending`, which CI prints.
 | `cells/` | One hand-written SPICE subcircuit a block, with the reason for each size beside the device. |
 | `sizing/` | The device tables swept in ngspice, and one sizing script a block (`--check` compares it with the cell). |
 | `channel/` | The board channel generator and the netlist it writes. |
-| `benches/` | `pin.py` (the `blocks` and `lane` benches of the sign-off), block decks in `blocks/`, behavioural stand-ins. |
-| `breakoutdq/` | The lane deck, the calibration on the driver copy, the block benches and the measurements. |
+| `benches/` | `pin.py` (the `blocks` and `lane` benches of the sign-off), `rtl.py` (the logic's bench), `train.py` (the logic's training on the model), block decks in `blocks/`, behavioural stand-ins. |
+| `rtl/` | The pin logic in SystemVerilog, one module a file, with the 16-pin top `dq_top`. |
+| `model/` | The C++ lane model, its C interface and AMI entry points, and its C++ tests. |
+| `breakoutdq/` | The lane deck, the model's fit from block runs, the model's ctypes wrapper, the zq block's bench, the block benches and the measurements. |
 | `signoff/` | The locked limits, the configuration, and the pending list. |
 | `doc/` | Design notes per block, the design review table, and a note on each design failure. |
-| `tests/` | Unit tests of the measurements, the PRBS and the channel. |
+| `tests/` | Unit tests (pytest), the logic's cocotb cases in `tests/rtl/`, the logic fault in `tests/faults/`, test inputs in `tests/cases/`. |
