@@ -44,6 +44,7 @@ simulated, and 254 error-free bits prove no low error rate.
 | Model's worst eye width against the lane (within 0.05 UI) (model) | −0.015 | −0.033 | −0.084 | pending |
 | Trained decision instant from the transistor eye's centre (budget 3 ps) | 5.8 | 2.2 | 5.1 | over budget |
 | Timing margin estimate at 1e-12, 1.5 mV and 1 ps rms (≥ 0.2 UI at tt, stretch) (model) | 0 | 0 | 0 | missed |
+| With wire loads doubled: PRBS7 errors / bits, eye height and width, energy (reported) | 0 / 254, 55.6 mV, 0.44 UI, 0.272 pJ/bit | 0 / 254, 51.8 mV, 0.47 UI, 0.238 pJ/bit | not run | met at ss and tt |
 | With wire loads doubled: RLM, strobe step, strobe range (reported) | 0.981, 3.46 ps, 113.0 ps | 0.989, 9.95 ps, 136.4 ps | 0.969, 5.13 ps, 102.8 ps | step missed at ss (stretch) |
 
 The logic's own bench (`benches/rtl.py`, around the model at `tests/cases/model_params_tt.json`) ran 17 cases
