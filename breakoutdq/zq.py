@@ -67,15 +67,20 @@ class Legs:
     def node(self, up, down, load=None):
         """The pad voltage, at codes in quarter steps, where the pull-up current equals the pull-down current
         plus the load's."""
-        grid = self.volts
-        balance = self.current("up", up, grid) - self.current("down", down, grid) - (grid / load if load else 0)
-        if balance[-1] >= 0:
-            return float(grid[-1])
-        if balance[0] <= 0:
-            return float(grid[0])
-        at = int(np.argmax(balance < 0))
-        low, high = grid[at - 1], grid[at]
-        return float(low + balance[at - 1] / (balance[at - 1] - balance[at]) * (high - low))
+        return balanced_node(self, up, down, load)
+
+
+def balanced_node(legs, up, down, load=None):
+    """The node voltage on legs' grid where the pull-up current equals the pull-down current plus the load's."""
+    grid = legs.volts
+    balance = legs.current("up", up, grid) - legs.current("down", down, grid) - (grid / load if load else 0)
+    if balance[-1] >= 0:
+        return float(grid[-1])
+    if balance[0] <= 0:
+        return float(grid[0])
+    at = int(np.argmax(balance < 0))
+    low, high = grid[at - 1], grid[at]
+    return float(low + balance[at - 1] / (balance[at - 1] - balance[at]) * (high - low))
 
 
 def leg_currents(session, vdd, step=0.005):

@@ -12,6 +12,7 @@ import numpy as np
 
 from .lane import EDGE, TRANSIENT, Deck, pwl, wire
 from .spice import ROOT, Session, SimulationError, corners, read_wrdata
+from .zq import balanced_node
 
 R_ZQ = 50.0  # the external calibration resistor, a bench part that does not scale
 BITS = 8
@@ -124,15 +125,7 @@ class Legs:
 
     def node(self, up, down, load=None):
         """The node voltage at 8-bit codes where the pull-up current equals the pull-down current plus the load's."""
-        grid = self.volts
-        balance = self.current("up", up, grid) - self.current("down", down, grid) - (grid / load if load else 0)
-        if balance[-1] >= 0:
-            return float(grid[-1])
-        if balance[0] <= 0:
-            return float(grid[0])
-        at = int(np.argmax(balance < 0))
-        low, high = grid[at - 1], grid[at]
-        return float(low + balance[at - 1] / (balance[at - 1] - balance[at]) * (high - low))
+        return balanced_node(self, up, down, load)
 
 
 def leg_tables(data, replica):
