@@ -14,7 +14,13 @@ from .spice import CHANNEL, measures, read_wrdata
 DT = 1e-12
 WALK = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]  # every one of the twelve level changes once
 HOLD = 42  # UI each level of the walk is held
-RESPONSE = 40  # UI kept of each response
+MEASURED = 40  # UI of each response taken from the walk
+RESPONSE = 120  # UI of each response in the file, the part past MEASURED from the fitted tail
+# The board's skin loss leaves a tail that falls as a power of the time since the change, still 2 mV a level
+# step at 40 UI. It is fitted where the edge and its first reflections are over.
+TAIL_FROM = 20  # UI
+TAIL_POWERS = np.arange(0.2, 1.5001, 0.01)
+TAIL_RMS = 0.5e-3
 CODE_CELL = "INVx3_ASAP7_75t_R"
 CLOCK_CELL = "INVx4_ASAP7_75t_R"
 SLICER_LOAD = 1.5e-15  # input of one slicer at the pad, from the slicer timing bench
@@ -119,6 +125,81 @@ def step_responses(t, v, starts, walk, length):
     return steps
 
 
+@dataclasses.dataclass
+class Tail:
+    levels: list  # settled levels, the tail's end
+    scale: float  # tail per volt of step, 1 UI after the change
+    power: float
+    rms: float  # residual of the fit
+
+    def at(self, tau, ui=UI):
+        return self.scale * (np.asarray(tau, dtype=float) / ui) ** -self.power
+
+
+def tail_rows(t, v, boundaries, walk, power, steps, start=TAIL_FROM, ui=UI):
+    """Least-squares rows of the late part of every hold: one column a level, one for the tail's scale."""
+    t, v = measure._waveform(t, v)
+    ends = list(boundaries[1:]) + [t[-1]]
+    rows, values = [], []
+    for n, (boundary, end) in enumerate(zip(boundaries, ends)):
+        times = np.arange(boundary + start * ui, end, ui / 4)
+        if not times.size:
+            raise ValueError(f"hold {n + 1} of the walk is shorter than {start} UI")
+        columns = np.zeros((times.size, 5))
+        columns[:, walk[n + 1]] = 1
+        for m in range(n + 1):
+            columns[:, 4] += steps[m] * ((times - boundaries[m]) / ui) ** -power
+        rows.append(columns)
+        values.append(np.interp(times, t, v))
+    return np.vstack(rows), np.concatenate(values)
+
+
+def fit_tail(t, v, boundaries, walk, powers=TAIL_POWERS, ui=UI):
+    """Settled levels and a power-law tail common to every change, fitted to the holds after TAIL_FROM.
+    The tail is taken per level of step first, then per volt with the levels so found."""
+    pairs = transitions(walk)
+    spacing = [float(b - a) for a, b in pairs]
+    best = None
+    for attempt in range(2):
+        best = None
+        for power in powers:
+            rows, values = tail_rows(t, v, boundaries, walk, power, spacing, ui=ui)
+            solution, *_ = np.linalg.lstsq(rows, values, rcond=None)
+            rms = float(np.sqrt(np.mean((rows @ solution - values) ** 2)))
+            if best is None or rms < best.rms:
+                best = Tail([float(level) for level in solution[:4]], float(solution[4]), float(power), rms)
+        spacing = [best.levels[b] - best.levels[a] for a, b in pairs]
+    if best.power in (powers[0], powers[-1]):
+        raise ValueError(f"the tail's power {best.power:g} sits at the end of the search")
+    if best.rms > TAIL_RMS:
+        raise ValueError(f"the tail fit leaves {best.rms * 1e3:.2f} mV rms")
+    return best
+
+
+def tail_free_responses(t, v, boundaries, walk, tail, measured, length, ui=UI):
+    """step[a][b] of each change of the walk with the tails of the earlier changes taken off, so that it starts at
+    level a. Past measured seconds it goes on with its own fitted tail to length seconds."""
+    t, v = measure._waveform(t, v)
+    pairs = transitions(walk)
+    taken = math.ceil(measured / DT - 1e-6)
+    count = math.ceil(length / DT - 1e-6)
+    tau = np.arange(count) * DT
+    steps = [[[] for _ in range(4)] for _ in range(4)]
+    for n, (a, b) in enumerate(pairs):
+        response = resample(t, v, boundaries[n], taken)
+        times = boundaries[n] + tau[:taken]
+        for m in range(n):
+            earlier_a, earlier_b = pairs[m]
+            response -= (tail.levels[earlier_b] - tail.levels[earlier_a]) * tail.at(times - boundaries[m], ui)
+        swing = tail.levels[b] - tail.levels[a]
+        if count > taken:
+            # joined without a jump at the end of the measured part
+            extension = tail.levels[b] + swing * tail.at(tau[taken - 1:], ui)
+            response = np.concatenate((response, extension[1:] + response[-1] - extension[0]))
+        steps[a][b] = response[:count].tolist()
+    return steps
+
+
 def split(values, decisions, rising=True):
     """The value that best separates decisions 0 below from 1 above (or 1 below and 0 above when not rising):
     the middle of the gap with fewest decisions on the wrong side."""
@@ -203,9 +284,10 @@ class DriverFit:
     tx_delay: float  # bench input edge to the TX-pad symbol boundary
     rx_delay: float  # TX-pad boundary to the crossing at the RX pad
     tx_levels: list
+    tail: Tail
 
 
-def driver(session, costs, pu, pd, walk=WALK, hold=HOLD, length=RESPONSE):
+def driver(session, costs, pu, pd, walk=WALK, hold=HOLD, measured=MEASURED, length=RESPONSE):
     """The transmitting pin, board and receiving pad on a walk through every level change."""
     pairs = transitions(walk)
     start = 4 * UI
@@ -241,24 +323,30 @@ def driver(session, costs, pu, pd, walk=WALK, hold=HOLD, length=RESPONSE):
 
     tail = 4 * UI
     tx_levels = settled_levels(t, data["v(txpad)"], edges, walk, tail)
-    levels = settled_levels(t, data["v(rxpad)"], edges, walk, tail)
+    held = settled_levels(t, data["v(rxpad)"], edges, walk, tail)
     tx_delay = boundary_delay(t, data["v(txpad)"], edges, walk, tx_levels)
     boundaries = [edge + tx_delay for edge in edges]
-    rx_delay = boundary_delay(t, data["v(rxpad)"], boundaries, walk, levels)
-    if (hold - length) * UI < tx_delay:
-        raise ValueError(f"the hold of {hold} UI leaves no room for {length} UI after a {tx_delay * 1e12:.1f} ps delay")
-    steps = step_responses(t, data["v(rxpad)"], boundaries, walk, length * UI)
+    rx_delay = boundary_delay(t, data["v(rxpad)"], boundaries, walk, held)
+    if (hold - measured) * UI < tx_delay:
+        raise ValueError(f"the hold of {hold} UI leaves no room for {measured} UI after a {tx_delay * 1e12:.1f} ps delay")
 
-    # every response must have settled on its new level
+    # A level held for 42 UI is still 2 mV a level step from settled, so the levels and each response come from
+    # the tail fit. Raw slices of the walk start up to 2 mV off level a, and in a PRBS stream those errors add up
+    # over every change within a record.
+    fitted_tail = fit_tail(t, data["v(rxpad)"], boundaries, walk)
+    levels = fitted_tail.levels
+    steps = tail_free_responses(t, data["v(rxpad)"], boundaries, walk, fitted_tail, measured * UI, length * UI)
+
+    # every response must have come near its new level
     for a, b in pairs:
         last = np.asarray(steps[a][b][-int(4 * UI / DT):])
         if np.max(np.abs(last - levels[b])) > 0.05 * abs(levels[b] - levels[a]):
             raise ValueError(f"the {a} to {b} response is still {np.max(np.abs(last - levels[b])) * 1e3:.1f} mV "
                              f"from level {b} after {length} UI")
-    return DriverFit(levels, steps, tx_delay, rx_delay, tx_levels)
+    return DriverFit(levels, steps, tx_delay, rx_delay, tx_levels, fitted_tail)
 
 
-def crosstalk(session, costs, length=RESPONSE):
+def crosstalk(session, costs, length=MEASURED):
     """Both neighbours stepping from level 0 to 3 together, the victim terminated at both ends: half of it is
     one neighbour's far-end crosstalk."""
     start = 8 * UI
@@ -542,6 +630,9 @@ def parameters(session, legs, calibration, sweep, refs):
         "driver": {"pu": list(calibration.pu), "pd": list(calibration.pd), "levels_v": driver_fit.levels,
                    "step_v": driver_fit.steps, "tx_levels_v": driver_fit.tx_levels,
                    "tx_delay_s": driver_fit.tx_delay, "rx_delay_s": driver_fit.rx_delay,
+                   "tail": {"scale": driver_fit.tail.scale, "power": driver_fit.tail.power, "rms_v": driver_fit.tail.rms,
+                            "note": "RX-pad tail of a step of 1 V: scale * (t / ui_s) ** -power, fitted from "
+                                    f"{TAIL_FROM} UI after each change; step_v past {MEASURED} UI is this tail"},
                    "t0_note": "t = 0 is the symbol boundary at the TX pad: the driver input edge (kit inverter fed "
                               "through 50 ohm) plus tx_delay_s, the mean time to the middle of the two levels. "
                               "clock.arrival_s is measured from the same boundary."},

@@ -199,3 +199,96 @@ def test_crossing_delay_of_a_stream():
     assert fit.crossing_delay(t, v, later, symbols, LEVELS, 35e-12) == pytest.approx(delay + 5e-12, abs=0.3e-12)
     with pytest.raises(ValueError):
         fit.crossing_delay(t, np.full_like(v, 0.15), edges, symbols, LEVELS, 35e-12)
+
+
+# Board-like channel with a slow tail
+
+TAIL_SCALE, TAIL_POWER = -0.2, 0.66
+BOARD_LEVELS = [0.0, 0.116, 0.231, 0.348]
+
+
+def board_step(tau):
+    """Response to a step of 1 V: an edge DELAY late with TAU, then a tail that falls as a power of time."""
+    tau = np.asarray(tau, dtype=float)
+    late = np.clip(tau - DELAY, 0, None)
+    response = (1 - np.exp(-late / TAU)) * (1 + TAIL_SCALE * (np.maximum(tau, UI) / UI) ** -TAIL_POWER)
+    return np.where(tau > DELAY, response, 0.0)
+
+
+def board_waveform(symbols, boundaries, t, levels=BOARD_LEVELS):
+    """The channel's exact answer: level of the first symbol held forever before, every change added in full."""
+    v = np.full_like(t, levels[symbols[0]])
+    for n in range(1, len(symbols)):
+        if symbols[n] != symbols[n - 1]:
+            v += (levels[symbols[n]] - levels[symbols[n - 1]]) * board_step(t - boundaries[n])
+    return v
+
+
+def added_up(steps, levels, symbols, count):
+    """Sum of the responses as the model forms it, from t = 0 at the boundary of symbol 0, one sample a DT."""
+    t = np.arange(count) * fit.DT
+    v = np.full(count, levels[symbols[0]])
+    for n in range(1, len(symbols)):
+        a, b = symbols[n - 1], symbols[n]
+        if a == b:
+            continue
+        record = np.asarray(steps[a][b])
+        tau = t - n * UI
+        inside = (tau >= 0) & (tau < (record.size - 1) * fit.DT)
+        v[inside] += np.interp(tau[inside], np.arange(record.size) * fit.DT, record) - levels[a]
+        v[tau >= (record.size - 1) * fit.DT] += levels[b] - levels[a]
+    return v
+
+
+@pytest.fixture(scope="module")
+def board_walk():
+    hold = fit.HOLD * UI
+    boundaries = [(n + 1) * hold for n in range(len(fit.WALK) - 1)]
+    t = np.arange(0, len(fit.WALK) * hold, 1e-12)
+    walk_boundaries = [-1.0] + boundaries
+    return t, board_waveform(fit.WALK, walk_boundaries, t), boundaries
+
+
+def test_tail_fit_finds_the_settled_levels_and_the_tail(board_walk):
+    t, v, boundaries = board_walk
+    tail = fit.fit_tail(t, v, boundaries, fit.WALK)
+    assert tail.levels == pytest.approx(BOARD_LEVELS, abs=0.05e-3)
+    assert tail.power == pytest.approx(TAIL_POWER, abs=0.011)
+    assert tail.scale == pytest.approx(TAIL_SCALE, rel=0.03)
+    # a level held for the whole walk is still off by the tail
+    held = fit.settled_levels(t, v, boundaries, fit.WALK, 4 * UI)
+    assert max(abs(found - level) for found, level in zip(held, BOARD_LEVELS)) > 1e-3
+
+
+def test_tail_free_responses_add_up_to_a_prbs_stream(board_walk):
+    from breakoutdq.prbs import prbs7, to_symbols
+    t, v, boundaries = board_walk
+    tail = fit.fit_tail(t, v, boundaries, fit.WALK)
+    steps = fit.tail_free_responses(t, v, boundaries, fit.WALK, tail, fit.MEASURED * UI, fit.RESPONSE * UI)
+    for a, b in fit.transitions(fit.WALK):
+        assert len(steps[a][b]) == round(fit.RESPONSE * UI / fit.DT)
+        assert steps[a][b][0] == pytest.approx(tail.levels[a], abs=0.05e-3)
+
+    symbols = to_symbols(prbs7(2 * 100))
+    count = round(len(symbols) * UI / fit.DT)
+    exact = board_waveform(symbols, [n * UI for n in range(len(symbols))], np.arange(count) * fit.DT)
+    model = added_up(steps, tail.levels, symbols, count)
+    assert np.max(np.abs(model - exact)) < 1e-3
+
+
+def test_raw_slices_of_the_walk_do_not_add_up(board_walk):
+    """The walk's own slices carry the tails of the changes before them, which a PRBS stream adds up."""
+    from breakoutdq.prbs import prbs7, to_symbols
+    t, v, boundaries = board_walk
+    levels = fit.settled_levels(t, v, boundaries, fit.WALK, 4 * UI)
+    steps = fit.step_responses(t, v, boundaries, fit.WALK, fit.MEASURED * UI)
+    symbols = to_symbols(prbs7(2 * 100))
+    count = round(len(symbols) * UI / fit.DT)
+    exact = board_waveform(symbols, [n * UI for n in range(len(symbols))], np.arange(count) * fit.DT)
+    assert np.max(np.abs(added_up(steps, levels, symbols, count) - exact)) > 3e-3
+
+
+def test_tail_fit_fails_on_a_walk_without_room_for_the_tail():
+    t, v, edges = walk_waveform()
+    with pytest.raises(ValueError):
+        fit.fit_tail(t, v, edges, fit.WALK)
