@@ -38,7 +38,7 @@ driver copy (``zq.leg_currents``), the strobe sweep and the ladder's DC sweep.
      - MSB and LSB from kit inverters fed through 50 Ohm (15 ps edges), every code bit from its own kit inverter,
        tx_driver, pads, the board channel with quiet neighbours, pad_esd, rx_term and the six slicers' input
        load. The symbols walk 0 1 0 2 0 3 1 2 1 3 2 3 0, which holds every level change once, 42 UI a level.
-     - ``driver.levels_v``, ``driver.step_v``, the TX and RX delays
+     - ``driver.levels_v``, ``driver.step_v``, ``driver.tail``, the TX and RX delays
    * - ``crosstalk``
      - Both neighbours stepping from level 0 to 3 through 50 Ohm, the victim terminated at both ends
      - ``crosstalk.step_v`` (half the victim's response)
@@ -71,9 +71,37 @@ samples the even symbols and CKB the odd ones.
 How each figure is read
 -----------------------
 
-Each response ``step_v[a][b]`` starts at the boundary of the change from level a to b and is 40 UI long on the
-1 ps grid. The run fails when a response is still more than 5 % of its step from its new level in the last
-4 UI. ``levels_v`` is the mean of the last 4 UI of every hold of a level.
+The board's skin loss gives every step a slow tail, so a level held for 42 UI is still about 2 mV a level step
+from where it settles. A slice of the walk after a change therefore carries the tails of the changes before it,
+and in a PRBS stream those offsets add up over every change within a record (see the failure note "Walk
+responses carry the board's slow tail"). The fit takes the tail out before it cuts the responses.
+
+The tail of a step of 1 V is taken as ``scale * (t / UI) ** -power``. The settled levels and the scale are fitted
+by least squares to the RX pad from 20 UI after each change to the next one, over all twelve holds, and the power
+is the best on a grid of 0.01 from 0.2 to 1.5. The fit is done once per level step and then again per volt with
+the levels it found. The run fails when the residual exceeds 0.5 mV rms or the power sits at the end of the
+grid. ``levels_v`` are the fitted settled levels, and ``driver.tail`` holds the scale, the power and the residual.
+
+Each response ``step_v[a][b]`` starts at the boundary of the change from level a to b, on the 1 ps grid. Its
+first 40 UI are the walk less the fitted tails of the earlier changes, so it starts at level a. From there to
+120 UI it goes on with its own fitted tail, joined without a step. The run fails when a response is still more
+than 5 % of its step from its new level in its last 4 UI.
+
+.. list-table:: Tail fit of the driver run at tt (transistor schematic, ZQ codes 0, 14, 27, 40 and 41, 29, 14, 0)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``scale``, ``power``
+     - -0.205, 0.66
+   * - residual
+     - 0.086 mV rms
+   * - settled levels (mV)
+     - 0.09, 115.84, 231.33, 348.11
+   * - held levels, last 4 UI of each hold (mV)
+     - 1.77, 115.57, 229.10, 343.83
+   * - responses' start from level a, largest
+     - 0.11 mV, against 1.9 mV for raw slices
 
 The driver run holds each level for 42 UI, so the solver may take steps of up to 20 ps while it holds. A
 source that drives nothing places a breakpoint every 8 ps from 10 ps before each input edge to 150 ps after it,

@@ -20,7 +20,6 @@ responses of the same driver. Both eyes were measured over 127 symbols after 40 
      - 0.42, 0.56, 0.43
 
 The two waveforms line up in time (the rms difference is smallest with no shift) but differ by 6.9 mV rms and
-15.9 mV at most, so the model's eye comes out about a quarter low. The cause was not isolated. The walk holds
-each level for 42 UI before it changes, while in PRBS7 a change usually follows another within a UI or two, so any
-memory in the driver enters the transistor run and not the added-up responses. The fit has no cure for it yet.
-Responses fitted to a PRBS run, or a set of responses by the symbol before the change, would be the next step.
+15.9 mV at most, so the model's eye comes out about a quarter low. A later run on the current cells traced the same
+shortfall to the board's slow tail, which the walk's responses carried from the change before them (failure note
+"Walk responses carry the board's slow tail"). This run was not repeated with the fix.
