@@ -136,7 +136,7 @@ class Tail:
         return self.scale * (np.asarray(tau, dtype=float) / ui) ** -self.power
 
 
-def tail_rows(t, v, boundaries, walk, power, steps, start=TAIL_FROM, ui=UI):
+def tail_rows(t, v, boundaries, walk, power, swings, start=TAIL_FROM, ui=UI):
     """Least-squares rows of the late part of every hold: one column a level, one for the tail's scale."""
     t, v = measure._waveform(t, v)
     ends = list(boundaries[1:]) + [t[-1]]
@@ -148,7 +148,7 @@ def tail_rows(t, v, boundaries, walk, power, steps, start=TAIL_FROM, ui=UI):
         columns = np.zeros((times.size, 5))
         columns[:, walk[n + 1]] = 1
         for m in range(n + 1):
-            columns[:, 4] += steps[m] * ((times - boundaries[m]) / ui) ** -power
+            columns[:, 4] += swings[m] * ((times - boundaries[m]) / ui) ** -power
         rows.append(columns)
         values.append(np.interp(times, t, v))
     return np.vstack(rows), np.concatenate(values)
@@ -158,17 +158,16 @@ def fit_tail(t, v, boundaries, walk, powers=TAIL_POWERS, ui=UI):
     """Settled levels and a power-law tail common to every change, fitted to the holds after TAIL_FROM.
     The tail is taken per level of step first, then per volt with the levels so found."""
     pairs = transitions(walk)
-    spacing = [float(b - a) for a, b in pairs]
-    best = None
-    for attempt in range(2):
+    swings = [float(b - a) for a, b in pairs]
+    for _ in range(2):
         best = None
         for power in powers:
-            rows, values = tail_rows(t, v, boundaries, walk, power, spacing, ui=ui)
+            rows, values = tail_rows(t, v, boundaries, walk, power, swings, ui=ui)
             solution, *_ = np.linalg.lstsq(rows, values, rcond=None)
             rms = float(np.sqrt(np.mean((rows @ solution - values) ** 2)))
             if best is None or rms < best.rms:
                 best = Tail([float(level) for level in solution[:4]], float(solution[4]), float(power), rms)
-        spacing = [best.levels[b] - best.levels[a] for a, b in pairs]
+        swings = [best.levels[b] - best.levels[a] for a, b in pairs]
     if best.power in (powers[0], powers[-1]):
         raise ValueError(f"the tail's power {best.power:g} sits at the end of the search")
     if best.rms > TAIL_RMS:
