@@ -137,11 +137,93 @@ to cover 1 - 1/e of its way from vdd to rest, integrated from the off currents o
 the nominal vdd/6, vdd/3 and vdd/2, and the comparator is the slicer cell, with the offsets of the slicer run at
 each reference.
 
+Model against a transistor run
+------------------------------
+
+To hold the model against the transistors without the receiver, the TX pre-run of the lane bench
+(``blocks.tx_prerun``: the TX pin, the board with both neighbours driven, the RX pad and termination, 80 PRBS7
+symbols) ran at the ZQ codes, and the model's waveform (``bdq_waveform``) was taken on the same symbols from
+parameters fitted at the same corner. Both go through ``lane.slicer_eye`` over symbols 24 to 64, with the
+thresholds at the eyes' vertical middles.
+
+.. list-table:: Model against the TX pre-run (transistor schematic) on the same symbols
+   :header-rows: 1
+
+   * - Corner and responses
+     - heights (mV)
+     - widths (UI)
+     - worst height, worst width
+   * - tt, transistors
+     - 63.1, 58.2, 61.9
+     - 0.545, 0.674, 0.524
+     -
+   * - tt, model, responses sliced from the walk
+     - 61.9, 50.9, 48.0
+     - 0.611, 0.593, 0.425
+     - -17.5 %, -0.099 UI
+   * - tt, model, tail fit (``pin.py blocks --corner tt`` parameters)
+     - 66.2, 56.2, 62.7
+     - 0.614, 0.629, 0.506
+     - -3.4 %, -0.018 UI
+   * - ss, transistors
+     - 63.8, 50.9, 52.1
+     - 0.557, 0.599, 0.458
+     -
+   * - ss, model, responses sliced from the walk
+     - 61.9, 47.5, 46.7
+     - 0.545, 0.542, 0.416
+     - -8.2 %, -0.042 UI
+   * - ss, model, tail fit (driver and crosstalk runs alone)
+     - 62.5, 52.2, 58.4
+     - 0.569, 0.563, 0.488
+     - +2.6 %, +0.030 UI
+
+The worst eyes now agree within 4 %, but single eyes still differ by up to 12 % (level 2-3 at ss) and 0.07 UI
+(level 0-1 at tt), and the waveforms differ by 5.4 mV rms at tt and 7.0 mV at ss. Part of that is the start of
+the pre-run, which holds level 0 before symbol 0 where the model holds the level of symbol 0, so the model
+reads 3.2 mV (tt) and 6.0 mV (ss) high on average over the compared symbols. The rest is not isolated. The
+pre-runs took 260 CPU s at tt and 219 CPU s at ss, and the ss driver run 169 CPU s.
+
 Results
 -------
 
-The figures below come from ``benches/pin.py blocks --corner tt``, ``ss`` and ``ff`` (transistor schematic, kit
-models) on this branch's cells, whose driver still takes its code bits on the sources of its select gates. With a
+After the tail fit the blocks bench ran at tt only, on the driver that takes its code bits on gates only. The
+training finished on the model there, where it had stopped with ``no_eye`` before.
+
+.. list-table:: Blocks bench at tt with the tail fit (transistor schematic, then the model)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``driver.levels_v`` (mV)
+     - 0.09, 115.84, 231.33, 348.11
+   * - ``driver.tx_delay_s``, ``driver.rx_delay_s`` (ps)
+     - 71.7, 515.8
+   * - ``clock.arrival_s`` (ps)
+     - 467.7, 469.2
+   * - logic's codes: PU, PD
+     - 0, 14, 27, 40 and 41, 28, 13, 0
+   * - logic's threshold codes, trims, strobe code
+     - 14, 31, 48; all 0; 2
+   * - ``rlm``
+     - 0.981
+   * - ``rout_level0..3_ohm``
+     - 48.7, 49.1, 52.0, 51.1
+   * - model eye heights, levels 0-1, 1-2, 2-3 (mV)
+     - 58.2, 55.1, 53.7
+   * - ``margin_1e12_ui`` (an estimate, 1.5 mV rms noise and 1 ps rms jitter)
+     - 0.131
+   * - CPU s: driver, slicers, clock, padcap, ladder, crosstalk
+     - 182, 85, 44, 8, 0.3, 0.3
+   * - CPU s: training in Icarus, blocks bench in all
+     - 48, 724
+
+The 120 UI responses triple the cost of a model sample (``bdq_waveform`` on 84 symbols took 0.07 CPU s with
+40 UI responses and 0.19 CPU s with 120 UI).
+
+The tables below predate the tail fit. They come from ``benches/pin.py blocks --corner tt``, ``ss`` and ``ff``
+(transistor schematic, kit models) on cells whose driver still took its code bits on the sources of its select
+gates. With a
 kit inverter on every code bit that driver closes the top eye (see the failure note "Code bits from kit inverters
 close the top eye"). At tt and ff the logic's joint scan of strobe and thresholds found no passing eye on the
 model and stopped with ``no_eye``. Its ZQ stage had finished, so the driver rows use the logic's codes at every
@@ -285,8 +367,9 @@ launched off the model's boundary").
      - 972, 1613
 
 The model's eye comes out low and narrow by about as much as the added-up responses did against a transistor
-PRBS run (failure note "Added-up responses close the eye by a quarter"), so both comparison rows stay unmet until
-the responses carry the driver's memory. Training on that pessimistic model still put every decision within
+PRBS run (failure note "Added-up responses close the eye by a quarter"). That shortfall was the board's tail in
+the walk's responses (failure note "Walk responses carry the board's slow tail"), and this lane run predates the
+fix. Training on that pessimistic model still put every decision within
 3.8 ps of the eye's centre, against a budget of 3 ps.
 
 At tt the logic's ZQ puts PD2 one code below the ZQ sequence on the driver copy (13 against 14), which raises
