@@ -87,21 +87,27 @@ first 40 UI are the walk less the fitted tails of the earlier changes, so it sta
 120 UI it goes on with its own fitted tail, joined without a step. The run fails when a response is still more
 than 5 % of its step from its new level in its last 4 UI.
 
-.. list-table:: Tail fit of the driver run at tt (transistor schematic, ZQ codes 0, 14, 27, 40 and 41, 29, 14, 0)
+.. list-table:: Tail fit of the driver run (transistor schematic, ZQ codes)
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss
    * - ``scale``, ``power``
      - -0.205, 0.66
-   * - residual
-     - 0.086 mV rms
+     - -0.192, 0.68
+   * - residual (mV rms)
+     - 0.086
+     - 0.110
    * - settled levels (mV)
      - 0.09, 115.84, 231.33, 348.11
+     - 0.48, 118.03, 236.22, 353.57
    * - held levels, last 4 UI of each hold (mV)
      - 1.77, 115.57, 229.10, 343.83
-   * - responses' start from level a, largest
-     - 0.11 mV, against 1.9 mV for raw slices
+     - 2.03, 117.84, 234.26, 349.79
+   * - largest start of a response from level a (mV), tail-free against raw slice
+     - 0.11, 1.85
+     - 0.10, 1.66
 
 The driver run holds each level for 42 UI, so the solver may take steps of up to 20 ps while it holds. A
 source that drives nothing places a breakpoint every 8 ps from 10 ps before each input edge to 150 ps after it,
