@@ -185,10 +185,11 @@ thresholds at the eyes' vertical middles.
      - +2.6 %, +0.030 UI
 
 The worst eyes now agree within 4 %, but single eyes still differ by up to 12 % (level 2-3 at ss) and 0.07 UI
-(level 0-1 at tt), and the waveforms differ by 5.4 mV rms at tt and 7.0 mV at ss. Part of that is the start of
-the pre-run, which holds level 0 before symbol 0 where the model holds the level of symbol 0, so the model
-reads 3.2 mV (tt) and 6.0 mV (ss) high on average over the compared symbols. The rest is not isolated. The
-pre-runs took 260 CPU s at tt and 219 CPU s at ss, and the ss driver run 169 CPU s.
+(level 0-1 at tt), and the waveforms differ by 5.4 mV rms at tt and 7.0 mV at ss. The pre-run holds level 0
+before symbol 0 where the model holds the level of symbol 0. With that first step added to the model the
+difference falls to 3.7 mV rms at ss but stays at 5.1 mV rms at tt, and the worst eyes come to -4.8 % and
+-0.024 UI at tt and +1.3 % and +0.024 UI at ss. The rest is not isolated. The pre-runs took 260 CPU s at tt and
+219 CPU s at ss, and the ss driver run 169 CPU s.
 
 Results
 -------

@@ -51,10 +51,10 @@ of the changes before it, so it starts within 0.11 mV of level a. Past the 40 UI
 with its own fitted tail to 120 UI, because records cut at 40 UI drop 2 mV a level step, which still cost 8 % of
 the worst eye. The longer records triple the cost of ``bdq_waveform`` (0.07 to 0.19 CPU s for 84 symbols).
 
-The remaining 5.4 mV rms (14.8 mV at most, on edges) is not isolated. Part of it is the start of the pre-run.
-Its transient starts from 0 V with level 0 until symbol 0, while the model holds the level of symbol 0 (level 3)
-before t = 0. The tail of that first step leaves the model 14 mV high at symbol 4, 5 mV at symbol 20 and about
-3 mV on average from symbol 24 on.
+The remaining 5.4 mV rms (14.8 mV at most, on edges) is not isolated. The pre-run holds level 0 before symbol 0,
+while the model holds the level of symbol 0 (level 3) before t = 0. Adding that first step to the model, from a
+model run without crosstalk, moves the mean difference from +3.2 to -2.9 mV but leaves 5.1 mV rms at tt, so the
+start explains little of it there. At ss the same step takes the difference from 7.0 to 3.7 mV rms.
 
 ``tests/test_fit.py`` builds a walk on a channel with a known edge and power-law tail and holds the tail fit to its
 levels and tail, and the added-up responses to the exact waveform of a PRBS7 stream within 1 mV. Raw slices of
