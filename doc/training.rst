@@ -225,6 +225,25 @@ training finished on the model there, where it had stopped with ``no_eye`` befor
    * - CPU s: training in Icarus, blocks bench in all
      - 48, 724
 
+The lane bench at tt (``pin.py lane --corner tt``) on the same codes ran its lane simulation and then stopped in
+``run_lane`` on an undefined ``vdd`` before its figures. The lane's waveform was then read with the bench's own
+``lane.analyse`` and ``model_eye`` at vdd = 0.7 V, with the default ``tx_delay`` of ``lane.Timing``, which only
+places the eye search's first guess.
+
+.. list-table:: Lane at tt, transistor lane against the model on the same symbols
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``prbs_errors`` / ``prbs_bits``
+     - 0 / 254
+   * - transistor eye heights (mV), widths (UI)
+     - 58.8, 54.6, 56.7 and 0.497, 0.560, 0.512
+   * - model eye heights (mV), widths (UI)
+     - 58.2, 55.1, 53.7 and 0.530, 0.557, 0.494
+   * - worst height, worst width (model against lane)
+     - -1.7 %, -0.003 UI
+
 The 120 UI responses triple the cost of a model sample (``bdq_waveform`` on 84 symbols took 0.07 CPU s with
 40 UI responses and 0.19 CPU s with 120 UI).
 
