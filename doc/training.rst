@@ -38,7 +38,7 @@ driver copy (``zq.leg_currents``), the strobe sweep and the ladder's DC sweep.
      - MSB and LSB from kit inverters fed through 50 Ohm (15 ps edges), every code bit from its own kit inverter,
        tx_driver, pads, the board channel with quiet neighbours, pad_esd, rx_term and the six slicers' input
        load. The symbols walk 0 1 0 2 0 3 1 2 1 3 2 3 0, which holds every level change once, 42 UI a level.
-     - ``driver.levels_v``, ``driver.step_v``, the TX and RX delays
+     - ``driver.levels_v``, ``driver.step_v``, ``driver.tail``, the TX and RX delays
    * - ``crosstalk``
      - Both neighbours stepping from level 0 to 3 through 50 Ohm, the victim terminated at both ends
      - ``crosstalk.step_v`` (half the victim's response)
@@ -71,9 +71,43 @@ samples the even symbols and CKB the odd ones.
 How each figure is read
 -----------------------
 
-Each response ``step_v[a][b]`` starts at the boundary of the change from level a to b and is 40 UI long on the
-1 ps grid. The run fails when a response is still more than 5 % of its step from its new level in the last
-4 UI. ``levels_v`` is the mean of the last 4 UI of every hold of a level.
+The board's skin loss gives every step a slow tail, so a level held for 42 UI is still about 2 mV a level step
+from where it settles. A slice of the walk after a change therefore carries the tails of the changes before it,
+and in a PRBS stream those offsets add up over every change within a record (see the failure note "Walk
+responses carry the board's slow tail"). The fit takes the tail out before it cuts the responses.
+
+The tail of a step of 1 V is taken as ``scale * (t / UI) ** -power``. The settled levels and the scale are fitted
+by least squares to the RX pad from 20 UI after each change to the next one, over all twelve holds, and the power
+is the best on a grid of 0.01 from 0.2 to 1.5. The fit is done once per level step and then again per volt with
+the levels it found. The run fails when the residual exceeds 0.5 mV rms or the power sits at the end of the
+grid. ``levels_v`` are the fitted settled levels, and ``driver.tail`` holds the scale, the power and the residual.
+
+Each response ``step_v[a][b]`` starts at the boundary of the change from level a to b, on the 1 ps grid. Its
+first 40 UI are the walk less the fitted tails of the earlier changes, so it starts at level a. From there to
+120 UI it goes on with its own fitted tail, joined without a step. The run fails when a response is still more
+than 5 % of its step from its new level in its last 4 UI.
+
+.. list-table:: Tail fit of the driver run (transistor schematic, ZQ codes)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - ``scale``, ``power``
+     - -0.205, 0.66
+     - -0.192, 0.68
+   * - residual (mV rms)
+     - 0.086
+     - 0.110
+   * - settled levels (mV)
+     - 0.09, 115.84, 231.33, 348.11
+     - 0.48, 118.03, 236.22, 353.57
+   * - held levels, last 4 UI of each hold (mV)
+     - 1.77, 115.57, 229.10, 343.83
+     - 2.03, 117.84, 234.26, 349.79
+   * - largest start of a response from level a (mV), tail-free against raw slice
+     - 0.11, 1.85
+     - 0.10, 1.66
 
 The driver run holds each level for 42 UI, so the solver may take steps of up to 20 ps while it holds. A
 source that drives nothing places a breakpoint every 8 ps from 10 ps before each input edge to 150 ps after it,
@@ -109,11 +143,113 @@ to cover 1 - 1/e of its way from vdd to rest, integrated from the off currents o
 the nominal vdd/6, vdd/3 and vdd/2, and the comparator is the slicer cell, with the offsets of the slicer run at
 each reference.
 
+Model against a transistor run
+------------------------------
+
+To hold the model against the transistors without the receiver, the TX pre-run of the lane bench
+(``blocks.tx_prerun``: the TX pin, the board with both neighbours driven, the RX pad and termination, 80 PRBS7
+symbols) ran at the ZQ codes, and the model's waveform (``bdq_waveform``) was taken on the same symbols from
+parameters fitted at the same corner. Both go through ``lane.slicer_eye`` over symbols 24 to 64, with the
+thresholds at the eyes' vertical middles.
+
+.. list-table:: Model against the TX pre-run (transistor schematic) on the same symbols
+   :header-rows: 1
+
+   * - Corner and responses
+     - heights (mV)
+     - widths (UI)
+     - worst height, worst width
+   * - tt, transistors
+     - 63.1, 58.2, 61.9
+     - 0.545, 0.674, 0.524
+     -
+   * - tt, model, responses sliced from the walk
+     - 61.9, 50.9, 48.0
+     - 0.611, 0.593, 0.425
+     - -17.5 %, -0.099 UI
+   * - tt, model, tail fit (``pin.py blocks --corner tt`` parameters)
+     - 66.2, 56.2, 62.7
+     - 0.614, 0.629, 0.506
+     - -3.4 %, -0.018 UI
+   * - ss, transistors
+     - 63.8, 50.9, 52.1
+     - 0.557, 0.599, 0.458
+     -
+   * - ss, model, responses sliced from the walk
+     - 61.9, 47.5, 46.7
+     - 0.545, 0.542, 0.416
+     - -8.2 %, -0.042 UI
+   * - ss, model, tail fit (driver and crosstalk runs alone)
+     - 62.5, 52.2, 58.4
+     - 0.569, 0.563, 0.488
+     - +2.6 %, +0.030 UI
+
+The worst eyes now agree within 4 %, but single eyes still differ by up to 12 % (level 2-3 at ss) and 0.07 UI
+(level 0-1 at tt), and the waveforms differ by 5.4 mV rms at tt and 7.0 mV at ss. The pre-run holds level 0
+before symbol 0 where the model holds the level of symbol 0. With that first step added to the model the
+difference falls to 3.7 mV rms at ss but stays at 5.1 mV rms at tt, and the worst eyes come to -4.8 % and
+-0.024 UI at tt and +1.3 % and +0.024 UI at ss. The rest is not isolated. The pre-runs took 260 CPU s at tt and
+219 CPU s at ss, and the ss driver run 169 CPU s.
+
 Results
 -------
 
-The figures below come from ``benches/pin.py blocks --corner tt``, ``ss`` and ``ff`` (transistor schematic, kit
-models) on this branch's cells, whose driver still takes its code bits on the sources of its select gates. With a
+After the tail fit the blocks bench ran at tt only, on the driver that takes its code bits on gates only. The
+training finished on the model there, where it had stopped with ``no_eye`` before.
+
+.. list-table:: Blocks bench at tt with the tail fit (transistor schematic, then the model)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``driver.levels_v`` (mV)
+     - 0.09, 115.84, 231.33, 348.11
+   * - ``driver.tx_delay_s``, ``driver.rx_delay_s`` (ps)
+     - 71.7, 515.8
+   * - ``clock.arrival_s`` (ps)
+     - 467.7, 469.2
+   * - logic's codes: PU, PD
+     - 0, 14, 27, 40 and 41, 28, 13, 0
+   * - logic's threshold codes, trims, strobe code
+     - 14, 31, 48; all 0; 2
+   * - ``rlm``
+     - 0.981
+   * - ``rout_level0..3_ohm``
+     - 48.7, 49.1, 52.0, 51.1
+   * - model eye heights, levels 0-1, 1-2, 2-3 (mV)
+     - 58.2, 55.1, 53.7
+   * - ``margin_1e12_ui`` (an estimate, 1.5 mV rms noise and 1 ps rms jitter)
+     - 0.131
+   * - CPU s: driver, slicers, clock, padcap, ladder, crosstalk
+     - 182, 85, 44, 8, 0.3, 0.3
+   * - CPU s: training in Icarus, blocks bench in all
+     - 48, 724
+
+The lane bench at tt (``pin.py lane --corner tt``) on the same codes ran its lane simulation and then stopped in
+``run_lane`` on an undefined ``vdd`` before its figures. The lane's waveform was then read with the bench's own
+``lane.analyse`` and ``model_eye`` at vdd = 0.7 V, with the default ``tx_delay`` of ``lane.Timing``, which only
+places the eye search's first guess.
+
+.. list-table:: Lane at tt, transistor lane against the model on the same symbols
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``prbs_errors`` / ``prbs_bits``
+     - 0 / 254
+   * - transistor eye heights (mV), widths (UI)
+     - 58.8, 54.6, 56.7 and 0.497, 0.560, 0.512
+   * - model eye heights (mV), widths (UI)
+     - 58.2, 55.1, 53.7 and 0.530, 0.557, 0.494
+   * - worst height, worst width (model against lane)
+     - -1.7 %, -0.003 UI
+
+The 120 UI responses triple the cost of a model sample (``bdq_waveform`` on 84 symbols took 0.07 CPU s with
+40 UI responses and 0.19 CPU s with 120 UI).
+
+The tables below predate the tail fit. They come from ``benches/pin.py blocks --corner tt``, ``ss`` and ``ff``
+(transistor schematic, kit models) on cells whose driver still took its code bits on the sources of its select
+gates. With a
 kit inverter on every code bit that driver closes the top eye (see the failure note "Code bits from kit inverters
 close the top eye"). At tt and ff the logic's joint scan of strobe and thresholds found no passing eye on the
 model and stopped with ``no_eye``. Its ZQ stage had finished, so the driver rows use the logic's codes at every
@@ -257,8 +393,9 @@ launched off the model's boundary").
      - 972, 1613
 
 The model's eye comes out low and narrow by about as much as the added-up responses did against a transistor
-PRBS run (failure note "Added-up responses close the eye by a quarter"), so both comparison rows stay unmet until
-the responses carry the driver's memory. Training on that pessimistic model still put every decision within
+PRBS run (failure note "Added-up responses close the eye by a quarter"). That shortfall was the board's tail in
+the walk's responses (failure note "Walk responses carry the board's slow tail"), and this lane run predates the
+fix. Training on that pessimistic model still put every decision within
 3.8 ps of the eye's centre, against a budget of 3 ps.
 
 At tt the logic's ZQ puts PD2 one code below the ZQ sequence on the driver copy (13 against 14), which raises
