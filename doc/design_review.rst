@@ -285,6 +285,11 @@ The training chain and the leg gating changed, so the plan was read again by a r
      - Four faults only, cost targets with recorded attempts, and CI wall time and CPU recorded at each
        landing.
      - ``doc/failures/lane-cost.rst`` records the attempts. CI wall time and CPU are recorded at each landing.
+       The logic fault is ``tests/faults/zq_pulldown_sense.patch`` (rtl bench). The circuit fault on
+       ``model_eye_height`` is ``tests/faults/rx_term_lost_zero.patch``, a termination of 5 Ohm for 50 Ohm. On a
+       patched copy the blocks bench at ss printed 0.79 mV against 50.8 mV clean (model, 637 CPU s, see
+       ``doc/model.rst``). The second circuit fault, on the mismatch bench, and the layout fault are to be
+       built.
    * - C4
      - ami_eye could read an IBIS file from older cells and codes.
      - serious

@@ -396,3 +396,49 @@ instead of 25 us, most of it the ctypes call.
      - 10.0
    * - ``bdq_margin`` on the analytic file, 1.5 mV and 1 ps
      - 0.5
+
+Circuit fault
+-------------
+
+The model's eye is only as good as the block runs it is fitted from, so the sign-off plants a slip in a cell and
+expects row ``model_eye_height`` (at least 25 mV at ss) to fail. ``tests/faults/rx_term_lost_zero.patch`` drops
+a zero from the receiver's termination in ``cells/rx_term.sp``, which then reads 5 Ohm where 50 Ohm was meant.
+The ZQ calibration and the level figures into 50 Ohm never see rx_term, so they come out as before. The fit's
+driver run does see it: the far end of the line is close to a short, the received levels fall to about a fifth,
+and the fitted step responses carry that into the model. The reflected wave also comes back to the TX pad inverted,
+which falls below ground on every falling step of that run, as far as -250 mV on the 3-to-0 step.
+
+We ran ``benches/pin.py blocks --corner ss`` once on a copy of commit 7a24571 with the patch applied, one
+ngspice thread. The clean column is the blocks part of ``benches/pin.py lane --corner ss`` on the same commit
+without the patch. The received levels come from the fit's transistor driver run, the eye heights and the
+margin from the model fitted to those runs.
+
+.. list-table:: Blocks bench at ss, clean and with the termination fault
+   :header-rows: 1
+
+   * - figure
+     - clean
+     - fault
+   * - received levels in the fit, level 0..3 (mV, schematic)
+     - 0.5, 118.0, 236.2, 353.6
+     - 0.2, 22.5, 44.1, 65.8
+   * - pad levels into 50 Ohm (mV, schematic), ``rlm``
+     - 0.4, 110.9, 221.5, 331.9; 0.999
+     - the same
+   * - training on the model
+     - done, refs 16, 33, 51, strobe 23
+     - stopped in stage joint with error no_eye
+   * - model eye heights, eye 0..2 (mV, model)
+     - 53.6, 50.8, 55.7
+     - 0.8, 5.5, 4.6
+   * - ``model_eye_height_mv`` (model)
+     - 50.8
+     - 0.79
+   * - ``margin_1e12_ui`` (model)
+     - 0.109
+     - 0
+
+With no eye to find, the joint strobe and threshold search stops, and the bench measures the model's eye at the
+logic's ZQ codes without thresholds, which the height does not need. The patched run exited normally after
+637 CPU s (``blocks_bench_cpu_s``), of which the fit took 267 s and the training 46 s, in 10.7 minutes of wall
+time. The whole sign-off with this fault has not been run.
