@@ -22,7 +22,13 @@ PERIOD = 1 / 750e6  # comparator clock, the logic's word clock
 FIRST = 150e-12  # first rising edge of the comparator clock
 SHORT = 40e-12  # the same in the threshold searches, whose inputs hold from the operating point
 TRIMS = (0, 31, -31)
+# Bisection brackets: the offset within 7.5 mV of its tap, and the trim step between 1.2 and 2.6 mV a code, so
+# 7 and 8 halvings end 0.12 and 0.17 mV wide.
+OFFSET_SPAN, OFFSET_STEPS = 0.0075, 7
+TRIM_STEPS, TRIM_BISECTIONS = (1.2e-3, 2.6e-3), 8
+MEMORY_STEPS = 5  # within 1.5 mV of the threshold, 0.09 mV wide at the end
 SWEEP_STEP = 0.005
+DECAY_POINTS = 500
 
 CODE_PORTS = [f"{bus}{bit}" for bus in ("pu_a", "pd_a", "pu_b", "pd_b") for bit in range(BITS)]
 CONTROL_PORTS = CODE_PORTS + ["in_sel", "ref_sel0", "ref_sel1", "cal"] + [f"t{bit}" for bit in range(6)]
@@ -242,16 +248,17 @@ def staircase(values, count):
     return count - sum(up), count - sum(down)
 
 
-def parameters(legs, pad_cap, node_cap, open_leak, references, offsets, trim_steps, trim_sign, hysteresis):
+def parameters(legs, pad_cap, node_cap, open_rest, open_leak, references, offsets, trim_steps, trim_sign, hysteresis):
     """The model's "zq" entry."""
     return {
         "r_zq_ohm": R_ZQ,
         "volts": [float(value) for value in legs.volts],
         "up_on": legs.up_on.tolist(), "up_off": legs.up_off.tolist(),
         "down_on": legs.down_on.tolist(), "down_off": legs.down_off.tolist(),
-        "pad_cap_f": float(pad_cap), "node_cap_f": float(node_cap), "open_leak_s": float(open_leak),
+        "pad_cap_f": float(pad_cap), "node_cap_f": float(node_cap),
+        "open_rest_v": float(open_rest), "open_leak_s": float(open_leak),
         "refs_v": [float(value) for value in references],
-        "offset_v": float(np.mean(offsets)), "offset_by_ref_v": [float(value) for value in offsets],
+        "offset_v": float(np.mean(offsets)), "offsets_by_ref_v": [float(value) for value in offsets],
         "trim_step_v": float(np.mean(trim_steps)), "trim_sign": int(trim_sign),
         "hysteresis_v": float(hysteresis),
     }
@@ -260,20 +267,23 @@ def parameters(legs, pad_cap, node_cap, open_leak, references, offsets, trim_ste
 # Runs
 
 class Run:
-    def __init__(self, folder, corner):
-        self.session = Session(folder, corner)
-        self.vdd = self.session.corner.vdd
+    """Decks in a session's folder, each named with the prefix, and the CPU seconds of each."""
+
+    def __init__(self, session, prefix=""):
+        self.session = session
+        self.prefix = prefix
+        self.vdd = session.corner.vdd
         self.cpu = {}
 
     def deck(self, name, body):
         before = children_cpu()
         try:
-            return self.session.run(name, body)
+            return self.session.run(self.prefix + name, body)
         finally:
             self.cpu[name] = children_cpu() - before
 
     def read(self, name, vectors):
-        return read_wrdata(self.session.folder / name, vectors)
+        return read_wrdata(self.session.folder / (self.prefix + name), vectors)
 
 
 def run_legs(run):
@@ -292,7 +302,7 @@ def run_legs(run):
               f"alter vforce dc = {run.vdd / 3:.6g}", "ac lin 1 1g 1g",
               "let pad_cap = imag(i(vm_off))/(2*pi*1e9)", "let node_cap = imag(i(vb_off))/(2*pi*1e9)",
               "print pad_cap node_cap", "alter vforce dc = 0", f"dc vforce 0 {run.vdd:.6g} {SWEEP_STEP}",
-              "wrdata legs.txt " + " ".join(saves), ".endc")
+              f"wrdata {run.prefix}legs.txt " + " ".join(saves), ".endc")
     text = run.deck("legs", bench.text())
     data = run.read("legs.txt", saves)
     expected = int(round(run.vdd / SWEEP_STEP)) + 1
@@ -323,51 +333,93 @@ def run_points(run, points):
 
 
 def bisection(vdd, node, low, high, steps, stop, sample, label):
-    """Control lines that bisect vlevel for the level at which the decision on node turns, and echo it."""
+    """Control lines that bisect vlevel for the level at which the decision on node turns, and echo it with the
+    bracket it started from."""
     # The decision is copied to a variable before the plot is freed, and compared after.
-    return [f"let lo = {low}", f"let hi = {high}", "let k = 0", f"while k < {steps}", "let mid = (lo + hi)/2",
-            "alter vlevel dc = $&mid", f"tran 1p {stop * 1e12:.1f}p", f"meas tran qv find v({node}) at={sample * 1e12:.1f}p",
-            "set decided = $&qv", "destroy all", f"if $decided > {vdd / 2:.6g}", "let hi = mid", "else", "let lo = mid", "end",
-            "let k = k + 1", "end", "let found = (lo + hi)/2", f"echo {label} $&found"]
+    return [f"let lo = {low}", f"let hi = {high}", "let start_lo = lo", "let start_hi = hi", "let k = 0", f"while k < {steps}",
+            "let mid = (lo + hi)/2", "alter vlevel dc = $&mid", f"tran 1p {stop * 1e12:.1f}p",
+            f"meas tran qv find v({node}) at={sample * 1e12:.1f}p", "set decided = $&qv", "destroy all",
+            f"if $decided > {vdd / 2:.6g}", "let hi = mid", "else", "let lo = mid", "end", "let k = k + 1", "end",
+            "let found = (lo + hi)/2", f"echo {label} $&found $&start_lo $&start_hi"]
 
 
-def run_thresholds(run):
-    """The comparator's thresholds on the pad input at each tap and trim, found by bisection on a DC pad level,
-    each from the first decision after a long reset, and the decision memory at the vdd/3 tap."""
-    vdd = run.vdd
+def bisected(text, label, steps):
+    """{key: level} of the echoed bisections, refusing one that ended at an end of its bracket: its threshold lies
+    outside."""
+    found = {}
+    for key, value, low, high in re.findall(rf"(?m)^{label} (-?\d+(?: -?\d+)*) (\S+) (\S+) (\S+)$", text):
+        value, low, high = float(value), float(low), float(high)
+        if min(value - low, high - value) < (high - low) / 2 ** steps:
+            raise BenchError(f"{label} {key}: the decision did not turn inside {low * 1e3:.2f} to {high * 1e3:.2f} mV")
+        found[tuple(int(part) for part in key.split())] = value
+    return found
+
+
+def threshold_bench(vdd):
     bench = Bench(vdd)
     bench.clock(running=True, first=SHORT)
     bench.add("vlevel s_level 0 {vdd/3}", "vpre s_pad s_level pulse(0 0 0 20p 20p 1u 2u)", "rlevel s_pad pad 50", "xpad pad 0 pad_esd")
     bench.copy("c", "pad", altered=["ref_sel0", "ref_sel1"] + [f"t{bit}" for bit in range(6)])
+    return bench
+
+
+def run_offsets(run):
+    """The comparator's threshold on the pad input at each tap with trim 0, by bisection on a DC pad level from the
+    first decision after a long reset, and the decision memory at the vdd/3 tap: the threshold after a decision
+    30 mV above it less the one after a decision 30 mV below, one clock cycle apart."""
+    vdd = run.vdd
+    bench = threshold_bench(vdd)
     lines = [".control"]
     for tap in range(3):
         centre = (tap + 1) * vdd / 6
-        lines += bench.alter("c", ref_bits(tap))
+        lines += bench.alter("c", ref_bits(tap) | trim_bits(0))
         lines += ["op", "let reference = v(xc.reference)", f"echo reference {tap} $&reference", "destroy all"]
-        for trim in TRIMS:
-            lines += bench.alter("c", trim_bits(trim))
-            span, steps = (0.03, 9) if trim == 0 else (0.1, 10)
-            lines += bisection(vdd, "c_cmp", f"{centre - span:.6g}", f"{centre + span:.6g}", steps, SHORT + 110e-12,
-                               SHORT + 100e-12, f"threshold {tap} {trim}")
-            if (tap, trim) == (1, 0):
-                lines += ["let memory = found"]
-    # memory: threshold after a decision 30 mV above it less after one 30 mV below, one clock cycle apart
-    lines += bench.alter("c", ref_bits(1) | trim_bits(0))
+        lines += bisection(vdd, "c_cmp", f"{centre - OFFSET_SPAN:.6g}", f"{centre + OFFSET_SPAN:.6g}", OFFSET_STEPS,
+                           SHORT + 110e-12, SHORT + 100e-12, f"threshold {tap} 0")
+        if tap == 1:
+            lines += ["let memory = found"]
+    lines += bench.alter("c", ref_bits(1))
+    second = SHORT + PERIOD
     for sign in (1, -1):
         lines += [f"alter @vpre[pulse] = [ {sign * 0.03:g} 0 {(SHORT + PERIOD / 2) * 1e12:.1f}p 20p 20p 1u 2u ]"]
-        lines += bisection(vdd, "c_cmp", "memory - 0.003", "memory + 0.003", 6, SHORT + PERIOD + 110e-12,
-                           SHORT + PERIOD + 100e-12, f"after {sign}")
+        lines += bisection(vdd, "c_cmp", "memory - 0.0015", "memory + 0.0015", MEMORY_STEPS, second + 110e-12,
+                           second + 100e-12, f"after {sign}")
     lines += [".endc"]
     bench.add(".options method=gear", *lines)
-    text = run.deck("thresholds", bench.text())
+    text = run.deck("offsets", bench.text())
     references = {int(tap): float(value) for tap, value in re.findall(r"(?m)^reference (\d) (\S+)", text)}
-    thresholds = {(int(tap), int(trim)): float(value) for tap, trim, value in re.findall(r"(?m)^threshold (\d) (-?\d+) (\S+)", text)}
-    after = {int(sign): float(value) for sign, value in re.findall(r"(?m)^after (-?1) (\S+)", text)}
-    if len(references) != 3 or len(thresholds) != 3 * len(TRIMS) or len(after) != 2:
-        raise BenchError("the threshold deck printed too few results")
-    if any(abs(value - thresholds[(1, 0)]) > 0.0029 for value in after.values()):
-        raise BenchError(f"the memory runs left their 3 mV window: {after}")
-    return [references[tap] for tap in range(3)], thresholds, after[1] - after[-1]
+    thresholds = bisected(text, "threshold", OFFSET_STEPS)
+    after = bisected(text, "after", MEMORY_STEPS)
+    if len(references) != 3 or len(thresholds) != 3 or len(after) != 2:
+        raise BenchError("the offset deck printed too few results")
+    return [references[tap] for tap in range(3)], thresholds, after[(1,)] - after[(-1,)]
+
+
+def run_trims(run, thresholds):
+    """The thresholds at trims +31 and -31 of each tap, by bisection inside the span that TRIM_STEPS allows
+    around the threshold at trim 0. A positive trim lowers the threshold."""
+    vdd = run.vdd
+    bench = threshold_bench(vdd)
+    lines = [".control"]
+    for tap in range(3):
+        lines += bench.alter("c", ref_bits(tap))
+        for trim in TRIMS[1:]:
+            ends = sorted(thresholds[(tap, 0)] - trim * step for step in TRIM_STEPS)
+            lines += bench.alter("c", trim_bits(trim))
+            lines += bisection(vdd, "c_cmp", f"{ends[0]:.6g}", f"{ends[1]:.6g}", TRIM_BISECTIONS, SHORT + 110e-12,
+                               SHORT + 100e-12, f"threshold {tap} {trim}")
+    lines += [".endc"]
+    bench.add(".options method=gear", *lines)
+    found = bisected(run.deck("trims", bench.text()), "threshold", TRIM_BISECTIONS)
+    if len(found) != 3 * (len(TRIMS) - 1):
+        raise BenchError("the trim deck printed too few results")
+    return found
+
+
+def run_thresholds(run):
+    """References, thresholds {(tap, trim): volts} and memory."""
+    references, thresholds, memory = run_offsets(run)
+    return references, thresholds | run_trims(run, thresholds), memory
 
 
 def run_staircase(run, trips, step, levels=5):
@@ -384,7 +436,7 @@ def run_staircase(run, trips, step, levels=5):
     stop = FIRST + len(offsets) * PERIOD
     vectors = ["v(clk)"] + [f"v(d{tap}_cmp)" for tap in range(3)]
     bench.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e12:.1f}p",
-              "wrdata staircase.txt " + " ".join(vectors), ".endc")
+              f"wrdata {run.prefix}staircase.txt " + " ".join(vectors), ".endc")
     run.deck("staircase", bench.text())
     data = run.read("staircase.txt", vectors)
     return {tap: decisions(data["x"], data["v(clk)"], data[f"v(d{tap}_cmp)"], len(offsets), run.vdd) for tap in range(3)}, levels
@@ -403,7 +455,7 @@ def run_faults(run, cycles=4):
     stop = FIRST + cycles * PERIOD
     vectors = ["v(clk)", "v(open_pad)", "i(vshort)", "v(open_cmp)", "v(short_cmp)"]
     bench.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop * 1e12:.1f}p 0 5p",
-              "wrdata faults.txt " + " ".join(vectors), ".endc")
+              f"wrdata {run.prefix}faults.txt " + " ".join(vectors), ".endc")
     run.deck("faults", bench.text())
     data = run.read("faults.txt", vectors)
     read = {name: [value for value, _ in decisions(data["x"], data["v(clk)"], data[f"v({name}_cmp)"], cycles, run.vdd)]
@@ -419,7 +471,7 @@ def run_decay(run, stop):
     bench.copy("open", "open_pad", fixed=ref_bits(0), timed={f"pu_a{bit}": [(0.0, 1), (release, 0)] for bit in range(BITS)})
     bench.add("xpad_open open_pad 0 pad_esd")
     bench.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {stop / 2000 * 1e12:.3f}p {stop * 1e12:.1f}p", "wrdata decay.txt v(open_pad)", ".endc")
+              f"tran {stop / DECAY_POINTS * 1e12:.3f}p {stop * 1e12:.1f}p", f"wrdata {run.prefix}decay.txt v(open_pad)", ".endc")
     run.deck("decay", bench.text())
     data = run.read("decay.txt", ["v(open_pad)"])
     keep = data["x"] >= release + 100e-12
@@ -436,15 +488,134 @@ def rest_voltage(legs, pad_leak=0.0):
     return float(np.interp(0, -balance, legs.volts))
 
 
+@dataclasses.dataclass
+class FrontEnd:
+    """The model's "zq" entry from the zq block's own runs, with replica A's legs and the figures behind it."""
+
+    entry: dict
+    legs: Legs
+    figures: dict
+    thresholds: dict
+
+
+def model_entry(run):
+    """The runs that the model's entry needs: the leg sweep, the comparator's thresholds and the open pad's decay."""
+    vdd = run.vdd
+    legs_a, legs_b, pad_cap, node_cap = run_legs(run)
+    figures = {"pad_cap_ff": pad_cap * 1e15, "node_cap_ff": node_cap * 1e15}
+    grid = np.array([k * vdd / 6 for k in (1, 2, 3)])
+    for side, worst in weight_ratios(legs_a, grid).items():
+        figures[f"weight_error_{side}_half_pct"] = worst[1] * 100
+        figures[f"weight_error_{side}_quarter_pct"] = worst[0] * 100
+        figures[f"weight_error_{side}_whole_pct"] = max(worst[2:]) * 100
+    figures["replica_mismatch_pct"] = 100 * max(float(np.max(np.abs(getattr(legs_a, table) - getattr(legs_b, table))
+                                                              / np.max(np.abs(getattr(legs_a, table)))))
+                                                for table in ("up_on", "down_on"))
+
+    references, thresholds, hysteresis = run_thresholds(run)
+    offsets, trim_steps, trim_sign = trim_transfer(thresholds, references)
+    for tap in range(3):
+        figures[f"ref{tap + 1}_v"] = references[tap]
+        figures[f"offset_ref{tap + 1}_mv"] = offsets[tap] * 1e3
+        figures[f"trim_step_ref{tap + 1}_mv"] = trim_steps[tap] * 1e3
+    figures["trim_sign"] = trim_sign
+    figures["hysteresis_mv"] = hysteresis * 1e3
+
+    rest = rest_voltage(legs_a)
+    leak = abs(legs_a.up_off.sum(axis=0)[-1] - legs_a.down_off.sum(axis=0)[-1])
+    estimate = pad_cap * abs(vdd - rest) / max(leak, 1e-12)
+    times, volts = run_decay(run, min(max(4 * estimate, 2e-9), 20e-6))
+    open_leak = decay_constant(times, volts, rest)
+    figures["open_rest_v"] = rest
+    figures["open_leak_ns"] = open_leak * 1e9
+
+    entry = parameters(legs_a, pad_cap, node_cap, rest, open_leak, references, offsets, trim_steps, trim_sign, hysteresis)
+    return FrontEnd(entry, legs_a, figures, thresholds), legs_b
+
+
+def cell_checks(run, legs_a, legs_b, thresholds, figure, misses):
+    """Crossings simulated as they are, the comparator on a code-step staircase, and the pad open and shorted."""
+    vdd = run.vdd
+
+    # crossings from the leg tables, then the codes either side of each simulated as they are
+    nodes_a = [legs_a.node(code, 0, R_ZQ) for code in range(CODES)]
+    figure("pad_top_v", nodes_a[-1])
+    c, d, points = {}, {}, {}
+    for k in (1, 2, 3):
+        try:
+            c[k], _ = crossing(nodes_a, k * vdd / 6)
+        except BenchError as error:
+            misses.append(f"replica A pull-up at V_{k}: {error}")
+            continue
+        if k < 3:
+            try:
+                d[k], _ = crossing([legs_b.node(c[k], code) for code in range(CODES)], k * vdd / 6, rising=False)
+            except BenchError as error:
+                misses.append(f"replica B pull-down at V_{k}: {error}")
+        for side, shift in (("below", -1), ("at", 0)):
+            points[f"n{k}{side}"] = (c[k] + shift, c[k] if k in d else 0, d[k] + shift if k in d else 0)
+    nodes = run_points(run, points)
+    steps, error_a, error_b = [], 0.0, 0.0
+    for k in c:
+        below, at = nodes[f"n{k}below"], nodes[f"n{k}at"]
+        for code, pad in ((c[k] - 1, below[0]), (c[k], at[0])):
+            error_a = max(error_a, abs(pad - legs_a.node(code, 0, R_ZQ)))
+        figure(f"c{k}", c[k])
+        figure(f"c{k}_below_mv", below[0] * 1e3)
+        figure(f"c{k}_at_mv", at[0] * 1e3)
+        if not below[0] < k * vdd / 6 <= at[0]:
+            misses.append(f"replica A pull-up: the simulated pad does not cross V_{k} between codes {c[k] - 1} and {c[k]}")
+        steps.append(at[0] - below[0])
+        if k in d:
+            for code, node in ((d[k] - 1, below[1]), (d[k], at[1])):
+                error_b = max(error_b, abs(node - legs_b.node(c[k], code)))
+            figure(f"d{k}", d[k])
+            figure(f"d{k}_below_mv", below[1] * 1e3)
+            figure(f"d{k}_at_mv", at[1] * 1e3)
+            if not below[1] > k * vdd / 6 >= at[1]:
+                misses.append(f"replica B pull-down: the simulated node does not cross V_{k} between codes {d[k] - 1} and {d[k]}")
+            steps.append(below[1] - at[1])
+    figure("table_error_a_mv", error_a * 1e3)
+    figure("table_error_b_mv", error_b * 1e3)
+    if not steps:
+        raise BenchError("no crossing to take a code step from")
+
+    step = min(steps)
+    figure("overdrive_mv", step * 1e3)
+    trips = [thresholds[(tap, 0)] for tap in range(3)]
+    results, levels = run_staircase(run, trips, step)
+    worst = 0.0
+    for tap, outcome in results.items():
+        try:
+            rise, fall = staircase([value for value, _ in outcome], levels)
+        except BenchError as error:
+            misses.append(f"tap {tap + 1}: {error}")
+            continue
+        figure(f"turn_up_ref{tap + 1}_steps", rise - levels // 2)
+        figure(f"turn_down_ref{tap + 1}_steps", fall - levels // 2)
+        if abs(rise - fall) > 1:
+            misses.append(f"tap {tap + 1}: the decisions turn {rise - fall} steps apart on the way up and down")
+        times = [delay for _, delay in outcome if delay is not None]
+        figure(f"decision_ref{tap + 1}_ps", max(times) * 1e12)
+        worst = max(worst, max(times))
+    figure("decision_ps", worst * 1e12)
+
+    read, open_held, short_current = run_faults(run)
+    figure("open_pad_held_v", open_held)
+    figure("open_reads_high", sum(read["open"][1:]))
+    figure("short_reads_high", sum(read["short"]))
+    figure("short_ma", short_current * 1e3)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--work")
+    parser.add_argument("--model-only", action="store_true", help="only the runs that the model's entry needs")
     args = parser.parse_args()
     corner = corners()[args.corner]
     folder = Path(args.work or ROOT / "build" / "zq_block" / corner.name)
-    run = Run(folder, corner)
-    vdd = run.vdd
+    run = Run(Session(folder, corner))
     figures, misses = {}, []
 
     def figure(name, value):
@@ -452,103 +623,11 @@ def main():
         print(f"{name} = {value:.6g}")
 
     try:
-        legs_a, legs_b, pad_cap, node_cap = run_legs(run)
-        figure("pad_cap_ff", pad_cap * 1e15)
-        figure("node_cap_ff", node_cap * 1e15)
-        grid = np.array([k * vdd / 6 for k in (1, 2, 3)])
-        for side, worst in weight_ratios(legs_a, grid).items():
-            figure(f"weight_error_{side}_half_pct", worst[1] * 100)
-            figure(f"weight_error_{side}_quarter_pct", worst[0] * 100)
-            figure(f"weight_error_{side}_whole_pct", max(worst[2:]) * 100)
-        figure("replica_mismatch_pct", 100 * max(float(np.max(np.abs(getattr(legs_a, t) - getattr(legs_b, t))
-                                                               / np.max(np.abs(getattr(legs_a, t)))))
-                                                 for t in ("up_on", "down_on")))
-
-        # crossings from the leg tables, then the codes either side of each simulated as they are
-        nodes_a = [legs_a.node(code, 0, R_ZQ) for code in range(CODES)]
-        figure("pad_top_v", nodes_a[-1])
-        c, d, points = {}, {}, {}
-        for k in (1, 2, 3):
-            try:
-                c[k], _ = crossing(nodes_a, k * vdd / 6)
-            except BenchError as error:
-                misses.append(f"replica A pull-up at V_{k}: {error}")
-                continue
-            if k < 3:
-                try:
-                    d[k], _ = crossing([legs_b.node(c[k], code) for code in range(CODES)], k * vdd / 6, rising=False)
-                except BenchError as error:
-                    misses.append(f"replica B pull-down at V_{k}: {error}")
-            for side, shift in (("below", -1), ("at", 0)):
-                points[f"n{k}{side}"] = (c[k] + shift, c[k] if k in d else 0, d[k] + shift if k in d else 0)
-        nodes = run_points(run, points)
-        steps, error_a, error_b = [], 0.0, 0.0
-        for k in c:
-            below, at = nodes[f"n{k}below"], nodes[f"n{k}at"]
-            for code, pad in ((c[k] - 1, below[0]), (c[k], at[0])):
-                error_a = max(error_a, abs(pad - legs_a.node(code, 0, R_ZQ)))
-            figure(f"c{k}", c[k])
-            figure(f"c{k}_below_mv", below[0] * 1e3)
-            figure(f"c{k}_at_mv", at[0] * 1e3)
-            if not below[0] < k * vdd / 6 <= at[0]:
-                misses.append(f"replica A pull-up: the simulated pad does not cross V_{k} between codes {c[k] - 1} and {c[k]}")
-            steps.append(at[0] - below[0])
-            if k in d:
-                for code, node in ((d[k] - 1, below[1]), (d[k], at[1])):
-                    error_b = max(error_b, abs(node - legs_b.node(c[k], code)))
-                figure(f"d{k}", d[k])
-                figure(f"d{k}_below_mv", below[1] * 1e3)
-                figure(f"d{k}_at_mv", at[1] * 1e3)
-                if not below[1] > k * vdd / 6 >= at[1]:
-                    misses.append(f"replica B pull-down: the simulated node does not cross V_{k} between codes {d[k] - 1} and {d[k]}")
-                steps.append(below[1] - at[1])
-        figure("table_error_a_mv", error_a * 1e3)
-        figure("table_error_b_mv", error_b * 1e3)
-        if not steps:
-            raise BenchError("no crossing to take a code step from")
-
-        references, thresholds, hysteresis = run_thresholds(run)
-        offsets, trim_steps, trim_sign = trim_transfer(thresholds, references)
-        for tap in range(3):
-            figure(f"ref{tap + 1}_v", references[tap])
-            figure(f"offset_ref{tap + 1}_mv", offsets[tap] * 1e3)
-            figure(f"trim_step_ref{tap + 1}_mv", trim_steps[tap] * 1e3)
-        figure("trim_sign", trim_sign)
-        figure("hysteresis_mv", hysteresis * 1e3)
-
-        step = min(steps)
-        figure("overdrive_mv", step * 1e3)
-        trips = [thresholds[(tap, 0)] for tap in range(3)]
-        results, levels = run_staircase(run, trips, step)
-        worst = 0.0
-        for tap, outcome in results.items():
-            try:
-                rise, fall = staircase([value for value, _ in outcome], levels)
-            except BenchError as error:
-                misses.append(f"tap {tap + 1}: {error}")
-                continue
-            figure(f"turn_up_ref{tap + 1}_steps", rise - levels // 2)
-            figure(f"turn_down_ref{tap + 1}_steps", fall - levels // 2)
-            if abs(rise - fall) > 1:
-                misses.append(f"tap {tap + 1}: the decisions turn {rise - fall} steps apart on the way up and down")
-            times = [delay for _, delay in outcome if delay is not None]
-            figure(f"decision_ref{tap + 1}_ps", max(times) * 1e12)
-            worst = max(worst, max(times))
-        figure("decision_ps", worst * 1e12)
-
-        read, open_held, short_current = run_faults(run)
-        figure("open_pad_held_v", open_held)
-        figure("open_reads_high", sum(read["open"][1:]))
-        figure("short_reads_high", sum(read["short"]))
-        figure("short_ma", short_current * 1e3)
-
-        rest = rest_voltage(legs_a)
-        figure("open_rest_v", rest)
-        leak = abs(legs_a.up_off.sum(axis=0)[-1] - legs_a.down_off.sum(axis=0)[-1])
-        estimate = pad_cap * abs(vdd - rest) / max(leak, 1e-12)
-        times, volts = run_decay(run, min(max(4 * estimate, 2e-9), 20e-6))
-        open_leak = decay_constant(times, volts, rest)
-        figure("open_leak_ns", open_leak * 1e9)
+        front_end, legs_b = model_entry(run)
+        for name, value in front_end.figures.items():
+            figure(name, value)
+        if not args.model_only:
+            cell_checks(run, front_end.legs, legs_b, front_end.thresholds, figure, misses)
     except (SimulationError, BenchError) as error:
         print(f"failed: {error}", file=sys.stderr)
         for name, seconds in run.cpu.items():
@@ -561,9 +640,8 @@ def main():
     figure("misses", len(misses))
     for miss in misses:
         print(f"miss: {miss}")
-    model = parameters(legs_a, pad_cap, node_cap, open_leak, references, offsets, trim_steps, trim_sign, hysteresis)
-    (run.session.folder / "zq_parameters.json").write_text(json.dumps(model, indent=1))
-    (run.session.folder / "figures.json").write_text(json.dumps(figures | {"misses": misses}, indent=1))
+    (folder / "zq_parameters.json").write_text(json.dumps(front_end.entry, indent=1))
+    (folder / "figures.json").write_text(json.dumps(figures | {"misses": misses}, indent=1))
     return 1 if misses else 0
 
 

@@ -1,14 +1,18 @@
 """What zq_block computes from its bench's output, on made-up waveforms and leg currents."""
 
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from breakoutdq import zq_block
+from breakoutdq.model import Model
 from breakoutdq.zq_block import BITS, PERIOD, WEIGHTS, BenchError
 
 VDD = 0.7
+PARAMS = Path(__file__).resolve().parent / "cases" / "model_params_tt.json"
 
 
 def ideal_legs(unit_up=1 / 2000, unit_down=1 / 2000, leak=0.0):
@@ -199,21 +203,76 @@ def test_decay_constant_refuses_a_node_that_holds_or_garbled_input():
         zq_block.decay_constant(times, np.full(10, 0.7), 0.3)
 
 
+# bisections
+
+def echoed(label, key, found, low, high):
+    return f"{label} {key} {found:.6g} {low:.6g} {high:.6g}"
+
+
+def test_bisected_reads_each_key_and_refuses_an_end_of_its_bracket():
+    text = "\n".join(["reference 0 0.116667", echoed("threshold", "0 0", 0.11802, 0.10917, 0.12417),
+                      echoed("threshold", "2 -31", 0.41117, 0.38975, 0.43315), echoed("after", "-1", 0.23574, 0.23447, 0.23747)])
+    assert zq_block.bisected(text, "threshold", 7) == pytest.approx({(0, 0): 0.11802, (2, -31): 0.41117})
+    assert zq_block.bisected(text, "after", 5) == pytest.approx({(-1,): 0.23574})
+    # seven halvings of 15 mV that always went down end 0.06 mV above the bracket's floor
+    low = echoed("threshold", "1 0", 0.10917 + 0.015 / 256, 0.10917, 0.12417)
+    high = echoed("threshold", "1 0", 0.12417 - 0.015 / 256, 0.10917, 0.12417)
+    for text in (low, high):
+        with pytest.raises(BenchError):
+            zq_block.bisected(text, "threshold", 7)
+    assert zq_block.bisected("threshold 0 0\nfailed", "threshold", 7) == {}
+
+
 # parameters
 
+def entry(offsets=(3e-3, -3e-3, 3e-3), rest=0.64):
+    legs = ideal_legs(leak=1e-9)
+    return zq_block.parameters(legs, 270e-15, 68e-15, rest, 20e-9, [0.1167, 0.2333, 0.35], list(offsets),
+                               [1.5e-3, 1.6e-3, 1.7e-3], -1, 0.2e-3)
+
+
 def test_parameters_follow_the_model_schema():
-    legs = ideal_legs()
-    model = zq_block.parameters(legs, 270e-15, 68e-15, 20e-9, [0.1167, 0.2333, 0.35], [1e-3, 2e-3, 3e-3],
-                                [1.5e-3, 1.6e-3, 1.7e-3], -1, 0.2e-3)
+    model = entry()
     assert model["r_zq_ohm"] == 50
     for key in ("up_on", "up_off", "down_on", "down_off"):
         assert np.array(model[key]).shape == (BITS, len(model["volts"]))
-    assert model["offset_v"] == pytest.approx(2e-3)
+    assert model["offsets_by_ref_v"] == pytest.approx([3e-3, -3e-3, 3e-3])
+    assert "offset_by_ref_v" not in model
+    assert model["offset_v"] == pytest.approx(1e-3)
     assert model["trim_step_v"] == pytest.approx(1.6e-3)
     assert model["trim_sign"] == -1 and isinstance(model["trim_sign"], int)
     assert model["refs_v"] == pytest.approx([0.1167, 0.2333, 0.35])
+    assert model["open_rest_v"] == pytest.approx(0.64)
     assert model["open_leak_s"] == pytest.approx(20e-9)
-    assert math.isclose(model["pad_cap_f"], 270e-15)
+    assert model["hysteresis_v"] == pytest.approx(0.2e-3)
+    assert math.isclose(model["pad_cap_f"], 270e-15) and math.isclose(model["node_cap_f"], 68e-15)
+
+
+def with_entry(tmp_path, zq):
+    params = json.loads(PARAMS.read_text())
+    params["zq"] = zq | {"hysteresis_v": 0.0}
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    return Model(path)
+
+
+def test_the_model_reads_each_taps_offset(tmp_path):
+    # +3, -3 and +3 mV: on its own reference the comparator reads 0, 1, 0 at trim 0, where the mean of 1 mV
+    # would read 0 at every tap
+    with with_entry(tmp_path, entry()) as model:
+        assert [model.zq_cal(tap, 0) for tap in range(3)] == [0, 1, 0]
+        # trim +2 lowers the threshold by 3.2 mV
+        assert [model.zq_cal(tap, 2) for tap in range(3)] == [1, 1, 1]
+
+
+@pytest.mark.parametrize("rest, expected", [(0.64, [1, 1, 1]), (0.0, [0, 0, 0])])
+def test_the_model_lets_an_open_pad_decay_to_its_rest(tmp_path, rest, expected):
+    with with_entry(tmp_path, entry(rest=rest)) as model:
+        model.zq_set_fault(3)
+        model.zq_compare(0, 255, 0, 0, 0, 0, 0)
+        model.zq_compare(0, 0, 0, 0, 0, 0, 0)
+        model.advance(10 * 20e-9)
+        assert [model.zq_compare(0, 0, 0, 0, 0, tap, 0) for tap in range(3)] == expected
 
 
 def test_code_and_trim_bits():
