@@ -83,9 +83,11 @@ def model_eye(lane_model, thresholds=None, words=WORDS):
 
 def run_blocks(session):
     vdd = session.corner.vdd
-    legs = zq.leg_currents(session, vdd)
-    calibration = zq.calibrate(legs, vdd)
-    note(f"ZQ sequence on the driver copy: pull-up {calibration.pu}, pull-down {calibration.pd} by level 0..3")
+    costs = fit.Costs()
+    front_end = fit.zq_front_end(session, costs)
+    note("zq block for the model: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in costs.seconds.items()) + " CPU s")
+    calibration = zq.calibrate(front_end.legs, vdd)
+    note(f"ZQ sequence on the zq block's leg tables: pull-up {calibration.pu}, pull-down {calibration.pd} by level 0..3")
 
     sweep = blocks.strobe_sweep(session)
     steps = measure.delay_steps(sweep.delays)
@@ -96,7 +98,7 @@ def run_blocks(session):
 
     refs = blocks.ref_table(session)
     before = children_cpu()
-    params = fit.parameters(session, legs, calibration, sweep, refs)
+    params = fit.parameters(session, front_end, calibration, sweep, refs, costs)
     path = fit.write(params, session.folder / "params.json")
     note(f"model parameters {path}: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items())
          + f" CPU s, {children_cpu() - before:.0f} in all")

@@ -7,7 +7,7 @@ import resource
 
 import numpy as np
 
-from . import blocks, lane, measure, zq
+from . import blocks, lane, measure, zq_block
 from .lane import TRANSIENT, UI, Deck, pwl, trim_bits, wire
 from .spice import CHANNEL, measures, read_wrdata
 
@@ -222,22 +222,6 @@ def split(values, decisions, rising=True):
     return float((values[cut - 1] + values[cut]) / 2)
 
 
-def decay_time(volts, current, capacitance, start):
-    """Time for a floating node of the capacitance, charged by current(volts) (into the node positive), to
-    cover 1 - 1/e of the way from start to where the current stops it."""
-    volts = np.asarray(volts, dtype=float)
-    current = np.asarray(current, dtype=float)
-    direction = np.sign(np.interp(start, volts, current))
-    if direction == 0:
-        raise ValueError("decay_time: the node does not move from its start")
-    grid = np.sort(volts[volts >= start]) if direction > 0 else np.sort(volts[volts <= start])[::-1]
-    stopped = np.flatnonzero(np.sign(np.interp(grid, volts, current)) != direction)
-    rest = float(grid[stopped[0]]) if stopped.size else float(grid[-1])
-    path = np.linspace(start, start + (rest - start) * (1 - 1 / math.e), 400)
-    speed = np.abs(np.interp(path, volts, current)) / capacitance
-    return float(abs(np.trapezoid(1 / speed, path)))
-
-
 def reduce_arrival(edge, boundary, rx_delay, clk_to_sample, period=2 * UI):
     """The clock edge from the TX-pad boundary of the symbol it samples: the value of edge - boundary, modulo
     one clock period, at which the sample falls from one UI before to one UI after the start of that
@@ -368,22 +352,6 @@ def crosstalk(session, costs, length=MEASURED):
     data = read_wrdata(session.folder / "crosstalk.txt", vectors)
     count = math.ceil((stop - start) / DT - 1e-6)
     return (resample(data["x"], data["v(rxpad)"], start, count) / 2).tolist()
-
-
-def pad_capacitance(session, costs, frequency=1e9):
-    """Capacitance at the pad of a driver copy with every leg off, alone (replica B's node) and with pad_esd
-    (replica A's pad), from one AC point."""
-    deck = Deck()
-    deck.add("vdd vdd 0 {vdd}")
-    ties(deck)
-    codes = " ".join(["tie0"] * 48)
-    deck.add(f"xa tie0 tie0 {codes} pada vdd 0 tx_driver", "xpada pada 0 pad_esd", "va pada 0 dc {vdd/2} ac 1",
-             f"xb tie0 tie0 {codes} padb vdd 0 tx_driver", "vb padb 0 dc {vdd/2} ac 1")
-    deck.add(".control", f"ac lin 1 {frequency:g} {frequency:g}",
-             "let cap_pad = real(-imag(i(va))/(2*pi*real(frequency)))", "let cap_node = real(-imag(i(vb))/(2*pi*real(frequency)))",
-             "print cap_pad cap_node", ".endc")
-    found = measure_values(costs.run(session, "padcap", deck.text()), ("cap_pad", "cap_node"))
-    return found["cap_pad"], found["cap_node"]
 
 
 def measure_values(text, names):
@@ -578,26 +546,15 @@ def ladder(session, costs, codes=LADDER_CODES, frequency=1e6):
     return taus
 
 
-def zq_front_end(session, costs, legs, vdd, slicer):
-    """The ZQ part of the parameters. The zq cell is not in the library yet, so this stands in for it: the leg
-    tables of the driver copy, its pad capacitance, the floating pad's decay through the off legs, and the
-    slicer cell as the comparator at nominal reference taps. A zq cell replaces this function alone."""
-    pad_cap, node_cap = pad_capacitance(session, costs)
-
-    def eight(table):
-        return np.vstack([0.25 * table[0], 0.5 * table[0], table]).tolist()
-
-    net = legs.down_off.sum(axis=0) - legs.up_off.sum(axis=0) + 0.75 * (legs.down_off[0] - legs.up_off[0])
-    leak = decay_time(legs.volts, -net, pad_cap, float(legs.volts[-1]))
-    refs = [vdd / 6, vdd / 3, vdd / 2]
-    offsets = [slicer.offset_at(ref) for ref in refs]
-    return {"r_zq_ohm": zq.R_ZQ, "volts": legs.volts.tolist(),
-            "up_on": eight(legs.up_on), "up_off": eight(legs.up_off),
-            "down_on": eight(legs.down_on), "down_off": eight(legs.down_off),
-            "pad_cap_f": pad_cap, "node_cap_f": node_cap, "open_leak_s": leak,
-            "refs_v": refs, "offset_v": float(np.mean(offsets)), "offsets_by_ref_v": offsets,
-            "trim_step_v": slicer.trim_step, "trim_sign": slicer.trim_sign, "hysteresis_v": slicer.hysteresis,
-            "note": "stand-in: driver copy and slicer cell, nominal reference taps"}
+def zq_front_end(session, costs):
+    """The zq block's own runs at the session's corner: the model's "zq" entry and replica A's legs."""
+    run = zq_block.Run(session, prefix="zq_")
+    try:
+        front_end, _ = zq_block.model_entry(run)
+    finally:
+        for name, seconds in run.cpu.items():
+            costs.seconds[f"zq_{name}"] = costs.seconds.get(f"zq_{name}", 0.0) + seconds
+    return front_end
 
 
 def clock(session, costs, sweep, driver_fit, slicer):
@@ -612,12 +569,12 @@ def clock(session, costs, sweep, driver_fit, slicer):
     return {"arrival_s": arrivals, "strobe_delay_s": (np.asarray(sweep.delays) - sweep.delays[0]).tolist()}
 
 
-def parameters(session, legs, calibration, sweep, refs):
+def parameters(session, front_end, calibration, sweep, refs, costs=None):
     """Every block run of the fit at the session's corner, as the model's parameter dictionary, and the CPU
-    seconds of each run."""
+    seconds of each run. front_end is the zq block's, whose runs are already in costs."""
     corner = session.corner
     vdd = corner.vdd
-    costs = Costs()
+    costs = costs or Costs()
     driver_fit = driver(session, costs, calibration.pu, calibration.pd)
     coupled = crosstalk(session, costs)
     slicer = slicers(session, costs, vdd)
@@ -636,7 +593,7 @@ def parameters(session, legs, calibration, sweep, refs):
                               "through 50 ohm) plus tx_delay_s, the mean time to the middle of the two levels. "
                               "clock.arrival_s is measured from the same boundary."},
         "crosstalk": {"step_v": coupled, "shifts": list(lane.SHIFTS)},
-        "zq": zq_front_end(session, costs, legs, vdd, slicer),
+        "zq": front_end.entry,
         "slicer": {"offset_v": [slicer.offset_at((2 * k + 1) * vdd / 12) for _ in range(2) for k in range(3)],
                    "trim_step_v": slicer.trim_step, "trim_sign": slicer.trim_sign,
                    "clk_to_sample_s": slicer.clk_to_sample, "aperture_s": slicer.aperture, "noise_v": 0.0,

@@ -1,9 +1,10 @@
 import math
+import types
 
 import numpy as np
 import pytest
 
-from breakoutdq import fit
+from breakoutdq import fit, zq_block
 
 UI = 1 / 12e9
 LEVELS = [0.0, 0.1, 0.2, 0.3]
@@ -99,19 +100,23 @@ def test_split_fails_when_the_decisions_never_turn():
         fit.split([1.0], [0])
 
 
-def test_decay_time_of_a_resistor_leak():
-    volts = np.linspace(0, 0.7, 141)
-    capacitance, resistance = 250e-15, 1e6
-    # a resistor to vss discharges the node: current into it is -v/r, so the time to 1/e is r*c
-    assert fit.decay_time(volts, -volts / resistance, capacitance, 0.7) == pytest.approx(resistance * capacitance, rel=0.01)
-    # towards a rest point at 0.2 V, charging from below
-    assert fit.decay_time(volts, (0.2 - volts) / resistance, capacitance, 0.0) == pytest.approx(resistance * capacitance, rel=0.01)
+def test_zq_front_end_is_the_zq_blocks_entry_with_its_runs_costed(monkeypatch, tmp_path):
+    legs = zq_block.Legs(np.linspace(0, 0.7, 3), *(np.ones((zq_block.BITS, 3)) for _ in range(4)))
+    block = zq_block.FrontEnd({"offsets_by_ref_v": [1e-3, 2e-3, 3e-3], "open_rest_v": 0.64}, legs, {}, {})
+    seen = {}
 
+    def model_entry(run):
+        seen["prefix"] = run.prefix
+        run.cpu.update(legs=4.0, offsets=30.0)
+        return block, legs
 
-def test_decay_time_fails_on_a_node_that_does_not_move():
-    volts = np.linspace(0, 0.7, 141)
-    with pytest.raises(ValueError):
-        fit.decay_time(volts, np.zeros_like(volts), 250e-15, 0.7)
+    monkeypatch.setattr(zq_block, "model_entry", model_entry)
+    session = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7), folder=tmp_path)
+    costs = fit.Costs()
+    costs.seconds["zq_legs"] = 1.0
+    assert fit.zq_front_end(session, costs) is block
+    assert seen["prefix"] == "zq_"
+    assert costs.seconds == {"zq_legs": 5.0, "zq_offsets": 30.0}
 
 
 def test_reduce_arrival_puts_the_sample_within_a_ui_of_the_symbol():
