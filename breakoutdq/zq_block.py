@@ -248,8 +248,8 @@ def staircase(values, count):
     return count - sum(up), count - sum(down)
 
 
-def parameters(legs, pad_cap, node_cap, open_rest, open_leak, references, offsets, trim_steps, trim_sign, hysteresis):
-    """The model's "zq" entry."""
+def parameters(legs, pad_cap, node_cap, open_rest, open_leak, references, offsets, trim_steps, trim_sign, memory):
+    """The model's "zq" entry. memory is the threshold after a 1 less the one after a 0."""
     return {
         "r_zq_ohm": R_ZQ,
         "volts": [float(value) for value in legs.volts],
@@ -260,7 +260,9 @@ def parameters(legs, pad_cap, node_cap, open_rest, open_leak, references, offset
         "refs_v": [float(value) for value in references],
         "offset_v": float(np.mean(offsets)), "offsets_by_ref_v": [float(value) for value in offsets],
         "trim_step_v": float(np.mean(trim_steps)), "trim_sign": int(trim_sign),
-        "hysteresis_v": float(hysteresis),
+        # The model lowers its threshold by hysteresis_v after a 1 and cannot raise it, so a comparator whose
+        # threshold rises after a 1 is written with none.
+        "hysteresis_v": float(max(-memory, 0.0)),
     }
 
 
@@ -512,14 +514,14 @@ def model_entry(run):
                                                               / np.max(np.abs(getattr(legs_a, table)))))
                                                 for table in ("up_on", "down_on"))
 
-    references, thresholds, hysteresis = run_thresholds(run)
+    references, thresholds, memory = run_thresholds(run)
     offsets, trim_steps, trim_sign = trim_transfer(thresholds, references)
     for tap in range(3):
         figures[f"ref{tap + 1}_v"] = references[tap]
         figures[f"offset_ref{tap + 1}_mv"] = offsets[tap] * 1e3
         figures[f"trim_step_ref{tap + 1}_mv"] = trim_steps[tap] * 1e3
     figures["trim_sign"] = trim_sign
-    figures["hysteresis_mv"] = hysteresis * 1e3
+    figures["memory_mv"] = memory * 1e3
 
     rest = rest_voltage(legs_a)
     leak = abs(legs_a.up_off.sum(axis=0)[-1] - legs_a.down_off.sum(axis=0)[-1])
@@ -529,7 +531,7 @@ def model_entry(run):
     figures["open_rest_v"] = rest
     figures["open_leak_ns"] = open_leak * 1e9
 
-    entry = parameters(legs_a, pad_cap, node_cap, rest, open_leak, references, offsets, trim_steps, trim_sign, hysteresis)
+    entry = parameters(legs_a, pad_cap, node_cap, rest, open_leak, references, offsets, trim_steps, trim_sign, memory)
     return FrontEnd(entry, legs_a, figures, thresholds), legs_b
 
 

@@ -244,8 +244,16 @@ def test_parameters_follow_the_model_schema():
     assert model["refs_v"] == pytest.approx([0.1167, 0.2333, 0.35])
     assert model["open_rest_v"] == pytest.approx(0.64)
     assert model["open_leak_s"] == pytest.approx(20e-9)
-    assert model["hysteresis_v"] == pytest.approx(0.2e-3)
+    assert model["hysteresis_v"] == 0.0
     assert math.isclose(model["pad_cap_f"], 270e-15) and math.isclose(model["node_cap_f"], 68e-15)
+
+
+@pytest.mark.parametrize("memory, hysteresis", [(-0.19e-3, 0.19e-3), (0.19e-3, 0.0), (0.0, 0.0)])
+def test_hysteresis_is_the_memory_with_the_models_sign(memory, hysteresis):
+    # memory is the threshold after a 1 less the one after a 0, and the model lowers the threshold after a 1
+    model = zq_block.parameters(ideal_legs(), 270e-15, 68e-15, 0.64, 20e-9, [0.1167, 0.2333, 0.35], [0, 0, 0],
+                                [1.6e-3] * 3, -1, memory)
+    assert model["hysteresis_v"] == pytest.approx(hysteresis)
 
 
 def with_entry(tmp_path, zq):
