@@ -290,7 +290,8 @@ class Run:
 
 def run_legs(run):
     """Leg currents of both replicas from one sweep of their nodes, and the pad and node capacitances."""
-    bench = Bench(run.vdd)
+    # Source stepping alone failed on this deck's first operating point at ff, so gmin stepping goes first.
+    bench = Bench(run.vdd, stepping="noopiter")
     bench.add("vforce force 0 dc 0 ac 1")
     everything = {port: 1 for port in CODE_PORTS}
     for name, codes in (("up", {p: b for p, b in everything.items() if p.startswith("pu")}),
