@@ -265,16 +265,20 @@ ignored, so a file can carry its own notes (the analytic file names its generato
      - derivative of the through response, -35 dB at 6 GHz, 0.5 V aggressor step; 43, 86
    * - ``zq.volts``, ``up_on``, ``up_off``, ``down_on``, ``down_off``
      - leg currents of the 8 replica bits against node voltage
-     - driver copy, one DC sweep of the pad
+     - zq block, one DC sweep of replica A's pad
      - series resistor and triode switch a leg, 2 nA leakage a unit leg
-   * - ``zq.r_zq_ohm``, ``pad_cap_f``, ``node_cap_f``, ``open_leak_s``
-     - ZQ resistor, node capacitances, open pad's decay
-     - bench part, extraction of the zq block
-     - 50 Ohm, 250 fF, 60 fF, 50 ns
-   * - ``zq.refs_v``, ``offset_v``, ``trim_step_v``, ``trim_sign``, ``hysteresis_v``
-     - comparator taps and its offset, trim and memory
-     - zq block and slicer benches
-     - VDD/6, VDD/3, VDD/2; 0; 1.6 mV; -1; 1 mV
+   * - ``zq.r_zq_ohm``, ``pad_cap_f``, ``node_cap_f``
+     - ZQ resistor, capacitance of the pad and of replica B's node
+     - bench part, an AC point on the zq block
+     - 50 Ohm, 250 fF, 60 fF
+   * - ``zq.open_rest_v``, ``open_leak_s``
+     - where an open pad rests, and its time to cover 1 - 1/e of the way there from VDD
+     - zq block, the off legs' balance and a transient of the floating pad
+     - absent (0 V), 50 ns
+   * - ``zq.refs_v``, ``offsets_by_ref_v``, ``offset_v``, ``trim_step_v``, ``trim_sign``, ``hysteresis_v``
+     - comparator taps, its offset at each tap and their mean, trim step and sign, memory
+     - zq block, bisections of the first decision on the pad input
+     - VDD/6, VDD/3, VDD/2; absent; 0; 1.6 mV; -1; 1 mV
    * - ``slicer.offset_v``, ``trim_step_v``, ``trim_sign``
      - offsets before trim, trim step and direction
      - mismatch bench, slicer offset bench
@@ -298,10 +302,10 @@ ignored, so a file can carry its own notes (the analytic file names its generato
 
 Optional keys have defaults: ``driver.load_ohm`` (50 Ohm), ``zq.cycle_s`` (1/750 MHz), ``zq.offsets_by_ref_v``
 (``offset_v`` at every tap), ``slicer.clk_to_sample_by_interleave_s`` (``clk_to_sample_s`` for both) and
-``slicer.hysteresis_v`` (0) and ``zq.open_rest_v`` (0 V, the voltage an open ZQ pad decays to). The level
-keys
-(``levels_v``, ``step_v``, ``t0_note``) are read at the top level, or under ``driver`` if a file puts them
-there, but never from both.
+``slicer.hysteresis_v`` (0) and ``zq.open_rest_v`` (0 V, the voltage an open ZQ pad decays to). The fit
+writes both ZQ keys, since a misspelt optional key loads without complaint and leaves its default (failure note
+"ZQ entry under keys the model does not read"). The level keys (``levels_v``, ``step_v``, ``t0_note``) are read
+at the top level, or under ``driver`` if a file puts them there, but never from both.
 
 C interface
 -----------

@@ -25,8 +25,8 @@ model answers the logic only with decisions.
 Block runs
 ----------
 
-The fit adds six runs to the blocks bench, and reuses three that the bench makes anyway: the leg sweep of the
-driver copy (``zq.leg_currents``), the strobe sweep and the ladder's DC sweep.
+The fit adds five runs to the blocks bench, and reuses three that the bench makes anyway: the zq block's runs
+(``fit.zq_front_end``), the strobe sweep and the ladder's DC sweep.
 
 .. list-table:: Block runs of the fit
    :header-rows: 1
@@ -42,9 +42,6 @@ driver copy (``zq.leg_currents``), the strobe sweep and the ladder's DC sweep.
    * - ``crosstalk``
      - Both neighbours stepping from level 0 to 3 through 50 Ohm, the victim terminated at both ends
      - ``crosstalk.step_v`` (half the victim's response)
-   * - ``padcap``
-     - Two driver copies with every leg off, one with pad_esd, one AC point
-     - ``zq.pad_cap_f``, ``zq.node_cap_f``
    * - ``slicers``
      - Six slicers on clk_buf with both dividers, as in the lane. On CKB two inputs ramp up and down across
        vdd/6 and vdd/2 at trim 0 and one ramps down across vdd/3 at trim -16. On CK three see a step of 7 to
@@ -135,13 +132,8 @@ the slowest of its segment (see the failure note "Ladder code step stops the sol
 ZQ
 --
 
-The zq cell is not in the library yet. Until it is, ``fit.zq_front_end`` stands in for it, and it is the only
-function that changes when the cell lands. The leg tables are the driver copy's sweep, extended to the model's
-8 bits with bits 0 and 1 as the weight-1 leg scaled by 1/4 and 1/2, on and off. ``pad_cap_f`` is a driver copy
-with pad_esd and ``node_cap_f`` a copy alone. ``open_leak_s`` is the time for a floating pad with every leg off
-to cover 1 - 1/e of its way from vdd to rest, integrated from the off currents of the tables. The references are
-the nominal vdd/6, vdd/3 and vdd/2, and the comparator is the slicer cell, with the offsets of the slicer run at
-each reference.
+The "zq" entry comes from the zq cell's own runs (``zq_block.model_entry``, described in ``doc/cells/zq.rst``),
+and the ZQ sequence that sets the codes of the driver runs walks replica A's leg tables from the same runs.
 
 Model against a transistor run
 ------------------------------

@@ -119,23 +119,32 @@ Results
 The bench is ``breakoutdq/zq_block.py`` (``python3 -m breakoutdq.zq_block --corner tt``). It drives every
 code, select and trim bit from a bench source through 50 Ohm into a kit INVx1, and the clock from a pulse
 with 25 ps edges through 50 Ohm into a kit INVx4, at 750 MHz. The ZQ pad carries pad_esd (200 fF) and, where
-it is not forced, R_ZQ or a 50 Ohm source. cmp is loaded with 1 fF and its wire. The runs are:
+it is not forced, R_ZQ or a 50 Ohm source. cmp is loaded with 1 fF and its wire. The first four runs below
+give the model's entry, and they are all that ``--model-only`` and the blocks bench run. The other three check
+the cell.
 
 * legs: one DC sweep of the pad and node_b from 0 to vdd in 5 mV steps, with every pull-up leg on in one
   copy and every pull-down leg in another, records each leg's resistor current (the model's tables), and an
   AC point at vdd/3 on a copy with every leg off gives the pad and node_b capacitance;
-* points: the crossing codes c_k and d_k are found from those tables, and the codes either side of each are
+* offsets: the pad level at which the first decision after a long reset turns, by bisection, at each tap with
+  trim 0, and the memory (the threshold after a decision 30 mV above it, less the one after a decision 30 mV
+  below, one cycle earlier) at the vdd/3 tap;
+* trims: the same at trims +31 and -31 of each tap;
+* decay: the open pad left floating from vdd with the clock stopped, for its time constant;
+* points: the crossing codes c_k and d_k are found from the leg tables, and the codes either side of each are
   simulated as operating points with R_ZQ on the pad;
-* thresholds: the pad level at which the first decision after a long reset turns, by bisection, at each tap
-  and at trims 0, +31 and -31, and the memory (the threshold after a decision 30 mV above it, less the one
-  after a decision 30 mV below, one cycle earlier) at the vdd/3 tap;
 * staircase: the pad climbs five levels one smallest code step apart about each tap's threshold, one level a
   cycle, and comes back down. The comparator resolves a code step when its decisions turn once each way, at
   the same level or at most one step apart, and the decision time is taken at the turn, where the overdrive is
   below one step;
 * faults: pu_a goes from 255 to 0 with the pad open, and pu_a stays at 255 with the pad shorted to vss, each
-  read at the vdd/6 tap;
-* decay: the open pad left floating from vdd with the clock stopped, for its time constant.
+  read at the vdd/6 tap.
+
+Each bisection starts from a bracket that the cell's own spread allows, and the bench fails when a bisection
+ends at either end of its bracket, since the threshold then lies outside it. The offset is searched within
+7.5 mV of its tap in 7 halvings (0.12 mV at the end), a trim of ±31 within the span that a trim step of 1.2 to
+2.6 mV a code gives about the trim-0 threshold, in 8 halvings (0.17 mV), and the memory within 1.5 mV of the
+vdd/3 threshold in 5 halvings (0.09 mV).
 
 .. list-table:: Schematic results (``python3 -m breakoutdq.zq_block --corner C``)
    :header-rows: 1
@@ -283,22 +292,48 @@ at the top code.
 Model parameters
 ----------------
 
-``zq_block.parameters`` writes the model's "zq" entry to ``build/zq_block/CORNER/zq_parameters.json``. The
-leg tables are replica A's, on the 5 mV grid of the sweep, with up the current a pull-up leg sources into
-the node and down the current a pull-down leg sinks from it. refs_v are the simulated taps. offset_v is the
-mean of the three taps' offsets, and the entry adds offset_by_ref_v with each one. The threshold is
-ref + offset + trim_sign x trim_step x trim, with trim signed from -31 to 31, so trim_sign is -1. open_leak_s
-is the time the floating pad takes to cover 1 - 1/e of its way from vdd to its rest voltage (the table's
-"rest voltage", which is not in the schema). hysteresis_v is the memory above.
+The blocks bench takes the model's "zq" entry from this cell. ``fit.zq_front_end`` runs
+``zq_block.model_entry`` at the bench's corner (decks ``zq_legs``, ``zq_offsets``, ``zq_trims`` and ``zq_decay``
+in the bench's folder), and the ZQ sequence of ``breakoutdq/zq.py`` runs on the same leg tables to give the
+codes of the fit's driver runs. A run by hand writes the entry to ``build/zq_block/CORNER/zq_parameters.json``.
+
+.. list-table:: The "zq" entry
+   :header-rows: 1
+
+   * - key
+     - value
+   * - ``volts``, ``up_on``, ``up_off``, ``down_on``, ``down_off``
+     - replica A's leg currents, 8 bits on the 5 mV grid of the sweep, up the current a pull-up leg sources into
+       the node and down the current a pull-down leg sinks from it
+   * - ``r_zq_ohm``
+     - 50 Ohm, the bench part
+   * - ``pad_cap_f``, ``node_cap_f``
+     - the AC point of the legs run
+   * - ``refs_v``
+     - the taps at the operating point
+   * - ``offsets_by_ref_v``, ``offset_v``
+     - each tap's offset at trim 0, and their mean
+   * - ``trim_step_v``, ``trim_sign``
+     - the mean of the three taps' steps, and -1 because a positive trim lowers the threshold
+   * - ``hysteresis_v``
+     - minus the memory, or 0 when the memory is positive, because the model lowers its threshold after a 1
+       and cannot raise it
+   * - ``open_rest_v``
+     - where the off legs' currents balance on replica A's pad
+   * - ``open_leak_s``
+     - the time the floating pad takes to cover 1 - 1/e of its way from vdd to ``open_rest_v``
+
+The model's threshold is ref + offset + trim_sign x trim_step x trim, with trim signed from -31 to 31.
 
 What was run
 ------------
 
-Every figure above is from the schematic (pre-layout, estimated wire loads) in ngspice 45, one run a corner
-at the commit that added this note, and every check passed at every corner (no misses). The bench takes
-490 to 550 CPU seconds a corner on a loaded machine, most of it in the 1 ps threshold and staircase runs.
+Every figure in the results table is from the schematic (pre-layout, estimated wire loads) in ngspice 45, one
+run a corner of the whole bench at the commit that added this note, and every check passed at every corner (no
+misses). That bench bisected every threshold in one deck, which took 490 to 550 CPU seconds a corner on a
+loaded machine, most of it in the 1 ps threshold and staircase runs.
 
-.. list-table:: CPU seconds of each deck (ngspice, one thread)
+.. list-table:: CPU seconds of each deck of that first bench (ngspice, one thread)
    :header-rows: 1
 
    * - deck
@@ -343,3 +378,145 @@ Not run: the input select's node_b path for offset (the offset is measured throu
 (the mismatch bench of the comparator at its three taps is not built), doubled wire loads, supply noise,
 a ref_sel change while the clock runs (the taps' settling), a full search by the logic on the transistors,
 and R_ZQ at its ±1 % ends.
+
+Cost of the bench
+-----------------
+
+The blocks bench runs the model's part of this bench at every corner, so we cut it down without giving up any
+resolution. The cell checks (points, staircase and faults) stay in the run by hand and are left out of the
+blocks bench. The three bisections now start from brackets of 15 mV, 43 mV and 3 mV instead of 60 mV, 200 mV and
+6 mV, and end as narrow or narrower than before, and the open pad's decay is sampled at 500 points instead of
+2000. The ten memory runs (two clock cycles at a 1 ps step, about 1,500 time points each) still take most of the
+offsets deck, about half of the model's runs.
+
+.. list-table:: The bench at tt before and after, current cells (schematic)
+   :header-rows: 1
+
+   * - figure
+     - whole bench, before
+     - model's runs, after
+   * - offset at each tap (mV)
+     - 1.348 / 2.637 / -0.996
+     - 1.348 / 2.637 / -0.996
+   * - trim step at each tap (mV)
+     - 1.978 / 1.846 / 2.029
+     - 1.979 / 1.845 / 2.029
+   * - memory (mV)
+     - 0
+     - 0
+   * - open pad rest (V) / time constant (ns)
+     - 0.6388 / 30.90
+     - 0.6388 / 30.89
+   * - CPU s: legs, thresholds (offsets + trims), decay
+     - 9.9, 233.6, 9.0
+     - 7.6, 101.2 + 51.9, 2.5
+   * - CPU s: points, staircase, faults
+     - 6.0, 213.9, 14.2
+     - not run
+   * - CPU s, whole run
+     - 486.6
+     - 163.2
+
+The "before" column is ``python3 -m breakoutdq.zq_block --corner tt`` at commit 7a24571 and the "after" column
+``--model-only`` at the commit that added this section, both on a machine shared with other runs. The offsets
+differ from the results table above because the cells have changed since that table was made.
+
+The whole bench by hand at tt, checks included, then took 384.8 CPU s (staircase 190.5) with no misses, and its
+staircase, decision time and fault figures came out as in the "before" run.
+
+.. list-table:: Attempts at a cheaper threshold deck, tt
+   :header-rows: 1
+
+   * - attempt
+     - outcome
+   * - two copies a tap and trim in one transient (18 copies), threshold at the zero of the output difference
+     - 84 CPU s for the first pass, thresholds off by up to 1.4 mV, second pass without an operating point
+       (failure note "ZQ threshold runs on many copies at once"), not kept
+   * - a breakpoint every picosecond in the two decision windows of the memory runs, and steps of up to 5 or
+       20 ps between them
+     - 1,566 and 1,388 time points against 1,518 with 1 ps throughout, and 6.6 and 8.9 CPU s a run against 5.4,
+       because the solver keeps short steps through the reset phase, not kept
+   * - brackets near the answer, decay at 500 points, model's runs apart from the checks
+     - 163 CPU s against 487, every figure within the old bisection's resolution, kept
+
+In the blocks bench
+-------------------
+
+We ran ``benches/pin.py blocks --corner tt|ss|ff`` once a corner with the zq block's entry, and compare it with
+the blocks part of main's lane runs of the same day, whose "zq" entry was still the driver copy and the slicer
+run. The ZQ sequence on the zq block's leg tables finds the same codes as on the driver copy at every
+corner. The logic's codes on the model move by one pull-down code at levels 1 and 2, because the model now has
+the zq comparator's own offset at each tap and its own trim step. Every rlm and rout figure stays inside its
+limit. The CPU figure is the whole blocks bench, training on the model included.
+
+.. list-table:: The zq entry at each corner (schematic, blocks bench)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - offset at each tap (mV)
+     - 1.348 / 2.637 / -0.996
+     - 0.520 / 2.056 / -1.343
+     - 1.816 / 3.340 / -0.645
+   * - trim step, mean of the taps (mV)
+     - 1.951
+     - 2.000
+     - 1.997
+   * - memory (mV) / hysteresis_v (mV)
+     - 0 / 0
+     - -0.19 / 0.19
+     - +0.28 / 0
+   * - open pad rest (V) / time constant (ns)
+     - 0.639 / 30.9
+     - 0.648 / 1.17
+     - 0.472 / 233.4
+   * - pad / node_b capacitance (fF)
+     - 269.9 / 67.7
+     - 299.6 / 67.5
+     - 241.0 / 68.6
+   * - CPU s: legs, offsets, trims, decay
+     - 8, 114, 52, 2 (176)
+     - 4, 123, 64, 3 (194)
+     - 7, 106, 58, 4 (175)
+
+.. list-table:: Blocks bench figures against main's (schematic, and the model where marked)
+   :header-rows: 1
+
+   * - figure
+     - tt, main / zq block
+     - ss, main / zq block
+     - ff, main / zq block
+   * - ZQ sequence on the leg tables, PU / PD by level 0..3
+     - 0 14 27 40 / 41 29 14 0, both
+     - 0 17 33 49 / 48 33 16 0, both
+     - 0 11 22 33 / 34 22 11 0, both
+   * - codes found by the logic on the model, PD by level 0..3 (PU as above)
+     - 41 28 13 0 / 41 29 14 0
+     - 48 33 16 0 / 49 34 15 0
+     - 34 22 10 0 / 34 21 11 0
+   * - rlm (at least 0.95)
+     - 0.981 / 0.995
+     - 0.999 / 0.978
+     - 0.969 / 0.990
+   * - rout, level 0 / 1 / 2 / 3 (45 to 55 Ohm)
+     - 48.7 / 49.1 / 52.0 / 51.1, 48.7 / 47.9 / 50.8 / 51.1
+     - 49.9 / 50.8 / 52.9 / 51.9, 48.8 / 49.7 / 54.1 / 51.9
+     - 49.3 / 51.8 / 53.5 / 51.0, 49.3 / 53.4 / 51.9 / 51.0
+   * - model_eye_height_mv (model)
+     - 53.7 / 53.9
+     - 50.8 / 52.8
+     - 53.4 / 54.2
+   * - margin_1e12_ui (model, 1.5 mV and 1 ps rms)
+     - 0.131 / 0.155
+     - 0.109 / 0.091
+     - 0.164 / 0.194
+   * - blocks bench CPU s
+     - not printed / 825
+     - not printed / 835
+     - not printed / 766
+
+Level 2 at ss (54.1 Ohm) is now the closest to a limit, with PD2 one code weaker than before. The blocks bench
+costs about 180 CPU s more for the zq block, less the driver copy's sweep and the pad capacitance run (7 to 10
+CPU s for the latter), so it took 770 to 840 CPU s on a shared machine against the plan's 200.
