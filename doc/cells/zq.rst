@@ -447,7 +447,11 @@ the blocks part of main's lane runs of the same day, whose "zq" entry was still 
 run. The ZQ sequence on the zq block's leg tables finds the same codes as on the driver copy at every
 corner. The logic's codes on the model move by one pull-down code at levels 1 and 2, because the model now has
 the zq comparator's own offset at each tap and its own trim step. Every rlm and rout figure stays inside its
-limit. The CPU figure is the whole blocks bench, training on the model included.
+limit. The CPU figure is the whole blocks bench, training on the model included. The tt run came before two
+later changes to the bench, the sign of ``hysteresis_v`` and gmin stepping in the leg deck, and ss before the
+second. Neither changes those entries, since the memory at tt is 0 and the leg deck gives the same tables
+either way (failure notes "ZQ comparator memory written with the wrong sign" and "ZQ leg deck without an
+operating point at ff").
 
 .. list-table:: The zq entry at each corner (schematic, blocks bench)
    :header-rows: 1
