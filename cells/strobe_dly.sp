@@ -141,18 +141,20 @@ Nfwbn fwb fw vss vss nmos_slvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pj
 Nfwbp fwb fw vdd vdd pmos_slvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
 
 * masters: pass gate and inverter, frozen from ck_out falling until k3 rises
+* The port takes the logic's Gray code, so a step moves one master, and a master that closes on a moving
+* bit can only hold the old code or the new one.
 Nms0n ms0 mw c0 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf} $ lvt: low leakage on the held node
 Nms0p ms0 mwb c0 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Nmb0n mb0 ms0 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf} $ fins follow the fine weight
+Nmb0n mb0 ms0 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf} $ 1 fin: pass-gate data and one inverter
 Nmb0p mb0 ms0 vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nms1n ms1 mw c1 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nms1p ms1 mwb c1 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Nmb1n mb1 ms1 vss vss nmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
-Nmb1p mb1 ms1 vdd vdd pmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
+Nmb1n mb1 ms1 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nmb1p mb1 ms1 vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nms2n ms2 mw c2 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nms2p ms2 mwb c2 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Nmb2n mb2 ms2 vss vss nmos_lvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Nmb2p mb2 ms2 vdd vdd pmos_lvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Nmb2n mb2 ms2 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nmb2p mb2 ms2 vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nms3n ms3 mw c3 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nms3p ms3 mwb c3 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nmb3n mb3 ms3 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
@@ -165,20 +167,50 @@ Nms5n ms5 mw c5 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf}
 Nms5p ms5 mwb c5 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nmb5n mb5 ms5 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nmb5p mb5 ms5 vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-* c4 again in true polarity, driven, for the two xor gates
+* the Gray bits again in true polarity, driven, as decoder data
+Nmy0n my0 mb0 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nmy0p my0 mb0 vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nmy1n my1 mb1 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nmy1p my1 mb1 vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nmy2n my2 mb2 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nmy2p my2 mb2 vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nmy3n my3 mb3 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nmy3p my3 mb3 vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nmy4n my4 mb4 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nmy4p my4 mb4 vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 
-* binary to Gray on the frozen master outputs: gray1 = c5 xor c4, gray0 = c3 xor c4
-* The xor inputs hold still for half a period before the coarse slaves open, so no xor hazard reaches a select.
-Ngray1an gray1 ms5 mb4 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Ngray1ap gray1 mb5 mb4 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Ngray1bn gray1 mb5 my4 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Ngray1bp gray1 ms5 my4 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Ngray0an gray0 ms3 mb4 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Ngray0ap gray0 mb3 mb4 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Ngray0bn gray0 mb3 my4 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Ngray0bp gray0 ms3 my4 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+* Gray to binary on the frozen master outputs: b3 = c5 xor c4 xor c3, b2 = b3 xor c2, b1 = b2 xor c1, b0 = b1 xor c0
+* The coarse selects take c5, c4 and c3 straight from the masters. The chain has half a period between the
+* master close and the fine window to settle, so its ripple on a step such as 31 to 32 never reaches a slave.
+Nx54an x54 ms5 mb4 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf} $ 1 fin: gates of the next stage only
+Nx54ap x54 mb5 mb4 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nx54cn x54 mb5 my4 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nx54cp x54 ms5 my4 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nx54bn x54b x54 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nx54bp x54b x54 vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb3an b3 x54 mb3 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb3ap b3 x54b mb3 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb3cn b3 x54b my3 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb3cp b3 x54 my3 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb3bn b3b b3 vss vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb3bp b3b b3 vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb2an b2 b3 mb2 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb2ap b2 b3b mb2 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb2cn b2 b3b my2 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb2cp b2 b3 my2 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb2bn b2b b2 vss vss nmos_lvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf} $ fins follow the fine weight: drives the fs2 slave
+Nb2bp b2b b2 vdd vdd pmos_lvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Nb1an b1 b2 mb1 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb1ap b1 b2b mb1 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb1cn b1 b2b my1 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb1cp b1 b2 my1 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb1bn b1b b1 vss vss nmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf} $ fins follow the fine weight
+Nb1bp b1b b1 vdd vdd pmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
+* b0 is formed inverted, as the fs0 slave takes it
+Nb0ban b0b b1 my0 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb0bap b0b b1b my0 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb0bcn b0b b1b mb0 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nb0bcp b0b b1 mb0 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 
 * coarse slaves: open from k1 falling to k2 falling, early in the high phase while old and new taps agree
 * Both select polarities come from inverters, because a floating select line follows the taps through the pass gates.
@@ -188,30 +220,30 @@ Ng2n g2 sg2 vss vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf
 Ng2p g2 sg2 vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
 Ng2bn g2b g2 vss vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
 Ng2bp g2b g2 vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Nsg1n sg1 k2 gray1 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Nsg1p sg1 k1 gray1 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Ng1bn g1b sg1 vss vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Ng1bp g1b sg1 vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Ng1n g1 g1b vss vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Ng1p g1 g1b vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Nsg0n sg0 k2 gray0 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Nsg0p sg0 k1 gray0 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
-Ng0bn g0b sg0 vss vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Ng0bp g0b sg0 vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Ng0n g0 g0b vss vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Ng0p g0 g0b vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Nsg1n sg1 k2 mb4 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nsg1p sg1 k1 mb4 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Ng1n g1 sg1 vss vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Ng1p g1 sg1 vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Ng1bn g1b g1 vss vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Ng1bp g1b g1 vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Nsg0n sg0 k2 mb3 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nsg0p sg0 k1 mb3 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Ng0n g0 sg0 vss vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Ng0p g0 sg0 vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Ng0bn g0b g0 vss vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Ng0bp g0b g0 vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
 
 * fine slaves: open in the fine window, later in the same high phase
-Nfs0n fs0 fw mb0 vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf} $ fins follow the fine weight
-Nfs0p fs0 fwb mb0 vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
+Nfs0n fs0 fw b0b vss nmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf} $ fins follow the fine weight
+Nfs0p fs0 fwb b0b vdd pmos_lvt l=20n nfin=1 adej={1*ajf} asej={1*ajf} pdej={1*pjf} psej={1*pjf}
 Nf0n f0 fs0 vss vss nmos_slvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf} $ 2 fins for 16 varactor fins
 Nf0p f0 fs0 vdd vdd pmos_slvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
-Nfs1n fs1 fw mb1 vss nmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
-Nfs1p fs1 fwb mb1 vdd pmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
+Nfs1n fs1 fw b1b vss nmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
+Nfs1p fs1 fwb b1b vdd pmos_lvt l=20n nfin=2 adej={2*ajf} asej={2*ajf} pdej={2*pjf} psej={2*pjf}
 Nf1n f1 fs1 vss vss nmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
 Nf1p f1 fs1 vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Nfs2n fs2 fw mb2 vss nmos_lvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
-Nfs2p fs2 fwb mb2 vdd pmos_lvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Nfs2n fs2 fw b2b vss nmos_lvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
+Nfs2p fs2 fwb b2b vdd pmos_lvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={4*pjf} psej={4*pjf}
 Nf2n f2 fs2 vss vss nmos_slvt l=20n nfin=8 adej={8*ajf} asej={8*ajf} pdej={8*pjf} psej={8*pjf}
 Nf2p f2 fs2 vdd vdd pmos_slvt l=20n nfin=8 adej={8*ajf} asej={8*ajf} pdej={8*pjf} psej={8*pjf}
 
@@ -284,9 +316,20 @@ Cw_mb2 mb2 vss {0.15f*wire}
 Cw_mb3 mb3 vss {0.15f*wire}
 Cw_mb4 mb4 vss {0.15f*wire}
 Cw_mb5 mb5 vss {0.15f*wire}
+Cw_my0 my0 vss {0.15f*wire}
+Cw_my1 my1 vss {0.15f*wire}
+Cw_my2 my2 vss {0.15f*wire}
+Cw_my3 my3 vss {0.15f*wire}
 Cw_my4 my4 vss {0.15f*wire}
-Cw_gray1 gray1 vss {0.15f*wire}
-Cw_gray0 gray0 vss {0.15f*wire}
+Cw_x54 x54 vss {0.15f*wire}
+Cw_x54b x54b vss {0.15f*wire}
+Cw_b3 b3 vss {0.15f*wire}
+Cw_b3b b3b vss {0.15f*wire}
+Cw_b2 b2 vss {0.15f*wire}
+Cw_b2b b2b vss {0.15f*wire}
+Cw_b1 b1 vss {0.15f*wire}
+Cw_b1b b1b vss {0.15f*wire}
+Cw_b0b b0b vss {0.15f*wire}
 Cw_sg2 sg2 vss {0.15f*wire}
 Cw_sg1 sg1 vss {0.15f*wire}
 Cw_sg0 sg0 vss {0.15f*wire}

@@ -19,7 +19,7 @@ PERIOD = 1e-9 / 6
 START = 2.5 * PERIOD
 PHASE = 130e-12
 DRIFT = 1.9e-12
-EDGE = 15e-12
+EDGE = 25e-12  # 0-100 % ramp: 15 ps from 20 to 80 %
 RUNT = 60e-12
 VECTORS = ["v(ck_in)", "v(ck_out)", "i(vdut)"]
 
@@ -43,10 +43,14 @@ def changes():
     return found
 
 
+def gray(code):
+    return code ^ (code >> 1)
+
+
 def pwl(bit):
     level, points = 0, ["0 0"]
     for moment, code in changes():
-        value = code >> bit & 1
+        value = gray(code) >> bit & 1
         if value != level:
             points.append(f"{moment * 1e12:.2f}p {'{vdd}' if level else '0'}")
             points.append(f"{(moment + EDGE) * 1e12:.2f}p {'{vdd}' if value else '0'}")
@@ -71,7 +75,7 @@ def write_deck():
         "xclk 0 vdd clkr ck_in INVx3_ASAP7_75t_R",
         "cwin ck_in 0 {0.15f*wire}",
         "",
-        "* code bits from the logic through 50 Ohm, 15 ps edges",
+        "* Gray code bits from the logic through 50 Ohm, 15 ps edges (20 to 80 %)",
     ]
     for bit in range(6):
         lines += [f"vc{bit} cs{bit} 0 {pwl(bit)}", f"rc{bit} cs{bit} c{bit} 50", f"cwc{bit} c{bit} 0 {{0.15f*wire}}"]
