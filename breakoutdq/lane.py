@@ -65,8 +65,25 @@ def trim_bits(value):
     return [(magnitude >> bit) & 1 for bit in range(5)] + [int(value < 0)]
 
 
-def rail(bit, supply):
-    return supply if bit else "0"
+def gray(code):
+    """The strobe code as the logic sends it: the cell decodes it behind its retiming latches."""
+    return code ^ (code >> 1)
+
+
+def code_line(deck, node, value, supply):
+    """One code bit from its own kit inverter, as a register bit of the logic drives it: value is the bit, held,
+    or (time, bit) steps, which a PWL source of EDGE ramps brings to the inverter's input."""
+    if isinstance(value, (int, np.integer)):
+        deck.add(*zq.held_bit(node, int(value), supply))
+        return node
+    steps = [(time, 1.0 - bit) for time, bit in value]
+    deck.add(pwl(f"v{node}", f"i_{node}", steps), f"x{node} 0 {supply} i_{node} {node} {zq.CODE_CELL}", wire(f"i_{node}"), wire(node))
+    return node
+
+
+def code_lines(deck, name, values, supply):
+    """Ports name0, name1, ... for the bits in values, each from code_line. Returns the port list."""
+    return " ".join(code_line(deck, f"{name}{index}", value, supply) for index, value in enumerate(values))
 
 
 def instant(time):
@@ -190,7 +207,7 @@ def rx_clock(deck, strobe):
     """Clock pads, clock receiver, strobe delay, slicer clock buffer and the two dividers."""
     deck.add("xckpad_p fckp_out 0 pad_esd", "xckpad_n fckn_out 0 pad_esd",
              "xclkrx fckp_out fckn_out ck_rx vdd_rx 0 clk_rx", wire("ck_rx"))
-    code = " ".join(rail(bit, "vdd_rx") for bit in bits(strobe))
+    code = code_lines(deck, "strobe", bits(gray(strobe)), "vdd_rx")
     deck.add(f"xdly ck_rx {code} ck_dly vdd_rx 0 strobe_dly", wire("ck_dly"),
              "xbuf ck_dly ck_s ckb_s vdd_rx 0 clk_buf", wire("ck_s"), wire("ckb_s"))
     # Each interleave's deserialisers run on the divider of the other clock phase, half a cycle after their slicers.
@@ -201,15 +218,16 @@ def rx_clock(deck, strobe):
 def rx_slicers(deck, codes, deserialisers=True, refs=None):
     """The reference ladder (or, with refs in volts, bench references), six slicers and their deserialisers."""
     if refs is None:
-        taps = " ".join(rail(bit, "vdd_rx") for threshold in range(3) for bit in bits(codes.refs[threshold]))
+        taps = " ".join(code_lines(deck, f"tap{threshold}_", bits(codes.refs[threshold]), "vdd_rx") for threshold in range(3))
         deck.add(f"xref {taps} ref0 ref1 ref2 vdd_rx 0 ref_ladder", *(wire(f"ref{k}") for k in range(3)))
     else:
         for k in range(3):
             deck.add(f"vref{k} sref{k} 0 {refs[k]:.6f}", f"rref{k} sref{k} ref{k} 2k", f"cref{k} ref{k} 0 {{200f*cscale}}")
     for index, (interleave, threshold) in enumerate(SLICERS):
         clock = "ck_s" if interleave == 0 else "ckb_s"
-        trim = " ".join(rail(bit, "vdd_rx") for bit in trim_bits(codes.trims[index]))
-        deck.add(f"xsl{interleave}{threshold} rxpad ref{threshold} {clock} 0 {trim} q{interleave}{threshold} vdd_rx 0 slicer",
+        trim = code_lines(deck, f"trim{index}_", trim_bits(codes.trims[index]), "vdd_rx")
+        cal = code_line(deck, f"cal{index}", 0, "vdd_rx")
+        deck.add(f"xsl{interleave}{threshold} rxpad ref{threshold} {clock} {cal} {trim} q{interleave}{threshold} vdd_rx 0 slicer",
                  wire(f"q{interleave}{threshold}"))
         if deserialisers:
             deck.add(f"xdes{interleave}{threshold} q{interleave}{threshold} ck3_{interleave} ck1p5_{interleave} "
