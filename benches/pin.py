@@ -87,7 +87,10 @@ def run_blocks(session):
     calibration = zq.calibrate(legs, vdd)
     note(f"ZQ sequence on the driver copy: pull-up {calibration.pu}, pull-down {calibration.pd} by level 0..3")
 
+    before = children_cpu()
     sweep = blocks.strobe_sweep(session)
+    note(f"strobe walk 0 to 63 and back in Gray steps: {sweep.edges} slicer-clock edges, {sweep.lost} lost, "
+         f"{sweep.extra} extra, {children_cpu() - before:.0f} CPU s")
     steps = measure.delay_steps(sweep.delays)
     figure("delay_step_ps", steps.largest_step * 1e12)
     figure("delay_range_ps", steps.range * 1e12)

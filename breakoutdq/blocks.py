@@ -5,7 +5,8 @@ import dataclasses
 import numpy as np
 
 from . import lane, measure
-from .lane import EDGE, TRANSIENT, UI, Deck, bits, pwl, rail, supply, trim_bits, wire
+from .lane import EDGE, TRANSIENT, UI, Deck, bits, code_line, code_lines, gray, supply, trim_bits, wire
+from .zq import CODE_CELL
 from .spice import CHANNEL, read_wrdata
 
 # Between two codes the bits move in a ramp over the second half of the step, so that each point of a DC sweep
@@ -21,8 +22,11 @@ SUBSTEPS = 4
 def ref_table(session):
     """Threshold voltage of each of the three taps at every code, from one DC sweep of the ladder."""
     lines = [*SWEPT_BITS, "vdd vdd 0 {vdd}", "vcode code 0 0"]
-    lines += [f"bs{bit} s{bit} 0 v = {{vdd}} * sweptbit(v(code), {bit})" for bit in range(6)]
-    code = " ".join(f"s{bit}" for bit in range(6))
+    # each bit from its kit inverter, so the source gives the inverse
+    for bit in range(6):
+        lines += [f"bs{bit} s{bit} 0 v = {{vdd}} * (1 - sweptbit(v(code), {bit}))",
+                  f"xc{bit} 0 vdd s{bit} c{bit} {CODE_CELL}", wire(f"s{bit}"), wire(f"c{bit}")]
+    code = " ".join(f"c{bit}" for bit in range(6))
     lines += [f"xref {code} {code} {code} ref0 ref1 ref2 vdd 0 ref_ladder"]
     vectors = ["v(ref0)", "v(ref1)", "v(ref2)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vcode 0 63 {1 / SUBSTEPS}",
@@ -71,8 +75,9 @@ def trims(session, refs, cycles=10, skipped=4):
         deck.add("vi si 0 0.15", "ri si in 25", "cin in 0 {200f*cscale}")
         for index, (interleave, threshold) in enumerate(slicers):
             clock = "ck_s" if interleave == 0 else "ckb_s"
-            trim = " ".join(rail(bit, "vdd") for bit in trim_bits(trial[index]))
-            deck.add(f"xsl{index} in ref{threshold} {clock} vdd {trim} q{index} vdd 0 slicer",
+            trim = code_lines(deck, f"trim{index}_", trim_bits(trial[index]), "vdd")
+            cal = code_line(deck, f"cal{index}", 1, "vdd")
+            deck.add(f"xsl{index} in ref{threshold} {clock} {cal} {trim} q{index} vdd 0 slicer",
                      f"cq{index} q{index} 0 1f", wire(f"q{index}"))
         stop = first + cycles * 2 * UI
         vectors = ["v(ck_s)", "v(ckb_s)"] + [f"v(q{index})" for index in range(len(slicers))]
@@ -114,10 +119,34 @@ def next_trial(low, high, low_tested, high_tested):
 class StrobeSweep:
     delays: np.ndarray  # ck_in rise to ck_out rise, by code
     slips: int
+    edges: int = 0  # slicer-clock rising edges over the walk, both clocks
+    lost: int = 0
+    extra: int = 0
+
+
+def walk_codes():
+    """The strobe walk of the logic over the whole range: up from 0 to 63 and back to 0, one code a step."""
+    return list(range(64)) + list(range(62, -1, -1))
+
+
+def edge_faults(edges, period):
+    """Lost and extra edges of a clock of the given period: a gap of n periods loses n - 1 edges, and a gap under
+    half a period is an extra edge. Returns (lost, extra)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} edges, too few to count")
+    gaps = np.diff(edges)
+    if np.any(gaps <= 0):
+        raise ValueError("edge times must increase")
+    lost = int(np.sum(np.maximum(np.round(gaps / period) - 1, 0)))
+    extra = int(np.sum(gaps < period / 2))
+    return lost, extra
 
 
 def strobe_sweep(session, dwell=2, settle=1):
-    """The code stepped through every code with the clock running: delay at each code, and the dividers' slips."""
+    """The logic's walk over every code and back with the clock running, each code bit Gray coded from a kit
+    inverter: delay at each code on the way up, the slicer clocks' lost and extra edges, and the dividers' slips.
+    A lost or extra slicer-clock edge fails the sweep."""
     deck = Deck()
     deck.add(supply("dd", "vdd"))
     first = 100e-12
@@ -125,18 +154,18 @@ def strobe_sweep(session, dwell=2, settle=1):
     start = first + 4 * 2 * UI
     period = 2 * UI
     # Each code arrives just before a clock edge, asynchronous to the delayed clock that retimes it.
-    steps = [(start + code * dwell * period - 0.1 * period, code) for code in range(64)]
-    for bit in range(6):
-        levels = [(0.0, 0.0)] + [(time, float((code >> bit) & 1)) for time, code in steps]
-        deck.add(pwl(f"vc{bit}", f"s_c{bit}", levels), f"rc{bit} s_c{bit} c{bit} 50", wire(f"c{bit}"))
-    deck.add("xdly ck_in c0 c1 c2 c3 c4 c5 ck_out vdd 0 strobe_dly", wire("ck_out"),
+    walk = walk_codes()
+    steps = [(start + index * dwell * period - 0.1 * period, code) for index, code in enumerate(walk)]
+    ports = " ".join(code_line(deck, f"c{bit}", [(0.0, 0)] + [(time, (gray(code) >> bit) & 1) for time, code in steps], "vdd")
+                     for bit in range(6))
+    deck.add(f"xdly ck_in {ports} ck_out vdd 0 strobe_dly", wire("ck_out"),
              "xbuf ck_out ck_s ckb_s vdd 0 clk_buf", wire("ck_s"), wire("ckb_s"),
              "xdiv0 ckb_s ck3_0 ck1p5_0 vdd 0 clk_div", "xdiv1 ck_s ck3_1 ck1p5_1 vdd 0 clk_div",
              *(wire(node) for node in ("ck3_0", "ck1p5_0", "ck3_1", "ck1p5_1")))
     # The three slicers on each clock are their clock pins' capacitance (0.7 fF each), so that this long run
     # simulates no comparators. The clock arrival run loads the buffer with the slicers themselves.
     deck.add("cslicers_ck ck_s 0 {3*0.7f}", "cslicers_ckb ckb_s 0 {3*0.7f}")
-    stop = start + (64 * dwell + 1) * period
+    stop = start + (len(walk) * dwell + 2) * period
     vectors = ["v(ck_in)", "v(ck_out)", "v(ck_s)", "v(ckb_s)", "v(ck1p5_0)", "v(ck1p5_1)"]
     deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop * 1e12:.3f}p uic",
              "wrdata strobe.txt " + " ".join(vectors), ".endc")
@@ -145,9 +174,10 @@ def strobe_sweep(session, dwell=2, settle=1):
     vdd = float(np.max(data["v(ck_in)"]))
     ins = measure.crossings(data["x"], data["v(ck_in)"], vdd / 2, "rise")
     outs = measure.crossings(data["x"], data["v(ck_out)"], vdd / 2, "rise")
-    # A delay past one period reads as the next output edge, so each code's delay is unwrapped from the last.
+
+    # delays on the way up; a delay past one period reads as the next output edge, so each is unwrapped from the last
     delays = []
-    for code, (time, _) in enumerate(steps):
+    for time, code in steps[:64]:
         begin, end = time + (settle - 0.5) * period, time + (dwell - 0.5) * period
         measured = []
         for edge in ins[(ins > begin) & (ins <= end)]:
@@ -160,12 +190,28 @@ def strobe_sweep(session, dwell=2, settle=1):
         if not measured:
             raise RuntimeError(f"strobe sweep: no clock edge measured at code {code}")
         delays.append(float(np.mean(measured)))
+
+    # Every slicer-clock edge over the walk. The code is 0 at both ends, so a clock's edges between the same
+    # phase after the first and the last input edge must number exactly the input edges.
+    inputs = ins[(ins > start - period) & (ins < stop - period)]
+    edges, lost, extra = 0, 0, 0
+    for clock in ("v(ck_s)", "v(ckb_s)"):
+        found = measure.crossings(data["x"], data[clock], vdd / 2, "rise")
+        phase = found[found > inputs[0]][0] - inputs[0]
+        found = found[(found > inputs[0] + phase - period / 2) & (found < inputs[-1] + phase + period / 2)]
+        gaps = edge_faults(found, period)
+        lost += max(gaps[0], inputs.size - found.size)
+        extra += max(gaps[1], found.size - inputs.size)
+        edges += found.size
     slips = 0
     for fast, slow in (("v(ckb_s)", "v(ck1p5_0)"), ("v(ck_s)", "v(ck1p5_1)")):
         fast_edges = measure.crossings(data["x"], data[fast], vdd / 2, "rise")
         slow_edges = measure.crossings(data["x"], data[slow], vdd / 2, "rise")
         slips += measure.count_slips(fast_edges[fast_edges > start], slow_edges[slow_edges > start], 4)
-    return StrobeSweep(np.array(delays), slips)
+    if lost or extra:
+        raise RuntimeError(f"strobe walk: {lost} slicer-clock edges lost and {extra} extra over {edges} "
+                           f"(dividers slipped {slips} times)")
+    return StrobeSweep(np.array(delays), slips, edges, lost, extra)
 
 
 def terminate_clock_pair(deck):
