@@ -143,19 +143,26 @@ def edge_faults(edges, period):
     return lost, extra
 
 
-def strobe_sweep(session, dwell=2, settle=1):
+def strobe_sweep(session, dwell=3, settle=2, back=2):
     """The logic's walk over every code and back with the clock running, each code bit Gray coded from a kit
     inverter: delay at each code on the way up, the slicer clocks' lost and extra edges, and the dividers' slips.
-    A lost or extra slicer-clock edge fails the sweep."""
+    A lost or extra slicer-clock edge fails the sweep. Codes are held dwell periods on the way up and back
+    periods on the way down."""
     deck = Deck()
     deck.add(supply("dd", "vdd"))
     first = 100e-12
     slicer_clock(deck, "ck", "ck_in", first=first)
     start = first + 4 * 2 * UI
     period = 2 * UI
-    # Each code arrives just before a clock edge, asynchronous to the delayed clock that retimes it.
+    # Each code arrives just before a clock edge, asynchronous to the delayed clock that retimes it. A change
+    # that lands just after the masters close (ck_out falling) is applied two periods later, so each code's
+    # delay is read from the third period of its dwell: at ff the close of codes 0 to 5 falls 1 to 11 ps
+    # before the change, and a two-period dwell read the code before.
     walk = walk_codes()
-    steps = [(start + index * dwell * period - 0.1 * period, code) for index, code in enumerate(walk)]
+    steps, moment = [], start
+    for index, code in enumerate(walk):
+        steps.append((moment - 0.1 * period, code))
+        moment += (dwell if index < 64 else back) * period
     ports = " ".join(code_line(deck, f"c{bit}", [(0.0, 0)] + [(time, (gray(code) >> bit) & 1) for time, code in steps], "vdd")
                      for bit in range(6))
     deck.add(f"xdly ck_in {ports} ck_out vdd 0 strobe_dly", wire("ck_out"),
@@ -165,7 +172,7 @@ def strobe_sweep(session, dwell=2, settle=1):
     # The three slicers on each clock are their clock pins' capacitance (0.7 fF each), so that this long run
     # simulates no comparators. The clock arrival run loads the buffer with the slicers themselves.
     deck.add("cslicers_ck ck_s 0 {3*0.7f}", "cslicers_ckb ckb_s 0 {3*0.7f}")
-    stop = start + (len(walk) * dwell + 2) * period
+    stop = moment + 2 * period
     vectors = ["v(ck_in)", "v(ck_out)", "v(ck_s)", "v(ckb_s)", "v(ck1p5_0)", "v(ck1p5_1)"]
     deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop * 1e12:.3f}p uic",
              "wrdata strobe.txt " + " ".join(vectors), ".endc")
