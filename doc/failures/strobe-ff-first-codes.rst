@@ -11,3 +11,5 @@ pattern in the same sweep (8.27 ps, not monotonic, range 98.8 ps), so it is not 
 that replaced the capacitor. ss is monotonic in both. The cause is not found yet. The next things to look at
 are the fine window at ff while the fine load is small, and whether the sweep starts before the retiming
 latches have settled from power-up.
+
+The cause was found later in the bench's timing (note "Strobe sweep read before the code was applied").
