@@ -103,10 +103,11 @@ Second reading of the plan
      - serious
      - The logic walks to every new strobe code one adjacent code at a time, overrides included, with a
        single-bit-change code across the clock crossing.
-     - The blocks bench steps every adjacent code with the clock running (``divider_slips``). The logic walks
-       every move one adjacent code at a time in Gray code (cases ``phase_sweep`` and ``divider_slip``).
-       strobe_dly still takes a binary code, so its Gray decoder and a transistor run of a full-range move
-       that counts clock edges are listed.
+     - The logic walks every move one adjacent code at a time in Gray code (cases ``phase_sweep`` and
+       ``divider_slip``), and strobe_dly takes that Gray code at its port and decodes the fine bits behind its
+       retiming latches. The blocks bench walks the strobe in Gray steps from code 0 to 63 and back with the
+       clock running, and fails on a lost or extra slicer-clock edge. At tt and ff it counted 640 edges with
+       none lost or extra and 0 divider slips (``divider_slips``, see the strobe delay line's note).
    * - 12
      - The strobe scan runs before the thresholds are trained. At ff the top eye moves by about 25 mV, every
        strobe code gives errors, and training times out.
@@ -207,7 +208,12 @@ waveform or decision stream with a known answer.
        inverters.
      - ``benches/blocks/tx_driver_tran.sp`` with an INVx1 on each code bit: level 3 settles at 349.9 mV at tt
        (250 mV before), gating spread 3.4 ps at tt and 5.5 ps at ss (still listed), MSB to LSB skew 1.8 ps.
-       The lane bench drives the codes from kit inverters at every corner.
+       The lane bench drives the driver's codes from kit inverters at every corner. The receiver's code bits
+       (strobe code, ladder codes, slicer trims, calibration switches) come from an INVx1 each in the lane
+       deck and in the strobe walk, ladder table and trim search of ``breakoutdq/blocks.py``
+       (``lane.code_line``). The lane at tt with them gave 0 errors in 254 bits, a 54.5 mV and 0.50 UI eye and
+       0.268 pJ/bit, as with the bits on the rails. Its deck took 1051 CPU s against 937 s for the rails on
+       the same day, for 66 more INVx1.
    * - L5
      - The stand-in calibration kept the code of a dither pair nearer the reference by voltage. A comparator
        can't tell that, and with a decision-only end rule level 1 read 55.8 Ohm at tt.
