@@ -143,7 +143,7 @@ def edge_faults(edges, period):
     return lost, extra
 
 
-def strobe_sweep(session, dwell=3, settle=2, back=2):
+def strobe_sweep(session, dwell=4, settle=3, back=2):
     """The logic's walk over every code and back with the clock running, each code bit Gray coded from a kit
     inverter: delay at each code on the way up, the slicer clocks' lost and extra edges, and the dividers' slips.
     A lost or extra slicer-clock edge fails the sweep. Codes are held dwell periods on the way up and back
@@ -155,9 +155,10 @@ def strobe_sweep(session, dwell=3, settle=2, back=2):
     start = first + 4 * 2 * UI
     period = 2 * UI
     # Each code arrives just before a clock edge, asynchronous to the delayed clock that retimes it. A change
-    # that lands just after the masters close (ck_out falling) is applied two periods later, so each code's
-    # delay is read from the third period of its dwell: at ff the close of codes 0 to 5 falls 1 to 11 ps
-    # before the change, and a two-period dwell read the code before.
+    # that lands just after the masters close (ck_out falling) first acts two periods later, and that first
+    # period still carries the varactor kick, so each code's delay is read from the fourth period of its dwell.
+    # At ff the close of codes 0 to 5 falls 1 to 11 ps before the change, and a two-period dwell read the
+    # code before.
     walk = walk_codes()
     steps, moment = [], start
     for index, code in enumerate(walk):

@@ -13,5 +13,9 @@ dwell reads only the second period, which still runs the old code. From code 6 o
 and every code reads right. With the binary port the same late capture hit several bits of a step at once,
 which gave the pattern of the note "Strobe sweep at ff not monotonic over the first codes".
 
-The sweep now holds each code three periods on the way up and reads its delay from the third, which covers a
-latency of two periods at every code. The walk back down keeps two periods a code, the least the cell allows.
+A first fix held each code three periods and read the third. That read is the first period on the new code
+wherever the change came two periods late, and the first period after a step that moves the large varactors
+still carries their kick. At ss code 56 (fine 7 to 0) read 0.8 ps early and the step to 57 came out at 3.29 ps,
+over the 3 ps row, where the codes bench gives 2.16 ps. The sweep now holds each code four periods on the way
+up and reads its delay from the fourth, which is at least the second period on the new code. The walk back
+down keeps two periods a code, the least the cell allows.
