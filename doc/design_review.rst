@@ -106,8 +106,8 @@ Second reading of the plan
      - The logic walks every move one adjacent code at a time in Gray code (cases ``phase_sweep`` and
        ``divider_slip``), and strobe_dly takes that Gray code at its port and decodes the fine bits behind its
        retiming latches. The blocks bench walks the strobe in Gray steps from code 0 to 63 and back with the
-       clock running, and fails on a lost or extra slicer-clock edge. At tt and ff it counted 640 edges with
-       none lost or extra and 0 divider slips (``divider_slips``, see the strobe delay line's note).
+       clock running, and fails on a lost or extra slicer-clock edge. At tt, ss and ff it counted 768 edges
+       with none lost or extra and 0 divider slips (``divider_slips``, see the strobe delay line's note).
    * - 12
      - The strobe scan runs before the thresholds are trained. At ff the top eye moves by about 25 mV, every
        strobe code gives errors, and training times out.

@@ -4,8 +4,9 @@ Strobe delay line
 strobe_dly sits between clk_rx and clk_buf and moves the slicer sampling point across the eye. It delays the
 6 GHz forwarded clock by one of 64 settings: eight taps of a resistively loaded inverter chain, picked by a tree
 of pass gates, and eight steps of varactor load in a two-stage fine cell behind the tree. The code comes from the
-logic at 750 MHz with no timing relation to the clock, so the block retimes it on its own delayed clock and
-switches the tap only while the old and the new tap are at the same level. The cell has 158 transistors.
+logic at 750 MHz in Gray code with no timing relation to the clock, so the block retimes it on its own delayed
+clock and switches the tap only while the old and the new tap are at the same level. The logic walks the code
+one step at a time, so one port bit changes a step. The cell has 186 transistors.
 
 .. list-table:: Ports of ``strobe_dly``
    :header-rows: 1
@@ -18,7 +19,7 @@ switches the tap only while the old and the new tap are at the same level. The c
      - 6 GHz clock from clk_rx, full swing; loads it with one 24/24 inverter
    * - ``c5`` .. ``c0``
      - in
-     - strobe code, binary, ``c5`` the MSB; static between steps, no timing relation to ck_in
+     - strobe code in Gray code, ``c5`` the MSB; static between steps, no timing relation to ck_in
    * - ``ck_out``
      - out
      - delayed clock to clk_buf, same polarity as ck_in; 6/6 output stage
@@ -26,8 +27,12 @@ switches the tap only while the old and the new tap are at the same level. The c
      - supply
      -
 
-The delay grows with the code at every corner. ``c5`` .. ``c3`` pick the tap and ``c2`` .. ``c0`` the fine load,
-so the delay of code n is roughly the tap delay of n // 8 plus (n mod 8) fine steps. We chose eight taps of eight
+The delay grows with the code n at every corner, and the port carries its Gray code n xor (n >> 1), as the
+logic's walk sends it. The model, the training and the benches' tables all count in n, and a deck converts
+only at the port (``lane.gray``). The top three Gray bits are the Gray code of the tap, so ``c5`` .. ``c3``
+pick the tap directly, and the binary fine code (n mod 8) is decoded inside the cell. The delay of code n is
+roughly the tap delay of n // 8 plus (n mod 8) fine steps. For example code 21 goes out as 011111: tap 2
+(Gray 011) and fine step 5. We chose eight taps of eight
 steps over sixteen of four because the tap tree and the retiming for sixteen taps would not fit in the budget,
 and a tap step of about 16 ps at ss still leaves a window in every half period where two adjacent taps agree
 (see Switching).
@@ -58,8 +63,8 @@ Tap tree
 
 The tree has three levels of pass-gate muxes, 3 nmos and 6 pmos fins each. The wide pmos makes a rising and a
 falling edge take the same time through the tree at ss, where the pmos is weakest. The leaves switch on ``g0``,
-the middle on ``g1`` and the root on ``g2``, where ``g`` is the Gray code of ``c5 c4 c3``
-(g2 = c5, g1 = c5 xor c4, g0 = c4 xor c3). The taps go to the leaves in Gray order:
+the middle on ``g1`` and the root on ``g2``, which are the retimed ``c5``, ``c4`` and ``c3``. The taps go to
+the leaves in Gray order:
 
 .. list-table:: Tap at each select state
    :header-rows: 1
@@ -112,9 +117,11 @@ bits are sampled at one moment and applied together.
 
 #. The masters are open in the low phase of the delayed clock, from ``k3`` rising until ck_out falls, and hold the
    code from then on.
-#. The Gray code is formed by two transfer-gate xor gates from the held master outputs. Its inputs stand still
-   for half a period before any slave opens, so the xor hazards of a step such as 31 to 32 (six bits at once)
-   never reach a select line.
+#. The coarse selects take the held ``c5`` .. ``c3`` as they are. The binary fine bits are decoded from the
+   held master outputs by a chain of transfer-gate xor gates (b3 = c5 xor c4 xor c3, then b2 = b3 xor c2,
+   b1 = b2 xor c1 and b0 = b1 xor c0), with an inverter after each stage for the next stage's gates. The chain
+   has half a period between the master close and the fine window to settle. A step such as 31 to 32 flips
+   one port bit but all three fine bits, and the ripple down the chain is over before a fine slave opens.
 #. The coarse slaves are open early in the high phase, from ``k1`` falling to ``k2`` falling. The selects change
    about 15 ps after ``mux`` rises at ss. Both select polarities come from inverters.
 #. The fine slaves are open later in the high phase, from ``fb`` falling to ``k1`` rising, after the fine cell
@@ -132,9 +139,12 @@ kick settles. The second period is clean.
 A jump inside one tap only changes varactor loads and moves one edge. A jump that flips more than one select,
 or moves the tap by two or more, is not glitch-free: at ss two taps 32 ps apart are no longer both high when the
 select changes, and ck_out can show a short pulse or lose an edge for one period before it settles to the new
-delay. A code change that lands within
-a few ps of the master closing edge (ck_out falling) can leave a master undecided for one period, as in any
-synchroniser.
+delay. The logic never jumps, because it walks every move in Gray steps.
+
+A code change can land on the master closing edge (ck_out falling), since the code has no timing relation to the
+clock. With the Gray port only one master sees the change, so it holds either the old or the new code, and
+both are adjacent. A master that is still undecided when the slaves open can put a middle level on one select
+or fine line for that period, as in any synchroniser.
 
 Sizes
 -----
@@ -178,9 +188,15 @@ gm/ID tables, with two fitted factors from the ss codes run, and ``--check`` com
    * - copy of the fine window gate on ``fa``
      - 2/4 slvt
      - the same gate as the fine window puts on ``fb``
-   * - masters, slaves, xor gates
+   * - masters, slaves, decoder xor gates
      - lvt transfer gates, 1 fin
      - low leakage on held nodes
+   * - master inverters, true-polarity copies, decoder inverters ``x54b`` and ``b3b``
+     - 1/1 lvt
+     - drive pass-gate data and gates only
+   * - decoder inverters ``b2b``, ``b1b``
+     - 4/4, 2/2 lvt
+     - drive the fine slaves of weight 4 and 2, as the master inverters did before the decoder
    * - varactor drivers
      - 2/2, 4/4, 8/8
      - one per weight, settle before the next edge
@@ -194,8 +210,8 @@ gm/ID tables, with two fitted factors from the ss codes run, and ``--check`` com
      - 34
    * - tap tree
      - 28
-   * - masters, c4 inverter, Gray xor gates
-     - 34
+   * - masters, true-polarity inverters, Gray to binary decoder
+     - 62
    * - coarse slaves and select drivers
      - 18
    * - fine slaves and varactor drivers
@@ -205,15 +221,16 @@ gm/ID tables, with two fitted factors from the ss codes run, and ``--check`` com
    * - fine cell, varactors, output stage, fine window copy
      - 14
    * - total
-     - 158
+     - 186
 
 Code sweep
 ----------
 
 The bench ``benches/blocks/strobe_dly_codes.sp`` is one transient of the cell from the schematic (transistor
-netlist, pre-layout). ck_in comes from INVx3 driven through 50 Ohm by a 6 GHz pulse with 15 ps edges, the code
-bits from PWL sources through 50 Ohm with 15 ps edges, and ck_out drives clk_buf with its own load of six 1.2 fF
-slicer inputs. The code walks from 0 to 63 holding each code two periods, then back to 0 at one period a code.
+netlist, pre-layout). ck_in comes from INVx3 driven through 50 Ohm by a 6 GHz pulse with 15 ps edges, the Gray
+code bits from PWL sources through 50 Ohm with 15 ps edges (20 to 80 %), and ck_out drives clk_buf with its own
+load of six 1.2 fF slicer inputs. The code walks from 0 to 63 holding each code two periods, then back to 0 at
+one period a code.
 Each change is timed half a period away from the master closing edge at every corner. The up-sweep figures
 come from the second period of each code. The down sweep is there for the first-period behaviour and the runt
 count. The deck is written and run, and the figures printed, by
@@ -224,7 +241,17 @@ with the run folder ``build/strobe_dly/codes_CORNER[_wire2]`` and a per-code tab
 Delays are ck_in to ck_out at vdd/2, rising to rising. The duty error is the fall delay minus the rise delay,
 which is the high time of ck_out minus that of ck_in.
 
-The two tables below come from the cell as it was before the fine window copy replaced a 0.3 fF capacitor on
+With the Gray port and its decoder the sweep was run at tt (``build/strobe_dly/codes_tt``, 134 CPU seconds on a
+loaded machine): largest step 2.55 ps, range 109.3 ps, delay at code 0 68.7 ps, worst duty error 1.08 ps,
+monotonic, no runts, first-period error 0.45 ps, smallest step 0.84 ps, capture margin 64.0 ps, 449 uW at
+code 63. The binary-port cell gave 2.57 ps, 109.2 ps, 67.9 ps, 1.24 ps and 447 uW in the table below, with
+15 ps code edges from 0 to 100 %. At ss (102 CPU s) the Gray-port cell gave 2.58 ps, 129.7 ps, 88.6 ps,
+1.07 ps, monotonic, no runts and 391 uW, against 2.59 ps, 129.6 ps, 88.0 ps, 0.94 ps and 392 uW for the
+binary port after the fine window copy. At ff (122 CPU s) it gave 2.29 ps, 98.5 ps, 57.0 ps, 1.01 ps,
+monotonic, no runts and 573 uW. The worst duty error is now a little over 1 ps at all three corners, and
+the decoder was not traced as its cause. The sweep was not run with doubled wire on the Gray port.
+
+The two tables below come from the binary-port cell as it was before the fine window copy replaced a 0.3 fF capacitor on
 ``fa``, with 0.3 fF of trim in clk_buf. After both changes the sweep was rerun at ss only (97 CPU seconds):
 largest step 2.59 ps, range 129.6 ps, delay at code 0 88.0 ps, worst duty error 0.94 ps, monotonic, no
 runts, 392 uW at code 63. The other columns were not rerun.
@@ -319,14 +346,16 @@ one-period transient after a step down across a tap boundary grows to 16 ps at s
 ss and one 50 ps pulse at ff. At wire = 1 the narrowest pulse is 64.7 ps. The bench runs one and a half to two
 times the 60 s asked of it, because 156 devices over 195 clock periods need about 53000 Newton iterations at
 3 ps steps (52645 at ss). The figures above were taken on a machine running other simulations. What was not
-run: the sweep at tt with doubled wire, mismatch, and a full-range code jump that counts edges.
+run: the sweep at tt with doubled wire and mismatch. The full-range walk that counts edges is part of the
+blocks bench (below).
 
 Blocks bench
 ------------
 
-The blocks bench steps every code with the clock running, two periods a code, with the strobe line driving
-clk_buf, both dividers and 2.1 fF for each output's three slicer clock pins. It prints the largest step, the
-range, whether every step is positive and the divider slips. The figures below are from the schematic, by
+The blocks bench walks the code with the clock running, with the strobe line driving clk_buf, both dividers
+and 2.1 fF for each output's three slicer clock pins. It prints the largest step, the range, whether every
+step is positive and the divider slips. The first table is from the binary-port cell, when the bench stepped
+the code up only, two periods a code. Its figures are from the schematic, by
 ``benches/pin.py blocks --corner CORNER``, whose run folder ``build/pin/CORNER/blocks`` holds the sweep. The
 column before the change is the README's sign-off run at ss and the same sweep on a copy of the earlier cells at
 ff (``build/baseline``).
@@ -375,3 +404,72 @@ The step and range rows hold with the gate copy. At ff the first five codes of t
 without the change, and every later step is positive (failure note "Strobe sweep at ff not monotonic over the
 first codes"). The ff step is not a row. The bench CPU includes the driver part of the blocks bench.
 
+Gray walk
+~~~~~~~~~
+
+The sweep is now the logic's own walk over the whole range: code 0 to 63 and back to 0, one Gray step at a
+time with the clock running, each port bit from its own INVx1 whose input a PWL source with 15 ps edges (20 to
+80 %) drives. It holds each code four periods on the way up and reads the code's delay from the fourth period.
+A change that lands just after the masters close first acts two periods later, and the first period on a new
+code can still carry the varactor kick (failure note "Strobe sweep read before the code was applied"). On the
+way down it holds each code two periods, the least the cell allows. Over the whole walk it counts the rising edges of ck_s and ckb_s between the same phase after the first
+and the last input edge, where the code is 0, and checks every gap between them. A gap of two periods is a
+lost edge and a gap under half a period an extra one. Either fails the bench, and the walk's note line gives
+the count, for example ``640 slicer-clock edges, 0 lost, 0 extra``.
+
+.. list-table:: Gray walk in the blocks bench, schematic, wire = 1
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - largest step (ps)
+     - 2.39
+     - 2.37
+     - 1.77
+     - 3 at ss
+   * - range (ps)
+     - 110.1
+     - 130.5
+     - 98.7
+     - 84 at ff
+   * - monotonic
+     - yes
+     - yes
+     - yes
+     - yes
+   * - divider slips
+     - 0
+     - 0
+     - 0
+     - 0
+   * - slicer-clock edges, lost and extra
+     - 768, 0, 0
+     - 768, 0, 0
+     - 768, 0, 0
+     - no loss
+   * - walk CPU (s)
+     - 340
+     - 335
+     - 351
+     -
+   * - same day, binary port, two periods up only
+     - 2.38, 108.4, yes
+     - 2.53, 128.3, yes
+     - 8.40, 98.8, no
+     -
+
+The tt and ss columns come from ``benches/pin.py blocks --corner CORNER`` on commit b7a03d1, run folders
+``build/pin/CORNER/blocks``, and the ff column from the same sweep run alone (``build/pin/ff_sweep/blocks``).
+All ran on a machine with other simulations. The last row is the lane runs of the binary-port cell made the
+same day on the main branch: step, range and monotonic. At ff the longer dwell removes the false steps of the
+first codes. At tt and ss the range grows by one fine step (108.4 to 110.1 ps, 128.3 to 130.5 ps) because
+code 63 was read a period early as well.
+
+Two earlier versions of the walk ran on the way to this one, with 0 lost and 0 extra edges at every corner.
+With two periods a code both ways (512 edges) the steps were 2.38, 2.45 and 3.43 ps at tt, ss and ff, ff not
+monotonic, and the walk cost 220, 288 and 263 CPU s. With three periods up (640 edges) they were 2.38, 3.29
+and 1.77 ps, all monotonic, at 320, 312 and 353 CPU s. The 3.29 ps at ss was the varactor kick on a first
+period, as the failure note explains.
