@@ -211,9 +211,10 @@ waveform or decision stream with a known answer.
        The lane bench drives the driver's codes from kit inverters at every corner. The receiver's code bits
        (strobe code, ladder codes, slicer trims, calibration switches) come from an INVx1 each in the lane
        deck and in the strobe walk, ladder table and trim search of ``breakoutdq/blocks.py``
-       (``lane.code_line``). The lane at tt with them gave 0 errors in 254 bits, a 54.5 mV and 0.50 UI eye and
-       0.268 pJ/bit, as with the bits on the rails. Its deck took 1051 CPU s against 937 s for the rails on
-       the same day, for 66 more INVx1.
+       (``lane.code_line``). The schematic lane at tt with them (``benches/pin.py lane --corner tt`` on commit
+       bc1bff4) gave 0 errors in 254 bits, a 54.5 mV and 0.50 UI eye and 0.268 pJ/bit, as with the bits on
+       the rails. Its deck took 1051 CPU s against 937 s for the rails on the same day, for 66 more INVx1.
+       The lane was not run at ss or ff with them.
    * - L5
      - The stand-in calibration kept the code of a dither pair nearer the reference by voltage. A comparator
        can't tell that, and with a decision-only end rule level 1 read 55.8 Ohm at tt.
