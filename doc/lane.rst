@@ -27,29 +27,21 @@ and the clock share their breakpoints exactly (see the note on the lane's cost).
 Both pins have their own supply, vdd_tx and vdd_rx, which ramp from 0 to vdd in the first 100 ps. The deck
 starts at rest (``uic``) because the dynamic latches of tx_retime and the dividers leave no unique operating
 point. The three decoupled thresholds start at the voltage the ladder gives them, since their time constant
-is longer than the settling time. Every net between blocks carries 0.15 fF times the wire factor. Static
-codes (driver codes, tap codes, trims, strobe code) are tied to the pin's supply or ground.
+is longer than the settling time. Every net between blocks carries 0.15 fF times the wire factor. Every static
+code bit (driver codes, tap codes, trims, calibration switch, strobe code) comes from its own kit INVx1, as a
+register would drive it, and the strobe code goes out in Gray code.
 
 Codes
 -----
 
-Until the logic runs on the model, the bench finds the codes itself, on the transistor blocks at the same
-corner:
-
-* Driver codes: the four-level ZQ sequence on a copy of tx_driver (``breakoutdq/zq.py``). One sweep of the pad
-  voltage records every leg's current, on and off, and the node that the comparator would see follows for
-  every code as the balance of those currents against R_ZQ (50 Ohm, unscaled) or an unloaded node. The
-  replicas' extra legs of weight 1/2 and 1/4 are taken as the weight-1 leg scaled. Each search walks the code
-  toward its reference and stops on the dither.
-* Thresholds: a run of the transmitting pin into the board and the receiving pad (10 words) gives the received
-  eye. Each threshold is the ladder code nearest the vertical middle of its eye at its best phase.
-* Trims: three slicers with their input tied to their reference (cal = 1) at the chosen threshold voltages,
-  with a search on the signed trim, outward from 0, for the code at which the decisions turn to ones. Both interleaves
-  take the same trims, since the lane has no mismatch.
-* Strobe code: the forwarded clock through the board, pads, clk_rx, strobe_dly at code 0 and clk_buf, loaded by
-  the six slicers and both dividers, gives the slicer clock edges. The strobe sweep of the block bench gives
-  the delay of every code. The code is the one whose CK and CKB rising edges fall nearest the middle of the
-  received eyes.
+Every code comes from the logic's own training on the lane model, fitted from the transistor blocks at the
+same corner (``doc/training.rst``). The blocks bench measures the blocks, writes the model's parameters, runs
+``dq_top``'s training in Icarus against the model and keeps the codes it ends with: the driver codes of the
+four-level ZQ calibration, the three threshold codes, the six slicer trims and the strobe code. The lane bench
+runs the same steps and then the whole transistor deck on those codes. A TX pre-run of the transmitting pin
+into the board and the receiving pad (10 words) first gives the symbol boundary at the TX pad, which times the
+neighbours and the forwarded clock. If the training stops before the receiver has codes, the lane bench stops
+with an error.
 
 Figures
 -------

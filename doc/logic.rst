@@ -127,8 +127,8 @@ Ports of dq_top
      - comparator decision, synchronised in two flip-flops
 
 The strobe code leaves the logic Gray coded, so every step of the walk changes one bit where strobe_dly
-retimes it. strobe_dly's ports are binary today (``c5`` .. ``c0``), so the cell needs a Gray decoder behind its
-retiming flip-flops before the two are connected.
+retimes it. strobe_dly takes the Gray code on ``c5`` .. ``c0`` and decodes its fine bits behind its retiming
+flip-flops (``doc/cells/strobe_dly.rst``).
 
 Registers
 ---------
