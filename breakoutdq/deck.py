@@ -1,10 +1,11 @@
-"""Runs a plain ngspice deck of benches/ at one corner: python3 -m breakoutdq.deck DECK [--corner tt] [--wire 2]."""
+"""Runs a plain ngspice deck of benches/ at one corner: python3 -m breakoutdq.deck DECK [--corner tt | --crossing xa] [--wire 2]."""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
+from .crossed import CROSSINGS
 from .spice import ROOT, Session, SimulationError, corners, measures
 
 
@@ -28,10 +29,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossing", choices=sorted(CROSSINGS))
     parser.add_argument("--wire", type=float)
     parser.add_argument("--work")
     args = parser.parse_args()
-    corner = corners()[args.corner]
+    corner = CROSSINGS[args.crossing] if args.crossing else corners()[args.corner]
     if args.wire:
         corner = corner.with_wire(args.wire)
     try:

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .crossed import CROSSINGS
 from .lane import EDGE, TRANSIENT, Deck, pwl, wire
 from .spice import ROOT, Session, SimulationError, corners, read_wrdata
 from .zq import balanced_node
@@ -439,9 +440,10 @@ def rest_voltage(legs, pad_leak=0.0):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossing", choices=sorted(CROSSINGS))
     parser.add_argument("--work")
     args = parser.parse_args()
-    corner = corners()[args.corner]
+    corner = CROSSINGS[args.crossing] if args.crossing else corners()[args.corner]
     folder = Path(args.work or ROOT / "build" / "zq_block" / corner.name)
     run = Run(folder, corner)
     vdd = run.vdd

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from breakoutdq.crossed import CROSSINGS  # noqa: E402
 from breakoutdq.deck import run  # noqa: E402
 from breakoutdq.spice import SimulationError, corners, read_wrdata  # noqa: E402
 
@@ -192,6 +193,7 @@ def analyse(folder, vdd):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossing", choices=sorted(CROSSINGS))
     parser.add_argument("--wire", type=float)
     parser.add_argument("--folder", help="analyse a finished run in this folder instead of running the deck")
     parser.add_argument("--deck", action="store_true", help="write the deck and stop")
@@ -199,10 +201,13 @@ def main():
     if args.deck:
         write_deck()
         return 0
-    corner = corners()[args.corner]
+    corner = CROSSINGS[args.crossing] if args.crossing else corners()[args.corner]
     if args.wire:
         corner = corner.with_wire(args.wire)
-    folder = Path(args.folder) if args.folder else ROOT / "build" / "strobe_dly" / f"codes_{args.corner}{'_wire2' if args.wire == 2 else ''}"
+    folder = ROOT / "build" / "strobe_dly" / f"codes_{corner.name}{'_wire2' if args.wire == 2 else ''}"
+    if args.crossing:
+        folder = ROOT / "build" / "crossed" / corner.name / f"strobe_dly_codes{'_wire2' if args.wire == 2 else ''}"
+    folder = Path(args.folder) if args.folder else folder
     if not args.folder:
         try:
             log = run(DECK, corner, folder)
