@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The locked corners move process, supply, temperature and passives together: ss is slow transistors at
+The locked corners move process, supply, temperature and passives together. ss is slow transistors at
 0.665 V and 100 °C with resistors and capacitors 15 % high, ff is fast transistors at 0.735 V and 0 °C with
 them 15 % low. The specification's ranges (process ss to ff, 0.7 V ±5 %, 0 to 100 °C, rscale and cscale
 0.85 to 1.15) also allow corners where these cross. A block that relies on two of them moving together,
@@ -73,19 +73,22 @@ Every figure below is from the schematic (pre-layout, estimated wire loads, ``wi
 one thread, one run a bench and crossing, each in its own folder ``build/crossed/<crossing>/<bench>`` on the
 cells of commit 5bd4c21. CPU is user plus system time of the whole bench, ngspice included, on a
 machine shared with other simulations. The tt, ss and ff columns are copied from each block's own note
-(``doc/cells``), which names the runs that made them, except where a cell says otherwise.
+(``doc/cells``), which names the runs that made them, except where the text says otherwise.
 
 Driver
 ------
 
-The codes land inside the 6-bit range at every crossing, the highest being 42 at xd, where the
-passives are 15 % high and the switches fast. At xc the leg rules fail. The worst leg's small-signal
-resistance is 19 % above its chord and the resistor carries only 61 % of the leg at its worst point, because
-the resistor is 15 % low while the switch is as slow as at ss (failure note "Driver leg rules at slow
-transistors with fast passives"). The output resistance rows need the lane's trained codes and were not run
-on any crossing. The pad capacitance stays at 53 to 54 fF, over its 30 fF as at the locked corners.
+The codes land inside the 6-bit range at every crossing, the highest being 42 at xd, where the passives are
+15 % high and the switches fast. At xc the leg rules fail. The worst leg's small-signal resistance is 19 %
+above its chord and the resistor carries only 61 % of the leg at its worst point, because the resistor is 15 %
+low while the switch is as slow as at ss (failure note "Driver leg rules at slow transistors with fast
+passives"). The output resistance rows need the lane's trained codes and were not run on any crossing. The pad
+capacitance stays at 53 to 54 fF, over its 30 fF as at the locked corners.
 
-At xa the bench stopped at its first operating point, a solver failure of the deck rather than of the cell (failure note "Driver DC bench at slow cold"), so the xa column reads failed.
+At xa the bench stops at its first operating point, a failure of its solver settings (failure note "Driver DC
+bench at slow cold"), so the xa column reads failed. A copy of the deck with gmin stepping allowed gives the
+bench's own figures at ss in 932 CPU s, but at xa the deck runner's 30-minute limit stopped it unfinished
+after 1800 CPU s.
 
 .. list-table:: tx_driver, ``tx_driver_dc``, schematic
    :header-rows: 1
@@ -285,9 +288,9 @@ transistor corner closely, because the serialiser holds no resistor that sets a 
 Forwarded-clock receiver
 ------------------------
 
-The duty error stays within 0.17 ps over the nine amplitude and common-mode cases at every crossing,
-against 1.5 ps, and the power within 204 uW against 1 mW. The pad swing follows the ground termination's
-rscale (123 mV at 0.85, 140 mV at 1.15).
+The duty error stays within 0.17 ps over the nine amplitude and common-mode cases at every crossing, against
+1.5 ps, and the power within 204 uW against 1 mW. The pad swing follows the ground termination's rscale
+(123 mV at 0.85, 140 mV at 1.15).
 
 .. list-table:: clk_rx, ``clk_rx``, schematic
    :header-rows: 1
@@ -350,12 +353,15 @@ rscale (123 mV at 0.85, 140 mV at 1.15).
 Strobe delay line
 -----------------
 
-This block fails. At xa the largest step is 4.01 ps against 3 ps, and at xb and xc the steps across the
-tap boundaries turn negative, so the line is not monotonic. The tap step is set by the chain's resistors
-and the fine step by varactors and transistors, and only the locked corners move the two together
-(failure note "Strobe steps at the tap boundaries on crossed corners"). The worst duty error is 1.93 ps
-at xa, 1.94 ps at xc and 3.10 ps at xd against the 1 ps target. The range holds everywhere, 107 ps at
-worst (xb). The tt and ff columns are from the cell before the fine window copy replaced a capacitor, as the block's note gives them, and the ss column is from the current cell.
+This block fails. At xa the largest step is 4.01 ps against 3 ps, and at xb and xc the steps across the tap
+boundaries turn negative, so the line is not monotonic. The tap step is set by the chain's resistors and the
+fine step by varactors and transistors, and only the locked corners move the two together (failure note
+"Strobe steps at the tap boundaries on crossed corners"). The worst duty error is 1.93 ps at xa, 1.94 ps at xc
+and 3.10 ps at xd against the 1 ps target. The range holds everywhere, 107 ps at worst (xb). The tt and ff
+columns are from runs of the same script on the current cell (``--corner tt`` and ``--corner ff``, run folders
+``build/strobe_dly/codes_tt`` and ``codes_ff``, 75 and 76 CPU s), and the ss column is from the block's note.
+At ff the current cell's worst duty error is 1.26 ps, over the 1 ps target, where the note gives 0.99 ps for
+the earlier cell.
 
 .. list-table:: strobe_dly, ``strobe_dly_codes``, schematic
    :header-rows: 1
@@ -375,36 +381,36 @@ worst (xb). The tt and ff columns are from the cell before the fine window copy 
      - 2.16
      - 2.39
      - 3.84
-     - 2.57 (earlier cell)
+     - 2.55
      - 2.59
-     - 2.05 (earlier cell)
+     - 2.13
    * - range, code 0 to 63 (ps)
      - 84 at ff
      - 120.9
      - 107.1
      - 115.6
      - 114.1
-     - 109.2 (earlier cell)
+     - 109.3
      - 129.6
-     - 98.3 (earlier cell)
+     - 98.3
    * - delay at code 0 (ps)
      - 
      - 81.0
      - 65.7
      - 85.6
      - 59.5
-     - 67.9
+     - 68.2
      - 88.0
-     - 55.8
+     - 56.5
    * - worst duty error (ps)
      - 1
      - 1.93
      - 0.70
      - 1.94
      - 3.10
-     - 1.24
+     - 1.17
      - 0.94
-     - 0.99
+     - 1.26
    * - monotonic
      - yes
      - yes
@@ -429,34 +435,34 @@ worst (xb). The tt and ff columns are from the cell before the fine window copy 
      - 0.31
      - 2.27
      - 0.25
+     - 0.35
      - 
-     - 
-     - 
+     - 0.54
    * - power at code 63 (uW)
      - 1800 at tt
      - 353
      - 485
      - 376
      - 603
-     - 447
+     - 449
      - 392
-     - 568
+     - 573
    * - CPU (s)
      - 
      - 92
      - 103
      - 101
      - 90
+     - 76
      - 
-     - 
-     - 
+     - 76
 
 Slicer clock buffer
 -------------------
 
-Every clk_buf figure holds at every crossing. The two sampling intervals differ by 0.41 ps at worst (xd),
-the skew reaches 1.23 ps and the added duty error 0.87 ps, both at xc, where the ck edge from the bench's
-stand-in is as slow as at ss.
+Every clk_buf figure holds at every crossing. The two sampling intervals differ by 0.41 ps at worst (xd), the
+skew reaches 1.23 ps and the added duty error 0.87 ps, both at xc, where the ck edge from the bench's stand-in
+is as slow as at ss.
 
 .. list-table:: clk_buf, ``clk_buf``, schematic
    :header-rows: 1
@@ -546,13 +552,13 @@ stand-in is as slow as at ss.
 Slicer
 ------
 
-The slicer's shortest bench gives the clock-to-sample delay at the outer references and the input load. At
-xa the delay at the top reference is 8.65 ps, 0.2 ps longer than at ss, and the spread between the two
-references grows to 2.32 ps from 1.68 ps. That spread matters because one strobe setting serves all three
-thresholds. The input load stays within 1.32 fF against 1.5 fF. The locked delays in the table are from the
-full timing bench (``slicer_timing.sp``), which measures the same instant, and the ss input load from this
-bench on the same cell. The resolve time is not in this bench. The zq bench's comparator, which is the same slicer, decides within
-67.4 ps at the turn at xc against 72.6 ps at ss, and faster at the other crossings.
+The slicer's shortest bench gives the clock-to-sample delay at the outer references and the input load. At xa
+the delay at the top reference is 8.65 ps, 0.2 ps longer than at ss, and the spread between the two references
+grows to 2.32 ps from 1.68 ps. That spread matters because one strobe setting serves all three thresholds. The
+input load stays within 1.32 fF against 1.5 fF. The locked delays in the table are from the full timing bench
+(``slicer_timing.sp``), which measures the same instant, and the ss input load from this bench on the same
+cell. The resolve time is not in this bench. The zq bench's comparator, which is the same slicer, decides
+within 67.4 ps at the turn at xc against 72.6 ps at ss, and faster at the other crossings.
 
 .. list-table:: slicer, ``slicer_switch``, schematic
    :header-rows: 1
@@ -615,10 +621,10 @@ bench on the same cell. The resolve time is not in this bench. The zq bench's co
 Reference ladder
 ----------------
 
-The ladder misses its step at two crossings: 6.71 mV at xc and 6.02 mV at xd, against the 6 mV that keeps
+The ladder misses its step at two crossings, with 6.71 mV at xc and 6.02 mV at xd against the 6 mV that keeps
 half a step under the slicer's 3 mV. The last sub-string resistor stands in for the pass switches, and it
-scales with the passives while the switches do not (failure note "Ladder steps on crossed corners").
-Code 63 follows the supply, and one tap matches another within 0.07 mV.
+scales with the passives while the switches do not (failure note "Ladder steps on crossed corners"). Code 63
+follows the supply, and one tap matches another within 0.07 mV.
 
 .. list-table:: ref_ladder, ``ref_ladder``, schematic
    :header-rows: 1
@@ -827,10 +833,10 @@ ZQ
 --
 
 Every crossing of replica A's pull-up and replica B's pull-down falls inside the 8-bit range, with c_3 = 188
-at xa the highest (67 codes to spare), and the staircase, offset, trim and fault checks pass at all four.
-At xd the bench stops in its last run, the open pad's decay, on a time step too small, so the open pad
-time constant is missing there (failure note "ZQ open pad decay run at fast transistors with slow
-passives"). Its CPU figure covers the runs up to that point.
+at xa the highest (67 codes to spare), and the staircase, offset, trim and fault checks pass at all four. At
+xd the bench stops in its last run, the open pad's decay, on a time step too small, so the open pad time
+constant is missing there (failure note "ZQ open pad decay run at fast transistors with slow passives"). Its
+CPU figure covers the runs up to that point.
 
 .. list-table:: zq, ``zq``, schematic
    :header-rows: 1

@@ -9,7 +9,10 @@ the locked corners (failure note "Slow DC operating point of tx_driver"). The sa
 on a copy of the deck converges with gmin stepping, whether ``noopiter`` stays or not, and fails with
 source stepping at 1 °C as well.
 
-The copy of the bench with gmin stepping was started at xa and at ss but had not finished when this note was written.
+A copy of the whole bench with ``.options noopiter`` alone (``build/crossed/decks/tx_driver_dc_gmin.sp``)
+gives exactly the bench's figures at ss (codes 49 and 48, ratio 1.096, share 0.683, 57.2 fF), but in 932
+CPU s against 281 s. At xa the deck runner's 30-minute limit stopped it unfinished after 1800 CPU s, so the
+driver has no DC figures at xa.
 
 The bench was not changed. Dropping ``gminsteps=0`` lets gmin stepping run first at every point, which
 costs CPU at every corner, and ngspice always tries gmin stepping before source stepping, so no option
