@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .crossed import CROSSINGS
 from .lane import EDGE, TRANSIENT, Deck, pwl, wire
 from .spice import ROOT, Session, SimulationError, corners, read_wrdata
 from .zq import balanced_node
@@ -613,10 +614,11 @@ def cell_checks(run, legs_a, legs_b, thresholds, figure, misses):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossing", choices=sorted(CROSSINGS))
     parser.add_argument("--work")
     parser.add_argument("--model-only", action="store_true", help="only the runs that the model's entry needs")
     args = parser.parse_args()
-    corner = corners()[args.corner]
+    corner = CROSSINGS[args.crossing] if args.crossing else corners()[args.corner]
     folder = Path(args.work or ROOT / "build" / "zq_block" / corner.name)
     run = Run(Session(folder, corner))
     figures, misses = {}, []
