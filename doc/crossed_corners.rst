@@ -353,17 +353,18 @@ The duty error stays within 0.17 ps over the nine amplitude and common-mode case
 Strobe delay line
 -----------------
 
-This block fails. At xa the largest step is 4.01 ps against 3 ps, and at xb and xc the steps across the tap
-boundaries turn negative, so the line is not monotonic. The tap step is set by the chain's resistors and the
-fine step by varactors and transistors, and only the locked corners move the two together (failure note
-"Strobe steps at the tap boundaries on crossed corners"). The worst duty error is 1.93 ps at xa, 1.94 ps at xc
-and 3.10 ps at xd against the 1 ps target. The range holds everywhere, 107 ps at worst (xb). The tt and ff
-columns are from runs of the same script on the current cell (``--corner tt`` and ``--corner ff``, run folders
-``build/strobe_dly/codes_tt`` and ``codes_ff``, 75 and 76 CPU s), and the ss column is from the block's note.
-At ff the current cell's worst duty error is 1.26 ps, over the 1 ps target, where the note gives 0.99 ps for
-the earlier cell.
+This block fails. The figures below are from the cell that takes the logic's Gray code, run with
+``benches/blocks/strobe_dly_codes.py --crossing xa`` (and xb, xc, xd) and ``--corner tt`` (and ss, ff) on the
+same cell (schematic, 95 to 166 CPU s a run on a loaded machine). At xa the largest step is 4.00 ps against
+3 ps, and at xd 3.87 ps. At xb and xc the steps across the tap boundaries turn negative (-0.95 and -1.25 ps),
+so the line is not monotonic. The tap step is set by the chain's resistors and the fine step by varactors and
+transistors, and only the locked corners move the two together (failure note "Strobe steps at the tap
+boundaries on crossed corners"). The worst duty error is 1.89 ps at xa, 2.12 ps at xc and 2.81 ps at xd
+against the 1 ps target, and it is 1.01 to 1.08 ps at the locked corners. The range holds everywhere,
+107 ps at worst (xb). An earlier run on the cell with the binary port gave the same picture (4.01 ps at xa,
+not monotonic at xb and xc).
 
-.. list-table:: strobe_dly, ``strobe_dly_codes``, schematic
+.. list-table:: strobe_dly, ``strobe_dly_codes``, schematic, Gray-code port
    :header-rows: 1
 
    * - figure
@@ -377,40 +378,49 @@ the earlier cell.
      - ff
    * - largest step (ps)
      - 3 at ss
-     - 4.01
-     - 2.16
-     - 2.39
-     - 3.84
+     - 4.00
+     - 2.22
+     - 2.43
+     - 3.87
      - 2.55
-     - 2.59
-     - 2.13
+     - 2.58
+     - 2.29
    * - range, code 0 to 63 (ps)
      - 84 at ff
-     - 120.9
-     - 107.1
+     - 120.8
+     - 107.2
      - 115.6
-     - 114.1
+     - 114.2
      - 109.3
-     - 129.6
-     - 98.3
+     - 129.7
+     - 98.5
    * - delay at code 0 (ps)
      - 
-     - 81.0
-     - 65.7
-     - 85.6
-     - 59.5
-     - 68.2
-     - 88.0
-     - 56.5
+     - 81.4
+     - 66.2
+     - 86.2
+     - 60.0
+     - 68.7
+     - 88.6
+     - 57.0
+   * - smallest step (ps)
+     - above 0
+     - 1.42
+     - -0.95
+     - -1.25
+     - 1.29
+     - 0.84
+     - 0.83
+     - 0.11
    * - worst duty error (ps)
      - 1
-     - 1.93
-     - 0.70
-     - 1.94
-     - 3.10
-     - 1.17
-     - 0.94
-     - 1.26
+     - 1.89
+     - 0.71
+     - 2.12
+     - 2.81
+     - 1.08
+     - 1.07
+     - 1.01
    * - monotonic
      - yes
      - yes
@@ -420,6 +430,15 @@ the earlier cell.
      - yes
      - yes
      - yes
+   * - CPU s
+     - 
+     - 119
+     - 123
+     - 95
+     - 100
+     - 157
+     - 161
+     - 166
    * - runts and missing edges
      - 0
      - 0
