@@ -251,10 +251,11 @@ waveform or decision stream with a known answer.
        ``tests/test_lane.py`` and ``tests/test_spice.py``: energy and references at 0.665 V. The tt run gives
        0.269 pJ/bit, where the clock's peak on the same waveform gave 0.273 pJ/bit (ss 0.235, ff 0.311).
 
-The lane runs that L1 and C1 name were made by hand with ``benches/pin.py lane`` at tt, ss and ff on commit
-f11aa91 (transistor schematic, the codes from the logic's training on the fitted model). Each compared 254 bits
-with 0 errors. The trained decision instants sat +0.6 to +5.8 ps from the transistor eye's centre at tt, -1.5 to
-+2.2 ps at ss and +1.7 to +5.1 ps at ff, so the 3 ps budget holds at ss only and stays listed.
+The lane runs that L1 and C1 name were made by hand with ``benches/pin.py lane`` at tt, ss and ff on the cells
+and benches of commit 921b436 (transistor schematic, the codes from the logic's training on the fitted model,
+every receiver code bit from a kit inverter). Each compared 254 bits with 0 errors. The trained decision
+instants sat -1.2 to +3.6 ps from the transistor eye's centre at tt, -2.0 to +1.7 ps at ss and -0.3 to +4.8 ps at
+ff, so the 3 ps budget holds at ss only and stays listed.
 
 Reading of the changed plan
 ---------------------------

@@ -19,42 +19,45 @@ forwarded clock 6 GHz -> clock pair -> pad_esd -> clk_rx -> strobe_dly -> clk_bu
 ## Results
 
 The figures below come from hand runs of `benches/pin.py lane --corner tt|ss|ff` (and `--wire 2` at tt and ss,
-`blocks --corner ff --wire 2`) on the cells and logic of commit f11aa91, one ngspice thread a run. Each run
-measures the blocks, fits the lane model from transistor block runs, lets the logic (rtl/, in Icarus) train on
-the model, and runs the whole transistor lane with the codes the logic found. The lane figures were read from
-the finished waveforms after a fault in the bench's last step (an undefined name, now mended), so the lane
-deck's CPU time of that run was not recorded. Rows marked (model) come from the C++ lane model; every other
-figure comes from the transistor schematic (pre-layout, estimated wire loads). The PRBS figures count the bits
-simulated, and 254 error-free bits prove no low error rate.
+`blocks --corner ff --wire 2`) on the cells, benches and logic of commit 921b436, one ngspice thread a run.
+Each run measures the blocks, fits the lane model from transistor block runs, lets the logic (rtl/, in Icarus)
+train on the model, and runs the whole transistor lane with the codes the logic found. Rows marked (model)
+come from the C++ lane model; every other figure comes from the transistor schematic (pre-layout, estimated
+wire loads). The PRBS figures count the bits simulated, and 254 error-free bits prove no low error rate.
 
 | Row (limit) | tt | ss | ff | Status |
 |---|---|---|---|---|
-| Codes found by the logic: PU / PD by level 0..3 | 0 14 27 40 / 41 28 13 0 | 0 17 33 49 / 48 33 16 0 | 0 11 22 33 / 34 22 10 0 | |
-| RLM at the TX pad, trained codes (≥ 0.95) | 0.981 | 0.999 | 0.969 | met |
-| Output resistance, level 0 / 1 / 2 / 3 (45 to 55 Ω) | 48.7 / 49.1 / 52.0 / 51.1 | 49.9 / 50.8 / 52.9 / 51.9 | 49.3 / 51.8 / 53.5 / 51.0 | met |
-| Strobe delay step (≤ 3 ps at ss) | 2.38 | 2.53 | 8.40 (not a row) | met at ss |
-| Strobe delay range (≥ 84 ps at ff) | 108.4 | 128.3 | 98.8 | met at ff |
-| Divider slips, every strobe code stepped (0) | 0 | 0 | 0 | met |
+| Codes found by the logic: PU / PD by level 0..3 | 0 14 27 40 / 41 29 14 0 | 0 17 33 49 / 49 34 15 0 | 0 11 22 33 / 34 21 11 0 | |
+| Threshold codes, strobe code | 14 31 48, 2 | 16 33 51, 23 | 13 29 45, 19 | |
+| RLM at the TX pad, trained codes (≥ 0.95) | 0.995 | 0.978 | 0.990 | met |
+| Output resistance, level 0 / 1 / 2 / 3 (45 to 55 Ω) | 48.7 / 47.9 / 50.8 / 51.1 | 48.8 / 49.7 / 54.1 / 51.9 | 49.3 / 53.4 / 51.9 / 51.0 | met |
+| Strobe delay step (≤ 3 ps at ss) | 2.39 | 2.37 | 1.77 | met at ss |
+| Strobe delay range (≥ 84 ps at ff) | 110.1 | 130.5 | 98.7 | met at ff |
+| Strobe walk over every code and back: divider slips, lost or extra edges (0) | 0, 0 | 0, 0 | 0, 0 | met |
 | PRBS7 bit errors / bits compared, 127 symbols after 40 of settling (0 / ≥ 254) | 0 / 254 | 0 / 254 | 0 / 254 | met |
-| Worst eye height at the slicer input (≥ 25 mV at ss) | 54.3 | 52.6 | 54.0 | met |
-| Worst eye width at the slicer input (≥ 0.30 UI at ss) | 0.44 | 0.47 | 0.51 | met |
-| Energy per bit, both pins and the forwarded clock's launch (≤ 0.8 pJ/bit at tt) | 0.268 | 0.235 | 0.311 | met |
-| Model's worst eye height at the slicer input (≥ 25 mV at ss) (model) | 44.4 | 40.9 | 43.3 | met |
-| Model's worst eye height against the lane (within 20 %) (model) | −18.4 % | −22.2 % | −19.9 % | pending |
-| Model's worst eye width against the lane (within 0.05 UI) (model) | −0.015 | −0.033 | −0.084 | pending |
-| Trained decision instant from the transistor eye's centre (budget 3 ps) | 5.8 | 2.2 | 5.1 | over budget |
-| Timing margin estimate at 1e-12, 1.5 mV and 1 ps rms (≥ 0.2 UI at tt, stretch) (model) | 0 | 0 | 0 | missed |
-| With wire loads doubled: PRBS7 errors / bits, eye height and width, energy (reported) | 0 / 254, 55.6 mV, 0.44 UI, 0.272 pJ/bit | 0 / 254, 51.8 mV, 0.47 UI, 0.238 pJ/bit | not run | met at ss and tt |
-| With wire loads doubled: RLM, strobe step, strobe range (reported) | 0.981, 3.46 ps, 113.0 ps | 0.989, 9.95 ps, 136.4 ps | 0.969, 5.13 ps, 102.8 ps | step missed at ss (stretch) |
+| Worst eye height at the slicer input (≥ 25 mV at ss) | 53.8 | 50.2 | 50.3 | met |
+| Worst eye width at the slicer input (≥ 0.30 UI at ss) | 0.50 | 0.43 | 0.50 | met |
+| Energy per bit, both pins and the forwarded clock's launch (≤ 0.8 pJ/bit at tt) | 0.269 | 0.236 | 0.312 | met |
+| Model's worst eye height at the slicer input (≥ 25 mV at ss) (model) | 53.9 | 52.8 | 54.2 | met |
+| Model's worst eye height against the lane (within 20 %) (model) | +0.2 % | +5.1 % | +7.6 % | met |
+| Model's worst eye width against the lane (within 0.05 UI) (model) | −0.003 | +0.063 | −0.015 | pending at ss |
+| Trained decision instant from the transistor eye's centre (budget 3 ps) | 3.60 | 1.99 | 4.80 | over budget |
+| Timing margin estimate at 1e-12, 1.5 mV and 1 ps rms (≥ 0.2 UI at tt, stretch) (model) | 0.155 | 0.091 | 0.194 | missed |
+| With wire loads doubled: PRBS7 errors / bits, eye height and width, energy (reported) | 0 / 254, 53.6 mV, 0.50 UI, 0.272 pJ/bit | 0 / 254, 51.8 mV, 0.42 UI, 0.238 pJ/bit | not run | met at tt and ss |
+| With wire loads doubled: RLM, strobe step, strobe range (reported) | 0.995, 3.07 ps, 114.8 ps | 0.999, 3.21 ps, 136.5 ps | 0.990, 1.91 ps, 102.9 ps | step missed at ss (stretch) |
 
 The logic's own bench (`benches/rtl.py`, around the model at `tests/cases/model_params_tt.json`) ran 17 cases
 with 0 failures, 1 listed miss (`zq_start_codes_and_offsets` at +2 mV of comparator offset, in
-`tests/rtl/listed_misses.txt`) and 0 unknown output bits after reset, at commit 7d259ed, in 348 s of wall time and 922 CPU s of
-simulation. The blocks part of each run takes 700 to 750 CPU s, and a lane deck about 750 CPU s.
+`tests/rtl/listed_misses.txt`) and 0 unknown output bits after reset, at commit 7d259ed, in 348 s of wall time
+and 922 CPU s of simulation. The blocks part of each run takes about 1100 CPU s, and a lane deck 1030 to
+1150 CPU s (a lane bench 2370 to 2430 CPU s). Two faults stand in `tests/faults/`: a logic fault caught by the
+logic's bench, and a circuit fault (the receiver's termination written as 5 Ω) caught by the model's eye height
+at ss. Each block's short bench also ran at four crossed corners outside the locked ones
+(`doc/crossed_corners.rst`), where strobe_dly, tx_driver, ref_ladder and the zq bench miss a figure or a run.
 
-What is still open stands on the pending list, which `make pending` prints with its reasons: the model's
-agreement with the lane, the mismatch bench, the logic's flow, the IBIS-AMI model, two circuit faults and the
-layout fault, and the plan budgets that are missed.
+What is still open stands on the pending list, which `make pending` prints with its reasons: the model's eye
+width at ss, the mismatch bench, the logic's flow, the IBIS-AMI model, the second circuit fault and the layout
+fault, the crossed corners' misses, and the plan budgets that are missed.
 
 ![Eye at the slicer input, tt, lane bench of the first lane](doc/plots/eye_tt.png)
 
@@ -96,4 +99,4 @@ list, `signoff/pending`, which CI prints.
 | `breakoutdq/` | The lane deck, the model's fit from block runs, the model's ctypes wrapper, the zq block's bench, the block benches and the measurements. |
 | `signoff/` | The locked limits, the configuration, and the pending list. |
 | `doc/` | Design notes per block, the design review table, and a note on each design failure. |
-| `tests/` | Unit tests (pytest), the logic's cocotb cases in `tests/rtl/`, the logic fault in `tests/faults/`, test inputs in `tests/cases/`. |
+| `tests/` | Unit tests (pytest), the logic's cocotb cases in `tests/rtl/`, the planted faults in `tests/faults/`, test inputs in `tests/cases/`. |
