@@ -97,6 +97,29 @@ def parent_files(netlist):
             if parent not in found and all(child in found for child in children)]
 
 
+SUBCIRCUIT = re.compile(r"(?ims)^[ \t]*\.subckt[ \t]+(\S+).*?^[ \t]*\.ends\b[^\n]*\n?")
+
+
+def single_definitions(text):
+    """The netlist with each subcircuit defined once.
+
+    A cell netlist that calls another cell carries its own copy of it, so a bench's netlist of several cells can
+    define the slicer twice. ngspice ignores the second copy but mangles the .param lines inside it and then
+    fails, so every later copy is dropped. Two copies that differ are an error, since either may be meant."""
+    first, kept, position = {}, [], 0
+    for match in SUBCIRCUIT.finditer(text):
+        name, body = match[1].lower(), match[0]
+        kept.append(text[position:match.start()])
+        position = match.end()
+        if name not in first:
+            first[name] = body
+            kept.append(body)
+        elif body.strip() != first[name].strip():
+            raise SimulationError(f"the netlist defines subcircuit {name} twice, differently")
+    kept.append(text[position:])
+    return "".join(kept)
+
+
 class Session:
     """Where a bench runs: the header and cell netlist that signoff gives, or our own for a run by hand."""
 
@@ -109,6 +132,11 @@ class Session:
         if self.given:
             self.header_text = Path(given_header).read_text()
             self.netlist = Path(given_netlist)
+            text = self.netlist.read_text(errors="replace")
+            single = single_definitions(text)
+            if single != text:
+                self.netlist = self.folder / "cells.spice"
+                self.netlist.write_text(single)
             self.environment = dict(os.environ)
         else:
             self.header_text = header(self.corner)

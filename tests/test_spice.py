@@ -138,3 +138,18 @@ def test_driver_included_twice_still_runs(tmp_path, by_hand):
     text = session.run("twice", body)
     assert "redefinition" not in text
     assert float(re.search(r"v\(pad\) = (\S+)", text)[1]) == pytest.approx(0.35, abs=0.01)
+
+
+def test_single_definitions_drops_a_repeated_subcircuit():
+    cell = ".subckt slicer in q vdd vss\n.param ajf=1\nM1 q in vss vss nmos\n.ends slicer\n"
+    text = "* zq\n" + cell + ".subckt zq a vdd vss\nx1 a b vdd vss slicer\n.ends zq\n* slicer\n" + cell
+    single = spice.single_definitions(text)
+    assert single.lower().count(".subckt slicer") == 1
+    assert ".subckt zq" in single and "* slicer" in single
+
+
+def test_single_definitions_refuses_two_different_copies():
+    first = ".subckt slicer in q vdd vss\nM1 q in vss vss nmos\n.ends slicer\n"
+    second = ".subckt slicer in q vdd vss\nM1 q in vss vss pmos\n.ends slicer\n"
+    with pytest.raises(spice.SimulationError):
+        spice.single_definitions(first + second)
