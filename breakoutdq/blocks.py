@@ -5,7 +5,7 @@ import dataclasses
 import numpy as np
 
 from . import lane, measure
-from .lane import EDGE, TRANSIENT, UI, Deck, bits, code_line, code_lines, gray, supply, trim_bits, wire
+from .lane import EDGE, TRANSIENT, UI, Deck, bits, code_line, gray, supply, wire
 from .zq import CODE_CELL
 from .spice import CHANNEL, read_wrdata
 
@@ -38,81 +38,10 @@ def ref_table(session):
     return np.array([data[vector][::SUBSTEPS] for vector in vectors])
 
 
-def nearest_code(table, volts):
-    return int(np.argmin(np.abs(table - volts)))
-
-
 def slicer_clock(deck, name, node, period=2 * UI, first=100e-12):
     deck.add(f"vs_{name} s_{name} 0 pulse({{vdd}} 0 {(first - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
              f"{(period / 2 - EDGE) * 1e12:.4f}p {period * 1e12:.4f}p)",
              f"rs_{name} s_{name} i_{name} 50", f"xb_{name} 0 vdd i_{name} {node} INVx4_ASAP7_75t_R", wire(f"i_{name}"), wire(node))
-
-
-def trims(session, refs, cycles=10, skipped=4):
-    """Signed trim of each of the six slicers, with its input tied to its reference (cal = 1) and its clock from
-    the slicer clock buffer: a search for the trim at which the decisions turn to ones, as the offset search of
-    the logic does. Returns the trims by slicer, interleave-major.
-
-    The search starts at 0 and doubles its distance from 0 until the decisions change, then halves the bracket.
-    While the decisions are monotonic in the trim it finds what a binary search over the whole range finds, in
-    at most three runs instead of five or six for trims of -1 to 2, five for -3 to 4, and up to eleven near the
-    ends."""
-    slicers = lane.SLICERS
-    low, high = [-31] * len(slicers), [31] * len(slicers)
-    tested = [(False, False)] * len(slicers)
-    first = 100e-12
-    while any(h - l > 1 for l, h in zip(low, high)):
-        trial = [next_trial(*bounds, *seen) for bounds, seen in zip(zip(low, high), tested)]
-        deck = Deck()
-        deck.add(supply("dd", "vdd"))
-        slicer_clock(deck, "ck", "ck", first=first)
-        deck.add("xbuf ck ck_s ckb_s vdd 0 clk_buf", wire("ck_s"), wire("ckb_s"),
-                 "xdiv0 ckb_s ck3_0 ck1p5_0 vdd 0 clk_div", "xdiv1 ck_s ck3_1 ck1p5_1 vdd 0 clk_div",
-                 *(wire(node) for node in ("ck3_0", "ck1p5_0", "ck3_1", "ck1p5_1")))
-        for threshold in range(3):
-            deck.add(f"vr{threshold} sr{threshold} 0 {refs[threshold]:.6f}", f"rr{threshold} sr{threshold} ref{threshold} 2k",
-                     f"cr{threshold} ref{threshold} 0 {{200f*cscale}}")
-        deck.add("vi si 0 0.15", "ri si in 25", "cin in 0 {200f*cscale}")
-        for index, (interleave, threshold) in enumerate(slicers):
-            clock = "ck_s" if interleave == 0 else "ckb_s"
-            trim = code_lines(deck, f"trim{index}_", trim_bits(trial[index]), "vdd")
-            cal = code_line(deck, f"cal{index}", 1, "vdd")
-            deck.add(f"xsl{index} in ref{threshold} {clock} {cal} {trim} q{index} vdd 0 slicer",
-                     f"cq{index} q{index} 0 1f", wire(f"q{index}"))
-        stop = first + cycles * 2 * UI
-        vectors = ["v(ck_s)", "v(ckb_s)"] + [f"v(q{index})" for index in range(len(slicers))]
-        deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e12:.3f}p uic",
-                 "wrdata trims.txt " + " ".join(vectors), ".endc")
-        session.run("trims", deck.text())
-        data = read_wrdata(session.folder / "trims.txt", vectors)
-        vdd = float(np.max(data["v(ck_s)"]))
-        for index, (interleave, _) in enumerate(slicers):
-            if high[index] - low[index] <= 1:
-                continue
-            clock = data["v(ck_s)"] if interleave == 0 else data["v(ckb_s)"]
-            edges = measure.crossings(data["x"], clock, vdd / 2, "rise")[skipped:]
-            edges = edges[edges + UI < data["x"][-1]]
-            if len(edges) < 3:
-                raise RuntimeError(f"trim search: slicer {index} saw {len(edges)} settled clock edges")
-            ones = sum(np.interp(edge + UI, data["x"], data[f"v(q{index})"]) > vdd / 2 for edge in edges)
-            if 2 * ones > len(edges):
-                high[index] = trial[index]
-                tested[index] = (tested[index][0], True)
-            else:
-                low[index] = trial[index]
-                tested[index] = (True, tested[index][1])
-    return high
-
-
-def next_trial(low, high, low_tested, high_tested):
-    """The next trim to try between a trim that gave zeros (low) and one that gave ones (high)."""
-    if high - low <= 1:
-        return low
-    if low_tested and not high_tested:
-        return min(2 * low if low > 0 else 1, high - 1)
-    if high_tested and not low_tested:
-        return max(2 * high if high < 0 else -1, low + 1)
-    return (low + high) // 2
 
 
 @dataclasses.dataclass
@@ -309,17 +238,3 @@ def tx_prerun(session, codes, timing, words=10, settle=24):
     rx = measure.align(data["x"], data["v(rxpad)"], UI, sent, (shifted.pad(settle) + 10 * UI, shifted.pad(last)),
                        shifted.pad(0) - UI / 2, range(0, 16))
     return Transmitted(tx_delay, rx.origin + UI / 2, list(rx.eye.thresholds), rx.eye)
-
-
-def strobe_code(delays, arrival, centre):
-    """The code whose sampling edges, both interleaves, fall nearest the middle of the eyes."""
-    best, error = 0, None
-    for code, delay in enumerate(delays):
-        shift = delay - delays[0]
-        worst = 0.0
-        for edge in (arrival.rise + shift, arrival.fall + shift):
-            offset = (edge - centre) % UI
-            worst = max(worst, min(offset, UI - offset))
-        if error is None or worst < error:
-            best, error = code, worst
-    return best, error

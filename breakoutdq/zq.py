@@ -83,31 +83,6 @@ def balanced_node(legs, up, down, load=None):
     return float(low + balance[at - 1] / (balance[at - 1] - balance[at]) * (high - low))
 
 
-def leg_currents(session, vdd, step=0.005):
-    """One sweep of the pad voltage on two copies at level 3: all pull-up legs on, then all pull-down legs on."""
-    copies = {"up": ([0, 0, 0, CODES - 1], [0, 0, 0, 0]), "down": ([0, 0, 0, 0], [0, 0, 0, CODES - 1])}
-    lines = ["vdd vdd 0 {vdd}", "vpad pad 0 0"]
-    saves = []
-    for name, (pu, pd) in copies.items():
-        cells, ports = driver_ports(name, pu, pd)
-        lines += cells + held_bit(f"{name}_msb", 1, cell=SELECT_CELL) + held_bit(f"{name}_lsb", 1, cell=SELECT_CELL)
-        lines.append(f"x{name} {name}_msb {name}_lsb {ports} pad vdd 0 tx_driver")
-        for side in ("pu", "pd"):
-            saves += [f"@n.x{name}.x{side}{bit}.nsw[ids]" for bit in range(BITS)]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
-              f"dc vpad 0 {vdd} {step}", "wrdata legs.txt " + " ".join(saves), ".endc"]
-    session.run("legs", "\n".join(lines))
-    data = read_wrdata(session.folder / "legs.txt", saves)
-    if abs(data["x"][-1] - vdd) > step / 2:
-        raise CalibrationError(f"the leg sweep stopped at {data['x'][-1]:.3f} V")
-
-    def table(copy, side, sign):
-        return np.array([sign * data[f"@n.x{copy}.x{side}{bit}.nsw[ids]"] for bit in range(BITS)])
-
-    # The pmos switch's drain current is negative when it sources the pad.
-    return Legs(data["x"], table("up", "pu", -1), table("down", "pu", -1), table("down", "pd", 1), table("up", "pd", 1))
-
-
 def walk(volts, target, start):
     """The calibration loop on a comparator: step up while the node is below the reference, down while above,
     and end on the settled dither. Returns the code of the dither pair whose node is nearer the reference."""

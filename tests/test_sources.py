@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from breakoutdq import blocks, lane
+from breakoutdq import lane
 
 
 def breakpoints(body):
@@ -43,27 +43,3 @@ def test_forwarded_clock_edges():
     for index, rise in enumerate(rises[1:], 1):
         assert rise - rises[0] == pytest.approx(2 * index * lane.UI, abs=2e-15)
     assert any(abs(rise - timing.pad(0)) < 2e-15 or abs(fall - timing.pad(0)) < 2e-15 for rise, fall in zip(rises, falls))
-
-
-def search(boundary, choose):
-    """Trials until the bracket closes, with ones from the boundary up."""
-    low, high, seen, runs = -31, 31, (False, False), 0
-    while high - low > 1:
-        trial = choose(low, high, *seen)
-        runs += 1
-        if trial >= boundary:
-            high, seen = trial, (seen[0], True)
-        else:
-            low, seen = trial, (True, seen[1])
-    return high, runs
-
-
-def test_trim_search_matches_binary_search():
-    def binary(low, high, *_):
-        return (low + high) // 2
-
-    for boundary in range(-31, 33):
-        assert search(boundary, blocks.next_trial)[0] == search(boundary, binary)[0]
-        assert search(boundary, blocks.next_trial)[1] <= 11
-    assert [search(boundary, blocks.next_trial)[1] for boundary in (-1, 0, 1, 2)] == [3, 2, 2, 3]
-    assert all(search(boundary, binary)[1] >= 5 for boundary in (-1, 0, 1, 2))

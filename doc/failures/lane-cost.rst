@@ -77,7 +77,7 @@ energy within 1 %, the same bit errors and bits compared, the same trims, and no
      - tt: step 2.417 and 2.416 ps, range 108.32 and 108.42 ps, slips 0 and 0; ss: step 2.61 and 5.75 ps, and no
        longer monotonic; ff: step 8.27 and 5.03 ps, codes 1 and 2 read late with both
      - not kept
-   * - 3. Trim search outward from 0 (``blocks.next_trial``)
+   * - 3. Trim search outward from 0 (``blocks.next_trial``, since removed with the bench's own trim search)
      - trims 121.2 (6 runs) and 67.4 (3 runs)
      - trims +2 +1 +1 +2 +1 +1 in both
      - kept
