@@ -321,6 +321,9 @@ gate-delay spread is 3.4 ps at tt, 5.5 ps at ss, 3.3 ps at ff and 3.8 ps at tt w
 3 ps, down from 3.6, 6.1, 3.5 and 5.9 ps with the transmission-gate selector (failure note "Switch-gate
 delay spread over its limit").
 
+At ss with doubled wire (one run of ``tx_driver_tran``, schematic, 232 CPU s) the spread is 6.7 ps, the
+msb-to-lsb skew 1.9 ps and the pad edges 12.7 ps rising and 12.9 ps falling.
+
 .. list-table:: tx_driver_dc, schematic (transistor netlist, pre-layout)
    :header-rows: 1
 
