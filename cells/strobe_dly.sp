@@ -3,69 +3,69 @@
 .subckt strobe_dly ck_in c0 c1 c2 c3 c4 c5 ck_out vdd vss
 .param ajf=9.2e-16 pjf=6.8e-8
 
-* tap chain: 16 inverters, each driving the next through 1.27 kOhm
+* tap chain: 16 inverters, each driving the next through 920 Ohm
 * The first pull-down carries the duty trim resistor. It delays every rising edge by the same amount and centres
 * the high time of ck_out on that of ck_in. The half taps (h nodes) carry 0.9 fF to balance the tree load on the taps.
-Nh0n h0pd ck_in vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf} $ 24 fins: tree and wire small beside the stage load
+Nh0n h0pd ck_in vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf} $ 24 fins: the ck_in load clk_rx was sized for
 Nh0p h0 ck_in vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf} $ same as the nmos, stages pair up
-Rtrim h0pd h0 {805*rscale}
+Rtrim h0pd h0 {685*rscale}
 Ch0 h0 vss {0.9f*cscale}
-Rh0 h0 h0r {1270*rscale}
-Ntap0n tap0 h0r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf} $ 24 fins, as every stage
-Ntap0p tap0 h0r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Rtap0 tap0 tap0r {1270*rscale}
-Nh1n h1 tap0r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Nh1p h1 tap0r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
+Rh0 h0 h0r {920*rscale}
+Ntap0n tap0 h0r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf} $ 36 fins: the tree state and the wire move the tap step less
+Ntap0p tap0 h0r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Rtap0 tap0 tap0r {920*rscale}
+Nh1n h1 tap0r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Nh1p h1 tap0r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
 Ch1 h1 vss {0.9f*cscale}
-Rh1 h1 h1r {1270*rscale}
-Ntap1n tap1 h1r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Ntap1p tap1 h1r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Rtap1 tap1 tap1r {1270*rscale}
-Nh2n h2 tap1r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Nh2p h2 tap1r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
+Rh1 h1 h1r {920*rscale}
+Ntap1n tap1 h1r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Ntap1p tap1 h1r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Rtap1 tap1 tap1r {920*rscale}
+Nh2n h2 tap1r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Nh2p h2 tap1r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
 Ch2 h2 vss {0.9f*cscale}
-Rh2 h2 h2r {1270*rscale}
-Ntap2n tap2 h2r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Ntap2p tap2 h2r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Rtap2 tap2 tap2r {1270*rscale}
-Nh3n h3 tap2r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Nh3p h3 tap2r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
+Rh2 h2 h2r {920*rscale}
+Ntap2n tap2 h2r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Ntap2p tap2 h2r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Rtap2 tap2 tap2r {920*rscale}
+Nh3n h3 tap2r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Nh3p h3 tap2r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
 Ch3 h3 vss {0.9f*cscale}
-Rh3 h3 h3r {1270*rscale}
-Ntap3n tap3 h3r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Ntap3p tap3 h3r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Rtap3 tap3 tap3r {1270*rscale}
-Nh4n h4 tap3r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Nh4p h4 tap3r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
+Rh3 h3 h3r {920*rscale}
+Ntap3n tap3 h3r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Ntap3p tap3 h3r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Rtap3 tap3 tap3r {920*rscale}
+Nh4n h4 tap3r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Nh4p h4 tap3r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
 Ch4 h4 vss {0.9f*cscale}
-Rh4 h4 h4r {1270*rscale}
-Ntap4n tap4 h4r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Ntap4p tap4 h4r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Rtap4 tap4 tap4r {1270*rscale}
-Nh5n h5 tap4r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Nh5p h5 tap4r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
+Rh4 h4 h4r {920*rscale}
+Ntap4n tap4 h4r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Ntap4p tap4 h4r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Rtap4 tap4 tap4r {920*rscale}
+Nh5n h5 tap4r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Nh5p h5 tap4r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
 Ch5 h5 vss {0.9f*cscale}
-Rh5 h5 h5r {1270*rscale}
-Ntap5n tap5 h5r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Ntap5p tap5 h5r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Rtap5 tap5 tap5r {1270*rscale}
-Nh6n h6 tap5r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Nh6p h6 tap5r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
+Rh5 h5 h5r {920*rscale}
+Ntap5n tap5 h5r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Ntap5p tap5 h5r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Rtap5 tap5 tap5r {920*rscale}
+Nh6n h6 tap5r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Nh6p h6 tap5r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
 Ch6 h6 vss {0.9f*cscale}
-Rh6 h6 h6r {1270*rscale}
-Ntap6n tap6 h6r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Ntap6p tap6 h6r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Rtap6 tap6 tap6r {1270*rscale}
-Nh7n h7 tap6r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Nh7p h7 tap6r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
+Rh6 h6 h6r {920*rscale}
+Ntap6n tap6 h6r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Ntap6p tap6 h6r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Rtap6 tap6 tap6r {920*rscale}
+Nh7n h7 tap6r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Nh7p h7 tap6r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
 Ch7 h7 vss {0.9f*cscale}
-Rh7 h7 h7r {1270*rscale}
-Ntap7n tap7 h7r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Ntap7p tap7 h7r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Rtap7 tap7 tap7r {1270*rscale}
+Rh7 h7 h7r {920*rscale}
+Ntap7n tap7 h7r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Ntap7p tap7 h7r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Rtap7 tap7 tap7r {920*rscale}
 * tail stage: gives tap7 the same load as the taps before it
-Ntailn tail tap7r vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
-Ntailp tail tap7r vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf}
+Ntailn tail tap7r vss vss nmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
+Ntailp tail tap7r vdd vdd pmos_slvt l=20n nfin=36 adej={36*ajf} asej={36*ajf} pdej={36*pjf} psej={36*pjf}
 
 * tap tree on Gray selects: leaves g0, middle g1, root g2
 * The leaves take the taps in Gray order, so one adjacent step flips exactly one select and that mux swaps two
