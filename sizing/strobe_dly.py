@@ -18,25 +18,32 @@ RSCALE = CSCALE
 
 # targets
 FINE_SS = 2.1  # ps, one code step at ss
-LARGEST_SS = 2.6  # ps, largest step at ss, boundaries included (limit 3)
+LARGEST_SS = 2.5  # ps, largest step at ss with doubled wire, boundaries included (limit 3)
 RANGE_FF = 90.0  # ps, first code to last at ff (limit 84)
 STEPS_PER_TAP = 8
-# A boundary step that flips the middle or root select leaves the old tap partly loaded by the tree, which
-# lengthens that step by about 1 ps over the pair delay less seven fine steps.
-DEEP_BOUNDARY = 1.0
+# The boundary steps spread around the pair delay less seven fine steps. One that flips the middle or root
+# select leaves the old tap partly loaded by the tree and comes out up to DEEP_BOUNDARY longer, and the leaf
+# flips 7 to 8 and 39 to 40 come out up to SHALLOW_BOUNDARY shorter. Both shrink as the chain stage grows,
+# since the stage drives the tree.
+DEEP_BOUNDARY = 0.7
+SHALLOW_BOUNDARY = {"ss": 0.85, "tt": 0.8, "ff": 0.55}
+MONOTONIC_FF = 0.2  # ps, least boundary step at ff
 
 # fixed choices
-CHAIN_FINS = 24  # tree and wire loads small beside the stage's own
+CHAIN_FINS = 36  # tree and wire loads small beside the stage's own
+FIRST_FINS = 24  # first inverter, the ck_in load of clk_rx
 FINE_FINS = 3  # drivers of the two fine nodes
 GATE_FINS_FINE = 3  # next gate on each fine node
 HALF_TAP_CAP = 0.9  # fF on every h node: the load a leaf pass gate puts on a tap
 WIRE = 0.15  # fF a net
 
-# fitted to the codes bench (benches/blocks/strobe_dly_codes.py): the next stage's slow input adds about half again
-# to the fine step at every corner, and the pair delay runs 2.26 times its Elmore estimate at ss and 1.96 times
-# at ff, where the gate charge the estimate assumes is a larger share of the delay
-FINE_FIT = 1.52
-PAIR_FIT = {"ss": 2.26, "tt": 2.10, "ff": 1.96}
+# Fitted to the blocks bench's strobe walk of the cell at wire 1 and 2. The next stage's slow input adds about
+# half again to the fine step. The gates' part of the pair delay runs about twice its Elmore estimate, less at ff,
+# where the gate charge the estimate assumes is a larger share of the delay. The wire's part is linear and takes
+# only a quarter more, which puts the pair within 0.03 ps at wire 2 at all three corners.
+FINE_FIT = {"ss": 1.542, "tt": 1.474, "ff": 1.432}
+PAIR_FIT = {"ss": 2.31, "tt": 2.14, "ff": 1.98}
+WIRE_FIT = 1.25
 
 
 def table(name, corner):
@@ -71,39 +78,45 @@ def gate_pair_per_fin(corner):
 
 def fine_step(corner, unit):
     """Both fine nodes gain one unit of varactor; each node is driven by a FINE_FINS inverter."""
-    return FINE_FIT * 2 * slope(corner) / FINE_FINS * unit * varactor_per_fin(corner)
+    return FINE_FIT[corner] * 2 * slope(corner) / FINE_FINS * unit * varactor_per_fin(corner)
 
 
-def pair_delay(corner, resistor):
+def pair_delay(corner, resistor, wire=1.0):
     """Two chain stages: the inverter charges its own node and, through the resistor, the next gate."""
-    far = CHAIN_FINS * gate_pair_per_fin(corner) + WIRE
-    near = WIRE + HALF_TAP_CAP * CSCALE[corner] / 2 + WIRE / 2
-    stage = slope(corner) / CHAIN_FINS * (near + far) + 0.69 * resistor * RSCALE[corner] * far * 1e-3
-    return PAIR_FIT[corner] * 2 * stage
+    def stage(far, near):
+        return slope(corner) / CHAIN_FINS * (near + far) + 0.69 * resistor * RSCALE[corner] * far * 1e-3
+
+    gates = stage(CHAIN_FINS * gate_pair_per_fin(corner), HALF_TAP_CAP * CSCALE[corner] / 2)
+    wires = stage(WIRE * wire, 1.5 * WIRE * wire)
+    return 2 * (PAIR_FIT[corner] * gates + WIRE_FIT * wires)
 
 
-def solve(corner, wanted):
+def solve(corner, wanted, wire=1.0):
     """Chain resistor that gives a pair delay of wanted ps at a corner."""
     low, high = 100.0, 5000.0
     for _ in range(60):
         middle = (low + high) / 2
-        low, high = (middle, high) if pair_delay(corner, middle) < wanted else (low, middle)
+        low, high = (middle, high) if pair_delay(corner, middle, wire) < wanted else (low, middle)
     return low
 
 
 def size():
     unit = round(FINE_SS / fine_step("ss", 1))
     fine_ss, fine_ff = fine_step("ss", unit), fine_step("ff", unit)
-    # the step limit at ss caps the pair delay, the range at ff sets its floor
-    most = solve("ss", (STEPS_PER_TAP - 1) * fine_ss + LARGEST_SS - DEEP_BOUNDARY)
-    least = solve("ff", (RANGE_FF - (STEPS_PER_TAP - 1) * fine_ff) / (STEPS_PER_TAP - 1))
+    # The step limit at ss with doubled wire caps the pair delay. The range and the shortest boundary step at ff
+    # set its floor.
+    most = solve("ss", (STEPS_PER_TAP - 1) * fine_ss + LARGEST_SS - DEEP_BOUNDARY, wire=2)
+    least = max(solve("ff", (RANGE_FF - (STEPS_PER_TAP - 1) * fine_ff) / (STEPS_PER_TAP - 1)),
+                solve("ff", (STEPS_PER_TAP - 1) * fine_ff + SHALLOW_BOUNDARY["ff"] + MONOTONIC_FF))
     if least > most:
-        raise SystemExit(f"no chain resistor meets both: at least {least:.0f} Ohm for the range, at most {most:.0f} for the step")
+        raise SystemExit(f"no chain resistor meets both: at least {least:.0f} Ohm for the range and monotonic steps at ff, "
+                         f"at most {most:.0f} for the step")
     return {
         "chain_fins": CHAIN_FINS,
+        "first_fins": FIRST_FINS,
         "chain_ohm": int(round(most, -1)),
         "chain_ohm_floor": round(least),
-        "trim_ohm": 805,
+        "trim_ohm": 685,
         "half_tap_ff": HALF_TAP_CAP,
         "tree_nmos_fins": 3,
         "tree_pmos_fins": 6,
@@ -119,14 +132,17 @@ def report(sizes):
     print("strobe_dly sizes")
     for name, value in sizes.items():
         print(f"  {name:20s} {value}")
-    print("\ncorner  fine step  pair delay  largest step  range (model, ps)")
+    print("\ncorner  wire  fine step  pair delay  largest step  least step  range (model, ps)")
     for corner in ("ss", "tt", "ff"):
-        fine = fine_step(corner, sizes["varactor_unit_fins"])
-        pair = pair_delay(corner, sizes["chain_ohm"])
-        largest = max(fine, pair - (STEPS_PER_TAP - 1) * fine + DEEP_BOUNDARY)
-        span = (STEPS_PER_TAP - 1) * pair + (STEPS_PER_TAP - 1) * fine
-        print(f"  {corner}    {fine:6.2f}     {pair:6.2f}      {largest:6.2f}       {span:6.1f}")
-    print(f"\ntargets: fine step {FINE_SS} ps and largest step {LARGEST_SS} ps at ss (limit 3), range {RANGE_FF} ps at ff (limit 84)")
+        for wire in (1, 2):
+            fine = fine_step(corner, sizes["varactor_unit_fins"])
+            pair = pair_delay(corner, sizes["chain_ohm"], wire)
+            largest = max(fine, pair - (STEPS_PER_TAP - 1) * fine + DEEP_BOUNDARY)
+            least = min(fine, pair - (STEPS_PER_TAP - 1) * fine - SHALLOW_BOUNDARY[corner])
+            span = (STEPS_PER_TAP - 1) * pair + (STEPS_PER_TAP - 1) * fine
+            print(f"  {corner}    {wire}     {fine:6.2f}     {pair:6.2f}      {largest:6.2f}      {least:6.2f}      {span:6.1f}")
+    print(f"\ntargets: fine step {FINE_SS} ps and largest step {LARGEST_SS} ps at ss with doubled wire (limit 3), "
+          f"range {RANGE_FF} ps at ff (limit 84), least step {MONOTONIC_FF} ps at ff")
 
 
 def parse(path):
@@ -155,6 +171,7 @@ def check(sizes):
             wanted[f"N{node}n"] = wanted[f"N{node}p"] = sizes["chain_fins"]
             wanted[f"R{node}"] = sizes["chain_ohm"]
         wanted[f"Ch{k}"] = sizes["half_tap_ff"]
+    wanted["Nh0n"] = wanted["Nh0p"] = sizes["first_fins"]
     wanted["Ntailn"] = wanted["Ntailp"] = sizes["chain_fins"]
     wanted["Rtrim"] = sizes["trim_ohm"]
     for mux in ("leaf0", "leaf1", "leaf2", "leaf3", "mid0", "mid1", "root"):
