@@ -4,10 +4,12 @@
 .param ajf=9.2e-16 pjf=6.8e-8
 
 * tap chain: 16 inverters, each driving the next through 920 Ohm
+* 920 Ohm keeps the largest step at ss with doubled wire near 2.5 ps and the shortest boundary step at ff above 0.2 ps.
 * The first pull-down carries the duty trim resistor. It delays every rising edge by the same amount and centres
-* the high time of ck_out on that of ck_in. The half taps (h nodes) carry 0.9 fF to balance the tree load on the taps.
+* the high time of ck_out on that of ck_in, which also takes up the offset of the first pair (24 into 36 fins).
+* The half taps (h nodes) carry 0.9 fF to balance the tree load on the taps.
 Nh0n h0pd ck_in vss vss nmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf} $ 24 fins: the ck_in load clk_rx was sized for
-Nh0p h0 ck_in vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf} $ same as the nmos, stages pair up
+Nh0p h0 ck_in vdd vdd pmos_slvt l=20n nfin=24 adej={24*ajf} asej={24*ajf} pdej={24*pjf} psej={24*pjf} $ same as the nmos
 Rtrim h0pd h0 {685*rscale}
 Ch0 h0 vss {0.9f*cscale}
 Rh0 h0 h0r {920*rscale}
