@@ -6,4 +6,5 @@ at ff, because the pmos of each gate is the weaker device at ss and the nmos los
 edge was also slow enough that the inverter behind it turned the difference into more duty error.
 
 The pass gates are now 3 n / 6 p, which evens the two edges out at ss and leaves a residue that changes sign from
-ss to ff, and an 805 Ohm resistor in the first chain pull-down takes out the remaining offset at every corner.
+ss to ff, and a resistor in the first chain pull-down (805 Ohm, 685 Ohm since the chain went to 36 fins) takes
+out the remaining offset at every corner.
