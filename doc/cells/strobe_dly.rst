@@ -40,23 +40,32 @@ and a tap step of about 16 ps at ss still leaves a window in every half period w
 Tap chain
 ---------
 
-The chain is sixteen 24/24 slvt inverters. Each one drives the next through a 1.27 kOhm resistor, and a tap is
-taken after every second inverter, at the inverter output (``tap0`` .. ``tap7``). A pair of equal stages delays a
-rising and a falling edge by the same amount, so the taps keep the duty cycle of ck_in. The resistor sets most
-of the tap step with the gate capacitance of the next stage. That product changes little from ss to ff,
-because the gates are larger at ff while the resistors are smaller, so the tap step is 16.3 ps at ss and 12.3 ps
-at ff. A chain of plain inverters would differ by a factor of 1.7 and lose the range at ff.
+The chain is sixteen slvt inverters, 36/36 except the first, which is 24/24. Each one drives the next through a
+920 Ohm resistor, and a tap is taken after every second inverter, at the inverter output (``tap0`` .. ``tap7``).
+A pair of equal stages delays a rising and a falling edge by the same amount, so the taps keep the duty cycle of
+ck_in. The resistor sets most of the tap step with the gate capacitance of the next stage. That product changes
+little from ss to ff, because the gates are larger at ff while the resistors are smaller, so the tap step is
+16.3 ps at ss and 12.6 ps at ff. A chain of plain inverters would differ by a factor of 1.7 and lose the range
+at ff.
 
-The stages are large (24 fins) because every tap carries part of the tree, and how much depends on the Gray
+The stages are large (36 fins) because every tap carries part of the tree, and how much depends on the Gray
 state of the selects. With 6-fin stages that load moved the taps ahead of the selected one by up to 1.5 ps and
-the duty cycle with them. At 24 fins what remains shows up at the tap boundaries: where the middle or root select
-flips, the old tap keeps part of the tree on it, and that step is 1.0 to 1.5 ps longer than one where only the
-leaves switch. The 24 fins also keep the 0.15 fF of wire on each node small beside the gate load. The odd nodes (``h0`` .. ``h7``) each carry 0.9 fF to stand in for
-the leaf pass gate on the even nodes, so the two stages of a pair stay matched and the duty cycle does not drift
-along the chain. A tail inverter after ``tap7`` gives the last tap the same load as the others.
+the duty cycle with them. What remains shows up at the tap boundaries. Where the middle or root select flips,
+the old tap keeps the leaf node (and the middle node) on it, so that step comes out longer than one where only
+the leaves switch. At ss the seven boundary steps run from 0.5 ps (7 to 8 and 39 to 40) to 1.9 ps (47 to 48).
+With 24-fin stages they ran from 0.5 to 2.4 ps. The stage size also keeps the 0.15 fF of wire on each node
+small beside the gate load. Doubled wire adds 0.57 ps to the tap step at ss, and so to every boundary step,
+where the 24-fin chain gained 0.85 ps and reached 3.2 ps (failure note "Strobe step over 3 ps with doubled
+wire").
 
-The first inverter has an 805 Ohm resistor in its pull-down. It delays every falling edge at ``h0``, and so every
-rising edge at ck_out, by about 3.5 ps at every corner, and centres the high time of ck_out on that of ck_in (see Duty cycle).
+The odd nodes (``h0`` .. ``h7``) each carry 0.9 fF to stand in for the leaf pass gate on the even nodes, so the
+two stages of a pair stay matched and the duty cycle does not drift along the chain. A tail inverter after
+``tap7`` gives the last tap the same load as the others. The first inverter stays at 24 fins, so ck_in keeps
+the load that clk_rx was sized for.
+
+The first inverter has a 685 Ohm resistor in its pull-down. It delays every falling edge at ``h0``, and so every
+rising edge at ck_out, by the same amount at every corner, and centres the high time of ck_out on that of ck_in
+(see Code sweep). It also takes up the offset of the first pair, whose stages differ in size.
 
 Tap tree
 --------
@@ -106,7 +115,7 @@ varactors' dependence on voltage cancels between them. ``fb`` drives the 6/6 out
 window's gate (2/4 fins, see Switching). ``fa`` carries a copy of that gate, whose output ``fd`` drives nothing,
 so the extra load on ``fb`` has its twin on ``fa`` at every corner and voltage.
 
-The fine step and the tap step track well between corners (2.1 and 16.3 ps at ss, 1.76 and 12.3 ps at ff), so
+The fine step and the tap step track well between corners (2.14 and 16.3 ps at ss, 1.66 and 12.6 ps at ff), so
 the steps at the tap boundaries stay positive at ff, where only monotonicity is asked for.
 
 Switching
@@ -150,7 +159,10 @@ Sizes
 -----
 
 ``python3 sizing/strobe_dly.py`` derives the varactor unit and the chain resistor from the delay and
-gm/ID tables, with two fitted factors from the ss codes run, and ``--check`` compares the cell with it.
+gm/ID tables, with factors fitted to the blocks bench's walk at wire 1 and 2, and ``--check`` compares the cell
+with it. The resistor is the largest whose pair delay, less seven fine steps and plus 0.7 ps for a middle or
+root boundary, keeps the step at ss with doubled wire at 2.5 ps. Its floor is the least that keeps the shortest
+boundary step at ff above 0.2 ps (899 Ohm).
 
 .. list-table:: Sizes (fins are nmos/pmos)
    :header-rows: 1
@@ -158,18 +170,21 @@ gm/ID tables, with two fitted factors from the ss codes run, and ``--check`` com
    * - element
      - size
      - reason
-   * - chain inverters (17)
+   * - first chain inverter
      - 24/24 slvt
-     - tree and wire small beside the stage load
+     - the ck_in load that clk_rx was sized for
+   * - other chain inverters and tail (16)
+     - 36/36 slvt
+     - tree state and wire small beside the stage load
    * - chain resistors (16)
-     - 1.27 kOhm
-     - predicted largest step 2.6 ps at ss, at least 1.09 kOhm for 90 ps at ff
+     - 920 Ohm
+     - predicted largest step 2.5 ps at ss with doubled wire, at least 899 Ohm for a shortest step of 0.2 ps at ff
    * - odd-node caps (8)
      - 0.9 fF
      - match the leaf pass gate on the even node
    * - duty trim
-     - 805 Ohm in the first pull-down
-     - centres the duty error over the three corners
+     - 685 Ohm in the first pull-down
+     - centres the duty error between tt and ff
    * - tree pass gates (14)
      - 3 n, 6 p slvt
      - tree in about 15 ps at ss, rise and fall matched
@@ -241,7 +256,97 @@ with the run folder ``build/strobe_dly/codes_CORNER[_wire2]`` and a per-code tab
 Delays are ck_in to ck_out at vdd/2, rising to rising. The duty error is the fall delay minus the rise delay,
 which is the high time of ck_out minus that of ck_in.
 
-With the Gray port and its decoder the sweep was run at tt (``build/strobe_dly/codes_tt``, 134 CPU seconds on a
+The table below is the present cell (36-fin chain at 920 Ohm, trim 685 Ohm, commit 09c07b4), each figure with
+the 24-fin chain at 1.27 kOhm and 805 Ohm (cells of c69f745) after it. Both columns were run in the same
+worktree on a machine with other simulations, from the schematic, by ``strobe_dly_codes.py --corner CORNER
+[--wire 2]``. The 24-fin figures at tt with wire 1 are the earlier run described after the table, and the
+24-fin figures at ff with wire 2 come from the same deck with the old cell included instead.
+
+.. list-table:: Code sweep, schematic, 36-fin chain (24-fin chain)
+   :header-rows: 1
+
+   * - figure
+     - ss, wire 1
+     - tt, wire 1
+     - ff, wire 1
+     - ss, wire 2
+     - tt, wire 2
+     - ff, wire 2
+   * - largest step (ps)
+     - 2.47 (2.58)
+     - 2.30 (2.55)
+     - 2.31 (2.29)
+     - 2.47 (3.25)
+     - 2.40 (2.92)
+     - 2.00 (2.05)
+   * - smallest step (ps)
+     - 0.82 (0.83)
+     - 1.09 (0.84)
+     - 0.36 (0.11)
+     - 1.34 (1.58)
+     - 1.43 (1.47)
+     - 0.93 (0.86)
+   * - range (ps)
+     - 128.0 (129.7)
+     - 109.1 (109.3)
+     - 98.4 (98.5)
+     - 132.1 (135.6)
+     - 112.0 (113.7)
+     - 101.4 (101.9)
+   * - delay at code 0 (ps)
+     - 88.5 (88.6)
+     - 68.8 (68.7)
+     - 57.4 (57.0)
+     - 95.7 (96.1)
+     - 74.3 (74.4)
+     - 61.2 (61.0)
+   * - worst duty error (ps)
+     - 1.09 (1.07)
+     - 1.11 (1.08)
+     - 1.08 (1.01)
+     - 1.38 (1.02)
+     - 1.23 (1.08)
+     - 1.03 (0.91)
+   * - first-period error on the way down (ps)
+     - 2.36 (2.36)
+     - 0.49 (0.45)
+     - 0.43 (0.57)
+     - 16.9 (17.1)
+     - 11.9 (9.4)
+     - 4.95 (4.94)
+   * - runts and missing edges
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 2 (2)
+     - 0 (0)
+     - 0 (0)
+   * - power at code 63 (uW)
+     - 529 (391)
+     - 611 (449)
+     - 785 (573)
+     - 551 (414)
+     - 634 (473)
+     - 812 (597)
+   * - bench CPU (s)
+     - 123 (103)
+     - 106 (134)
+     - 103 (107)
+     - 119 (103)
+     - 125 (112)
+     - 131 (111)
+
+The wider chain brings the largest step with doubled wire under 3 ps at ss and tt and lifts the smallest step
+at ff from 0.11 to 0.36 ps. It costs about 36 % more power in the block (0.16 mW at tt). The worst duty error
+grew by 0.02 to 0.07 ps with wire 1 and by 0.12 to 0.36 ps with doubled wire, because the first pair (24 into
+36 fins) moves ss and tt about 0.3 ps against ff, and one trim resistor can only centre them together.
+With wire 1 the first-period error is 0.04 ps worse at tt, the same at ss and better at ff. With doubled wire it
+is still set by the short pulse after a step down across a tap boundary (failure note "Strobe short pulse on a
+step down with doubled wire"). The wider chain leaves it as it was at ss and ff and grows it from 9.4 to
+11.9 ps at tt.
+
+
+With the 24-fin chain, the Gray port and its decoder the sweep was run at tt (``build/strobe_dly/codes_tt``, 134 CPU seconds on a
 loaded machine): largest step 2.55 ps, range 109.3 ps, delay at code 0 68.7 ps, worst duty error 1.08 ps,
 monotonic, no runts, first-period error 0.45 ps, smallest step 0.84 ps, capture margin 64.0 ps, 449 uW at
 code 63. The binary-port cell gave 2.57 ps, 109.2 ps, 67.9 ps, 1.24 ps and 447 uW in the table below, with
@@ -249,7 +354,7 @@ code 63. The binary-port cell gave 2.57 ps, 109.2 ps, 67.9 ps, 1.24 ps and 447 u
 1.07 ps, monotonic, no runts and 391 uW, against 2.59 ps, 129.6 ps, 88.0 ps, 0.94 ps and 392 uW for the
 binary port after the fine window copy. At ff (122 CPU s) it gave 2.29 ps, 98.5 ps, 57.0 ps, 1.01 ps,
 monotonic, no runts and 573 uW. The worst duty error is now a little over 1 ps at all three corners, and
-the decoder was not traced as its cause. The sweep was not run with doubled wire on the Gray port.
+the decoder was not traced as its cause.
 
 The two tables below come from the binary-port cell as it was before the fine window copy replaced a 0.3 fF capacitor on
 ``fa``, with 0.3 fF of trim in clk_buf. After both changes the sweep was rerun at ss only (97 CPU seconds):
@@ -416,6 +521,60 @@ way down it holds each code two periods, the least the cell allows. Over the who
 and the last input edge, where the code is 0, and checks every gap between them. A gap of two periods is a
 lost edge and a gap under half a period an extra one. Either fails the bench, and the walk's note line gives
 the count, for example ``640 slicer-clock edges, 0 lost, 0 extra``.
+
+The table below is the present cell (commit 09c07b4), with the figures of the last clean CI run on the cells of
+c69f745 (24-fin chain) after each. The walk was run alone, through the same ``blocks.strobe_sweep`` that
+``benches/pin.py blocks`` calls, by a short driver outside the project (run folders ``build/walk/a2_CORNER_wWIRE``),
+one ngspice thread a run and two runs at a time on a machine with other simulations. Every run counted 768
+slicer-clock edges with none lost or extra, and the dividers did not slip.
+
+.. list-table:: Gray walk, schematic, 36-fin chain (24-fin chain, CI)
+   :header-rows: 1
+
+   * - figure
+     - ss, wire 1
+     - tt, wire 1
+     - ff, wire 1
+     - ss, wire 2
+     - tt, wire 2
+     - ff, wire 2
+     - limit
+   * - largest step (ps)
+     - 2.24 (2.37)
+     - 2.15 (2.39)
+     - 1.79 (1.77)
+     - 2.46 (3.21)
+     - 2.58 (3.07)
+     - 1.81 (1.91)
+     - 3 at ss
+   * - smallest step (ps)
+     - 0.51 (0.52)
+     - 0.88 (0.79)
+     - 0.43 (0.09)
+     - 0.94 (1.16)
+     - 1.22 (1.36)
+     - 0.68 (0.65)
+     - above 0
+   * - range (ps)
+     - 128.8 (130.5)
+     - 109.8 (110.1)
+     - 99.6 (98.7)
+     - 132.8 (136.5)
+     - 113.0 (114.8)
+     - 102.4 (102.9)
+     - 84 at ff
+   * - walk CPU (s)
+     - 435
+     - 438
+     - 391
+     - 362
+     - 449
+     - 441
+     -
+
+At ss with doubled wire the largest step is now the boundary 47 to 48 (2.46 ps), and at tt the boundary 31
+to 32 (2.58 ps). With wire 1 the largest steps at ss and ff lie inside a tap. The walk takes 360 to 450 CPU s
+against 340 before, partly from the load on the machine.
 
 .. list-table:: Gray walk in the blocks bench, schematic, wire = 1
    :header-rows: 1

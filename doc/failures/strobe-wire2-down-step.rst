@@ -10,7 +10,7 @@ doubled wire the fine cell settles later, the varactors miss, and the sweep sees
 Not fixed. Faster window gates loaded the fine node and moved the duty error instead. A fix needs the fine window
 to open earlier without loading fb, or the tap change delayed on a step down.
 
-With the 36-fin chain (commit 09c07b4) the codes bench with doubled wire still counts two short pulses at ss
-and none at tt and ff. The first period after a step down is off by up to 16.9 ps at ss (17.1 ps before),
-11.9 ps at tt (9.4 ps) and 4.95 ps at ff. The blocks bench's walk holds each code two periods on the way down
-and lost or added no slicer-clock edge at any corner with either wire.
+With the 36-fin chain (commit 09c07b4) the codes bench with doubled wire still counts two short pulses at ss and
+none at tt and ff. The first period after a step down is off by up to 16.9 ps at ss (17.1 ps before), 11.9 ps at
+tt (9.4 ps) and 4.95 ps at ff (4.94 ps). The blocks bench's walk holds each code two periods on the way down and
+lost or added no slicer-clock edge at any corner with either wire.

@@ -53,14 +53,14 @@ by 1.1 ps, so the resistor went up to 920 Ohm to put the boundaries back between
 monotonic floor. The wire's share of the tap step also fell, from 0.85 to 0.57 ps at ss.
 
 The first inverter stays at 24 fins, so ck_in keeps the load clk_rx was sized for. The first pair is then no
-longer two equal stages, and the duty error moved by -0.5 to -0.6 ps. The trim resistor went from 805 to
-685 Ohm, which centres it between tt and ff. The pair also moves ss and tt about 0.3 ps against ff, which one
-resistor cannot take out, so the codes bench's worst duty error grew from 1.08, 1.07 and 1.01 ps to 1.11, 1.09
-and 1.08 ps at tt, ss and ff, and from 1.02 to 1.38 ps at ss with doubled wire (``strobe-duty``). In static
-runs a 20-fin nmos in the first inverter moved the duty error by -0.90 ps at ss and -0.50 ps at ff, against
--0.81 and -0.70 ps for 120 Ohm more trim. Scaling those shifts onto the codes bench's figures, both knobs
-together would bring the wire-1 figures to about 1.07 ps but take tt with doubled wire to about 1.2 ps. This
-was not run, and the cell keeps the resistor alone.
+longer two equal stages, and the duty error moved by -0.5 to -0.6 ps. The trim resistor went from 805 to 685 Ohm,
+which centres it between tt and ff. The pair also moves ss and tt about 0.3 ps against ff, which one resistor
+cannot take out, so the codes bench's worst duty error grew from 1.08, 1.07 and 1.01 ps to 1.11, 1.09 and 1.08 ps
+at tt, ss and ff, and by 0.12 to 0.36 ps with doubled wire (1.38 against 1.02 ps at ss, ``strobe-duty``). In
+static runs a 20-fin nmos in the first inverter moved the duty error by -0.90 ps at ss and -0.50 ps at ff, against
+-0.81 and -0.70 ps for 120 Ohm more trim. Scaling those shifts onto the codes bench's figures, both knobs together
+would bring the wire-1 figures to about 1.07 ps but take tt with doubled wire to about 1.2 ps. This was not run,
+and the cell keeps the resistor alone.
 
 The cell now has 36-fin chain stages at 920 Ohm. The blocks bench's walk gives 2.46 ps at ss and 2.58 ps at tt
 with wire = 2, 2.24 ps at ss with wire = 1, and at ff a range of 99.6 ps with its shortest step 0.43 ps
