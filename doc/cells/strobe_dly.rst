@@ -572,11 +572,11 @@ slicer-clock edges with none lost or extra, and the dividers did not slip.
      - 441
      -
 
-The whole blocks bench, ``benches/pin.py blocks --corner ss --wire 2`` and ``--corner ff`` on the cells of
-09c07b4 (later commits change only comments in the cell), gave the same walk figures: 2.46 ps, 132.8 ps and monotonic at ss with doubled
-wire, 1.79 ps, 99.6 ps and monotonic at ff, 768 edges with none lost or extra and no divider slip. In both runs
-the logic's training on the model completed (strobe codes 16 and 18), and the runs took 1189 and 1191 CPU s,
-the walk 422 and 427 of them.
+The whole blocks bench, ``benches/pin.py blocks --corner ss --wire 2`` and ``--corner ff`` on the cells of 09c07b4
+(later commits change only comments in the cell), gave the same walk figures: 2.46 ps, 132.8 ps and monotonic at
+ss with doubled wire, 1.79 ps, 99.6 ps and monotonic at ff, 768 edges with none lost or extra and no divider slip.
+In both runs the logic's training on the model completed (strobe codes 16 and 18), and the runs took 1189 and 1191
+CPU s, the walk 422 and 427 of them.
 
 At ss with doubled wire the largest step is now the boundary 47 to 48 (2.46 ps), and at tt the boundary 31
 to 32 (2.58 ps). With wire 1 the largest steps at ss and ff lie inside a tap. The walk takes 360 to 450 CPU s
