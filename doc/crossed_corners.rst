@@ -353,18 +353,18 @@ The duty error stays within 0.17 ps over the nine amplitude and common-mode case
 Strobe delay line
 -----------------
 
-This block fails. The figures below are from the cell that takes the logic's Gray code, run with
-``benches/blocks/strobe_dly_codes.py --crossing xa`` (and xb, xc, xd) and ``--corner tt`` (and ss, ff) on the
-same cell (schematic, 95 to 166 CPU s a run on a loaded machine). At xa the largest step is 4.00 ps against
-3 ps, and at xd 3.87 ps. At xb and xc the steps across the tap boundaries turn negative (-0.95 and -1.25 ps),
-so the line is not monotonic. The tap step is set by the chain's resistors and the fine step by varactors and
-transistors, and only the locked corners move the two together (failure note "Strobe steps at the tap
-boundaries on crossed corners"). The worst duty error is 1.89 ps at xa, 2.12 ps at xc and 2.81 ps at xd
-against the 1 ps target, and it is 1.01 to 1.08 ps at the locked corners. The range holds everywhere,
-107 ps at worst (xb). An earlier run on the cell with the binary port gave the same picture (4.01 ps at xa,
-not monotonic at xb and xc).
+This block fails. The figures below are from the cell with the 36-fin chain at 920 Ohm (merge 4a870fe), run
+with ``benches/blocks/strobe_dly_codes.py --crossing xa`` (and xb, xc, xd) on the schematic, 102 to 125 CPU s a
+run on a loaded machine. The tt, ss and ff columns are the same bench on the same cell, from the cell's own
+note. At xa the largest step is 3.42 ps against 3 ps, and at xd 3.86 ps. At xb and xc the steps across the tap
+boundaries turn negative (-0.87 and -1.29 ps), so the line is not monotonic. The tap step is set by the chain's
+resistors and the fine step by varactors and transistors, and only the locked corners move the two together
+(failure note "Strobe steps at the tap boundaries on crossed corners"). The worst duty error is 2.07 ps at xa,
+2.47 ps at xc and 2.92 ps at xd against the 1 ps target, and it is 1.08 to 1.11 ps at the locked corners. The
+range holds everywhere, 107 ps at worst (xb). The 24-fin chain before it gave the same picture (4.00 ps at xa
+and 3.87 ps at xd, not monotonic at xb and xc at -0.95 and -1.25 ps).
 
-.. list-table:: strobe_dly, ``strobe_dly_codes``, schematic, Gray-code port
+.. list-table:: strobe_dly, ``strobe_dly_codes``, schematic, 36-fin chain
    :header-rows: 1
 
    * - figure
@@ -378,49 +378,49 @@ not monotonic at xb and xc).
      - ff
    * - largest step (ps)
      - 3 at ss
-     - 4.00
-     - 2.22
-     - 2.43
-     - 3.87
-     - 2.55
-     - 2.58
+     - 3.42
      - 2.29
+     - 2.45
+     - 3.86
+     - 2.30
+     - 2.47
+     - 2.31
    * - range, code 0 to 63 (ps)
      - 84 at ff
-     - 120.8
-     - 107.2
-     - 115.6
-     - 114.2
-     - 109.3
-     - 129.7
-     - 98.5
+     - 119.3
+     - 107.3
+     - 113.7
+     - 115.5
+     - 109.1
+     - 128.0
+     - 98.4
    * - delay at code 0 (ps)
      - 
-     - 81.4
-     - 66.2
-     - 86.2
-     - 60.0
-     - 68.7
-     - 88.6
-     - 57.0
+     - 81.3
+     - 66.5
+     - 86.1
+     - 60.5
+     - 68.8
+     - 88.5
+     - 57.4
    * - smallest step (ps)
      - above 0
-     - 1.42
-     - -0.95
-     - -1.25
-     - 1.29
-     - 0.84
-     - 0.83
-     - 0.11
+     - 1.44
+     - -0.87
+     - -1.29
+     - 1.40
+     - 1.09
+     - 0.82
+     - 0.36
    * - worst duty error (ps)
      - 1
-     - 1.89
-     - 0.71
-     - 2.12
-     - 2.81
+     - 2.07
+     - 0.70
+     - 2.47
+     - 2.92
+     - 1.11
+     - 1.09
      - 1.08
-     - 1.07
-     - 1.01
    * - monotonic
      - yes
      - yes
@@ -430,15 +430,6 @@ not monotonic at xb and xc).
      - yes
      - yes
      - yes
-   * - CPU s
-     - 
-     - 119
-     - 123
-     - 95
-     - 100
-     - 157
-     - 161
-     - 166
    * - runts and missing edges
      - 0
      - 0
@@ -450,31 +441,31 @@ not monotonic at xb and xc).
      - 0
    * - first period after a step down, worst (ps)
      - 
-     - 6.39
-     - 0.31
-     - 2.27
-     - 0.25
-     - 0.35
-     - 
-     - 0.54
+     - 0.62
+     - 0.38
+     - 2.35
+     - 0.29
+     - 0.49
+     - 2.36
+     - 0.43
    * - power at code 63 (uW)
      - 1800 at tt
-     - 353
-     - 485
-     - 376
-     - 603
-     - 449
-     - 392
-     - 573
+     - 470
+     - 668
+     - 504
+     - 842
+     - 611
+     - 529
+     - 785
    * - CPU (s)
      - 
-     - 92
+     - 125
+     - 122
+     - 102
+     - 114
+     - 106
+     - 123
      - 103
-     - 101
-     - 90
-     - 76
-     - 
-     - 76
 
 Slicer clock buffer
 -------------------
@@ -986,7 +977,8 @@ Four blocks miss a limit or a run at a crossed corner, and each stands on the pe
 bench's operating point at xa), ref_ladder (largest step at xc and xd) and zq (the open pad decay run at
 xd). The strobe steps, the driver's leg rules and the ladder steps each come from an ideal resistor that
 scales with rscale while the transistors beside it do not, which the locked corners hide because they move
-both the same way. The other two are numerical failures of a bench. No cell was changed. Not run
+both the same way. The other two are numerical failures of a bench. No cell was changed for the crossed corners. strobe_dly
+changed later for doubled wire, and its crossings were run again on the new cell (above). Not run
 at the crossed corners: the lane and blocks benches (so RLM, output resistance and the eye), the slicer's
 timing and offset benches, the driver's transient bench, doubled wire loads and device mismatch.
 
