@@ -2,7 +2,7 @@
 * q = 1 when in > ref plus offset and trim. Trim t5 is the sign, t4..t0 the magnitude (t0 the LSB).
 * A positive trim (t5 = 0) lowers the threshold, so q = 1 for a lower in. cal = 1 ties the in-side gate to ref.
 
-.subckt slicer in ref clk cal t0 t1 t2 t3 t4 t5 q vdd vss
+.subckt slicer in ref clk cal t0 t1 t2 t3 t4 t5 q vdd vss vth_shift_p=0 vth_shift_n=0
 .param ajf=9.2e-16 pjf=6.8e-8
 
 * clock inverter, reset while clk is low
@@ -14,8 +14,9 @@ Nclk_p clk_b clk vdd vdd pmos_slvt l=20n nfin=4 adej={4*ajf} asej={4*ajf} pdej={
 * 32 fins: 55 mV across the tail at ss, so the pair keeps its headroom at the top reference
 Ntail tail clk_b vdd vdd pmos_slvt l=20n nfin=32 adej={32*ajf} asej={32*ajf} pdej={32*pjf} psej={32*pjf}
 * 14 fins: largest even pair inside the 1.5 fF pin budget at ff, after the switch channel
-Nin_p int_p gate_p tail vdd pmos_slvt l=20n nfin=14 adej={14*ajf} asej={14*ajf} pdej={14*pjf} psej={14*pjf}
-Nin_n int_n gate_n tail vdd pmos_slvt l=20n nfin=14 adej={14*ajf} asej={14*ajf} pdej={14*pjf} psej={14*pjf}
+* vth_shift_p and vth_shift_n are the mismatch bench's threshold draws, 0 everywhere else
+Nin_p int_p gate_p tail vdd pmos_slvt l=20n nfin=14 adej={14*ajf} asej={14*ajf} pdej={14*pjf} psej={14*pjf} delvtrand={vth_shift_p}
+Nin_n int_n gate_n tail vdd pmos_slvt l=20n nfin=14 adej={14*ajf} asej={14*ajf} pdej={14*pjf} psej={14*pjf} delvtrand={vth_shift_n}
 
 * cross-coupled pair
 * 8 fins: one side's current with 0.1 V across at ss

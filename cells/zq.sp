@@ -51,7 +51,7 @@ xdown7 d7 node vdd vss zq_leg_down fins=288 ohms=45.3125 first=3 predrive=20
 
 .subckt zq pu_a0 pu_a1 pu_a2 pu_a3 pu_a4 pu_a5 pu_a6 pu_a7 pd_a0 pd_a1 pd_a2 pd_a3 pd_a4 pd_a5 pd_a6 pd_a7
 + pu_b0 pu_b1 pu_b2 pu_b3 pu_b4 pu_b5 pu_b6 pu_b7 pd_b0 pd_b1 pd_b2 pd_b3 pd_b4 pd_b5 pd_b6 pd_b7
-+ in_sel ref_sel0 ref_sel1 clk cal t0 t1 t2 t3 t4 t5 cmp zq vdd vss
++ in_sel ref_sel0 ref_sel1 clk cal t0 t1 t2 t3 t4 t5 cmp zq vdd vss cmp_vth_shift_p=0 cmp_vth_shift_n=0
 .param ajf=9.2e-16 pjf=6.8e-8
 
 * replicas
@@ -95,7 +95,7 @@ Nref_low low ref_sel1_b reference vss nmos_slvt l=20n nfin=8 adej={8*ajf} asej={
 Nref3 tap3 ref_sel1 reference vss nmos_slvt l=20n nfin=8 adej={8*ajf} asej={8*ajf} pdej={8*pjf} psej={8*pjf}
 
 * comparator, the project's slicer as it is
-xcmp input reference clk cal t0 t1 t2 t3 t4 t5 cmp vdd vss slicer
+xcmp input reference clk cal t0 t1 t2 t3 t4 t5 cmp vdd vss slicer vth_shift_p={cmp_vth_shift_p} vth_shift_n={cmp_vth_shift_n}
 
 * wire load
 Cw_node_b node_b vss {0.15f*wire}

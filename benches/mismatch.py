@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Mismatch bench: offsets of the six slicers and the ZQ comparator before and after the logic's trims."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from breakoutdq import mismatch, spice  # noqa: E402
+from breakoutdq.fit import Costs, children_cpu  # noqa: E402
+from breakoutdq.spice import SimulationError  # noqa: E402
+
+NAMES = ["slicer 0 (vdd/12, CK)", "slicer 1 (vdd/4, CK)", "slicer 2 (5vdd/12, CK)", "slicer 3 (vdd/12, CKB)",
+         "slicer 4 (vdd/4, CKB)", "slicer 5 (5vdd/12, CKB)", "ZQ comparator at vdd/6", "ZQ comparator at vdd/3",
+         "ZQ comparator at vdd/2"]
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+def session_for(corner):
+    given = os.environ.get("SIGNOFF_DIR")
+    if given:
+        return spice.Session(Path(given) / "mismatch", corner)
+    corner = corner or spice.corner_from_environment()
+    label = corner.name + (f"_wire{corner.wire:g}" if corner.wire != 1 else "")
+    return spice.Session(spice.ROOT / "build" / "mismatch" / label, corner)
+
+
+def run(session, seeds):
+    costs = Costs()
+    vdd = session.corner.vdd
+    shift_table = np.array([mismatch.position_shifts(mismatch.draws(seed)) for seed in seeds])
+    note(f"seeds {seeds[0]} to {seeds[-1]}, one threshold shift a device from numpy's default_rng(seed), sigma "
+         f"{mismatch.SIGMA * 1e3:g} mV, on Nin_p and Nin_n of each slicer and of the comparator (the same draw at "
+         "its three taps)")
+    note("ZQ comparator: the slicer cell behind the zq cell's sources (pad through R_ZQ and its select gate, "
+         "taps of the string behind their select transistors)")
+
+    # Before trim, with a seed-free group first
+    free = mismatch.Group("free", np.zeros((mismatch.POSITIONS, 2)), [0] * mismatch.POSITIONS)
+    groups = [free] + [mismatch.Group(f"s{seed}", shifts, [0] * mismatch.POSITIONS) for seed, shifts in zip(seeds, shift_table)]
+    found = mismatch.run_deck(session, costs, "pretrim", groups, mismatch.PRETRIM)
+    seed_free, pretrim = found[0], found[1:]
+    note("seed-free offsets: " + ", ".join(f"{value * 1e3:+.2f}" for value in seed_free) + " mV")
+
+    # The logic's searches
+    logic = mismatch.Logic(session.folder / "logic", len(seeds))
+    results, rounds = mismatch.search_trims(session, costs, logic, shift_table)
+    codes = np.array([results[row][2] for row in range(len(seeds))])
+    failed = [(seeds[row], error, zq_error) for row, (error, zq_error, _) in results.items() if error or zq_error]
+    note(f"trims found by offset_cal and zq_cal (trim_polarity {mismatch.LANE_TRIM_POLARITY} as in the lane) after "
+         f"{rounds} rounds of transistor decisions")
+    for seed, error, zq_error in failed:
+        note(f"seed {seed}: offset_cal error {error}, zq_cal error {zq_error}")
+
+    # After trim
+    groups = [mismatch.Group(f"s{seed}", shifts, list(row)) for seed, shifts, row in zip(seeds, shift_table, codes)]
+    residual = mismatch.run_deck(session, costs, "residual", groups, mismatch.RESIDUAL)
+
+    for position, name in enumerate(NAMES):
+        worst = int(np.argmax(np.abs(residual[:, position])))
+        note(f"{name}: pre-trim largest {mismatch.largest(pretrim[:, position]) * 1e3:.2f} mV, residual largest "
+             f"{residual[worst, position] * 1e3:+.2f} mV (seed {seeds[worst]}), trims "
+             + " ".join(f"{mismatch.signed_code(code):+d}" for code in codes[:, position]))
+    for label, values, tracking in (("pre-trim", pretrim, mismatch.PRETRIM), ("residual", residual, mismatch.RESIDUAL)):
+        edge = int(np.sum(np.abs(values) > tracking.range - 2 * tracking.resolution))
+        if edge:
+            note(f"{edge} {label} offsets sit at the edge of the {tracking.range * 1e3:.0f} mV search range, so they "
+                 "are lower bounds")
+
+    measured = mismatch.sample_sigma(pretrim, seed_free)
+    expected = mismatch.drawn_sigma(shift_table)
+    note(f"drawn sigma of Nin_p - Nin_n over the same entries {expected * 1e3:.2f} mV; CPU s by run: "
+         + ", ".join(f"{name} {seconds:.0f}" for name, seconds in costs.seconds.items()))
+    figure("offset_residual_mv", mismatch.largest(residual) * 1e3)
+    figure("offset_pretrim_sigma_mv", measured * 1e3)
+    figure("offset_pretrim_mv", mismatch.largest(pretrim) * 1e3)
+    figure("mismatch_bench_cpu_s", children_cpu())
+    reasons = mismatch.inactive_draws(measured, expected, pretrim, seed_free)
+    for reason in reasons:
+        note(f"the draws do not act: {reason}")
+    return 1 if reasons else 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run by hand at this corner of the locked limits (signoff sets its own)")
+    parser.add_argument("--wire", type=float, help="wire-load factor for a run by hand")
+    parser.add_argument("--seeds", type=int, default=len(mismatch.SEEDS), help="the first this many seeds, for a quick look")
+    args = parser.parse_args()
+    corner = None
+    if args.corner or not os.environ.get("SIGNOFF_CORNER"):
+        corner = spice.corners()[args.corner or "tt"]
+        if args.wire:
+            corner = corner.with_wire(args.wire)
+    session = session_for(corner)
+    try:
+        return run(session, mismatch.SEEDS[:args.seeds])
+    except SimulationError as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

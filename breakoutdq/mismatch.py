@@ -1,0 +1,339 @@
+"""Seeded input-pair mismatch on the six slicers and the ZQ comparator, the logic's trims, the offsets left."""
+
+import dataclasses
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .fit import code_cells
+from .lane import EDGE, TRANSIENT, UI, Deck, wire
+from .spice import ROOT, SimulationError, measures
+
+SEEDS = tuple(range(1, 17))
+SIGMA = 8e-3  # threshold shift of each input device, one draw a device and seed
+SLICERS = 6  # index 3 * interleave + threshold, as in the lane model
+TAPS = 3  # the ZQ comparator at vdd/6, vdd/3 and vdd/2
+POSITIONS = SLICERS + TAPS
+# The lane's training writes CONTROL = 1, so trim_polarity (bit 7) is 0 for every slicer and the comparator.
+LANE_TRIM_POLARITY = 0
+
+PERIOD = 2 * UI
+FIRST = 100e-12
+CLOCK_CELL = "INVx4_ASAP7_75t_R"
+BIT_CELL = "INVx1_ASAP7_75t_R"
+
+# Successive approximation in the bench: while a slicer's clock is low, its input moves against the decision
+# it has just made, by the first step in the first cycle and RADIX times less each cycle after. A radix above one
+# half lets a later step undo a decision taken on an input that had not quite settled.
+RADIX = 0.55
+FIRST_SHARE = 0.74
+# Each input starts to move in the high phase after its clock's first evaluation: CK rises about 20 ps after
+# FIRST, CKB half a period later, and the comparators' own clocks about 10 ps after it.
+TRACK_STARTS = {"ck": FIRST + 0.37 * PERIOD, "ckb": FIRST + 0.87 * PERIOD, "zq": FIRST + 0.28 * PERIOD}
+
+
+@dataclasses.dataclass(frozen=True)
+class Tracking:
+    step: float
+    decisions: int
+
+    @property
+    def end(self):
+        return max(TRACK_STARTS.values()) + (self.decisions + 0.05) * PERIOD
+
+    # The first move is about FIRST_SHARE of the step, as the step decays through the high phase before it.
+    @property
+    def range(self):
+        return FIRST_SHARE * self.step / (1 - RADIX)
+
+    @property
+    def resolution(self):
+        return FIRST_SHARE * self.step * RADIX ** (self.decisions - 1)
+
+
+PRETRIM = Tracking(28e-3, 7)
+RESIDUAL = Tracking(12e-3, 6)
+
+
+# The ZQ comparator's sources, from the zq cell: the pad behind R_ZQ and the pad's select gate on the input,
+# and the reference taps of its 1 kOhm string (Thevenin) with their 200 fF, behind the select transistors.
+R_ZQ = 50
+TAP_FRACTIONS = (1 / 6, 1 / 3, 1 / 2)
+TAP_OHMS = (1e3 * 5e3 / 6e3, 2e3 * 4e3 / 6e3, 3e3 * 3e3 / 6e3)
+AJF, PJF = 9.2e-16, 6.8e-8
+
+TESTBENCH = ROOT / "tests" / "rtl" / "mismatch_tb.sv"
+RTL = [ROOT / "rtl" / name for name in ("dq_pkg.sv", "offset_cal.sv", "zq_cal.sv")]
+UNKNOWN = 2
+ROUNDS = 12
+
+
+def draws(seed):
+    """Threshold shifts in volts, rows the six slicers and the comparator, columns Nin_p and Nin_n."""
+    return np.random.default_rng(seed).normal(0.0, SIGMA, size=(SLICERS + 1, 2))
+
+
+def position_shifts(shifts):
+    """The draws by position: the six slicers, then the one comparator at each of its three taps."""
+    return np.vstack([shifts[:SLICERS]] + [shifts[SLICERS]] * TAPS)
+
+
+def references(vdd):
+    return [(2 * (position % 3) + 1) * vdd / 12 for position in range(SLICERS)] + [f * vdd for f in TAP_FRACTIONS]
+
+
+def signed_code(code):
+    """The cells' sign-magnitude trim code as a signed number."""
+    return -(code & 31) if code & 32 else code & 31
+
+
+def cell_code(value):
+    return (32 if value < 0 else 0) | min(abs(int(value)), 31)
+
+
+# Pure figures
+
+def sample_sigma(offsets, seed_free):
+    """Sample sigma of the offsets (seeds by positions) after each position's seed-free offset is taken off."""
+    offsets = np.asarray(offsets, dtype=float)
+    spread = offsets - np.asarray(seed_free, dtype=float)[None, :]
+    if spread.size < 2:
+        raise ValueError("a sample sigma needs two offsets or more")
+    return float(np.std(spread, ddof=1))
+
+
+def largest(values):
+    return float(np.max(np.abs(np.asarray(values, dtype=float))))
+
+
+def drawn_sigma(shift_table):
+    """Sample sigma of the difference of the two input devices' draws, over the same entries as the offsets."""
+    table = np.asarray(shift_table, dtype=float)
+    return float(np.std(table[..., 0] - table[..., 1], ddof=1))
+
+
+def inactive_draws(measured_sigma, expected_sigma, offsets, seed_free, least=1e-3):
+    """Reasons to call the draws idle: a measured sigma under half of the drawn one, or offsets that all sit
+    within least of the seed-free slicer's. An empty list means the draws act."""
+    reasons = []
+    if measured_sigma < 0.5 * expected_sigma:
+        reasons.append(f"pre-trim sigma {measured_sigma * 1e3:.2f} mV against {expected_sigma * 1e3:.2f} mV drawn")
+    moved = np.abs(np.asarray(offsets, dtype=float) - np.asarray(seed_free, dtype=float)[None, :])
+    if moved.size == 0 or float(np.max(moved)) < least:
+        reasons.append(f"no offset moves more than {least * 1e3:g} mV from the seed-free slicer's")
+    return reasons
+
+
+# Decks
+
+@dataclasses.dataclass
+class Group:
+    """One pin's six slicers on their clk_buf and one comparator at its three taps, with one seed's draws."""
+    label: str
+    shifts: np.ndarray  # by position, (p, n)
+    codes: list  # cell trim code by position
+
+
+def _track(deck, name, clock, q, ref, tracking, start):
+    """The input source of one slicer, moved by the decisions on q while clock is low."""
+    low = PERIOD / 2
+    tau = PERIOD / np.log(1 / RADIX)
+    deck.add(f"cx_{name} x_{name} 0 1p", f"rx_{name} x_{name} 0 1e12",
+             f"bx_{name} 0 x_{name} i = {1e-12 * tracking.step / low:.6g} * exp(-(time - {start:.6g}) / {tau:.6g})"
+             f" * (time > {start:.6g} ? 1 : 0) * 0.5 * (1 - tanh(40 * (v({clock}) - {{vdd/2}})))"
+             f" * -tanh(40 * (v({q}) - {{vdd/2}}))",
+             f"bi_{name} si_{name} 0 v = {ref:.6f} + v(x_{name})")
+
+
+def _bits(deck, prefix, code):
+    code_cells(deck, prefix, [(f"t{bit}", (code >> bit) & 1) for bit in range(6)], "vdd")
+    return " ".join(f"{prefix}t{bit}" for bit in range(6))
+
+
+def _static(deck, net, high):
+    deck.add(f"xs_{net} 0 vdd {'0' if high else 'vdd'} {net} {BIT_CELL}", wire(net))
+
+
+def group_deck(deck, index, group, vdd, tracking):
+    """Adds one group, its inputs tracking when tracking is a Tracking, else tied to their references.
+    Returns {name: (position, q node, clock node)}."""
+    g = f"g{index}"
+    refs = references(vdd)
+    nodes = {}
+    deck.add(f"rs_{g} sclk i_{g} 50", f"xck_{g} 0 vdd i_{g} ck_{g} {CLOCK_CELL}", wire(f"i_{g}"), wire(f"ck_{g}"),
+             f"xbuf_{g} ck_{g} cks_{g} ckbs_{g} vdd 0 clk_buf", wire(f"cks_{g}"), wire(f"ckbs_{g}"))
+    _static(deck, f"cal_{g}", not tracking)
+
+    # six slicers, references through 2 kOhm and 200 fF as from the ladder
+    for position in range(SLICERS):
+        name = f"{g}_{position}"
+        clock = f"cks_{g}" if position < 3 else f"ckbs_{g}"
+        ref = refs[position]
+        deck.add(f"vr_{name} sr_{name} 0 {ref:.6f}", f"rr_{name} sr_{name} ref_{name} 2k",
+                 f"cr_{name} ref_{name} 0 {{200f*cscale}}")
+        if tracking:
+            _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["ck" if position < 3 else "ckb"])
+        else:
+            deck.add(f"vi_{name} si_{name} 0 {ref:.6f}")
+        deck.add(f"ri_{name} si_{name} in_{name} 25", f"ci_{name} in_{name} 0 {{200f*cscale}}")
+        shift_p, shift_n = group.shifts[position]
+        bits = _bits(deck, f"b_{name}_", group.codes[position])
+        deck.add(f"xsl_{name} in_{name} ref_{name} {clock} cal_{g} {bits} q_{name} vdd 0 slicer "
+                 f"vth_shift_p={shift_p:.6g} vth_shift_n={shift_n:.6g}", f"cq_{name} q_{name} 0 1f", wire(f"q_{name}"))
+        nodes[name] = (position, f"q_{name}", clock)
+
+    # the comparator at each tap, its own clock from a kit inverter as in the zq block
+    for tap in range(TAPS):
+        position = SLICERS + tap
+        name = f"{g}_{position}"
+        clock = f"clk_{name}"
+        ref = refs[position]
+        deck.add(f"rs_{name} sclk i_{name} 50", f"xck_{name} 0 vdd i_{name} {clock} {CLOCK_CELL}", wire(f"i_{name}"),
+                 wire(clock))
+        deck.add(f"vt_{name} st_{name} 0 {ref:.6f}", f"rt_{name} st_{name} tap_{name} {{{TAP_OHMS[tap]:.2f}*rscale}}",
+                 f"ct_{name} tap_{name} 0 {{200f*cscale}}")
+        _static(deck, f"on_{name}", True)
+        _static(deck, f"off_{name}", False)
+        fins = 8
+        device = f"nmos_slvt l=20n nfin={fins} adej={fins * AJF:.4g} asej={fins * AJF:.4g} pdej={fins * PJF:.4g} psej={fins * PJF:.4g}"
+        if tap < 2:
+            deck.add(f"Nrt_{name} tap_{name} on_{name} low_{name} 0 {device}",
+                     f"Nrl_{name} low_{name} on_{name} reference_{name} 0 {device}", wire(f"low_{name}"))
+        else:
+            deck.add(f"Nrt_{name} tap_{name} on_{name} reference_{name} 0 {device}")
+        deck.add(wire(f"reference_{name}"))
+        if tracking:
+            _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["zq"])
+        else:
+            deck.add(f"vi_{name} si_{name} 0 {ref:.6f}")
+        fins = 4
+        sizes = f"l=20n nfin={fins} adej={fins * AJF:.4g} asej={fins * AJF:.4g} pdej={fins * PJF:.4g} psej={fins * PJF:.4g}"
+        deck.add(f"rz_{name} si_{name} pad_{name} {R_ZQ}", f"xpad_{name} pad_{name} 0 pad_esd",
+                 f"Npn_{name} pad_{name} on_{name} input_{name} 0 nmos_slvt {sizes}",
+                 f"Npp_{name} pad_{name} off_{name} input_{name} vdd pmos_slvt {sizes}", wire(f"input_{name}"))
+        shift_p, shift_n = group.shifts[position]
+        bits = _bits(deck, f"b_{name}_", group.codes[position])
+        deck.add(f"xcmp_{name} input_{name} reference_{name} {clock} cal_{g} {bits} q_{name} vdd 0 slicer "
+                 f"vth_shift_p={shift_p:.6g} vth_shift_n={shift_n:.6g}", wire(f"q_{name}"))
+        nodes[name] = (position, f"q_{name}", clock)
+    return nodes
+
+
+def deck_text(groups, vdd, tracking):
+    deck = Deck()
+    deck.add("vdd vdd 0 {vdd}",
+             f"vclk sclk 0 pulse({{vdd}} 0 {(FIRST - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+             f"{(PERIOD / 2 - EDGE) * 1e12:.4f}p {PERIOD * 1e12:.4f}p)")
+    nodes = {}
+    for index, group in enumerate(groups):
+        nodes.update(group_deck(deck, index, group, vdd, tracking))
+    if tracking:
+        stop = tracking.end
+        reads = [f".meas tran x_{name} find v(x_{name}) at={stop:.6g}" for name in nodes]
+    else:
+        # each q is read in the low phase after its clock's first evaluation
+        late = {name: PERIOD / 2 if clock.startswith("ckbs") else 0.0 for name, (_, _, clock) in nodes.items()}
+        stop = FIRST + 1.35 * PERIOD
+        reads = [f".meas tran q_{name} find v({q}) at={FIRST + 0.75 * PERIOD + late[name]:.6g}"
+                 for name, (_, q, _) in nodes.items()]
+    # KLU takes a quarter off each run, most of it in the kit cells' parasitic networks.
+    deck.add(*reads, *TRANSIENT, ".options klu", f".tran 1p {(stop + 5e-12) * 1e12:.2f}p 0 2p")
+    return deck.text(), nodes
+
+
+def run_deck(session, costs, title, groups, tracking=None):
+    """One transient of the groups: the threshold offset (V) of each position by group when tracking, else the
+    decision (0 or 1) of each position with its input tied to the reference."""
+    vdd = session.corner.vdd
+    text, nodes = deck_text(groups, vdd, tracking)
+    found = measures(costs.run(session, title, text, minutes=30))
+    result = np.zeros((len(groups), POSITIONS))
+    for name, (position, _, _) in nodes.items():
+        key = ("x_" if tracking else "q_") + name
+        if key not in found:
+            raise SimulationError(f"{title}: the run printed no {key}")
+        group = int(name.split("_")[0][1:])
+        value = found[key]
+        result[group, position] = value if tracking else float(value > vdd / 2)
+    return result
+
+
+# The logic
+
+class Logic:
+    """offset_cal and zq_cal of one pin for each seed in Icarus, answered from the transistor decisions."""
+
+    def __init__(self, folder, seeds, polarity=LANE_TRIM_POLARITY):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.seeds = seeds
+        self.program = self.folder / "mismatch_tb.vvp"
+        command = ["iverilog", "-g2012", "-o", str(self.program), f"-Pmismatch_tb.SEEDS={seeds}",
+                   f"-Pmismatch_tb.TRIM_POLARITY={polarity}", *map(str, RTL), str(TESTBENCH)]
+        done = subprocess.run(command, capture_output=True, text=True)
+        (self.folder / "iverilog.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or not self.program.exists():
+            raise SimulationError(f"Icarus could not build the trim searches; see {self.folder / 'iverilog.log'}")
+        self.slicer = np.full((seeds, SLICERS, 64), UNKNOWN, dtype=int)
+        self.zq = np.full((seeds, TAPS, 64), UNKNOWN, dtype=int)
+
+    def run(self):
+        """One run of the searches: (questions, results). questions lists (seed, position, code) that the
+        table lacks, results {seed: (offset error, six codes, zq error, three codes)} once nothing is asked."""
+        for name, table in (("slicer_table.hex", self.slicer), ("zq_table.hex", self.zq)):
+            (self.folder / name).write_text("\n".join(str(value) for value in table.ravel()) + "\n")
+        out = self.folder / "searches.txt"
+        out.unlink(missing_ok=True)
+        done = subprocess.run(["vvp", "-n", str(self.program)], cwd=self.folder, capture_output=True, text=True,
+                              timeout=600)
+        (self.folder / "vvp.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or not out.exists():
+            raise SimulationError(f"the trim searches did not run; see {self.folder / 'vvp.log'}")
+        return parse_searches(out.read_text(), self.seeds)
+
+    def learn(self, seed, position, code, decision):
+        if position < SLICERS:
+            self.slicer[seed, position, code] = decision
+        else:
+            self.zq[seed, position - SLICERS, code] = decision
+
+
+def parse_searches(text, seeds):
+    if not re.search(r"(?m)^end \d+", text):
+        raise SimulationError("the trim searches ran out of time")
+    questions = []
+    for kind, seed, index, code in re.findall(r"(?m)^ask (slicer|zq) (\d+) (\d+) (\d+)", text):
+        position = int(index) + (SLICERS if kind == "zq" else 0)
+        questions.append((int(seed), position, int(code)))
+    results = {}
+    offsets = {int(seed): (int(error), int(value, 16)) for seed, error, value in re.findall(r"(?m)^offset (\d+) (\d+) (\w+)", text)}
+    zqs = {int(seed): (int(error), int(value, 16)) for seed, error, value in re.findall(r"(?m)^zq (\d+) (\d+) (\w+)", text)}
+    for seed in range(seeds):
+        if seed not in offsets or seed not in zqs:
+            raise SimulationError(f"the trim searches gave no result for seed {seed}")
+        error, value = offsets[seed]
+        zq_error, zq_value = zqs[seed]
+        codes = [(value >> (6 * s)) & 63 for s in range(SLICERS)] + [(zq_value >> (6 * t)) & 63 for t in range(TAPS)]
+        results[seed] = (error, zq_error, codes)
+    return questions, results
+
+
+def search_trims(session, costs, logic, shift_table):
+    """The logic's trims, each decision simulated on the transistor slicers with the trial trim applied."""
+    for round_index in range(ROUNDS):
+        questions, results = logic.run()
+        if not questions:
+            return results, round_index
+        asked = {}
+        for seed, position, code in questions:
+            asked.setdefault(seed, {})[position] = code
+        seeds = sorted(asked)
+        groups = [Group(f"s{seed}", shift_table[seed], [asked[seed].get(position, 0) for position in range(POSITIONS)])
+                  for seed in seeds]
+        decisions = run_deck(session, costs, f"trials{round_index}", groups)
+        for row, seed in enumerate(seeds):
+            for position, code in asked[seed].items():
+                logic.learn(seed, position, code, int(decisions[row, position]))
+    raise SimulationError(f"the trim searches still asked for decisions after {ROUNDS} rounds")
