@@ -66,7 +66,10 @@ Findings on the plan
      - serious
      - Row ``offset_pretrim_sigma`` holds the sample sigma within 8.5 to 14.1 mV, and the bench fails when the
        draws do not act.
-     - To be built with the mismatch bench.
+     - ``benches/mismatch.py`` exits non-zero when the measured sigma is under half of the drawn one or no
+       offset moves 1 mV from its seed-free value (``tests/test_mismatch.py`` has both cases). Hand runs on
+       commit 311f003 gave ``offset_pretrim_sigma_mv`` 11.20 at tt and 11.19 at ss against 11.68 mV drawn
+       (ff and doubled wire in ``doc/mismatch.rst``).
    * - 8
      - Two synchronous -35 dB aggressors and ISI left about 8 mV of peak-distortion eye at ss.
      - serious
@@ -136,7 +139,10 @@ Second reading of the plan
      - The comparator is trimmed at each reference tap and keeps three trims, chosen by ref_sel.
      - zq_cal trims the comparator at each tap and applies the three trims by ``ref_sel``
        (case ``zq_start_codes_and_offsets``), and the zq block's bench gives the offset at each tap. The
-       mismatch bench at all three taps is to be built.
+       mismatch bench runs zq_cal's trim search in Icarus on the transistor comparator (the slicer cell behind
+       the zq cell's sources) at each tap for 16 seeds. The largest offsets after trim at vdd/6, vdd/3 and vdd/2
+       were -5.02, -1.28 and -3.85 mV at tt and -3.87, -1.28 and -3.87 mV at ss (hand runs on commit 311f003,
+       ``doc/mismatch.rst``).
 
 Reading of the first lane
 -------------------------
@@ -296,8 +302,8 @@ The training chain and the leg gating changed, so the plan was read again by a r
        The logic fault is ``tests/faults/zq_pulldown_sense.patch`` (rtl bench). The circuit fault on
        ``model_eye_height`` is ``tests/faults/rx_term_lost_zero.patch``, a termination of 5 Ohm for 50 Ohm. On a
        patched copy the blocks bench at ss printed 0.79 mV against 50.8 mV clean (model, 637 CPU s, see
-       ``doc/model.rst``). The second circuit fault, on the mismatch bench, and the layout fault are to be
-       built.
+       ``doc/model.rst``). The second circuit fault, on the mismatch bench, is
+       ``tests/faults/trim_end_bits_swapped.patch`` (``doc/mismatch.rst``). The layout fault is to be built.
    * - C4
      - ami_eye could read an IBIS file from older cells and codes.
      - serious
