@@ -68,8 +68,8 @@ Findings on the plan
        draws do not act.
      - ``benches/mismatch.py`` exits non-zero when the measured sigma is under half of the drawn one or no
        offset moves 1 mV from its seed-free value (``tests/test_mismatch.py`` has both cases). Hand runs on
-       commit 311f003 gave ``offset_pretrim_sigma_mv`` 11.20 at tt and 11.19 at ss against 11.68 mV drawn
-       (ff and doubled wire in ``doc/mismatch.rst``).
+       commit 311f003 gave ``offset_pretrim_sigma_mv`` 11.20 at tt, 11.19 at ss, 11.31 at ff and 11.29 at tt
+       with doubled wire against 11.68 mV drawn (``doc/mismatch.rst``).
    * - 8
      - Two synchronous -35 dB aggressors and ISI left about 8 mV of peak-distortion eye at ss.
      - serious
@@ -141,8 +141,8 @@ Second reading of the plan
        (case ``zq_start_codes_and_offsets``), and the zq block's bench gives the offset at each tap. The
        mismatch bench runs zq_cal's trim search in Icarus on the transistor comparator (the slicer cell behind
        the zq cell's sources) at each tap for 16 seeds. The largest offsets after trim at vdd/6, vdd/3 and vdd/2
-       were -5.02, -1.28 and -3.85 mV at tt and -3.87, -1.28 and -3.87 mV at ss (hand runs on commit 311f003,
-       ``doc/mismatch.rst``).
+       were -5.02, -1.28 and -3.85 mV at tt, -3.87, -1.28 and -3.87 mV at ss and -5.06, -1.73 and -3.37 mV at
+       ff (hand runs on commit 311f003, ``doc/mismatch.rst``).
 
 Reading of the first lane
 -------------------------

@@ -87,36 +87,36 @@ on the cells and benches of commit 311f003, one ngspice thread a run, all on the
    * - ``offset_residual_mv`` (at most 8)
      - 5.02
      - 3.87
-     - FF_RES
-     - W2_RES
+     - 5.06
+     - 4.23
    * - ``offset_pretrim_sigma_mv`` (8.5 to 14.1)
      - 11.20
      - 11.19
-     - FF_SIG
-     - W2_SIG
+     - 11.31
+     - 11.29
    * - ``offset_pretrim_mv`` (reported)
      - 38.84
      - 37.71
-     - FF_PRE
-     - W2_PRE
+     - 40.05
+     - 38.41
    * - CPU s of the bench
      - 2007
      - 1946
-     - FF_CPU
-     - W2_CPU
+     - 1925
+     - 2004
 
 The drawn Nin_p - Nin_n has a sample sigma of 11.68 mV over the same 144 entries, so the measured sigma is
 0.96 of it, as expected for a shift that sits directly on the input pair.
 
-The offsets left after trim lean negative at every position: their mean is -0.35 to -3.03 mV at tt and -0.02 to
--2.48 mV at ss. Half a trim step (about 0.9 mV) of it comes from the search, which keeps the lowest code that
+Every row is met at the three corners and with doubled wire loads. The offsets left after trim lean negative at
+every position: their mean is -0.35 to -3.03 mV at tt and -0.02 to -2.48 mV at ss. Half a trim step (about 0.9 mV) of it comes from the search, which keeps the lowest code that
 decides 1, so the threshold ends below the reference by up to one step. The rest is the difference between the
 offset with the input tied to the reference through the cal switch, which the logic trims, and the offset in
 use, where the input side sees the pad's source instead of the reference's 2 kOhm. The largest after trim at tt
 is the comparator at vdd/6 of seed 7 (-5.02 mV); the largest slicer is slicer 0 of seed 15 (-3.33 mV).
 
-Each run's CPU seconds split into about 570 s for the deck before trim (17 groups), 140 to 180 s for each of
-the six rounds of trial decisions, and 440 to 460 s for the deck after trim. That is six to seven times the
+Each run's CPU seconds split into 556 to 602 s for the deck before trim (17 groups), 121 to 194 s for each of
+the six rounds of trial decisions, and 437 to 456 s for the deck after trim. That is six to seven times the
 plan's 300 s (``doc/failures/mismatch-bench-cost.rst``).
 
 Planted fault
@@ -129,4 +129,10 @@ bisection over an ideal code map with this swap, half of the needed trims drawn 
 than 8 mV off, so among the 144 offsets of a run a miss of the row is all but certain at every corner. The
 trim polarity cannot undo it, because the fault is in the magnitude's order and not in its sign.
 
-FAULT_RUN
+On a patched checkout the bench ran with the first four seeds only (``--seeds 4``), for lack of time, at tt and
+at ss. At tt it printed ``offset_residual_mv`` = 19.51 (the row's limit is 8 mV) in 531 CPU s, with 20 of
+the 36 offsets after trim at the edge of the 20 mV search range, so the figure is a lower bound. offset_cal also
+stopped one seed's search at the end of the trim range. FAULT_SS The full 16-seed run and the fault at ff were
+not made. With half of all offsets expected to miss, the chance that 144 offsets at ff all stay within 8 mV is
+far below one in a million, and the bench prints its figures whatever the trims, so the fault should be caught
+at all three corners of the row.
