@@ -303,7 +303,9 @@ The training chain and the leg gating changed, so the plan was read again by a r
        ``model_eye_height`` is ``tests/faults/rx_term_lost_zero.patch``, a termination of 5 Ohm for 50 Ohm. On a
        patched copy the blocks bench at ss printed 0.79 mV against 50.8 mV clean (model, 637 CPU s, see
        ``doc/model.rst``). The second circuit fault, on the mismatch bench, is
-       ``tests/faults/trim_end_bits_swapped.patch`` (``doc/mismatch.rst``). The layout fault is to be built.
+       ``tests/faults/trim_end_bits_swapped.patch``. On a patched checkout with four of the 16 seeds the bench
+       printed ``offset_residual_mv`` 19.51 at tt and 19.43 at ss (``doc/mismatch.rst``). The layout fault is to
+       be built.
    * - C4
      - ami_eye could read an IBIS file from older cells and codes.
      - serious

@@ -117,22 +117,24 @@ is the comparator at vdd/6 of seed 7 (-5.02 mV); the largest slicer is slicer 0 
 
 Each run's CPU seconds split into 556 to 602 s for the deck before trim (17 groups), 121 to 194 s for each of
 the six rounds of trial decisions, and 437 to 456 s for the deck after trim. That is six to seven times the
-plan's 300 s (``doc/failures/mismatch-bench-cost.rst``).
+plan's 300 s (``doc/failures/mismatch-bench-cost.rst``). The slicer's and zq's new parameters default to 0,
+so the other benches' decks are as they were, and they were not rerun for this change.
 
 Planted fault
 -------------
 
 ``tests/faults/trim_end_bits_swapped.patch`` wires the trim's bits t0 and t4 to each other's DAC resistor, a
 slip that reading the ladder from the wrong end makes. Code 1 then lowers the threshold by 16 steps and code 16
-by one, so the decisions are not monotonic in the code, and the bisection lands off. Walking the logic's
-bisection over an ideal code map with this swap, half of the needed trims drawn at the measured sigma end more
+by one, so the decisions are not monotonic in the code, and the bisection lands off. In a short script walking the
+logic's bisection over an ideal code map with this swap, half of the needed trims drawn at the measured sigma end more
 than 8 mV off, so among the 144 offsets of a run a miss of the row is all but certain at every corner. The
 trim polarity cannot undo it, because the fault is in the magnitude's order and not in its sign.
 
 On a patched checkout the bench ran with the first four seeds only (``--seeds 4``), for lack of time, at tt and
-at ss. At tt it printed ``offset_residual_mv`` = 19.51 (the row's limit is 8 mV) in 531 CPU s, with 20 of
-the 36 offsets after trim at the edge of the 20 mV search range, so the figure is a lower bound. offset_cal also
-stopped one seed's search at the end of the trim range. FAULT_SS The full 16-seed run and the fault at ff were
-not made. With half of all offsets expected to miss, the chance that 144 offsets at ff all stay within 8 mV is
-far below one in a million, and the bench prints its figures whatever the trims, so the fault should be caught
-at all three corners of the row.
+at ss. At tt it printed ``offset_residual_mv`` = 19.51 (the row's limit is 8 mV) in 531 CPU s, with 20 of the 36
+offsets after trim at the edge of the 20 mV search range, so the figure is a lower bound. offset_cal also
+stopped one seed's search at the end of the trim range. At ss it printed 19.43 mV in 460 CPU s, 16 offsets at
+the range edge, and the same seed's search stopped at the end of the range. The full 16-seed run and the fault
+at ff were not made. With half of all offsets expected to miss, the chance that 144 offsets at ff all stay
+within 8 mV is far below one in a million, and the bench prints its figures whatever the trims, so the fault
+should be caught at all three corners of the row.
