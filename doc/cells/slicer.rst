@@ -29,6 +29,11 @@ holds. An earlier latch made the comparator repeat its last decision for that re
 latch that remembered its last decision"). The integration nodes have their own resets for the same reason
 (failure note "Slicer integration nodes left floating in reset").
 
+The input pair takes two instance parameters, ``vth_shift_p`` and ``vth_shift_n``, which set BSIM-CMG's
+``delvtrand`` on Nin_p and Nin_n. They default to 0 and only the mismatch bench sets them
+(``doc/mismatch.rst``). The zq cell passes its own pair, ``cmp_vth_shift_p`` and ``cmp_vth_shift_n``, on to its
+comparator.
+
 Calibration switch
 ------------------
 
