@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """dq_top through the stock ORFS flow on asap7, then timed on the routed layout at the slow and fast corners."""
 
+import argparse
 import os
 import re
 import resource
@@ -12,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
-FLOW_MINUTES = 40
+FLOW_MINUTES = 90
 TIMING_MINUTES = 10
 
 
@@ -34,6 +35,8 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_checks -path_delay max -group_path_count 1 -format end -digits 1
 report_checks -path_delay min -group_path_count 1 -format end -digits 1
+report_checks -path_delay min_max -to [get_ports {tx_msb[*] tx_lsb[*]}] -format end -digits 1
+report_checks -path_delay min_max -from [get_ports {rx_q[*]}] -format end -digits 1
 
 # derate as the timer applies it: a register path's arrival with and without it
 proc register_path {kind from to} {
@@ -142,18 +145,23 @@ def derate_percent(found):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--time-only", action="store_true", help="time the layout that the flow left in the folder")
+    args = parser.parse_args()
+
     started = time.time()
     folder = build_folder()
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     env = dict(os.environ, FLOW_HOME=flow_home, NUM_CORES=str(cores()), TMPDIR="/tmp")
     results = folder / "results" / "asap7" / "dq_top" / "base"
     reports = folder / "reports" / "asap7" / "dq_top" / "base"
     try:
-        run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}"],
-            folder / "flow.log", folder, env, FLOW_MINUTES)
+        if not args.time_only:
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+            run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}"],
+                folder / "flow.log", folder, env, FLOW_MINUTES)
         flow_wall = time.time() - started
         for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
             if not (results / name).is_file():
@@ -187,8 +195,8 @@ def main():
     slow, fast = found["slow"], found["fast"]
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     # asap7 times are in ps
-    print(f"# flow {flow_wall:.0f} s on {env['NUM_CORES']} cores, wall {time.time() - started:.0f} s, "
-          f"CPU {children.ru_utime + children.ru_stime:.0f} s")
+    print(f"# {'timing' if args.time_only else 'flow'} {flow_wall:.0f} s on {env['NUM_CORES']} cores, "
+          f"wall {time.time() - started:.0f} s, CPU {children.ru_utime + children.ru_stime:.0f} s")
     for corner, (_, late, early) in zip(("slow", "fast"), derates):
         print(f"# {corner}: setup {found[corner]['setup']:.1f} ps, hold {found[corner]['hold']:.1f} ps, "
               f"derate on a register path +{late:.2f} % late and -{early:.2f} % early")
@@ -202,7 +210,8 @@ def main():
     print(f"core_period_ns = {max(slow['core_period'], fast['core_period']) / 1000:.4f}")
     print(f"serial_period_ns = {max(slow['serial_period'], fast['serial_period']) / 1000:.4f}")
     print(f"cells = {int(slow['cells'])}")
-    print(f"flow_wall_s = {flow_wall:.0f}")
+    if not args.time_only:
+        print(f"flow_wall_s = {flow_wall:.0f}")
     return 0
 
 
