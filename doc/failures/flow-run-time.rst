@@ -1,0 +1,13 @@
+Flow run time
+=============
+
+The plan gives the flow twelve minutes on 8 cores. The run recorded in ``doc/flow.rst`` took far longer on 4
+cores. Synthesis, floorplan and placement took about 5 minutes together. The clock tree step took 5.8 minutes
+(95 s for the tree, 230 s for reading the constraints again on the built tree and repairing hold), and
+global routing took 5.8 minutes, of which 295 s (19 CPU minutes) were the router's pin access. Detailed
+routing was slower still.
+
+The logic maps to 24,271 cells at synthesis and about 32,000 after buffering and hold repair, well above the
+plan's 15,000, and it has about 3,300 signal pins. Timing-driven and routability-driven placement, the stock
+setup repair after the tree and the incremental repair after global routing are already off. What remains is
+the size of the logic (see the pending row ``logic-cells``) and the time of the router itself.
