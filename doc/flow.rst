@@ -189,3 +189,101 @@ The bench exits non-zero when a flow step fails, when a file that it reads is mi
 gives no figure. ``tests/test_flow.py`` holds its parsers to known answers.
 
 The flow's ``make lvs`` is out of scope here, because it fails as installed.
+
+Run of the flow
+---------------
+
+The bench was started on the flow's files as committed in 45356e3, with ``FLOW_NUM_CORES=4`` on a machine
+where other engineers were simulating (load average about 7 on 8 cores). Its 40-minute limit at the time would
+have stopped it in detailed routing, so the bench process was stopped after 25 minutes and the flow it had
+started was left to run on in ``build/flow``. The limit is now 90 minutes.
+
+.. list-table:: Steps of that run
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - step
+     - wall (s)
+     - CPU (s)
+   * - synthesis (Yosys)
+     - 58
+     - 61
+   * - floorplan
+     - 64
+     - 74
+   * - placement
+     - 150
+     - 191
+   * - clock tree, constraints on the tree, hold repair
+     - 349
+     - 673
+   * - global routing (295 s of it pin access)
+     - 349
+     - 1261
+   * - detailed routing, first iteration
+     - 1557
+     - 6013
+
+The first iteration of detailed routing ended with 10,004 violations after 26 minutes, and the later
+iterations had not finished when this note was written, so there is no routed layout, no ``6_final.odb`` and
+no figure from the bench. The flow is far over its twelve minutes (``doc/failures/flow-run-time.rst``).
+
+The bench's timing script was run on the same run's ``5_1_grt.odb``, with parasitics estimated from placement
+instead of the routed ``6_final.spef``, one corner at a time (128 s and 58 s of wall time at slow and fast).
+These figures are from that estimate, not from a routed layout.
+
+.. list-table:: After global routing, placement parasitics
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - figure
+     - slow
+     - fast
+   * - worst setup slack (ps)
+     - -1809.0 (``clk``)
+     - -443.3
+   * - worst hold slack (ps)
+     - 47.7
+     - 20.1
+   * - derate on a register path, late and early
+     - +5.00 %, -5.00 %
+     - +5.00 %, -5.00 %
+   * - ``clk`` and ``clk_ser`` periods (ps)
+     - 1333.2, 666.6
+     - 1333.2, 666.6
+   * - unconstrained endpoints
+     - 0
+     -
+   * - standard cells (no fill, tap or decap)
+     - 32,182
+     -
+
+.. list-table:: Worst setup slack by clock at slow (ps)
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - clock or group
+     - endpoint
+     - slack
+   * - ``clk``
+     - ``strobe_engine.strobe_value[5]``
+     - -1809.0
+   * - crossings (``set_max_delay``)
+     - ``receive.meas_counts[30]``
+     - -1648.1
+   * - ``rx_clk_0`` (the others within 60 ps)
+     - ``receive.meas_counts[30]``
+     - -904.4
+   * - ``clk_ser``
+     - ``pins[10].transmit.half[13]``
+     - -547.9
+   * - reset recovery
+     - ``ser_reset[0]``
+     - -344.2
+   * - ``tx_msb``, ``tx_lsb`` outputs
+     - ``tx_msb[41]``
+     - -72.0
+
+The setup misses come from the RTL's depth (``doc/failures/flow-logic-depth.rst``). The outputs to tx_retime
+miss their one-UI budget by 72 ps at slow, and hold on them is met by 351 ps. Hold is met everywhere at both
+corners after the repair's 670 buffers.
