@@ -51,8 +51,10 @@ Findings on the plan
      - tx_retime re-latched its inputs over 7 of 8 UI, so the logic had one UI to change all 16 outputs.
      - serious
      - All eight inputs are captured on ck1p5 first, and the flow bounds the logic's outputs to that capture.
-     - The lane bench changes the inputs 4 UI from the capture edge. The flow's output constraint is to be
-       built.
+     - The lane bench changes the inputs 4 UI from the capture edge. ``flow/constraint.sdc`` asks ``tx_msb``
+       and ``tx_lsb`` to settle one UI before the capture edge (``clk_ser`` falling) and hold one UI after it;
+       on the flow run of 45356e3 (``doc/flow.rst``), timed after global routing with placement parasitics,
+       the worst of them misses by 72 ps at slow and holds by 351 ps. No routed figure yet.
    * - 6
      - A coarse tap change with the clock running sent a runt into the dividers, which slipped by two symbols.
      - serious
@@ -129,7 +131,11 @@ Second reading of the plan
      - serious
      - Each pin's RX clock is defined at 1.5 GHz, input delays come from rx_deser's simulated clock-to-output
        at both corners, and the flow fails on any unconstrained input.
-     - To be built with the flow.
+     - ``flow/constraint.sdc`` defines ``rx_clk_0`` .. ``rx_clk_15`` at 666.6 ps, takes the input delays of
+       each pin's ``rx_q`` from ``flow/rx_deser_timing.tcl`` (rx_deser's bench deck at ss and ff,
+       ``benches/blocks/rx_deser_timing.py``), and ``benches/flow.py`` adds the endpoints that
+       ``check_setup -unconstrained_endpoints`` lists to ``route_violations``. On the flow run of 45356e3,
+       timed after global routing, the count was 0; that run had not finished routing (``doc/flow.rst``).
    * - 15
      - One ZQ comparator trim, taken at VDD/2, can leave 7 mV of offset at VDD/6 and RLM near 0.94.
      - serious

@@ -213,13 +213,16 @@ started was left to run on in ``build/flow``. The limit is now 90 minutes.
      - 74
    * - placement
      - 150
-     - 191
+     - 198
    * - clock tree, constraints on the tree, hold repair
      - 349
      - 673
    * - global routing (295 s of it pin access)
      - 349
      - 1261
+   * - detailed routing, pin access again
+     - 305
+     - 1209
    * - detailed routing, first iteration
      - 1557
      - 6013
