@@ -28,8 +28,9 @@ Flow settings
 
 Yosys reads the SystemVerilog with ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``), with ``rtl/dq_pkg.sv``
 first, as the project's Makefile does. Synthesis maps to the slow corner's Liberty (``CORNER = WC``) with
-ABC's area script, which gave 24,271 cells where the speed script gave 26,976. The flow then repairs at two corners, ``slow`` with the SS Liberty and ``fast`` with the FF
-Liberty (``CORNERS``, ``SLOW_LIB_FILES``, ``FAST_LIB_FILES``).
+ABC's area script, which gave 24,271 cells where the speed script gave 26,976. The flow then repairs at two
+corners, ``slow`` with the SS Liberty and ``fast`` with the FF Liberty (``CORNERS``, ``SLOW_LIB_FILES``,
+``FAST_LIB_FILES``).
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +47,7 @@ Liberty (``CORNERS``, ``SLOW_LIB_FILES``, ``FAST_LIB_FILES``).
      -
    * - ``GPL_TIMING_DRIVEN``, ``GPL_ROUTABILITY_DRIVEN``
      - 0
-     - each adds minutes to global placement at this size
+     - off for run time (not measured on this design)
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, ``post_cts.tcl``
      - constraints read again on the built tree, then hold repair alone (see below)
@@ -58,7 +59,8 @@ Liberty (``CORNERS``, ``SLOW_LIB_FILES``, ``FAST_LIB_FILES``).
      - run time
    * - ``ROUTING_LAYER_ADJUSTMENT``
      - 0.3
-     - less detour in global routing, so detailed routing starts closer to its result
+     - below the default 0.5, to give global routing more of each layer; with 10,004 violations after
+       detailed routing's first iteration, this is the first setting to revisit
 
 ``post_cts.tcl`` replaces the stock repair after the clock tree. It reads the constraints again with
 ``clock_tree_built`` set, so that every port budget moves to the built tree, and then repairs hold alone with
@@ -176,8 +178,8 @@ leaks into the other's clock latencies. It prints these figures.
    * - ``unconstrained_endpoints``
      - endpoints that ``check_setup -unconstrained_endpoints`` lists at the slow corner
    * - ``derate_pct``
-     - the smaller of the late and early derate on the worst register-to-register path, from its arrival
-       with and without the derate
+     - the smaller of the late and early derate on the worst path from a register to a register pin, from
+       its arrival with and without the derate
    * - ``core_period_ns``, ``serial_period_ns``
      - the periods of ``clk`` and ``clk_ser`` as the session reads them
    * - ``cells``
