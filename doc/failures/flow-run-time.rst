@@ -8,6 +8,8 @@ global routing took 5.8 minutes, of which 295 s (19 CPU minutes) were the router
 routing was slower still.
 
 The logic maps to 24,271 cells at synthesis and about 32,000 after buffering and hold repair, well above the
-plan's 15,000, and it has about 3,300 signal pins. Timing-driven and routability-driven placement, the stock
+plan's 15,000, and it has about 3,300 signal pins. The floorplan step adds 3,310 TIEHI cells, one for the
+unused set pin of each flip-flop, because the kit's only flip-flop with an asynchronous reset
+(DFFASRHQNx1) also has an asynchronous set. Timing-driven and routability-driven placement, the stock
 setup repair after the tree and the incremental repair after global routing are already off. What remains is
 the size of the logic (see the pending row ``logic-cells``) and the time of the router itself.
