@@ -230,8 +230,8 @@ started was left to run on in ``build/flow``. The limit is now 90 minutes.
      - 6013
 
 The first iteration of detailed routing ended with 10,004 violations after 26 minutes. The second had
-reached 40 % with 7,657 violations after another 10 minutes when the run was stopped, so there is no routed layout, no ``6_final.odb`` and
-no figure from the bench. The flow is far over its twelve minutes (``doc/failures/flow-run-time.rst``).
+reached 40 % with 7,657 violations after another 10 minutes when the run was stopped, so there is no routed
+layout, no ``6_final.odb`` and no figure from the bench. The flow is far over its twelve minutes (``doc/failures/flow-run-time.rst``).
 
 The bench's timing script was run on the same run's ``5_1_grt.odb``, with parasitics estimated from placement
 instead of the routed ``6_final.spef``, one corner at a time (128 s and 58 s of wall time at slow and fast).
