@@ -50,14 +50,30 @@ The logic's own bench (`benches/rtl.py`, around the model at `tests/cases/model_
 with 0 failures, 1 listed miss (`zq_start_codes_and_offsets` at +2 mV of comparator offset, in
 `tests/rtl/listed_misses.txt`) and 0 unknown output bits after reset, at commit 7d259ed, in 348 s of wall time
 and 922 CPU s of simulation. The blocks part of each run takes about 1100 CPU s, and a lane deck 1030 to
-1150 CPU s (a lane bench 2370 to 2430 CPU s). Two faults stand in `tests/faults/`: a logic fault caught by the
-logic's bench, and a circuit fault (the receiver's termination written as 5 Ω) caught by the model's eye height
-at ss. Each block's short bench also ran at four crossed corners outside the locked ones
+1150 CPU s (a lane bench 2370 to 2430 CPU s). Three faults stand in `tests/faults/`: a logic fault caught by the
+logic's bench, a circuit fault (the receiver's termination written as 5 Ω) caught by the model's eye height
+at ss, and a circuit fault in the slicer's trim caught by the mismatch bench. Each block's short bench also ran at four crossed corners outside the locked ones
 (`doc/crossed_corners.rst`), where strobe_dly, tx_driver, ref_ladder and the zq bench miss a figure or a run.
 
+The mismatch bench (`benches/mismatch.py`, `doc/mismatch.rst`) draws a threshold shift of sigma 8 mV on each
+input device of the six slicers and the ZQ comparator over 16 fixed seeds, lets the logic's own searches
+(offset_cal and zq_cal in Icarus) find the trims from the transistor slicers' decisions, and measures what is
+left on the transistors. Hand runs on the cells of 311f003 (schematic) gave a residual offset of 5.02 / 3.87 /
+5.06 mV at tt / ss / ff and 4.23 mV at tt with doubled wire, against 8 mV, and a pre-trim sigma of 11.2 to
+11.3 mV. A second circuit fault (the trim's bits 0 and 4 wired to each other's resistor) is caught by that
+row.
+
+Every margin is also run with wire loads doubled, which stands in for the layout that is not drawn on ASAP7.
+`doc/wire_loads.rst` gives each doubled-wire figure beside its single-wire one. The strobe delay line's step
+grew most, and its chain was widened to 36 fins so that the step stays under 3 ps at ss with doubled wire.
+
+The logic's flow through the kit's stock OpenROAD flow (`benches/flow.py`, `doc/flow.rst`) is set up but does
+not finish yet: detailed routing of the 16-pin logic runs far past its time, and its setup misses come from the
+RTL's depth. It is not in the sign-off's configuration, and its rows stay pending.
+
 What is still open stands on the pending list, which `make pending` prints with its reasons: the model's eye
-width at ss, the mismatch bench, the logic's flow, the IBIS-AMI model, the second circuit fault and the layout
-fault, the crossed corners' misses, and the plan budgets that are missed.
+width at ss, the logic's flow and the layout fault, the IBIS-AMI model, the crossed corners' misses, and the
+plan budgets that are missed.
 
 ![Eye at the slicer input, tt, lane bench of the first lane](doc/plots/eye_tt.png)
 
@@ -93,10 +109,11 @@ list, `signoff/pending`, which CI prints.
 | `cells/` | One hand-written SPICE subcircuit a block, with the reason for each size beside the device. |
 | `sizing/` | The device tables swept in ngspice, and one sizing script a block (`--check` compares it with the cell). |
 | `channel/` | The board channel generator and the netlist it writes. |
-| `benches/` | `pin.py` (the `blocks` and `lane` benches of the sign-off), `rtl.py` (the logic's bench), `train.py` (the logic's training on the model), block decks in `blocks/`, behavioural stand-ins. |
+| `benches/` | `pin.py` (the `blocks` and `lane` benches of the sign-off), `mismatch.py` (the mismatch bench), `rtl.py` (the logic's bench), `flow.py` (the logic's flow, not yet in the sign-off), `wire_table.py` (the doubled-wire table), `train.py` (the logic's training on the model), block decks in `blocks/`, behavioural stand-ins. |
 | `rtl/` | The pin logic in SystemVerilog, one module a file, with the 16-pin top `dq_top`. |
 | `model/` | The C++ lane model, its C interface and AMI entry points, and its C++ tests. |
 | `breakoutdq/` | The lane deck, the model's fit from block runs, the model's ctypes wrapper, the zq block's bench, the block benches and the measurements. |
+| `flow/` | The logic's ORFS configuration and constraints. |
 | `signoff/` | The locked limits, the configuration, and the pending list. |
 | `doc/` | Design notes per block, the design review table, and a note on each design failure. |
 | `tests/` | Unit tests (pytest), the logic's cocotb cases in `tests/rtl/`, the planted faults in `tests/faults/`, test inputs in `tests/cases/`. |
