@@ -18,39 +18,44 @@ forwarded clock 6 GHz -> clock pair -> pad_esd -> clk_rx -> strobe_dly -> clk_bu
 
 ## Results
 
-The figures below come from hand runs of `benches/pin.py lane --corner tt|ss|ff` (and `--wire 2` at tt and ss,
-`blocks --corner ff --wire 2`) on the cells, benches and logic of commit 921b436, one ngspice thread a run.
-Each run measures the blocks, fits the lane model from transistor block runs, lets the logic (rtl/, in Icarus)
-train on the model, and runs the whole transistor lane with the codes the logic found. Rows marked (model)
-come from the C++ lane model; every other figure comes from the transistor schematic (pre-layout, estimated
-wire loads). The PRBS figures count the bits simulated, and 254 error-free bits prove no low error rate.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 98effb3, one ngspice
+thread a run: the lane bench at tt, ss and ff and with doubled wire at tt and ss, the blocks bench with doubled
+wire at ff, and the mismatch bench at every corner with both wire factors. Each lane run measures the blocks,
+fits the lane model from transistor block runs, lets the logic (rtl/, in Icarus) train on the model, and runs
+the whole transistor lane with the codes the logic found. Rows marked (model) come from the C++ lane model;
+every other figure comes from the transistor schematic (pre-layout, estimated wire loads). The PRBS figures
+count the bits simulated, and 254 error-free bits prove no low error rate.
 
 | Row (limit) | tt | ss | ff | Status |
 |---|---|---|---|---|
 | Codes found by the logic: PU / PD by level 0..3 | 0 14 27 40 / 41 29 14 0 | 0 17 33 49 / 49 34 15 0 | 0 11 22 33 / 34 21 11 0 | |
-| Threshold codes, strobe code | 14 31 48, 2 | 16 33 51, 23 | 13 29 45, 19 | |
+| Threshold codes, strobe code | 14 31 48, 2 | 16 33 51, 24 | 13 29 45, 18 | |
 | RLM at the TX pad, trained codes (≥ 0.95) | 0.995 | 0.978 | 0.990 | met |
 | Output resistance, level 0 / 1 / 2 / 3 (45 to 55 Ω) | 48.7 / 47.9 / 50.8 / 51.1 | 48.8 / 49.7 / 54.1 / 51.9 | 49.3 / 53.4 / 51.9 / 51.0 | met |
-| Strobe delay step (≤ 3 ps at ss) | 2.39 | 2.37 | 1.77 | met at ss |
-| Strobe delay range (≥ 84 ps at ff) | 110.1 | 130.5 | 98.7 | met at ff |
+| Strobe delay step (≤ 3 ps at ss) | 2.15 | 2.24 | 1.79 | met at ss |
+| Strobe delay range (≥ 84 ps at ff) | 109.8 | 128.8 | 99.6 | met at ff |
 | Strobe walk over every code and back: divider slips, lost or extra edges (0) | 0, 0 | 0, 0 | 0, 0 | met |
 | PRBS7 bit errors / bits compared, 127 symbols after 40 of settling (0 / ≥ 254) | 0 / 254 | 0 / 254 | 0 / 254 | met |
-| Worst eye height at the slicer input (≥ 25 mV at ss) | 53.8 | 50.2 | 50.3 | met |
+| Worst eye height at the slicer input (≥ 25 mV at ss) | 53.8 | 50.2 | 50.5 | met |
 | Worst eye width at the slicer input (≥ 0.30 UI at ss) | 0.50 | 0.43 | 0.50 | met |
-| Energy per bit, both pins and the forwarded clock's launch (≤ 0.8 pJ/bit at tt) | 0.269 | 0.236 | 0.312 | met |
+| Energy per bit, both pins and the forwarded clock's launch (≤ 0.8 pJ/bit at tt) | 0.276 | 0.242 | 0.321 | met |
+| Residual slicer offset after the logic's trim, 16 seeds (≤ 8 mV) | 5.02 | 3.87 | 5.06 | met |
+| Pre-trim offset sigma (8.5 to 14.1 mV), largest pre-trim offset | 11.20, 38.8 | 11.19, 37.7 | 11.31, 40.0 | met |
 | Model's worst eye height at the slicer input (≥ 25 mV at ss) (model) | 53.9 | 52.8 | 54.2 | met |
-| Model's worst eye height against the lane (within 20 %) (model) | +0.2 % | +5.1 % | +7.6 % | met |
-| Model's worst eye width against the lane (within 0.05 UI) (model) | −0.003 | +0.063 | −0.015 | pending at ss |
-| Trained decision instant from the transistor eye's centre (budget 3 ps) | 3.60 | 1.99 | 4.80 | over budget |
+| Model's worst eye height against the lane (within 20 %) (model) | +0.2 % | +5.1 % | +7.4 % | met |
+| Model's worst eye width against the lane (within 0.05 UI) (model) | 0.003 | 0.063 | 0.015 | pending at ss |
+| Trained decision instant from the transistor eye's centre (budget 3 ps) | 3.76 | 3.05 | 3.42 | over budget |
 | Timing margin estimate at 1e-12, 1.5 mV and 1 ps rms (≥ 0.2 UI at tt, stretch) (model) | 0.155 | 0.091 | 0.194 | missed |
-| With wire loads doubled: PRBS7 errors / bits, eye height and width, energy (reported) | 0 / 254, 53.6 mV, 0.50 UI, 0.272 pJ/bit | 0 / 254, 51.8 mV, 0.42 UI, 0.238 pJ/bit | not run | met at tt and ss |
-| With wire loads doubled: RLM, strobe step, strobe range (reported) | 0.995, 3.07 ps, 114.8 ps | 0.999, 3.21 ps, 136.5 ps | 0.990, 1.91 ps, 102.9 ps | step missed at ss (stretch) |
+| With wire loads doubled: PRBS7 errors / bits, eye height and width, energy (reported) | 0 / 254, 53.6 mV, 0.50 UI, 0.279 pJ/bit | 0 / 254, 51.8 mV, 0.42 UI, 0.244 pJ/bit | not run | met at tt and ss |
+| With wire loads doubled: RLM, strobe step, strobe range, residual offset (reported) | 0.995, 2.58 ps, 113.0 ps, 4.23 mV | 0.999, 2.46 ps, 132.8 ps, 4.23 mV | 0.990, 1.81 ps, 102.4 ps, 3.92 mV | met |
+
+`doc/wire_loads.rst` sets every doubled-wire figure beside its single-wire one.
 
 The logic's own bench (`benches/rtl.py`, around the model at `tests/cases/model_params_tt.json`) ran 17 cases
 with 0 failures, 1 listed miss (`zq_start_codes_and_offsets` at +2 mV of comparator offset, in
 `tests/rtl/listed_misses.txt`) and 0 unknown output bits after reset, at commit 7d259ed, in 348 s of wall time
-and 922 CPU s of simulation. The blocks part of each run takes about 1100 CPU s, and a lane deck 1030 to
-1150 CPU s (a lane bench 2370 to 2430 CPU s). Three faults stand in `tests/faults/`: a logic fault caught by the
+and 922 CPU s of simulation. In the sign-off run of 98effb3 the blocks bench took 1037 to 1106 CPU s a run, a lane deck 963 to 1116 CPU s
+(a lane bench 2225 to 2332 CPU s) and the mismatch bench 1762 to 2039 CPU s. Three faults stand in `tests/faults/`: a logic fault caught by the
 logic's bench, a circuit fault (the receiver's termination written as 5 Ω) caught by the model's eye height
 at ss, and a circuit fault in the slicer's trim caught by the mismatch bench. Each block's short bench also ran at four crossed corners outside the locked ones
 (`doc/crossed_corners.rst`), where strobe_dly, tx_driver, ref_ladder and the zq bench miss a figure or a run.
@@ -58,8 +63,8 @@ at ss, and a circuit fault in the slicer's trim caught by the mismatch bench. Ea
 The mismatch bench (`benches/mismatch.py`, `doc/mismatch.rst`) draws a threshold shift of sigma 8 mV on each
 input device of the six slicers and the ZQ comparator over 16 fixed seeds, lets the logic's own searches
 (offset_cal and zq_cal in Icarus) find the trims from the transistor slicers' decisions, and measures what is
-left on the transistors. Hand runs on the cells of 311f003 (schematic) gave a residual offset of 5.02 / 3.87 /
-5.06 mV at tt / ss / ff and 4.23 mV at tt with doubled wire, against 8 mV, and a pre-trim sigma of 11.2 to
+left on the transistors. In the sign-off run of 98effb3 (schematic) the residual offset was 5.02 / 3.87 /
+5.06 mV at tt / ss / ff and 3.92 to 4.23 mV with doubled wire, against 8 mV, and the pre-trim sigma 11.2 to
 11.3 mV. A second circuit fault (the trim's bits 0 and 4 wired to each other's resistor) is caught by that
 row.
 
