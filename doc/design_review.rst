@@ -71,7 +71,8 @@ Findings on the plan
      - ``benches/mismatch.py`` exits non-zero when the measured sigma is under half of the drawn one or no
        offset moves 1 mV from its seed-free value (``tests/test_mismatch.py`` has both cases). Hand runs on
        commit 311f003 gave ``offset_pretrim_sigma_mv`` 11.20 at tt, 11.19 at ss, 11.31 at ff and 11.29 at tt
-       with doubled wire against 11.68 mV drawn (``doc/mismatch.rst``).
+       with doubled wire against 11.68 mV drawn (``doc/mismatch.rst``). The sign-off run of 98effb3 gave 11.20,
+       11.19 and 11.31 mV at tt, ss and ff.
    * - 8
      - Two synchronous -35 dB aggressors and ISI left about 8 mV of peak-distortion eye at ss.
      - serious
@@ -148,7 +149,8 @@ Second reading of the plan
        mismatch bench runs zq_cal's trim search in Icarus on the transistor comparator (the slicer cell behind
        the zq cell's sources) at each tap for 16 seeds. The largest offsets after trim at vdd/6, vdd/3 and vdd/2
        were -5.02, -1.28 and -3.85 mV at tt, -3.87, -1.28 and -3.87 mV at ss and -5.06, -1.73 and -3.37 mV at
-       ff (hand runs on commit 311f003, ``doc/mismatch.rst``).
+       ff (hand runs on commit 311f003, ``doc/mismatch.rst``). The sign-off run of 98effb3 gave the same residuals
+       (``offset_residual`` 5.02, 3.87 and 5.06 mV at tt, ss and ff).
 
 Reading of the first lane
 -------------------------
@@ -310,8 +312,11 @@ The training chain and the leg gating changed, so the plan was read again by a r
        patched copy the blocks bench at ss printed 0.79 mV against 50.8 mV clean (model, 637 CPU s, see
        ``doc/model.rst``). The second circuit fault, on the mismatch bench, is
        ``tests/faults/trim_end_bits_swapped.patch``. On a patched checkout with four of the 16 seeds the bench
-       printed ``offset_residual_mv`` 19.51 at tt and 19.43 at ss (``doc/mismatch.rst``). The layout fault is to
-       be built.
+       printed ``offset_residual_mv`` 19.51 at tt and 19.43 at ss (``doc/mismatch.rst``). In the sign-off run of
+       98effb3 (all 16 seeds) the fault gave 19.51 at tt and 19.43 at ss, but its rerun at ff had not finished
+       when the sign-off's 60-minute limit on a fault ran out, so the fault is out of the ``[[fault]]`` list and
+       stands on the pending list until the mismatch bench is cheaper. The layout fault waits for a flow that
+       finishes (``doc/flow.rst``).
    * - C4
      - ami_eye could read an IBIS file from older cells and codes.
      - serious

@@ -57,7 +57,8 @@ with 0 failures, 1 listed miss (`zq_start_codes_and_offsets` at +2 mV of compara
 and 922 CPU s of simulation. In the sign-off run of 98effb3 the blocks bench took 1037 to 1106 CPU s a run, a lane deck 963 to 1116 CPU s
 (a lane bench 2225 to 2332 CPU s) and the mismatch bench 1762 to 2039 CPU s. Three faults stand in `tests/faults/`: a logic fault caught by the
 logic's bench, a circuit fault (the receiver's termination written as 5 Ω) caught by the model's eye height
-at ss, and a circuit fault in the slicer's trim caught by the mismatch bench. Each block's short bench also ran at four crossed corners outside the locked ones
+at ss, and a circuit fault in the slicer's trim, which the mismatch bench catches but which is not yet in the
+sign-off's fault list (pending). Each block's short bench also ran at four crossed corners outside the locked ones
 (`doc/crossed_corners.rst`), where strobe_dly, tx_driver, ref_ladder and the zq bench miss a figure or a run.
 
 The mismatch bench (`benches/mismatch.py`, `doc/mismatch.rst`) draws a threshold shift of sigma 8 mV on each
@@ -65,8 +66,9 @@ input device of the six slicers and the ZQ comparator over 16 fixed seeds, lets 
 (offset_cal and zq_cal in Icarus) find the trims from the transistor slicers' decisions, and measures what is
 left on the transistors. In the sign-off run of 98effb3 (schematic) the residual offset was 5.02 / 3.87 /
 5.06 mV at tt / ss / ff and 3.92 to 4.23 mV with doubled wire, against 8 mV, and the pre-trim sigma 11.2 to
-11.3 mV. A second circuit fault (the trim's bits 0 and 4 wired to each other's resistor) is caught by that
-row.
+11.3 mV. A second circuit fault (the trim's bits 0 and 4 wired to each other's resistor) drives that row to
+19.5 mV, but its rerun at three corners runs past the sign-off's limit on a fault, so it is not yet in the
+sign-off's fault list.
 
 Every margin is also run with wire loads doubled, which stands in for the layout that is not drawn on ASAP7.
 `doc/wire_loads.rst` gives each doubled-wire figure beside its single-wire one. The strobe delay line's step
