@@ -79,7 +79,7 @@ not finish yet: detailed routing of the 16-pin logic runs far past its time, and
 RTL's depth. It is not in the sign-off's configuration, and its rows stay pending.
 
 What is still open stands on the pending list, which `make pending` prints with its reasons: the model's eye
-width at ss, the logic's flow and the layout fault, the IBIS-AMI model, the crossed corners' misses, and the
+width at ss, the logic's flow and the layout fault, the mismatch fault's place in the sign-off, the IBIS-AMI model, the crossed corners' misses, and the
 plan budgets that are missed.
 
 ![Eye at the slicer input, tt, lane bench of the first lane](doc/plots/eye_tt.png)
