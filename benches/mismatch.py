@@ -98,11 +98,7 @@ def main():
     parser.add_argument("--wire", type=float, help="wire-load factor for a run by hand")
     parser.add_argument("--seeds", type=int, default=len(mismatch.SEEDS), help="the first this many seeds, for a quick look")
     args = parser.parse_args()
-    corner = None
-    if args.corner or not os.environ.get("SIGNOFF_CORNER"):
-        corner = spice.corners()[args.corner or "tt"]
-        if args.wire:
-            corner = corner.with_wire(args.wire)
+    corner = spice.hand_corner(args.corner, args.wire)
     session = session_for(corner)
     try:
         return run(session, mismatch.SEEDS[:args.seeds])

@@ -211,11 +211,7 @@ def main():
     parser.add_argument("--wire", type=float, help="wire-load factor for a run by hand")
     parser.add_argument("--behavioural", action="store_true", help="the lane on the behavioural stand-ins")
     args = parser.parse_args()
-    corner = None
-    if args.corner or not os.environ.get("SIGNOFF_CORNER"):
-        corner = spice.corners()[args.corner or "tt"]
-        if args.wire:
-            corner = corner.with_wire(args.wire)
+    corner = spice.hand_corner(args.corner, args.wire)
 
     if args.behavioural:
         files = [BEHAVIOURAL / "digital.inc", *sorted(BEHAVIOURAL.glob("*.sp")),

@@ -56,6 +56,14 @@ def corner_from_environment(default="tt"):
                   float(os.environ.get("SIGNOFF_WIRE", 1)))
 
 
+def hand_corner(name=None, wire=None):
+    """A bench's corner when run by hand (--corner, --wire); None under signoff unless a corner is named."""
+    if not name and os.environ.get("SIGNOFF_CORNER"):
+        return None
+    corner = corners()[name or "tt"]
+    return corner.with_wire(wire) if wire else corner
+
+
 def header(corner):
     return "\n".join([
         f".include {KIT}/models/ngspice/7nm_{corner.process.upper()}.pm",
