@@ -8,6 +8,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -81,30 +82,40 @@ def model_eye(lane_model, thresholds=None, words=WORDS):
     return lane.slicer_eye(t, wave, sent, origin, thresholds, SETTLE, COMPARED)[1]
 
 
+def receiver_side(session, costs):
+    return blocks.ref_table(session), fit.receiver_fits(session, costs)
+
+
 def run_blocks(session):
     vdd = session.corner.vdd
     costs = fit.Costs()
-    front_end = fit.zq_front_end(session, costs)
-    note("zq block for the model: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in costs.seconds.items()) + " CPU s")
-    calibration = zq.calibrate(front_end.legs, vdd)
-    note(f"ZQ sequence on the zq block's leg tables: pull-up {calibration.pu}, pull-down {calibration.pd} by level 0..3")
 
-    before = children_cpu()
-    sweep = blocks.strobe_sweep(session)
+    # The strobe walk and the receiver's runs need nothing from the zq block, so they run beside it, each
+    # ngspice on its own core. The walk is the longest run before training.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        walk = pool.submit(blocks.strobe_sweep, session)
+        side = pool.submit(receiver_side, session, costs)
+        front_end = fit.zq_front_end(session, costs)
+        zq_costs = {name: seconds for name, seconds in costs.seconds.items() if name.startswith("zq_")}
+        calibration = zq.calibrate(front_end.legs, vdd)
+        driver_fit = fit.driver(session, costs, calibration.pu, calibration.pd)
+        sweep = walk.result()
+        refs, received = side.result()
+    note("zq block for the model: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in zq_costs.items()) + " CPU s")
+    note(f"ZQ sequence on the zq block's leg tables: pull-up {calibration.pu}, pull-down {calibration.pd} by level 0..3")
     note(f"strobe walk 0 to 63 and back in Gray steps: {sweep.edges} slicer-clock edges, {sweep.lost} lost, "
-         f"{sweep.extra} extra, {children_cpu() - before:.0f} CPU s")
+         f"{sweep.extra} extra, {session.cpu['strobe']:.0f} CPU s")
     steps = measure.delay_steps(sweep.delays)
     figure("delay_step_ps", steps.largest_step * 1e12)
     figure("delay_range_ps", steps.range * 1e12)
     figure("delay_monotonic", int(steps.monotonic))
     figure("divider_slips", sweep.slips)
 
-    refs = blocks.ref_table(session)
-    before = children_cpu()
-    params = fit.parameters(session, front_end, calibration, sweep, refs, costs)
+    params = fit.parameters(session, front_end, calibration, sweep, refs, costs, driver_fit, received)
     path = fit.write(params, session.folder / "params.json")
+    fits = {name: seconds for name, seconds in params["cpu_s"].items() if not name.startswith("zq_")}
     note(f"model parameters {path}: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items())
-         + f" CPU s, {children_cpu() - before:.0f} in all")
+         + f" CPU s, {sum(fits.values()):.0f} in all past the zq block")
 
     before = children_cpu()
     trained = train(session, path)
@@ -171,9 +182,8 @@ def run_lane(session, codes, trained, sweep, refs, params, words=WORDS):
     thresholds = [float(refs[k][codes.refs[k]]) for k in range(3)]
 
     body, vectors, symbols, _ = lane.lane_deck(codes, timing, words, thresholds=thresholds, debug=True)
-    before = children_cpu()
     session.run("lane", body, minutes=50)
-    lane_cpu = children_cpu() - before
+    lane_cpu = session.cpu["lane"]
     data = spice.read_wrdata(session.folder / "lane.txt", vectors)
     result = lane.analyse(data, symbols, timing, words, thresholds, vdd)
     summary = {"vectors": vectors, "origin": result.origin, "settle": SETTLE, "compared": COMPARED, "thresholds": thresholds,

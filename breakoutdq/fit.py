@@ -43,10 +43,10 @@ class Costs:
         self.seconds = {}
 
     def run(self, session, name, body, minutes=30):
-        before = children_cpu()
-        text = session.run(name, body, minutes=minutes)
-        self.seconds[name] = self.seconds.get(name, 0.0) + children_cpu() - before
-        return text
+        try:
+            return session.run(name, body, minutes=minutes)
+        finally:
+            self.seconds[name] = self.seconds.get(name, 0.0) + session.cpu.get(name, 0.0)
 
 
 # Waveform figures
@@ -560,25 +560,28 @@ def zq_front_end(session, costs):
 def clock(session, costs, sweep, driver_fit, slicer):
     """Slicer clock edges at strobe code 0 from the TX-pad boundary of the symbol each samples, lane-loaded."""
     timing = lane.Timing()
-    before = children_cpu()
     # 14 clock cycles: the edges settle within 1.2 ns at tt and the last six are read
     arrival = blocks.clock_arrival(session, timing, lane.Codes(pu=[0] * 4, pd=[0] * 4, strobe=0), cycles=14)
-    costs.seconds["clock"] = children_cpu() - before
+    costs.seconds["clock"] = session.cpu["clock"]
     arrivals = [reduce_arrival(edge, timing.pad(interleave), driver_fit.rx_delay, slicer.clk_to_sample)
                 for interleave, edge in enumerate((arrival.rise, arrival.fall))]
     return {"arrival_s": arrivals, "strobe_delay_s": (np.asarray(sweep.delays) - sweep.delays[0]).tolist()}
 
 
-def parameters(session, front_end, calibration, sweep, refs, costs=None):
+def receiver_fits(session, costs):
+    """The fits that need no driver codes: crosstalk steps, slicers and ladder settling."""
+    return crosstalk(session, costs), slicers(session, costs, session.corner.vdd), ladder(session, costs)
+
+
+def parameters(session, front_end, calibration, sweep, refs, costs=None, driver_fit=None, received=None):
     """Every block run of the fit at the session's corner, as the model's parameter dictionary, and the CPU
-    seconds of each run. front_end is the zq block's, whose runs are already in costs."""
+    seconds of each run. front_end is the zq block's, whose runs are already in costs, and driver_fit and
+    received are those of driver() and receiver_fits() where the caller has run them already."""
     corner = session.corner
     vdd = corner.vdd
     costs = costs or Costs()
-    driver_fit = driver(session, costs, calibration.pu, calibration.pd)
-    coupled = crosstalk(session, costs)
-    slicer = slicers(session, costs, vdd)
-    taus = ladder(session, costs)
+    driver_fit = driver_fit or driver(session, costs, calibration.pu, calibration.pd)
+    coupled, slicer, taus = received or receiver_fits(session, costs)
     params = {
         "corner": {"name": corner.name, "vdd": vdd, "temp": corner.temp},
         "ui_s": UI,

@@ -4,6 +4,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -128,12 +129,32 @@ def single_definitions(text):
     return "".join(kept)
 
 
+def run_counted(command, folder, environment, log, minutes):
+    """Runs command with its output in log: (exit code, or None after minutes, CPU seconds of that process)."""
+    with open(log, "w") as out:
+        process = subprocess.Popen(command, cwd=folder, env=environment, stdout=out, stderr=subprocess.STDOUT)
+    deadline = time.monotonic() + minutes * 60
+    while True:
+        # wait4 reaps this child alone and gives its own usage, where RUSAGE_CHILDREN mixes in runs of other threads
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            _, _, usage = os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None, usage.ru_utime + usage.ru_stime
+        time.sleep(0.05)
+
+
 class Session:
     """Where a bench runs: the header and cell netlist that signoff gives, or our own for a run by hand."""
 
     def __init__(self, folder, corner=None, cells=None, files=None):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.cpu = {}  # CPU seconds of each run by name, its own process alone, so runs may overlap
         given_header, given_netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
         self.corner = corner or corner_from_environment()
         self.given = bool(given_header and given_netlist and corner is None and files is None)
@@ -181,16 +202,13 @@ class Session:
         path = self.folder / f"{name}.sp"
         path.write_text(self.deck(name, body))
         log = self.folder / f"{name}.log"
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment, capture_output=True,
-                                  text=True, timeout=minutes * 60)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
-        text = done.stdout + done.stderr
-        log.write_text(text)
+        returncode, self.cpu[name] = run_counted(["ngspice", "-b", path.name], self.folder, self.environment, log, minutes)
+        if returncode is None:
+            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+        text = log.read_text(errors="replace")
         bad = [line.strip() for line in text.split("\n") if ERROR.search(line)]
-        if done.returncode != 0 or bad:
-            raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit code {done.returncode}'}); see {log}")
+        if returncode != 0 or bad:
+            raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit code {returncode}'}); see {log}")
         if "run simulation(s) aborted" in text or ("tran" in body.lower() and "Transient analysis" not in text and "No. of Data Rows" not in text):
             raise SimulationError(f"{name}: no analysis finished; see {log}")
         return text

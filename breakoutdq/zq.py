@@ -136,7 +136,9 @@ def calibrate(legs, vdd):
 def level_figures(session, calibration, span=4e-3):
     """The driver held at each level into 50 ohm to vss: settled pad levels, and dV/dI at each level's pad voltage."""
     # One swept current, copied into every pad, moves each level by about +-span/2.
-    lines = ["vdd vdd 0 {vdd}", "iprobe 0 inj dc 0", "vinj inj 0 0"]
+    # KLU takes this sweep from 160 to 37 CPU s at ss, the same levels to 1e-10 V: most of the time was the first
+    # operating point, about 3,000 iterations through gmin stepping in the default sparse solver.
+    lines = ["vdd vdd 0 {vdd}", "iprobe 0 inj dc 0", "vinj inj 0 0", ".options klu"]
     vectors = []
     for k in range(4):
         cells, ports = driver_ports(f"l{k}", calibration.pu, calibration.pd)

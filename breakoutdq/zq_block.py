@@ -4,7 +4,6 @@ import argparse
 import dataclasses
 import json
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -99,11 +98,6 @@ class Bench(Deck):
 
     def alter(self, name, bits):
         return [f"alter v_{name}_{port} dc = {self.vdd * (1 - bit):.6g}" for port, bit in bits.items()]
-
-
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 # Leg tables
@@ -279,11 +273,10 @@ class Run:
         self.cpu = {}
 
     def deck(self, name, body):
-        before = children_cpu()
         try:
             return self.session.run(self.prefix + name, body)
         finally:
-            self.cpu[name] = children_cpu() - before
+            self.cpu[name] = self.session.cpu.get(self.prefix + name, 0.0)
 
     def read(self, name, vectors):
         return read_wrdata(self.session.folder / (self.prefix + name), vectors)

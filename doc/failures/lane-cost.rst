@@ -196,3 +196,43 @@ their lengths (10 words, 24 clock cycles) are set outside these files. ``pin.py 
 sweep, the levels and the strobe sweep (117 s at tt), which none of the kept attempts changes. With five lane
 runs and six blocks benches, CI's simulations come to about 5 x (380 + 750) + 6 x 120 = 6,400 CPU s, against
 about 8,100 before.
+
+Runs side by side
+-----------------
+
+The sign-off run of 98effb3 took 145 minutes, and the lane runs set most of it: each lane bench ran the block
+runs one after another before its lane deck, and its wall time was the sum of every run in it. The strobe walk,
+the receiver's fits and the ladder sweep need nothing from the zq block, so ``benches/pin.py`` now starts them
+in two threads beside the zq block's runs and the driver fit, each ngspice on its own core. The CPU seconds of
+each run are now those of its own ngspice process (``spice.run_counted`` reaps it with ``os.wait4``), because
+the process-wide child time mixes in the runs of the other threads.
+
+The level sweep (``zq.level_figures``) spent 160 of its CPU seconds at ss on its first operating point, about
+3,000 iterations through gmin stepping in the default sparse solver. With ``.options klu`` it took 37 s, and the
+levels moved by less than 1e-10 V. KLU did not help the transients: the strobe walk took 482 s with it against
+441 s without, the driver run 141 against 143, and the zq offset run 138 against 116.
+
+Both changes leave every figure as it was. Hand runs on commit a9e3be7 with the changes, one corner each, on the
+machine shared with other runs (load 5 to 8 on 8 cores). The blocks run had the threads but not yet KLU in the
+level sweep, and the lane run had both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU s of the bench
+     - Figures against the sign-off run of 98effb3
+   * - ``pin.py blocks --corner ss``
+     - 11 min 5 s (21 min in the sign-off run)
+     - 1159 (1106)
+     - the same, every figure to its printed digits
+   * - ``pin.py lane --corner tt``
+     - 37 min 9 s (44 min in the sign-off run)
+     - 2600 (2260), the lane deck 1220 (998)
+     - the same, every figure to its printed digits
+
+The CPU seconds rose with the machine's load, as the same decks did in the profile above. A shorter step ceiling
+for the strobe walk was tried as well: ``tran 2p stop 0 5p`` took it from 441 to 275 s at tt, but moved a code's
+delay by up to 6.2 ps and the largest step from 2.15 to 3.49 ps, so the 2 ps ceiling stays. ``reltol = 2e-3``
+saved 3 % and trapezoidal integration 4 %, which is within the load's spread.
