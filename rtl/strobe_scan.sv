@@ -69,6 +69,10 @@ module strobe_scan
   localparam logic [3:0] FINE_PICK = 4'd7;
   localparam logic [3:0] FINE_MOVE = 4'd8;
   localparam logic [3:0] FINISH = 4'd9;
+  localparam logic [3:0] JOINT_WAIT = 4'd10;
+  localparam logic [3:0] PICK_EDGES = 4'd11;
+  localparam logic [3:0] PICK_COMPARE = 4'd12;
+  localparam logic [3:0] PICK_MOVE = 4'd13;
   logic [3:0] state;
 
   logic        joint;
@@ -85,12 +89,14 @@ module strobe_scan
   assign pass = meas_locked && meas_counts == '0;
 
   // Thresholds at the current offset
-  always_comb begin
+  // The sum is registered, a cycle behind base and the indices, which is also the cycle by which refs_write
+  // trails the state that asks for it.
+  always_ff @(posedge clk) begin
     for (int k = 0; k < 3; k++) begin
       logic signed [7:0] moved;
       moved = $signed({2'b0, base[6 * k +: 6]}) + 8'(offset_of(offset_index))
               + 8'(spread_of(spread_index)) * 8'(k - 1);
-      refs_value[6 * k +: 6] = (moved < 0) ? 6'd0 : (moved > 8'sd63) ? 6'd63 : moved[5:0];
+      refs_value[6 * k +: 6] <= (moved < 0) ? 6'd0 : (moved > 8'sd63) ? 6'd63 : moved[5:0];
     end
   end
 
@@ -118,44 +124,65 @@ module strobe_scan
     coarse_pick = 3'(best_first + ((best - 4'd1) >> 1));
   end
 
+  logic [2:0] coarse_choice;
+  always_ff @(posedge clk) coarse_choice <= coarse_pick;
+
   // Passing windows of the fine scan, at most four
   logic [5:0] run_start [4];
   logic [5:0] run_end [4];
   logic [2:0] runs;
   logic       in_run;
 
-  function automatic logic [5:0] pick(input logic [23:0] starts, input logic [23:0] ends, input logic [2:0] count,
-                                      input logic [6:0] ui);
-    logic signed [8:0] left, right, width, middle, best_width, best_middle;
-    logic in_range, best_in_range;
-    best_width = 0;
-    best_middle = 0;
-    best_in_range = 1'b0;
-    for (int r = 0; r < 4; r++) begin
-      if (3'(r) < count) begin
-        left = $signed({3'b0, starts[6 * r +: 6]});
-        right = $signed({3'b0, ends[6 * r +: 6]});
-        if (starts[6 * r +: 6] == 6'd0 && 3'(r + 1) < count)
-          left = $signed({3'b0, starts[6 * ((r + 1) % 4) +: 6]}) - $signed({2'b0, ui});
-        if (ends[6 * r +: 6] == 6'd63 && r > 0)
-          right = $signed({3'b0, ends[6 * ((r + 3) % 4) +: 6]}) + $signed({2'b0, ui});
-        width = right - left + 9'sd1;
-        middle = (left + right) >>> 1;
-        in_range = middle >= 0 && middle <= 9'sd63;
-        // A centre inside the range beats a wider window whose centre would be clamped. Windows within two
-        // codes of each other count as equal, and the earlier stays, because it samples less late.
-        if ((in_range && !best_in_range) || (in_range == best_in_range && width > best_width + 9'sd2)) begin
-          best_width = width;
-          best_middle = middle;
-          best_in_range = in_range;
-        end
-      end
-    end
-    return (best_middle < 0) ? 6'd0 : (best_middle > 9'sd63) ? 6'd63 : best_middle[5:0];
-  endfunction
+  // Window pick, one window every two cycles: its edges, then its width and centre against the best so far
+  logic [1:0]        pick_index;
+  logic signed [8:0] pick_left, pick_right;
+  logic signed [8:0] best_width, best_middle;
+  logic              best_in_range;
 
-  assign chosen = pick({run_start[3], run_start[2], run_start[1], run_start[0]},
-                       {run_end[3], run_end[2], run_end[1], run_end[0]}, runs, ui_codes);
+  logic [5:0] edge_start, edge_end, next_start, previous_end;
+  assign edge_start = run_start[pick_index];
+  assign edge_end = run_end[pick_index];
+  assign next_start = run_start[pick_index + 2'd1];
+  assign previous_end = run_end[pick_index - 2'd1];
+
+  logic signed [8:0] window_width, window_middle;
+  logic              window_in_range, window_better;
+  assign window_width = pick_right - pick_left + 9'sd1;
+  assign window_middle = (pick_left + pick_right) >>> 1;
+  assign window_in_range = window_middle >= 0 && window_middle <= 9'sd63;
+  // A centre inside the range beats a wider window whose centre would be clamped. Windows within two codes of
+  // each other count as equal, and the earlier stays, because it samples less late.
+  assign window_better = (window_in_range && !best_in_range)
+                         || (window_in_range == best_in_range && window_width > best_width + 9'sd2);
+  assign chosen = (best_middle < 0) ? 6'd0 : (best_middle > 9'sd63) ? 6'd63 : best_middle[5:0];
+
+  always_ff @(posedge clk) begin
+    case (state)
+      FINE_PICK: begin
+        pick_index <= '0;
+        best_width <= '0;
+        best_middle <= '0;
+        best_in_range <= 1'b0;
+      end
+      PICK_EDGES: begin
+        pick_left <= $signed({3'b0, edge_start});
+        pick_right <= $signed({3'b0, edge_end});
+        if (edge_start == 6'd0 && 3'(pick_index) + 3'd1 < runs)
+          pick_left <= $signed({3'b0, next_start}) - $signed({2'b0, ui_codes});
+        if (edge_end == 6'd63 && pick_index != 2'd0)
+          pick_right <= $signed({3'b0, previous_end}) + $signed({2'b0, ui_codes});
+      end
+      PICK_COMPARE: begin
+        if (window_better) begin
+          best_width <= window_width;
+          best_middle <= window_middle;
+          best_in_range <= window_in_range;
+        end
+        pick_index <= pick_index + 2'd1;
+      end
+      default: ;
+    endcase
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -244,7 +271,7 @@ module strobe_scan
             if (joint) begin
               coarse[code[5:3]] <= pass;
               if ((!descending && code == 6'd56) || (descending && code == 6'd0)) begin
-                state <= JOINT_NEXT;
+                state <= JOINT_WAIT;
               end else begin
                 code <= descending ? code - 6'd8 : code + 6'd8;
                 state <= STEP;
@@ -274,10 +301,11 @@ module strobe_scan
             state <= FINISH;
           end
         end
+        JOINT_WAIT: state <= JOINT_NEXT;
         JOINT_NEXT: begin
           if (coarse != '0) begin
             strobe_write <= 1'b1;
-            strobe_value <= {coarse_pick, 3'b000};
+            strobe_value <= {coarse_choice, 3'b000};
             timer <= '0;
             state <= FINE_MOVE;
           end else if (offset_index == 3'(OFFSETS - 1) && spread_index == 2'(SPREADS - 1)) begin
@@ -305,11 +333,16 @@ module strobe_scan
             error <= ERROR_STROBE_WINDOW;
             state <= FINISH;
           end else begin
-            strobe_write <= 1'b1;
-            strobe_value <= chosen;
-            timer <= '0;
-            state <= FINE_MOVE;
+            state <= PICK_EDGES;
           end
+        end
+        PICK_EDGES: state <= PICK_COMPARE;
+        PICK_COMPARE: state <= (3'(pick_index) + 3'd1 == runs) ? PICK_MOVE : PICK_EDGES;
+        PICK_MOVE: begin
+          strobe_write <= 1'b1;
+          strobe_value <= chosen;
+          timer <= '0;
+          state <= FINE_MOVE;
         end
         // Stay until the walk has arrived
         FINE_MOVE: begin
