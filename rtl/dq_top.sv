@@ -46,13 +46,6 @@ module dq_top
   input  logic               zq_cmp
 );
 
-  // Serial clock reset
-  logic [1:0] ser_reset;
-  always_ff @(posedge clk_ser or negedge rst_n) begin
-    if (!rst_n) ser_reset <= '0;
-    else ser_reset <= {ser_reset[0], 1'b1};
-  end
-
   // Registers
   logic        train_start, trim_polarity, vref_down, tx_idle;
   logic [1:0]  tx_mode, prbs_select, tx_level, pin_mode;
@@ -95,7 +88,14 @@ module dq_top
   // Transmit mode
   logic tx_quiet, tx_training;
   assign pin_mode = tx_quiet ? TX_IDLE : tx_training ? TX_PRBS : tx_mode;
-  assign tx_idle = pin_mode == TX_IDLE;
+
+  // Each pin registers the mode once more, so a pin is idle only when both copies are.
+  logic pins_idle;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) pins_idle <= 1'b1;
+    else pins_idle <= pin_mode == TX_IDLE;
+  end
+  assign tx_idle = pin_mode == TX_IDLE && pins_idle;
 
   // Measurement of the selected pin
   logic        meas_start, meas_ones, meas_resync;
@@ -110,7 +110,7 @@ module dq_top
 
   for (genvar p = 0; p < 16; p++) begin : pins
     dq_tx transmit (
-      .clk, .rst_n, .clk_ser, .ser_rst_n(ser_reset[1]), .mode(pin_mode), .level(tx_level),
+      .clk, .rst_n, .clk_ser, .mode(pin_mode), .level(tx_level),
       .data(tx_data[32 * p +: 32]), .prbs, .tx_msb(tx_msb[8 * p +: 8]), .tx_lsb(tx_lsb[8 * p +: 8])
     );
     assign rx_bits[16 * p +: 16] = decode(rx_q[24 * p +: 24]);
