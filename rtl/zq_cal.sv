@@ -93,11 +93,15 @@ module zq_cal
   assign unit = touch_job ? 8'd4 : 8'd1;
 
   // Decision step
+  // A turn at the next decision pairs the present code with the last turn point. The pair depends only on
+  // registers that hold still while the search waits for the comparator, so its figures are registered there
+  // and the decision uses them at least a cycle later.
   logic       up, turning, settled;
   logic [3:0][7:0] next_turn;
   logic [2:0] next_turns;
   logic [7:0] pair_low, pair_high;
   logic [8:0] pair_sum;
+  logic       dither_closed;
   logic [7:0] top_code;
 
   assign up = pull_up_job ? !decision : decision;
@@ -111,13 +115,20 @@ module zq_cal
       next_turn = {turn[2:0], code};
       next_turns = (turns == 3'd4) ? turns : turns + 3'd1;
     end
-    pair_low = (next_turn[0] < next_turn[1]) ? next_turn[0] : next_turn[1];
-    pair_high = (next_turn[0] < next_turn[1]) ? next_turn[1] : next_turn[0];
-    pair_sum = {1'b0, next_turn[0]} + {1'b0, next_turn[1]};
-    // A dither wider than four steps is a wandering search, not a settled one.
-    settled = turning && next_turns == 3'd4 && next_turn[0] == next_turn[2] && next_turn[1] == next_turn[3]
-              && (pair_high - pair_low) <= 8'(4 * unit);
   end
+
+  always_ff @(posedge clk) begin
+    logic [7:0] lower, upper;
+    lower = (code < turn[0]) ? code : turn[0];
+    upper = (code < turn[0]) ? turn[0] : code;
+    pair_low <= lower;
+    pair_high <= upper;
+    pair_sum <= {1'b0, code} + {1'b0, turn[0]};
+    // A dither wider than four steps is a wandering search, not a settled one.
+    dither_closed <= turns >= 3'd3 && code == turn[1] && turn[0] == turn[2] && (upper - lower) <= 8'(4 * unit);
+  end
+
+  assign settled = turning && dither_closed;
 
   // Fixed ratios
   // Each level code is round(S * n / d) from the sum S of a dither's two turn points, found by dividing
