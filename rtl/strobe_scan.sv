@@ -125,7 +125,11 @@ module strobe_scan
   end
 
   logic [2:0] coarse_choice;
-  always_ff @(posedge clk) coarse_choice <= coarse_pick;
+  logic       coarse_found;
+  always_ff @(posedge clk) begin
+    coarse_choice <= coarse_pick;
+    coarse_found <= coarse != '0;
+  end
 
   // Passing windows of the fine scan, at most four
   logic [5:0] run_start [4];
@@ -303,7 +307,7 @@ module strobe_scan
         end
         JOINT_WAIT: state <= JOINT_NEXT;
         JOINT_NEXT: begin
-          if (coarse != '0) begin
+          if (coarse_found) begin
             strobe_write <= 1'b1;
             strobe_value <= {coarse_choice, 3'b000};
             timer <= '0;
