@@ -41,21 +41,31 @@ package dq_pkg;
   // Sixteen bits in time order (bit 0 first). history[0] is the newest bit. With
   // follow set the history takes the received bits (self-synchronous hunt),
   // otherwise its own predictions (free run).
+  // Each polynomial runs its own copy and the select comes last, which keeps the
+  // select out of the chain from one predicted bit to the next.
   function automatic logic [46:0] prbs_step16(input logic [30:0] history, input logic [15:0] received,
                                               input logic follow, input logic [1:0] select);
-    logic [30:0] state;
-    logic [15:0] bits;
-    state = history;
+    logic [2:0][46:0] result;
     // One tap pair a polynomial, so b[n] = b[n - a] ^ b[n - b]
-    for (int j = 0; j < 16; j++) begin
-      case (select)
-        PRBS7: bits[j] = state[5] ^ state[6];
-        PRBS15: bits[j] = state[13] ^ state[14];
-        PRBS31, 2'd3: bits[j] = state[27] ^ state[30];
-      endcase
-      state = {state[29:0], follow ? received[j] : bits[j]};
+    for (int polynomial = 0; polynomial < 3; polynomial++) begin
+      logic [30:0] state;
+      logic [15:0] bits;
+      state = history;
+      for (int j = 0; j < 16; j++) begin
+        case (polynomial)
+          0: bits[j] = state[5] ^ state[6];
+          1: bits[j] = state[13] ^ state[14];
+          default: bits[j] = state[27] ^ state[30];
+        endcase
+        state = {state[29:0], follow ? received[j] : bits[j]};
+      end
+      result[polynomial] = {state, bits};
     end
-    return {state, bits};
+    case (select)
+      PRBS7: return result[0];
+      PRBS15: return result[1];
+      PRBS31, 2'd3: return result[2];
+    endcase
   endfunction
 
   // Thermometer to bits by counting ones, so a single bubble costs one symbol
