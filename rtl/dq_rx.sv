@@ -4,6 +4,8 @@
 // clean cycles, then runs free. A measurement started from the word clock counts,
 // per slicer, either its ones (offset trim) or its decisions that differ from the
 // expected thermometer bit, and hands the six counts back across the boundary.
+// The slicer bits are registered on entry, the counters run two RX cycles behind
+// the checker, and the word clock copies the result before the engines see it.
 module dq_rx
   import dq_pkg::*;
 (
@@ -32,19 +34,52 @@ module dq_rx
   end
   assign rx_rst_n = reset_sync[1];
 
-  // The slicer bits come straight from rx_deser's flip-flops.
+  // Input stage
+  // The selected pin's bits, their decode and the word clock's settings are registered first, which keeps
+  // the pin multiplexer and the word clock's fanout out of the checker's cycle.
+  logic [23:0] samples;
   logic [15:0] received;
-  assign received = decode(rx_q);
+  logic [1:0]  polynomial;
+  logic [7:0]  last_cycle;
+  logic        ones;
+  always_ff @(posedge rx_clk) begin
+    samples <= rx_q;
+    received <= decode(rx_q);
+    polynomial <= prbs_select;
+    last_cycle <= meas_cycles - 8'd1;
+    ones <= meas_ones;
+  end
 
   // Checker
+  // A clean cycle is registered and counted a cycle later. The history already runs free in the cycle that
+  // locks, as it would with the lock taken at once.
   logic [30:0] history;
   logic [46:0] step;
   logic [15:0] predicted;
   logic [23:0] expected;
-  logic        locked;
+  logic        locked, lock_next;
   logic [1:0]  clean;
+  logic        clean_cycle;
 
-  assign step = prbs_step16(history, received, !locked, prbs_select);
+  // The hunt and the free run are stepped apart and chosen last, so the lock enters the loop through one
+  // multiplexer. The clean count matters only while hunting, so each polynomial's hunt is compared on its own
+  // and the select picks the result.
+  logic [2:0][46:0] hunt_trials;
+  logic [2:0]       hunt_match;
+  logic [1:0]       trial_index;
+  logic [46:0]      hunt_step, free_step;
+  logic             hunt_clean;
+
+  for (genvar select = 0; select < 3; select++) begin : hunts
+    assign hunt_trials[select] = prbs_step16(history, received, 1'b1, 2'(select));
+    assign hunt_match[select] = hunt_trials[select][15:0] == received;
+  end
+
+  assign trial_index = (polynomial == PRBS7) ? 2'd0 : (polynomial == PRBS15) ? 2'd1 : 2'd2;
+  assign hunt_step = hunt_trials[trial_index];
+  assign hunt_clean = hunt_match[trial_index];
+  assign free_step = prbs_step16(history, received, 1'b0, polynomial);
+  assign step = (locked || lock_next) ? free_step : hunt_step;
   assign predicted = step[15:0];
 
   always_comb begin
@@ -56,9 +91,11 @@ module dq_rx
   end
 
   // Events per slicer, index 3 * interleave + threshold
-  logic [23:0] marked;
-  logic [5:0][2:0] events;
-  assign marked = meas_ones ? rx_q : (rx_q ^ expected);
+  // The expected bits are registered beside their samples, the events a cycle later, and they are counted a
+  // cycle after that, so the count's controls are delayed by two cycles to match.
+  logic [23:0] expected_late, samples_late, marked;
+  logic [5:0][2:0] events, events_late;
+  assign marked = ones ? samples_late : (samples_late ^ expected_late);
 
   always_comb begin
     for (int interleave = 0; interleave < 2; interleave++)
@@ -67,6 +104,12 @@ module dq_rx
         for (int m = 0; m < 4; m++)
           events[3 * interleave + k] += {2'd0, marked[3 * (2 * m + interleave) + k]};
       end
+  end
+
+  always_ff @(posedge rx_clk) begin
+    expected_late <= expected;
+    samples_late <= samples;
+    events_late <= events;
   end
 
   // Measurement
@@ -80,31 +123,44 @@ module dq_rx
   logic [5:0][7:0] counts;
   logic       result_locked;
   logic       hunt_request;
+  logic       count_clear, count_enable, count_end, end_locked;
 
-  assign hunt_request = start_sync[2] != start_sync[1] && !meas_ones && meas_resync;
+  // The hunt request is registered from the synchroniser's earlier stage, so it arrives in the same cycle as
+  // the start it belongs to and keeps the word clock's levels out of the checker's cycle.
+  always_ff @(posedge rx_clk or negedge rx_rst_n) begin
+    if (!rx_rst_n) hunt_request <= 1'b0;
+    else hunt_request <= start_sync[1] != start_sync[0] && !ones && meas_resync;
+  end
+  assign lock_next = !locked && !hunt_request && clean_cycle && clean == 2'd2;
 
   always_ff @(posedge rx_clk or negedge rx_rst_n) begin
     if (!rx_rst_n) begin
       history <= '0;
       locked <= 1'b0;
       clean <= '0;
+      clean_cycle <= 1'b0;
       start_sync <= '0;
-      done_toggle <= 1'b0;
       state <= IDLE;
       timer <= '0;
-      result_locked <= 1'b0;
-      counts <= '0;
+      count_clear <= 1'b0;
+      count_enable <= 1'b0;
+      count_end <= 1'b0;
+      end_locked <= 1'b0;
     end else begin
       start_sync <= {start_sync[1:0], start_toggle};
       history <= step[46:16];
+      count_clear <= 1'b0;
+      count_enable <= 1'b0;
+      count_end <= 1'b0;
 
       // Lock after three clean cycles on a history that is not all zero, because
       // an idle line predicts itself.
+      clean_cycle <= !hunt_request && hunt_clean && history != '0;
       if (hunt_request) begin
         locked <= 1'b0;
         clean <= '0;
       end else if (!locked) begin
-        if (predicted == received && history != '0) begin
+        if (clean_cycle) begin
           clean <= clean + 2'd1;
           if (clean == 2'd2) locked <= 1'b1;
         end else begin
@@ -114,9 +170,9 @@ module dq_rx
 
       case (state)
         IDLE: if (start_sync[2] != start_sync[1]) begin
-          counts <= '0;
+          count_clear <= 1'b1;
           timer <= '0;
-          state <= meas_ones ? COUNT : HUNT;
+          state <= ones ? COUNT : HUNT;
         end
         HUNT: begin
           timer <= timer + 8'd1;
@@ -124,18 +180,17 @@ module dq_rx
             timer <= '0;
             state <= COUNT;
           end else if (timer == lock_cycles) begin
-            result_locked <= 1'b0;
-            done_toggle <= !done_toggle;
+            count_end <= 1'b1;
+            end_locked <= 1'b0;
             state <= IDLE;
           end
         end
         COUNT: begin
           timer <= timer + 8'd1;
-          for (int s = 0; s < 6; s++)
-            counts[s] <= (counts[s] > 8'd251) ? 8'd255 : counts[s] + {5'd0, events[s]};
-          if (timer == meas_cycles - 8'd1) begin
-            result_locked <= locked || meas_ones;
-            done_toggle <= !done_toggle;
+          count_enable <= 1'b1;
+          if (timer == last_cycle) begin
+            count_end <= 1'b1;
+            end_locked <= locked || ones;
             state <= IDLE;
           end
         end
@@ -144,23 +199,68 @@ module dq_rx
     end
   end
 
+  // Counts, two cycles behind the measurement state
+  logic count_clear_late, count_enable_late, count_end_late, end_locked_late;
+  always_ff @(posedge rx_clk or negedge rx_rst_n) begin
+    if (!rx_rst_n) begin
+      count_clear_late <= 1'b0;
+      count_enable_late <= 1'b0;
+      count_end_late <= 1'b0;
+      end_locked_late <= 1'b0;
+    end else begin
+      count_clear_late <= count_clear;
+      count_enable_late <= count_enable;
+      count_end_late <= count_end;
+      end_locked_late <= end_locked;
+    end
+  end
+
+  always_ff @(posedge rx_clk) begin
+    if (count_clear_late) counts <= '0;
+    if (count_enable_late)
+      for (int s = 0; s < 6; s++)
+        counts[s] <= (counts[s] > 8'd251) ? 8'd255 : counts[s] + {5'd0, events_late[s]};
+  end
+
+  always_ff @(posedge rx_clk or negedge rx_rst_n) begin
+    if (!rx_rst_n) begin
+      result_locked <= 1'b0;
+      done_toggle <= 1'b0;
+    end else if (count_end_late) begin
+      result_locked <= end_locked_late;
+      done_toggle <= !done_toggle;
+    end
+  end
+
   // Word clock side
-  // The counts and the lock flag hold still from done until the next start, so
-  // the word clock reads them without a synchroniser.
-  logic [2:0] done_sync;
+  // The counts and the lock flag hold still from done until the next start, so the word clock copies them
+  // without a synchroniser, and the engines read the copy a cycle later.
+  logic [2:0]  done_sync;
+  logic        done_edge;
+  logic [47:0] counts_held;
+  logic        locked_held;
+
+  assign done_edge = done_sync[2] != done_sync[1];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       start_toggle <= 1'b0;
       done_sync <= '0;
+      meas_done <= 1'b0;
     end else begin
       if (meas_start) start_toggle <= !start_toggle;
       done_sync <= {done_sync[1:0], done_toggle};
+      meas_done <= done_edge;
     end
   end
 
-  assign meas_done = done_sync[2] != done_sync[1];
-  assign meas_locked = result_locked;
-  assign meas_counts = counts;
+  always_ff @(posedge clk)
+    if (done_edge) begin
+      counts_held <= counts;
+      locked_held <= result_locked;
+    end
+
+  assign meas_locked = locked_held;
+  assign meas_counts = counts_held;
 
 endmodule

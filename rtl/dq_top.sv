@@ -78,10 +78,19 @@ module dq_top
   );
 
   // Selected pin
+  // The checker's multiplexer and clock switch take their own copy of the pin, a word cycle late, because
+  // the sequencer's pin has a large fanout and the path to the checker has one RX period.
+  logic [3:0]  checker_pin;
   logic [23:0] pin_q;
   logic [17:0] pin_refs;
   logic        pin_settled;
-  assign pin_q = rx_q[24 * pin +: 24];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) checker_pin <= '0;
+    else checker_pin <= pin;
+  end
+
+  assign pin_q = rx_q[24 * checker_pin +: 24];
   assign pin_refs = refs[18 * pin +: 18];
   assign pin_settled = strobe_settled[pin];
 
@@ -118,7 +127,7 @@ module dq_top
 
   // Shared checker on the selected pin's RX clock
   logic checker_clock;
-  clock_select checker_select (.rst_n, .clocks(rx_clk), .select(pin), .clock(checker_clock));
+  clock_select checker_select (.rst_n, .clocks(rx_clk), .select(checker_pin), .clock(checker_clock));
 
   dq_rx receive (
     .clk, .rst_n, .rx_clk(checker_clock), .rx_q(pin_q), .prbs_select, .meas_start, .meas_ones,
