@@ -169,6 +169,15 @@ module regs
     end
   end
 
+  // Synchronous reset of the codes other than the driver codes, released two word cycles after rst_n
+  logic [1:0] reset_sync;
+  logic       codes_rst_n;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= '0;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign codes_rst_n = reset_sync[1];
+
   // Codes, with bus writes first and engine writes over them
   for (genvar p = 0; p < 16; p++) begin : pins
     logic bus_pin;
@@ -180,12 +189,6 @@ module regs
           pu_code[p][level] <= '0;
           pd_code[p][level] <= '0;
         end
-        for (int k = 0; k < 3; k++) ref_code[p][k] <= REFS_RESET[6 * k +: 6];
-        for (int s = 0; s < 6; s++) trim_code[p][s] <= '0;
-        strobe_target[p] <= '0;
-        strobe_current[p] <= '0;
-        strobe_gray[6 * p +: 6] <= '0;
-        check_passed[p] <= 1'b0;
       end else begin
         for (int level = 0; level < 4; level++) begin
           if (bus_pin && driver_legal && offset == 4'(level)) begin
@@ -197,6 +200,20 @@ module regs
             pd_code[p][level] <= zq_pd[6 * level +: 6];
           end
         end
+      end
+    end
+
+    // The other codes take the reset on the word clock. Only the driver codes must be at high impedance
+    // before the first clock edge, and a synchronous reset saves each flip-flop its tie cell and inverter.
+    always_ff @(posedge clk) begin
+      if (!codes_rst_n) begin
+        for (int k = 0; k < 3; k++) ref_code[p][k] <= REFS_RESET[6 * k +: 6];
+        for (int s = 0; s < 6; s++) trim_code[p][s] <= '0;
+        strobe_target[p] <= '0;
+        strobe_current[p] <= '0;
+        strobe_gray[6 * p +: 6] <= '0;
+        check_passed[p] <= 1'b0;
+      end else begin
         for (int k = 0; k < 3; k++) begin
           if (bus_pin && offset == 4'h4) ref_code[p][k] <= bus_write_data[8 * k +: 6];
           if (refs_write && refs_pin == 4'(p)) ref_code[p][k] <= refs_value[6 * k +: 6];
