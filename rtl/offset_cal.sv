@@ -51,6 +51,32 @@ module offset_cal
     end
   end
 
+  logic [5:0] majority;
+  always_comb
+    for (int s = 0; s < 6; s++) majority[s] = {1'b0, meas_counts[8 * s +: 8]} > half;
+
+  // Brackets
+  // They are set at every start and read only while the engine runs, so they need no reset.
+  always_ff @(posedge clk) begin
+    if (state == IDLE && start) begin
+      for (int s = 0; s < 6; s++) begin
+        low[s] <= -7'sd32;
+        high[s] <= 7'sd32;
+      end
+    end else if (state == MEASURING && meas_done) begin
+      for (int s = 0; s < 6; s++) begin
+        logic signed [6:0] found;
+        if (majority[s]) high[s] <= middle[s];
+        else low[s] <= middle[s];
+        found = majority[s] ? middle[s] : high[s];
+        if (last_step) begin
+          low[s] <= found - 7'sd1;
+          high[s] <= found + 7'sd1;
+        end
+      end
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;
@@ -61,10 +87,6 @@ module offset_cal
       done <= 1'b0;
       error <= ERROR_NONE;
       timer <= '0;
-      for (int s = 0; s < 6; s++) begin
-        low[s] <= -7'sd32;
-        high[s] <= 7'sd32;
-      end
     end else begin
       trims_write <= 1'b0;
       meas_start <= 1'b0;
@@ -75,10 +97,6 @@ module offset_cal
           busy <= 1'b1;
           cal <= 1'b1;
           error <= ERROR_NONE;
-          for (int s = 0; s < 6; s++) begin
-            low[s] <= -7'sd32;
-            high[s] <= 7'sd32;
-          end
           state <= APPLY;
         end
         APPLY: begin
@@ -100,17 +118,9 @@ module offset_cal
             logic range_error;
             range_error = 1'b0;
             for (int s = 0; s < 6; s++) begin
-              logic majority;
               logic signed [6:0] found;
-              majority = {1'b0, meas_counts[8 * s +: 8]} > half;
-              if (majority) high[s] <= middle[s];
-              else low[s] <= middle[s];
-              found = majority ? middle[s] : high[s];
+              found = majority[s] ? middle[s] : high[s];
               if (last_step && (found >= 7'sd31 || found <= -7'sd31)) range_error = 1'b1;
-              if (last_step) begin
-                low[s] <= found - 7'sd1;
-                high[s] <= found + 7'sd1;
-              end
             end
             if (range_error) begin
               error <= ERROR_OFFSET_RANGE;

@@ -188,23 +188,34 @@ module strobe_scan
     endcase
   end
 
+  // Search records
+  // They are set at the start of each search and read only while it runs, so they need no reset.
+  always_ff @(posedge clk) begin
+    if (state == IDLE && start_joint) base <= refs_before;
+    if (state == SET_REFS) coarse <= '0;
+    if (state == MEASURING && meas_done) begin
+      if (joint) begin
+        coarse[code[5:3]] <= pass;
+      end else if (pass && !in_run && runs < 3'd4) begin
+        run_start[runs[1:0]] <= code;
+        run_end[runs[1:0]] <= code;
+      end else if (pass && in_run) begin
+        run_end[runs[1:0] - 2'd1] <= code;
+      end
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;
       joint <= 1'b0;
-      base <= '0;
       offset_index <= '0;
       spread_index <= '0;
       descending <= 1'b0;
       code <= '0;
       timer <= '0;
-      coarse <= '0;
       runs <= '0;
       in_run <= 1'b0;
-      for (int r = 0; r < 4; r++) begin
-        run_start[r] <= '0;
-        run_end[r] <= '0;
-      end
       strobe_write <= 1'b0;
       strobe_value <= '0;
       refs_write <= 1'b0;
@@ -229,7 +240,6 @@ module strobe_scan
           if (start_joint) begin
             busy <= 1'b1;
             joint <= 1'b1;
-            base <= refs_before;
             state <= SET_REFS;
           end else if (start_fine) begin
             busy <= 1'b1;
@@ -243,7 +253,6 @@ module strobe_scan
         // Joint search: thresholds at one offset, then the coarse codes
         SET_REFS: begin
           refs_write <= 1'b1;
-          coarse <= '0;
           timer <= '0;
           state <= REFS_SETTLING;
         end
@@ -273,7 +282,6 @@ module strobe_scan
           timer <= timer + 12'd1;
           if (meas_done) begin
             if (joint) begin
-              coarse[code[5:3]] <= pass;
               if ((!descending && code == 6'd56) || (descending && code == 6'd0)) begin
                 state <= JOINT_WAIT;
               end else begin
@@ -282,13 +290,9 @@ module strobe_scan
               end
             end else begin
               if (pass && !in_run && runs < 3'd4) begin
-                run_start[runs[1:0]] <= code;
-                run_end[runs[1:0]] <= code;
                 runs <= runs + 3'd1;
                 in_run <= 1'b1;
-              end else if (pass && in_run) begin
-                run_end[runs[1:0] - 2'd1] <= code;
-              end else begin
+              end else if (!pass) begin
                 in_run <= 1'b0;
               end
               if (code == 6'd63) begin
