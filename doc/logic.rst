@@ -351,6 +351,46 @@ within two codes of each other count as equal, so the earlier one is kept and th
 late as it can. Each threshold scan waits VREF_SETTLE word cycles after every move, and takes the centre of
 its widest passing run, so scans up and down agree.
 
+Latency and reset
+-----------------
+
+The long paths are cut by registers, so a few things happen a cycle or two later than the description above
+suggests. None of them changes a result: training on ``tests/cases/model_params_tt.json`` gives the same codes
+as before and ends after 18,558 word cycles instead of 18,269.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - block
+     - what is later
+   * - dq_tx
+     - each pin registers the transmit mode on the word clock, so a mode change reaches ``tx_msb`` and
+       ``tx_lsb`` one word cycle later. A driver write counts as idle only when both the sequencer's mode and
+       the pins' copy are idle, so writes are refused for one more word cycle after the transmitter stops
+   * - dq_rx
+     - the selected pin's bits, their decode, the PRBS select, MEASURE[7:0] less one and the offset mode are
+       registered on entry. A clean hunt cycle is counted one RX cycle later, so the checker locks one RX
+       cycle after its third clean cycle, though its history already runs free in that cycle. The counts run
+       two RX cycles behind the checker, and the word clock copies them and the lock flag when the measurement
+       ends and raises ``meas_done`` a word cycle later
+   * - dq_top
+     - the checker's pin multiplexer and clock switch follow the sequencer's pin one word cycle late
+   * - strobe_scan
+     - each coarse pass waits one cycle for its registered pick before it decides, and the fine pick takes
+       two cycles a passing window and one more before the strobe moves. The joint search's thresholds come
+       from a register that lines up with ``refs_write``, so they are written in the same cycle as before
+   * - zq_cal
+     - nothing: the next dither pair is registered while the search waits for the comparator
+
+The driver codes reset asynchronously, so the pad is at high impedance from power-up. The thresholds, trims,
+strobe codes and the CHECK pass flag take a synchronous reset from a two flip-flop synchroniser of ``rst_n``
+on the word clock, so they reach their reset values on the second word clock edge in reset and leave it two
+edges after ``rst_n`` rises. The word clock must therefore run during reset. On the serial side each pin has
+its own synchroniser on ``clk_ser``, which resets only the flag that marks a word's first half. The half word
+has no reset and loads zeros from the first serial edge, because the mode resets to idle. The offset brackets
+and the strobe search's records have no reset, because every search sets them before it reads them.
+
 Bench
 -----
 
@@ -504,6 +544,13 @@ single training took 70 to 106 s under that load. ``benches/train.py`` took 58 s
 one training on the same machine. Icarus now takes most of that time. Under cProfile one training (36,409 RX
 cycles) spent 17.6 s of its 76 s in Python, 1.4 s of that in calls to the model.
 
+With the pipeline stages (0329056), the whole bench ran in one process (``--workers 1``) while CI had the
+other cores, and reported ``failures = 0``, ``listed_misses = 1``, ``cases = 17`` and
+``reset_unknown_bits = 0`` in 1,403 s of wall time and 1,407 CPU s. Its case files (``build/rtl/bench/cases/``)
+match those of 27c928b, which has the timing stages without the reset changes, apart from cycle counts and
+stage traces. zq_start_codes_and_offsets and train_nominal rerun on the logic before (98effb3) gave the same
+files too, so the listed miss is the same miss. The case table above is from an earlier commit.
+
 Synthesis
 ---------
 
@@ -556,3 +603,10 @@ strobe codes, and every one of them needs a write enable and a path to the bus. 
 one set of driver codes for all pins (about 770 flip-flops and their muxes, at the cost of per-pin driver
 overrides) and a narrower read-back of the per-pin codes. Neither is made here, because each pin keeping its
 own codes is part of the design.
+
+``flow/estimate.sh`` maps the logic to the slow corner's libraries with the flow's ABC area script and times it
+with the flow's constraints (``doc/failures/flow-logic-depth.rst``). On the pipelined logic of 0329056 it
+gives 21,845 cells, 3,576 flip-flops and 1,694 of them with an asynchronous reset, against 22,919, 3,308 and
+3,308 on the logic before (98effb3). The registers added for timing come to about 270 flip-flops. A
+flip-flop without an asynchronous reset maps to ``DFFHQx4``, whose true output needs no inverter, so the
+``INVx1`` cells fall from 3,976 to 2,725, and the flow adds no tie cell for it.

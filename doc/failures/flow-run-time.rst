@@ -10,6 +10,8 @@ routing was slower still.
 The logic maps to 24,271 cells at synthesis and about 32,000 after buffering and hold repair, well above the
 plan's 15,000, and it has about 3,300 signal pins. The floorplan step adds 3,310 TIEHI cells, one for the
 unused set pin of each flip-flop, because the kit's only flip-flop with an asynchronous reset
-(DFFASRHQNx1) also has an asynchronous set. Timing-driven and routability-driven placement, the stock
+(DFFASRHQNx1) also has an asynchronous set. Since 0329056 only the driver codes, the state of the engines and
+the synchronisers keep an asynchronous reset, 1,694 flip-flops in all (``flow-logic-depth.rst``), so that
+step adds about 1,600 fewer tie cells. Timing-driven and routability-driven placement, the stock
 setup repair after the tree and the incremental repair after global routing are already off. What remains is
 the size of the logic (see the pending row ``logic-cells``) and the time of the router itself.
