@@ -84,6 +84,10 @@ for {set pin 0} {$pin < 16} {incr pin} {
 # switch or a count that holds still while it is read, so each keeps a one serial period bound on its data
 # path and no hold check.
 set word_clocks [get_clocks {clk clk_ser}]
+
+# rst_n reaches the serial and RX clocks only at their reset synchronisers, whose release is asynchronous by design.
+set_false_path -from [get_ports rst_n] -to [get_clocks [concat clk_ser $rx_clocks]]
+
 foreach clock $rx_clocks {
   set others [concat [lsearch -all -inline -not -exact $rx_clocks $clock] clk clk_ser]
   set_max_delay -ignore_clock_latency $serial_period -from [get_clocks $clock] -to [get_clocks $others]
