@@ -26,6 +26,10 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DQ_FLOW_DIR)/post_cts.tcl
 
 # floorplan and placement
+# One tie cell for up to 16 tied pins instead of one each (floorplan_ties.tcl)
+export SKIP_REPAIR_TIE_FANOUT = 1
+export POST_FLOORPLAN_TCL = $(DQ_FLOW_DIR)/floorplan_ties.tcl
+
 export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
@@ -41,7 +45,7 @@ export GPL_TIMING_DRIVEN      = 0
 export SKIP_LAST_GASP          = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_REPORT_METRICS     = 1
-export TNS_END_PERCENT         = 20
+export TNS_END_PERCENT         = 100
 
 # The detailed router takes the access points that global routing found and stored, since no cell moves
 # between the two steps (SKIP_INCREMENTAL_REPAIR, no diodes on asap7). Its own pin access took as long again.

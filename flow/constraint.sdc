@@ -70,6 +70,10 @@ for {set pin 0} {$pin < 16} {incr pin} {
   set_input_delay {*}$rx_clock -max $rx_deser_slow_max [get_ports $bits]
   set_input_delay {*}$rx_clock -min $rx_deser_fast_min [get_ports $bits]
 
+  # The checker's input stage takes this pin's bits only while its clock switch passes this pin's clock, so
+  # the paths from these bits to the checker under another pin's clock are false.
+  set_false_path -from [get_ports $bits] -to [get_clocks [lsearch -all -inline -not -exact $rx_clocks rx_clk_$pin]]
+
   set decoded {}
   for {set bit [expr {16 * $pin}]} {$bit < 16 * ($pin + 1)} {incr bit} {
     lappend decoded "rx_bits\[$bit\]"
