@@ -26,10 +26,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DQ_FLOW_DIR)/post_cts.tcl
 
 # floorplan and placement
-# One tie cell for up to 16 tied pins instead of one each (floorplan_ties.tcl)
-export SKIP_REPAIR_TIE_FANOUT = 1
-export POST_FLOORPLAN_TCL = $(DQ_FLOW_DIR)/floorplan_ties.tcl
-
 export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
