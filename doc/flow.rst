@@ -30,7 +30,8 @@ Flow settings
 
 Yosys reads the SystemVerilog with ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``), with ``rtl/dq_pkg.sv``
 first, as the project's Makefile does. Synthesis maps to the slow corner's Liberty (``CORNER = WC``) with
-ABC's area script, which gave 24,271 cells where the speed script gave 26,976. The flow then repairs at two
+ABC's area script. The platform's map of adders to FAx1 and HAxp5 cells is turned off, so ABC maps the adders
+as gates, as ``flow/estimate.sh`` does (``doc/failures/flow-adder-map.rst``). The flow then repairs at two
 corners, ``slow`` with the SS Liberty and ``fast`` with the FF Liberty (``CORNERS``, ``SLOW_LIB_FILES``,
 ``FAST_LIB_FILES``).
 
@@ -41,34 +42,47 @@ corners, ``slow`` with the SS Liberty and ``fast`` with the FF Liberty (``CORNER
    * - setting
      - value
      - why
-   * - ``CORE_UTILIZATION``
-     - 45 %
-     - leaves the router room around the 3,300 signal pins and the register banks
-   * - ``PLACE_DENSITY``
-     - 0.60
-     -
+   * - ``ADDER_MAP_FILE``
+     - empty
+     - adders through ABC, not ripple chains of FAx1
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 45 %, 0.60
+     - an 88 µm square die with room for the router around the register banks
+   * - ``IO_PLACER_H``, ``IO_PLACER_V``
+     - M4 M6, M5 M7
+     - the 3,309 ports took 92 % of the slots on M4 and M5 alone (``doc/failures/flow-port-slots.rst``)
    * - ``GPL_TIMING_DRIVEN``, ``GPL_ROUTABILITY_DRIVEN``
      - 0
-     - off for run time (not measured on this design)
+     - off for run time; global routing ends with no overflow without them
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, ``post_cts.tcl``
-     - constraints read again on the built tree, then hold repair alone (see below)
-   * - ``HOLD_SLACK_MARGIN``
-     - 20 ps
-     - margin for the difference between the flow's estimate and the routed parasitics
+     - constraints read again on the built tree, then the stock setup and hold repair (see below)
+   * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
+     - 20 ps, 20 ps
+     - margin for the difference between the placement estimate and the routed parasitics, since nothing is
+       repaired after the clock tree step
+   * - ``TNS_END_PERCENT``
+     - 100
+     - the setup repair works on every violating endpoint, not the worst fifth
    * - ``SKIP_INCREMENTAL_REPAIR``, ``SKIP_LAST_GASP``, ``SKIP_REPORT_METRICS``
      - 1
      - run time
-   * - ``ROUTING_LAYER_ADJUSTMENT``
-     - 0.3
-     - below the default 0.5, to give global routing more of each layer; with 10,004 violations after
-       detailed routing's first iteration, this is the first setting to revisit
+   * - ``DETAILED_ROUTE_ARGS``
+     - ``-no_pin_access`` and the stock report options
+     - the detailed router reuses the access points that global routing stored, which saves a second pin
+       access of about 7 minutes on 4 cores
+
+Global routing keeps the platform's layer adjustment of 0.25, which ``FASTROUTE_TCL`` sets, because the
+platform's ``fastroute.tcl`` never reads ``ROUTING_LAYER_ADJUSTMENT`` (``doc/failures/flow-layer-adjustment.rst``).
+``-no_pin_access`` is safe only while no cell moves between global and detailed routing. Turning on the
+incremental repair after global routing, or adding antenna diodes there, needs the router's own pin access
+back.
 
 ``post_cts.tcl`` replaces the stock repair after the clock tree. It reads the constraints again with
-``clock_tree_built`` set, so that every port budget moves to the built tree, and then repairs hold alone with
-``-allow_setup_violations``. A hold miss fails at any clock rate, while the setup misses that remain are in
-the RTL's own depth (``doc/failures/flow-logic-depth.rst``) and the stock setup repair spent many minutes on
-them for little gain (``doc/failures/flow-cts-repair-time.rst``).
+``clock_tree_built`` set, so that every port budget moves to the built tree, and then calls the flow's own
+``repair_timing_helper`` for setup and hold. Before the adders went to ABC and the two false paths below were
+added, the setup repair spent many minutes on paths that it could not close
+(``doc/failures/flow-cts-repair-time.rst``), so it was left out for a while.
 
 Constraints
 -----------
@@ -156,6 +170,16 @@ between two of them, or between one and the word side, crosses through a toggle 
 clock switch of ``clock_select`` or a count that holds still while it is read. Each such path keeps a bound of
 one serial period on its data path (``set_max_delay -ignore_clock_latency``) and has no hold check.
 
+Two kinds of path are false, and they are cut before that bound applies.
+
+* ``rst_n`` to ``clk_ser`` and the RX clocks. It reaches those clocks only at the first and second stages of
+  their reset synchronisers (``receive.reset_sync``, ``checker_select.inputs[i].sync``,
+  ``pins[i].transmit.ser_reset``), which are released at any phase by design
+  (``doc/failures/flow-reset-crossing.rst``).
+* Each pin's ``rx_q`` to the other 15 RX clocks. The checker's clock switch passes every RX clock to the input
+  stage, but the pin multiplexer passes a pin's bits only while its own clock is selected
+  (``doc/failures/flow-checker-input-crossing.rst``).
+
 Checks of the bench
 -------------------
 
@@ -197,49 +221,45 @@ The flow's ``make lvs`` is out of scope here, because it fails as installed.
 Run of the flow
 ---------------
 
-The bench was started on the flow's files as committed in 45356e3, with ``FLOW_NUM_CORES=4`` on a machine
-where other engineers were simulating (load average about 7 on 8 cores). Its 40-minute limit at the time would
-have stopped it in detailed routing, so the bench process was stopped after 25 minutes and the flow it had
-started was left to run on in ``build/flow``. The limit is now 90 minutes.
+``benches/flow.py`` ran the flow of commit a9215ee with ``FLOW_NUM_CORES=4`` on a machine where other
+engineers were simulating (load average about 7 on 8 cores). The only difference from the flow as committed
+now is a tie-cell step that inserted exactly the cells of the stock one (``doc/failures/flow-tie-fanout.rst``).
+The flow did not finish. Detailed routing's first iteration took 25 minutes and ended with 9,096 violations,
+and the second had reached 40 % with 6,916 violations after 13 more minutes when the bench was stopped, 63
+minutes after it started, to leave time for this note. So there is no routed layout, no ``6_final.odb``, no
+figure from the bench and no picture of the routed logic.
 
-.. list-table:: Steps of that run
+.. list-table:: Steps of the run of a9215ee, 4 cores
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 44 18 18
 
    * - step
      - wall (s)
      - CPU (s)
    * - synthesis (Yosys)
-     - 58
-     - 61
+     - 84
+     - 80
    * - floorplan
-     - 64
-     - 74
+     - 59
+     - 71
    * - placement
-     - 150
-     - 198
-   * - clock tree, constraints on the tree, hold repair
-     - 349
-     - 673
-   * - global routing (295 s of it pin access)
-     - 349
-     - 1261
-   * - detailed routing, pin access again
-     - 305
-     - 1209
-   * - detailed routing, first iteration
-     - 1557
-     - 6013
+     - 145
+     - 192
+   * - clock tree, constraints on the tree, setup and hold repair
+     - 641
+     - 1182
+   * - global routing (410 s of it pin access)
+     - 467
+     - 1586
+   * - detailed routing, first iteration (no second pin access)
+     - 1496
+     - 5761
 
-The first iteration of detailed routing ended with 10,004 violations after 26 minutes. The second had
-reached 40 % with 7,657 violations after another 10 minutes when the run was stopped, so there is no routed
-layout, no ``6_final.odb`` and no figure from the bench. The flow is far over its twelve minutes (``doc/failures/flow-run-time.rst``).
+The bench's timing script was run by hand on the same run's ``5_1_grt.odb`` and ``5_1_grt.sdc``, one corner
+at a time, with parasitics estimated from placement instead of the routed ``6_final.spef`` (25 s and 22 s of
+wall time at slow and fast, one thread). These figures are from that estimate, not from a routed layout.
 
-The bench's timing script was run on the same run's ``5_1_grt.odb``, with parasitics estimated from placement
-instead of the routed ``6_final.spef``, one corner at a time (128 s and 58 s of wall time at slow and fast).
-These figures are from that estimate, not from a routed layout.
-
-.. list-table:: After global routing, placement parasitics
+.. list-table:: After global routing, placement parasitics, run of a9215ee
    :header-rows: 1
    :widths: 44 28 28
 
@@ -247,22 +267,16 @@ These figures are from that estimate, not from a routed layout.
      - slow
      - fast
    * - worst setup slack (ps)
-     - -1809.0 (``clk``)
-     - -443.3
+     - -14.4 (``clk_ser``)
+     - 171.4
    * - worst hold slack (ps)
-     - 47.7
-     - 20.1
-   * - derate on a register path, late and early
-     - +5.00 %, -5.00 %
-     - +5.00 %, -5.00 %
-   * - ``clk`` and ``clk_ser`` periods (ps)
-     - 1333.2, 666.6
-     - 1333.2, 666.6
+     - 45.5
+     - 20.8
    * - unconstrained endpoints
      - 0
-     -
+     - 0
    * - standard cells (no fill, tap or decap)
-     - 32,182
+     - 29,591
      -
 
 .. list-table:: Worst setup slack by clock at slow (ps)
@@ -272,25 +286,74 @@ These figures are from that estimate, not from a routed layout.
    * - clock or group
      - endpoint
      - slack
-   * - ``clk``
-     - ``strobe_engine.strobe_value[5]``
-     - -1809.0
-   * - crossings (``set_max_delay``)
-     - ``receive.meas_counts[30]``
-     - -1648.1
-   * - ``rx_clk_0`` (the others within 60 ps)
-     - ``receive.meas_counts[30]``
-     - -904.4
    * - ``clk_ser``
-     - ``pins[10].transmit.half[13]``
-     - -547.9
+     - ``pins[15].transmit.half[14]``
+     - -14.4
+   * - crossings (``set_max_delay``)
+     -
+     - 17.5
+   * - ``clk``
+     - ``registers.pu[216]``
+     - 19.7
+   * - RX clocks (all 16)
+     - ``receive.events_late[4]``
+     - 28.9
    * - reset recovery
-     - ``ser_reset[0]``
-     - -344.2
-   * - ``tx_msb``, ``tx_lsb`` outputs
-     - ``tx_msb[41]``
-     - -72.0
+     - ``registers.pu[341]``
+     - 425.3
 
-The setup misses come from the RTL's depth (``doc/failures/flow-logic-depth.rst``). The outputs to tx_retime
-miss their one-UI budget by 72 ps at slow, and hold on them is met by 351 ps. Hold is met everywhere at both
-corners after the repair's 670 buffers.
+The one miss is the word clock's path from the registers of CONTROL (transmit mode and static level) to the
+half-word registers of the 16 pins on ``clk_ser``. The word clock's tree serves about 3,300 flip-flops and
+arrives some 170 ps after the serial clock's tree of about 300, and both trees come from their own ports, so
+the 667 ps from ``clk`` to the next ``clk_ser`` edge loses a quarter to skew. The post-synthesis estimate had
++245 ps there with ideal clocks. The flow's repair went from -131 ps to this -14 ps before it stopped.
+
+A register of the static level in each dq_tx, as the transmit mode has, was tried after this run and taken out
+again. Yosys merges the 16 copies into one pair of flip-flops with the same fanout (``opt_merge``), and it
+does the same to the 16 copies of the transmit mode, which survive only as ``pins[15].transmit.pin_mode``. The
+per-pin copies that ``doc/failures/flow-logic-depth.rst`` describes therefore exist in the RTL only. Keeping
+them would need an attribute that stops the merge, and a bound on the skew between the two trees is the
+other way to close this path. Neither went through the flow.
+
+Run time
+--------
+
+The flow is far from the plan's twelve minutes on 8 cores. On 4 cores the run of a9215ee took 23 minutes
+from synthesis to the end of global routing and 25 more for detailed routing's first iteration. What takes
+the time, in order:
+
+* Detailed routing, 1,496 s of wall time and 5,761 CPU s for the first iteration alone, 9,096 violations
+  after it. On 8 cores that iteration would take some 12 minutes by itself, if it scales with the cores.
+* The clock tree step, 641 s. The setup and hold repair took 308 s of it, and reading the constraints again
+  on the built tree took about 280 s, because each of the 18 calls of ``at_mean_arrival`` times the whole
+  design anew after the exceptions set before it. Setting the per-pin false paths after the loop of
+  ``at_mean_arrival`` calls, rather than inside it, may bring that back to the 100 s of the run before them,
+  but it was not tried.
+* Pin access in global routing, 410 s (25 CPU minutes) for 30,686 cells. The detailed router no longer
+  repeats it.
+* Synthesis, floorplan and placement, 288 s together, mostly on one core.
+
+Without the detailed router, the steps before it would take about 19 minutes on 8 cores, since only pin
+access, global placement and part of the repair use more than one. The cell count is what would move every
+one of these figures (``logic-cells`` on the pending list).
+
+The bench's own wall-time figure was never printed, because the bench was stopped. The step times above come
+from the flow's logs.
+
+Earlier runs
+------------
+
+The first run on the pipelined RTL (commit 4a2e7ab, 4 cores, same load) used the settings before this
+section's changes. Synthesis took 80 s, the floorplan 61 s, placement 166 s, the clock tree with hold repair
+228 s and global routing 493 s, of which 439 s were the router's pin access (25 CPU minutes). Its pin access
+in detailed routing had run 4 minutes when the run was stopped. With placement parasitics after global
+routing it missed setup by 395 ps on the reset paths into the RX synchronisers, 262 ps on ``clk`` (a ripple
+chain of FAx1 cells), 216 ps on ``clk_ser`` and 80 ps on the RX clocks, and the hold repair had added 1,338
+buffers. Those misses led to the changes in ``doc/failures/flow-adder-map.rst``,
+``flow-reset-crossing.rst`` and ``flow-checker-input-crossing.rst``, and the crowded ports to
+``flow-port-slots.rst``.
+
+Before the RTL was pipelined, the run of 45356e3 took 18 minutes from synthesis to global routing on 4 cores.
+Detailed routing's first iteration took 26 more minutes and ended with 10,004 violations, and the run was
+stopped in the second iteration. With placement parasitics it missed setup by up to 1,809 ps
+(``doc/failures/flow-logic-depth.rst``).

@@ -12,5 +12,11 @@ The crossings between the 16 RX clocks and the word side were first written as o
 ordered pair of clocks, about 560 in all, which made every timing update slower. They are now four
 exceptions for each RX clock, each naming all of the other clocks at once.
 
-The flow now skips the stock repair (``SKIP_CTS_REPAIR_TIMING = 1``) and ``flow/post_cts.tcl`` repairs hold
-alone, allowing setup to get worse, since a hold miss fails at any clock rate.
+The flow then skipped the stock repair (``SKIP_CTS_REPAIR_TIMING = 1``), and ``flow/post_cts.tcl`` repaired
+hold alone. On the pipelined RTL that left setup misses of up to 262 ps after the tree, because nothing
+repaired setup with wires. Once the adders went to ABC (``flow-adder-map.rst``) and the reset and checker input
+paths were cut (``flow-reset-crossing.rst``, ``flow-checker-input-crossing.rst``), ``post_cts.tcl`` went back to
+the flow's ``repair_timing_helper`` for setup and hold. On the run of a9215ee it found 651 endpoints under its
+20 ps margin, the worst at -131 ps, and left the worst slack at -14 ps on ``clk_ser`` after 308 s on 4 cores
+(see ``doc/flow.rst``). Reading the constraints again on the built tree took most of the rest of the step's 641 s,
+since each of the 18 calls of ``at_mean_arrival`` times the whole design again after the exceptions before it.

@@ -125,4 +125,5 @@ Each took about 65 CPU s, about 52 s in Yosys and 10 s in OpenSTA. The RX clock'
 under the aim of 20 % of the period, on the hunt compare from ``receive.history`` to
 ``receive.clean_cycle``. The transmit outputs hardly move, because their path is a flip-flop and the port,
 and the flow's 72 ps miss there came from the placement. These are estimates before placement and the clock
-tree, and the flow has not been run on this logic.
+tree. The flow's own mapping first missed them by far more (``flow-adder-map.rst``), and its runs on this
+logic are in ``doc/flow.rst``.

@@ -15,3 +15,12 @@ the synchronisers keep an asynchronous reset, 1,694 flip-flops in all (``flow-lo
 step adds about 1,600 fewer tie cells. Timing-driven and routability-driven placement, the stock
 setup repair after the tree and the incremental repair after global routing are already off. What remains is
 the size of the logic (see the pending row ``logic-cells``) and the time of the router itself.
+
+On the pipelined RTL the biggest single item before detailed routing was the router's pin access, 410 to
+439 s of wall time and about 25 CPU minutes on 4 cores in global routing, which the detailed router then did
+again. It grows with the number of placed cells (31,560 on the first run of 4a2e7ab, 226 to 233 different
+cell and orientation patterns). The detailed router now reuses the access points that global routing stored
+(``-no_pin_access``), which removes the second pass. The clock tree step grew to 641 s once it repaired setup
+over every violating endpoint (308 s) and the constraints gained the per-pin false paths, which slowed the
+constraint reading on the built tree from about 100 s to about 280 s.
+
