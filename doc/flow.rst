@@ -326,9 +326,10 @@ the time, in order:
   after it. On 8 cores that iteration would take some 12 minutes by itself, if it scales with the cores.
 * The clock tree step, 641 s. The setup and hold repair took 308 s of it, and reading the constraints again
   on the built tree took about 280 s, because each of the 18 calls of ``at_mean_arrival`` times the whole
-  design anew after the exceptions set before it. Setting the per-pin false paths after the loop of
-  ``at_mean_arrival`` calls, rather than inside it, may bring that back to the 100 s of the run before them,
-  but it was not tried.
+  design anew after the exceptions set before it. The per-pin false paths are now set after the last
+  ``at_mean_arrival``. Read by hand on that run's ``4_cts.odb`` with both corners (one thread), the
+  constraints took 96 s instead of 283 s and gave the same worst slacks (-14.43 ps setup, 20.77 ps hold) and
+  total negative slack. That order has not been through a whole flow run.
 * Pin access in global routing, 410 s (25 CPU minutes) for 30,686 cells. The detailed router no longer
   repeats it.
 * Synthesis, floorplan and placement, 288 s together, mostly on one core.

@@ -70,16 +70,23 @@ for {set pin 0} {$pin < 16} {incr pin} {
   set_input_delay {*}$rx_clock -max $rx_deser_slow_max [get_ports $bits]
   set_input_delay {*}$rx_clock -min $rx_deser_fast_min [get_ports $bits]
 
-  # The checker's input stage takes this pin's bits only while its clock switch passes this pin's clock, so
-  # the paths from these bits to the checker under another pin's clock are false.
-  set_false_path -from [get_ports $bits] -to [get_clocks [lsearch -all -inline -not -exact $rx_clocks rx_clk_$pin]]
-
   set decoded {}
   for {set bit [expr {16 * $pin}]} {$bit < 16 * ($pin + 1)} {incr bit} {
     lappend decoded "rx_bits\[$bit\]"
   }
   set_output_delay {*}$rx_clock -max [expr {0.3 * $serial_period}] [get_ports $decoded]
   set_output_delay {*}$rx_clock -min 0 [get_ports $decoded]
+}
+
+# The checker's input stage takes a pin's bits only while its clock switch passes that pin's clock, so the
+# paths from them to the checker under another pin's clock are false. They are set after the last
+# at_mean_arrival, which times the whole design again after every new exception.
+for {set pin 0} {$pin < 16} {incr pin} {
+  set bits {}
+  for {set bit [expr {24 * $pin}]} {$bit < 24 * ($pin + 1)} {incr bit} {
+    lappend bits "rx_q\[$bit\]"
+  }
+  set_false_path -from [get_ports $bits] -to [get_clocks [lsearch -all -inline -not -exact $rx_clocks rx_clk_$pin]]
 }
 
 # Crossings

@@ -19,4 +19,5 @@ paths were cut (``flow-reset-crossing.rst``, ``flow-checker-input-crossing.rst``
 the flow's ``repair_timing_helper`` for setup and hold. On the run of a9215ee it found 651 endpoints under its
 20 ps margin, the worst at -131 ps, and left the worst slack at -14 ps on ``clk_ser`` after 308 s on 4 cores
 (see ``doc/flow.rst``). Reading the constraints again on the built tree took most of the rest of the step's 641 s,
-since each of the 18 calls of ``at_mean_arrival`` times the whole design again after the exceptions before it.
+since each of the 18 calls of ``at_mean_arrival`` times the whole design again after the exceptions before it
+(``flow-run-time.rst``).

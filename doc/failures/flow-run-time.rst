@@ -22,5 +22,8 @@ again. It grows with the number of placed cells (31,560 on the first run of 4a2e
 cell and orientation patterns). The detailed router now reuses the access points that global routing stored
 (``-no_pin_access``), which removes the second pass. The clock tree step grew to 641 s once it repaired setup
 over every violating endpoint (308 s) and the constraints gained the per-pin false paths, which slowed the
-constraint reading on the built tree from about 100 s to about 280 s.
+constraint reading on the built tree from about 100 s to about 280 s. Each ``at_mean_arrival`` times the whole
+design again, and a new exception before it makes that a full update. With the false paths set after the last
+``at_mean_arrival``, reading the constraints on the same ``4_cts.odb`` by hand took 96 s instead of 283 s, with
+the same slacks.
 
