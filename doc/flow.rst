@@ -222,8 +222,10 @@ Run of the flow
 ---------------
 
 ``benches/flow.py`` ran the flow of commit a9215ee with ``FLOW_NUM_CORES=4`` on a machine where other
-engineers were simulating (load average about 7 on 8 cores). The only difference from the flow as committed
-now is a tie-cell step that inserted exactly the cells of the stock one (``doc/failures/flow-tie-fanout.rst``).
+engineers were simulating (load average about 7 on 8 cores). The flow as committed now differs from it in two
+ways: a tie-cell step that inserted exactly the cells of the stock one is gone
+(``doc/failures/flow-tie-fanout.rst``), and the per-pin false paths are set after the last ``at_mean_arrival``
+(see Run time).
 The flow did not finish. Detailed routing's first iteration took 25 minutes and ended with 9,096 violations,
 and the second had reached 40 % with 6,916 violations after 13 more minutes when the bench was stopped, 63
 minutes after it started, to leave time for this note. So there is no routed layout, no ``6_final.odb``, no
