@@ -78,12 +78,27 @@ for {set pin 0} {$pin < 16} {incr pin} {
   set_output_delay {*}$rx_clock -min 0 [get_ports $decoded]
 }
 
+# The checker's input stage takes a pin's bits only while its clock switch passes that pin's clock, so the
+# paths from them to the checker under another pin's clock are false. They are set after the last
+# at_mean_arrival, which times the whole design again after every new exception.
+for {set pin 0} {$pin < 16} {incr pin} {
+  set bits {}
+  for {set bit [expr {24 * $pin}]} {$bit < 24 * ($pin + 1)} {incr bit} {
+    lappend bits "rx_q\[$bit\]"
+  }
+  set_false_path -from [get_ports $bits] -to [get_clocks [lsearch -all -inline -not -exact $rx_clocks rx_clk_$pin]]
+}
+
 # Crossings
 # The RX clocks run at the serial rate with no fixed phase to the word clock or to each other. Every path
 # between two of them, or between one and the word side, passes a toggle synchroniser, a glitch-free clock
 # switch or a count that holds still while it is read, so each keeps a one serial period bound on its data
 # path and no hold check.
 set word_clocks [get_clocks {clk clk_ser}]
+
+# rst_n reaches the serial and RX clocks only at their reset synchronisers, whose release is asynchronous by design.
+set_false_path -from [get_ports rst_n] -to [get_clocks [concat clk_ser $rx_clocks]]
+
 foreach clock $rx_clocks {
   set others [concat [lsearch -all -inline -not -exact $rx_clocks $clock] clk clk_ser]
   set_max_delay -ignore_clock_latency $serial_period -from [get_clocks $clock] -to [get_clocks $others]
