@@ -75,8 +75,11 @@ Every margin is also run with wire loads doubled, which stands in for the layout
 grew most, and its chain was widened to 36 fins so that the step stays under 3 ps at ss with doubled wire.
 
 The logic's flow through the kit's stock OpenROAD flow (`benches/flow.py`, `doc/flow.rst`) is set up but does
-not finish yet: detailed routing of the 16-pin logic runs far past its time, and its setup misses come from the
-RTL's depth. It is not in the sign-off's configuration, and its rows stay pending.
+not finish yet. The logic is now pipelined, and on the flow's run of a9215ee (4 cores) it reached the end of global routing
+in 23 minutes with 29,591 cells, where the placement parasitics gave a worst setup slack of -14 ps at slow
+(one static register into every pin's serial side) and +171 ps at fast, and hold of +46 and +21 ps. Detailed
+routing's first iteration then took 25 minutes and left 9,096 violations. The per-pin register file is half of
+the logic. The flow is not in the sign-off's configuration, and its rows stay pending.
 
 What is still open stands on the pending list, which `make pending` prints with its reasons: the model's eye
 width at ss, the logic's flow and the layout fault, the mismatch fault's place in the sign-off, the IBIS-AMI model, the crossed corners' misses, and the
