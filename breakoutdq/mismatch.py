@@ -7,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .fit import code_cells
 from .lane import EDGE, TRANSIENT, UI, Deck, wire
 from .spice import ROOT, SimulationError, measures
 
@@ -20,7 +19,8 @@ POSITIONS = SLICERS + TAPS
 LANE_TRIM_POLARITY = 0
 
 PERIOD = 2 * UI
-FIRST = 100e-12
+# The slicers' first evaluation: the deck starts from its operating point, so nothing before it needs settling.
+FIRST = 40e-12
 CLOCK_CELL = "INVx4_ASAP7_75t_R"
 BIT_CELL = "INVx1_ASAP7_75t_R"
 
@@ -29,9 +29,12 @@ BIT_CELL = "INVx1_ASAP7_75t_R"
 # half lets a later step undo a decision taken on an input that had not quite settled.
 RADIX = 0.55
 FIRST_SHARE = 0.74
-# Each input starts to move in the high phase after its clock's first evaluation: CK rises about 20 ps after
-# FIRST, CKB half a period later, and the comparators' own clocks about 10 ps after it.
-TRACK_STARTS = {"ck": FIRST + 0.37 * PERIOD, "ckb": FIRST + 0.87 * PERIOD, "zq": FIRST + 0.28 * PERIOD}
+# Each input starts to move in the high phase after its clock's first evaluation: CK and CKB rise about 20 ps
+# after FIRST, the comparators' own clocks about 10 ps after it.
+TRACK_STARTS = {"ck": FIRST + 0.37 * PERIOD, "zq": FIRST + 0.28 * PERIOD}
+# The 2 ps ceiling of the lane costs a quarter more CPU time here, and the decisions agree within the searches'
+# resolution.
+MAX_STEP = 4e-12
 
 
 @dataclasses.dataclass(frozen=True)
@@ -148,8 +151,11 @@ def _track(deck, name, clock, q, ref, tracking, start):
 
 
 def _bits(deck, prefix, code):
-    code_cells(deck, prefix, [(f"t{bit}", (code >> bit) & 1) for bit in range(6)], "vdd")
-    return " ".join(f"{prefix}t{bit}" for bit in range(6))
+    """The trim bits of one slicer from two kit cells, one at each level, since a static bit carries no current
+    to tell its own register from a shared one. Returns the nets in port order."""
+    deck.add(f"xlo_{prefix} 0 vdd vdd {prefix}lo {BIT_CELL}", wire(f"{prefix}lo"),
+             f"xhi_{prefix} 0 vdd 0 {prefix}hi {BIT_CELL}", wire(f"{prefix}hi"))
+    return " ".join(f"{prefix}{'hi' if (code >> bit) & 1 else 'lo'}" for bit in range(6))
 
 
 def _static(deck, net, high):
@@ -158,12 +164,17 @@ def _static(deck, net, high):
 
 def group_deck(deck, index, group, vdd, tracking):
     """Adds one group, its inputs tracking when tracking is a Tracking, else tied to their references.
-    Returns {name: (position, q node, clock node)}."""
-    g = f"g{index}"
+    Returns {name: (index, position, q node)}."""
+    g = group.label
     refs = references(vdd)
     nodes = {}
+    # The CKB slicers take ckb_s of a second clk_buf on the opposite phase, so that every slicer of the deck
+    # decides on the same edge and the simulator takes its finest steps once a period.
     deck.add(f"rs_{g} sclk i_{g} 50", f"xck_{g} 0 vdd i_{g} ck_{g} {CLOCK_CELL}", wire(f"i_{g}"), wire(f"ck_{g}"),
-             f"xbuf_{g} ck_{g} cks_{g} ckbs_{g} vdd 0 clk_buf", wire(f"cks_{g}"), wire(f"ckbs_{g}"))
+             f"xbuf_{g} ck_{g} cks_{g} spare_{g} vdd 0 clk_buf", wire(f"cks_{g}"), wire(f"spare_{g}"),
+             f"rsb_{g} sclkb ib_{g} 50", f"xckb_{g} 0 vdd ib_{g} ckb_{g} {CLOCK_CELL}", wire(f"ib_{g}"),
+             wire(f"ckb_{g}"), f"xbufb_{g} ckb_{g} spareb_{g} ckbs_{g} vdd 0 clk_buf", wire(f"spareb_{g}"),
+             wire(f"ckbs_{g}"))
     _static(deck, f"cal_{g}", not tracking)
 
     # six slicers, references through 2 kOhm and 200 fF as from the ladder
@@ -174,7 +185,7 @@ def group_deck(deck, index, group, vdd, tracking):
         deck.add(f"vr_{name} sr_{name} 0 {ref:.6f}", f"rr_{name} sr_{name} ref_{name} 2k",
                  f"cr_{name} ref_{name} 0 {{200f*cscale}}")
         if tracking:
-            _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["ck" if position < 3 else "ckb"])
+            _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["ck"])
         else:
             deck.add(f"vi_{name} si_{name} 0 {ref:.6f}")
         deck.add(f"ri_{name} si_{name} in_{name} 25", f"ci_{name} in_{name} 0 {{200f*cscale}}")
@@ -182,7 +193,7 @@ def group_deck(deck, index, group, vdd, tracking):
         bits = _bits(deck, f"b_{name}_", group.codes[position])
         deck.add(f"xsl_{name} in_{name} ref_{name} {clock} cal_{g} {bits} q_{name} vdd 0 slicer "
                  f"vth_shift_p={shift_p:.6g} vth_shift_n={shift_n:.6g}", f"cq_{name} q_{name} 0 1f", wire(f"q_{name}"))
-        nodes[name] = (position, f"q_{name}", clock)
+        nodes[name] = (index, position, f"q_{name}")
 
     # the comparator at each tap, its own clock from a kit inverter as in the zq block
     for tap in range(TAPS):
@@ -217,15 +228,14 @@ def group_deck(deck, index, group, vdd, tracking):
         bits = _bits(deck, f"b_{name}_", group.codes[position])
         deck.add(f"xcmp_{name} input_{name} reference_{name} {clock} cal_{g} {bits} q_{name} vdd 0 slicer "
                  f"vth_shift_p={shift_p:.6g} vth_shift_n={shift_n:.6g}", wire(f"q_{name}"))
-        nodes[name] = (position, f"q_{name}", clock)
+        nodes[name] = (index, position, f"q_{name}")
     return nodes
 
 
 def deck_text(groups, vdd, tracking):
     deck = Deck()
-    deck.add("vdd vdd 0 {vdd}",
-             f"vclk sclk 0 pulse({{vdd}} 0 {(FIRST - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
-             f"{(PERIOD / 2 - EDGE) * 1e12:.4f}p {PERIOD * 1e12:.4f}p)")
+    timing = f"{(FIRST - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e12:.4f}p {PERIOD * 1e12:.4f}p"
+    deck.add("vdd vdd 0 {vdd}", f"vclk sclk 0 pulse({{vdd}} 0 {timing})", f"vclkb sclkb 0 pulse(0 {{vdd}} {timing})")
     nodes = {}
     for index, group in enumerate(groups):
         nodes.update(group_deck(deck, index, group, vdd, tracking))
@@ -233,13 +243,12 @@ def deck_text(groups, vdd, tracking):
         stop = tracking.end
         reads = [f".meas tran x_{name} find v(x_{name}) at={stop:.6g}" for name in nodes]
     else:
-        # each q is read in the low phase after its clock's first evaluation
-        late = {name: PERIOD / 2 if clock.startswith("ckbs") else 0.0 for name, (_, _, clock) in nodes.items()}
-        stop = FIRST + 1.35 * PERIOD
-        reads = [f".meas tran q_{name} find v({q}) at={FIRST + 0.75 * PERIOD + late[name]:.6g}"
-                 for name, (_, q, _) in nodes.items()]
-    # KLU takes a quarter off each run, most of it in the kit cells' parasitic networks.
-    deck.add(*reads, *TRANSIENT, ".options klu", f".tran 1p {(stop + 5e-12) * 1e12:.2f}p 0 2p")
+        # each q is read in the low phase after the first evaluation
+        stop = FIRST + 0.85 * PERIOD
+        reads = [f".meas tran q_{name} find v({q}) at={FIRST + 0.75 * PERIOD:.6g}" for name, (_, _, q) in nodes.items()]
+    # The direct Newton attempt at the operating point fails on these decks (a singular matrix at a slicer's
+    # clk_b) after a hundred iterations, so the run goes straight to gmin stepping.
+    deck.add(*reads, *TRANSIENT, ".options klu noopiter", f".tran 1p {(stop + 5e-12) * 1e12:.2f}p 0 {MAX_STEP * 1e12:g}p")
     return deck.text(), nodes
 
 
@@ -250,11 +259,10 @@ def run_deck(session, costs, title, groups, tracking=None):
     text, nodes = deck_text(groups, vdd, tracking)
     found = measures(costs.run(session, title, text, minutes=30))
     result = np.zeros((len(groups), POSITIONS))
-    for name, (position, _, _) in nodes.items():
+    for name, (group, position, _) in nodes.items():
         key = ("x_" if tracking else "q_") + name
         if key not in found:
             raise SimulationError(f"{title}: the run printed no {key}")
-        group = int(name.split("_")[0][1:])
         value = found[key]
         result[group, position] = value if tracking else float(value > vdd / 2)
     return result

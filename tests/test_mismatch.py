@@ -118,3 +118,16 @@ def test_searches_that_ran_out_of_time_fail():
         mismatch.parse_searches("timeout 20000\n", 1)
     with pytest.raises(SimulationError):
         mismatch.parse_searches("offset 0 0 0\nend 3\n", 1)
+
+
+
+def test_trial_deck_decides_on_one_edge_with_two_bit_cells_a_slicer():
+    group = mismatch.Group("s1", mismatch.position_shifts(mismatch.draws(1)), [37] * mismatch.POSITIONS)
+    text, nodes = mismatch.deck_text([group], 0.7, None)
+    assert len(nodes) == mismatch.POSITIONS
+    assert text.count(" clk_buf\n") == 2
+    reads = {line.split("at=")[1] for line in text.split("\n") if line.startswith(".meas")}
+    assert len(reads) == 1
+    bit_cells = [line for line in text.split("\n") if line.startswith(("xlo_", "xhi_"))]
+    assert len(bit_cells) == 2 * mismatch.POSITIONS
+    assert "xsl_s1_0 in_s1_0 ref_s1_0 cks_s1 cal_s1 b_s1_0_hi b_s1_0_lo b_s1_0_hi b_s1_0_lo b_s1_0_lo b_s1_0_hi " in text
