@@ -32,9 +32,11 @@ FIRST_SHARE = 0.74
 # Each input starts to move in the high phase after its clock's first evaluation: CK and CKB rise about 20 ps
 # after FIRST, the comparators' own clocks about 10 ps after it.
 TRACK_STARTS = {"ck": FIRST + 0.37 * PERIOD, "zq": FIRST + 0.28 * PERIOD}
-# The 2 ps ceiling of the lane costs a quarter more CPU time here, and the decisions agree within the searches'
-# resolution.
+# The lane's 2 ps ceiling costs a quarter more CPU time here. With 4 ps the offsets move by -0.3 mV on average,
+# about half of the search's last step. At ff the 4 ps ceiling can stop a deck on a time step too small in a kit
+# cell, and such a deck is run again with the lane's ceiling.
 MAX_STEP = 4e-12
+FALLBACK_STEP = 2e-12
 
 
 @dataclasses.dataclass(frozen=True)
@@ -232,7 +234,7 @@ def group_deck(deck, index, group, vdd, tracking):
     return nodes
 
 
-def deck_text(groups, vdd, tracking):
+def deck_text(groups, vdd, tracking, max_step=MAX_STEP):
     deck = Deck()
     timing = f"{(FIRST - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e12:.4f}p {PERIOD * 1e12:.4f}p"
     deck.add("vdd vdd 0 {vdd}", f"vclk sclk 0 pulse({{vdd}} 0 {timing})", f"vclkb sclkb 0 pulse(0 {{vdd}} {timing})")
@@ -248,7 +250,7 @@ def deck_text(groups, vdd, tracking):
         reads = [f".meas tran q_{name} find v({q}) at={FIRST + 0.75 * PERIOD:.6g}" for name, (_, _, q) in nodes.items()]
     # The direct Newton attempt at the operating point fails on these decks (a singular matrix at a slicer's
     # clk_b) after a hundred iterations, so the run goes straight to gmin stepping.
-    deck.add(*reads, *TRANSIENT, ".options klu noopiter", f".tran 1p {(stop + 5e-12) * 1e12:.2f}p 0 {MAX_STEP * 1e12:g}p")
+    deck.add(*reads, *TRANSIENT, ".options klu noopiter", f".tran 1p {(stop + 5e-12) * 1e12:.2f}p 0 {max_step * 1e12:g}p")
     return deck.text(), nodes
 
 
@@ -257,7 +259,14 @@ def run_deck(session, costs, title, groups, tracking=None):
     decision (0 or 1) of each position with its input tied to the reference."""
     vdd = session.corner.vdd
     text, nodes = deck_text(groups, vdd, tracking)
-    found = measures(costs.run(session, title, text, minutes=30))
+    try:
+        log = costs.run(session, title, text, minutes=30)
+    except SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        text, nodes = deck_text(groups, vdd, tracking, FALLBACK_STEP)
+        log = costs.run(session, f"{title}_fine", text, minutes=30)
+    found = measures(log)
     result = np.zeros((len(groups), POSITIONS))
     for name, (group, position, _) in nodes.items():
         key = ("x_" if tracking else "q_") + name

@@ -131,3 +131,43 @@ def test_trial_deck_decides_on_one_edge_with_two_bit_cells_a_slicer():
     bit_cells = [line for line in text.split("\n") if line.startswith(("xlo_", "xhi_"))]
     assert len(bit_cells) == 2 * mismatch.POSITIONS
     assert "xsl_s1_0 in_s1_0 ref_s1_0 cks_s1 cal_s1 b_s1_0_hi b_s1_0_lo b_s1_0_hi b_s1_0_lo b_s1_0_lo b_s1_0_hi " in text
+
+
+class _Corner:
+    vdd = 0.7
+
+
+class _Session:
+    corner = _Corner()
+
+
+class _StopsOnce:
+    """Fails its first run on a time step too small, then answers every decision with 1."""
+
+    def __init__(self):
+        self.decks = []
+
+    def run(self, session, title, text, minutes=30):
+        self.decks.append((title, text.split("\n")[-1]))
+        if len(self.decks) == 1:
+            raise SimulationError(f"{title}: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 2e-10)")
+        return "\n".join(f"q_s1_{position} = 0.7" for position in range(mismatch.POSITIONS))
+
+
+def test_a_deck_stopped_on_the_time_step_runs_again_with_the_finer_ceiling():
+    costs = _StopsOnce()
+    group = mismatch.Group("s1", mismatch.position_shifts(mismatch.draws(1)), [0] * mismatch.POSITIONS)
+    decisions = mismatch.run_deck(_Session(), costs, "trials0", [group])
+    assert decisions.tolist() == [[1.0] * mismatch.POSITIONS]
+    assert [title for title, _ in costs.decks] == ["trials0", "trials0_fine"]
+    assert costs.decks[0][1].endswith(" 4p") and costs.decks[1][1].endswith(" 2p")
+
+
+def test_other_failures_are_not_retried():
+    class Fails:
+        def run(self, session, title, text, minutes=30):
+            raise SimulationError(f"{title}: ngspice failed (Error: no such model)")
+
+    group = mismatch.Group("s1", mismatch.position_shifts(mismatch.draws(1)), [0] * mismatch.POSITIONS)
+    with pytest.raises(SimulationError):
+        mismatch.run_deck(_Session(), Fails(), "trials0", [group])
