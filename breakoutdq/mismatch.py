@@ -153,8 +153,9 @@ def _track(deck, name, clock, q, ref, tracking, start):
 
 
 def _bits(deck, prefix, code):
-    """The trim bits of one slicer from two kit cells, one at each level, since a static bit carries no current
-    to tell its own register from a shared one. Returns the nets in port order."""
+    """The trim bits of one slicer, each tied to one of two kit cells that hold the two levels. Returns the nets
+    in port order."""
+    # The bits are static, so two cells hold the levels of six registers at a third of the devices.
     deck.add(f"xlo_{prefix} 0 vdd vdd {prefix}lo {BIT_CELL}", wire(f"{prefix}lo"),
              f"xhi_{prefix} 0 vdd 0 {prefix}hi {BIT_CELL}", wire(f"{prefix}hi"))
     return " ".join(f"{prefix}{'hi' if (code >> bit) & 1 else 'lo'}" for bit in range(6))
@@ -236,7 +237,8 @@ def group_deck(deck, index, group, vdd, tracking):
 
 def deck_text(groups, vdd, tracking, max_step=MAX_STEP):
     deck = Deck()
-    timing = f"{(FIRST - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e12:.4f}p {PERIOD * 1e12:.4f}p"
+    timing = (f"{(FIRST - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e12:.4f}p "
+              f"{PERIOD * 1e12:.4f}p")
     deck.add("vdd vdd 0 {vdd}", f"vclk sclk 0 pulse({{vdd}} 0 {timing})", f"vclkb sclkb 0 pulse(0 {{vdd}} {timing})")
     nodes = {}
     for index, group in enumerate(groups):
@@ -248,9 +250,10 @@ def deck_text(groups, vdd, tracking, max_step=MAX_STEP):
         # each q is read in the low phase after the first evaluation
         stop = FIRST + 0.85 * PERIOD
         reads = [f".meas tran q_{name} find v({q}) at={FIRST + 0.75 * PERIOD:.6g}" for name, (_, _, q) in nodes.items()]
-    # The direct Newton attempt at the operating point fails on these decks (a singular matrix at a slicer's
-    # clk_b) after a hundred iterations, so the run goes straight to gmin stepping.
-    deck.add(*reads, *TRANSIENT, ".options klu noopiter", f".tran 1p {(stop + 5e-12) * 1e12:.2f}p 0 {max_step * 1e12:g}p")
+    # KLU takes a quarter off each run. The direct Newton attempt at the operating point fails on these decks
+    # (a singular matrix at a slicer's clk_b) after a hundred iterations, so the run goes straight to gmin stepping.
+    deck.add(*reads, *TRANSIENT, ".options klu noopiter",
+             f".tran 1p {(stop + 5e-12) * 1e12:.2f}p 0 {max_step * 1e12:g}p")
     return deck.text(), nodes
 
 

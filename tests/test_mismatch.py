@@ -130,7 +130,9 @@ def test_trial_deck_decides_on_one_edge_with_two_bit_cells_a_slicer():
     assert len(reads) == 1
     bit_cells = [line for line in text.split("\n") if line.startswith(("xlo_", "xhi_"))]
     assert len(bit_cells) == 2 * mismatch.POSITIONS
-    assert "xsl_s1_0 in_s1_0 ref_s1_0 cks_s1 cal_s1 b_s1_0_hi b_s1_0_lo b_s1_0_hi b_s1_0_lo b_s1_0_lo b_s1_0_hi " in text
+    # code 37: t0 and t2 at 1, t5 (the sign) at 1
+    bits = "b_s1_0_hi b_s1_0_lo b_s1_0_hi b_s1_0_lo b_s1_0_lo b_s1_0_hi"
+    assert f"xsl_s1_0 in_s1_0 ref_s1_0 cks_s1 cal_s1 {bits} q_s1_0 " in text
 
 
 class _Corner:
