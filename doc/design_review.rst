@@ -70,9 +70,9 @@ Findings on the plan
        draws do not act.
      - ``benches/mismatch.py`` exits non-zero when the measured sigma is under half of the drawn one or no
        offset moves 1 mV from its seed-free value (``tests/test_mismatch.py`` has both cases). Hand runs on
-       commit 311f003 gave ``offset_pretrim_sigma_mv`` 11.20 at tt, 11.19 at ss, 11.31 at ff and 11.29 at tt
-       with doubled wire against 11.68 mV drawn (``doc/mismatch.rst``). The sign-off run of 98effb3 gave 11.20,
-       11.19 and 11.31 mV at tt, ss and ff.
+       commit 0053936 gave ``offset_pretrim_sigma_mv`` 11.27 at tt, 11.23 at ss and 11.30 at tt
+       with doubled wire against 11.68 mV drawn (``doc/mismatch.rst``). The sign-off run of 98effb3, on the
+       bench before, gave 11.20, 11.19 and 11.31 mV at tt, ss and ff.
    * - 8
      - Two synchronous -35 dB aggressors and ISI left about 8 mV of peak-distortion eye at ss.
      - serious
@@ -148,9 +148,9 @@ Second reading of the plan
        (case ``zq_start_codes_and_offsets``), and the zq block's bench gives the offset at each tap. The
        mismatch bench runs zq_cal's trim search in Icarus on the transistor comparator (the slicer cell behind
        the zq cell's sources) at each tap for 16 seeds. The largest offsets after trim at vdd/6, vdd/3 and vdd/2
-       were -5.02, -1.28 and -3.85 mV at tt, -3.87, -1.28 and -3.87 mV at ss and -5.06, -1.73 and -3.37 mV at
-       ff (hand runs on commit 311f003, ``doc/mismatch.rst``). The sign-off run of 98effb3 gave the same residuals
-       (``offset_residual`` 5.02, 3.87 and 5.06 mV at tt, ss and ff).
+       were -4.04, -1.09 and -4.04 mV at tt, -4.04, -1.42 and -3.15 mV at ss (hand runs on
+       commit 0053936, ``doc/mismatch.rst``). The sign-off run of 98effb3, on the bench before, gave
+       ``offset_residual`` 5.02, 3.87 and 5.06 mV at tt, ss and ff.
 
 Reading of the first lane
 -------------------------
@@ -311,12 +311,11 @@ The training chain and the leg gating changed, so the plan was read again by a r
        ``model_eye_height`` is ``tests/faults/rx_term_lost_zero.patch``, a termination of 5 Ohm for 50 Ohm. On a
        patched copy the blocks bench at ss printed 0.79 mV against 50.8 mV clean (model, 637 CPU s, see
        ``doc/model.rst``). The second circuit fault, on the mismatch bench, is
-       ``tests/faults/trim_end_bits_swapped.patch``. On a patched checkout with four of the 16 seeds the bench
-       printed ``offset_residual_mv`` 19.51 at tt and 19.43 at ss (``doc/mismatch.rst``). In the sign-off run of
-       98effb3 (all 16 seeds) the fault gave 19.51 at tt and 19.43 at ss, but its rerun at ff had not finished
-       when the sign-off's 60-minute limit on a fault ran out, so the fault is out of the ``[[fault]]`` list and
-       stands on the pending list until the mismatch bench is cheaper. The layout fault waits for a flow that
-       finishes (``doc/flow.rst``).
+       ``tests/faults/trim_end_bits_swapped.patch``. In the sign-off run of 98effb3 it gave 19.51 at tt and 19.43
+       at ss, but its rerun at ff had not finished when the sign-off's 60-minute limit on a fault ran out. The
+       bench now takes about 1000 CPU s a run, and on a patched checkout of 0053936 it printed
+       ``offset_residual_mv`` 19.26 at tt and 19.15 at ss (``doc/mismatch.rst``), so the fault is back in the
+       ``[[fault]]`` list. The layout fault waits for a flow that finishes (``doc/flow.rst``).
    * - C4
      - ami_eye could read an IBIS file from older cells and codes.
      - serious

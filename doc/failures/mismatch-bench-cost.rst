@@ -19,3 +19,71 @@ the tracked inputs move within a clock phase.
 What was kept: the offsets are found by successive approximation inside one transient (seven decisions before
 trim, six after), every seed of a run is one deck, and the trial decisions are taken on the first evaluation
 after the operating point. The CPU seconds of each run are in ``doc/mismatch.rst``.
+
+Second pass
+-----------
+
+The sign-off run of 98effb3 still took 1762 to 2039 CPU s a run, and the mismatch fault could not be rerun at
+three corners inside the sign-off's hour. We profiled the decks with ``.options acct`` on two groups at tt, then
+tried one change at a time on the same decks. CPU seconds vary with the machine's load (an 8-group deck took
+107 s, and the same deck with a looser ``abstol`` 78 s for 1960 and 1947 Newton iterations), so iterations and
+time points are given beside them.
+
+================================= ====== ========== ========== ===== ===================================
+Deck (tt, 2 groups)               Points Iterations Op its     CPU s Note
+================================= ====== ========== ========== ===== ===================================
+pretrim, commit a9e3be7           810    3061       140        66.6  85 % of it in device evaluation
+trials, commit a9e3be7            190    855        227        15.0
+pretrim, two bit cells a slicer   810    3039       137        33.1  kept
+same, 3 ps step ceiling           571    2311       137        28.8
+same, 4 ps step ceiling           468    2026       137        25.9  kept
+same, first edge at 40 ps         453    1977       137        23.7  same offsets to the last digit, kept
+same, all edges aligned           441    1843       121        21.6  comparators on the slicers' source
+aligned, comparators delayed      546    2144       121        30.0  not kept
+================================= ====== ========== ========== ===== ===================================
+
+The six kit INVx3 of each slicer's trim bits were 324 of the 735 transistors of a group. Every bit is static,
+so the bench now takes the bits from two kit INVx1 a slicer, one at each level, which brings a group to about
+470 transistors and halves each deck. On the profile decks the 18 offsets moved by -0.2 mV on average and by
+at most 1.0 mV.
+
+The step stays at its ceiling for about 60 % of the points, so the ceiling sets the count. A 4 ps ceiling keeps
+3.9 to 4.1 iterations a point. With 8 ps a trial deck of 16 groups stopped on ``Timestep too small`` at 78 ps.
+At ff the full bench's deck before trim stopped the same way at 233 ps with 4 ps, at a node of the cal line's
+kit INVx1, so a deck that stops on ``Timestep too small`` is now run again with the lane's 2 ps ceiling.
+The 4 ps ceiling is not free of error. On the full deck before trim at tt, 2 ps put the 144 offsets 0.32 mV
+higher on average (rms 0.51 mV, at most 1.97 mV) and the largest at 38.58 mV against 37.44 mV, in 311 CPU s for
+16 groups against 237 for 17. The limited rows moved by less than 0.2 mV, so the ceiling was kept
+(``doc/mismatch.rst``).
+
+Moving the CKB slicers onto a second clk_buf fed from the opposite phase puts every slicer's decision on one edge
+and shortens each deck by half a period. Delaying the comparators' own source by 14.5 ps to meet that edge added
+the source's breakpoints and cost more than it saved, so the comparators keep the common source and decide about
+15 ps ahead of the slicers.
+
+What did not help:
+
+* ``abstol=1e-10`` and ``method=trap`` left the points and iterations as they were (1947 and 1911 iterations
+  against 1960 on 8 groups).
+* A trial deck's operating point takes about 435 Newton iterations of gmin stepping on 16 groups, and its
+  transient about 240 on two. ``noopiter`` skips the direct attempt, which always fails, and takes 100
+  iterations off.
+  Source stepping took 470 iterations, and with a gmin factor of 100 the dynamic gmin stepping failed and fell
+  back to the slower steppings.
+* Starting each round's operating point from the last state of the round before (``wrnodev`` and
+  ``.nodeset``) converged in 11 iterations, but ngspice with KLU spends about 1.7 ms a nodeset in each iteration.
+  With all 24,500 nodes the operating point took 430 CPU s, with the 3,900 nodes outside the kit cells' networks
+  81 s, against 79 s for gmin stepping. With fewer nodes set the direct attempt fails again. It was not kept.
+
+With all of the kept changes, on commit 0053936 (ff on 140a165), the bench took 929 CPU s at tt, 975 at ss,
+FF_CPU at ff and 921 at tt with doubled wire, against 1762 to 2039 in the sign-off run of 98effb3. At tt the deck
+before trim took 237 s, the six rounds of trial decisions 74 to 90 s each (491 in all) and the deck after trim
+188 s. That is still about three times the plan's 300 s, but a fault's rerun at three corners now fits the
+sign-off's hour. The two limited rows moved by less than 0.2 mV, and the largest offset before trim by -1.40 mV
+at tt (``doc/mismatch.rst``).
+
+What is left is the slicers' own evaluation. A group has about 470 transistors, 342 of them in its nine slicers,
+each point needs about four Newton iterations at the 4 ps ceiling, and each trial deck's operating point takes
+more iterations than its transient. Two ideas were not tried for lack of time: five decisions after trim in a 12
+mV range (one period of the 6.4 in that deck), and keeping one ngspice session through the six rounds, in which
+each round's operating point might start from the last one without nodesets.
