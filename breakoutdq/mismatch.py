@@ -37,6 +37,7 @@ TRACK_STARTS = {"ck": FIRST + 0.37 * PERIOD, "zq": FIRST + 0.28 * PERIOD}
 # cell, and such a deck is run again with the lane's ceiling.
 MAX_STEP = 4e-12
 FALLBACK_STEP = 2e-12
+_FINE_RUNS = set()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -261,12 +262,17 @@ def run_deck(session, costs, title, groups, tracking=None):
     """One transient of the groups: the threshold offset (V) of each position by group when tracking, else the
     decision (0 or 1) of each position with its input tied to the reference."""
     vdd = session.corner.vdd
-    text, nodes = deck_text(groups, vdd, tracking)
+    # Once a deck of a run has needed the finer ceiling, the later decks start with it, since at ff most of them
+    # stop on the coarse one and each failed attempt costs nearly a whole deck.
+    folder = getattr(session, "folder", None)
+    fine = folder in _FINE_RUNS
+    text, nodes = deck_text(groups, vdd, tracking, FALLBACK_STEP if fine else MAX_STEP)
     try:
-        log = costs.run(session, title, text, minutes=30)
+        log = costs.run(session, f"{title}_fine" if fine else title, text, minutes=30)
     except SimulationError as error:
-        if "Timestep too small" not in str(error):
+        if fine or "Timestep too small" not in str(error):
             raise
+        _FINE_RUNS.add(folder)
         text, nodes = deck_text(groups, vdd, tracking, FALLBACK_STEP)
         log = costs.run(session, f"{title}_fine", text, minutes=30)
     found = measures(log)

@@ -70,7 +70,7 @@ Findings on the plan
        draws do not act.
      - ``benches/mismatch.py`` exits non-zero when the measured sigma is under half of the drawn one or no
        offset moves 1 mV from its seed-free value (``tests/test_mismatch.py`` has both cases). Hand runs on
-       commit 0053936 gave ``offset_pretrim_sigma_mv`` 11.27 at tt, 11.23 at ss and 11.30 at tt
+       commit 0053936 gave ``offset_pretrim_sigma_mv`` 11.27 at tt, 11.23 at ss, 11.34 at ff (commit 140a165) and 11.30 at tt
        with doubled wire against 11.68 mV drawn (``doc/mismatch.rst``). The sign-off run of 98effb3, on the
        bench before, gave 11.20, 11.19 and 11.31 mV at tt, ss and ff.
    * - 8

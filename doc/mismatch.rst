@@ -103,22 +103,22 @@ ngspice thread, all on the transistor schematic (pre-layout, estimated wire load
    * - ``offset_residual_mv`` (at most 8)
      - 4.86
      - 4.04
-     - not run
+     - 5.60
      - 4.04
    * - ``offset_pretrim_sigma_mv`` (8.5 to 14.1)
      - 11.27
      - 11.23
-     - not run
+     - 11.34
      - 11.30
    * - ``offset_pretrim_mv`` (reported)
      - 37.44
      - 37.19
-     - not run
+     - 40.26
      - 37.66
    * - CPU s of the bench
      - 929
      - 975
-     - not run
+     - 2238
      - 921
 
 The drawn Nin_p - Nin_n has a sample sigma of 11.68 mV over the same 144 entries, so the measured sigma is
@@ -143,10 +143,13 @@ a step moves single offsets by one or two steps when a decision near the thresho
 offsets after trim were not rerun with 2 ps.
 
 At tt, ss and with doubled wire each run's CPU seconds split into 227 to 308 s for the deck before trim (17
-groups), 62 to 90 s for each of the six rounds of trial decisions and 188 to 213 s for the deck after trim. The
-run at ff had not finished when this note was written. That is still about three times the plan's 300 s
-(``doc/failures/mismatch-bench-cost.rst``). The bench's decks changed only in their sources and kit cells, so
-the other benches were not rerun for this change.
+groups), 62 to 90 s for each of the six rounds of trial decisions and 188 to 213 s for the deck after trim. At ff
+the 4 ps ceiling stopped the deck before trim, three of the six trial decks and the deck after trim on a time
+step too small, and their reruns at 2 ps brought the run to 2238 CPU s, of which about 1030 went into the stopped
+attempts. Since then the bench starts every later deck of a run with 2 ps once one deck has needed it, which
+should bring ff to about 1250 CPU s. That change was not run. That is still about three times the plan's 300 s
+(``doc/failures/mismatch-bench-cost.rst``). The bench's decks changed only in their sources and kit cells, so the
+other benches were not rerun for this change.
 
 Planted fault
 -------------

@@ -142,6 +142,9 @@ class _Corner:
 class _Session:
     corner = _Corner()
 
+    def __init__(self, folder="run"):
+        self.folder = folder
+
 
 class _StopsOnce:
     """Fails its first run on a time step too small, then answers every decision with 1."""
@@ -159,10 +162,13 @@ class _StopsOnce:
 def test_a_deck_stopped_on_the_time_step_runs_again_with_the_finer_ceiling():
     costs = _StopsOnce()
     group = mismatch.Group("s1", mismatch.position_shifts(mismatch.draws(1)), [0] * mismatch.POSITIONS)
-    decisions = mismatch.run_deck(_Session(), costs, "trials0", [group])
+    session = _Session("stops_once")
+    decisions = mismatch.run_deck(session, costs, "trials0", [group])
     assert decisions.tolist() == [[1.0] * mismatch.POSITIONS]
     assert [title for title, _ in costs.decks] == ["trials0", "trials0_fine"]
     assert costs.decks[0][1].endswith(" 4p") and costs.decks[1][1].endswith(" 2p")
+    mismatch.run_deck(session, costs, "trials1", [group])
+    assert costs.decks[2][0] == "trials1_fine" and costs.decks[2][1].endswith(" 2p")
 
 
 def test_other_failures_are_not_retried():
@@ -172,4 +178,4 @@ def test_other_failures_are_not_retried():
 
     group = mismatch.Group("s1", mismatch.position_shifts(mismatch.draws(1)), [0] * mismatch.POSITIONS)
     with pytest.raises(SimulationError):
-        mismatch.run_deck(_Session(), Fails(), "trials0", [group])
+        mismatch.run_deck(_Session("fails"), Fails(), "trials0", [group])

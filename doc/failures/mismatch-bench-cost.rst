@@ -75,11 +75,12 @@ What did not help:
   With all 24,500 nodes the operating point took 430 CPU s, with the 3,900 nodes outside the kit cells' networks
   81 s, against 79 s for gmin stepping. With fewer nodes set the direct attempt fails again. It was not kept.
 
-With all of the kept changes, on commit 0053936 (ff on 140a165), the bench took 929 CPU s at tt, 975 at ss and 921 at tt with doubled wire, against 1762 to 2039 in the sign-off run of 98effb3. At tt the deck
-before trim took 237 s, the six rounds of trial decisions 74 to 90 s each (491 in all) and the deck after trim
-188 s. That is still about three times the plan's 300 s, but a fault's rerun at three corners now fits the
-sign-off's hour. The two limited rows moved by less than 0.2 mV, and the largest offset before trim by -1.40 mV
-at tt (``doc/mismatch.rst``).
+With all of the kept changes, on commit 0053936 (ff on 140a165), the bench took 929 CPU s at tt, 975 at ss, 2238
+at ff (five decks stopped at 4 ps and ran again at 2 ps, see ``doc/mismatch.rst``) and 921 at tt with doubled
+wire, against 1762 to 2039 in the sign-off run of 98effb3. At tt the deck before trim took 237 s, the six rounds
+of trial decisions 74 to 90 s each (491 in all) and the deck after trim 188 s. That is still about three times
+the plan's 300 s, but a fault's rerun at three corners now fits the sign-off's hour. The two limited rows moved
+by less than 0.2 mV, and the largest offset before trim by -1.40 mV at tt (``doc/mismatch.rst``).
 
 What is left is the slicers' own evaluation. A group has about 470 transistors, 342 of them in its nine slicers,
 each point needs about four Newton iterations at the 4 ps ceiling, and each trial deck's operating point takes
