@@ -168,7 +168,9 @@ of the 144 offsets after trim sit at the edge of the 20 mV search range, so the 
 fault was not run by hand at ff. With half of all offsets expected to miss, the chance that 144 offsets at ff all
 stay within 8 mV is far below one in a million, and the bench prints its figures whatever the trims.
 
-In the sign-off run of 98effb3, on the bench before, the fault printed 19.51 at tt and 19.43 at ss, but its
-rerun at ff had not finished when the sign-off's 60-minute limit on a fault ran out. At about 1000 CPU s a run
-(17 to 21 minutes of wall time each on the loaded machine) three reruns two at a time fit in that hour, so the
-fault is back in the ``[[fault]]`` list of ``signoff/breakoutdq.toml``, and the bench may take 60 minutes a run.
+In the sign-off run of 98effb3, on the bench before, the fault printed 19.51 at tt and 19.43 at ss, but its rerun
+at ff had not finished when the sign-off's 60-minute limit on a fault ran out. At about 1000 CPU s a run (17 to
+21 minutes of wall time each on the loaded machine) three reruns two at a time fit in that hour, so the fault is
+back in the ``[[fault]]`` list of ``signoff/breakoutdq.toml``, and the bench may take 60 minutes a run. The clean
+run at ff took 2238 CPU s before later decks kept the 2 ps ceiling, and the expected 1250 CPU s at ff were not
+shown by a run, so whether the rerun at ff fits in the hour is open until the next sign-off run.
