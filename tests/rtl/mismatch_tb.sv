@@ -117,12 +117,13 @@ module mismatch_tb;
     out = $fopen(OUT, "w");
     offset_done_seen = '0;
     zq_done_seen = '0;
+    // Nonblocking, so that every engine samples start on the same edge whatever the order of the processes
     repeat (4) @(posedge clk);
-    rst_n = 1'b1;
+    rst_n <= 1'b1;
     repeat (4) @(posedge clk);
-    start = 1'b1;
+    start <= 1'b1;
     @(posedge clk);
-    start = 1'b0;
+    start <= 1'b0;
     for (int cycle = 0; cycle < LIMIT; cycle++) begin
       @(posedge clk);
       if (&offset_done_seen && &zq_done_seen) begin
