@@ -69,10 +69,9 @@ Findings on the plan
      - Row ``offset_pretrim_sigma`` holds the sample sigma within 8.5 to 14.1 mV, and the bench fails when the
        draws do not act.
      - ``benches/mismatch.py`` exits non-zero when the measured sigma is under half of the drawn one or no
-       offset moves 1 mV from its seed-free value (``tests/test_mismatch.py`` has both cases). Hand runs on
-       commit 0053936 gave ``offset_pretrim_sigma_mv`` 11.27 at tt, 11.23 at ss, 11.34 at ff (commit 140a165) and 11.30 at tt
-       with doubled wire against 11.68 mV drawn (``doc/mismatch.rst``). The sign-off run of 98effb3, on the
-       bench before, gave 11.20, 11.19 and 11.31 mV at tt, ss and ff.
+       offset moves 1 mV from its seed-free value (``tests/test_mismatch.py`` has both cases). The sign-off run
+       of a669455 gave ``offset_pretrim_sigma_mv`` 11.24 at tt, 11.17 at ss and 11.34 at ff against 11.68 mV
+       drawn (``doc/mismatch.rst``).
    * - 8
      - Two synchronous -35 dB aggressors and ISI left about 8 mV of peak-distortion eye at ss.
      - serious
@@ -148,9 +147,8 @@ Second reading of the plan
        (case ``zq_start_codes_and_offsets``), and the zq block's bench gives the offset at each tap. The
        mismatch bench runs zq_cal's trim search in Icarus on the transistor comparator (the slicer cell behind
        the zq cell's sources) at each tap for 16 seeds. The largest offsets after trim at vdd/6, vdd/3 and vdd/2
-       were -4.04, -1.09 and -4.04 mV at tt, -4.04, -1.42 and -3.15 mV at ss (hand runs on
-       commit 0053936, ``doc/mismatch.rst``). The sign-off run of 98effb3, on the bench before, gave
-       ``offset_residual`` 5.02, 3.87 and 5.06 mV at tt, ss and ff.
+       were -4.83, -1.09 and -4.04 mV at tt, -4.06, -1.09 and -4.06 mV at ss and -5.60, -1.54 and -4.07 mV at ff
+       in the sign-off run of a669455 (``doc/mismatch.rst``), where ``offset_residual`` was 4.83, 4.06 and 5.60 mV.
 
 Reading of the first lane
 -------------------------

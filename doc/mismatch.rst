@@ -62,8 +62,7 @@ The offsets are found inside one transient. While a slicer's clock is low, a beh
 against the decision it has just made, by a step that shrinks to 0.55 of itself each cycle. A radix above one
 half lets a later step undo a decision taken on an input that had not quite settled. The offset is the input less
 the reference at the end. All 17 groups (153 slicers) are one deck before trim and the 16 seeds' groups are one
-deck after. Every deck runs with a 4 ps step ceiling, and a deck that stops on a time step too small (the deck
-before trim did at ff) is run again with the lane's 2 ps ceiling.
+deck after. Every deck runs with the lane's 2 ps step ceiling.
 
 The searches are the logic's own. ``tests/rtl/mismatch_tb.sv`` holds one offset_cal and one zq_cal for each
 seed and answers their trial trims from a table of decisions. Each decision in the table is the transistor
@@ -85,71 +84,65 @@ the drawn Nin_p - Nin_n over the same entries, or no offset more than 1 mV from 
 Results
 -------
 
-The figures below come from hand runs of ``benches/mismatch.py --corner tt|ss|ff`` and ``--corner tt --wire 2``
-on the cells and benches of commit 0053936, and at ff of commit 140a165, which adds the rerun of a deck with the
-2 ps ceiling (no deck of the other runs stopped on its time step, so their decks are the same). Each run used one
-ngspice thread, all on the transistor schematic (pre-layout, estimated wire loads). The machine carried a load of
-5 to 7 on 8 cores, which moves CPU seconds by up to a third for the same work.
+The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit a669455 (one ngspice thread
+a run, the transistor schematic, pre-layout with estimated wire loads). The machine ran the blocks, lane and
+mismatch benches side by side, with a load of up to 19 processes on 8 cores in the first half hour, which moves
+CPU seconds by up to a third for the same work.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 30 12 12 12 34
 
    * - Figure (limit)
      - tt
      - ss
      - ff
-     - tt, wire 2
+     - doubled wire, tt / ss / ff
    * - ``offset_residual_mv`` (at most 8)
-     - 4.86
-     - 4.04
+     - 4.83
+     - 4.06
      - 5.60
-     - 4.04
+     - 4.04 / 4.04 / 4.90
    * - ``offset_pretrim_sigma_mv`` (8.5 to 14.1)
-     - 11.27
-     - 11.23
+     - 11.24
+     - 11.17
      - 11.34
-     - 11.30
+     - 11.31 / 11.17 / 11.38
    * - ``offset_pretrim_mv`` (reported)
-     - 37.44
-     - 37.19
+     - 38.78
+     - 37.54
      - 40.26
-     - 37.66
+     - 38.35 / 37.31 / 39.93
    * - CPU s of the bench
-     - 929
-     - 975
-     - 2238
-     - 921
+     - 1017
+     - 1083
+     - 1173
+     - 1010 / 1033 / 1001
 
 The drawn Nin_p - Nin_n has a sample sigma of 11.68 mV over the same 144 entries, so the measured sigma is
-0.97 of it at tt, as expected for a shift that sits directly on the input pair.
+0.96 of it at tt, as expected for a shift that sits directly on the input pair.
 
-Every row is met at the three corners and with doubled wire loads. The offsets left after trim lean negative at
-every position: their mean is -0.33 to -3.71 mV at tt and -0.12 to -2.34 mV at ss. Half a trim step (about 0.9
-mV) of it comes from the search, which keeps the lowest code that decides 1, so the threshold ends below the
-reference by up to one step. The rest is the difference between the offset with the input tied to the reference
-through the cal switch, which the logic trims, and the offset in use, where the input side sees the pad's source
-instead of the reference's 2 kOhm. The largest after trim at tt is slicer 0 of seed 3 (-4.86 mV), and the
-comparator's largest is -4.04 mV at vdd/6 and at vdd/2.
+Every row is met at the three corners and with doubled wire loads. The offsets left after trim lean negative.
+Half a trim step (about 0.9 mV) of it comes from the search, which keeps the lowest code that decides 1, so the
+threshold ends below the reference by up to one step. The rest is the difference between the offset with the
+input tied to the reference through the cal switch, which the logic trims, and the offset in use, where the input
+side sees the pad's source instead of the reference's 2 kOhm. The largest after trim is the comparator at vdd/6
+at tt (-4.83 mV, seed 7) and at ff (-5.60 mV, seed 11, with slicer 3 of seed 6 at the same figure), and the
+comparator at vdd/6 and vdd/2 at ss (-4.06 mV). The comparator at vdd/3 stays within 1.6 mV at every corner.
 
-Against the runs of commit 311f003 on the bench before (5.02, 11.20 and 38.84 at tt, 3.87, 11.19 and 37.71 at
-ss), the residual moved by -0.16 and +0.17 mV and the sigma by +0.07 and +0.04 mV, but the largest offset before
-trim by -1.40 and -0.52 mV (it is now slicer 0 of seed 13 at both corners). Most of that comes from the 4 ps step
-ceiling. The deck before trim of the new bench with the lane's 2 ps ceiling (the 16 seeds without the seed-free
-group at tt, 311 CPU s, where the 4 ps deck of 17 groups took 237) gave a largest offset of 38.58 mV and a sigma
-of 11.20 mV (taken against the 4 ps deck's seed-free offsets), and its 144 offsets sit 0.32 mV above the 4 ps
-ones on average (rms 0.51 mV, at most 1.97 mV). The search's last step is 0.57 mV before trim, so a shift of half
-a step moves single offsets by one or two steps when a decision near the threshold goes the other way. The
-offsets after trim were not rerun with 2 ps.
+Against the sign-off run of 98effb3 on the bench before (5.02, 3.87 and 5.06 mV after trim, 11.20, 11.19 and
+11.31 mV of sigma, 38.84, 37.71 and 40.05 mV before trim at tt, ss and ff), the residual moved by -0.19, +0.19 and
++0.54 mV, the sigma by at most 0.04 mV and the largest offset before trim by at most 0.21 mV. The decks now take
+the trim bits from two kit cells a slicer and put every slicer's decision on one edge, which moves single
+offsets by a step of the search either way.
 
-At tt, ss and with doubled wire each run's CPU seconds split into 227 to 308 s for the deck before trim (17
-groups), 62 to 90 s for each of the six rounds of trial decisions and 188 to 213 s for the deck after trim. At ff
-the 4 ps ceiling stopped the deck before trim, three of the six trial decks and the deck after trim on a time
-step too small, and their reruns at 2 ps brought the run to 2238 CPU s, of which about 1030 went into the stopped
-attempts. Since then the bench starts every later deck of a run with 2 ps once one deck has needed it, which
-should bring ff to about 1250 CPU s. That change was not run. That is still about three times the plan's 300 s
-(``doc/failures/mismatch-bench-cost.rst``). The bench's decks changed only in their sources and kit cells, so the
-other benches were not rerun for this change.
+A hand run at tt on the same commit, with the sign-off running beside it, gave the same figures (4.83, 11.24 and
+38.78 mV) in 1040 CPU s: 265 s for the deck before trim, 68 to 99 s for each of the six rounds of trial decisions
+and 253 s for the deck after trim. That is still about three and a half times the plan's 300 s
+(``doc/failures/mismatch-bench-cost.rst``). A 4 ps step ceiling took about a quarter off, but moved the offsets
+by -0.32 mV on average and stopped five of eight decks at ff on a time step too small, so the decks stay at the
+lane's 2 ps. The bench's decks changed only in their sources and kit cells, so the other benches were not rerun
+for this change.
 
 Planted fault
 -------------
@@ -161,7 +154,8 @@ logic's bisection over an ideal code map with this swap, half of the needed trim
 than 8 mV off, so among the 144 offsets of a run a miss of the row is all but certain at every corner. The
 trim polarity cannot undo it, because the fault is in the magnitude's order and not in its sign.
 
-On a patched checkout of commit 0053936 the bench ran with all 16 seeds at tt and at ss. It printed
+On a patched checkout of commit 0053936, whose decks ran at a 4 ps step ceiling, the bench ran with all 16 seeds
+at tt and at ss. It printed
 ``offset_residual_mv`` = 19.26 at tt and 19.15 at ss (the row's limit is 8 mV) in 914 and 1001 CPU s. At both
 corners offset_cal stopped the searches of seeds 3 and 13 at the end of the trim range, and 41 (tt) and 14 (ss)
 of the 144 offsets after trim sit at the edge of the 20 mV search range, so the figure is a lower bound. The
@@ -169,8 +163,7 @@ fault was not run by hand at ff. With half of all offsets expected to miss, the 
 stay within 8 mV is far below one in a million, and the bench prints its figures whatever the trims.
 
 In the sign-off run of 98effb3, on the bench before, the fault printed 19.51 at tt and 19.43 at ss, but its rerun
-at ff had not finished when the sign-off's 60-minute limit on a fault ran out. At about 1000 CPU s a run (17 to
-21 minutes of wall time each on the loaded machine) three reruns two at a time fit in that hour, so the fault is
-back in the ``[[fault]]`` list of ``signoff/breakoutdq.toml``, and the bench may take 60 minutes a run. The clean
-run at ff took 2238 CPU s before later decks kept the 2 ps ceiling, and the expected 1250 CPU s at ff were not
-shown by a run, so whether the rerun at ff fits in the hour is open until the next sign-off run.
+at ff had not finished when the sign-off's 60-minute limit on a fault ran out. The bench now takes about 1000 to
+1200 CPU s a run, and a fault's reruns at three corners, two at a time, would add some 40 minutes to CI, whose
+whole run must finish within 120. The fault therefore stays out of the ``[[fault]]`` list of
+``signoff/breakoutdq.toml`` and on the pending list (``fault-circuit-2``) until the bench is cheaper.

@@ -87,3 +87,13 @@ each point needs about four Newton iterations at the 4 ps ceiling, and each tria
 more iterations than its transient. Two ideas were not tried for lack of time: five decisions after trim in a 12
 mV range (one period of the 6.4 in that deck), and keeping one ngspice session through the six rounds, in which
 each round's operating point might start from the last one without nodesets.
+
+Back to the 2 ps ceiling
+------------------------
+
+At ff the 4 ps ceiling stopped five of the eight decks on a time step too small, and the reruns at 2 ps cost
+about 1030 CPU s, more than the ceiling saved. It also moved the offsets by -0.32 mV on average, about half of the
+search's last step. The decks now run at the lane's 2 ps alone, with no rerun. In the sign-off run of a669455 the
+bench took 1017, 1083 and 1173 CPU s at tt, ss and ff, with the largest offset before trim within 0.21 mV of the
+bench before at every corner (``doc/mismatch.rst``). The two kit cells a slicer and the single clock edge are
+what is left of the second pass, and the bench is still about three and a half times the plan's 300 s.

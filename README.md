@@ -18,7 +18,7 @@ forwarded clock 6 GHz -> clock pair -> pad_esd -> clk_rx -> strobe_dly -> clk_bu
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 98effb3, one ngspice
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit a669455, one ngspice
 thread a run: the lane bench at tt, ss and ff and with doubled wire at tt and ss, the blocks bench with doubled
 wire at ff, and the mismatch bench at every corner with both wire factors. Each lane run measures the blocks,
 fits the lane model from transistor block runs, lets the logic (rtl/, in Icarus) train on the model, and runs
@@ -39,23 +39,25 @@ count the bits simulated, and 254 error-free bits prove no low error rate.
 | Worst eye height at the slicer input (≥ 25 mV at ss) | 53.8 | 50.2 | 50.5 | met |
 | Worst eye width at the slicer input (≥ 0.30 UI at ss) | 0.50 | 0.43 | 0.50 | met |
 | Energy per bit, both pins and the forwarded clock's launch (≤ 0.8 pJ/bit at tt) | 0.276 | 0.242 | 0.321 | met |
-| Residual slicer offset after the logic's trim, 16 seeds (≤ 8 mV) | 5.02 | 3.87 | 5.06 | met |
-| Pre-trim offset sigma (8.5 to 14.1 mV), largest pre-trim offset | 11.20, 38.8 | 11.19, 37.7 | 11.31, 40.0 | met |
+| Residual slicer offset after the logic's trim, 16 seeds (≤ 8 mV) | 4.83 | 4.06 | 5.60 | met |
+| Pre-trim offset sigma (8.5 to 14.1 mV), largest pre-trim offset | 11.24, 38.8 | 11.17, 37.5 | 11.34, 40.3 | met |
 | Model's worst eye height at the slicer input (≥ 25 mV at ss) (model) | 53.9 | 52.8 | 54.2 | met |
 | Model's worst eye height against the lane (within 20 %) (model) | +0.2 % | +5.1 % | +7.4 % | met |
 | Model's worst eye width against the lane (within 0.05 UI) (model) | 0.003 | 0.063 | 0.015 | pending at ss |
 | Trained decision instant from the transistor eye's centre (budget 3 ps) | 3.76 | 3.05 | 3.42 | over budget |
 | Timing margin estimate at 1e-12, 1.5 mV and 1 ps rms (≥ 0.2 UI at tt, stretch) (model) | 0.155 | 0.091 | 0.194 | missed |
 | With wire loads doubled: PRBS7 errors / bits, eye height and width, energy (reported) | 0 / 254, 53.6 mV, 0.50 UI, 0.279 pJ/bit | 0 / 254, 51.8 mV, 0.42 UI, 0.244 pJ/bit | not run | met at tt and ss |
-| With wire loads doubled: RLM, strobe step, strobe range, residual offset (reported) | 0.995, 2.58 ps, 113.0 ps, 4.23 mV | 0.999, 2.46 ps, 132.8 ps, 4.23 mV | 0.990, 1.81 ps, 102.4 ps, 3.92 mV | met |
+| With wire loads doubled: RLM, strobe step, strobe range, residual offset (reported) | 0.995, 2.58 ps, 113.0 ps, 4.04 mV | 0.999, 2.46 ps, 132.8 ps, 4.04 mV | 0.990, 1.81 ps, 102.4 ps, 4.90 mV | met |
 
 `doc/wire_loads.rst` sets every doubled-wire figure beside its single-wire one.
 
 The logic's own bench (`benches/rtl.py`, around the model at `tests/cases/model_params_tt.json`) ran 17 cases
 with 0 failures, 1 listed miss (`zq_start_codes_and_offsets` at +2 mV of comparator offset, in
-`tests/rtl/listed_misses.txt`) and 0 unknown output bits after reset, at commit 7d259ed, in 348 s of wall time
-and 922 CPU s of simulation. In the sign-off run of 98effb3 the blocks bench took 1037 to 1106 CPU s a run, a lane deck 963 to 1116 CPU s
-(a lane bench 2225 to 2332 CPU s) and the mismatch bench 1762 to 2039 CPU s. Three faults stand in `tests/faults/`: a logic fault caught by the
+`tests/rtl/listed_misses.txt`) and 0 unknown output bits after reset, in the sign-off run of a669455, on the
+pipelined logic, in 676 s of wall time and 1342 CPU s of simulation. In that run the blocks bench took 1069 to
+1109 CPU s a run, a lane deck 918 to 1060 CPU s (a lane bench 1982 to 2322 CPU s) and the mismatch bench 1001 to
+1173 CPU s. The blocks and lane benches run their independent block runs side by side, so a blocks run took 13 to
+17 minutes of wall time against 18 to 21 in the sign-off run of 98effb3. Three faults stand in `tests/faults/`: a logic fault caught by the
 logic's bench, a circuit fault (the receiver's termination written as 5 Ω) caught by the model's eye height
 at ss, and a circuit fault in the slicer's trim, which the mismatch bench catches but which is not yet in the
 sign-off's fault list (pending). Each block's short bench also ran at four crossed corners outside the locked ones
@@ -64,11 +66,11 @@ sign-off's fault list (pending). Each block's short bench also ran at four cross
 The mismatch bench (`benches/mismatch.py`, `doc/mismatch.rst`) draws a threshold shift of sigma 8 mV on each
 input device of the six slicers and the ZQ comparator over 16 fixed seeds, lets the logic's own searches
 (offset_cal and zq_cal in Icarus) find the trims from the transistor slicers' decisions, and measures what is
-left on the transistors. In the sign-off run of 98effb3 (schematic) the residual offset was 5.02 / 3.87 /
-5.06 mV at tt / ss / ff and 3.92 to 4.23 mV with doubled wire, against 8 mV, and the pre-trim sigma 11.2 to
-11.3 mV. A second circuit fault (the trim's bits 0 and 4 wired to each other's resistor) drives that row to
-19.5 mV, but its rerun at three corners runs past the sign-off's limit on a fault, so it is not yet in the
-sign-off's fault list.
+left on the transistors. In the sign-off run of a669455 (schematic) the residual offset was 4.83 / 4.06 /
+5.60 mV at tt / ss / ff and 4.04 / 4.04 / 4.90 mV with doubled wire, against 8 mV, and the pre-trim sigma 11.17 to
+11.34 mV. A second circuit fault (the trim's bits 0 and 4 wired to each other's resistor) drives that row to
+about 19 mV at tt and ss, but its reruns at three corners would add some 40 minutes to CI, so it is not yet in
+the sign-off's fault list.
 
 Every margin is also run with wire loads doubled, which stands in for the layout that is not drawn on ASAP7.
 `doc/wire_loads.rst` gives each doubled-wire figure beside its single-wire one. The strobe delay line's step
