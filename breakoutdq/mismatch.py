@@ -233,7 +233,7 @@ def group_deck(deck, index, group, vdd, tracking):
     return nodes
 
 
-def deck_text(groups, vdd, tracking, max_step=MAX_STEP):
+def deck_text(groups, vdd, tracking):
     deck = Deck()
     timing = (f"{(FIRST - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e12:.4f}p "
               f"{PERIOD * 1e12:.4f}p")
@@ -251,7 +251,7 @@ def deck_text(groups, vdd, tracking, max_step=MAX_STEP):
     # KLU takes a quarter off each run. The direct Newton attempt at the operating point fails on these decks
     # (a singular matrix at a slicer's clk_b) after a hundred iterations, so the run goes straight to gmin stepping.
     deck.add(*reads, *TRANSIENT, ".options klu noopiter",
-             f".tran 1p {(stop + 5e-12) * 1e12:.2f}p 0 {max_step * 1e12:g}p")
+             f".tran 1p {(stop + 5e-12) * 1e12:.2f}p 0 {MAX_STEP * 1e12:g}p")
     return deck.text(), nodes
 
 
