@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from breakoutdq import blocks, fit, lane, measure, model, spice, zq  # noqa: E402
 
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural"
-WORDS = 25  # 200 symbols: 40 of settling, 127 compared, and the pipeline of both pins
+WORDS = 24  # 192 symbols: 40 of settling, 127 compared, and the pipeline of both pins
 TX_LATENCY = 4  # UI from the capture edge of tx_retime to the NAND window of the word's first symbol
 TRAIN = Path(__file__).resolve().parent / "train.py"
 SETTLE, COMPARED = 40, 127

@@ -257,7 +257,7 @@ def control(deck, stop, step, output, debug=False, initial=None):
     vectors = probes(debug)
     if initial:
         deck.add(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in initial.items()))
-    deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
+    deck.add(*TRANSIENT, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
              f"tran {step * 1e12:g}p {stop * 1e12:.4f}p uic", f"wrdata {output} " + " ".join(vectors), ".endc")
     return vectors
 
