@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The pin's benches: `pin.py blocks` measures the blocks, `pin.py lane` goes on to the whole transistor lane."""
+"""The pin's benches: `blocks`, the model's eye on the logic's ZQ codes, and `lane`, the blocks and the whole lane."""
 
 import argparse
 import dataclasses
@@ -51,19 +51,20 @@ class TrainingError(RuntimeError):
     pass
 
 
-def train(session, params_path):
-    """The logic's training on the model (RTL in Icarus): the codes it holds at the end and its status."""
+def train(session, params_path, zq_only=False):
+    """The logic's training on the model: the codes it holds at the end and its status. With zq_only the
+    logic runs ZQ alone."""
     out = session.folder / "trained.json"
     out.unlink(missing_ok=True)
-    done = subprocess.run([sys.executable, str(TRAIN), "--params", str(params_path), "--out", str(out)],
-                          capture_output=True, text=True, timeout=30 * 60)
+    done = subprocess.run([sys.executable, str(TRAIN), "--params", str(params_path), "--out", str(out)]
+                          + (["--zq-only"] if zq_only else []), capture_output=True, text=True, timeout=30 * 60)
     (session.folder / "train.log").write_text(done.stdout + done.stderr)
     if not out.exists():
         raise TrainingError(f"training on the model wrote no codes (exit code {done.returncode}); see {session.folder / 'train.log'}")
     trained = json.loads(out.read_text())
     status = trained["status"]
     trained["complete"] = done.returncode == 0 and bool(status["done"]) and status["error"] == "none"
-    if not trained["complete"] and status["stage"] in ("idle", "reset", "zq"):
+    if not trained["complete"] and (zq_only or status["stage"] in ("idle", "reset", "zq")):
         raise TrainingError(f"training on the model stopped in stage {status['stage']} with error {status['error']}, "
                             "before it had driver codes")
     return trained
@@ -84,6 +85,35 @@ def model_eye(lane_model, thresholds=None, words=WORDS):
 
 def receiver_side(session, costs):
     return blocks.ref_table(session), fit.receiver_fits(session, costs)
+
+
+def run_transmit(session):
+    """The blocks bench: the zq block, the driver fit and crosstalk, the logic's ZQ on that model, and the
+    model's eye on the codes it found. No receiver block is fitted and nothing is trained past ZQ, so a receiver
+    fault cannot stop the bench before its figure."""
+    costs = fit.Costs()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        coupled = pool.submit(fit.crosstalk, session, costs)
+        front_end = fit.zq_front_end(session, costs)
+        calibration = zq.calibrate(front_end.legs, session.corner.vdd)
+        driver_fit = fit.driver(session, costs, calibration.pu, calibration.pd)
+        coupled = coupled.result()
+    params = fit.transmit_parameters(session, front_end, calibration, driver_fit, coupled)
+    params["cpu_s"] = costs.seconds
+    path = fit.write(params, session.folder / "params.json")
+    note(f"transmit-side model parameters {path}: "
+         + ", ".join(f"{name} {seconds:.0f}" for name, seconds in costs.seconds.items()) + " CPU s")
+
+    before = children_cpu()
+    trained = train(session, path, zq_only=True)
+    note(f"the logic's ZQ on the model: pull-up {trained['pu']}, pull-down {trained['pd']} by level 0..3, "
+         f"{children_cpu() - before:.0f} CPU s")
+    with model.Model(path) as lane_model:
+        lane_model.set_tx_codes(trained["pu"], trained["pd"])
+        eye = model_eye(lane_model)
+    note(f"model eye on the lane's PRBS7 with the best threshold of each eye, {SETTLE} symbols of settling and "
+         f"{COMPARED} compared: heights " + ", ".join(f"{height * 1e3:.1f}" for height in eye.heights) + " mV")
+    figure("model_eye_height_mv", eye.worst_height * 1e3)
 
 
 def run_blocks(session):
@@ -241,8 +271,10 @@ def main():
         return 0
 
     session = session_for(corner, args.bench)
-    codes, trained, sweep, refs, params = run_blocks(session)
-    if args.bench == "lane":
+    if args.bench == "blocks":
+        run_transmit(session)
+    else:
+        codes, trained, sweep, refs, params = run_blocks(session)
         run_lane(session, codes, trained, sweep, refs, params)
     figure(f"{args.bench}_bench_cpu_s", children_cpu())
     return 0

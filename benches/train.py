@@ -17,6 +17,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", type=Path, required=True, help="model parameter file of one corner")
     parser.add_argument("--out", type=Path, required=True, help="JSON file for the codes")
+    parser.add_argument("--zq-only", action="store_true", help="ZQ alone, with no pin enabled")
     options = parser.parse_args()
 
     params, out = options.params.resolve(), options.out.resolve()
@@ -31,7 +32,8 @@ def main():
         with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
             build = Path(folder)
             runner = rtl.build_logic(build)
-            results = rtl.run_module(runner, build, "train_once", [], {"BDQ_PARAMS": str(params), "BDQ_TRAIN_OUT": str(out)})
+            results = rtl.run_module(runner, build, "train_once", [], {"BDQ_PARAMS": str(params), "BDQ_TRAIN_OUT": str(out),
+                                                                    "BDQ_TRAIN_ZQ_ONLY": "1" if options.zq_only else "0"})
             cases, failed = rtl.read_results(results)
     except rtl.BenchError as error:
         print(f"train: {error}", file=sys.stderr)

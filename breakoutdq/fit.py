@@ -573,17 +573,12 @@ def receiver_fits(session, costs):
     return crosstalk(session, costs), slicers(session, costs, session.corner.vdd), ladder(session, costs)
 
 
-def parameters(session, front_end, calibration, sweep, refs, costs=None, driver_fit=None, received=None):
-    """Every block run of the fit at the session's corner, as the model's parameter dictionary, and the CPU
-    seconds of each run. front_end is the zq block's, whose runs are already in costs, and driver_fit and
-    received are those of driver() and receiver_fits() where the caller has run them already."""
+def transmit_parameters(session, front_end, calibration, driver_fit, coupled):
+    """The model's parameters up to the RX pad: driver, crosstalk and the zq block, with no receiver. The model
+    gives the waveform at the slicer input and runs ZQ on such a file, and refuses anything that needs a slicer."""
     corner = session.corner
-    vdd = corner.vdd
-    costs = costs or Costs()
-    driver_fit = driver_fit or driver(session, costs, calibration.pu, calibration.pd)
-    coupled, slicer, taus = received or receiver_fits(session, costs)
-    params = {
-        "corner": {"name": corner.name, "vdd": vdd, "temp": corner.temp},
+    return {
+        "corner": {"name": corner.name, "vdd": corner.vdd, "temp": corner.temp},
         "ui_s": UI,
         "dt_s": DT,
         "driver": {"pu": list(calibration.pu), "pd": list(calibration.pd), "levels_v": driver_fit.levels,
@@ -597,13 +592,26 @@ def parameters(session, front_end, calibration, sweep, refs, costs=None, driver_
                               "clock.arrival_s is measured from the same boundary."},
         "crosstalk": {"step_v": coupled, "shifts": list(lane.SHIFTS)},
         "zq": front_end.entry,
+    }
+
+
+def parameters(session, front_end, calibration, sweep, refs, costs=None, driver_fit=None, received=None):
+    """Every block run of the fit at the session's corner, as the model's parameter dictionary, and the CPU
+    seconds of each run. front_end is the zq block's, whose runs are already in costs, and driver_fit and
+    received are those of driver() and receiver_fits() where the caller has run them already."""
+    vdd = session.corner.vdd
+    costs = costs or Costs()
+    driver_fit = driver_fit or driver(session, costs, calibration.pu, calibration.pd)
+    coupled, slicer, taus = received or receiver_fits(session, costs)
+    params = transmit_parameters(session, front_end, calibration, driver_fit, coupled)
+    params.update({
         "slicer": {"offset_v": [slicer.offset_at((2 * k + 1) * vdd / 12) for _ in range(2) for k in range(3)],
                    "trim_step_v": slicer.trim_step, "trim_sign": slicer.trim_sign,
                    "clk_to_sample_s": slicer.clk_to_sample, "aperture_s": slicer.aperture, "noise_v": 0.0,
                    "hysteresis_v": slicer.hysteresis},
         "clock": None,
         "ladder": {"taps_v": np.asarray(refs).tolist(), "tau_s": taus, "tau_codes": list(LADDER_CODES)},
-    }
+    })
     params["clock"] = clock(session, costs, sweep, driver_fit, slicer)
     params["cpu_s"] = costs.seconds
     return params

@@ -502,3 +502,23 @@ def test_ami_refuses_a_garbled_parameter_string():
     status = library.AMI_Init(impulse.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), 8, 0, 1e-12, 1 / 12e9,
                               b"(breakoutdq_rx (Mode 1)", ctypes.byref(out), ctypes.byref(memory), ctypes.byref(message))
     assert status == 0 and b"unbalanced" in message.value
+
+
+def test_transmit_side_file_gives_the_waveform_and_refuses_the_receiver(params, tmp_path):
+    transmit = {key: value for key, value in params.items() if key not in ("slicer", "clock", "ladder")}
+    path = tmp_path / "transmit.json"
+    path.write_text(json.dumps(transmit))
+    symbols = prbs_symbols()
+    samples = int(len(symbols) * params["ui_s"] / params["dt_s"])
+    with Model(PARAMS) as whole, Model(path) as side:
+        assert np.array_equal(side.waveform(symbols, samples), whole.waveform(symbols, samples))
+        assert side.zq_cal(0, 0) == whole.zq_cal(0, 0)
+        with pytest.raises(ModelError, match="no receiver"):
+            side.rx_set(0, [10, 20, 30], [0] * 6)
+
+
+def test_receiver_keys_come_together(params, tmp_path):
+    path = tmp_path / "half.json"
+    path.write_text(json.dumps({key: value for key, value in params.items() if key != "clock"}))
+    with pytest.raises(ModelError, match="come together"):
+        Model(path)

@@ -47,6 +47,11 @@ bdq::Symbols read_symbols(const int *symbols, int count)
     return out;
 }
 
+void need_receiver(const bdq::Model &model)
+{
+    require(model.p.receiver, "the parameter file has no receiver (slicer, clock and ladder)");
+}
+
 void check_trim(int trim)
 {
     require(trim >= -bdq::trim_limit && trim <= bdq::trim_limit, "trims must be -31 to 31");
@@ -142,6 +147,7 @@ int bdq_zq_set_offset(bdq_model *handle, double volts)
 int bdq_slicer_cal(bdq_model *handle, int slicer, int trim)
 {
     return guarded(handle, [&](bdq::Model &model) {
+        need_receiver(model);
         require(slicer >= 0 && slicer < bdq::slicers, "slicer must be 0 to 5");
         check_trim(trim);
         return model.slicer_decide(slicer, 0.0, model.slicer_offset(slicer, trim));
@@ -151,6 +157,7 @@ int bdq_slicer_cal(bdq_model *handle, int slicer, int trim)
 int bdq_rx_set(bdq_model *handle, int strobe, const int refs[3], const int trims[6])
 {
     return guarded(handle, [&](bdq::Model &model) {
+        need_receiver(model);
         require(refs && trims, "no codes given");
         require(strobe >= 0 && strobe < bdq::driver_codes, "strobe code must be 0 to 63");
         for (int th = 0; th < bdq::thresholds; ++th)
@@ -177,6 +184,7 @@ int bdq_rx_set(bdq_model *handle, int strobe, const int refs[3], const int trims
 int bdq_rx_run(bdq_model *handle, const int *symbols, int count, unsigned char *thermo)
 {
     return guarded(handle, [&](bdq::Model &model) {
+        need_receiver(model);
         bdq::Symbols fresh = read_symbols(symbols, count);
         require(thermo != nullptr, "no output buffer");
         model.receive(fresh, thermo);
@@ -186,7 +194,10 @@ int bdq_rx_run(bdq_model *handle, const int *symbols, int count, unsigned char *
 
 int bdq_rx_latency(bdq_model *handle)
 {
-    return guarded(handle, [&](bdq::Model &model) { return model.latency; });
+    return guarded(handle, [&](bdq::Model &model) {
+        need_receiver(model);
+        return model.latency;
+    });
 }
 
 int bdq_advance(bdq_model *handle, double seconds)
@@ -201,6 +212,7 @@ int bdq_advance(bdq_model *handle, double seconds)
 int bdq_set_phase(bdq_model *handle, double seconds)
 {
     return guarded(handle, [&](bdq::Model &model) {
+        need_receiver(model);
         require(std::isfinite(seconds) && std::fabs(seconds) <= model.phase_limit_s,
                 "phase must be within one UI, which the receiver latency allows for");
         model.phase_s = seconds;
@@ -241,6 +253,7 @@ int bdq_set_noise(bdq_model *handle, double noise_rms_v, double jitter_rms_s, un
 int bdq_eye(bdq_model *handle, const int *symbols, int count, double heights[3], double widths_ui[3])
 {
     return guarded(handle, [&](bdq::Model &model) {
+        need_receiver(model);
         require(heights && widths_ui, "no output buffer");
         bdq::Eyes eyes = bdq::sequence_eye(model, read_symbols(symbols, count));
         for (int k = 0; k < bdq::thresholds; ++k) {
@@ -254,6 +267,7 @@ int bdq_eye(bdq_model *handle, const int *symbols, int count, double heights[3],
 int bdq_peak_distortion(bdq_model *handle, double heights[3], double widths_ui[3])
 {
     return guarded(handle, [&](bdq::Model &model) {
+        need_receiver(model);
         require(heights && widths_ui, "no output buffer");
         bdq::Eyes eyes = bdq::peak_distortion(model);
         for (int k = 0; k < bdq::thresholds; ++k) {
@@ -268,6 +282,7 @@ int bdq_margin(bdq_model *handle, double ber, double noise_rms_v, double jitter_
                double *height_v)
 {
     return guarded(handle, [&](bdq::Model &model) {
+        need_receiver(model);
         require(margin_ui && height_v, "no output buffer");
         bdq::Margin margin = bdq::statistical_margin(model, ber, noise_rms_v, jitter_rms_s);
         *margin_ui = margin.margin_ui;

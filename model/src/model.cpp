@@ -158,9 +158,11 @@ Model::Model(const char *path) : p(load_parameters(path)), legs(p.zq), channel(p
     pu = p.pu;
     pd = p.pd;
     zq_offset_v = p.zq.offsets_by_ref_v;
-    for (int th = 0; th < thresholds; ++th) {
-        taps[th].start_v = taps[th].target_v = p.taps_v[th][0];
-        taps[th].tau_s = p.tau_s[th];
+    if (p.receiver) {
+        for (int th = 0; th < thresholds; ++th) {
+            taps[th].start_v = taps[th].target_v = p.taps_v[th][0];
+            taps[th].tau_s = p.tau_s[th];
+        }
     }
 
     // driver gain to the RX pad
@@ -177,6 +179,8 @@ Model::Model(const char *path) : p(load_parameters(path)), legs(p.zq), channel(p
     // receiver latency, even so that every decision keeps its interleave
     phase_limit_s = p.ui_s;
     jitter_limit_s = p.ui_s / 2;
+    if (!p.receiver)
+        return;
     double reach = std::max(p.arrival_s[0], p.arrival_s[1]) +
                    *std::max_element(p.strobe_delay_s.begin(), p.strobe_delay_s.end()) - p.strobe_delay_s.front() +
                    std::max(p.slicer.clk_to_sample_by_interleave_s[0], p.slicer.clk_to_sample_by_interleave_s[1]) +

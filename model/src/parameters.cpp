@@ -160,41 +160,51 @@ Parameters load_parameters(const std::string &path)
         if (const Json *cycle = zq.find("cycle_s"))
             p.zq.cycle_s = positive(*cycle);
 
-        // slicers
-        const Json &slicer = root.at("slicer");
-        auto offsets = slicer.at("offset_v").as_numbers(slicers);
-        for (int i = 0; i < slicers; ++i)
-            p.slicer.offset_v[i] = offsets[i];
-        p.slicer.trim_step_v = non_negative(slicer.at("trim_step_v"));
-        p.slicer.trim_sign = sign(slicer.at("trim_sign"));
-        p.slicer.clk_to_sample_s = slicer.at("clk_to_sample_s").as_number();
-        p.slicer.clk_to_sample_by_interleave_s.fill(p.slicer.clk_to_sample_s);
-        if (const Json *by_interleave = slicer.find("clk_to_sample_by_interleave_s")) {
-            auto delays = by_interleave->as_numbers(2);
-            std::copy(delays.begin(), delays.end(), p.slicer.clk_to_sample_by_interleave_s.begin());
-        }
-        p.slicer.aperture_s = non_negative(slicer.at("aperture_s"));
-        p.slicer.noise_v = non_negative(slicer.at("noise_v"));
-        if (const Json *hysteresis = slicer.find("hysteresis_v"))
-            p.slicer.hysteresis_v = non_negative(*hysteresis);
+        // receiver
+        const Json *slicer_entry = root.find("slicer");
+        const Json *clock_entry = root.find("clock");
+        const Json *ladder_entry = root.find("ladder");
+        p.receiver = slicer_entry || clock_entry || ladder_entry;
+        if (p.receiver) {
+            require(slicer_entry && clock_entry && ladder_entry,
+                    "slicer, clock and ladder come together, or none of them for a transmit-side file");
 
-        // clock
-        const Json &clock = root.at("clock");
-        auto arrival = clock.at("arrival_s").as_numbers(2);
-        p.arrival_s = {arrival[0], arrival[1]};
-        p.strobe_delay_s = clock.at("strobe_delay_s").as_numbers(driver_codes);
+            // slicers
+            const Json &slicer = *slicer_entry;
+            auto offsets = slicer.at("offset_v").as_numbers(slicers);
+            for (int i = 0; i < slicers; ++i)
+                p.slicer.offset_v[i] = offsets[i];
+            p.slicer.trim_step_v = non_negative(slicer.at("trim_step_v"));
+            p.slicer.trim_sign = sign(slicer.at("trim_sign"));
+            p.slicer.clk_to_sample_s = slicer.at("clk_to_sample_s").as_number();
+            p.slicer.clk_to_sample_by_interleave_s.fill(p.slicer.clk_to_sample_s);
+            if (const Json *by_interleave = slicer.find("clk_to_sample_by_interleave_s")) {
+                auto delays = by_interleave->as_numbers(2);
+                std::copy(delays.begin(), delays.end(), p.slicer.clk_to_sample_by_interleave_s.begin());
+            }
+            p.slicer.aperture_s = non_negative(slicer.at("aperture_s"));
+            p.slicer.noise_v = non_negative(slicer.at("noise_v"));
+            if (const Json *hysteresis = slicer.find("hysteresis_v"))
+                p.slicer.hysteresis_v = non_negative(*hysteresis);
 
-        // ladder
-        const Json &ladder = root.at("ladder");
-        auto taps = ladder.at("taps_v").as_table(thresholds);
-        for (int i = 0; i < thresholds; ++i) {
-            require(taps[i].size() == driver_codes, "ladder.taps_v[" + std::to_string(i) + "] must have 64 codes");
-            p.taps_v[i] = taps[i];
-        }
-        auto tau = ladder.at("tau_s").as_numbers(thresholds);
-        for (int i = 0; i < thresholds; ++i) {
-            require(tau[i] > 0, "ladder.tau_s must be positive");
-            p.tau_s[i] = tau[i];
+            // clock
+            const Json &clock = *clock_entry;
+            auto arrival = clock.at("arrival_s").as_numbers(2);
+            p.arrival_s = {arrival[0], arrival[1]};
+            p.strobe_delay_s = clock.at("strobe_delay_s").as_numbers(driver_codes);
+
+            // ladder
+            const Json &ladder = *ladder_entry;
+            auto taps = ladder.at("taps_v").as_table(thresholds);
+            for (int i = 0; i < thresholds; ++i) {
+                require(taps[i].size() == driver_codes, "ladder.taps_v[" + std::to_string(i) + "] must have 64 codes");
+                p.taps_v[i] = taps[i];
+            }
+            auto tau = ladder.at("tau_s").as_numbers(thresholds);
+            for (int i = 0; i < thresholds; ++i) {
+                require(tau[i] > 0, "ladder.tau_s must be positive");
+                p.tau_s[i] = tau[i];
+            }
         }
     } catch (const std::runtime_error &error) {
         throw std::runtime_error(path + ": " + error.what());

@@ -61,6 +61,9 @@ struct Parameters {
     std::array<int, 2> shifts{};
 
     ZqParameters zq;
+
+    // A transmit-side file (the blocks bench's) has no slicer, clock or ladder.
+    bool receiver = true;
     SlicerParameters slicer;
 
     std::array<double, 2> arrival_s{};

@@ -54,6 +54,7 @@ struct Case {
     double tau = 25e-9;
     double arrival = 0.0;
     std::string drop;
+    bool transmit_only = false;
     std::vector<std::pair<std::string, std::string>> replacements;
 
     std::string json() const
@@ -140,6 +141,8 @@ struct Case {
         bool first = true;
         for (auto &key : keys) {
             if (key.first == drop)
+                continue;
+            if (transmit_only && (key.first == "slicer" || key.first == "clock" || key.first == "ladder"))
                 continue;
             out << (first ? "" : ",\n") << "\"" << key.first << "\": " << key.second;
             first = false;
@@ -788,6 +791,32 @@ void test_tx_codes_move_levels()
     bdq_close(model);
 }
 
+// the blocks bench's file: driver, crosstalk and zq, no receiver
+void test_transmit_side_file()
+{
+    Case c;
+    c.transmit_only = true;
+    bdq_model *model = open_case(c, "transmit_side");
+    if (!model)
+        return;
+    std::vector<int> symbols = every_transition();
+    int samples = int(symbols.size()) * c.ui_samples;
+    std::vector<double> wave(samples);
+    check(bdq_waveform(model, symbols.data(), symbols.size(), wave.data(), samples) == samples,
+          "transmit side: waveform runs");
+    near(wave[c.ui_samples / 2], c.levels[symbols[0]], 1e-9, "transmit side: first level (V)");
+    check(bdq_zq_cal(model, 0, 0) >= 0, "transmit side: ZQ comparator runs");
+
+    int refs[3] = {10, 20, 30}, trims[6] = {0, 0, 0, 0, 0, 0};
+    check(bdq_rx_set(model, 0, refs, trims) == -1, "transmit side: rx_set refused");
+    check(std::string(bdq_error()).find("no receiver") != std::string::npos, "transmit side: message names it");
+    check(bdq_rx_latency(model) == -1, "transmit side: latency refused");
+    check(bdq_slicer_cal(model, 0, 0) == -1, "transmit side: slicer refused");
+    double margin = 0.0, height = 0.0;
+    check(bdq_margin(model, 1e-12, 1e-3, 0.0, &margin, &height) == -1, "transmit side: margin refused");
+    bdq_close(model);
+}
+
 void test_bad_files()
 {
     struct Bad {
@@ -796,7 +825,8 @@ void test_bad_files()
         std::string message;
     };
     std::vector<Bad> cases = {
-        {"missing_ladder", [](Case &c) { c.drop = "ladder"; }, "missing key $.ladder"},
+        {"missing_ladder", [](Case &c) { c.drop = "ladder"; },
+         "slicer, clock and ladder come together, or none of them"},
         {"missing_zq", [](Case &c) { c.drop = "zq"; }, "missing key $.zq"},
         {"string_ui", [](Case &c) { c.replacements = {{"\"ui_s\": ", "\"ui_s\": \"fast\", \"x\": "}}; },
          "$.ui_s must be a number"},
@@ -842,6 +872,7 @@ int main(int argc, char **argv)
     test_tables_match_the_waveform();
     test_slicer_offsets_and_knobs();
     test_tx_codes_move_levels();
+    test_transmit_side_file();
     test_bad_files();
 
     std::printf("%d checks, %d failed\n", checks, failures);

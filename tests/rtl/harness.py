@@ -86,12 +86,20 @@ class Lane:
         tau = max(self.params["ladder"]["tau_s"])
         return int(np.ceil(5 * tau / (CLOCK_PS * 1e-12)))
 
-    async def start(self):
-        self.tasks = [cocotb.start_soon(loop()) for loop in (self._receiver, self._zq, self._monitor)]
+    async def start(self, zq_only=False):
+        """Reset and the pin's set-up. With zq_only no pin is enabled, so the training runs ZQ alone, and the
+        model needs no receiver."""
+        loops = (self._zq, self._monitor) if zq_only else (self._receiver, self._zq, self._monitor)
+        self.tasks = [cocotb.start_soon(loop()) for loop in loops]
+        if zq_only:
+            self.dut.rx_q.value = 0
         self.dut.rst_n.value = 0
         await ClockCycles(self.dut.clk, 8)
         self.dut.rst_n.value = 1
         await ClockCycles(self.dut.clk, 8)
+        if zq_only:
+            await self.write(PIN_ENABLE, 0)
+            return
         await self.write(PIN_ENABLE, 0x0001)
         measure = await self.read(MEASURE)
         await self.write(MEASURE, (measure & ~(0x7F << 24)) | (self.ui_codes() << 24))
