@@ -2,9 +2,9 @@ Lane bench
 ==========
 
 The lane bench places a transmitting pin and a receiving pin at the two ends of the board channel and sends
-PRBS7 through the whole transistor data path at one corner. ``benches/pin.py lane`` runs it, first repeating
-the block figures of ``pin.py blocks``, then finding the codes that the logic would load, then running the
-whole deck. ``make lane`` runs it at tt by hand.
+PRBS7 through the whole transistor data path at one corner. ``benches/pin.py lane`` runs it, first measuring
+the blocks and fitting the model, then finding the codes that the logic would load, then running the whole
+deck. ``make lane`` runs it at tt by hand.
 
 What the bench drives
 ---------------------
@@ -35,10 +35,10 @@ Codes
 -----
 
 Every code comes from the logic's own training on the lane model, fitted from the transistor blocks at the
-same corner (``doc/training.rst``). The blocks bench measures the blocks, writes the model's parameters, runs
-``dq_top``'s training in Icarus against the model and keeps the codes it ends with: the driver codes of the
-four-level ZQ calibration, the three threshold codes, the six slicer trims and the strobe code. The lane bench
-runs the same steps and then the whole transistor deck on those codes. A TX pre-run of the transmitting pin
+same corner (``doc/training.rst``). The lane bench measures the blocks, writes the model's parameters, runs
+``dq_top``'s training against the model and keeps the codes it ends with: the driver codes of the four-level ZQ
+calibration, the three threshold codes, the six slicer trims and the strobe code. It then runs the whole
+transistor deck on those codes. A TX pre-run of the transmitting pin
 into the board and the receiving pad (10 words) first gives the symbol boundary at the TX pad, which times the
 neighbours and the forwarded clock. If the training stops before the receiver has codes, the lane bench stops
 with an error.

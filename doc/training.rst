@@ -2,22 +2,27 @@ Training chain
 ==============
 
 The pin's codes are found the way the chip finds them: the logic trains on what it can see, which is the ZQ
-comparator's and the slicers' decisions. In the benches the logic runs in Icarus against the lane model, and the
-model takes its parameters from transistor runs of the blocks at the same corner. At each corner the blocks bench
-(``benches/pin.py blocks``) does the following:
+comparator's and the slicers' decisions. In the benches the logic runs against the lane model, and the model
+takes its parameters from transistor runs of the blocks at the same corner. At each corner the lane bench
+(``benches/pin.py lane``) does the following:
 
 #. It runs the block simulations of ``breakoutdq/fit.py`` and writes the model's parameter file,
    ``params.json``, in the run folder.
 #. It runs the logic's training on the model (``benches/train.py --params params.json --out trained.json``),
    which returns every code: driver pull-up and pull-down per level, the three threshold codes, the six trims
    and the strobe code.
-#. It loads the driver codes into the transistor driver and prints ``rlm`` and ``rout_level0..3``.
+#. It loads the driver codes into the transistor driver and prints ``rlm`` and ``rout_level0..3``, and prints
+   the strobe line's step and range from its walk over every code.
 #. It prints the model's eye height on the lane's symbols and its statistical margin.
+#. It runs the whole transistor lane at that corner with the same codes, and holds the model against it: the
+   model's waveform on the lane's symbols goes through the same eye measurement as the transistor lane's slicer
+   input. It also prints the trained decision instant against the middle of the transistor eye.
 
-The lane bench (``pin.py lane``) goes on to the whole transistor lane at that corner with the same codes, and
-holds the model against it: the model's waveform on the lane's symbols goes through the same eye measurement as
-the transistor lane's slicer input. It also prints the trained decision instant against the middle of the
-transistor eye.
+The blocks bench (``benches/pin.py blocks``, at ss) runs only the transmit side of this chain: the zq block,
+the driver and crosstalk fits, the logic's ZQ alone on that model (``train.py --zq-only``, no pin enabled) and
+the model's eye on the codes it finds, with the best threshold of each eye. Its parameter file has no slicer,
+clock or ladder, and the model refuses any receiver call on it. A fault in the receiver's cells therefore reaches
+the figure through the fits and cannot stop the bench in a receiver training stage first.
 
 Nothing in the chain reads a simulated voltage to pick a code. The fit reads voltages to make the model, and the
 model answers the logic only with decisions.
