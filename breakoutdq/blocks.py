@@ -1,6 +1,7 @@
 """Block benches on the transistor cells: reference ladder, slicer trims, strobe delay line, clock path, transmitter."""
 
 import dataclasses
+import typing
 
 import numpy as np
 
@@ -108,13 +109,39 @@ def strobe_sweep(session, dwell=4, settle=3, back=2):
              "wrdata strobe.txt " + " ".join(vectors), ".endc")
     session.run("strobe", deck.text())
     data = read_wrdata(session.folder / "strobe.txt", vectors)
-    vdd = float(np.max(data["v(ck_in)"]))
-    ins = measure.crossings(data["x"], data["v(ck_in)"], vdd / 2, "rise")
-    outs = measure.crossings(data["x"], data["v(ck_out)"], vdd / 2, "rise")
+    delays = strobe_delays(data["x"], data["v(ck_in)"], data["v(ck_out)"], [time for time, _ in steps[:64]], period, dwell, settle)
+    walked = walk_clocks(data["x"], data["v(ck_in)"], data["v(ck_s)"], data["v(ckb_s)"], data["v(ck1p5_0)"],
+                         data["v(ck1p5_1)"], start, stop, period)
+    if walked.lost or walked.extra:
+        raise RuntimeError(f"strobe walk: {walked.lost} slicer-clock edges lost and {walked.extra} extra over "
+                           f"{walked.edges} (dividers slipped {walked.slips} times)")
+    return StrobeSweep(delays, walked.slips, walked.edges, walked.lost, walked.extra)
 
-    # delays on the way up; a delay past one period reads as the next output edge, so each is unwrapped from the last
+
+def _swing_middle(name, clock):
+    clock = np.asarray(clock, dtype=float)
+    if clock.ndim != 1 or clock.size < 2 or not np.all(np.isfinite(clock)):
+        raise ValueError(f"{name}: expected a finite waveform of 2 points or more")
+    return float(np.max(clock)) / 2
+
+
+def strobe_delays(t, ck_in, ck_out, changes, period, dwell, settle):
+    """The delay from each ck_in rise to the next ck_out rise, averaged over the input edges from settle - 1/2
+    to dwell - 1/2 periods after each code change, one delay a change. Both clocks cross at half of ck_in's peak."""
+    changes = np.asarray(changes, dtype=float)
+    if changes.ndim != 1 or changes.size == 0 or not np.all(np.isfinite(changes)) or np.any(np.diff(changes) <= 0):
+        raise ValueError("changes: expected increasing finite times of the code changes")
+    if not (period > 0 and 0 < settle < dwell):
+        raise ValueError(f"need period > 0 and 0 < settle < dwell, got {period!r}, {settle!r}, {dwell!r}")
+    level = _swing_middle("ck_in", ck_in)
+    ins = measure.crossings(t, ck_in, level, "rise")
+    outs = measure.crossings(t, ck_out, level, "rise")
+    if changes[-1] + (dwell - 0.5) * period > t[-1]:
+        raise ValueError(f"the waveform stops at {t[-1]:g} s, inside the last code's dwell")
+
+    # A delay past one period reads as the next output edge, so each is unwrapped from the last.
     delays = []
-    for time, code in steps[:64]:
+    for index, time in enumerate(changes):
         begin, end = time + (settle - 0.5) * period, time + (dwell - 0.5) * period
         measured = []
         for edge in ins[(ins > begin) & (ins <= end)]:
@@ -125,30 +152,48 @@ def strobe_sweep(session, dwell=4, settle=3, back=2):
                     raw += period * round((delays[-1] - raw) / period)
                 measured.append(raw)
         if not measured:
-            raise RuntimeError(f"strobe sweep: no clock edge measured at code {code}")
+            raise ValueError(f"strobe delays: no clock edge measured after change {index} at {time:g} s")
         delays.append(float(np.mean(measured)))
+    return np.array(delays)
 
-    # Every slicer-clock edge over the walk. The code is 0 at both ends, so a clock's edges between the same
-    # phase after the first and the last input edge must number exactly the input edges.
+
+class WalkedClocks(typing.NamedTuple):
+    edges: int  # slicer-clock rising edges, both clocks
+    lost: int
+    extra: int
+    slips: int
+
+
+def walk_clocks(t, ck_in, ck_s, ckb_s, ck1p5_0, ck1p5_1, start, stop, period):
+    """Every slicer-clock edge of a walk from start to stop, its lost and extra edges, and the dividers' slips
+    (divider 0 runs on ckb_s, divider 1 on ck_s). Every clock crosses at half of ck_in's peak."""
+    level = _swing_middle("ck_in", ck_in)
+    ins = measure.crossings(t, ck_in, level, "rise")
+
+    # The code is 0 at both ends, so a clock's edges between the same phase after the first and the last input
+    # edge must number exactly the input edges.
     inputs = ins[(ins > start - period) & (ins < stop - period)]
+    if inputs.size < 2:
+        raise ValueError(f"walk clocks: {inputs.size} ck_in edges in the walk, too few to count")
     edges, lost, extra = 0, 0, 0
-    for clock in ("v(ck_s)", "v(ckb_s)"):
-        found = measure.crossings(data["x"], data[clock], vdd / 2, "rise")
-        phase = found[found > inputs[0]][0] - inputs[0]
+    for name, clock in (("ck_s", ck_s), ("ckb_s", ckb_s)):
+        found = measure.crossings(t, clock, level, "rise")
+        after = found[found > inputs[0]]
+        if after.size == 0:
+            raise ValueError(f"walk clocks: {name} never rises after the walk's first ck_in edge")
+        phase = after[0] - inputs[0]
         found = found[(found > inputs[0] + phase - period / 2) & (found < inputs[-1] + phase + period / 2)]
         gaps = edge_faults(found, period)
         lost += max(gaps[0], inputs.size - found.size)
         extra += max(gaps[1], found.size - inputs.size)
         edges += found.size
+
     slips = 0
-    for fast, slow in (("v(ckb_s)", "v(ck1p5_0)"), ("v(ck_s)", "v(ck1p5_1)")):
-        fast_edges = measure.crossings(data["x"], data[fast], vdd / 2, "rise")
-        slow_edges = measure.crossings(data["x"], data[slow], vdd / 2, "rise")
+    for fast, slow in ((ckb_s, ck1p5_0), (ck_s, ck1p5_1)):
+        fast_edges = measure.crossings(t, fast, level, "rise")
+        slow_edges = measure.crossings(t, slow, level, "rise")
         slips += measure.count_slips(fast_edges[fast_edges > start], slow_edges[slow_edges > start], 4)
-    if lost or extra:
-        raise RuntimeError(f"strobe walk: {lost} slicer-clock edges lost and {extra} extra over {edges} "
-                           f"(dividers slipped {slips} times)")
-    return StrobeSweep(np.array(delays), slips, edges, lost, extra)
+    return WalkedClocks(edges, lost, extra, slips)
 
 
 def terminate_clock_pair(deck):

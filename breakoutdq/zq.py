@@ -151,9 +151,36 @@ def level_figures(session, calibration, span=4e-3):
               "wrdata levels.txt " + " ".join(vectors), ".endc"]
     session.run("levels", "\n".join(lines))
     data = read_wrdata(session.folder / "levels.txt", vectors)
-    if len(data["x"]) != 17:
-        raise CalibrationError(f"the level sweep stopped after {len(data['x'])} of 17 points")
-    middle = len(data["x"]) // 2
-    levels = [float(data[f"v(pad{k})"][middle]) for k in range(4)]
-    rout = [measure.output_resistance(data[f"v(pad{k})"], data[f"i(vm{k})"], levels[k], span) for k in range(4)]
+    return pad_levels(data["x"], [data[f"v(pad{k})"] for k in range(4)], [data[f"i(vm{k})"] for k in range(4)], span)
+
+
+def pad_levels(injected, volts, currents, span, points=17):
+    """Each driver's pad level where the injected current is zero, and its dV/dI at that level from the sweep
+    points within +-span of it. injected is the swept current, which the sweep takes from -span/50 to +span/50
+    in points steps. Returns (levels, rout)."""
+    try:
+        injected = np.asarray(injected, dtype=float)
+        volts = [np.asarray(values, dtype=float) for values in volts]
+        currents = [np.asarray(values, dtype=float) for values in currents]
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"pad levels: a sweep vector is not numeric ({error})") from error
+    if injected.ndim != 1 or injected.size != points:
+        raise CalibrationError(f"the level sweep stopped after {injected.size} of {points} points")
+    if len(volts) != len(currents) or not volts:
+        raise ValueError(f"pad levels: {len(volts)} pad voltages against {len(currents)} currents")
+    for values in (injected, *volts, *currents):
+        if values.shape != injected.shape or not np.all(np.isfinite(values)):
+            raise ValueError("pad levels: every sweep vector must hold one finite value a point")
+
+    # The swept current must run evenly through zero, so that the middle point is the level into 50 ohm alone.
+    expected = np.linspace(-span / 50, span / 50, points)
+    step = expected[1] - expected[0]
+    if not np.allclose(injected, expected, rtol=0, atol=1e-6 * step):
+        raise ValueError(f"pad levels: the swept current runs {injected[0]:g} to {injected[-1]:g} A, not "
+                         f"{expected[0]:g} to {expected[-1]:g} A in {points} even steps")
+    zero = int(np.argmin(np.abs(injected)))
+    if abs(injected[zero]) > 1e-6 * step:
+        raise ValueError(f"pad levels: no sweep point at zero current (nearest {injected[zero]:g} A)")
+    levels = [float(values[zero]) for values in volts]
+    rout = [measure.output_resistance(v, i, level, span) for v, i, level in zip(volts, currents, levels)]
     return levels, rout
