@@ -69,17 +69,14 @@ def train(session, params_path):
     return trained
 
 
-def model_eye(lane_model, thresholds=None, words=WORDS):
+def model_eye(lane_model, thresholds=None, words=WORDS, first=SETTLE):
     """The model's slicer-input waveform on the lane's symbols, through the lane's eye measurement: boundaries
-    on the crossings, SETTLE symbols of settling, COMPARED symbols in the eye."""
+    on the crossings, COMPARED symbols in the eye from symbol first."""
     symbols = lane.sent_symbols(127)
     sent = np.array([symbols[n % len(symbols)] for n in range(8 * words)])
     samples = int((8 * words + 4) * lane.UI / fit.DT)
     wave = lane_model.waveform(sent, samples)
-    t = np.arange(samples) * fit.DT
-    # the model's time starts at the TX-pad boundary of symbol 0
-    origin = lane.Timing(start=0.0, tx_latency=0, tx_delay=0.0)
-    return lane.slicer_eye(t, wave, sent, origin, thresholds, SETTLE, COMPARED)[1]
+    return lane.model_eye(wave, sent, fit.DT, thresholds, first, COMPARED)
 
 
 def receiver_side(session, costs):
@@ -203,10 +200,11 @@ def run_lane(session, codes, trained, sweep, refs, params, words=WORDS):
 
     with model.Model(session.folder / "params.json") as lane_model:
         lane_model.set_tx_codes(codes.pu, codes.pd)
-        eye = model_eye(lane_model, thresholds, words)
+        eye = model_eye(lane_model, thresholds, words, result.first)
     height_error = 100 * (eye.worst_height - result.eye_height) / result.eye_height
     width_error = eye.worst_width - result.eye_width
-    note("model eye: heights " + ", ".join(f"{height * 1e3:.1f}" for height in eye.heights) + " mV, widths "
+    note(f"model eye over the lane's compared symbols {result.first} to {result.first + COMPARED - 1}: heights "
+         + ", ".join(f"{height * 1e3:.1f}" for height in eye.heights) + " mV, widths "
          + ", ".join(f"{width:.3f}" for width in eye.widths) + f" UI; worst height {height_error:+.1f} % and worst "
          f"width {width_error:+.3f} UI against the transistor lane")
     figure("model_eye_error_pct", abs(height_error))

@@ -348,15 +348,28 @@ def compare(sent, merged, owner, settle, compared):
     return found, first
 
 
-def slicer_eye(t, v, sent, timing, thresholds, settle=40, compared=127):
-    """The eye at the slicer input over the compared symbols, with the symbol boundaries on the crossings.
-    Returns (origin, eye)."""
+def slicer_eye(t, v, sent, timing, thresholds, first=40, compared=127):
+    """The eye at the slicer input over the compared symbols first to first + compared - 1, with the symbol
+    boundaries on the crossings of the same symbols. Returns (origin, eye)."""
     from . import measure
-    guess = (timing.pad(settle + 8), timing.pad(settle + compared - 8))
+    guess = (timing.pad(first + 8), timing.pad(first + compared - 8))
     alignment = measure.align(t, v, UI, sent, guess, timing.pad(0) - UI / 2, range(0, 24), thresholds)
     origin = alignment.origin
-    window = (origin + settle * UI, origin + (settle + compared) * UI)
+    window = (origin + first * UI, origin + (first + compared) * UI)
     return origin, measure.eye(t, v, UI, sent, origin, window, thresholds=thresholds)
+
+
+def model_eye(wave, sent, step, thresholds, first=40, compared=127):
+    """The eye of the model's slicer-input waveform, sampled every step seconds from the TX-pad boundary of
+    symbol 0, over the compared symbols first to first + compared - 1."""
+    wave = np.asarray(wave, dtype=float)
+    if wave.ndim != 1:
+        raise ValueError(f"model eye: expected one waveform, got shape {wave.shape}")
+    if not step > 0 or not np.isfinite(step):
+        raise ValueError(f"model eye: the sample step must be positive, got {step!r}")
+    t = np.arange(wave.size) * step
+    origin = Timing(start=0.0, tx_latency=0, tx_delay=0.0)
+    return slicer_eye(t, wave, sent, origin, thresholds, first, compared)[1]
 
 
 def analyse(data, symbols, timing, words, thresholds, vdd, settle=40, compared=127, bit_rate=24e9):
@@ -370,7 +383,7 @@ def analyse(data, symbols, timing, words, thresholds, vdd, settle=40, compared=1
     streams = {interleave: merged.levels[owner == interleave] for interleave in range(2)}
 
     t = data["x"]
-    origin, eye = slicer_eye(t, data["v(rxpad)"], sent, timing, thresholds, settle, compared)
+    origin, eye = slicer_eye(t, data["v(rxpad)"], sent, timing, thresholds, first, compared)
 
     # both pins and the clock launch
     powers = [-data["v(s_fckp)"] * data["i(vfckp)"], -data["v(s_fckn)"] * data["i(vfckn)"],

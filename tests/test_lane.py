@@ -31,19 +31,19 @@ class Edges:
     settled: np.ndarray
 
 
-def edges(isi=0.0, jitter=0.0, jitter_period=13.7 * UI):
+def edges(isi=0.0, jitter=0.0, jitter_period=13.7 * UI, levels=LEVELS, start=TIMING.pad(0) + FLIGHT):
     """Each settled level is (1 - isi) of its own level and isi of the one before, and each boundary moves by
-    jitter * sin(2 pi t / jitter_period)."""
+    jitter * sin(2 pi t / jitter_period). Symbol 0 starts at start."""
     numbers = np.arange(COUNT + 8)
-    boundary = TIMING.pad(0) + FLIGHT + numbers * UI
+    boundary = start + numbers * UI
     boundary = boundary + jitter * np.sin(2 * np.pi * boundary / jitter_period)
-    own = LEVELS[[SYMBOLS[n % 127] for n in numbers]]
-    before = LEVELS[[SYMBOLS[(n - 1) % 127] for n in numbers]]
+    own = np.asarray(levels)[[SYMBOLS[n % 127] for n in numbers]]
+    before = np.asarray(levels)[[SYMBOLS[(n - 1) % 127] for n in numbers]]
     return Edges(boundary, (1 - isi) * own + isi * before)
 
 
-def waveform(found, stop):
-    t = np.arange(0, stop, STEP)
+def waveform(found, stop, step=STEP):
+    t = np.arange(0, stop, step)
     v = np.full(t.size, found.settled[0])
     for n in range(1, found.boundary.size):
         begin = found.boundary[n] - EDGE / 2
@@ -53,9 +53,9 @@ def waveform(found, stop):
     return t, v
 
 
-def crossing_width(found, k, first, last):
+def crossing_width(found, k, first, last, thresholds=THRESHOLDS):
     """One UI less the spread of the threshold-k crossings of edges first to last, from the edge formula."""
-    threshold = THRESHOLDS[k]
+    threshold = thresholds[k]
     phases = []
     for n in range(first, last + 1):
         low, high = found.settled[n - 1], found.settled[n]
@@ -237,6 +237,137 @@ def test_compare_refuses_a_slipped_interleave():
 def test_compare_refuses_a_start_inside_the_settling():
     with pytest.raises(ValueError):
         lane.analyse(lane_data(), SYMBOLS, TIMING, WORDS, THRESHOLDS, VDD, settle=100)
+
+
+# Eye over the compared symbols
+
+def spoiled(data, n, kind):
+    """The slicer input with symbol n held at the level furthest from its own, or with the edge into it 0.35 UI
+    late. Either closes the eyes it crosses."""
+    begin = TIMING.pad(0) + FLIGHT + n * UI
+    t, rxpad = data["x"], data["v(rxpad)"].copy()
+    if kind == "level":
+        rxpad[(t >= begin) & (t < begin + UI)] = LEVELS[3 if SENT[n] < 2 else 0]
+    else:
+        inside = (t >= begin - EDGE / 2) & (t < begin + UI - EDGE / 2)
+        rxpad[inside] = np.interp(t[inside] - 0.35 * UI, t, data["v(rxpad)"])
+    return data | {"v(rxpad)": rxpad}
+
+
+@pytest.mark.parametrize("kind", ["level", "late edge"])
+def test_eye_ignores_a_symbol_before_the_compared_span(kind):
+    """The compare starts near symbol 60, so a bad symbol three before it lies after the settling but outside
+    the compare."""
+    data = lane_data()
+    clean = analyse(data)
+    outside = clean.first - 3
+    assert outside >= 40
+    found = analyse(spoiled(data, outside, kind))
+    assert (found.errors, found.first) == (0, clean.first)
+    assert found.origin == clean.origin
+    assert (found.eye.heights, found.eye.widths) == (clean.eye.heights, clean.eye.widths)
+
+
+@pytest.mark.parametrize("kind", ["level", "late edge"])
+def test_eye_closes_on_a_symbol_at_the_end_of_the_compared_span(kind):
+    """Symbol first + 124 lies past 40 + 126, so only an eye over the compared symbols sees it."""
+    data = lane_data()
+    clean = analyse(data)
+    inside = clean.first + 124
+    assert inside > 40 + 126
+    found = analyse(spoiled(data, inside, kind))
+    assert found.first == clean.first
+    assert (clean.eye_height, clean.eye_width) == (pytest.approx(0.1, abs=1e-6), pytest.approx(0.833, abs=0.01))
+    if kind == "level":
+        assert found.eye_height < 0
+    else:
+        assert found.eye_width < clean.eye_width - 0.2
+
+
+def test_eye_over_the_compared_symbols_by_the_crossings():
+    found = edges(0.1, 3e-12)
+    t, v = waveform(found, STOP)
+    for first in (40, 54):
+        _, eye = lane.slicer_eye(t, v, SENT, TIMING, THRESHOLDS, first)
+        assert eye.widths == pytest.approx([crossing_width(found, k, first, first + 127) for k in range(3)], rel=0.02)
+
+
+# Model's eye
+
+MODEL_STOP = (COUNT + 4) * UI
+LOW_TOP = [0.0, 0.1, 0.22, 0.3]  # eyes of 100, 120 and 80 mV
+LOW_BOTTOM = [0.0, 0.08, 0.2, 0.3]  # 80, 120 and 100 mV
+
+
+def middles(levels):
+    return [(low + high) / 2 for low, high in zip(levels[:-1], levels[1:])]
+
+
+@pytest.mark.parametrize("levels, worst", [(LOW_TOP, 2), (LOW_BOTTOM, 0)], ids=["top eye worst", "bottom eye worst"])
+@pytest.mark.parametrize("first", [40, 54])
+def test_model_eye_of_a_known_waveform(levels, worst, first):
+    """The model's time starts at the TX-pad boundary of symbol 0, and the slicer input lags it by FLIGHT."""
+    found = edges(levels=levels, start=FLIGHT)
+    _, wave = waveform(found, MODEL_STOP, 1e-12)
+    thresholds = middles(levels)
+    eye = lane.model_eye(wave, SENT, 1e-12, thresholds, first)
+    heights = list(np.diff(levels))
+    widths = [crossing_width(found, k, first, first + 127, thresholds) for k in range(3)]
+    assert eye.heights == pytest.approx(heights, abs=1e-6)
+    assert (eye.worst_eye, eye.worst_height) == (worst, pytest.approx(heights[worst], abs=1e-6))
+    assert eye.widths == pytest.approx(widths, abs=0.01)
+    assert eye.worst_width == pytest.approx(min(widths), abs=0.01)
+    assert widths[0] != pytest.approx(widths[2], abs=0.02)
+
+
+def test_model_eye_takes_its_window_from_first():
+    """A symbol spoiled at 45 closes the eye from 40 and leaves the one from 54 as it was."""
+    found = edges(start=FLIGHT)
+    t, wave = waveform(found, MODEL_STOP, 1e-12)
+    level = SENT[45]
+    inside = (t >= FLIGHT + 45 * UI) & (t < FLIGHT + 46 * UI)
+    bad = wave.copy()
+    bad[inside] = LEVELS[3 if level < 2 else 0]
+    assert lane.model_eye(bad, SENT, 1e-12, THRESHOLDS, 40).worst_height < 0
+    clean = lane.model_eye(wave, SENT, 1e-12, THRESHOLDS, 54)
+    late = lane.model_eye(bad, SENT, 1e-12, THRESHOLDS, 54)
+    assert (late.heights, late.widths) == (clean.heights, clean.widths)
+
+
+def model_case(name):
+    _, wave = waveform(edges(start=FLIGHT), MODEL_STOP, 1e-12)
+    sent, step, thresholds = SENT, 1e-12, THRESHOLDS
+    if name == "NaN":
+        wave = wave.copy()
+        wave[9000] = np.nan
+    elif name == "cut before the last compared symbol":
+        wave = wave[:int(150 * UI / 1e-12)]
+    elif name == "one point":
+        wave = wave[:1]
+    elif name == "no waveform":
+        wave = None
+    elif name == "two waveforms":
+        wave = np.stack([wave, wave])
+    elif name == "zero step":
+        step = 0.0
+    elif name == "NaN step":
+        step = np.nan
+    elif name == "two thresholds":
+        thresholds = THRESHOLDS[:2]
+    elif name == "a symbol of 4":
+        sent = SENT.copy()
+        sent[70] = 4
+    elif name == "flat":
+        wave = np.full_like(wave, 0.15)
+    return wave, sent, step, thresholds
+
+
+@pytest.mark.parametrize("name", ["NaN", "cut before the last compared symbol", "one point", "no waveform",
+                                  "two waveforms", "zero step", "NaN step", "two thresholds", "a symbol of 4", "flat"])
+def test_model_eye_refuses_garbled_input(name):
+    wave, sent, step, thresholds = model_case(name)
+    with pytest.raises(ValueError):
+        lane.model_eye(wave, sent, step, thresholds)
 
 
 # Energy
