@@ -50,6 +50,7 @@ Figures
 settling. Each interleave's deserialiser words are read once per ck1p5 period, decoded by counting ones, and
 aligned to the sent symbols by the latency with fewest errors. ``eye_height_mv`` and ``eye_width_ui`` are the
 worst of the three eyes at the receiving pad, which is the slicer input, over the same 127 symbols: each height
-at the eye's own best phase and each width at its trained threshold. ``energy_pj_per_bit`` is the average
-power that vdd_tx, vdd_rx and the two forwarded-clock sources deliver over the compared symbols, divided by
-24 Gb/s. ``lane_cpu_s`` is the CPU time of the lane deck alone.
+at the eye's own best phase and each width at its trained threshold. The symbol boundaries are placed on the
+threshold crossings of the same symbols. ``energy_pj_per_bit`` is the average power that vdd_tx, vdd_rx and the
+two forwarded-clock sources deliver over the compared symbols, divided by 24 Gb/s. ``lane_cpu_s`` is the CPU time
+of the lane deck alone.

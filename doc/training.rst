@@ -12,12 +12,13 @@ model takes its parameters from transistor runs of the blocks at the same corner
    which returns every code: driver pull-up and pull-down per level, the three threshold codes, the six trims
    and the strobe code.
 #. It loads the driver codes into the transistor driver and prints ``rlm`` and ``rout_level0..3``.
-#. It prints the model's eye height on the lane's symbols and its statistical margin.
+#. It prints the model's eye height on the lane's symbols (40 to 166, as no lane has run) and its statistical
+   margin.
 
 The lane bench (``pin.py lane``) goes on to the whole transistor lane at that corner with the same codes, and
 holds the model against it: the model's waveform on the lane's symbols goes through the same eye measurement as
-the transistor lane's slicer input. It also prints the trained decision instant against the middle of the
-transistor eye.
+the transistor lane's slicer input, over the symbols that the lane compared. It also prints the trained decision
+instant against the middle of the transistor eye.
 
 Nothing in the chain reads a simulated voltage to pick a code. The fit reads voltages to make the model, and the
 model answers the logic only with decisions.
