@@ -109,7 +109,8 @@ def strobe_sweep(session, dwell=4, settle=3, back=2):
              "wrdata strobe.txt " + " ".join(vectors), ".endc")
     session.run("strobe", deck.text())
     data = read_wrdata(session.folder / "strobe.txt", vectors)
-    delays = strobe_delays(data["x"], data["v(ck_in)"], data["v(ck_out)"], [time for time, _ in steps[:64]], period, dwell, settle)
+    changes = [time for time, _ in steps[:64]]
+    delays = strobe_delays(data["x"], data["v(ck_in)"], data["v(ck_out)"], changes, period, dwell, settle)
     walked = walk_clocks(data["x"], data["v(ck_in)"], data["v(ck_s)"], data["v(ckb_s)"], data["v(ck1p5_0)"],
                          data["v(ck1p5_1)"], start, stop, period)
     if walked.lost or walked.extra:

@@ -156,8 +156,8 @@ def level_figures(session, calibration, span=4e-3):
 
 def pad_levels(injected, volts, currents, span, points=17):
     """Each driver's pad level where the injected current is zero, and its dV/dI at that level from the sweep
-    points within +-span of it. injected is the swept current, which the sweep takes from -span/50 to +span/50
-    in points steps. Returns (levels, rout)."""
+    points within +-span of it. injected is the swept current, which runs from -span/50 to +span/50 over points
+    evenly spaced values. Returns (levels, rout)."""
     try:
         injected = np.asarray(injected, dtype=float)
         volts = [np.asarray(values, dtype=float) for values in volts]
