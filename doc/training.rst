@@ -13,10 +13,12 @@ takes its parameters from transistor runs of the blocks at the same corner. At e
    and the strobe code.
 #. It loads the driver codes into the transistor driver and prints ``rlm`` and ``rout_level0..3``, and prints
    the strobe line's step and range from its walk over every code.
-#. It prints the model's eye height on the lane's symbols and its statistical margin.
+#. It prints the model's eye height on the lane's symbols (40 to 166, before the lane has run) and its
+   statistical margin.
 #. It runs the whole transistor lane at that corner with the same codes, and holds the model against it: the
    model's waveform on the lane's symbols goes through the same eye measurement as the transistor lane's slicer
-   input. It also prints the trained decision instant against the middle of the transistor eye.
+   input, over the symbols that the lane compared. It also prints the trained decision instant against the
+   middle of the transistor eye.
 
 The blocks bench (``benches/pin.py blocks``, at ss) runs only the transmit side of this chain: the zq block,
 the driver and crosstalk fits, the logic's ZQ alone on that model (``train.py --zq-only``, no pin enabled) and
