@@ -4,7 +4,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 
 .PHONY: all venv tables lane lane-behavioural blocks eye-plot test sizing-check channel-check pending clean model model-test \
-	rtl-lint rtl
+	rtl-lint rtl wire-sweep crossed
 
 all: test
 
@@ -82,6 +82,17 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) sizing-check channel-check
 	$(SIGNOFF) run signoff/breakoutdq.toml
+
+# Recorded sweeps outside CI, at most SWEEP_JOBS runs at once. WIRE1 is a sign-off run's values.csv for the
+# wire = 1 column and WIRE1_RUN names that run; ONLY=BENCH:CROSSING limits make crossed; DRY=1 prints the runs.
+SWEEP_JOBS ?= 6
+
+wire-sweep: venv model
+	$(PYTHON) benches/wire_sweep.py --jobs $(SWEEP_JOBS) $(if $(WIRE1),--wire1 $(WIRE1)) \
+	  $(if $(WIRE1_RUN),--source "$(WIRE1_RUN)") $(if $(DRY),--dry-run)
+
+crossed: venv
+	$(PYTHON) benches/crossed.py --jobs $(SWEEP_JOBS) $(if $(ONLY),--only $(ONLY)) $(if $(DRY),--dry-run)
 
 pending:
 	@cat signoff/pending

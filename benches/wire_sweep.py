@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""The wire sweep: the lane and mismatch benches at wire = 2 at every corner, recorded beside a sign-off run."""
+
+import argparse
+import json
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import wire_table  # noqa: E402
+from wire_table import CORNERS, ROOT  # noqa: E402
+
+FOLDER = ROOT / "build" / "sweep" / "wire2"
+BENCHES = {"lane": ["benches/pin.py", "lane"], "mismatch": ["benches/mismatch.py"]}
+WIRE = 2
+
+
+def runs():
+    return [(bench, corner) for bench in BENCHES for corner in CORNERS]
+
+
+def command(bench, corner):
+    return [sys.executable, *BENCHES[bench], "--corner", corner, "--wire", str(WIRE)]
+
+
+def run_one(bench, corner):
+    folder = FOLDER / f"{bench}_{corner}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+
+    # The benches take their run folder from SIGNOFF_DIR, so every run keeps to its own.
+    code, cpu = wire_table.run_counted(command(bench, corner), folder, wire_table.clean_environment(SIGNOFF_DIR=str(folder)))
+    entry = {"bench": bench, "corner": corner, "command": " ".join(command(bench, corner)[1:]),
+             "folder": str(folder.relative_to(ROOT))} | wire_table.outcome(folder, code, cpu)
+    state = "ok" if not entry["reason"] else f"failed: {entry['reason']}"
+    print(f"{bench} at {corner}, wire {WIRE}: {state}, {entry['cpu_s']:.0f} CPU s", flush=True)
+    return entry
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--wire1", type=Path, help="values.csv of a sign-off run (build/signoff/breakoutdq/spec/values.csv)")
+    parser.add_argument("--source", help="that run as the table's first line names it, e.g. 'the sign-off run of a669455'")
+    parser.add_argument("--jobs", type=int, default=6, help="runs at once; a lane run uses up to 3 cores")
+    parser.add_argument("--table", type=Path, default=wire_table.TABLE)
+    parser.add_argument("--dry-run", action="store_true", help="print the runs and run nothing")
+    args = parser.parse_args()
+
+    if args.dry_run:
+        for bench, corner in runs():
+            print(f"SIGNOFF_DIR={(FOLDER / f'{bench}_{corner}').relative_to(ROOT)} python3 " + " ".join(command(bench, corner)[1:]))
+        print(f"then: the table in {args.table.relative_to(ROOT) if args.table.is_absolute() else args.table}, "
+              f"at most {args.jobs} runs at once")
+        return 0
+
+    # The wire = 1 source is read before the runs, so a sweep never ends without its table.
+    if not args.wire1:
+        parser.error("--wire1 (WIRE1= for make) names the sign-off run's values.csv for the wire = 1 column")
+    wire_table.read_values(args.wire1)
+
+    record = wire_table.start_record("wire", wire_table.hashed_files())
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        record["runs"] = list(pool.map(lambda item: run_one(*item), runs()))
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    wire_table.RECORD.write_text(json.dumps(record, indent=1))
+
+    found = wire_table.write(record, args.wire1, args.source, args.table)
+    for entry in wire_table.failures(found):
+        print(f"{entry.row} at {entry.corner}: {entry.status}")
+    print(f"record in {wire_table.RECORD.relative_to(ROOT)}, table in {args.table}")
+    return 1 if wire_table.failures(found) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
