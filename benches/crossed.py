@@ -17,7 +17,7 @@ from wire_table import ROOT, escape  # noqa: E402
 
 FOLDER = ROOT / "build" / "crossed"
 TABLE = ROOT / "doc" / "crossed_corners_table.rst"
-GUARD = "ran past"  # the deck runner's wall-time guard
+GUARD = "ran past"  # spice.Session's wall-time guard on an ngspice run
 
 
 def command(bench, crossing, folder):
@@ -69,7 +69,7 @@ def state(entry):
     if entry["exit"] == 0:
         return f"failed: {reason}"
     if GUARD in reason:
-        return f"stopped by the deck runner's wall-time guard: {reason}"
+        return f"stopped by the run's wall-time guard: {reason}"
     return f"stopped: {reason}"
 
 

@@ -216,7 +216,7 @@ def test_magnitude_scale_and_supply_bounds():
 
 def test_stopped_runs_are_recorded_with_their_reason():
     guard = entry("tx_driver_dc", "xa", {}, 1, "failed: tx_driver_dc: ngspice ran past 30 minutes")
-    assert guard["state"].startswith("stopped by the deck runner's wall-time guard")
+    assert guard["state"].startswith("stopped by the run's wall-time guard")
     stopped = entry("zq_block", "xd", {"c1": 35, "misses": 0}, 1, "failed: open: ngspice failed (Timestep too small)")
     assert stopped["state"] == "stopped: failed: open: ngspice failed (Timestep too small)"
     found = crossed.verdicts(BENCHES["zq_block"], stopped)

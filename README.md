@@ -111,6 +111,8 @@ list, `signoff/pending`, which CI prints.
 | `make rtl` | The logic's bench: the cocotb cases in Icarus around the lane model, the reset test and Verilator's lint (`make rtl-lint` alone). |
 | `make model` / `make model-test` | Builds the C++ lane model and its Tx and Rx AMI libraries, and runs its C++ tests. |
 | `make tables` | Regenerates the device tables in `sizing/tables/` that the sizing scripts read. |
+| `make wire-sweep WIRE1=values.csv` | The recorded sweep with wire loads doubled, outside CI: the lane and mismatch benches at `wire = 2` at tt, ss and ff, written beside a sign-off run's wire = 1 figures into `doc/wire_loads_table.rst` (`DRY=1` prints the runs). |
+| `make crossed` | The recorded sweep at the four crossed corners, outside CI: each block's shortest bench, judged and written into `doc/crossed_corners_table.rst` (`ONLY=BENCH:CROSSING` for one run). |
 
 `.ci/run` sets up a Python venv with the pinned packages of `requirements.txt` and calls `make test`.
 
