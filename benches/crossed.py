@@ -98,6 +98,8 @@ def limit_text(check):
         text = f"{low:g} to {high:g}{unit}"
     elif low is not None:
         text = f"≥ {low:g}{unit}"
+    elif high == 0:
+        text = "0"
     else:
         text = f"≤ {high:g}{unit}"
     if check.magnitude:

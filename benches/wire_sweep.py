@@ -59,7 +59,9 @@ def main():
     # The wire = 1 source is read before the runs, so a sweep never ends without its table.
     if not args.wire1:
         parser.error("--wire1 (WIRE1= for make) names the sign-off run's values.csv for the wire = 1 column")
-    wire_table.read_values(args.wire1)
+    missing = wire_table.missing_rows(wire_table.read_values(args.wire1), wire_table.read_limits())
+    if missing:
+        sys.exit(f"{args.wire1} lacks " + ", ".join(f"{row} at {corner}" for row, corner in missing))
 
     record = wire_table.start_record("wire", wire_table.hashed_files())
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:

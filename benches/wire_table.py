@@ -168,6 +168,8 @@ class Limit:
             bound = f"{self.low:g} to {self.high:g}"
         elif self.low is not None:
             bound = f"≥ {self.low:g}"
+        elif self.high == 0:
+            bound = "0"
         elif self.high is not None:
             bound = f"≤ {self.high:g}"
         else:
@@ -211,6 +213,11 @@ def read_values(path):
             if factor == 1:
                 found[record["row"], corner] = value
     return found
+
+
+def missing_rows(single, limits):
+    """(row, corner) of every row that the wire = 1 source lacks at a corner of its own."""
+    return [(row, corner) for row in ROWS for corner in limits[row].corners if (row, corner) not in single]
 
 
 @dataclasses.dataclass

@@ -143,8 +143,12 @@ def test_failed_run_and_missing_figure_are_recorded():
 
 
 def test_missing_wire1_figure_at_its_own_corner_fails():
+    limits = wire_table.read_limits()
     with pytest.raises(KeyError, match="eye_height at ss"):
-        wire_table.entries(record(), single(skip={("eye_height", "ss")}), wire_table.read_limits())
+        wire_table.entries(record(), single(skip={("eye_height", "ss")}), limits)
+    assert wire_table.missing_rows(single(skip={("eye_height", "ss"), ("rlm", "ff")}), limits) == [("rlm", "ff"),
+                                                                                                  ("eye_height", "ss")]
+    assert wire_table.missing_rows(single(), limits) == []
 
 
 def test_values_csv_read_and_garbled_or_other_inputs_fail(tmp_path):
