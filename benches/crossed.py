@@ -59,8 +59,9 @@ def run_one(bench, crossing):
 
 
 def state(entry):
-    """'ran', 'stopped: reason', or 'failed: reason' for output that can't be read. The zq bench exits 1 on misses of its own checks after printing every figure,
-    so that exit is a run with misses, which its misses figure carries."""
+    """'ran', 'stopped: reason', or 'failed: reason' for output that can't be read. The zq bench exits 1 on
+    misses of its own checks after printing every figure, so that exit is a run with misses, which its misses
+    figure carries."""
     if entry["exit"] == 0 and not entry["reason"]:
         return "ran"
     if entry["exit"] == 1 and entry["figures"].get("misses", 0) > 0 and "cpu_s" in entry["figures"]:
@@ -76,19 +77,23 @@ def state(entry):
 def verdicts(bench, entry):
     """{figure label: (text, missed)} of one run. A checked figure that a finished run did not print is a miss."""
     found = {}
-    stopped = entry["state"] != "ran"
+    absent = "not printed" if entry["state"] == "ran" else outcome_word(entry)
     crossing = entry["crossing"]
     for check in bench.checks:
         if check.figure not in entry["figures"]:
-            found[check.label] = ("stopped" if stopped else "not printed", crossing in check.at)
+            found[check.label] = (absent, crossing in check.at)
             continue
         value = check.value(entry["figures"])
         missed = crossing in check.at and not check.met(entry["figures"], crossing)
         found[check.label] = (f"{value:.4g}" + (" (missed)" if missed else ""), missed)
     for label, figure in bench.reported:
         value = entry["figures"].get(figure)
-        found[label] = ("stopped" if stopped else "not printed", False) if value is None else (f"{value:.4g}", False)
+        found[label] = (absent, False) if value is None else (f"{value:.4g}", False)
     return found
+
+
+def outcome_word(entry):
+    return "failed" if entry["state"].startswith("failed") else "stopped"
 
 
 def limit_text(check):
@@ -113,7 +118,7 @@ def summary(bench, entry):
     if entry is None:
         return "not run"
     if entry["state"] != "ran":
-        return "stopped"
+        return outcome_word(entry)
     missed = sum(1 for _, miss in verdicts(bench, entry).values() if miss)
     return f"{missed} missed" if missed else "met"
 

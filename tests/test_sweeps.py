@@ -228,6 +228,8 @@ def test_stopped_runs_are_recorded_with_their_reason():
     assert found["open pad decisions reading 1"] == ("stopped", True)
     garbled = entry("ref_ladder", "xa", {}, 0, "garbled figure line: 'step_max_mv = x'")
     assert garbled["state"].startswith("failed: garbled")
+    assert crossed.verdicts(BENCHES["ref_ladder"], garbled)["largest step (mV)"] == ("failed", True)
+    assert crossed.summary(BENCHES["ref_ladder"], garbled) == "failed"
     missed = entry("zq_block", "xb", {"misses": 2, "cpu_s": 400.0}, 1, "miss: tap 1")
     assert missed["state"] == "ran"
     assert crossed.verdicts(BENCHES["zq_block"], missed)["misses of the bench's own checks"] == ("2 (missed)", True)
