@@ -280,7 +280,7 @@ def escape(text):
 
 
 def list_table(found, limits, record, source):
-    lines = stamp("wire", "benches/wire_sweep.py", record, source) + ["", ".. list-table::", "   :header-rows: 1", ""]
+    lines = stamp("wire", "benches/wire_table.py", record, source) + ["", ".. list-table::", "   :header-rows: 1", ""]
     for row in [HEADER, *(cells(entry, limits) for entry in found)]:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}".rstrip() for cell in row[1:]]
