@@ -146,7 +146,7 @@ def outcome(folder, code, cpu):
     if code != 0 and not entry["reason"]:
         failed = [line.strip() for line in stderr.split("\n") if line.strip()]
         notes = [line.strip("# ").strip() for line in stdout.split("\n") if line.startswith("#")]
-        entry["reason"] = (failed or notes or [""])[-1][:300] or f"exit code {code}"
+        entry["reason"] = (failed or notes or [""])[-1].replace(f"{ROOT}/", "")[:300] or f"exit code {code}"
     return entry
 
 

@@ -191,7 +191,8 @@ Every crossing of replica A's pull-up and replica B's pull-down falls inside the
 at xa the highest (67 codes to spare), and the staircase, offset, trim and fault checks pass at all four. At
 xd the bench stops in its last run, the open pad's decay, on a time step too small, so the open pad time
 constant is missing there (failure note "ZQ open pad decay run at fast transistors with slow passives"). Its
-CPU figure covers the runs up to that point.
+CPU figure covers the runs up to that point. The decay run now comes before the bench prints any figure, so
+at xd the sweep records the bench as stopped with no figure (192 CPU s in a trial run on commit df538cb).
 
 What failed
 -----------

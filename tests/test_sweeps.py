@@ -268,13 +268,14 @@ def test_run_counts_the_cpu_of_grandchildren_and_reads_the_failure(tmp_path):
     busy = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3: pass\n"
     script = ("import subprocess, sys\n"
               f"subprocess.run([sys.executable, '-c', {busy!r}])\n"
-              "print('# settled')\nprint('rlm = 0.97')\nprint('failed: deck stopped', file=sys.stderr)\nsys.exit(3)\n")
+              "print('# settled')\nprint('rlm = 0.97')\n"
+              f"print('failed: deck stopped; see {wire_table.ROOT}/build/deck.log', file=sys.stderr)\nsys.exit(3)\n")
     code, cpu = wire_table.run_counted([sys.executable, "-c", script], tmp_path, wire_table.clean_environment())
     assert code == 3
     assert 0.3 <= cpu < 5
     found = wire_table.outcome(tmp_path, code, cpu)
     assert found["figures"] == {"rlm": 0.97}
-    assert found["reason"] == "failed: deck stopped"
+    assert found["reason"] == "failed: deck stopped; see build/deck.log"
 
 
 def test_shift_in_units_and_percent():

@@ -11,3 +11,8 @@ missing at xd.
 The run's length and step come from the estimated time constant, and ff with passives 0.85 runs through.
 The cause inside ngspice was not traced and the bench is unchanged. The case stands on the pending list as
 ``crossed-zq``.
+
+The bench has since moved the decay run into the model's entry, ahead of every figure it prints. A trial of
+``make crossed ONLY=zq_block:xd`` on commit df538cb (schematic) stopped there on the same time step too small
+(node ``i_lo``, 205 ps into the run) after 192 CPU s, so at xd the bench now prints no figure at all, only the
+CPU of its offset, trim and decay runs. The sweep records the run as stopped with that reason.
