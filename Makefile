@@ -4,7 +4,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 
 .PHONY: all venv tables lane lane-behavioural blocks eye-plot test sizing-check channel-check pending clean model model-test \
-	rtl-lint rtl
+	rtl-lint rtl-model rtl
 
 all: test
 
@@ -67,9 +67,28 @@ model-test: venv model build/model/test_model
 
 # logic
 RTL_SOURCES = rtl/dq_pkg.sv $(filter-out rtl/dq_pkg.sv,$(wildcard rtl/*.sv))
+RTL_BENCH_SOURCES = $(RTL_SOURCES) tests/rtl/tb_top.sv
+RTL_MODEL = build/rtl/verilator
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module dq_top $(RTL_SOURCES)
+
+# testbench on Verilator, one build for every case and training
+rtl-model: $(RTL_MODEL)/tb_top
+
+# The folder is emptied first, so a patched source never meets objects of the old one. The paths stay relative
+# because a fault's copy of the project must build into its own folder.
+$(RTL_MODEL)/tb_top: $(RTL_BENCH_SOURCES) | venv
+	@command -v verilator >/dev/null || { echo "rtl-model: verilator is not on PATH" >&2; exit 1; }
+	rm -rf $(RTL_MODEL)
+	libs=$$($(PYTHON) -c 'import cocotb_tools.config as c; print(c.libs_dir)') && \
+	share=$$($(PYTHON) -c 'import cocotb_tools.config as c; print(c.share_dir)') && \
+	verilator -cc --exe -Mdir $(RTL_MODEL) --top-module tb_top --vpi --public-flat-rw --prefix Vtop -o tb_top \
+	  --timing --timescale 1ps/1ps -LDFLAGS "-Wl,-rpath,$$libs -L$$libs -lcocotbvpi_verilator" \
+	  $$share/lib/verilator/verilator.cpp $(RTL_BENCH_SOURCES) > $(RTL_MODEL).log 2>&1 && \
+	$(MAKE) -s -j 2 -C $(RTL_MODEL) -f Vtop.mk VM_TRACE=0 >> $(RTL_MODEL).log 2>&1 || \
+	{ cat $(RTL_MODEL).log >&2; exit 1; }
+	sha256sum $(RTL_BENCH_SOURCES) > $(RTL_MODEL)/sources.sha256
 
 # the cocotb cases on the model; signoff runs the same bench
 rtl: venv
@@ -78,7 +97,7 @@ rtl: venv
 # what CI runs
 test: venv
 	mkdir -p build
-	$(MAKE) model-test
+	$(MAKE) model-test rtl-model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) sizing-check channel-check
 	$(SIGNOFF) run signoff/breakoutdq.toml

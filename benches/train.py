@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trains one pin of the logic on the lane model in Icarus and writes the codes it found as JSON."""
+"""Trains one pin of the logic on the lane model on Verilator and writes the codes it found as JSON."""
 
 import argparse
 import json
@@ -28,10 +28,10 @@ def main():
         out.unlink()
     try:
         rtl.build_model()
+        simulation = rtl.build_logic()
         with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
-            build = Path(folder)
-            runner = rtl.build_logic(build)
-            results = rtl.run_module(runner, build, "train_once", [], {"BDQ_PARAMS": str(params), "BDQ_TRAIN_OUT": str(out)})
+            results = rtl.run_module("verilator", simulation, Path(folder), "train_once", [],
+                                     {"BDQ_PARAMS": str(params), "BDQ_TRAIN_OUT": str(out)})
             cases, failed = rtl.read_results(results)
     except rtl.BenchError as error:
         print(f"train: {error}", file=sys.stderr)

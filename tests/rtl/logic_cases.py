@@ -1,4 +1,4 @@
-"""Cases of the pin logic on the lane model (pin 0 of dq_top in Icarus)."""
+"""Cases of the pin logic on the lane model (pin 0 of dq_top on Verilator, the reset case in Icarus)."""
 
 import json
 import os
@@ -110,7 +110,8 @@ async def reset_unknown(dut):
     after = unknown()
     total = sum(during.values()) + sum(after.values())
     pu, pd = int(dut.pu.value), int(dut.pd.value)
-    record("reset_unknown", {"unknown_bits": total, "during": during, "after": after, "pu": pu, "pd": pd})
+    record("reset_unknown", {"simulator": cocotb.SIM_NAME, "unknown_bits": total, "during": during, "after": after,
+                             "pu": pu, "pd": pd})
     assert total == 0, f"{total} unknown output bits: {during} {after}"
     assert pu == 0 and pd == 0, "driver codes must reset to high impedance"
 
@@ -123,7 +124,7 @@ async def zq_start_codes_and_offsets(dut):
     await lane.write(PIN_ENABLE, 0)
     golden_pu, golden_pd = golden_zq(lane.params_file)
     zq = lane.params["zq"]
-    misses, runs = [], []
+    runs = []
     for offset in (ZQ_TRIM_BOUND_V, -ZQ_TRIM_BOUND_V, UNTRIMMED_OFFSET_V, -UNTRIMMED_OFFSET_V):
         lane.model.zq_set_offset(offset)
         for start in (8, 72, 128, 184, 248):
@@ -133,16 +134,20 @@ async def zq_start_codes_and_offsets(dut):
             pu, pd = await lane.codes()
             trims = [signed_trim(t) for t in fields(await lane.read(ZQ_STATUS), 3, 8)]
             residual = [offset + zq["trim_sign"] * t * zq["trim_step_v"] for t in trims]
-            runs.append({"offset_v": offset, "start": start, "status": status, "pu": pu, "pd": pd, "trims": trims,
-                         "residual_v": residual})
+            misses = []
             if not status["done"]:
-                misses.append(f"offset {offset} start {start}: {status}")
-                continue
-            off = [abs(a - b) for a, b in zip(pu + pd, golden_pu + golden_pd)]
-            if max(off) > 1:
-                misses.append(f"offset {offset} start {start}: pu {pu} pd {pd} against {golden_pu} {golden_pd}")
-            if max(abs(r) for r in residual) > ZQ_TRIM_BOUND_V + 1e-9:
-                misses.append(f"offset {offset} start {start}: residual offsets {residual}")
+                misses.append(f"{status}")
+            else:
+                off = [abs(a - b) for a, b in zip(pu + pd, golden_pu + golden_pd)]
+                if max(off) > 1:
+                    misses.append(f"pu {pu} pd {pd} against {golden_pu} {golden_pd}")
+                if max(abs(r) for r in residual) > ZQ_TRIM_BOUND_V + 1e-9:
+                    misses.append(f"residual offsets {residual}")
+            # the bench lists misses by this name
+            runs.append({"run": f"offset_{offset * 1e3:+.0f}mV_start_{start}", "offset_v": offset, "start": start,
+                         "status": status, "pu": pu, "pd": pd, "trims": trims, "residual_v": residual,
+                         "misses": misses})
+    misses = [f"{run['run']}: {'; '.join(run['misses'])}" for run in runs if run["misses"]]
     record("zq_start_codes_and_offsets", {"golden": {"pu": golden_pu, "pd": golden_pd}, "runs": runs,
                                            "misses": misses})
     assert not misses, "; ".join(misses)
