@@ -394,32 +394,50 @@ and the strobe search's records have no reset, because every search sets them be
 Bench
 -----
 
-``benches/rtl.py`` (``make rtl``) builds the model library, compiles ``rtl/`` with ``tests/rtl/tb_top.sv``
-in Icarus, runs the cocotb cases of ``tests/rtl/logic_cases.py`` with fixed seed 1 and lints the logic with
-``verilator --lint-only -Wall``. The cases run in up to four processes (``--workers``), each case in its own
-Icarus build under ``build/rtl/bench/CASE/``, the longest first. phase_sweep is split by phase step into four
-processes (``BDQ_PHASE_STEPS``) and counts as one case that misses when any step misses. Pin 0 is closed through the lane model (``breakoutdq/model.py``) at
-``tests/cases/model_params_tt.json``: its TX symbols go into ``bdq_rx_run`` and the decisions come back as its
-``rx_q``, the calibration switch calls ``bdq_slicer_cal``, and the ZQ outputs call ``bdq_zq_compare`` or
-``bdq_zq_cal`` once a word cycle. The model decides each symbol 10 symbols after it is sent (its
-receiver latency on this file), so ``rx_q`` carries each symbol a word and a quarter late. The checker aligns
-itself to the stream, so only the harness's own expectations take the latency into account. It prints ``failures``, ``cases`` and ``reset_unknown_bits``, and exits
-non-zero when anything cannot be built or run. A case that fails stays in the count. The bench writes each
-case's codes, stage trace and misses to ``build/rtl/bench/cases/``.
+``benches/rtl.py`` (``make rtl``) builds the model library and the testbench on Verilator, runs the cocotb
+cases of ``tests/rtl/logic_cases.py`` with fixed seed 1 and lints the logic with ``verilator --lint-only -Wall``.
+Pin 0 is closed through the lane model (``breakoutdq/model.py``) at ``tests/cases/model_params_tt.json``: its
+TX symbols go into ``bdq_rx_run`` and the decisions come back as its ``rx_q``, the calibration switch calls
+``bdq_slicer_cal``, and the ZQ outputs call ``bdq_zq_compare`` or ``bdq_zq_cal`` once a word cycle. The model
+decides each symbol 10 symbols after it is sent (its receiver latency on this file), so ``rx_q`` carries each
+symbol a word and a quarter late. The checker aligns itself to the stream, so only the harness's own
+expectations take the latency into account. The bench prints ``failures``, ``listed_misses``, ``cases`` and
+``reset_unknown_bits``, and exits non-zero when anything cannot be built or run. A case that fails stays in the
+count. The bench writes each case's codes, stage trace and misses to ``build/rtl/bench/cases/``.
 
-The logic fault ``tests/faults/zq_pulldown_sense.patch`` makes the pull-down searches step the wrong way. On a
-copy with the patch applied, ``benches/rtl.py --case zq_start_codes_and_offsets --case train_nominal``
-reported ``failures = 2`` of 2 cases, because every calibration then ends in zq_rail. Since
-``zq_start_codes_and_offsets`` became a listed miss, the same run at commit a978fa7 reports ``failures = 1``
-(train_nominal) and ``listed_misses = 1``.
+``make rtl-model`` verilates ``rtl/`` with ``tests/rtl/tb_top.sv`` (``--timing``, ``--public-flat-rw`` and
+cocotb's VPI library) into ``build/rtl/verilator/`` and compiles it with two jobs. Every case except
+reset_unknown and every training (``benches/train.py``) run on that one build, each in its own process and
+folder with its own results file. The bench and ``train.py`` call ``make rtl-model`` under a lock first, so a
+hand run builds what is missing, and trainings of several corners that start together on a missing build do not
+build it twice into one folder. The make rule rebuilds from an empty folder when a source is newer and writes
+the sources' SHA-256 beside the build. We check those hashes before anything runs and rebuild once on a
+mismatch, because a copied tree can leave the build newer than a source changed after it. reset_unknown is
+built and run in Icarus, since Verilator has no unknown state to show, and the bench fails unless that case's
+record says Icarus wrote it.
 
-A case that fails and stays in is named in ``tests/rtl/listed_misses.txt`` with its reason. The bench prints
-it, counts it as ``listed_misses`` and leaves it out of ``failures``, and it says so when a listed case passes.
-``zq_start_codes_and_offsets`` stands there: at +2 mV of comparator offset the logic's PU1 lands one code
-above the walk on an offset-free comparator and PD1 four codes above, because 2 mV at V1 is about 1.4 PU1 codes.
+The cases run in up to four processes (``--workers``), the longest first. phase_sweep is split by phase step
+into four processes (``BDQ_PHASE_STEPS``) and counts as one case that misses when any step misses. We keep
+four for CI, where the sign-off shares 8 cores among its benches and the bench's wall time is then set by its
+longest case (zq_start_codes_and_offsets, about 31 CPU s) and the build. A hand run on a loaded machine can
+take ``--workers 2``.
+
+The logic fault ``tests/faults/zq_pulldown_sense.patch`` makes the pull-down searches step the wrong way, so
+every calibration ends in zq_rail. Its sign-off entry carries ``build = "make rtl-model"``, which rebuilds the
+faulty copy's Verilator model from the patched source.
+
+A case that fails and stays in is named in ``tests/rtl/listed_misses.txt`` with its reason, either whole or,
+for a case that names its runs in its record, one run at a time as ``case/run``. The bench prints each listed
+miss, counts it as ``listed_misses`` and leaves it out of ``failures``. A case with listed runs still counts as
+a failure when any other run misses, when its record is missing or names no runs, or when it fails with no run
+missing. The bench says so when a listed case or run passes. zq_start_codes_and_offsets names its 20 runs
+``offset_+2mV_start_8`` and so on, and the ten runs at +2 mV and at +34 mV of comparator offset stand in the
+list. In them the logic's PU1 lands one code above the walk on an offset-free comparator and PD1 four codes
+above (16 and 30 against 15 and 26), because 2 mV at V1 is about 1.4 PU1 codes. The runs at -2 mV and -34 mV
+pass and gate.
 
 ``benches/train.py --params FILE --out FILE`` runs one whole training of pin 0 on a given parameter file and
-writes ``pu``, ``pd``, ``refs``, ``trims``, ``strobe``, ``zq_trims``, ``status`` and ``trace`` as JSON.
+writes ``pu``, ``pd``, ``refs``, ``trims``, ``strobe``, ``zq_trims``, ``status``, ``trace`` and ``cycles`` as JSON.
 
 .. list-table:: Cases
    :header-rows: 1

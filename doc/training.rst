@@ -2,8 +2,8 @@ Training chain
 ==============
 
 The pin's codes are found the way the chip finds them: the logic trains on what it can see, which is the ZQ
-comparator's and the slicers' decisions. In the benches the logic runs in Icarus against the lane model, and the
-model takes its parameters from transistor runs of the blocks at the same corner. At each corner the blocks bench
+comparator's and the slicers' decisions. In the benches the logic runs on Verilator against the lane model, and
+the model takes its parameters from transistor runs of the blocks at the same corner. At each corner the blocks bench
 (``benches/pin.py blocks``) does the following:
 
 #. It runs the block simulations of ``breakoutdq/fit.py`` and writes the model's parameter file,
@@ -18,6 +18,13 @@ The lane bench (``pin.py lane``) goes on to the whole transistor lane at that co
 holds the model against it: the model's waveform on the lane's symbols goes through the same eye measurement as
 the transistor lane's slicer input. It also prints the trained decision instant against the middle of the
 transistor eye.
+
+The training runs on the logic's Verilator build (``make rtl-model``, described under Bench in Pin logic),
+which ``train.py`` makes first when it is missing or older than a source. On
+``tests/cases/model_params_tt.json`` (the model's analytic tt file) one run of ``train.py`` took 94.7 CPU s in
+Icarus at commit 7811ed2, its Icarus build included, and 10.2 CPU s on Verilator 5.046 at 4de689c, after a build
+of 75 CPU s that every training and the logic's bench share. Both gave the same driver codes, thresholds, trims, strobe code, ZQ trims, status, stage trace and cycle
+count (18,734 word cycles). These are model runs on an otherwise busy machine.
 
 Nothing in the chain reads a simulated voltage to pick a code. The fit reads voltages to make the model, and the
 model answers the logic only with decisions.

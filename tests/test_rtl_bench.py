@@ -154,3 +154,10 @@ def test_build_of_a_changed_source_is_stale(tmp_path):
 
 def test_build_without_its_stamp_is_stale(tmp_path):
     assert rtl.stale_sources(tmp_path) == ["sources.sha256"]
+
+
+def test_build_that_never_saw_a_source_is_stale(tmp_path):
+    stamp(tmp_path)
+    lines = (tmp_path / "sources.sha256").read_text().splitlines()
+    (tmp_path / "sources.sha256").write_text("\n".join(line for line in lines if "rtl/regs.sv" not in line) + "\n")
+    assert rtl.stale_sources(tmp_path) == ["rtl/regs.sv"]

@@ -108,7 +108,8 @@ list, `signoff/pending`, which CI prints.
 | `make test` | What CI runs: the model's C++ tests, the unit tests, the sizing and channel checks, then `signoff run signoff/breakoutdq.toml`. |
 | `make blocks` | The block figures alone: RLM, output resistance per level, strobe delay step and range, divider slips. |
 | `make lane-behavioural` | The same lane on behavioural stand-ins (`benches/behavioural/`), which closed the lane before the transistor blocks. |
-| `make rtl` | The logic's bench: the cocotb cases in Icarus around the lane model, the reset test and Verilator's lint (`make rtl-lint` alone). |
+| `make rtl` | The logic's bench: the cocotb cases on Verilator around the lane model, the reset test in Icarus and Verilator's lint (`make rtl-lint` alone). |
+| `make rtl-model` | Builds the testbench on Verilator in `build/rtl/verilator/`, which the logic's bench and every training use. |
 | `make model` / `make model-test` | Builds the C++ lane model and its Tx and Rx AMI libraries, and runs its C++ tests. |
 | `make tables` | Regenerates the device tables in `sizing/tables/` that the sizing scripts read. |
 
