@@ -96,6 +96,8 @@ def judge(cases, failed, records, listed):
                 notes.append(f"{case}/{run} is listed as a miss but passed: take it off {LISTED.name}")
         if unlisted or not missing:
             failures.append(case)
+        if not missing:
+            notes.append(f"{case} failed with no run missing")
         for run in unlisted:
             notes.append(f"{case}/{run} missed and is not listed: {'; '.join(map(str, found[run]))}")
     return failures, missed, notes
@@ -146,7 +148,7 @@ def build_logic():
     SIMULATION.parent.mkdir(parents=True, exist_ok=True)
     with open(SIMULATION.parent / "verilator.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        for attempt in range(2):
+        for _ in range(2):
             result = subprocess.run(["make", "-s", "rtl-model"], cwd=ROOT, capture_output=True, text=True)
             if result.returncode:
                 raise BenchError(f"make rtl-model failed:\n{result.stdout}{result.stderr}")
@@ -314,6 +316,8 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     records = {name: read_record(build / "cases" / f"{name}.json") for name in failed}
     failures, missed, notes = judge(cases, failed, records, listed)
+    if not options.case:
+        notes += [f"{name} names no case of the bench" for name in listed if name.partition("/")[0] not in cases]
     for name in missed:
         print(f"# listed miss, {name}: {listed[name]}")
     for note in notes:
