@@ -569,6 +569,44 @@ match those of 27c928b, which has the timing stages without the reset changes, a
 stage traces. zq_start_codes_and_offsets and train_nominal rerun on the logic before (98effb3) gave the same
 files too, so the listed miss is the same miss. The case table above is from an earlier commit.
 
+On Verilator (commit 1e04f2a, model, seed 1) the whole bench gave every case file of the Icarus bench at
+7811ed2 unchanged, stage traces and cycle counts included, and reported ``failures = 0``,
+``listed_misses = 10`` (the ten runs above), ``cases = 17`` and ``reset_unknown_bits = 0``. The CPU figures
+count the bench's child processes, the simulators with their Python, on a machine shared with other runs.
+
+.. list-table:: Cost of the logic's bench, Icarus at 7811ed2 against Verilator at 1e04f2a
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - run
+     - processes
+     - wall (s)
+     - CPU (s)
+   * - whole bench in Icarus, one build a case
+     - 1
+     - 1,581
+     - 1,506
+   * - whole bench on Verilator at 4de689c, its build included
+     - 1
+     - 240
+     - 254
+   * - whole bench on Verilator, its build included
+     - 2
+     - 137
+     - 254
+   * - ``make rtl-model`` alone, compile jobs
+     - 2
+     - 40
+     - 75
+   * - logic fault's copy, ``make rtl-model`` and then the bench (``failures = 10``)
+     - 2
+     - 42 + 46
+     - 76 + 90
+
+The budget is 300 CPU s each for the bench and for the logic fault's rerun, each with its Verilator
+build. The longest case is zq_start_codes_and_offsets (20 ZQ calibrations, 31 to 35 CPU s), and a whole
+training takes about 10 CPU s. The reset case costs 3 CPU s in Icarus with its own build.
+
 Synthesis
 ---------
 
