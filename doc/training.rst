@@ -2,9 +2,9 @@ Training chain
 ==============
 
 The pin's codes are found the way the chip finds them: the logic trains on what it can see, which is the ZQ
-comparator's and the slicers' decisions. In the benches the logic runs against the lane model, and the model
-takes its parameters from transistor runs of the blocks at the same corner. At each corner the lane bench
-(``benches/pin.py lane``) does the following:
+comparator's and the slicers' decisions. In the benches the logic runs on Verilator against the lane model, and
+the model takes its parameters from transistor runs of the blocks at the same corner. At each corner the lane
+bench (``benches/pin.py lane``) does the following:
 
 #. It runs the block simulations of ``breakoutdq/fit.py`` and writes the model's parameter file,
    ``params.json``, in the run folder.
@@ -25,6 +25,13 @@ the driver and crosstalk fits, the logic's ZQ alone on that model (``train.py --
 the model's eye on the codes it finds, with the best threshold of each eye. Its parameter file has no slicer,
 clock or ladder, and the model refuses any receiver call on it. A fault in the receiver's cells therefore reaches
 the figure through the fits and cannot stop the bench in a receiver training stage first.
+
+The training runs on the logic's Verilator build (``make rtl-model``, described under Bench in Pin logic),
+which ``train.py`` makes first when it is missing or older than a source. On
+``tests/cases/model_params_tt.json`` (the model's analytic tt file) one run of ``train.py`` took 94.7 CPU s in
+Icarus at commit 7811ed2, its Icarus build included, and 10.2 CPU s on Verilator 5.046 at 4de689c, after a build
+of 75 CPU s that every training and the logic's bench share. Both gave the same driver codes, thresholds, trims, strobe code, ZQ trims, status, stage trace and cycle
+count (18,734 word cycles). These are model runs on an otherwise busy machine.
 
 Nothing in the chain reads a simulated voltage to pick a code. The fit reads voltages to make the model, and the
 model answers the logic only with decisions.
