@@ -81,6 +81,7 @@ rtl-model: $(RTL_MODEL)/tb_top
 $(RTL_MODEL)/tb_top: $(RTL_BENCH_SOURCES) | venv
 	@command -v verilator >/dev/null || { echo "rtl-model: verilator is not on PATH" >&2; exit 1; }
 	rm -rf $(RTL_MODEL)
+	mkdir -p $(dir $(RTL_MODEL))
 	libs=$$($(PYTHON) -c 'import cocotb_tools.config as c; print(c.libs_dir)') && \
 	share=$$($(PYTHON) -c 'import cocotb_tools.config as c; print(c.share_dir)') && \
 	verilator -cc --exe -Mdir $(RTL_MODEL) --top-module tb_top --vpi --public-flat-rw --prefix Vtop -o tb_top \
