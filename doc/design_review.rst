@@ -328,3 +328,181 @@ The training chain and the leg gating changed, so the plan was read again by a r
        open pad decays towards a given rest.
      - Logic bench cases ``zq_open_pad_holding``, ``zq_open_pad_decaying`` (to 0 V) and
        ``zq_open_pad_decaying_to_rest`` (to 0.639 V), each ending in zq_rail with the codes kept.
+
+Reading of the logic, model and corners
+---------------------------------------
+
+The landed logic, model and corners were read as a whole: the cells and the lane deck, the logic and its bench,
+the measurements and their tests, the sign-off configuration and its cost, the flow and the AMI libraries, with
+short runs of the project's own decks and cases. Rows R13 to R21, R26 and R27 belong to the logic, the flow and
+the IBIS-AMI model, and name the part that will carry their test where it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The sign-off run of a669455 took 81 minutes and 26,816 CPU s on 8 cores, about 224 minutes on 2, before the
+       flow, two faults and IBIS-AMI were added.
+     - serious
+     - The lane bench carries the block rows, the blocks bench keeps ``model_eye_height`` at ss on the ZQ codes
+       alone, the doubled-wire margins and the crossed corners became recorded sweeps, the logic runs on
+       Verilator, the lane deck uses KLU, and the mismatch bench trims on a slicer model.
+     - CI's user CPU and wall time in each closing note. @R1RUN@
+   * - R2
+     - The trim fault's reruns of the mismatch bench at three corners would add about 3,150 CPU s, and a layout
+       fault on a flow row would rerun the whole flow.
+     - serious
+     - Each of these faults gets its own short command.
+     - @R2RUN@ The layout fault is to be built with the flow.
+   * - R3
+     - The two dividers power up in any of four states each, so interleave 1's word lands 83 + 167·k ps after
+       interleave 0's while the logic takes all 24 bits on one clock.
+     - serious
+     - One clk_div cell divides ck_s and retimes the second interleave's clocks from it on ckb_s, and the lane
+       reads all 24 bits on the logic's RX word clock.
+     - @R3RUN@
+   * - R4
+     - The strobe line's tap step follows the chain's resistors and its fine step the transistors, so the line is
+       not monotonic at two crossed corners and its step exceeds 3 ps at two others.
+     - serious
+     - Both steps are to follow the same devices.
+     - ``make crossed`` records the crossed corners (``doc/crossed_corners.rst``). The repair is not built
+       (pending row ``crossed-strobe_dly``).
+   * - R5
+     - The supply rails are ideal, so the driver's decoupling and the budget's 10 mV of supply noise are never
+       exercised.
+     - minor
+     - A package R-L on each supply in the lane.
+     - Not built (pending row ``review-supply``).
+   * - R6
+     - The forwarded clock's launch is an ideal 0.35 V source, while a launcher from the 0.7 V rail would draw
+       about 3.7 mW.
+     - minor
+     - State it in the datasheet.
+     - The datasheet (not written yet, pending row ``datasheet``).
+   * - R7
+     - Reading ck_out on its falling edge, or the pad levels at the sweep's first point, passed every test.
+     - serious
+     - Each step from waveform to figure is a function with its own tests.
+     - ``tests/test_strobe_walk.py`` (``blocks.strobe_delays`` and ``blocks.walk_clocks``), the
+       ``test_pad_levels_*`` cases of ``tests/test_zq.py`` (``zq.pad_levels``) and the ``test_model_eye_*`` cases
+       of ``tests/test_lane.py`` (``lane.model_eye``): known answers, a swapped edge or sign, both orders of a
+       worst, and garbled input.
+   * - R8
+     - A slicer that never decides reads 0 mV before and after trim, and with the three CKB slicers dead the
+       pooled sigma stays inside its row.
+     - serious
+     - Every slicer position must be seen deciding, or the mismatch bench fails.
+     - @R8RUN@
+   * - R9
+     - The lane's eye spanned symbols 40 to 166 while the compare took the last 127 decisions.
+     - minor
+     - The eye, the energy and the decision instant are taken over the compared symbols.
+     - ``test_eye_ignores_a_symbol_before_the_compared_span`` and
+       ``test_eye_closes_on_a_symbol_at_the_end_of_the_compared_span`` in ``tests/test_lane.py``.
+   * - R10
+     - The mismatch bench printed a note on an offset_cal or zq_cal error and exited 0.
+     - minor
+     - The mismatch bench fails on a search error. The blocks bench runs the logic's ZQ alone, so nothing in it
+       waits on the receiver's training.
+     - @R10RUN@
+   * - R11
+     - The listed miss ``zq_start_codes_and_offsets`` left every run of that case out of the failures.
+     - minor
+     - Each run of the case is named, only the runs that miss today are listed, and any other miss fails.
+     - ``tests/test_rtl_bench.py`` on synthetic results, and the logic bench, where the logic fault now fails the
+       ten unlisted runs of that case.
+   * - R12
+     - The ``ami_eye`` pending row said that the AMI model was not built, while the pass-through libraries were.
+     - minor
+     - Reworded.
+     - The pending list.
+   * - R13
+     - A pin's check flag went to the next pin.
+     - serious
+     - Register the pin with the write.
+     - To be built with the logic (a case training pins 0 and 15).
+   * - R14
+     - The logic bench trained only pin 0.
+     - serious
+     - Every RX clock in the bench, cases on two pins or more.
+     - To be built with the logic.
+   * - R15
+     - A time-out left its engine running, and a restart took the old run's result.
+     - serious
+     - A time-out aborts its engine, which writes nothing after.
+     - To be built with the logic (a case with a short time-out).
+   * - R16
+     - ZQ level 1 sits on a rounding boundary, and the comparator trim leaves a one-sided residual.
+     - serious
+     - Searches at both bracketing trims, codes averaged, and the PU rounding shared between resistance and
+       voltage.
+     - To be built with the logic (logic bench ZQ case at tt, ss and ff over one trim step of offset).
+   * - R17
+     - The logic maps to twice its cell budget.
+     - serious
+     - One shared driver-code set, one write port a field, synchronous reset where allowed, no port buffers.
+     - To be built with the logic (cells by module after synthesis and routing).
+   * - R18
+     - The flow cannot route as configured.
+     - serious
+     - 30 % utilisation, routability-driven placement, per-pin port regions.
+     - To be built with the flow (flow rows).
+   * - R19
+     - Repair after the clock tree chased the word-to-serial crossing.
+     - serious
+     - A safe hand-over in the logic with its exception in the SDC.
+     - To be built with the logic and the flow (flow setup slack).
+   * - R20
+     - Smaller logic gaps: the fine scan's last ladder wait, MEASURE of 0 or 128 and above, raw resets on word-clock
+       flip-flops, seven unexercised error paths, bench settings taken from the model.
+     - minor
+     - Each mended or stated.
+     - To be built with the logic (logic bench cases).
+   * - R21
+     - The IBIS-AMI route had holes: no channel or eye in pyibis-ami, a failed AMI_Init or a dropped algorithmic
+       model passing unseen, pass-through models.
+     - serious
+     - IBIS from each lane run, the project's own channel solve and eye, Tx and Rx AMI that carry the level
+       offsets, edges and clock times, every load checked.
+     - To be built with the IBIS-AMI model (``ami_eye`` at every corner).
+   * - R22
+     - The cost table did not add up once a fault with its own command counts twice.
+     - serious
+     - A table from measured figures, and this sign-off held to 7,500 CPU s before the flow and IBIS-AMI.
+     - CI's user CPU in each closing note. @R22RUN@
+   * - R23
+     - The open work orders still ordered the old route.
+     - serious
+     - Filed again on the changed plan.
+     - None needed.
+   * - R24
+     - Doubled wire at tt ran nowhere, and the sweep went stale after a cell changed.
+     - serious
+     - Every doubled-wire figure at every corner of its row in the sweep, with a hash of the cells and benches.
+     - ``make wire-sweep`` (``doc/wire_loads.rst``) and ``test_table_matches_the_cells_and_benches_it_ran_on`` in
+       ``tests/test_sweeps.py``, which fails when a hashed file changes after the sweep.
+   * - R25
+     - Under the 5 Ohm termination the receiver's training stops at the strobe stage, so a bench that fails on an
+       early stop would print no ``model_eye_height``.
+     - serious
+     - The blocks bench runs only the logic's ZQ before the model's eye.
+     - @R25RUN@
+   * - R26
+     - Pinning level 1's voltage doubles its rounding into its resistance.
+     - serious
+     - The PU rounding is shared between resistance and voltage, with searches at both bracketing trims.
+     - To be built with the logic (logic bench ZQ case at tt, ss and ff).
+   * - R27
+     - A deterministic comparator cannot tell which bracketing trim is nearer, a logic fault built once by make
+       would simulate a stale model, and the flow's RX input delays assumed one deserialiser clock.
+     - minor
+     - Averaging at both trims, a ``build`` key on the logic fault, input delays from the divider's phase test.
+     - The logic fault's entry has ``build = "make rtl-model"``, and the logic bench also rebuilds when a source
+       no longer matches its build's hashes. @R27RUN@ The averaging is to be built with the logic.
