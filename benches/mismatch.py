@@ -45,38 +45,52 @@ def run(session, seeds):
          "its three taps)")
     note("ZQ comparator: the slicer cell behind the zq cell's sources (pad through R_ZQ and its select gate, "
          "taps of the string behind their select transistors)")
+    reasons = []
 
-    # Before trim, with a seed-free group first
-    free = mismatch.Group("free", np.zeros((mismatch.POSITIONS, 2)), [0] * mismatch.POSITIONS)
-    groups = [free] + [mismatch.Group(f"s{seed}", shifts, [0] * mismatch.POSITIONS) for seed, shifts in zip(seeds, shift_table)]
-    found = mismatch.run_deck(session, costs, "pretrim", groups, mismatch.PRETRIM)
-    seed_free, pretrim = found[0], found[1:]
+    # Before trim, with seed-free groups at the transfer's codes first
+    free = [mismatch.Group(f"c{index}", np.zeros((mismatch.POSITIONS, 2)), [mismatch.cell_code(code)] * mismatch.POSITIONS,
+                           mismatch.WIDE if code else None) for index, code in enumerate(mismatch.TRANSFER_CODES)]
+    groups = free + [mismatch.Group(f"s{seed}", shifts, [0] * mismatch.POSITIONS) for seed, shifts in zip(seeds, shift_table)]
+    found, _, high, low = mismatch.run_deck(session, costs, "pretrim", groups, mismatch.PRETRIM)
+    reasons += silent_reasons("pretrim", [g.label for g in groups], high, low, vdd)
+    transfer, pretrim = found[:len(free)], found[len(free):]
+    seed_free = transfer[mismatch.TRANSFER_CODES.index(0)]
     note("seed-free offsets: " + ", ".join(f"{value * 1e3:+.2f}" for value in seed_free) + " mV")
+    for position, name in enumerate(NAMES):
+        curve = transfer[:, position] - seed_free[position]
+        note(f"{name}: threshold shift at codes " + ", ".join(
+            f"{code:+d} {value * 1e3:+.2f}" for code, value in zip(mismatch.TRANSFER_CODES, curve)) + " mV")
 
-    # The logic's searches
+    # The logic's searches on the slicer model
+    trim_table = mismatch.trim_shifts(mismatch.TRANSFER_CODES, transfer)
     logic = mismatch.Logic(session.folder / "logic", len(seeds))
-    results, rounds = mismatch.search_trims(session, costs, logic, shift_table)
+    results = logic.run(mismatch.model_decisions(pretrim, trim_table))
     codes = np.array([results[row][2] for row in range(len(seeds))])
-    failed = [(seeds[row], error, zq_error) for row, (error, zq_error, _) in results.items() if error or zq_error]
-    note(f"trims found by offset_cal and zq_cal (trim_polarity {mismatch.LANE_TRIM_POLARITY} as in the lane) after "
-         f"{rounds} rounds of transistor decisions")
-    for seed, error, zq_error in failed:
-        note(f"seed {seed}: offset_cal error {error}, zq_cal error {zq_error}")
+    failed = mismatch.search_failures(results, seeds)
+    note(f"trims found by offset_cal and zq_cal (trim_polarity {mismatch.LANE_TRIM_POLARITY} as in the lane) on "
+         "the slicer model")
+    reasons += failed
 
-    # After trim
-    groups = [mismatch.Group(f"s{seed}", shifts, list(row)) for seed, shifts, row in zip(seeds, shift_table, codes)]
-    residual = mismatch.run_deck(session, costs, "residual", groups, mismatch.RESIDUAL)
+    # After trim, each input starting from the model's offset at the code found
+    predicted = pretrim + np.take_along_axis(trim_table[None, :, :], codes[:, :, None], axis=2)[:, :, 0]
+    groups = [mismatch.Group(f"s{seed}", shifts, list(row), start=start)
+              for seed, shifts, row, start in zip(seeds, shift_table, codes, predicted)]
+    residual, moved, high, low = mismatch.run_deck(session, costs, "residual", groups, mismatch.RESIDUAL)
+    reasons += silent_reasons("residual", [g.label for g in groups], high, low, vdd)
 
     for position, name in enumerate(NAMES):
         worst = int(np.argmax(np.abs(residual[:, position])))
         note(f"{name}: pre-trim largest {mismatch.largest(pretrim[:, position]) * 1e3:.2f} mV, residual largest "
              f"{residual[worst, position] * 1e3:+.2f} mV (seed {seeds[worst]}), trims "
              + " ".join(f"{mismatch.signed_code(code):+d}" for code in codes[:, position]))
-    for label, values, tracking in (("pre-trim", pretrim, mismatch.PRETRIM), ("residual", residual, mismatch.RESIDUAL)):
+    for label, values, tracking in (("transfer", transfer, mismatch.WIDE), ("pre-trim", pretrim, mismatch.PRETRIM),
+                                    ("residual", moved, mismatch.RESIDUAL)):
         edge = int(np.sum(np.abs(values) > tracking.range - 2 * tracking.resolution))
         if edge:
-            note(f"{edge} {label} offsets sit at the edge of the {tracking.range * 1e3:.0f} mV search range, so they "
-                 "are lower bounds")
+            note(f"{edge} {label} offsets sit at the edge of the {tracking.range * 1e3:.1f} mV search range, so "
+                 "they are bounds")
+    note(f"residual against the model's prediction: mean {np.mean(moved) * 1e3:+.2f} mV, largest "
+         f"{mismatch.largest(moved) * 1e3:.2f} mV")
 
     measured = mismatch.sample_sigma(pretrim, seed_free)
     expected = mismatch.drawn_sigma(shift_table)
@@ -86,10 +100,16 @@ def run(session, seeds):
     figure("offset_pretrim_sigma_mv", measured * 1e3)
     figure("offset_pretrim_mv", mismatch.largest(pretrim) * 1e3)
     figure("mismatch_bench_cpu_s", children_cpu())
-    reasons = mismatch.inactive_draws(measured, expected, pretrim, seed_free)
+    reasons += [f"the draws do not act: {reason}" for reason in mismatch.inactive_draws(measured, expected, pretrim, seed_free)]
     for reason in reasons:
-        note(f"the draws do not act: {reason}")
+        print(f"mismatch: {reason}", file=sys.stderr, flush=True)
     return 1 if reasons else 0
+
+
+def silent_reasons(title, labels, high, low, vdd):
+    """A line for each slicer of a deck that was not seen deciding both ways."""
+    return [f"{title}: {NAMES[position]} of group {labels[group]} was not seen deciding both ways, so its offset "
+            "is no measurement" for group, position in mismatch.silent(high, low, vdd)]
 
 
 def main():

@@ -57,7 +57,20 @@ class Tracking:
 
 
 PRETRIM = Tracking(28e-3, 7)
-RESIDUAL = Tracking(12e-3, 6)
+# After trim each input starts from the model's prediction of the offset left, so the range only has to hold
+# the model's error.
+RESIDUAL = Tracking(4.4e-3, 4)
+# One slicer over the whole code range, so the range must hold 31 trim steps
+TRANSFER = Tracking(40e-3, 8)
+
+# Signed trim codes of the seed-free groups in the deck before trim; code 0 is the systematic offset. The
+# other codes move the threshold by up to 50 mV, so their groups track over a wider range in as many decisions.
+TRANSFER_CODES = (-24, -12, 0, 12, 24)
+WIDE = Tracking(44e-3, PRETRIM.decisions)
+# Codes of the one-slicer transfer: both ends, and each bit's weight against the sum of the bits below it
+WALK_CODES = tuple(sorted({0} | {sign * value for value in (1, 2, 3, 4, 7, 8, 15, 16, 31) for sign in (1, -1)}))
+# A decision on q counts as seen when q passes these fractions of vdd after the first evaluation
+SEEN_HIGH, SEEN_LOW = 0.75, 0.25
 
 
 # The ZQ comparator's sources, from the zq cell: the pad behind R_ZQ and the pad's select gate on the input,
@@ -70,7 +83,6 @@ AJF, PJF = 9.2e-16, 6.8e-8
 TESTBENCH = ROOT / "tests" / "rtl" / "mismatch_tb.sv"
 RTL = [ROOT / "rtl" / name for name in ("dq_pkg.sv", "offset_cal.sv", "zq_cal.sv")]
 UNKNOWN = 2
-ROUNDS = 12
 
 
 def draws(seed):
@@ -129,6 +141,78 @@ def inactive_draws(measured_sigma, expected_sigma, offsets, seed_free, least=1e-
     return reasons
 
 
+def silent(high, low, vdd):
+    """(group, position) of every slicer whose q was not seen at both levels while it tracked: a slicer that
+    never decides leaves its tracker where it started and would read as no offset."""
+    high, low = np.asarray(high, dtype=float), np.asarray(low, dtype=float)
+    if high.shape != low.shape or not np.all(np.isfinite(high)) or not np.all(np.isfinite(low)):
+        raise ValueError("the q swings are garbled")
+    dead = (high < SEEN_HIGH * vdd) | (low > SEEN_LOW * vdd)
+    return [tuple(int(i) for i in index) for index in np.argwhere(dead)]
+
+
+# The slicer model
+
+def _transfer_curve(codes, offsets):
+    codes = np.asarray(codes, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if codes.ndim != 1 or len(codes) < 3 or offsets.shape[0] != len(codes):
+        raise ValueError("a trim transfer needs three codes or more, one offset row a code")
+    if np.any(np.diff(codes) <= 0) or not (codes[0] < 0 < codes[-1]) or 0 not in codes:
+        raise ValueError(f"the transfer's codes {codes.tolist()} must rise and hold 0 and both signs")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("the transfer's offsets are garbled")
+    return codes, offsets
+
+
+def trim_shifts(codes, offsets):
+    """Threshold shift from code 0 by position and cell code (positions by 64), from the offsets (codes by
+    positions) measured at the signed codes. Between measured codes the shift is interpolated, and past the
+    ends it follows the last segment."""
+    codes, offsets = _transfer_curve(codes, offsets)
+    signed = np.array([signed_code(code) for code in range(64)], dtype=float)
+    zero = offsets[list(codes).index(0)]
+    table = np.zeros((offsets.shape[1], 64))
+    for position in range(offsets.shape[1]):
+        curve = offsets[:, position] - zero[position]
+        inside = np.interp(signed, codes, curve)
+        low_slope = (curve[1] - curve[0]) / (codes[1] - codes[0])
+        high_slope = (curve[-1] - curve[-2]) / (codes[-1] - codes[-2])
+        inside = np.where(signed < codes[0], curve[0] + low_slope * (signed - codes[0]), inside)
+        inside = np.where(signed > codes[-1], curve[-1] + high_slope * (signed - codes[-1]), inside)
+        table[position] = inside
+    return table
+
+
+def model_decisions(pretrim, shifts):
+    """The decision with the input at the reference (cal = 1) by seed, position and cell code: 1 when the
+    threshold, the pre-trim offset plus the code's shift, sits below the reference."""
+    pretrim = np.asarray(pretrim, dtype=float)
+    return ((pretrim[:, :, None] + np.asarray(shifts, dtype=float)[None, :, :]) < 0).astype(int)
+
+
+def transfer_fault(codes, offsets, tolerance):
+    """None for a transfer that falls with the signed code (offset_cal with trim_polarity 0 keeps the half in
+    which the decisions turn to ones as the code rises), else the line that names the fault. A step against
+    the sign counts when it is larger than tolerance."""
+    codes, offsets = _transfer_curve(codes, np.asarray(offsets, dtype=float).reshape(len(codes), -1))
+    for curve in offsets.T:
+        if curve[-1] >= curve[0]:
+            return "trim transfer has the wrong sign"
+        if np.any(np.diff(curve) > tolerance):
+            return "trim transfer is not monotonic"
+    return None
+
+
+def search_failures(results, seeds):
+    """One line for each seed whose offset_cal or zq_cal ended in an error."""
+    lines = []
+    for row, (error, zq_error, _) in sorted(results.items()):
+        if error or zq_error:
+            lines.append(f"seed {seeds[row]}: offset_cal error {error}, zq_cal error {zq_error}")
+    return lines
+
+
 # Decks
 
 @dataclasses.dataclass
@@ -137,17 +221,20 @@ class Group:
     label: str
     shifts: np.ndarray  # by position, (p, n)
     codes: list  # cell trim code by position
+    tracking: Tracking = None  # the deck's own when None
+    start: np.ndarray = None  # each input's first offset from its reference by position, 0 when None
 
 
-def _track(deck, name, clock, q, ref, tracking, start):
-    """The input source of one slicer, moved by the decisions on q while clock is low."""
+def _track(deck, name, clock, q, ref, tracking, start, offset=0.0):
+    """The input source of one slicer, offset from ref at first and moved by the decisions on q while clock
+    is low."""
     low = PERIOD / 2
     tau = PERIOD / np.log(1 / RADIX)
     deck.add(f"cx_{name} x_{name} 0 1p", f"rx_{name} x_{name} 0 1e12",
              f"bx_{name} 0 x_{name} i = {1e-12 * tracking.step / low:.6g} * exp(-(time - {start:.6g}) / {tau:.6g})"
              f" * (time > {start:.6g} ? 1 : 0) * 0.5 * (1 - tanh(40 * (v({clock}) - {{vdd/2}})))"
              f" * -tanh(40 * (v({q}) - {{vdd/2}}))",
-             f"bi_{name} si_{name} 0 v = {ref:.6f} + v(x_{name})")
+             f"bi_{name} si_{name} 0 v = {ref + offset:.6f} + v(x_{name})")
 
 
 def _bits(deck, prefix, code):
@@ -163,37 +250,43 @@ def _static(deck, net, high):
     deck.add(f"xs_{net} 0 vdd {'0' if high else 'vdd'} {net} {BIT_CELL}", wire(net))
 
 
-def group_deck(deck, index, group, vdd, tracking):
-    """Adds one group, its inputs tracking when tracking is a Tracking, else tied to their references.
-    Returns {name: (index, position, q node)}."""
-    g = group.label
-    refs = references(vdd)
-    nodes = {}
-    # The CKB slicers take ckb_s of a second clk_buf on the opposite phase, so that every slicer of the deck
-    # decides on the same edge and the simulator takes its finest steps once a period.
+def _lane_slicer(deck, name, clock, cal, ref, code, tracking, shifts=(0.0, 0.0), offset=0.0):
+    """One slicer as in the lane: reference through 2 kOhm and 200 fF as from the ladder, input through 25 Ohm
+    and 200 fF, its trim bits from kit cells."""
+    deck.add(f"vr_{name} sr_{name} 0 {ref:.6f}", f"rr_{name} sr_{name} ref_{name} 2k",
+             f"cr_{name} ref_{name} 0 {{200f*cscale}}")
+    _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["ck"], offset)
+    deck.add(f"ri_{name} si_{name} in_{name} 25", f"ci_{name} in_{name} 0 {{200f*cscale}}")
+    bits = _bits(deck, f"b_{name}_", code)
+    deck.add(f"xsl_{name} in_{name} ref_{name} {clock} {cal} {bits} q_{name} vdd 0 slicer "
+             f"vth_shift_p={shifts[0]:.6g} vth_shift_n={shifts[1]:.6g}", f"cq_{name} q_{name} 0 1f", wire(f"q_{name}"))
+
+
+def _clock_pair(deck, g):
+    """CK and CKB of one group. The CKB slicers take ckb_s of a second clk_buf on the opposite phase, so that every
+    slicer of the deck decides on the same edge and the simulator takes its finest steps once a period."""
     deck.add(f"rs_{g} sclk i_{g} 50", f"xck_{g} 0 vdd i_{g} ck_{g} {CLOCK_CELL}", wire(f"i_{g}"), wire(f"ck_{g}"),
              f"xbuf_{g} ck_{g} cks_{g} spare_{g} vdd 0 clk_buf", wire(f"cks_{g}"), wire(f"spare_{g}"),
              f"rsb_{g} sclkb ib_{g} 50", f"xckb_{g} 0 vdd ib_{g} ckb_{g} {CLOCK_CELL}", wire(f"ib_{g}"),
              wire(f"ckb_{g}"), f"xbufb_{g} ckb_{g} spareb_{g} ckbs_{g} vdd 0 clk_buf", wire(f"spareb_{g}"),
              wire(f"ckbs_{g}"))
-    _static(deck, f"cal_{g}", not tracking)
 
-    # six slicers, references through 2 kOhm and 200 fF as from the ladder
+
+def group_deck(deck, index, group, vdd, tracking):
+    """Adds one group with its inputs tracking. Returns {name: (index, position, q node)}."""
+    g = group.label
+    refs = references(vdd)
+    nodes = {}
+    tracking = group.tracking or tracking
+    start = np.zeros(POSITIONS) if group.start is None else np.asarray(group.start, dtype=float)
+    _clock_pair(deck, g)
+    _static(deck, f"cal_{g}", False)
+
     for position in range(SLICERS):
         name = f"{g}_{position}"
         clock = f"cks_{g}" if position < 3 else f"ckbs_{g}"
-        ref = refs[position]
-        deck.add(f"vr_{name} sr_{name} 0 {ref:.6f}", f"rr_{name} sr_{name} ref_{name} 2k",
-                 f"cr_{name} ref_{name} 0 {{200f*cscale}}")
-        if tracking:
-            _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["ck"])
-        else:
-            deck.add(f"vi_{name} si_{name} 0 {ref:.6f}")
-        deck.add(f"ri_{name} si_{name} in_{name} 25", f"ci_{name} in_{name} 0 {{200f*cscale}}")
-        shift_p, shift_n = group.shifts[position]
-        bits = _bits(deck, f"b_{name}_", group.codes[position])
-        deck.add(f"xsl_{name} in_{name} ref_{name} {clock} cal_{g} {bits} q_{name} vdd 0 slicer "
-                 f"vth_shift_p={shift_p:.6g} vth_shift_n={shift_n:.6g}", f"cq_{name} q_{name} 0 1f", wire(f"q_{name}"))
+        _lane_slicer(deck, name, clock, f"cal_{g}", refs[position], group.codes[position], tracking,
+                     group.shifts[position], start[position])
         nodes[name] = (index, position, f"q_{name}")
 
     # the comparator at each tap, its own clock from a kit inverter as in the zq block
@@ -216,10 +309,7 @@ def group_deck(deck, index, group, vdd, tracking):
         else:
             deck.add(f"Nrt_{name} tap_{name} on_{name} reference_{name} 0 {device}")
         deck.add(wire(f"reference_{name}"))
-        if tracking:
-            _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["zq"])
-        else:
-            deck.add(f"vi_{name} si_{name} 0 {ref:.6f}")
+        _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["zq"], start[position])
         fins = 4
         sizes = f"l=20n nfin={fins} adej={fins * AJF:.4g} asej={fins * AJF:.4g} pdej={fins * PJF:.4g} psej={fins * PJF:.4g}"
         deck.add(f"rz_{name} si_{name} pad_{name} {R_ZQ}", f"xpad_{name} pad_{name} 0 pad_esd",
@@ -233,51 +323,93 @@ def group_deck(deck, index, group, vdd, tracking):
     return nodes
 
 
-def deck_text(groups, vdd, tracking):
-    deck = Deck()
+def _sources(deck):
     timing = (f"{(FIRST - EDGE / 2) * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e12:.4f}p "
               f"{PERIOD * 1e12:.4f}p")
     deck.add("vdd vdd 0 {vdd}", f"vclk sclk 0 pulse({{vdd}} 0 {timing})", f"vclkb sclkb 0 pulse(0 {{vdd}} {timing})")
-    nodes = {}
-    for index, group in enumerate(groups):
-        nodes.update(group_deck(deck, index, group, vdd, tracking))
-    if tracking:
-        stop = tracking.end
-        reads = [f".meas tran x_{name} find v(x_{name}) at={stop:.6g}" for name in nodes]
-    else:
-        # each q is read in the low phase after the first evaluation
-        stop = FIRST + 0.85 * PERIOD
-        reads = [f".meas tran q_{name} find v({q}) at={FIRST + 0.75 * PERIOD:.6g}" for name, (_, _, q) in nodes.items()]
+
+
+def _finish(deck, nodes, tracking):
+    stop = tracking.end
+    # Every q must be seen at both levels from the first tracked decision on.
+    begin = TRACK_STARTS["ck"]
+    reads = []
+    for name, (_, _, q) in nodes.items():
+        reads += [f".meas tran x_{name} find v(x_{name}) at={stop:.6g}",
+                  f".meas tran hi_{name} max v({q}) from={begin:.6g} to={stop:.6g}",
+                  f".meas tran lo_{name} min v({q}) from={begin:.6g} to={stop:.6g}"]
     # KLU takes a quarter off each run. The direct Newton attempt at the operating point fails on these decks
     # (a singular matrix at a slicer's clk_b) after a hundred iterations, so the run goes straight to gmin stepping.
     deck.add(*reads, *TRANSIENT, ".options klu noopiter",
              f".tran 1p {(stop + 5e-12) * 1e12:.2f}p 0 {MAX_STEP * 1e12:g}p")
+
+
+def deck_text(groups, vdd, tracking):
+    deck = Deck()
+    _sources(deck)
+    nodes = {}
+    for index, group in enumerate(groups):
+        nodes.update(group_deck(deck, index, group, vdd, tracking))
+    _finish(deck, nodes, tracking)
     return deck.text(), nodes
 
 
-def run_deck(session, costs, title, groups, tracking=None):
-    """One transient of the groups: the threshold offset (V) of each position by group when tracking, else the
-    decision (0 or 1) of each position with its input tied to the reference."""
-    vdd = session.corner.vdd
-    text, nodes = deck_text(groups, vdd, tracking)
+def transfer_deck_text(codes, vdd, tracking, position=1):
+    """One lane slicer position at each signed code, three slicers on the ck_s of each clk_buf as in the lane.
+    Returns the text and {name: (index, code, q node)}."""
+    deck = Deck()
+    _sources(deck)
+    nodes = {}
+    ref = references(vdd)[position]
+    for start in range(0, len(codes), 3):
+        g = f"t{start // 3}"
+        deck.add(f"rs_{g} sclk i_{g} 50", f"xck_{g} 0 vdd i_{g} ck_{g} {CLOCK_CELL}", wire(f"i_{g}"), wire(f"ck_{g}"),
+                 f"xbuf_{g} ck_{g} cks_{g} spare_{g} vdd 0 clk_buf", wire(f"cks_{g}"), wire(f"spare_{g}"))
+        _static(deck, f"cal_{g}", False)
+        for index in range(start, min(start + 3, len(codes))):
+            name = f"{g}_{index - start}"
+            _lane_slicer(deck, name, f"cks_{g}", f"cal_{g}", ref, cell_code(codes[index]), tracking)
+            nodes[name] = (index, codes[index], f"q_{name}")
+    _finish(deck, nodes, tracking)
+    return deck.text(), nodes
+
+
+def _read(found, title, names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{title}: the run printed no {missing[0]}")
+    return [found[name] for name in names]
+
+
+def run_deck(session, costs, title, groups, tracking):
+    """One transient of the groups: the threshold offset (V) of each position by group, how far it moved from
+    its start, and the highest and lowest q seen while it tracked."""
+    text, nodes = deck_text(groups, session.corner.vdd, tracking)
     found = measures(costs.run(session, title, text, minutes=30))
-    result = np.zeros((len(groups), POSITIONS))
+    result = np.zeros((3, len(groups), POSITIONS))
     for name, (group, position, _) in nodes.items():
-        key = ("x_" if tracking else "q_") + name
-        if key not in found:
-            raise SimulationError(f"{title}: the run printed no {key}")
-        value = found[key]
-        result[group, position] = value if tracking else float(value > vdd / 2)
-    return result
+        result[:, group, position] = _read(found, title, [f"x_{name}", f"hi_{name}", f"lo_{name}"])
+    starts = np.array([np.zeros(POSITIONS) if group.start is None else group.start for group in groups], dtype=float)
+    return result[0] + starts, result[0], result[1], result[2]
+
+
+def run_transfer(session, costs, codes, tracking=TRANSFER, position=1):
+    """The threshold offset (V) of one slicer position at each signed code, and its q's highest and lowest."""
+    text, nodes = transfer_deck_text(codes, session.corner.vdd, tracking, position)
+    found = measures(costs.run(session, "transfer", text, minutes=30))
+    result = np.zeros((3, len(codes)))
+    for name, (index, _, _) in nodes.items():
+        result[:, index] = _read(found, "transfer", [f"x_{name}", f"hi_{name}", f"lo_{name}"])
+    return result[0], result[1], result[2]
 
 
 # The logic
 
 class Logic:
-    """offset_cal and zq_cal of one pin for each seed in Icarus, answered from the transistor decisions."""
+    """offset_cal and zq_cal of one pin for each seed in Icarus, answered from a table of decisions."""
 
     def __init__(self, folder, seeds, polarity=LANE_TRIM_POLARITY):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.seeds = seeds
         self.program = self.folder / "mismatch_tb.vvp"
@@ -287,13 +419,14 @@ class Logic:
         (self.folder / "iverilog.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0 or not self.program.exists():
             raise SimulationError(f"Icarus could not build the trim searches; see {self.folder / 'iverilog.log'}")
-        self.slicer = np.full((seeds, SLICERS, 64), UNKNOWN, dtype=int)
-        self.zq = np.full((seeds, TAPS, 64), UNKNOWN, dtype=int)
 
-    def run(self):
-        """One run of the searches: (questions, results). questions lists (seed, position, code) that the
-        table lacks, results {seed: (offset error, six codes, zq error, three codes)} once nothing is asked."""
-        for name, table in (("slicer_table.hex", self.slicer), ("zq_table.hex", self.zq)):
+    def run(self, decisions):
+        """The searches on a full table of decisions (seeds, positions, 64 cell codes): {seed row: (offset
+        error, zq error, nine codes)}."""
+        decisions = np.asarray(decisions)
+        if decisions.shape != (self.seeds, POSITIONS, 64) or not np.isin(decisions, (0, 1)).all():
+            raise SimulationError(f"the decision table is not {self.seeds} by {POSITIONS} by 64 of 0 and 1")
+        for name, table in (("slicer_table.hex", decisions[:, :SLICERS]), ("zq_table.hex", decisions[:, SLICERS:])):
             (self.folder / name).write_text("\n".join(str(value) for value in table.ravel()) + "\n")
         out = self.folder / "searches.txt"
         out.unlink(missing_ok=True)
@@ -304,20 +437,13 @@ class Logic:
             raise SimulationError(f"the trim searches did not run; see {self.folder / 'vvp.log'}")
         return parse_searches(out.read_text(), self.seeds)
 
-    def learn(self, seed, position, code, decision):
-        if position < SLICERS:
-            self.slicer[seed, position, code] = decision
-        else:
-            self.zq[seed, position - SLICERS, code] = decision
-
 
 def parse_searches(text, seeds):
     if not re.search(r"(?m)^end \d+", text):
         raise SimulationError("the trim searches ran out of time")
-    questions = []
-    for kind, seed, index, code in re.findall(r"(?m)^ask (slicer|zq) (\d+) (\d+) (\d+)", text):
-        position = int(index) + (SLICERS if kind == "zq" else 0)
-        questions.append((int(seed), position, int(code)))
+    unknown = re.search(r"(?m)^unknown (slicer|zq) (\d+) (\d+) (\d+)", text)
+    if unknown:
+        raise SimulationError(f"the trim searches read a decision the table lacks ({unknown[0]})")
     results = {}
     offsets = {int(seed): (int(error), int(value, 16)) for seed, error, value in re.findall(r"(?m)^offset (\d+) (\d+) (\w+)", text)}
     zqs = {int(seed): (int(error), int(value, 16)) for seed, error, value in re.findall(r"(?m)^zq (\d+) (\d+) (\w+)", text)}
@@ -328,23 +454,4 @@ def parse_searches(text, seeds):
         zq_error, zq_value = zqs[seed]
         codes = [(value >> (6 * s)) & 63 for s in range(SLICERS)] + [(zq_value >> (6 * t)) & 63 for t in range(TAPS)]
         results[seed] = (error, zq_error, codes)
-    return questions, results
-
-
-def search_trims(session, costs, logic, shift_table):
-    """The logic's trims, each decision simulated on the transistor slicers with the trial trim applied."""
-    for round_index in range(ROUNDS):
-        questions, results = logic.run()
-        if not questions:
-            return results, round_index
-        asked = {}
-        for seed, position, code in questions:
-            asked.setdefault(seed, {})[position] = code
-        seeds = sorted(asked)
-        groups = [Group(f"s{seed}", shift_table[seed], [asked[seed].get(position, 0) for position in range(POSITIONS)])
-                  for seed in seeds]
-        decisions = run_deck(session, costs, f"trials{round_index}", groups)
-        for row, seed in enumerate(seeds):
-            for position, code in asked[seed].items():
-                logic.learn(seed, position, code, int(decisions[row, position]))
-    raise SimulationError(f"the trim searches still asked for decisions after {ROUNDS} rounds")
+    return results

@@ -1,8 +1,20 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from breakoutdq import mismatch
 from breakoutdq.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _bench(name):
+    specification = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
 
 
 def test_sample_sigma_takes_off_each_seed_free_offset():
@@ -93,9 +105,7 @@ def test_tracking_range_and_resolution():
     assert mismatch.RESIDUAL.resolution < 0.6e-3
 
 
-SEARCHES = """ask slicer 1 4 37
-ask zq 0 2 3
-offset 0 0 000000000
+SEARCHES = """offset 0 0 000000000
 offset 1 7 820820820
 zq 0 0 00000
 zq 1 2 3f081
@@ -104,8 +114,7 @@ end 180
 
 
 def test_searches_are_read_back():
-    questions, results = mismatch.parse_searches(SEARCHES, 2)
-    assert questions == [(1, 4, 37), (0, 8, 3)]
+    results = mismatch.parse_searches(SEARCHES, 2)
     assert results[0] == (0, 0, [0] * 9)
     error, zq_error, codes = results[1]
     assert (error, zq_error) == (7, 2)
@@ -120,19 +129,196 @@ def test_searches_that_ran_out_of_time_fail():
         mismatch.parse_searches("offset 0 0 0\nend 3\n", 1)
 
 
+def test_a_decision_missing_from_the_table_fails():
+    with pytest.raises(SimulationError, match="lacks"):
+        mismatch.parse_searches("unknown zq 0 1 4\n" + SEARCHES, 2)
 
-def test_trial_deck_decides_on_one_edge_with_two_bit_cells_a_slicer():
+
+def test_search_errors_are_listed_by_seed():
+    results = {0: (0, 0, [0] * 9), 1: (7, 0, [0] * 9), 2: (0, 9, [0] * 9)}
+    lines = mismatch.search_failures(results, [4, 5, 6])
+    assert lines == ["seed 5: offset_cal error 7, zq_cal error 0", "seed 6: offset_cal error 0, zq_cal error 9"]
+    assert mismatch.search_failures({0: (0, 0, [0] * 9)}, [1]) == []
+
+
+# Slicers seen deciding
+
+def test_every_slicer_deciding_passes():
+    high = np.full((2, 9), 0.69)
+    low = np.full((2, 9), 0.01)
+    assert mismatch.silent(high, low, 0.7) == []
+
+
+def test_a_slicer_stuck_at_either_level_is_found():
+    high = np.full((3, 9), 0.69)
+    low = np.full((3, 9), 0.01)
+    high[1, 4] = 0.02  # q held low
+    low[2, 7] = 0.68  # q held high
+    assert mismatch.silent(high, low, 0.7) == [(1, 4), (2, 7)]
+
+
+def test_garbled_swings_fail():
+    with pytest.raises(ValueError):
+        mismatch.silent(np.full((2, 9), 0.69), np.full((2, 8), 0.0), 0.7)
+    with pytest.raises(ValueError):
+        mismatch.silent(np.array([[np.nan]]), np.array([[0.0]]), 0.7)
+
+
+# The slicer model
+
+def _linear(step, systematic=0.0, positions=mismatch.POSITIONS, codes=mismatch.TRANSFER_CODES):
+    return np.array([[systematic + step * code] * positions for code in codes])
+
+
+def test_trim_shifts_of_a_linear_transfer():
+    table = mismatch.trim_shifts(mismatch.TRANSFER_CODES, _linear(-1.8e-3, systematic=3e-3))
+    assert table.shape == (mismatch.POSITIONS, 64)
+    for code in range(64):
+        assert table[0, code] == pytest.approx(-1.8e-3 * mismatch.signed_code(code), abs=1e-12)
+    assert table[5, 32] == 0  # sign bit alone is code 0
+
+
+def test_trim_shifts_follow_the_last_segment_past_the_ends():
+    codes = (-10, 0, 10, 20)
+    offsets = np.array([[20e-3], [0.0], [-20e-3], [-50e-3]])
+    table = mismatch.trim_shifts(codes, offsets)
+    assert table[0, 5] == pytest.approx(-10e-3)
+    assert table[0, 15] == pytest.approx(-35e-3)
+    assert table[0, 31] == pytest.approx(-50e-3 - 3e-3 * 11)
+    assert table[0, 32 | 31] == pytest.approx(20e-3 + 2e-3 * 21)
+
+
+def test_trim_shifts_keep_each_position_own_step():
+    offsets = np.hstack([_linear(-1.5e-3, positions=1), _linear(-2.5e-3, positions=1)])
+    table = mismatch.trim_shifts(mismatch.TRANSFER_CODES, offsets)
+    assert table[0, 10] == pytest.approx(-15e-3) and table[1, 10] == pytest.approx(-25e-3)
+    swapped = mismatch.trim_shifts(mismatch.TRANSFER_CODES, offsets[:, ::-1])
+    assert swapped[0, 10] == pytest.approx(-25e-3) and swapped[1, 10] == pytest.approx(-15e-3)
+
+
+@pytest.mark.parametrize("codes, offsets", [
+    ((-8, 0, 8), np.array([[1e-3], [np.nan], [0.0]])),  # not a number
+    ((0, 8, 16), np.zeros((3, 1))),  # one sign only
+    ((-8, 8, 0), np.zeros((3, 1))),  # not rising
+    ((-8, -4, 4, 8), np.zeros((4, 1))),  # no code 0
+    ((-8, 0, 8), np.zeros((2, 1))),  # a row short
+    ((-8, 8), np.zeros((2, 1))),  # too few codes
+])
+def test_a_garbled_transfer_fails(codes, offsets):
+    with pytest.raises(ValueError):
+        mismatch.trim_shifts(codes, offsets)
+
+
+def test_model_decides_one_where_the_threshold_is_below_the_reference():
+    table = mismatch.trim_shifts(mismatch.TRANSFER_CODES, _linear(-2e-3))
+    pretrim = np.array([[5e-3] + [-5e-3] + [0.0] * 7])
+    decisions = mismatch.model_decisions(pretrim, table)
+    assert decisions.shape == (1, mismatch.POSITIONS, 64)
+    # 5 mV less 2 mV a code: above the reference up to code 2, below from code 3
+    assert decisions[0, 0, 2] == 0 and decisions[0, 0, 3] == 1
+    assert decisions[0, 0, mismatch.cell_code(-4)] == 0
+    # -5 mV: below from code -2 up, above from -3 down
+    assert decisions[0, 1, mismatch.cell_code(-2)] == 1 and decisions[0, 1, mismatch.cell_code(-3)] == 0
+
+
+def test_transfer_that_falls_with_the_code_is_good():
+    codes = mismatch.WALK_CODES
+    assert mismatch.transfer_fault(codes, [-1.9e-3 * code + 0.3e-3 for code in codes], 0.45e-3) is None
+
+
+def test_a_wiggle_under_the_tolerance_is_no_fault():
+    codes = (-2, -1, 0, 1, 2)
+    offsets = [4e-3, 2e-3, 2.3e-3, -2e-3, -4e-3]
+    assert mismatch.transfer_fault(codes, offsets, 0.45e-3) is None
+    assert mismatch.transfer_fault(codes, offsets, 0.2e-3) == "trim transfer is not monotonic"
+
+
+def _swapped(value):
+    """The magnitude with bits 0 and 4 on each other's weight, as the planted fault wires them."""
+    magnitude = abs(value)
+    moved = (magnitude & 0b01110) | ((magnitude & 1) << 4) | ((magnitude >> 4) & 1)
+    return moved if value >= 0 else -moved
+
+
+def test_end_bits_swapped_are_not_monotonic():
+    codes = mismatch.WALK_CODES
+    offsets = [-1.9e-3 * _swapped(code) for code in codes]
+    assert mismatch.transfer_fault(codes, offsets, 0.45e-3) == "trim transfer is not monotonic"
+
+
+def test_a_transfer_of_the_wrong_sign_fails():
+    codes = mismatch.WALK_CODES
+    assert mismatch.transfer_fault(codes, [1.9e-3 * code for code in codes], 0.45e-3) == "trim transfer has the wrong sign"
+
+
+def test_a_garbled_walk_fails():
+    with pytest.raises(ValueError):
+        mismatch.transfer_fault(mismatch.WALK_CODES, [0.0] * (len(mismatch.WALK_CODES) - 1), 0.45e-3)
+    with pytest.raises(ValueError):
+        mismatch.transfer_fault((-1, 0, 1), [1e-3, float("inf"), -1e-3], 0.45e-3)
+
+
+def test_walk_codes_show_each_bit_against_the_bits_below():
+    for bit in range(1, 5):
+        assert 2 ** bit in mismatch.WALK_CODES and 2 ** bit - 1 in mismatch.WALK_CODES
+        assert -(2 ** bit) in mismatch.WALK_CODES and 1 - 2 ** bit in mismatch.WALK_CODES
+    assert {0, 31, -31} <= set(mismatch.WALK_CODES)
+
+
+def test_trim_transfer_verdict():
+    bench = _bench("trim_transfer")
+    codes = (-2, -1, 0, 1, 2)
+    good = [3.8e-3, 1.9e-3, 0.0, -1.9e-3, -3.8e-3]
+    high, low = np.full(5, 0.69), np.full(5, 0.01)
+    assert bench.verdict(codes, good, high, low, 0.7, 0.45e-3) == ([], 0)
+    lines, code = bench.verdict(codes, [0.0, 1.9e-3, -1e-3, -3.8e-3, -1.9e-3], high, low, 0.7, 0.45e-3)
+    assert (lines, code) == (["trim transfer is not monotonic"], 1)
+    lines, code = bench.verdict(codes, good[::-1], high, low, 0.7, 0.45e-3)
+    assert (lines, code) == (["trim transfer has the wrong sign"], 1)
+    low[3] = 0.68
+    lines, code = bench.verdict(codes, good, high, low, 0.7, 0.45e-3)
+    assert code == 1 and "+1" in lines[0] and "not monotonic" not in lines[0]
+
+
+# Decks
+
+def test_pretrim_deck_tracks_every_slicer_and_reads_its_q():
     group = mismatch.Group("s1", mismatch.position_shifts(mismatch.draws(1)), [37] * mismatch.POSITIONS)
-    text, nodes = mismatch.deck_text([group], 0.7, None)
+    text, nodes = mismatch.deck_text([group], 0.7, mismatch.PRETRIM)
     assert len(nodes) == mismatch.POSITIONS
     assert text.count(" clk_buf\n") == 2
-    reads = {line.split("at=")[1] for line in text.split("\n") if line.startswith(".meas")}
-    assert len(reads) == 1
+    reads = [line for line in text.split("\n") if line.startswith(".meas")]
+    assert len(reads) == 3 * mismatch.POSITIONS
+    assert len({line.split("at=")[1] for line in reads if " find " in line}) == 1
+    assert ".meas tran hi_s1_0 max v(q_s1_0) " in text and ".meas tran lo_s1_8 min v(q_s1_8) " in text
     bit_cells = [line for line in text.split("\n") if line.startswith(("xlo_", "xhi_"))]
     assert len(bit_cells) == 2 * mismatch.POSITIONS
     # code 37: t0 and t2 at 1, t5 (the sign) at 1
     bits = "b_s1_0_hi b_s1_0_lo b_s1_0_hi b_s1_0_lo b_s1_0_lo b_s1_0_hi"
     assert f"xsl_s1_0 in_s1_0 ref_s1_0 cks_s1 cal_s1 {bits} q_s1_0 " in text
+    assert "xs_cal_s1 0 vdd vdd cal_s1 " in text  # cal held low
+
+
+def test_a_group_may_track_over_its_own_range():
+    plain = mismatch.Group("c0", np.zeros((mismatch.POSITIONS, 2)), [0] * mismatch.POSITIONS)
+    wide = mismatch.Group("c1", np.zeros((mismatch.POSITIONS, 2)), [24] * mismatch.POSITIONS, mismatch.WIDE)
+    text, _ = mismatch.deck_text([plain, wide], 0.7, mismatch.PRETRIM)
+    current = {line.split()[0]: float(line.split("i = ")[1].split(" ")[0]) for line in text.split("\n")
+               if line.startswith("bx_")}
+    assert current["bx_c1_0"] / current["bx_c0_0"] == pytest.approx(mismatch.WIDE.step / mismatch.PRETRIM.step)
+    assert mismatch.WIDE.end == mismatch.PRETRIM.end
+    assert mismatch.WIDE.range > 50e-3
+
+
+def test_transfer_deck_holds_one_position_at_each_code():
+    codes = mismatch.WALK_CODES
+    text, nodes = mismatch.transfer_deck_text(codes, 0.7, mismatch.TRANSFER)
+    assert [code for (_, code, _) in sorted(nodes.values())] == list(codes)
+    assert text.count(" clk_buf\n") == (len(codes) + 2) // 3
+    assert "vth_shift_p=0 vth_shift_n=0" in text
+    assert text.count("vr_t0_0 sr_t0_0 0 0.175000") == 1
+    # -31: every magnitude bit and the sign at 1
+    assert "xsl_t0_0 in_t0_0 ref_t0_0 cks_t0 cal_t0 " + " ".join(["b_t0_0_hi"] * 6) + " q_t0_0 " in text
 
 
 class _Corner:
@@ -153,4 +339,107 @@ def test_a_failed_deck_fails_the_bench():
 
     group = mismatch.Group("s1", mismatch.position_shifts(mismatch.draws(1)), [0] * mismatch.POSITIONS)
     with pytest.raises(SimulationError):
-        mismatch.run_deck(_Session("fails"), Fails(), "trials0", [group])
+        mismatch.run_deck(_Session("fails"), Fails(), "pretrim", [group], mismatch.PRETRIM)
+
+
+def test_a_measure_missing_from_the_log_fails():
+    class Partial:
+        def run(self, session, title, text, minutes=30):
+            return "x_s1_0 = 1e-3\nhi_s1_0 = 0.7\n"
+
+    group = mismatch.Group("s1", mismatch.position_shifts(mismatch.draws(1)), [0] * mismatch.POSITIONS)
+    with pytest.raises(SimulationError, match="lo_s1_0"):
+        mismatch.run_deck(_Session(), Partial(), "pretrim", [group], mismatch.PRETRIM)
+
+
+def test_an_input_may_start_off_its_reference():
+    offsets = np.linspace(-4e-3, 4e-3, mismatch.POSITIONS)
+    group = mismatch.Group("s1", np.zeros((mismatch.POSITIONS, 2)), [0] * mismatch.POSITIONS, start=offsets)
+    text, _ = mismatch.deck_text([group], 0.7, mismatch.RESIDUAL)
+    assert "bi_s1_0 si_s1_0 0 v = 0.054333 + v(x_s1_0)" in text  # vdd/12 less 4 mV
+    assert "bi_s1_8 si_s1_8 0 v = 0.354000 + v(x_s1_8)" in text  # vdd/2 and 4 mV
+
+    class Log:
+        def run(self, session, title, text, minutes=30):
+            return "".join(f"x_s1_{p} = 1e-3\nhi_s1_{p} = 0.7\nlo_s1_{p} = 0\n" for p in range(mismatch.POSITIONS))
+
+    found, moved, _, _ = mismatch.run_deck(_Session(), Log(), "residual", [group], mismatch.RESIDUAL)
+    assert found[0] == pytest.approx(offsets + 1e-3) and moved[0] == pytest.approx(np.full(mismatch.POSITIONS, 1e-3))
+
+
+# The bench on synthetic decks
+
+class _Fake:
+    """Decks and searches with known answers: a step of -1.8 mV a code, each seed's offset from its draws, and
+    the trims that offset_cal would find on them."""
+
+    def __init__(self, dead=None, error_seed=None):
+        self.dead = dead
+        self.error_seed = error_seed
+        self.decks = []
+
+    def run_deck(self, session, costs, title, groups, tracking):
+        self.decks.append(title)
+        offsets = np.zeros((len(groups), mismatch.POSITIONS))
+        for row, group in enumerate(groups):
+            trims = np.array([mismatch.signed_code(code) for code in group.codes])
+            offsets[row] = 1e-3 + np.diff(group.shifts[:, ::-1], axis=1)[:, 0] - 1.8e-3 * trims
+        high, low = np.full(offsets.shape, 0.69), np.full(offsets.shape, 0.01)
+        starts = np.array([np.zeros(mismatch.POSITIONS) if group.start is None else group.start for group in groups])
+        if self.dead and self.dead[0] == title:
+            high[self.dead[1], self.dead[2]] = 0.01
+            offsets[self.dead[1], self.dead[2]] = starts[self.dead[1], self.dead[2]]
+        return offsets, offsets - starts, high, low
+
+    def logic(self, folder, seeds):
+        fake = self
+
+        class Logic:
+            def run(self, decisions):
+                results = {}
+                for row in range(seeds):
+                    # lowest code that decides 1
+                    codes = [next((code for code in sorted(range(64), key=mismatch.signed_code)
+                                   if decisions[row, position, code]), 31) for position in range(mismatch.POSITIONS)]
+                    results[row] = (7 if row == fake.error_seed else 0, 0, codes)
+                return results
+        return Logic()
+
+
+def _run_bench(monkeypatch, capsys, fake):
+    bench = _bench("mismatch")
+    monkeypatch.setattr(bench.mismatch, "run_deck", fake.run_deck)
+    monkeypatch.setattr(bench.mismatch, "Logic", fake.logic)
+    monkeypatch.setattr(bench, "children_cpu", lambda: 0.0)
+    code = bench.run(_Session(Path("unused")), mismatch.SEEDS)
+    out = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.out.split("\n") if " = " in line and not line.startswith("#"))
+    return code, figures, out.err
+
+
+def test_the_bench_passes_on_known_decks(monkeypatch, capsys):
+    fake = _Fake()
+    code, figures, err = _run_bench(monkeypatch, capsys, fake)
+    assert code == 0 and err == ""
+    assert fake.decks == ["pretrim", "residual"]
+    assert float(figures["offset_residual_mv"]) < 1.8
+    assert 8.5 < float(figures["offset_pretrim_sigma_mv"]) < 30
+
+
+def test_a_dead_position_fails_the_bench(monkeypatch, capsys):
+    # the CKB slicer at vdd/12 of the fourth seed never decides before trim
+    code, _, err = _run_bench(monkeypatch, capsys, _Fake(dead=("pretrim", 5 + 3, 3)))
+    assert code == 1
+    assert "pretrim: slicer 3 (vdd/12, CKB) of group s4 was not seen deciding both ways" in err
+
+
+def test_a_dead_position_after_trim_fails_the_bench(monkeypatch, capsys):
+    code, _, err = _run_bench(monkeypatch, capsys, _Fake(dead=("residual", 15, 8)))
+    assert code == 1 and "residual: ZQ comparator at vdd/2 of group s16" in err
+
+
+def test_a_search_error_fails_the_bench(monkeypatch, capsys):
+    code, figures, err = _run_bench(monkeypatch, capsys, _Fake(error_seed=2))
+    assert code == 1
+    assert "seed 3: offset_cal error 7, zq_cal error 0" in err
+    assert "offset_residual_mv" in figures

@@ -1,7 +1,5 @@
-// Trim searches of the mismatch bench: offset_cal and zq_cal of one pin for each seed, answered from a table
-// of the transistor decisions. A decision the table lacks is listed, once a search, so the bench can simulate
-// it and run the logic again. Meanwhile it is answered as for a slicer with no offset, so that the search goes
-// on in range and the comparator's later taps ask their first trims in the same run.
+// Trim searches of the mismatch bench: offset_cal and zq_cal of one pin for each seed, answered from a full
+// table of the slicer model's decisions. A decision the table lacks is listed and fails the bench.
 `timescale 1ps / 1ps
 module mismatch_tb;
   import dq_pkg::*;
@@ -55,8 +53,8 @@ module mismatch_tb;
             logic [1:0] decision;
             code = trims_value[6 * s +: 6];
             decision = slicer_table[(seed * 6 + s) * 64 + code];
-            if (decision == UNKNOWN) begin
-              if (!asked_slicer[seed][s]) $fdisplay(out, "ask slicer %0d %0d %0d", seed, s, code);
+            if (decision == UNKNOWN || ^decision === 1'bx) begin
+              if (!asked_slicer[seed][s]) $fdisplay(out, "unknown slicer %0d %0d %0d", seed, s, code);
               asked_slicer[seed][s] = 1'b1;
               decision = {1'b0, !code[5]};
             end
@@ -95,8 +93,10 @@ module mismatch_tb;
 
     // A vote reads the decision two cycles late through the synchroniser, on the trim of the wait before it.
     always @(posedge clk) if (zq_cal_on && zq.state == 4'd2 && ref_sel < 2'd3) begin
-      if (zq_table[(seed * 3 + ref_sel) * 64 + zq_trim] == UNKNOWN) begin
-        if (!asked_zq[seed][ref_sel]) $fdisplay(out, "ask zq %0d %0d %0d", seed, ref_sel, zq_trim);
+      logic [1:0] entry;
+      entry = zq_table[(seed * 3 + ref_sel) * 64 + zq_trim];
+      if (entry == UNKNOWN || ^entry === 1'bx) begin
+        if (!asked_zq[seed][ref_sel]) $fdisplay(out, "unknown zq %0d %0d %0d", seed, ref_sel, zq_trim);
         asked_zq[seed][ref_sel] = 1'b1;
       end
     end
