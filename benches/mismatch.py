@@ -48,21 +48,21 @@ def run(session, seeds):
     reasons = []
 
     # Before trim, with seed-free groups at the transfer's codes first
-    free = [mismatch.Group(f"c{index}", np.zeros((mismatch.POSITIONS, 2)), [mismatch.cell_code(code)] * mismatch.POSITIONS,
-                           mismatch.WIDE if code else None) for index, code in enumerate(mismatch.TRANSFER_CODES)]
+    free = [mismatch.Group(f"c{index}", np.zeros((mismatch.POSITIONS, 2)), [mismatch.cell_code(code) for code in codes],
+                           mismatch.WIDE if any(codes) else None) for index, codes in enumerate(mismatch.TRANSFER_GROUPS)]
     groups = free + [mismatch.Group(f"s{seed}", shifts, [0] * mismatch.POSITIONS) for seed, shifts in zip(seeds, shift_table)]
     found, _, high, low = mismatch.run_deck(session, costs, "pretrim", groups, mismatch.PRETRIM)
     reasons += silent_reasons("pretrim", [g.label for g in groups], high, low, vdd)
     transfer, pretrim = found[:len(free)], found[len(free):]
-    seed_free = transfer[mismatch.TRANSFER_CODES.index(0)]
+    seed_free = transfer[0]
     note("seed-free offsets: " + ", ".join(f"{value * 1e3:+.2f}" for value in seed_free) + " mV")
-    for position, name in enumerate(NAMES):
-        curve = transfer[:, position] - seed_free[position]
+    curves = mismatch.transfer_curves(transfer)
+    for name, (codes, shifts) in zip(NAMES, curves):
         note(f"{name}: threshold shift at codes " + ", ".join(
-            f"{code:+d} {value * 1e3:+.2f}" for code, value in zip(mismatch.TRANSFER_CODES, curve)) + " mV")
+            f"{code:+d} {value * 1e3:+.2f}" for code, value in zip(codes, shifts)) + " mV")
 
     # The logic's searches on the slicer model
-    trim_table = mismatch.trim_shifts(mismatch.TRANSFER_CODES, transfer)
+    trim_table = mismatch.trim_shifts(curves)
     logic = mismatch.Logic(session.folder / "logic", len(seeds))
     results = logic.run(mismatch.model_decisions(pretrim, trim_table))
     codes = np.array([results[row][2] for row in range(len(seeds))])

@@ -59,13 +59,15 @@ class Tracking:
 PRETRIM = Tracking(28e-3, 7)
 # After trim each input starts from the model's prediction of the offset left, so the range only has to hold
 # the model's error.
-RESIDUAL = Tracking(4.4e-3, 4)
+RESIDUAL = Tracking(2.6e-3, 3)
 # One slicer over the whole code range, so the range must hold 31 trim steps
 TRANSFER = Tracking(40e-3, 8)
 
-# Signed trim codes of the seed-free groups in the deck before trim; code 0 is the systematic offset. The
-# other codes move the threshold by up to 50 mV, so their groups track over a wider range in as many decisions.
-TRANSFER_CODES = (-24, -12, 0, 12, 24)
+# Signed trim codes of the seed-free groups in the deck before trim, by position; the first group holds the
+# systematic offsets. The CK and CKB slicers at one threshold are the same cell on the same reference, so each
+# takes the other's points as well and sees five codes. The other codes move the threshold by up to 60 mV, so
+# their groups track over a wider range in as many decisions.
+TRANSFER_GROUPS = ((0,) * 9, (12,) * 3 + (-12,) * 3 + (24,) * 3, (24,) * 3 + (-24,) * 3 + (-24,) * 3)
 WIDE = Tracking(44e-3, PRETRIM.decisions)
 # Codes of the one-slicer transfer: both ends, and each bit's weight against the sum of the bits below it
 WALK_CODES = tuple(sorted({0} | {sign * value for value in (1, 2, 3, 4, 7, 8, 15, 16, 31) for sign in (1, -1)}))
@@ -165,16 +167,37 @@ def _transfer_curve(codes, offsets):
     return codes, offsets
 
 
-def trim_shifts(codes, offsets):
-    """Threshold shift from code 0 by position and cell code (positions by 64), from the offsets (codes by
-    positions) measured at the signed codes. Between measured codes the shift is interpolated, and past the
-    ends it follows the last segment."""
-    codes, offsets = _transfer_curve(codes, offsets)
+def _partner(position):
+    return (position + 3) % SLICERS if position < SLICERS else None
+
+
+def transfer_curves(offsets, groups=TRANSFER_GROUPS):
+    """Each position's rising signed codes and threshold shifts from its own code 0, from the offsets of the
+    seed-free groups (groups by positions)."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (len(groups), POSITIONS) or any(groups[0]):
+        raise ValueError(f"the transfer needs {len(groups)} groups by {POSITIONS} offsets, the first at code 0")
+    curves = []
+    for position in range(POSITIONS):
+        points = {0: 0.0}
+        for row, codes in enumerate(groups):
+            for source in (position, _partner(position)):
+                if source is not None and codes[source] not in points:
+                    points[codes[source]] = offsets[row, source] - offsets[0, source]
+        ordered = sorted(points)
+        curves.append((ordered, [points[code] for code in ordered]))
+    return curves
+
+
+def trim_shifts(curves):
+    """Threshold shift from code 0 by position and cell code (positions by 64), from each position's
+    (signed codes, offsets) as measured. Between measured codes the shift is interpolated, and past the ends it
+    follows the last segment."""
     signed = np.array([signed_code(code) for code in range(64)], dtype=float)
-    zero = offsets[list(codes).index(0)]
-    table = np.zeros((offsets.shape[1], 64))
-    for position in range(offsets.shape[1]):
-        curve = offsets[:, position] - zero[position]
+    table = np.zeros((len(curves), 64))
+    for position, (codes, offsets) in enumerate(curves):
+        codes, offsets = _transfer_curve(codes, offsets)
+        curve = offsets - offsets[list(codes).index(0)]
         inside = np.interp(signed, codes, curve)
         low_slope = (curve[1] - curve[0]) / (codes[1] - codes[0])
         high_slope = (curve[-1] - curve[-2]) / (codes[-1] - codes[-2])

@@ -166,12 +166,15 @@ def test_garbled_swings_fail():
 
 # The slicer model
 
-def _linear(step, systematic=0.0, positions=mismatch.POSITIONS, codes=mismatch.TRANSFER_CODES):
-    return np.array([[systematic + step * code] * positions for code in codes])
+CODES = (-24, -12, 0, 12, 24)
+
+
+def _linear(step, systematic=0.0, positions=mismatch.POSITIONS, codes=CODES):
+    return [(codes, [systematic + step * code for code in codes])] * positions
 
 
 def test_trim_shifts_of_a_linear_transfer():
-    table = mismatch.trim_shifts(mismatch.TRANSFER_CODES, _linear(-1.8e-3, systematic=3e-3))
+    table = mismatch.trim_shifts(_linear(-1.8e-3, systematic=3e-3))
     assert table.shape == (mismatch.POSITIONS, 64)
     for code in range(64):
         assert table[0, code] == pytest.approx(-1.8e-3 * mismatch.signed_code(code), abs=1e-12)
@@ -179,9 +182,7 @@ def test_trim_shifts_of_a_linear_transfer():
 
 
 def test_trim_shifts_follow_the_last_segment_past_the_ends():
-    codes = (-10, 0, 10, 20)
-    offsets = np.array([[20e-3], [0.0], [-20e-3], [-50e-3]])
-    table = mismatch.trim_shifts(codes, offsets)
+    table = mismatch.trim_shifts([((-10, 0, 10, 20), [20e-3, 0.0, -20e-3, -50e-3])])
     assert table[0, 5] == pytest.approx(-10e-3)
     assert table[0, 15] == pytest.approx(-35e-3)
     assert table[0, 31] == pytest.approx(-50e-3 - 3e-3 * 11)
@@ -189,28 +190,49 @@ def test_trim_shifts_follow_the_last_segment_past_the_ends():
 
 
 def test_trim_shifts_keep_each_position_own_step():
-    offsets = np.hstack([_linear(-1.5e-3, positions=1), _linear(-2.5e-3, positions=1)])
-    table = mismatch.trim_shifts(mismatch.TRANSFER_CODES, offsets)
+    curves = _linear(-1.5e-3, positions=1) + _linear(-2.5e-3, positions=1)
+    table = mismatch.trim_shifts(curves)
     assert table[0, 10] == pytest.approx(-15e-3) and table[1, 10] == pytest.approx(-25e-3)
-    swapped = mismatch.trim_shifts(mismatch.TRANSFER_CODES, offsets[:, ::-1])
+    swapped = mismatch.trim_shifts(curves[::-1])
     assert swapped[0, 10] == pytest.approx(-25e-3) and swapped[1, 10] == pytest.approx(-15e-3)
 
 
 @pytest.mark.parametrize("codes, offsets", [
-    ((-8, 0, 8), np.array([[1e-3], [np.nan], [0.0]])),  # not a number
-    ((0, 8, 16), np.zeros((3, 1))),  # one sign only
-    ((-8, 8, 0), np.zeros((3, 1))),  # not rising
-    ((-8, -4, 4, 8), np.zeros((4, 1))),  # no code 0
-    ((-8, 0, 8), np.zeros((2, 1))),  # a row short
-    ((-8, 8), np.zeros((2, 1))),  # too few codes
+    ((-8, 0, 8), [1e-3, np.nan, 0.0]),  # not a number
+    ((0, 8, 16), [0.0] * 3),  # one sign only
+    ((-8, 8, 0), [0.0] * 3),  # not rising
+    ((-8, -4, 4, 8), [0.0] * 4),  # no code 0
+    ((-8, 0, 8), [0.0] * 2),  # a value short
+    ((-8, 8), [0.0] * 2),  # too few codes
 ])
 def test_a_garbled_transfer_fails(codes, offsets):
     with pytest.raises(ValueError):
-        mismatch.trim_shifts(codes, offsets)
+        mismatch.trim_shifts([(codes, offsets)])
+
+
+def test_the_ck_and_ckb_slicers_share_their_points():
+    step = np.array([-1.5, -1.6, -1.7, -1.5, -1.6, -1.7, -2.0, -2.1, -2.2]) * 1e-3
+    systematic = np.arange(9) * 1e-4
+    offsets = np.array([systematic + step * np.array(codes) for codes in mismatch.TRANSFER_GROUPS])
+    curves = mismatch.transfer_curves(offsets)
+    for position in range(6):
+        codes, shifts = curves[position]
+        assert codes == [-24, -12, 0, 12, 24]
+        assert shifts == pytest.approx([step[position] * code for code in codes], abs=1e-12)
+    for position in range(6, 9):
+        codes, shifts = curves[position]
+        assert codes == [-24, 0, 24]
+        assert shifts == pytest.approx([step[position] * code for code in codes], abs=1e-12)
+    # slicer 1 takes its negative codes from slicer 4 and slicer 4 its positive ones from slicer 1
+    offsets[2, 4] += 1e-3
+    assert mismatch.transfer_curves(offsets)[1][1][0] == pytest.approx(step[1] * -24 + 1e-3)
+    assert mismatch.transfer_curves(offsets)[4][1][0] == pytest.approx(step[4] * -24 + 1e-3)
+    with pytest.raises(ValueError):
+        mismatch.transfer_curves(offsets[:2])
 
 
 def test_model_decides_one_where_the_threshold_is_below_the_reference():
-    table = mismatch.trim_shifts(mismatch.TRANSFER_CODES, _linear(-2e-3))
+    table = mismatch.trim_shifts(_linear(-2e-3))
     pretrim = np.array([[5e-3] + [-5e-3] + [0.0] * 7])
     decisions = mismatch.model_decisions(pretrim, table)
     assert decisions.shape == (1, mismatch.POSITIONS, 64)
@@ -428,7 +450,7 @@ def test_the_bench_passes_on_known_decks(monkeypatch, capsys):
 
 def test_a_dead_position_fails_the_bench(monkeypatch, capsys):
     # the CKB slicer at vdd/12 of the fourth seed never decides before trim
-    code, _, err = _run_bench(monkeypatch, capsys, _Fake(dead=("pretrim", 5 + 3, 3)))
+    code, _, err = _run_bench(monkeypatch, capsys, _Fake(dead=("pretrim", len(mismatch.TRANSFER_GROUPS) + 3, 3)))
     assert code == 1
     assert "pretrim: slicer 3 (vdd/12, CKB) of group s4 was not seen deciding both ways" in err
 
