@@ -11,6 +11,26 @@ Before the bench was built we checked on a small deck that the OSDI model takes 
 pmos_slvt with its gate at 0.35 V and 0.7 V across it (tt) drew 136.5 uA, 148.8 uA with ``delvtrand=0.01``
 and 124.7 uA with ``-0.01``. A 4-fin nmos_slvt moved from 49.8 to 53.9 uA.
 
+Method
+------
+
+The bench runs in three steps at each corner:
+
+1. One transient on transistors gives every slicer's offset before trim, for 16 seeds, and the trim DAC's
+   transfer on seed-free slicers.
+2. The logic's own searches, ``offset_cal`` and ``zq_cal`` in Icarus, find the trims on a slicer model made
+   from those figures.
+3. A second transient on transistors measures the offsets left with the trims that the logic found.
+
+The model answers every trial decision of the searches from the measured offset before trim and the
+measured transfer, and the logic sees nothing but the decisions. With its input at the reference, a slicer
+of seed s at position p and trim code c decides 1 when its threshold, the offset before trim plus the
+transfer's shift at c, sits below the reference. The transfer is interpolated between the measured codes
+and carried on along its last segment past the ends. The answer is the same every time the logic asks, so
+the bench writes the whole table (16 seeds, nine positions, 64 codes) once and runs the searches once.
+``tests/rtl/mismatch_tb.sv`` holds one offset_cal and one zq_cal for each seed and reads the table, with
+``trim_polarity`` 0 as the lane's training writes it. zq_cal is stopped once its three tap trims are set.
+
 What is simulated
 -----------------
 
@@ -40,6 +60,11 @@ Two things differ from the design to keep the bench cheap (``doc/failures/mismat
 
 The lane's dividers on CK and CKB are left out as well.
 
+The offsets are found inside one transient. While a slicer's clock is low, a behavioural source moves its input
+against the decision it has just made, by a step that shrinks to 0.55 of itself each cycle. A radix above one
+half lets a later step undo a decision taken on an input that had not quite settled. The offset is the input less
+the reference at the end. The cal line is held low, so the slicers decide on their inputs as in use.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -49,121 +74,77 @@ The lane's dividers on CK and CKB are left out as well.
    * - Seeds
      - 1 to 16, ``numpy.random.default_rng(seed).normal(0, 8 mV, (7, 2))``: rows 0 to 5 are the slicers
        (index 3·interleave + threshold, as in the lane model), row 6 the comparator, columns Nin_p and Nin_n
-   * - Seed-free group
-     - every shift 0, for each position's systematic offset
    * - Offset before trim
-     - trim code 0, seven decisions of successive approximation, 46 mV of range, last step 0.57 mV
+     - trim code 0, seven decisions, 46 mV of range, last step 0.57 mV
+   * - Transfer
+     - three seed-free groups in the same deck: every position at code 0 (the systematic offsets), then the
+       CK slicers at +12 and +24, the CKB slicers at -12 and -24 and the comparator at +24 and -24; seven
+       decisions over 72 mV of range, last step 0.90 mV
    * - Trim search
-     - ``offset_cal`` and ``zq_cal`` in Icarus, ``trim_polarity`` 0 as the lane's training writes it
+     - ``offset_cal`` and ``zq_cal`` in Icarus on the model, ``trim_polarity`` 0
    * - Offset after trim
-     - the logic's codes on the code bits, six decisions, 20 mV of range, last step 0.45 mV
+     - the logic's codes on the code bits, each input starting at the model's offset for that code, three
+       decisions, 4.3 mV of range either way, last step 0.58 mV
 
-The offsets are found inside one transient. While a slicer's clock is low, a behavioural source moves its input
-against the decision it has just made, by a step that shrinks to 0.55 of itself each cycle. A radix above one
-half lets a later step undo a decision taken on an input that had not quite settled. The offset is the input less
-the reference at the end. All 17 groups (153 slicers) are one deck before trim and the 16 seeds' groups are one
-deck after. Every deck runs with the lane's 2 ps step ceiling.
+The CK and CKB slicers at one threshold are the same cell on the same reference, so each takes the other's two
+points with the sign turned and sees five codes (-24, -12, 0, +12, +24), each point against its own code 0. The
+comparator sees three (-24, 0, +24). The slicer at vdd/12 is the least linear. At tt its shift grew from 2.2 mV a
+code over the first 12 codes to 2.6 mV over the next 12, and a line through codes 0 and 24 alone would be
+2.5 mV off at code 12. At the other positions the two halves differ by less than 0.2 mV a code.
 
-The searches are the logic's own. ``tests/rtl/mismatch_tb.sv`` holds one offset_cal and one zq_cal for each
-seed and answers their trial trims from a table of decisions. Each decision in the table is the transistor
-slicer's, simulated with the input tied to its reference through the cal switch (cal = 1) and the trial code on
-the code bits, and read on the first evaluation after the operating point. A decision that the table lacks is
-listed and answered as for a slicer without offset, so the search carries on. The bench then simulates every
-listed decision of all seeds in one deck and runs the logic again, and stops when nothing is asked. A bisection
-takes six decisions, so the searches end after six rounds. zq_cal is stopped once its three tap trims are set.
+Starting the inputs after trim from the model's prediction keeps that deck short, and the tracked distance is the
+model's error. At tt it came to at most 1.9 mV. A slicer whose offset sits outside the range decides the same way
+every cycle and fails the check below.
+
+Checks
+------
+
+The bench exits non-zero, with a line on stderr for each cause, when:
+
+* a simulation or the logic fails, or a measure is missing from a log;
+* any slicer, in either deck, was not seen deciding both ways. Each q's highest and lowest level are read
+  from the first tracked decision to the end, and q must pass 0.75·vdd and 0.25·vdd. A slicer that never
+  decides leaves its input where it started and would read as no offset (with the three CKB slicers dead the
+  pooled sigma would still be about 9.2 mV, inside its row). A slicer pinned at the edge of its range fails
+  in the same way;
+* an offset_cal or zq_cal search ends in an error, or the searches run out of time, or read a decision that
+  the table lacks;
+* the draws do not act: a measured sigma under half of the sample sigma of the drawn Nin_p - Nin_n over the
+  same entries, or no offset more than 1 mV from its seed-free value.
+
+It still prints its figures after a failed check, so that a failed run can be read.
+
+``tests/test_mismatch.py`` checks each step on synthetic figures: the model's table and its interpolation, the
+CK and CKB points, the reading of the searches and their errors, the deck texts, and the whole bench on decks
+with known answers, with a dead position before trim and after it, and with a search that ends in an error.
 
 Figures
 -------
 
 ``offset_residual_mv`` is the largest offset after trim over the six slicers, the three taps and all seeds.
 ``offset_pretrim_sigma_mv`` is the sample sigma of the offsets before trim after each position's seed-free
-offset is taken off, and ``offset_pretrim_mv`` the largest offset before trim. The bench exits non-zero when a
-simulation or the logic fails, or when the draws do not act: a measured sigma under half of the sample sigma of
-the drawn Nin_p - Nin_n over the same entries, or no offset more than 1 mV from its seed-free value.
+offset is taken off, and ``offset_pretrim_mv`` the largest offset before trim. ``mismatch_bench_cpu_s`` is the
+CPU time of every child process, the two ngspice runs and Icarus.
 
 Results
 -------
 
-The figures below come from the sign-off run of ``.ci/run`` on a clean clone of commit a669455 (one ngspice thread
-a run, the transistor schematic, pre-layout with estimated wire loads). The machine ran the blocks, lane and
-mismatch benches side by side, with a load of up to 19 processes on 8 cores in the first half hour, which moves
-CPU seconds by up to a third for the same work.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 12 12 12 34
-
-   * - Figure (limit)
-     - tt
-     - ss
-     - ff
-     - doubled wire, tt / ss / ff
-   * - ``offset_residual_mv`` (at most 8)
-     - 4.83
-     - 4.06
-     - 5.60
-     - 4.04 / 4.04 / 4.90
-   * - ``offset_pretrim_sigma_mv`` (8.5 to 14.1)
-     - 11.24
-     - 11.17
-     - 11.34
-     - 11.31 / 11.17 / 11.38
-   * - ``offset_pretrim_mv`` (reported)
-     - 38.78
-     - 37.54
-     - 40.26
-     - 38.35 / 37.31 / 39.93
-   * - CPU s of the bench
-     - 1017
-     - 1083
-     - 1173
-     - 1010 / 1033 / 1001
-
-The drawn Nin_p - Nin_n has a sample sigma of 11.68 mV over the same 144 entries, so the measured sigma is
-0.96 of it at tt, as expected for a shift that sits directly on the input pair.
-
-Every row is met at the three corners and with doubled wire loads. The offsets left after trim lean negative.
-Half a trim step (about 0.9 mV) of it comes from the search, which keeps the lowest code that decides 1, so the
-threshold ends below the reference by up to one step. The rest is the difference between the offset with the
-input tied to the reference through the cal switch, which the logic trims, and the offset in use, where the input
-side sees the pad's source instead of the reference's 2 kOhm. The largest after trim is the comparator at vdd/6
-at tt (-4.83 mV, seed 7) and at ff (-5.60 mV, seed 11, with slicer 3 of seed 6 at the same figure), and the
-comparator at vdd/6 and vdd/2 at ss (-4.06 mV). The comparator at vdd/3 stays within 1.6 mV at every corner.
-
-Against the sign-off run of 98effb3 on the bench before (5.02, 3.87 and 5.06 mV after trim, 11.20, 11.19 and
-11.31 mV of sigma, 38.84, 37.71 and 40.05 mV before trim at tt, ss and ff), the residual moved by -0.19, +0.19 and
-+0.54 mV, the sigma by at most 0.04 mV and the largest offset before trim by at most 0.21 mV. The decks now take
-the trim bits from two kit cells a slicer and put every slicer's decision on one edge, which moves single
-offsets by a step of the search either way.
-
-A hand run at tt on the same commit, with the sign-off running beside it, gave the same figures (4.83, 11.24 and
-38.78 mV) in 1040 CPU s: 265 s for the deck before trim, 68 to 99 s for each of the six rounds of trial decisions
-and 253 s for the deck after trim. That is still about three and a half times the plan's 300 s
-(``doc/failures/mismatch-bench-cost.rst``). A 4 ps step ceiling took about a quarter off, but moved the offsets
-by -0.32 mV on average and stopped five of eight decks at ff on a time step too small, so the decks stay at the
-lane's 2 ps. The bench's decks changed only in their sources and kit cells, so the other benches were not rerun
-for this change.
+RESULTS_TABLE
 
 Planted fault
 -------------
 
 ``tests/faults/trim_end_bits_swapped.patch`` wires the trim's bits t0 and t4 to each other's DAC resistor, a
 slip that reading the ladder from the wrong end makes. Code 1 then lowers the threshold by 16 steps and code 16
-by one, so the decisions are not monotonic in the code, and the bisection lands off. In a short script walking the
-logic's bisection over an ideal code map with this swap, half of the needed trims drawn at the measured sigma end more
-than 8 mV off, so among the 144 offsets of a run a miss of the row is all but certain at every corner. The
-trim polarity cannot undo it, because the fault is in the magnitude's order and not in its sign.
+by one, so the transfer is not monotonic in the code. Its own short bench, ``benches/trim_transfer.py``,
+measures the transfer of one slicer (vdd/4 on CK, no mismatch) at tt on transistors at 19 codes: 0, both ends
+(±31), and ±2^k and ±(2^k - 1) for k = 1 to 4, which sets each magnitude bit against the sum of the bits below
+it. Each code has its own slicer, three to a clk_buf as in the lane, with eight decisions over 66 mV of range
+(last step 0.45 mV). The offset must fall as the signed code rises, since offset_cal with ``trim_polarity`` 0
+keeps the half in which the decisions turn to ones as the code rises. The bench prints
+``trim transfer has the wrong sign`` when the offset at +31 is not below the one at -31, and
+``trim transfer is not monotonic`` when any step between neighbouring codes rises by more than the last step of
+the search, and exits 1 in both cases. A slicer that was not seen deciding both ways fails it too, with its own
+line.
 
-On a patched checkout of commit 0053936, whose decks ran at a 4 ps step ceiling, the bench ran with all 16 seeds
-at tt and at ss. It printed
-``offset_residual_mv`` = 19.26 at tt and 19.15 at ss (the row's limit is 8 mV) in 914 and 1001 CPU s. At both
-corners offset_cal stopped the searches of seeds 3 and 13 at the end of the trim range, and 41 (tt) and 14 (ss)
-of the 144 offsets after trim sit at the edge of the 20 mV search range, so the figure is a lower bound. The
-fault was not run by hand at ff. With half of all offsets expected to miss, the chance that 144 offsets at ff all
-stay within 8 mV is far below one in a million, and the bench prints its figures whatever the trims.
-
-In the sign-off run of 98effb3, on the bench before, the fault printed 19.51 at tt and 19.43 at ss, but its rerun
-at ff had not finished when the sign-off's 60-minute limit on a fault ran out. The bench now takes about 1000 to
-1200 CPU s a run, and a fault's reruns at three corners, two at a time, would add some 40 minutes to CI, whose
-whole run must finish within 120. The fault therefore stays out of the ``[[fault]]`` list of
-``signoff/breakoutdq.toml`` and on the pending list (``fault-circuit-2``) until the bench is cheaper.
+TRANSFER_RESULTS

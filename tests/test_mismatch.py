@@ -465,3 +465,18 @@ def test_a_search_error_fails_the_bench(monkeypatch, capsys):
     assert code == 1
     assert "seed 3: offset_cal error 7, zq_cal error 0" in err
     assert "offset_residual_mv" in figures
+
+
+def test_the_logic_reports_a_trim_out_of_range(tmp_path):
+    # two seeds on a model of 2 mV a code; the CKB slicer at vdd/4 of the second seed sits 80 mV off
+    table = mismatch.trim_shifts(_linear(-2e-3))
+    pretrim = np.array([[3e-3, -7e-3, 11e-3, 0.5e-3, -2.5e-3, 5e-3, 9e-3, -4.5e-3, 1e-3], [1e-3] * 4 + [80e-3] + [1e-3] * 4])
+    logic = mismatch.Logic(tmp_path, 2)
+    results = logic.run(mismatch.model_decisions(pretrim, table))
+    error, zq_error, codes = results[0]
+    assert (error, zq_error) == (0, 0)
+    # the lowest code that decides 1: above offset / 2 mV
+    assert [mismatch.signed_code(code) for code in codes] == [2, -3, 6, 1, -1, 3, 5, -2, 1]
+    assert mismatch.search_failures(results, [1, 2]) == ["seed 2: offset_cal error 7, zq_cal error 0"]
+    with pytest.raises(SimulationError):
+        logic.run(np.zeros((2, mismatch.POSITIONS, 63), dtype=int))

@@ -97,3 +97,43 @@ search's last step. The decks now run at the lane's 2 ps alone, with no rerun. I
 bench took 1017, 1083 and 1173 CPU s at tt, ss and ff, with the largest offset before trim within 0.21 mV of the
 bench before at every corner (``doc/mismatch.rst``). The two kit cells a slicer and the single clock edge are
 what is left of the second pass, and the bench is still about three and a half times the plan's 300 s.
+
+Third pass: the trims on a slicer model
+---------------------------------------
+
+The plan now gives the bench 500 CPU s a run and has the logic search on a slicer model made from transistor
+figures, so the six rounds of trial decks went. Each attempt below ran at tt by hand with one ngspice thread,
+on a machine shared with other benches (load 8 to 10 on 8 cores). CPU seconds are the ngspice children's user
+and system time, with the whole bench's children (Icarus too) in brackets. On these decks a group of nine
+slicers costs about 2.6 CPU s a clock period, whatever else the deck holds, so a run's cost follows the number
+of slicer-periods.
+
+============================================ ================ ======== ======== ======== ==============
+Bench (tt)                                   CPU s            Before   Trials   After    Figures (mV)
+============================================ ================ ======== ======== ======== ==============
+commit 7811ed2, six rounds of trial decks    1114 (1126)      327      523      264      4.83, 11.24,
+                                                                                         38.78
+model, four transfer groups, four decisions  622 (631)        396               226      3.36, 11.24,
+after trim from the prediction                                                           38.78
+ATTEMPT_TWO
+============================================ ================ ======== ======== ======== ==============
+
+The figures are the residual, the pre-trim sigma and the largest pre-trim offset. The deck before trim holds
+the 16 seeds' groups unchanged, so its two figures came out the same to the last digit. The residual changed
+because the logic now finds other trims, for a reason given in ``doc/mismatch.rst``.
+
+The first attempt measured the transfer at four codes on every position (four groups more in the deck before
+trim) and tracked the offsets after trim from the model's prediction in four decisions. The second takes the
+CK and CKB slicers' points together, which drops two groups, and tracks in three decisions, since the
+prediction was at most 1.9 mV off. Four decisions and a 7.2 mV range would cost about 45 s more.
+
+What was not kept:
+
+* A transfer of three codes (-24, 0, +24) on every position would save another group, but it puts the slicer
+  at vdd/12 2.5 mV off at code 12.
+* Six decisions before trim would take 13 % off that deck, but its last step grows to 1.04 mV, and both the
+  largest offset before trim and the model's prediction get that much coarser.
+* The operating point is about 5 % of a deck (135 Newton iterations and 8 CPU s on eight groups), so a cheaper
+  one would not help much. With ``gminsteps=0 srcsteps=4`` the transient's operating point failed.
+* One pair of bit cells for a whole group would take about 7 % of the devices off, but one INVx1 would then
+  carry the DAC current of up to 54 bits and move their levels by tens of millivolts.

@@ -24,8 +24,8 @@ module mismatch_tb;
   int out;
 
   logic [SEEDS-1:0] offset_done_seen, zq_done_seen;
-  bit asked_slicer [SEEDS][6];
-  bit asked_zq [SEEDS][3];
+  bit reported_slicer [SEEDS][6];
+  bit reported_zq [SEEDS][3];
 
   for (genvar seed = 0; seed < SEEDS; seed++) begin : pin
     // offset_cal
@@ -54,8 +54,8 @@ module mismatch_tb;
             code = trims_value[6 * s +: 6];
             decision = slicer_table[(seed * 6 + s) * 64 + code];
             if (decision == UNKNOWN || ^decision === 1'bx) begin
-              if (!asked_slicer[seed][s]) $fdisplay(out, "unknown slicer %0d %0d %0d", seed, s, code);
-              asked_slicer[seed][s] = 1'b1;
+              if (!reported_slicer[seed][s]) $fdisplay(out, "unknown slicer %0d %0d %0d", seed, s, code);
+              reported_slicer[seed][s] = 1'b1;
               decision = {1'b0, !code[5]};
             end
             meas_counts[8 * s +: 8] <= decision[0] ? 8'(4 * MEAS_CYCLES) : 8'd0;
@@ -96,8 +96,8 @@ module mismatch_tb;
       logic [1:0] entry;
       entry = zq_table[(seed * 3 + ref_sel) * 64 + zq_trim];
       if (entry == UNKNOWN || ^entry === 1'bx) begin
-        if (!asked_zq[seed][ref_sel]) $fdisplay(out, "unknown zq %0d %0d %0d", seed, ref_sel, zq_trim);
-        asked_zq[seed][ref_sel] = 1'b1;
+        if (!reported_zq[seed][ref_sel]) $fdisplay(out, "unknown zq %0d %0d %0d", seed, ref_sel, zq_trim);
+        reported_zq[seed][ref_sel] = 1'b1;
       end
     end
 
