@@ -55,7 +55,11 @@ def main():
     edge = [code for code, value in zip(codes, offsets) if abs(value) > mismatch.TRANSFER.range - 2 * mismatch.TRANSFER.resolution]
     if edge:
         print("# at the edge of the search range, so lower bounds: " + " ".join(f"{code:+d}" for code in edge))
-    lines, code = verdict(codes, offsets, high, low, corner.vdd, mismatch.TRANSFER.resolution)
+    try:
+        lines, code = verdict(codes, offsets, high, low, corner.vdd, mismatch.TRANSFER.resolution)
+    except ValueError as error:
+        print(f"trim transfer: {error}", file=sys.stderr)
+        return 1
     for line in lines:
         print(line, flush=True)
     step = (offsets[-1] - offsets[0]) / (codes[-1] - codes[0])

@@ -88,12 +88,12 @@ the reference at the end. The cal line is held low, so the slicers decide on the
 
 The CK and CKB slicers at one threshold are the same cell on the same reference, so each takes the other's two
 points with the sign turned and sees five codes (-24, -12, 0, +12, +24), each point against its own code 0. The
-comparator sees three (-24, 0, +24). The slicer at vdd/12 is the least linear. At tt its shift grew from 2.2 mV a
-code over the first 12 codes to 2.6 mV over the next 12, and a line through codes 0 and 24 alone would be
-2.5 mV off at code 12. At the other positions the two halves differ by less than 0.2 mV a code.
+comparator sees three (-24, 0, +24). The slicer at vdd/12 moves most. At tt its threshold fell by 2.29 mV a
+code over the first 12 positive codes and by 2.45 mV a code over the next 12, and at ff by 2.44 and 2.63 mV, so a
+line through codes 0 and 24 alone would be about 1 mV off at code 12.
 
 Starting the inputs after trim from the model's prediction keeps that deck short, and the tracked distance is the
-model's error. At tt it came to at most 1.9 mV. A slicer whose offset sits outside the range decides the same way
+model's error. It came to at most 2.4 mV at every corner. A slicer whose offset sits outside the range decides the same way
 every cycle and fails the check below.
 
 Checks
@@ -129,7 +129,70 @@ CPU time of every child process, the two ngspice runs and Icarus.
 Results
 -------
 
-RESULTS_TABLE
+The figures below come from hand runs of ``benches/mismatch.py --corner tt`` (then ``ss`` and ``ff``) on commit
+94a2a9a, one ngspice thread a run, on the transistor schematic (pre-layout, estimated wire loads), with the
+machine shared by other benches at a load of 8 to 10 on 8 cores. The doubled-wire runs were not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - Figure (limit)
+     - tt
+     - ss
+     - ff
+     - sign-off run of a669455, tt / ss / ff
+   * - ``offset_residual_mv`` (at most 8)
+     - 3.17
+     - 3.60
+     - 3.06
+     - 4.83 / 4.06 / 5.60
+   * - ``offset_pretrim_sigma_mv`` (8.5 to 14.1)
+     - 11.24
+     - 11.17
+     - 11.34
+     - 11.24 / 11.17 / 11.34
+   * - ``offset_pretrim_mv`` (reported)
+     - 38.78
+     - 37.54
+     - 40.26
+     - 38.78 / 37.54 / 40.26
+   * - CPU s of the ngspice runs (the whole bench)
+     - 531 (541)
+     - 583 (595)
+     - 599 (609)
+     - 1017 / 1083 / 1173 (whole bench)
+   * - Largest distance tracked after trim from the model's prediction
+     - 2.42
+     - 2.41
+     - 2.41
+     -
+
+Every row is met at the three corners, every slicer was seen deciding in both decks, and every search ended
+without an error. The deck before trim holds the seeds' groups as before, so the sigma and the largest offset
+before trim are the same to the last digit. The drawn Nin_p - Nin_n has a sample sigma of 11.68 mV over the same
+144 entries, so the measured sigma is 0.96 of it at tt.
+
+The residual fell by 1.7, 0.5 and 2.5 mV, because the logic now trims a different offset. The model's decision
+is the threshold as in use, with the input on its own source. On the chip offset_cal decides with the input
+tied to the reference through the cal switch, and the bench before took exactly those decisions on
+transistors. The two thresholds differ by a systematic amount that depends on the position. From the bench
+before's decisions through the switch at tt (commit 7811ed2) and the new model at tt, the threshold through the
+switch sits about 2 mV above the one in use for the slicers at vdd/12, about 0.5 mV above it at vdd/4 and
+5vdd/12, and 1.4 to 3.5 mV above it for the comparator at vdd/6. The estimate at the other two taps is not
+consistent within ±1.5 mV. The new residual leaves that difference out, so for those positions it is lower by
+up to about 2 to 3 mV than what offset_cal would leave on the chip. The model has no term for it yet, because
+the transient has no knob on the threshold through the switch other than the trim code.
+
+What is left after trim now is the search's quantisation (the lowest code that decides 1 leaves the threshold
+below the reference by up to one step, 1.8 to 2.6 mV), and the model's error. The largest is the comparator at
+vdd/2 at every corner (-3.17 mV at tt and -3.06 mV at ff, seed 9, -3.60 mV at ss, seed 5), where the transfer has
+only three points and its two halves differ by 0.2 mV a code at tt.
+
+At tt the deck before trim took 359 CPU s and the deck after trim 172, against 327 before trim, 523 for the six
+rounds of trial decks and 264 after trim in the run of the bench before on commit 7811ed2 (1114 in all, figures 4.83, 11.24 and 38.78 as in
+the sign-off run), on the same machine and day. The bench is still over its 500 CPU s at every corner
+(``doc/failures/mismatch-bench-cost.rst``).
 
 Planted fault
 -------------
@@ -147,4 +210,15 @@ keeps the half in which the decisions turn to ones as the code rises. The bench 
 the search, and exits 1 in both cases. A slicer that was not seen deciding both ways fails it too, with its own
 line.
 
-TRANSFER_RESULTS
+On the clean cells at tt (commit 94a2a9a, transistor schematic) the bench printed ``trim_step_mv = -1.87538``
+and exited 0 in 38.8 CPU s. The offsets ran from +56.41 mV at -31 through +0.29 mV at 0 to -59.86 mV at +31, and
+the smallest fall between neighbouring codes was 1.33 mV (0 to +1). On a copy of the same tree with the fault
+applied (``patch -p1``) it printed ``trim transfer is not monotonic`` and exited 1 in 40.5 CPU s: code +1 gave
+-30.67 mV and +2 gave -3.30 mV, +15 gave -57.76 mV and +16 gave -1.04 mV. Only one slicer position at tt is
+walked. The fault is in the cell, so it is the same at every position and corner.
+
+The mismatch bench itself is no longer the fault's target, since its three corners cost some 1700 CPU s. Under
+the fault its model would take the transfer from the five measured codes, where +12 keeps its 12 steps but +24
+moves the threshold by 9 (bits 3 and 4, with bit 4 at the weight of one), so the logic would aim many seeds at
+codes whose true shift is far from the model's. Their offsets after trim would leave the tracked range, and the
+bench would fail its deciding check rather than print a large residual. That run was not made.

@@ -300,6 +300,10 @@ def test_trim_transfer_verdict():
     low[3] = 0.68
     lines, code = bench.verdict(codes, good, high, low, 0.7, 0.45e-3)
     assert code == 1 and "+1" in lines[0] and "not monotonic" not in lines[0]
+    with pytest.raises(ValueError):
+        bench.verdict(codes, good[:4], np.full(5, 0.69), np.full(5, 0.01), 0.7, 0.45e-3)
+    with pytest.raises(ValueError):
+        bench.verdict(codes, good, np.full(5, 0.69), np.full(4, 0.01), 0.7, 0.45e-3)
 
 
 # Decks

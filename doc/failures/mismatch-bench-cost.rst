@@ -105,18 +105,38 @@ The plan now gives the bench 500 CPU s a run and has the logic search on a slice
 figures, so the six rounds of trial decks went. Each attempt below ran at tt by hand with one ngspice thread,
 on a machine shared with other benches (load 8 to 10 on 8 cores). CPU seconds are the ngspice children's user
 and system time, with the whole bench's children (Icarus too) in brackets. On these decks a group of nine
-slicers costs about 2.6 CPU s a clock period, whatever else the deck holds, so a run's cost follows the number
-of slicer-periods.
+slicers costs about 2.5 CPU s a clock period, whatever else the deck holds, so a run's cost follows the number
+of group-periods.
 
-============================================ ================ ======== ======== ======== ==============
-Bench (tt)                                   CPU s            Before   Trials   After    Figures (mV)
-============================================ ================ ======== ======== ======== ==============
-commit 7811ed2, six rounds of trial decks    1114 (1126)      327      523      264      4.83, 11.24,
-                                                                                         38.78
-model, four transfer groups, four decisions  622 (631)        396               226      3.36, 11.24,
-after trim from the prediction                                                           38.78
-ATTEMPT_TWO
-============================================ ================ ======== ======== ======== ==============
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 10 10 16
+
+   * - Bench at tt
+     - CPU s
+     - Before trim
+     - Trials
+     - After trim
+     - Figures (mV)
+   * - commit 7811ed2, six rounds of trial decks
+     - 1114 (1126)
+     - 327
+     - 523
+     - 264
+     - 4.83, 11.24, 38.78
+   * - commit 8641fdf, the model, four transfer groups, four decisions after trim from the prediction
+     - 622 (631)
+     - 396
+     -
+     - 226
+     - 3.36, 11.24, 38.78
+   * - commit 94a2a9a, two transfer groups with the CK and CKB slicers sharing their points, three decisions
+       after trim
+     - 531 (541)
+     - 359
+     -
+     - 172
+     - 3.17, 11.24, 38.78
 
 The figures are the residual, the pre-trim sigma and the largest pre-trim offset. The deck before trim holds
 the 16 seeds' groups unchanged, so its two figures came out the same to the last digit. The residual changed
@@ -125,15 +145,25 @@ because the logic now finds other trims, for a reason given in ``doc/mismatch.rs
 The first attempt measured the transfer at four codes on every position (four groups more in the deck before
 trim) and tracked the offsets after trim from the model's prediction in four decisions. The second takes the
 CK and CKB slicers' points together, which drops two groups, and tracks in three decisions, since the
-prediction was at most 1.9 mV off. Four decisions and a 7.2 mV range would cost about 45 s more.
+prediction was at most 1.9 mV off. It then was at most 2.4 mV off at every corner, against a range of 4.3 mV.
+Four decisions and a 7.2 mV range cost 54 s more on the same 16 groups.
 
 What was not kept:
 
 * A transfer of three codes (-24, 0, +24) on every position would save another group, but it puts the slicer
-  at vdd/12 2.5 mV off at code 12.
+  at vdd/12 about 1 mV off at code 12, half a trim step.
 * Six decisions before trim would take 13 % off that deck, but its last step grows to 1.04 mV, and both the
   largest offset before trim and the model's prediction get that much coarser.
 * The operating point is about 5 % of a deck (135 Newton iterations and 8 CPU s on eight groups), so a cheaper
-  one would not help much. With ``gminsteps=0 srcsteps=4`` the transient's operating point failed.
+  one would not help much. With ``gminsteps=0 srcsteps=4`` the operating point failed.
 * One pair of bit cells for a whole group would take about 7 % of the devices off, but one INVx1 would then
   carry the DAC current of up to 54 bits and move their levels by tens of millivolts.
+
+With the second attempt the bench took 531, 583 and 599 CPU s of ngspice at tt, ss and ff (541, 595 and 609 for
+the whole bench), on commit 94a2a9a. That is about half of the bench before, but still 6 to 20 % over the plan's
+500. Both decks are set by their slicer-periods: 19 groups for 7.66 periods before trim and 16 groups for 3.66
+after it come to about 204 group-periods, which at 2.5 CPU s each is about 510 s at tt. Under 500 at ff would
+need about 175, which the seven decisions that the offsets before trim need for 46 mV of range at 0.57 mV
+leave no room for, with the 144 seeded slicers alone at 110 group-periods before trim. We have not found a way
+to get there without a coarser measurement, so the budget stays missed and the bench stays on the pending list
+for its cost.
