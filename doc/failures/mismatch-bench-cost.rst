@@ -161,9 +161,8 @@ What was not kept:
 
 With the second attempt the bench took 531, 583 and 599 CPU s of ngspice at tt, ss and ff (541, 595 and 609 for
 the whole bench), on commit 94a2a9a. That is about half of the bench before, but still 6 to 20 % over the plan's
-500. Both decks are set by their slicer-periods: 19 groups for 7.66 periods before trim and 16 groups for 3.66
-after it come to about 204 group-periods, which at 2.5 CPU s each is about 510 s at tt. Under 500 at ff would
-need about 175, which the seven decisions that the offsets before trim need for 46 mV of range at 0.57 mV
-leave no room for, with the 144 seeded slicers alone at 110 group-periods before trim. We have not found a way
-to get there without a coarser measurement, so the budget stays missed and the bench stays on the pending list
-for its cost.
+500. Both decks are set by their group-periods: 19 groups for 7.66 periods before trim and 16 groups for 3.66
+after it come to 204, at 2.5 CPU s each at tt and 2.9 to 3.1 at ss and ff. The 16 seeded groups alone, with
+the seven decisions that 46 mV of range at 0.57 mV needs before trim and three after it, come to 181
+group-periods, which is 525 to 555 CPU s at ss and ff before any transfer or seed-free group. We found no way under 500
+at ss and ff without a coarser measurement, so the budget stays missed.
