@@ -210,10 +210,10 @@ keeps the half in which the decisions turn to ones as the code rises. The bench 
 the search, and exits 1 in both cases. A slicer that was not seen deciding both ways fails it too, with its own
 line.
 
-On the clean cells at tt (commit 94a2a9a, transistor schematic) the bench printed ``trim_step_mv = -1.87538``
-and exited 0 in 38.8 CPU s. The offsets ran from +56.41 mV at -31 through +0.29 mV at 0 to -59.86 mV at +31, and
+On the clean cells at tt (commit cdf902b, transistor schematic) the bench printed ``trim_step_mv = -1.87538``
+and exited 0 in 35.9 CPU s. The offsets ran from +56.41 mV at -31 through +0.29 mV at 0 to -59.86 mV at +31, and
 the smallest fall between neighbouring codes was 1.33 mV (0 to +1). On a copy of the same tree with the fault
-applied (``patch -p1``) it printed ``trim transfer is not monotonic`` and exited 1 in 40.5 CPU s: code +1 gave
+applied (``patch -p1``) it printed ``trim transfer is not monotonic`` and exited 1 in 33.5 CPU s: code +1 gave
 -30.67 mV and +2 gave -3.30 mV, +15 gave -57.76 mV and +16 gave -1.04 mV. Only one slicer position at tt is
 walked. The fault is in the cell, so it is the same at every position and corner.
 
