@@ -166,3 +166,7 @@ after it come to 204, at 2.5 CPU s each at tt and 2.9 to 3.1 at ss and ff. The 1
 the seven decisions that 46 mV of range at 0.57 mV needs before trim and three after it, come to 181
 group-periods, which is 525 to 555 CPU s at ss and ff before any transfer or seed-free group. We found no way under 500
 at ss and ff without a coarser measurement, so the budget stays missed.
+
+The trim fault no longer reruns this bench. Its own bench, ``benches/trim_transfer.py``, walks one slicer over 19
+codes at tt in one deck of 19 slicers on seven clk_buf, and took 35.9 CPU s on the clean cells and 33.5 on the
+faulty copy at commit cdf902b, against the plan's 100 a run.
