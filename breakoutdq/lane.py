@@ -13,7 +13,9 @@ EDGE = 25e-12  # 0-100 % ramp of every bench source: 15 ps from 20 to 80 %
 CLOCK_LAUNCH = 0.35  # open-circuit swing of the forwarded clock
 SHIFTS = (43, 86)  # the neighbours' PRBS7 shifts, in symbols
 SLICERS = [(interleave, threshold) for interleave in range(2) for threshold in range(3)]
-TRANSIENT = [".options method=gear"]
+# KLU gives the same time points and waveforms as the default solver on every transient deck here, and takes 0 to
+# 20 % less CPU (most on the driver fit, whose board channel adds many nodes).
+TRANSIENT = [".options method=gear", ".options klu"]
 RAMP = 100e-12
 
 
@@ -257,7 +259,7 @@ def control(deck, stop, step, output, debug=False, initial=None):
     vectors = probes(debug)
     if initial:
         deck.add(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in initial.items()))
-    deck.add(*TRANSIENT, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
+    deck.add(*TRANSIENT, ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
              f"tran {step * 1e12:g}p {stop * 1e12:.4f}p uic", f"wrdata {output} " + " ".join(vectors), ".endc")
     return vectors
 

@@ -363,7 +363,7 @@ def _finish(deck, nodes, tracking):
                   f".meas tran lo_{name} min v({q}) from={begin:.6g} to={stop:.6g}"]
     # KLU takes a quarter off each run. The direct Newton attempt at the operating point fails on these decks
     # (a singular matrix at a slicer's clk_b) after a hundred iterations, so the run goes straight to gmin stepping.
-    deck.add(*reads, *TRANSIENT, ".options klu noopiter",
+    deck.add(*reads, *TRANSIENT, ".options noopiter",
              f".tran 1p {(stop + 5e-12) * 1e12:.2f}p 0 {MAX_STEP * 1e12:g}p")
 
 
