@@ -97,7 +97,7 @@ def strobe_sweep(session, dwell=4, settle=3, back=2):
                      for bit in range(6))
     deck.add(f"xdly ck_in {ports} ck_out vdd 0 strobe_dly", wire("ck_out"),
              "xbuf ck_out ck_s ckb_s vdd 0 clk_buf", wire("ck_s"), wire("ckb_s"),
-             "xdiv0 ckb_s ck3_0 ck1p5_0 vdd 0 clk_div", "xdiv1 ck_s ck3_1 ck1p5_1 vdd 0 clk_div",
+             "xdiv ck_s ckb_s ck3_0 ck1p5_0 ck3_1 ck1p5_1 vdd 0 clk_div",
              *(wire(node) for node in ("ck3_0", "ck1p5_0", "ck3_1", "ck1p5_1")))
     # The three slicers on each clock are their clock pins' capacitance (0.7 fF each), so that this long run
     # simulates no comparators. The clock arrival run loads the buffer with the slicers themselves.

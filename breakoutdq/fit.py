@@ -375,7 +375,7 @@ def slicer_bench(deck, first, dividers=True):
     blocks.slicer_clock(deck, "ck", "ck", first=first)
     deck.add("xbuf ck ck_s ckb_s vdd 0 clk_buf", wire("ck_s"), wire("ckb_s"))
     if dividers:
-        deck.add("xdiv0 ckb_s ck3_0 ck1p5_0 vdd 0 clk_div", "xdiv1 ck_s ck3_1 ck1p5_1 vdd 0 clk_div",
+        deck.add("xdiv ck_s ckb_s ck3_0 ck1p5_0 ck3_1 ck1p5_1 vdd 0 clk_div",
                  *(wire(node) for node in ("ck3_0", "ck1p5_0", "ck3_1", "ck1p5_1")))
 
 

@@ -211,7 +211,7 @@ def rx_clock(deck, strobe):
     deck.add(f"xdly ck_rx {code} ck_dly vdd_rx 0 strobe_dly", wire("ck_dly"),
              "xbuf ck_dly ck_s ckb_s vdd_rx 0 clk_buf", wire("ck_s"), wire("ckb_s"))
     # Each interleave's deserialisers run on the divider of the other clock phase, half a cycle after their slicers.
-    deck.add("xdiv0 ckb_s ck3_0 ck1p5_0 vdd_rx 0 clk_div", "xdiv1 ck_s ck3_1 ck1p5_1 vdd_rx 0 clk_div",
+    deck.add("xdiv ck_s ckb_s ck3_0 ck1p5_0 ck3_1 ck1p5_1 vdd_rx 0 clk_div",
              *(wire(node) for node in ("ck3_0", "ck1p5_0", "ck3_1", "ck1p5_1")))
 
 
@@ -296,36 +296,58 @@ class Decisions(typing.NamedTuple):
     levels: np.ndarray
 
 
-def decisions(data, interleave, vdd, edge="fall"):
-    """The interleave's PAM-4 decisions in time order, read from its deserialiser words once per ck1p5 period.
+def word_reads(data, vdd):
+    """The rising edges of the RX word clock ck1p5_0, where the logic takes all 24 bits.
 
-    Each decision is timed by its slicer clock edge, counted back from the edge that reads its word, so the time
-    carries the pipeline delay of rx_deser. Both interleaves carry the same delay.
+    Interleave 0's word was loaded on the edge before and interleave 1's on ck1p5_1 a UI after that, so every
+    read must find ck1p5_1's last rise 7 UI back; the first two words are start-up and not checked.
     """
     from . import measure
-    reads = measure.crossings(data["x"], data[f"v(ck1p5_{interleave})"], vdd / 2, edge)
+    reads = measure.crossings(data["x"], data["v(ck1p5_0)"], vdd / 2, "rise")
+    later = measure.crossings(data["x"], data["v(ck1p5_1)"], vdd / 2, "rise")
+    kept = []
+    for index, read in enumerate(reads):
+        before = later[later < read]
+        if before.size == 0:
+            continue
+        lead = read - before[-1]
+        if index >= 2 and abs(lead - 7 * UI) > UI / 2:
+            raise ValueError(f"ck1p5_1 rises {(8 * UI - lead) * 1e12:.1f} ps after ck1p5_0, not a UI after it")
+        kept.append(read)
+    return np.array(kept)
+
+
+def decisions(data, interleave, vdd, reads=None):
+    """The interleave's PAM-4 decisions in time order, read from its deserialiser words at the RX word clock's
+    rising edges.
+
+    Each decision is timed by its slicer clock edge, counted back from the edge that reads its word, so the time
+    carries the pipeline delay of rx_deser. Interleave 1's words were loaded a UI after interleave 0's, so its
+    decisions are a UI later.
+    """
+    from . import measure
+    if reads is None:
+        reads = word_reads(data, vdd)
     times, levels = [], []
     for read in reads:
         for k in range(4):
             bits = [np.interp(read, data["x"], data[f"v(d{interleave}{threshold}_{k})"]) > vdd / 2 for threshold in range(3)]
             levels.append(measure.thermometer(np.array([bits[0]]), np.array([bits[1]]), np.array([bits[2]]))[0])
-            times.append(read - (4 - k) * 2 * UI)
+            times.append(read - (4 - interleave) * UI - (4 - k) * 2 * UI)
     return Decisions(np.array(times), np.array(levels, dtype=int))
 
 
 def merged_decisions(data, vdd):
-    """Both interleaves' decisions in the order they were taken, from the span that both cover."""
-    streams = [decisions(data, interleave, vdd) for interleave in range(2)]
-    if any(stream.times.size == 0 for stream in streams):
-        raise ValueError("an interleave's word clock never toggles")
-    start = max(stream.times[0] for stream in streams) - UI / 2
-    stop = min(stream.times[-1] for stream in streams) + UI / 2
+    """Both interleaves' decisions in the order they were taken, all read at the same word clock edges."""
+    reads = word_reads(data, vdd)
+    if reads.size == 0:
+        raise ValueError("the RX word clock never reads a word")
+    streams = [decisions(data, interleave, vdd, reads) for interleave in range(2)]
     times = np.concatenate([stream.times for stream in streams])
     levels = np.concatenate([stream.levels for stream in streams])
     owner = np.concatenate([np.full(stream.times.size, interleave) for interleave, stream in enumerate(streams)])
-    kept = (times >= start) & (times <= stop)
-    order = np.argsort(times[kept], kind="stable")
-    return Decisions(times[kept][order], levels[kept][order]), owner[kept][order]
+    order = np.argsort(times, kind="stable")
+    return Decisions(times[order], levels[order]), owner[order]
 
 
 def compare(sent, merged, owner, settle, compared):

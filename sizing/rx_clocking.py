@@ -111,20 +111,28 @@ def plan():
     add("rx_deser", ["Nck3_inv_p", "Nck3_inv_n"], ck3_complement, ck3_complement_load, 1, "complement of ck3 for the odd flop")
     print(f"q pin of rx_deser: {2 * q_complement} fins of gate, about {2 * q_complement * gate_cap_ff('ff', 0.735):.2f} fF at ff")
 
-    # clk_div: buffers into three deserialisers
+    # clk_div: buffers into three deserialisers, and on ck1p5_0 also the word clock
     ck3_pin = (2 * ck3_complement + 2 * latch) * gate
     ck1p5_pin = (2 * ck1p5_complement + 6 * latch + 4 * output) * gate
     ck3_load = DESERIALISERS * ck3_pin + WIRE_FF
-    ck1p5_load = DESERIALISERS * ck1p5_pin + WORD_CLOCK_FF * CSCALE_SS + WIRE_FF
-    ck3_buffer = smallest(ss, lambda fins: ck3_load, DIVIDER_SLEW, index=1)
-    ck1p5_buffer = smallest(ss, lambda fins: ck1p5_load, DIVIDER_SLEW, index=1)
-    add("clk_div", ["Nck3_p", "Nck3_n"], ck3_buffer, ck3_load, 1, "ck3 into three deserialisers")
-    add("clk_div", ["Nck1p5_p", "Nck1p5_n"], ck1p5_buffer, ck1p5_load, 1, "ck1p5 into three deserialisers and the word clock")
+    ck1p5_load = DESERIALISERS * ck1p5_pin + WIRE_FF
+    word_clock_load = ck1p5_load + WORD_CLOCK_FF * CSCALE_SS
+    buffers = {}
+    for name, load, reason in (("ck3_0", ck3_load, "into three deserialisers"), ("ck3_1", ck3_load, "into three deserialisers"),
+                               ("ck1p5_0", word_clock_load, "into three deserialisers and the word clock"),
+                               ("ck1p5_1", ck1p5_load, "into three deserialisers")):
+        buffers[name] = smallest(ss, lambda fins: load, DIVIDER_SLEW, index=1)
+        add("clk_div", [f"N{name}_p", f"N{name}_n"], buffers[name], load, 1, f"{name} {reason}")
 
-    # clk_div: toggle flops, quarter first since half clocks it
+    # clk_div: toggle flops on ck and their retimed copies on ckb, each stage's load first
+    # Each flop's load: its own input stage if it toggles, its buffer, the clock of the next flop and the input
+    # of its retimed copy.
+    flops = [("retimed_quarter", "ck1p5_0", None, False, None), ("quarter", "ck1p5_1", None, True, "retimed_quarter"),
+             ("retimed_half", "ck3_0", "retimed_quarter", False, None), ("half", "ck3_1", "quarter", True, "retimed_half")]
     clock_fins = {}
-    for name, buffer in (("quarter", ck1p5_buffer), ("half", ck3_buffer)):
-        output_load = (2 + 2 * buffer + clock_fins.get("quarter", 0)) * gate + WIRE_FF
+    for name, buffer, clocked, toggles, copy in flops:
+        fins_in = 2 * buffers[buffer] + clock_fins.get(clocked, 0) + (2 if toggles else 0) + (2 if copy else 0)
+        output_load = fins_in * gate + WIRE_FF
         output_fins = smallest(ss, lambda fins: output_load, TSPC_DELAY, stack=2)
         add("clk_div", [f"N{name}_p", f"N{name}_clock_n", f"N{name}_n"], output_fins, output_load, 2, "output stage, pull-down stacked with the clock")
         evaluate_load = 2 * output_fins * gate + WIRE_FF
@@ -133,7 +141,8 @@ def plan():
         input_load = evaluate * gate + WIRE_FF
         add("clk_div", [f"N{name}_in_p", f"N{name}_in_clock_p", f"N{name}_in_n"], 1, input_load, 2, "input stage at the minimum")
         clock_fins[name] = 1 + 2 * evaluate + output_fins
-    print(f"ck pin of clk_div: {clock_fins['half']} fins of gate, about {clock_fins['half'] * gate_cap_ff('ff', 0.735):.2f} fF at ff")
+    print(f"ck and ckb pins of clk_div: {clock_fins['half']} and {clock_fins['retimed_half']} fins of gate, "
+          f"about {clock_fins['half'] * gate_cap_ff('ff', 0.735):.2f} and {clock_fins['retimed_half'] * gate_cap_ff('ff', 0.735):.2f} fF at ff")
     return rows
 
 

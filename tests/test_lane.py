@@ -19,6 +19,7 @@ COUNT = 8 * WORDS
 SENT = np.array([SYMBOLS[n % 127] for n in range(COUNT)])
 VDD = 0.665
 CLOCK_PEAK = 0.7
+CLOCK_TO_D = 14e-12  # rx_deser's d after ck1p5 rises
 
 
 # Synthetic slicer input
@@ -137,7 +138,8 @@ def test_boundary_refuses_an_uncrossed_threshold():
 # Bit compare
 
 def read_times(interleave, offset):
-    """Word reads of an interleave every 8 UI. The divider of interleave 1 starts offset UI (odd) after interleave 0's."""
+    """Word ends of an interleave every 8 UI, 4 UI after its ck1p5 rises. Interleave 1's ck1p5 rises offset UI (odd)
+    after interleave 0's, where the divider holds it at 1."""
     sample = TIMING.pad(0) + FLIGHT + UI / 2
     first = sample - 8 * UI + (offset if interleave else 0) * UI
     reads = first + 8 * UI * np.arange(40)
@@ -155,21 +157,23 @@ def decided(interleave, offset, rule):
     return found
 
 
-def lane_data(rule=lambda interleave, n: n, offset=5, flips=()):
+def lane_data(rule=lambda interleave, n: n, offset=1, flips=(), word_offset=None):
+    """Interleave 1's words load word_offset UI after interleave 0's, as its clock does unless told otherwise."""
     t, rxpad = waveform(edges(), STOP)
     data = {"x": t, "v(rxpad)": rxpad}
     for interleave in range(2):
-        reads = read_times(interleave, offset)
         high = np.zeros(t.size, dtype=bool)
-        for read in reads:
+        for read in read_times(interleave, offset):
             high |= (t >= read - 4 * UI) & (t < read)
         data[f"v(ck1p5_{interleave})"] = CLOCK_PEAK * high
 
+        loaded = offset if word_offset is None else word_offset
+        reads = read_times(interleave, loaded)
         levels = []
-        for index, n in enumerate(decided(interleave, offset, rule)):
+        for index, n in enumerate(decided(interleave, loaded, rule)):
             level = SYMBOLS[n % 127] if n >= 0 else 0
             levels.append(3 - level if (interleave, index) in flips else level)
-        word = np.clip(np.searchsorted(reads - 4 * UI, t, side="right") - 1, 0, len(reads) - 1)
+        word = np.clip(np.searchsorted(reads - 4 * UI + CLOCK_TO_D, t, side="right") - 1, 0, len(reads) - 1)
         for threshold in range(3):
             for k in range(4):
                 bits = np.array([int(levels[4 * number + k] > threshold) for number in range(len(reads))])
@@ -192,15 +196,43 @@ def test_compare_of_a_clean_lane():
     assert result.latency >= 0
 
 
-@pytest.mark.parametrize("offset", [1, 3, 5, 7])
-def test_compare_whatever_the_divider_phase(offset):
-    result = analyse(lane_data(offset=offset))
-    assert (result.errors, result.bits) == (0, 254)
+@pytest.mark.parametrize("offset", [3, 5, 7])
+def test_compare_refuses_another_divider_phase(offset):
+    """Interleave 1's clock and words 2, 4 or 6 UI later than the divider holds them."""
+    with pytest.raises(ValueError, match="ck1p5_1 rises"):
+        analyse(lane_data(offset=offset))
+
+
+@pytest.mark.parametrize("word_offset", [3, -1])
+def test_compare_catches_words_on_another_phase(word_offset):
+    """Interleave 1's words loaded 167 ps later or earlier than its clock says, so the one reading edge of ck1p5_0
+    takes them a word apart from interleave 0's."""
+    result = analyse(lane_data(word_offset=word_offset))
+    assert result.errors > 0
+
+
+def test_compare_reads_both_interleaves_on_one_edge():
+    """Both interleaves are read at the rising edges of ck1p5_0, and interleave 1's decisions are a UI later."""
+    data = lane_data()
+    reads = lane.word_reads(data, VDD)
+    rises = measure.crossings(data["x"], data["v(ck1p5_0)"], VDD / 2, "rise")
+    assert reads.size > 20 and np.isin(reads, rises).all()
+    first, second = (lane.decisions(data, interleave, VDD) for interleave in range(2))
+    assert second.times - first.times == pytest.approx(np.full(first.times.size, UI), abs=1e-15)
+    assert first.times[3::4] + 6 * UI == pytest.approx(reads, abs=1e-15)
+
+
+@pytest.mark.parametrize("clock", ["v(ck1p5_0)", "v(ck1p5_1)"])
+def test_compare_refuses_a_stopped_word_clock(clock):
+    data = lane_data()
+    data[clock] = np.zeros(data["x"].size)
+    with pytest.raises(ValueError):
+        analyse(data)
 
 
 def test_compare_counts_a_planted_error():
     """A level turned upside down (0 and 3, or 1 and 2) costs both bits."""
-    index = len(decided(1, 5, lambda interleave, n: n)) - 12
+    index = len(decided(1, 1, lambda interleave, n: n)) - 12
     result = analyse(lane_data(flips={(1, index)}))
     assert (result.errors, result.bits) == (2, 254)
 

@@ -1,6 +1,6 @@
 clk_buf: complementary slicer clocks at 6 GHz
 * ck comes from two kit inverters, loaded to give strobe_dly's edges. Each output drives three slicers and
-* one clk_div, whose outputs clock the three deserialisers of those slicers, as in the lane.
+* one side of the clk_div, whose outputs clock the three deserialisers of the other output's slicers, as in the lane.
 
 .include cells/clk_buf.sp
 .include cells/clk_div.sp
@@ -44,28 +44,27 @@ cref2 ref2 0 {200f*cscale}
 * cal and trim bits from kit tie cells, trim 0
 xtie 0 vdd low TIELOx1_ASAP7_75t_R
 
-* three slicers and a divider on each output. As in the lane, the slicers on one clock are deserialised
-* on the divided opposite clock.
+* three slicers on each output and the divider on both. As in the lane, the slicers on one clock are
+* deserialised on the divided opposite clock.
 xsl_s0 pad ref0 ck_s low low low low low low low q_s0 vdd 0 slicer
 xsl_s1 pad ref1 ck_s low low low low low low low q_s1 vdd 0 slicer
 xsl_s2 pad ref2 ck_s low low low low low low low q_s2 vdd 0 slicer
 xsl_sb0 pad ref0 ckb_s low low low low low low low q_sb0 vdd 0 slicer
 xsl_sb1 pad ref1 ckb_s low low low low low low low q_sb1 vdd 0 slicer
 xsl_sb2 pad ref2 ckb_s low low low low low low low q_sb2 vdd 0 slicer
-xdiv_s ck_s half_s quarter_s vdd 0 clk_div
-xdiv_sb ckb_s half_sb quarter_sb vdd 0 clk_div
-xdes_s0 q_s0 half_sb quarter_sb d_s0_0 d_s0_1 d_s0_2 d_s0_3 vdd 0 rx_deser
-xdes_s1 q_s1 half_sb quarter_sb d_s1_0 d_s1_1 d_s1_2 d_s1_3 vdd 0 rx_deser
-xdes_s2 q_s2 half_sb quarter_sb d_s2_0 d_s2_1 d_s2_2 d_s2_3 vdd 0 rx_deser
-xdes_sb0 q_sb0 half_s quarter_s d_sb0_0 d_sb0_1 d_sb0_2 d_sb0_3 vdd 0 rx_deser
-xdes_sb1 q_sb1 half_s quarter_s d_sb1_0 d_sb1_1 d_sb1_2 d_sb1_3 vdd 0 rx_deser
-xdes_sb2 q_sb2 half_s quarter_s d_sb2_0 d_sb2_1 d_sb2_2 d_sb2_3 vdd 0 rx_deser
+xdiv ck_s ckb_s ck3_0 ck1p5_0 ck3_1 ck1p5_1 vdd 0 clk_div
+xdes_s0 q_s0 ck3_0 ck1p5_0 d_s0_0 d_s0_1 d_s0_2 d_s0_3 vdd 0 rx_deser
+xdes_s1 q_s1 ck3_0 ck1p5_0 d_s1_0 d_s1_1 d_s1_2 d_s1_3 vdd 0 rx_deser
+xdes_s2 q_s2 ck3_0 ck1p5_0 d_s2_0 d_s2_1 d_s2_2 d_s2_3 vdd 0 rx_deser
+xdes_sb0 q_sb0 ck3_1 ck1p5_1 d_sb0_0 d_sb0_1 d_sb0_2 d_sb0_3 vdd 0 rx_deser
+xdes_sb1 q_sb1 ck3_1 ck1p5_1 d_sb1_0 d_sb1_1 d_sb1_2 d_sb1_3 vdd 0 rx_deser
+xdes_sb2 q_sb2 ck3_1 ck1p5_1 d_sb2_0 d_sb2_1 d_sb2_2 d_sb2_3 vdd 0 rx_deser
 cw_pad pad 0 {0.15f*wire}
 cw_low low 0 {0.15f*wire}
-cw_half_s half_s 0 {0.15f*wire}
-cw_quarter_s quarter_s 0 {0.15f*wire}
-cw_half_sb half_sb 0 {0.15f*wire}
-cw_quarter_sb quarter_sb 0 {0.15f*wire}
+cw_ck3_1 ck3_1 0 {0.15f*wire}
+cw_ck1p5_1 ck1p5_1 0 {0.15f*wire}
+cw_ck3_0 ck3_0 0 {0.15f*wire}
+cw_ck1p5_0 ck1p5_0 0 {0.15f*wire}
 cw_q_s0 q_s0 0 {0.15f*wire}
 cw_q_s1 q_s1 0 {0.15f*wire}
 cw_q_s2 q_s2 0 {0.15f*wire}
