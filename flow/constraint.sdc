@@ -67,6 +67,7 @@ for {set pin 0} {$pin < 16} {incr pin} {
     lappend bits "rx_q\[$bit\]"
   }
   set rx_clock [at_mean_arrival rx_clk_$pin]
+  # rx_clk is ck1p5_0; interleave 1's bits (the upper three of each six) come from ck1p5_1, 82.7 / 81.6 / 83.3 ps later at tt / ss / ff (clk_div bench of 0e92e83, schematic)
   set_input_delay {*}$rx_clock -max $rx_deser_slow_max [get_ports $bits]
   set_input_delay {*}$rx_clock -min $rx_deser_fast_min [get_ports $bits]
 

@@ -13,7 +13,7 @@ logic 1.5 GHz, 8 MSB + 8 LSB -> tx_retime -> tx_mux4 -> MSB, LSB at 12 GBd
   -> pad_esd, rx_term 50 ohm -> slicer x6 (3 thresholds x 2 interleaves, refs from ref_ladder)
   -> rx_deser 1:4 x6 -> 24 bits at 1.5 GHz -> logic
 forwarded clock 6 GHz -> clock pair -> pad_esd -> clk_rx -> strobe_dly -> clk_buf -> CK, CKB -> slicers
-                                                         clk_div /2 /4 (one on CK, one on CKB) -> rx_deser
+                                                         clk_div /2 /4 on CK, retimed on CKB -> rx_deser, RX word clock
 ```
 
 ## Results
