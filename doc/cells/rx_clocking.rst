@@ -39,8 +39,8 @@ would split across two words.
 
 In the first and last stage of each flop the clocked transistor sits next to the output node. The node inside
 the stack then cannot dump its charge into the output while the clock holds the stage off (see the note on
-divider stack charge sharing). The copy has no race with the counter. ``half`` settles more than 60 ps before the
-ckb edge that samples it at typical, since ck3_1 itself follows ck by under 20 ps, and ``quarter`` changes only
+divider stack charge sharing). The copy has no race with the counter. ``half`` settles before ck3_1, which follows ck by 25 ps at
+most at typical, so it holds still for more than 55 ps before the ckb edge that samples it, and ``quarter`` changes only
 while ``retimed_half`` is high, when a TSPC flop has already evaluated and ignores its input. The note on the
 divider phase at power-up gives the failure that led to the copy.
 
@@ -75,13 +75,14 @@ divider phase at power-up gives the failure that led to the copy.
 Deserialiser
 ------------
 
-We number the rising edges of the divider's ck as slots. The decision for slot n is made on the rising edge of the
+We number the rising edges of the clock that times a deserialiser's ck3 and ck1p5 (ckb for interleave 0, ck for
+interleave 1) as slots. The decision for slot n is made on the rising edge of the
 other interleave's clock half a period before, and q holds it from 38 ps before to 103 ps after the slot when q
 changes anywhere from 20 ps to 45 ps after its slicer edge. In our bench the source of q changes 30 ps after the
 other clock rises, which is 53.3 ps before the slot, and q itself changes about 40 ps after the slicer edge
 (43 ps before the slot) once the kit inverter has driven it.
 
-ck3 toggles in every slot. On the slots where it falls, ck1p5 toggles about 18 ps later. We take a slot where
+ck3 toggles in every slot. On the slots where it falls, ck1p5 toggles about 16 ps later. We take a slot where
 ck1p5 rises as slot 4 of a word, so the word holds the decisions of slots 1 to 4.
 
 * In slots 1 and 3 ck3 rises, and the odd flop closes on q and keeps that decision on the node ``odd`` for two
@@ -92,8 +93,8 @@ ck1p5 rises as slot 4 of a word, so the word holds the decisions of slots 1 to 4
   ``d0_hold`` close on the two samples from slot 2. The four output gates open on the same edge.
 
 So all four d change together right after ck1p5 rises, 14 ps later at typical and within 2 ps of each other, and
-they hold until the next rising edge of ck1p5. d0 holds the earliest decision and d3 the latest. The logic can
-capture them on the next rising edge of ck1p5, or on the falling edge in between. For example, if q carries
+they hold until the next rising edge of ck1p5. d0 holds the earliest decision and d3 the latest. The logic
+captures them on the next rising edge of ck1p5_0. For example, if q carries
 1, 0, 1, 1 in slots 1 to 4, then d0 to d3 read 1, 0, 1, 1 from just after slot 4 until just after slot 8. The
 decision in d0 reaches the logic 639 ps after its slicer edge at typical, and the one in d3 after 139 ps.
 
@@ -105,7 +106,7 @@ the input capacitance on q explain why.
 
 The odd decisions are sampled on ck3 and moved to the ck1p5 latches one slot later, in the middle of the two
 slots for which ``odd`` holds them. Any skew between ck3 and ck1p5 of less than about a third of a slot is therefore harmless,
-which is why the ripple divider's skew needs no matching.
+which is why the ripple skew needs no matching.
 
 .. list-table:: Ports of ``rx_deser``
    :header-rows: 1
@@ -206,8 +207,8 @@ CPU seconds are those of the ngspice process alone, on one thread. The doubled w
 cell yet.
 
 The deserialiser bench has one clk_div whose copied side (ck3_0 and ck1p5_0, on the bench's ck through the cell's
-ckb port) drives three deserialisers and the 2 fF word clock, while the side on ck drives the three deserialisers'
-clock pins as capacitors. One deserialiser receives 132 decisions of PRBS7 at the nominal time. The other two
+ckb port) drives three deserialisers and the 2 fF word clock, while the counter's side drives three
+deserialisers' clock pins as capacitors. One deserialiser receives 132 decisions of PRBS7 at the nominal time. The other two
 receive alternating decisions whose q edges drift by 1 ps per decision, one later from 40 ps to 170 ps after the
 slicer edge and one earlier to -90 ps. The first wrong decision of each sampling flop on the late stream gives its
 setup margin, which is how far past 45 ps the edge had moved while that flop still decided right. The early stream
