@@ -361,6 +361,11 @@ The second interleave's word clock, ck1p5_1, rises 82.7 ps after ck1p5_0 at typi
 at ff, within 1.7 ps of one UI. This is the delay of interleave 1's bits after interleave 0's at the logic's
 input, on top of rx_deser's clock-to-output, and the flow's input constraints carry it.
 
+The lane bench at tt (``python3 benches/pin.py lane --corner tt`` on commit 3e817fd, schematic) reads all 24 bits
+at each rising edge of ck1p5_0, as the logic does. There ck1p5_1 rose 82.0 ps to 83.7 ps after ck1p5_0 over the
+23 words after the forwarded clock started (the lane writes its waveforms every 2 ps), and the PRBS7 compare found
+0 errors in 254 bits.
+
 At typical the six deserialisers of a pin take 37 uW with PRBS7 data and the divider 27 uW (the two former
 dividers took 29 uW), against limits of 1.0 mW and 0.4 mW. The divider's power includes driving the clock pins of
 the six deserialisers and the word clock.
