@@ -189,8 +189,9 @@ def walk_clocks(t, ck_in, ck_s, ckb_s, ck1p5_0, ck1p5_1, start, stop, period):
         extra += max(gaps[1], found.size - inputs.size)
         edges += found.size
 
+    # ck1p5_0 divides ck_s, and ck1p5_1 is its copy retimed on ckb_s
     slips = 0
-    for fast, slow in ((ckb_s, ck1p5_0), (ck_s, ck1p5_1)):
+    for fast, slow in ((ck_s, ck1p5_0), (ckb_s, ck1p5_1)):
         fast_edges = measure.crossings(t, fast, level, "rise")
         slow_edges = measure.crossings(t, slow, level, "rise")
         slips += measure.count_slips(fast_edges[fast_edges > start], slow_edges[slow_edges > start], 4)
