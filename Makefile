@@ -104,12 +104,13 @@ test: venv
 	$(SIGNOFF) run signoff/breakoutdq.toml
 
 # Recorded sweeps outside CI, at most SWEEP_JOBS runs at once. WIRE1 is a sign-off run's values.csv for the
-# wire = 1 column and WIRE1_RUN names that run; ONLY=BENCH:CROSSING limits make crossed; DRY=1 prints the runs.
+# wire = 1 column and WIRE1_RUN names that run; BENCH=lane or mismatch runs one bench of the wire sweep and keeps the
+# other's runs; ONLY=BENCH:CROSSING limits make crossed; DRY=1 prints the runs.
 SWEEP_JOBS ?= 6
 
 wire-sweep: venv model
 	$(PYTHON) benches/wire_sweep.py --jobs $(SWEEP_JOBS) $(if $(WIRE1),--wire1 $(WIRE1)) \
-	  $(if $(WIRE1_RUN),--source "$(WIRE1_RUN)") $(if $(DRY),--dry-run)
+	  $(if $(WIRE1_RUN),--source "$(WIRE1_RUN)") $(if $(DRY),--dry-run) $(foreach bench,$(BENCH),--bench $(bench))
 
 crossed: venv
 	$(PYTHON) benches/crossed.py --jobs $(SWEEP_JOBS) $(if $(ONLY),--only $(ONLY)) $(if $(DRY),--dry-run)

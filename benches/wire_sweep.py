@@ -18,8 +18,8 @@ BENCHES = {"lane": ["benches/pin.py", "lane"], "mismatch": ["benches/mismatch.py
 WIRE = 2
 
 
-def runs():
-    return [(bench, corner) for bench in BENCHES for corner in CORNERS]
+def runs(benches=None):
+    return [(bench, corner) for bench in benches or BENCHES for corner in CORNERS]
 
 
 def command(bench, corner):
@@ -30,11 +30,12 @@ def run_one(bench, corner):
     folder = FOLDER / f"{bench}_{corner}"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
+    sources = wire_table.digest(wire_table.hashed_files(bench))
 
     # The benches take their run folder from SIGNOFF_DIR, so every run keeps to its own.
     code, cpu = wire_table.run_counted(command(bench, corner), folder, wire_table.clean_environment(SIGNOFF_DIR=str(folder)))
     entry = {"bench": bench, "corner": corner, "command": " ".join(command(bench, corner)[1:]),
-             "folder": str(folder.relative_to(ROOT))} | wire_table.outcome(folder, code, cpu)
+             "folder": str(folder.relative_to(ROOT)), "sources": sources} | wire_table.outcome(folder, code, cpu)
     state = "ok" if not entry["reason"] else f"failed: {entry['reason']}"
     print(f"{bench} at {corner}, wire {WIRE}: {state}, {entry['cpu_s']:.0f} CPU s", flush=True)
     return entry
@@ -47,6 +48,9 @@ def main():
     parser.add_argument("--jobs", type=int, default=6, help="runs at once; a lane run uses up to 3 cores")
     parser.add_argument("--table", type=Path, default=wire_table.TABLE)
     parser.add_argument("--dry-run", action="store_true", help="print the runs and run nothing")
+    parser.add_argument("--bench", action="append", choices=list(BENCHES),
+                        help="run this bench alone and keep the other bench's runs of the last record; the table is "
+                             "written once the record holds every run")
     args = parser.parse_args()
 
     if args.dry_run:
@@ -56,18 +60,34 @@ def main():
               f"at most {args.jobs} runs at once")
         return 0
 
-    # The wire = 1 source is read before the runs, so a sweep never ends without its table.
-    if not args.wire1:
+    # The wire = 1 source is read before the runs, so a whole sweep never ends without its table. A run of one
+    # bench may leave it for the run that completes the record.
+    if not args.wire1 and not args.bench:
         parser.error("--wire1 (WIRE1= for make) names the sign-off run's values.csv for the wire = 1 column")
-    missing = wire_table.missing_rows(wire_table.read_values(args.wire1), wire_table.read_limits())
-    if missing:
-        sys.exit(f"{args.wire1} lacks " + ", ".join(f"{row} at {corner}" for row, corner in missing))
+    if args.wire1:
+        missing = wire_table.missing_rows(wire_table.read_values(args.wire1), wire_table.read_limits())
+        if missing:
+            sys.exit(f"{args.wire1} lacks " + ", ".join(f"{row} at {corner}" for row, corner in missing))
 
-    record = wire_table.start_record("wire", wire_table.hashed_files())
+    kept = []
+    if args.bench and wire_table.RECORD.exists():
+        kept = [entry for entry in json.loads(wire_table.RECORD.read_text())["runs"] if entry["bench"] not in args.bench]
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        record["runs"] = list(pool.map(lambda item: run_one(*item), runs()))
+        fresh = list(pool.map(lambda item: run_one(*item), runs(args.bench)))
+    # Each run carries the hash of what its bench read when it started. A file changed since then, here or
+    # under a kept run, leaves the record without a table.
+    record = wire_table.start_record("wire", wire_table.hashed_files())
+    record["runs"] = sorted(kept + fresh, key=lambda entry: runs().index((entry["bench"], entry["corner"])))
+    stale = [f"{entry['bench']} at {entry['corner']}" for entry in record["runs"]
+             if entry.get("sources") != wire_table.digest(wire_table.hashed_files(entry["bench"]))]
+    if stale:
+        sys.exit("the sources changed since these runs started: " + ", ".join(stale))
     FOLDER.mkdir(parents=True, exist_ok=True)
     wire_table.RECORD.write_text(json.dumps(record, indent=1))
+    if len(record["runs"]) < len(runs()) or not args.wire1:
+        print(f"record in {wire_table.RECORD.relative_to(ROOT)} holds {len(record['runs'])} of {len(runs())} runs"
+              + ("" if args.wire1 else " and no wire = 1 source was given") + ", so no table yet")
+        return 0
 
     found = wire_table.write(record, args.wire1, args.source, args.table)
     for entry in wire_table.failures(found):

@@ -45,14 +45,20 @@ ROWS = {
 
 # Freshness
 
-def hashed_files():
-    """What the wire sweep's runs read: every cell, the two benches and the modules that write their decks."""
+BENCH_FILES = {
+    "lane": ["benches/pin.py", "breakoutdq/lane.py", "breakoutdq/blocks.py", "breakoutdq/fit.py", "breakoutdq/zq.py",
+             "breakoutdq/zq_block.py", "breakoutdq/spice.py", "breakoutdq/kit.py", "channel/board.sp"],
+    "mismatch": ["benches/mismatch.py", "breakoutdq/mismatch.py", "breakoutdq/lane.py", "breakoutdq/fit.py",
+                 "breakoutdq/spice.py", "breakoutdq/kit.py"],
+}
+
+
+def hashed_files(bench=None):
+    """What the wire sweep's runs read: every cell, the benches and the modules that write their decks, for one
+    bench or for both."""
     files = [path for path in (ROOT / "cells").rglob("*") if path.is_file()]
-    files += [ROOT / "benches" / name for name in ("pin.py", "mismatch.py")]
-    files += [ROOT / "breakoutdq" / f"{name}.py" for name in ("lane", "blocks", "fit", "zq", "zq_block", "mismatch",
-                                                                "spice", "kit")]
-    files.append(ROOT / "channel" / "board.sp")
-    return files
+    names = BENCH_FILES[bench] if bench else sorted({name for listed in BENCH_FILES.values() for name in listed})
+    return files + [ROOT / name for name in names]
 
 
 def digest(files):
