@@ -54,7 +54,7 @@ def main():
     args = parser.parse_args()
 
     if args.dry_run:
-        for bench, corner in runs():
+        for bench, corner in runs(args.bench):
             print(f"SIGNOFF_DIR={(FOLDER / f'{bench}_{corner}').relative_to(ROOT)} python3 " + " ".join(command(bench, corner)[1:]))
         print(f"then: the table in {args.table.relative_to(ROOT) if args.table.is_absolute() else args.table}, "
               f"at most {args.jobs} runs at once")
