@@ -2,10 +2,12 @@ Lane model
 ==========
 
 The lane model is a C++ shared library that stands in for the transistor lane wherever a run is too long for
-ngspice: the logic's cocotb bench trains on it, the blocks bench compares its eye with the transistor lane, and
+ngspice: the logic's cocotb bench trains on it, the lane bench compares its eye with the transistor lane, and
 it gives the peak-distortion budget and the statistical margin. It reads one JSON parameter file a corner, which
 ``breakoutdq/fit.py`` writes from transistor block simulations at that corner. Until those files exist, the
-analytic file ``tests/cases/model_params_tt.json`` serves the tests and the logic bench.
+analytic file ``tests/cases/model_params_tt.json`` serves the tests and the logic bench. A transmit-side file, which the
+blocks bench writes, has no ``slicer``, ``clock`` or ``ladder`` entry. On it the model gives the waveform at the
+slicer input and answers the ZQ comparator, and refuses every call that needs the receiver.
 
 ``make model`` builds ``build/model/libbreakoutdq_model.so`` and the two IBIS-AMI libraries with g++
 (``-O2 -std=c++17 -fPIC``), and ``make model-test`` runs the C++ known-answer tests and checks that the analytic
@@ -412,10 +414,11 @@ driver run does see it: the far end of the line is close to a short, the receive
 and the fitted step responses carry that into the model. The reflected wave also comes back to the TX pad inverted,
 which falls below ground on every falling step of that run, as far as -250 mV on the 3-to-0 step.
 
-We ran ``benches/pin.py blocks --corner ss`` once on a copy of commit 7a24571 with the patch applied, one
-ngspice thread. The clean column is the blocks part of ``benches/pin.py lane --corner ss`` on the same commit
-without the patch. The received levels come from the fit's transistor driver run, the eye heights and the
-margin from the model fitted to those runs.
+The blocks bench fits only the transmit side and runs the logic's ZQ alone, so the fault reaches the figure
+through the fits and nothing in the bench waits on the receiver's training. We ran ``benches/pin.py blocks
+--corner ss`` once on commit 94e8a76 and once on a copy of it with the patch applied, one ngspice thread each.
+The received levels come from the fit's transistor driver run, the eye heights from the model fitted to those
+runs, at the codes that the logic's ZQ found on the model.
 
 .. list-table:: Blocks bench at ss, clean and with the termination fault
    :header-rows: 1
@@ -423,26 +426,19 @@ margin from the model fitted to those runs.
    * - figure
      - clean
      - fault
-   * - received levels in the fit, level 0..3 (mV, schematic)
-     - 0.5, 118.0, 236.2, 353.6
-     - 0.2, 22.5, 44.1, 65.8
-   * - pad levels into 50 Ohm (mV, schematic), ``rlm``
-     - 0.4, 110.9, 221.5, 331.9; 0.999
+   * - the logic's ZQ codes, pull-up and pull-down by level 0..3
+     - 0 17 33 49, 49 34 15 0
      - the same
-   * - training on the model
-     - done, refs 16, 33, 51, strobe 23
-     - stopped in stage joint with error no_eye
    * - model eye heights, eye 0..2 (mV, model)
-     - 53.6, 50.8, 55.7
-     - 0.8, 5.5, 4.6
+     - 52.7, 53.8, 53.7
+     - 0.5, 6.0, 4.2
    * - ``model_eye_height_mv`` (model)
-     - 50.8
-     - 0.79
-   * - ``margin_1e12_ui`` (model)
-     - 0.109
-     - 0
+     - 52.74
+     - 0.54
+   * - ``blocks_bench_cpu_s``
+     - 390
+     - 395
 
-With no eye to find, the joint strobe and threshold search stops, and the bench measures the model's eye at the
-logic's ZQ codes without thresholds, which the height does not need. The patched run exited normally after
-637 CPU s (``blocks_bench_cpu_s``), of which the fit took 267 s and the training 46 s, in 10.7 minutes of wall
-time. The whole sign-off with this fault has not been run.
+The eye is measured with the best threshold of each eye, since no threshold is trained here. An earlier run of
+the bench, which still trained the receiver, stopped the joint strobe and threshold search with ``no_eye`` under
+the fault and printed 0.79 mV (commit 7a24571).

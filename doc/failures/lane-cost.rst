@@ -236,3 +236,63 @@ The CPU seconds rose with the machine's load, as the same decks did in the profi
 for the strobe walk was tried as well: ``tran 2p stop 0 5p`` took it from 441 to 275 s at tt, but moved a code's
 delay by up to 6.2 ps and the largest step from 2.15 to 3.49 ps, so the 2 ps ceiling stays. ``reltol = 2e-3``
 saved 3 % and trapezoidal integration 4 %, which is within the load's spread.
+
+Sign-off on two cores
+---------------------
+
+The sign-off run of a669455 took 26,816 CPU s, which on a machine with two cores would not finish within CI's
+120 minutes. The sign-off now runs the lane bench at tt, ss and ff, which carries the block rows, the blocks bench
+at ss alone, reduced to the transmit side and the logic's ZQ, the mismatch bench at three corners, the logic's
+bench once, and the three faults. The doubled-wire margins and the crossed corners moved to ``make wire-sweep``
+and ``make crossed``. We held every change to the same figures as before, within 1 mV, 0.01 UI, 0.2 ps of strobe
+delay or 1 % of energy, and never raised ``reltol``, ``abstol`` or a step ceiling.
+
+The runs below are hand runs with one ngspice thread on a machine shared with other simulations. Where a before
+and after pair is given, both decks ran side by side on the same machine at the same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CPU s, before and after
+     - Figures, before and after
+     - Result
+   * - 1. ``.options klu`` in the lane deck and 24 words (192 symbols) in place of 25
+     - lane deck 918 to 1060 in the sign-off run of a669455, 902 at tt on commit 94e8a76 (load 7 to 11)
+     - tt: 0 / 254 and 0 / 254 errors, 53.8 and 53.81 mV, 0.50 and 0.497 UI, 0.276 and 0.2759 pJ/bit; the
+       compared symbols start at symbol 46, 6 after the 40 of settling
+     - kept
+   * - 2. ``.options klu`` on every other transient deck, side by side at tt on the decks of attempt 1
+     - driver fit 180.4 and 144.3 (repeated: 168.9 and 134.1), TX run 186.3 and 175.1, clock arrival 60.3 and
+       56.7, slicers 108.3 and 103.0, zq trims 66.4 and 60.3, zq offsets 121.8 and 122.9, strobe walk 442.0 and
+       438.9
+     - the same accepted time points in every deck, and no saved waveform moved by more than 7 µV
+     - kept
+   * - 3. A shorter TX run (7 words with 24 of settling, 6 words with 16), at tt with the codes of attempt 1
+     - 174.8, 130.8 and 114.3
+     - ``tx_delay`` 111.02, 111.43 and 111.55 ps
+     - not kept: the symbol boundary that times the neighbours and the forwarded clock moved by 0.4 ps
+   * - 4. The blocks bench on the transmit side alone: zq block, driver and crosstalk fits, the logic's ZQ on a
+       transmit-side model (no receiver, ``train.py --zq-only``) and the model's eye on its codes
+     - 1069 to 1109 in the sign-off run of a669455, 390 at ss on commit 94e8a76 (zq block 219, driver fit 165,
+       ZQ on the model 7)
+     - ``model_eye_height_mv`` 52.8 and 52.74 mV at ss, the same ZQ codes (0 17 33 49 / 49 34 15 0); with the
+       5 Ohm termination 0.54 mV (395 CPU s)
+     - kept
+   * - 5. The logic's cases and trainings on one Verilator build
+     - the logic's bench 1342 in the sign-off run of a669455, 254 with its build; one training 94.7 and 10.2
+     - the same codes, trims, cycle counts and case records
+     - kept (``doc/training.rst``)
+
+The lane bench at tt on commit 94e8a76, with attempt 1 but before attempts 2 and 5, took 2311 CPU s: the zq
+block 204, the strobe walk over every code and back 494, the driver fit 183, the slicers 85, the clock arrival
+58, the training 98, the TX run and the level sweep about 230, and the lane deck 902. With the new clk_div
+(commit 3e817fd) the same bench took 2289 CPU s and its lane deck 975, with the same figures. Attempts 2 and 5
+take about 150 CPU s more out of each lane bench.
+
+The strobe walk is now the largest run before the lane deck. It simulates 388 periods of the slicer clock, 37,296
+accepted points over 64.7 ns, nearly all at the 2 ps ceiling, so its cost follows its length. Each code is read
+in the fourth period of its dwell, after the retiming and the varactors' kick, and the walk back steps down one
+code every two periods. We found no shorter walk that keeps both. The lane deck itself is at about 900 CPU s
+against the plan's 620: the driver's twelve legs (552 transistors) and the six deserialisers (300) are half its
+devices, and device evaluation is most of its time.
