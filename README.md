@@ -106,13 +106,13 @@ list, `signoff/pending`, which CI prints.
 |---|---|
 | `make lane` | The main job: the block runs, the model's fit and the logic's training on it, then the whole transistor lane at the typical corner with the codes the logic found. It prints bit errors, bits compared, eye height and width at the slicer input, and energy per bit (`CORNER=ss` or `ff` for the others). |
 | `make test` | What CI runs: the model's C++ tests, the unit tests, the sizing and channel checks, then `signoff run signoff/breakoutdq.toml`. |
-| `make blocks` | The block figures alone: RLM, output resistance per level, strobe delay step and range, divider slips. |
+| `make blocks` | The blocks bench (`CORNER=ss` as in the sign-off): the zq block, the driver and crosstalk fits, the logic's ZQ on that transmit-side model, and the model's eye height on its codes. |
 | `make lane-behavioural` | The same lane on behavioural stand-ins (`benches/behavioural/`), which closed the lane before the transistor blocks. |
 | `make rtl` | The logic's bench: the cocotb cases on Verilator around the lane model, the reset test in Icarus and Verilator's lint (`make rtl-lint` alone). |
 | `make rtl-model` | Builds the testbench on Verilator in `build/rtl/verilator/`, which the logic's bench and every training use. |
 | `make model` / `make model-test` | Builds the C++ lane model and its Tx and Rx AMI libraries, and runs its C++ tests. |
 | `make tables` | Regenerates the device tables in `sizing/tables/` that the sizing scripts read. |
-| `make wire-sweep WIRE1=values.csv` | The recorded sweep with wire loads doubled, outside CI: the lane and mismatch benches at `wire = 2` at tt, ss and ff, written beside a sign-off run's wire = 1 figures into `doc/wire_loads_table.rst` (`DRY=1` prints the runs). |
+| `make wire-sweep WIRE1=values.csv` | The recorded sweep with wire loads doubled, outside CI: the lane and mismatch benches at `wire = 2` at tt, ss and ff, written beside a sign-off run's wire = 1 figures into `doc/wire_loads_table.rst` (`BENCH=lane` or `BENCH=mismatch` for one bench, `DRY=1` prints the runs). |
 | `make crossed` | The recorded sweep at the four crossed corners, outside CI: each block's shortest bench, judged and written into `doc/crossed_corners_table.rst` (`ONLY=BENCH:CROSSING` for one run). |
 
 `.ci/run` sets up a Python venv with the pinned packages of `requirements.txt` and calls `make test`.
