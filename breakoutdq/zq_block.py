@@ -10,9 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from .crossed import CROSSINGS
-from .lane import EDGE, TRANSIENT, Deck, pwl, wire
+from .lane import EDGE, Deck, pwl, wire
 from .spice import ROOT, Session, SimulationError, corners, read_wrdata
 from .zq import balanced_node
+
+# These decks start from an operating point, which KLU does not find at tt and ff (the open pad's decay run stops
+# on a time step too small at node i_lo), so they keep the default solver.
+TRANSIENT = [".options method=gear"]
 
 R_ZQ = 50.0  # the external calibration resistor, a bench part that does not scale
 BITS = 8
