@@ -61,14 +61,27 @@ def run(session, seeds):
         note(f"{name}: threshold shift at codes " + ", ".join(
             f"{code:+d} {value * 1e3:+.2f}" for code, value in zip(codes, shifts)) + " mV")
 
-    # The logic's searches on the slicer model
+    # Toggles through the cal switch, bracketed on transistors from the in-use model's
     trim_table = mismatch.trim_shifts(curves)
+    predicted_toggles = mismatch.predicted_toggles(pretrim, trim_table)
+    toggles, cal_reasons = bracket_toggles(session, costs, shift_table, predicted_toggles, seeds)
+    reasons += cal_reasons
+    moved_codes = toggles - predicted_toggles
+    for position, name in enumerate(NAMES):
+        values, counts = np.unique(toggles[:, position] - predicted_toggles[:, position], return_counts=True)
+        note(f"{name}: toggle through the cal switch less the in-use model's, codes (seeds) "
+             + ", ".join(f"{int(value):+d} ({count})" for value, count in zip(values, counts)))
+    between = cal_shift_estimate(pretrim, trim_table, toggles)
+    note("threshold through the cal switch less the in-use model's, mid-bracket mean by position: "
+         + ", ".join(f"{value * 1e3:+.2f}" for value in np.mean(between, axis=0)) + " mV")
+
+    # The logic's searches on the cal-mode decisions
     logic = mismatch.Logic(session.folder / "logic", len(seeds))
-    results = logic.run(mismatch.model_decisions(pretrim, trim_table))
+    results = logic.run(mismatch.toggle_decisions(toggles))
     codes = np.array([results[row][2] for row in range(len(seeds))])
     failed = mismatch.search_failures(results, seeds)
     note(f"trims found by offset_cal and zq_cal (trim_polarity {mismatch.LANE_TRIM_POLARITY} as in the lane) on "
-         "the slicer model")
+         "the decisions through the cal switch")
     reasons += failed
 
     # After trim, each input starting from the model's offset at the code found
@@ -104,6 +117,44 @@ def run(session, seeds):
     for reason in reasons:
         print(f"mismatch: {reason}", file=sys.stderr, flush=True)
     return 1 if reasons else 0
+
+
+def bracket_toggles(session, costs, shift_table, predicted, seeds):
+    """Each slicer's toggle through the cal switch, from rounds of decisions on transistors, and the reasons
+    for a failure."""
+    bracket = mismatch.Bracket(predicted)
+    reasons = []
+    for round_index in range(mismatch.CAL_ROUNDS):
+        requests = bracket.plan()
+        if not requests:
+            break
+        title = f"cal{round_index + 1}"
+        groups, owners = mismatch.cal_groups(requests, shift_table, f"k{round_index + 1}")
+        decisions, unseen = mismatch.run_cal_deck(session, costs, title, groups)
+        for group, position in unseen:
+            row, code = owners[group][position]
+            reasons.append(f"{title}: {NAMES[position]} of seed {seeds[row]} at code {code:+d} was not seen deciding "
+                           "through the cal switch, so its decision is no measurement")
+        for (group, position), decision in decisions.items():
+            row, code = owners[group][position]
+            bracket.record(row, position, code, decision)
+    reasons += [f"{NAMES[position]} of seed {seeds[row]}: the decisions through the cal switch are not monotonic in "
+                f"the trim code (decided {decision} at {code:+d})" for row, position, code, decision in bracket.conflicts]
+    reasons += [f"{NAMES[position]} of seed {seeds[row]}: the toggle through the cal switch lies between "
+                f"{bracket.low[row, position]:+d} and {bracket.high[row, position]:+d} after "
+                f"{mismatch.CAL_ROUNDS} rounds" for row, position in bracket.open()]
+    return bracket.toggles(), reasons
+
+
+def cal_shift_estimate(pretrim, trim_table, toggles):
+    """The threshold through the cal switch less the in-use model's, by seed and position, at the middle of
+    its bracket: through the switch the threshold sits above the reference one code below the toggle and below
+    it at the toggle."""
+    signed = np.clip(toggles, mismatch.LOWEST + 1, mismatch.HIGHEST)
+    cells = np.vectorize(mismatch.cell_code)
+    at = np.take_along_axis(trim_table[None, :, :], cells(signed)[:, :, None], axis=2)[:, :, 0]
+    below = np.take_along_axis(trim_table[None, :, :], cells(signed - 1)[:, :, None], axis=2)[:, :, 0]
+    return -(pretrim + (at + below) / 2)
 
 
 def silent_reasons(title, labels, high, low, vdd):

@@ -74,6 +74,13 @@ WALK_CODES = tuple(sorted({0} | {sign * value for value in (1, 2, 3, 4, 7, 8, 15
 # A decision on q counts as seen when q passes these fractions of vdd after the first evaluation
 SEEN_HIGH, SEEN_LOW = 0.75, 0.25
 
+# Decisions through the cal switch: each slot decides once, on its first evaluation after the operating point,
+# and q is read in the low phase after it.
+CAL_READ = FIRST + 0.75 * PERIOD
+# Rounds of cal-mode decisions, one code a slicer each, before an unresolved toggle fails the bench
+CAL_ROUNDS = 6
+LOWEST, HIGHEST = -31, 31
+
 
 # The ZQ comparator's sources, from the zq cell: the pad behind R_ZQ and the pad's select gate on the input,
 # and the reference taps of its 1 kOhm string (Thevenin) with their 200 fF, behind the select transistors.
@@ -207,11 +214,86 @@ def trim_shifts(curves):
     return table
 
 
-def model_decisions(pretrim, shifts):
-    """The decision with the input at the reference (cal = 1) by seed, position and cell code: 1 when the
-    threshold, the pre-trim offset plus the code's shift, sits below the reference."""
+def predicted_toggles(pretrim, shifts):
+    """The lowest signed code at which the in-use model's threshold, the pre-trim offset plus the code's shift,
+    sits below the reference, by seed and position. HIGHEST + 1 where no code gets there."""
     pretrim = np.asarray(pretrim, dtype=float)
-    return ((pretrim[:, :, None] + np.asarray(shifts, dtype=float)[None, :, :]) < 0).astype(int)
+    signed = np.arange(LOWEST, HIGHEST + 1)
+    cells = [cell_code(code) for code in signed]
+    below = (pretrim[:, :, None] + np.asarray(shifts, dtype=float)[None, :, cells]) < 0
+    return np.where(below.any(axis=2), signed[np.argmax(below, axis=2)], HIGHEST + 1)
+
+
+def toggle_decisions(toggles):
+    """The decision with the input tied to the reference (cal = 1) by seed, position and cell code: 1 from
+    each slicer's toggle code up."""
+    toggles = np.asarray(toggles)
+    signed = np.array([signed_code(code) for code in range(64)])
+    return (signed[None, None, :] >= toggles[:, :, None]).astype(int)
+
+
+class Bracket:
+    """The toggle through the cal switch of every seed and position: the lowest signed code that decides 1,
+    pinned by a 0 one code below it and a 1 at it, both taken on transistors. Each round asks one code of
+    every open entry, next to what is known, starting at the in-use model's toggle."""
+
+    def __init__(self, predicted):
+        self.predicted = np.clip(np.asarray(predicted, dtype=int), LOWEST, HIGHEST)
+        # highest code seen deciding 0 and lowest seen deciding 1; past the range's ends until one is seen
+        self.low = np.full(self.predicted.shape, LOWEST - 1)
+        self.high = np.full(self.predicted.shape, HIGHEST + 1)
+        self.asked = set()
+        self.conflicts = []
+
+    def open(self):
+        return [tuple(int(i) for i in entry) for entry in np.argwhere(self.high - self.low > 1)]
+
+    def choices(self, row, position):
+        low, high = int(self.low[row, position]), int(self.high[row, position])
+        if low < LOWEST and high > HIGHEST:
+            centre = self.predicted[row, position]
+        elif low < LOWEST:
+            centre = high - 1
+        elif high > HIGHEST:
+            centre = low + 1
+        else:
+            centre = (low + high) // 2
+        codes = [code for code in range(low + 1, high) if (row, position, code) not in self.asked]
+        return sorted(codes, key=lambda code: (abs(code - centre), -code))
+
+    def plan(self):
+        """{position: [(seed row, signed code), ...]} for the next round. Positions with fewer open entries
+        than the busiest one take further codes of their own entries in the free slots."""
+        wanted = {position: [] for position in range(POSITIONS)}
+        spare = {position: [] for position in range(POSITIONS)}
+        for row, position in self.open():
+            codes = self.choices(row, position)
+            if codes:
+                wanted[position].append((row, codes[0]))
+                spare[position].append([(row, code) for code in codes[1:]])
+        slots = max(len(requests) for requests in wanted.values())
+        for position, requests in wanted.items():
+            depth = 0
+            while len(requests) < slots and any(depth < len(queue) for queue in spare[position]):
+                for queue in spare[position]:
+                    if depth < len(queue) and len(requests) < slots:
+                        requests.append(queue[depth])
+                depth += 1
+        for position, requests in wanted.items():
+            self.asked.update((row, position, code) for row, code in requests)
+        return {position: requests for position, requests in wanted.items() if requests}
+
+    def record(self, row, position, code, decision):
+        low, high = self.low[row, position], self.high[row, position]
+        if (decision and code <= low) or (not decision and code >= high):
+            self.conflicts.append((row, position, code, decision))
+        elif decision:
+            self.high[row, position] = min(high, code)
+        else:
+            self.low[row, position] = max(low, code)
+
+    def toggles(self):
+        return self.high.copy()
 
 
 def transfer_fault(codes, offsets, tolerance):
@@ -243,7 +325,7 @@ class Group:
     """One pin's six slicers on their clk_buf and one comparator at its three taps, with one seed's draws."""
     label: str
     shifts: np.ndarray  # by position, (p, n)
-    codes: list  # cell trim code by position
+    codes: list  # cell trim code by position, None for an empty slot
     tracking: Tracking = None  # the deck's own when None
     start: np.ndarray = None  # each input's first offset from its reference by position, 0 when None
 
@@ -278,7 +360,10 @@ def _lane_slicer(deck, name, clock, cal, ref, code, tracking, shifts=(0.0, 0.0),
     and 200 fF, its trim bits from kit cells."""
     deck.add(f"vr_{name} sr_{name} 0 {ref:.6f}", f"rr_{name} sr_{name} ref_{name} 2k",
              f"cr_{name} ref_{name} 0 {{200f*cscale}}")
-    _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["ck"], offset)
+    if tracking:
+        _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["ck"], offset)
+    else:
+        deck.add(f"vi_{name} si_{name} 0 {ref:.6f}")
     deck.add(f"ri_{name} si_{name} in_{name} 25", f"ci_{name} in_{name} 0 {{200f*cscale}}")
     bits = _bits(deck, f"b_{name}_", code)
     deck.add(f"xsl_{name} in_{name} ref_{name} {clock} {cal} {bits} q_{name} vdd 0 slicer "
@@ -296,16 +381,19 @@ def _clock_pair(deck, g):
 
 
 def group_deck(deck, index, group, vdd, tracking):
-    """Adds one group with its inputs tracking. Returns {name: (index, position, q node)}."""
+    """Adds one group with its inputs tracking, or with the cal line high and the inputs at their references
+    when tracking is None. Returns {name: (index, position, q node)}."""
     g = group.label
     refs = references(vdd)
     nodes = {}
     tracking = group.tracking or tracking
     start = np.zeros(POSITIONS) if group.start is None else np.asarray(group.start, dtype=float)
     _clock_pair(deck, g)
-    _static(deck, f"cal_{g}", False)
+    _static(deck, f"cal_{g}", tracking is None)
 
     for position in range(SLICERS):
+        if group.codes[position] is None:
+            continue
         name = f"{g}_{position}"
         clock = f"cks_{g}" if position < 3 else f"ckbs_{g}"
         _lane_slicer(deck, name, clock, f"cal_{g}", refs[position], group.codes[position], tracking,
@@ -315,6 +403,8 @@ def group_deck(deck, index, group, vdd, tracking):
     # the comparator at each tap, its own clock from a kit inverter as in the zq block
     for tap in range(TAPS):
         position = SLICERS + tap
+        if group.codes[position] is None:
+            continue
         name = f"{g}_{position}"
         clock = f"clk_{name}"
         ref = refs[position]
@@ -332,7 +422,10 @@ def group_deck(deck, index, group, vdd, tracking):
         else:
             deck.add(f"Nrt_{name} tap_{name} on_{name} reference_{name} 0 {device}")
         deck.add(wire(f"reference_{name}"))
-        _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["zq"], start[position])
+        if tracking:
+            _track(deck, name, clock, f"q_{name}", ref, tracking, TRACK_STARTS["zq"], start[position])
+        else:
+            deck.add(f"vi_{name} si_{name} 0 {ref:.6f}")
         fins = 4
         sizes = f"l=20n nfin={fins} adej={fins * AJF:.4g} asej={fins * AJF:.4g} pdej={fins * PJF:.4g} psej={fins * PJF:.4g}"
         deck.add(f"rz_{name} si_{name} pad_{name} {R_ZQ}", f"xpad_{name} pad_{name} 0 pad_esd",
@@ -375,6 +468,78 @@ def deck_text(groups, vdd, tracking):
         nodes.update(group_deck(deck, index, group, vdd, tracking))
     _finish(deck, nodes, tracking)
     return deck.text(), nodes
+
+
+def cal_deck_text(groups, vdd):
+    """The groups with the cal line high, each slot deciding once. Besides q, each slot's latch outputs are read,
+    since a slot that never evaluates keeps the q of the operating point."""
+    deck = Deck()
+    _sources(deck)
+    nodes = {}
+    for index, group in enumerate(groups):
+        nodes.update(group_deck(deck, index, group, vdd, None))
+    reads = []
+    for name, (_, position, q) in nodes.items():
+        cell = f"{'xsl' if position < SLICERS else 'xcmp'}_{name}"
+        reads += [f".meas tran q_{name} find v({q}) at={CAL_READ:.6g}",
+                  f".meas tran up_{name} max v({cell}.out_n) from=0 to={CAL_READ:.6g}",
+                  f".meas tran down_{name} max v({cell}.out_p) from=0 to={CAL_READ:.6g}"]
+    deck.add(*reads, *TRANSIENT, ".options klu noopiter",
+             f".tran 1p {(CAL_READ + 5e-12) * 1e12:.2f}p 0 {MAX_STEP * 1e12:g}p")
+    return deck.text(), nodes
+
+
+def cal_unseen(q, up, down, vdd):
+    """Indices of the slots whose decision was not seen: q at neither level, or the latch output that sets q
+    that way never high. q follows out_n up and out_p down."""
+    q, up, down = (np.asarray(values, dtype=float) for values in (q, up, down))
+    if not (q.shape == up.shape == down.shape) or not all(np.all(np.isfinite(v)) for v in (q, up, down)):
+        raise ValueError("the cal-mode decisions are garbled")
+    one = (q > SEEN_HIGH * vdd) & (up > SEEN_HIGH * vdd)
+    zero = (q < SEEN_LOW * vdd) & (down > SEEN_HIGH * vdd)
+    return [int(index) for index in np.flatnonzero(~(one | zero))]
+
+
+def cal_groups(requests, shift_table, label):
+    """Groups of one cal round from Bracket.plan: slot k of each position goes to group k. Returns the groups
+    and, by group and position, the (seed row, signed code) of each slot."""
+    count = max(len(slots) for slots in requests.values())
+    groups, owners = [], []
+    for slot in range(count):
+        shifts = np.zeros((POSITIONS, 2))
+        codes = [None] * POSITIONS
+        owner = {}
+        for position, slots in requests.items():
+            if slot < len(slots):
+                row, code = slots[slot]
+                shifts[position] = shift_table[row][position]
+                codes[position] = cell_code(code)
+                owner[position] = (row, code)
+        groups.append(Group(f"{label}g{slot}", shifts, codes))
+        owners.append(owner)
+    return groups, owners
+
+
+def run_cal_deck(session, costs, title, groups):
+    """One transient of the groups through the cal switch: {(group, position): decision} and the list of
+    (group, position) not seen deciding."""
+    vdd = session.corner.vdd
+    text, nodes = cal_deck_text(groups, vdd)
+    found = measures(costs.run(session, title, text, minutes=30))
+    keys = list(nodes)
+    if not keys:
+        raise SimulationError(f"{title}: the deck holds no slot")
+    values = np.array([_read(found, title, [f"q_{name}", f"up_{name}", f"down_{name}"]) for name in keys])
+    dead = {keys[index] for index in cal_unseen(values[:, 0], values[:, 1], values[:, 2], vdd)}
+    decisions = {}
+    unseen = []
+    for row, name in enumerate(keys):
+        group, position, _ = nodes[name]
+        if name in dead:
+            unseen.append((group, position))
+        else:
+            decisions[(group, position)] = int(values[row, 0] > vdd / 2)
+    return decisions, unseen
 
 
 def transfer_deck_text(codes, vdd, tracking, position=1):

@@ -231,16 +231,109 @@ def test_the_ck_and_ckb_slicers_share_their_points():
         mismatch.transfer_curves(offsets[:2])
 
 
-def test_model_decides_one_where_the_threshold_is_below_the_reference():
+def test_model_toggle_is_the_lowest_code_below_the_reference():
     table = mismatch.trim_shifts(_linear(-2e-3))
-    pretrim = np.array([[5e-3] + [-5e-3] + [0.0] * 7])
-    decisions = mismatch.model_decisions(pretrim, table)
+    pretrim = np.array([[5e-3, -5e-3, 0.0, 80e-3, -80e-3, 4e-3, 0.0, 0.0, 0.0]])
+    toggles = mismatch.predicted_toggles(pretrim, table)
+    # 5 mV less 2 mV a code: above the reference up to code 2, below from code 3; -5 mV below from -2 up
+    assert toggles[0, :6].tolist() == [3, -2, 1, 32, -31, 3]
+    # 4 mV sits on the reference at code 2, so the toggle is 3
+    assert toggles.shape == (1, mismatch.POSITIONS)
+
+
+def test_toggle_decisions_turn_to_one_at_the_toggle():
+    decisions = mismatch.toggle_decisions(np.array([[3, -2] + [0] * 7]))
     assert decisions.shape == (1, mismatch.POSITIONS, 64)
-    # 5 mV less 2 mV a code: above the reference up to code 2, below from code 3
-    assert decisions[0, 0, 2] == 0 and decisions[0, 0, 3] == 1
+    assert decisions[0, 0, 2] == 0 and decisions[0, 0, 3] == 1 and decisions[0, 0, 31] == 1
     assert decisions[0, 0, mismatch.cell_code(-4)] == 0
-    # -5 mV: below from code -2 up, above from -3 down
-    assert decisions[0, 1, mismatch.cell_code(-2)] == 1 and decisions[0, 1, mismatch.cell_code(-3)] == 0
+    assert decisions[0, 1, mismatch.cell_code(-3)] == 0 and decisions[0, 1, mismatch.cell_code(-2)] == 1
+    # cell code 32 is -0, the same trim as 0
+    assert decisions[0, 2, 32] == decisions[0, 2, 0] == 1
+
+
+def _bracket_rounds(bracket, truth, rounds=mismatch.CAL_ROUNDS):
+    """Rounds of the bracket on decisions that turn to one at truth; returns the slots of each round."""
+    sizes = []
+    for _ in range(rounds):
+        requests = bracket.plan()
+        if not requests:
+            break
+        sizes.append(max(len(slots) for slots in requests.values()))
+        for position, slots in requests.items():
+            for row, code in slots:
+                bracket.record(row, position, code, int(code >= truth[row, position]))
+    return sizes
+
+
+@pytest.mark.parametrize("offset", [-3, -1, 0, 1, 2, 4])
+def test_bracket_finds_the_toggle_off_the_prediction(offset):
+    predicted = np.array([[5, -7, 0, 12, -1, 3, 2, -4, 1], [0, 0, 0, 0, 0, 0, 0, 0, 0]])
+    truth = predicted + offset
+    bracket = mismatch.Bracket(predicted)
+    sizes = _bracket_rounds(bracket, truth)
+    assert bracket.open() == [] and bracket.conflicts == []
+    assert np.array_equal(bracket.toggles(), truth)
+    # one code a round for each open entry: two rounds when the toggle is the prediction or one above it
+    assert len(sizes) == (2 - offset if offset <= 0 else 1 + offset)
+    assert sizes[0] == 2
+
+
+def test_bracket_fills_free_slots_with_further_codes():
+    bracket = mismatch.Bracket(np.zeros((2, mismatch.POSITIONS), dtype=int))
+    for row in range(2):
+        for position in range(1, mismatch.POSITIONS):
+            if (row, position) != (0, 3):
+                bracket.record(row, position, 0, 1)
+                bracket.record(row, position, -1, 0)
+    # two entries open at position 0, one at position 3, which takes its first two codes
+    assert bracket.plan() == {0: [(0, 0), (1, 0)], 3: [(0, 0), (0, 1)]}
+    # codes asked once are not asked again, and a farther decision keeps the nearer bound
+    bracket.record(0, 3, 1, 0)
+    bracket.record(0, 3, 0, 0)
+    assert bracket.low[0, 3] == 1 and bracket.choices(0, 3)[:2] == [2, 3]
+    bracket.record(1, 0, -1, 1)
+    bracket.record(1, 0, 0, 1)
+    assert bracket.high[1, 0] == -1
+
+
+def test_bracket_edges_and_conflicts():
+    bracket = mismatch.Bracket(np.array([[40, -40]]))
+    assert bracket.predicted.tolist() == [[31, -31]]
+    truth = np.array([[32, -31]])
+    _bracket_rounds(bracket, truth)
+    # no code decides 1: the toggle sits past the end, where offset_cal pins and ends in an error
+    assert bracket.toggles().tolist() == [[32, -31]] and bracket.open() == []
+    bracket = mismatch.Bracket(np.zeros((1, 2), dtype=int))
+    bracket.record(0, 0, 2, 0)
+    bracket.record(0, 0, 1, 1)
+    bracket.record(0, 1, -1, 1)
+    bracket.record(0, 1, 3, 0)
+    assert bracket.conflicts == [(0, 0, 1, 1), (0, 1, 3, 0)]
+    assert bracket.open() == [(0, 0), (0, 1)]
+
+
+def test_cal_groups_keep_each_slot_owner():
+    shift_table = np.arange(3 * mismatch.POSITIONS * 2, dtype=float).reshape(3, mismatch.POSITIONS, 2)
+    groups, owners = mismatch.cal_groups({0: [(2, -5), (1, 3)], 7: [(0, 1)]}, shift_table, "k1")
+    assert [g.label for g in groups] == ["k1g0", "k1g1"]
+    assert groups[0].codes[0] == mismatch.cell_code(-5) and groups[0].codes[7] == 1 and groups[0].codes[1] is None
+    assert groups[1].codes == [3] + [None] * 8
+    assert np.array_equal(groups[0].shifts[0], shift_table[2][0]) and np.array_equal(groups[1].shifts[0], shift_table[1][0])
+    assert owners == [{0: (2, -5), 7: (0, 1)}, {0: (1, 3)}]
+
+
+def test_cal_decisions_seen_and_unseen():
+    vdd = 0.7
+    q = np.array([0.69, 0.01, 0.69, 0.01, 0.35, 0.69])
+    up = np.array([0.68, 0.30, 0.02, 0.30, 0.68, 0.40])
+    down = np.array([0.30, 0.68, 0.02, 0.02, 0.30, 0.68])
+    # a 1 with out_n high and a 0 with out_p high are seen; a slot whose latch never split (kept its q from the
+    # operating point), one at neither level and one whose q disagrees with its latch are not
+    assert mismatch.cal_unseen(q, up, down, vdd) == [2, 3, 4, 5]
+    with pytest.raises(ValueError):
+        mismatch.cal_unseen(q, up[:5], down, vdd)
+    with pytest.raises(ValueError):
+        mismatch.cal_unseen(q, up, np.full(6, np.nan), vdd)
 
 
 def test_transfer_that_falls_with_the_code_is_good():
@@ -347,6 +440,46 @@ def test_transfer_deck_holds_one_position_at_each_code():
     assert "xsl_t0_0 in_t0_0 ref_t0_0 cks_t0 cal_t0 " + " ".join(["b_t0_0_hi"] * 6) + " q_t0_0 " in text
 
 
+def test_cal_deck_holds_the_cal_line_high_and_reads_the_latch():
+    groups, _ = mismatch.cal_groups({0: [(0, 3)], 6: [(0, -2)], 4: [(0, 0)]}, np.zeros((1, mismatch.POSITIONS, 2)), "k1")
+    text, nodes = mismatch.cal_deck_text(groups, 0.7)
+    assert sorted(nodes) == ["k1g0_0", "k1g0_4", "k1g0_6"]
+    assert "xs_cal_k1g0 0 vdd 0 cal_k1g0 " in text  # cal held high
+    assert "bx_" not in text and "vi_k1g0_0 si_k1g0_0 0 0.058333" in text
+    assert "vi_k1g0_6 si_k1g0_6 0 0.116667" in text
+    assert "xsl_k1g0_1 " not in text and "xcmp_k1g0_7 " not in text
+    assert f".meas tran up_k1g0_0 max v(xsl_k1g0_0.out_n) from=0 to={mismatch.CAL_READ:.6g}" in text
+    assert f".meas tran down_k1g0_6 max v(xcmp_k1g0_6.out_p) from=0 to={mismatch.CAL_READ:.6g}" in text
+    assert f".meas tran q_k1g0_4 find v(q_k1g0_4) at={mismatch.CAL_READ:.6g}" in text
+    bits = " ".join(["b_k1g0_0_hi"] * 2 + ["b_k1g0_0_lo"] * 4)
+    assert f"xsl_k1g0_0 in_k1g0_0 ref_k1g0_0 cks_k1g0 cal_k1g0 {bits} q_k1g0_0 " in text
+
+
+def test_a_cal_deck_reads_decisions_and_finds_a_dead_slot():
+    groups, _ = mismatch.cal_groups({0: [(0, 3), (1, 2)], 8: [(0, 1)]}, np.zeros((2, mismatch.POSITIONS, 2)), "k1")
+
+    class Log:
+        def __init__(self, text):
+            self.text = text
+
+        def run(self, session, title, text, minutes=30):
+            return self.text
+
+    good = ("q_k1g0_0 = 0.69\nup_k1g0_0 = 0.68\ndown_k1g0_0 = 0.3\nq_k1g0_8 = 0.01\nup_k1g0_8 = 0.3\n"
+            "down_k1g0_8 = 0.68\n")
+    decisions, unseen = mismatch.run_cal_deck(_Session(), Log(good + "q_k1g1_0 = 0.01\nup_k1g1_0 = 0.3\n"
+                                                                  "down_k1g1_0 = 0.68\n"), "cal1", groups)
+    assert decisions == {(0, 0): 1, (0, 8): 0, (1, 0): 0} and unseen == []
+    decisions, unseen = mismatch.run_cal_deck(_Session(), Log(good + "q_k1g1_0 = 0.01\nup_k1g1_0 = 0.01\n"
+                                                                  "down_k1g1_0 = 0.01\n"), "cal1", groups)
+    assert unseen == [(1, 0)] and (1, 0) not in decisions
+    with pytest.raises(SimulationError, match="down_k1g1_0"):
+        mismatch.run_cal_deck(_Session(), Log(good + "q_k1g1_0 = 0.01\nup_k1g1_0 = 0.3\n"), "cal1", groups)
+    with pytest.raises(SimulationError, match="q_k1g1_0"):
+        mismatch.run_cal_deck(_Session(), Log(good + "q_k1g1_0 = nan\nup_k1g1_0 = 0.3\ndown_k1g1_0 = 0.68\n"),
+                              "cal1", groups)
+
+
 class _Corner:
     vdd = 0.7
 
@@ -396,20 +529,42 @@ def test_an_input_may_start_off_its_reference():
 # The bench on synthetic decks
 
 class _Fake:
-    """Decks and searches with known answers: a step of -1.8 mV a code, each seed's offset from its draws, and
-    the trims that offset_cal would find on them."""
+    """Decks and searches with known answers: a step of -1.8 mV a code, each seed's offset from its draws, a
+    threshold 1 mV higher through the cal switch, and the trims that offset_cal would find on them."""
 
-    def __init__(self, dead=None, error_seed=None):
+    CAL_SHIFT = 1e-3
+
+    def __init__(self, dead=None, error_seed=None, cal_shift=CAL_SHIFT):
         self.dead = dead
         self.error_seed = error_seed
+        self.cal_shift = cal_shift
         self.decks = []
+
+    @staticmethod
+    def _offsets(groups):
+        offsets = np.zeros((len(groups), mismatch.POSITIONS))
+        for row, group in enumerate(groups):
+            trims = np.array([mismatch.signed_code(code or 0) for code in group.codes])
+            offsets[row] = 1e-3 + np.diff(group.shifts[:, ::-1], axis=1)[:, 0] - 1.8e-3 * trims
+        return offsets
+
+    def run_cal_deck(self, session, costs, title, groups):
+        self.decks.append(title)
+        thresholds = self._offsets(groups) + self.cal_shift
+        decisions, unseen = {}, []
+        for row, group in enumerate(groups):
+            for position, code in enumerate(group.codes):
+                if code is None:
+                    continue
+                if self.dead and self.dead == (title, row, position):
+                    unseen.append((row, position))
+                else:
+                    decisions[(row, position)] = int(thresholds[row, position] < 0)
+        return decisions, unseen
 
     def run_deck(self, session, costs, title, groups, tracking):
         self.decks.append(title)
-        offsets = np.zeros((len(groups), mismatch.POSITIONS))
-        for row, group in enumerate(groups):
-            trims = np.array([mismatch.signed_code(code) for code in group.codes])
-            offsets[row] = 1e-3 + np.diff(group.shifts[:, ::-1], axis=1)[:, 0] - 1.8e-3 * trims
+        offsets = self._offsets(groups)
         high, low = np.full(offsets.shape, 0.69), np.full(offsets.shape, 0.01)
         starts = np.array([np.zeros(mismatch.POSITIONS) if group.start is None else group.start for group in groups])
         if self.dead and self.dead[0] == title:
@@ -435,6 +590,7 @@ class _Fake:
 def _run_bench(monkeypatch, capsys, fake):
     bench = _bench("mismatch")
     monkeypatch.setattr(bench.mismatch, "run_deck", fake.run_deck)
+    monkeypatch.setattr(bench.mismatch, "run_cal_deck", fake.run_cal_deck)
     monkeypatch.setattr(bench.mismatch, "Logic", fake.logic)
     monkeypatch.setattr(bench, "children_cpu", lambda: 0.0)
     code = bench.run(_Session(Path("unused")), mismatch.SEEDS)
@@ -447,9 +603,36 @@ def test_the_bench_passes_on_known_decks(monkeypatch, capsys):
     fake = _Fake()
     code, figures, err = _run_bench(monkeypatch, capsys, fake)
     assert code == 0 and err == ""
-    assert fake.decks == ["pretrim", "residual"]
-    assert float(figures["offset_residual_mv"]) < 1.8
+    # the model toggles where the in-use threshold crosses, and through the switch one code higher for most
+    assert fake.decks == ["pretrim", "cal1", "cal2", "residual"]
+    # trimmed through the switch, the in-use offset sits 1 to 2.8 mV below the reference; the model's own
+    # toggles would leave at most 1.8
+    assert 1.8 < float(figures["offset_residual_mv"]) < 2.8
     assert 8.5 < float(figures["offset_pretrim_sigma_mv"]) < 30
+
+
+def test_the_bench_follows_a_cal_shift_of_either_sign(monkeypatch, capsys):
+    for shift, low, high in ((-1e-3, 0.0, 1.8), (3e-3, 3.0, 4.8)):
+        code, figures, err = _run_bench(monkeypatch, capsys, _Fake(cal_shift=shift))
+        assert code == 0 and err == ""
+        assert low < float(figures["offset_residual_mv"]) < high
+
+
+def test_a_dead_slot_through_the_cal_switch_fails_the_bench(monkeypatch, capsys):
+    code, _, err = _run_bench(monkeypatch, capsys, _Fake(dead=("cal2", 5, 6)))
+    assert code == 1
+    assert "cal2: ZQ comparator at vdd/6 of seed 6 at code" in err and "not seen deciding through the cal switch" in err
+
+
+def test_a_toggle_left_open_fails_the_bench(monkeypatch, capsys):
+    bench = _bench("mismatch")
+    monkeypatch.setattr(bench.mismatch, "CAL_ROUNDS", 1)
+    monkeypatch.setattr(bench.mismatch, "run_deck", _Fake().run_deck)
+    monkeypatch.setattr(bench.mismatch, "run_cal_deck", _Fake().run_cal_deck)
+    monkeypatch.setattr(bench.mismatch, "Logic", _Fake().logic)
+    monkeypatch.setattr(bench, "children_cpu", lambda: 0.0)
+    assert bench.run(_Session(Path("unused")), mismatch.SEEDS) == 1
+    assert "the toggle through the cal switch lies between" in capsys.readouterr().err
 
 
 def test_a_dead_position_fails_the_bench(monkeypatch, capsys):
@@ -472,15 +655,16 @@ def test_a_search_error_fails_the_bench(monkeypatch, capsys):
 
 
 def test_the_logic_reports_a_trim_out_of_range(tmp_path):
-    # two seeds on a model of 2 mV a code; the CKB slicer at vdd/4 of the second seed sits 80 mV off
-    table = mismatch.trim_shifts(_linear(-2e-3))
-    pretrim = np.array([[3e-3, -7e-3, 11e-3, 0.5e-3, -2.5e-3, 5e-3, 9e-3, -4.5e-3, 1e-3], [1e-3] * 4 + [80e-3] + [1e-3] * 4])
+    # two seeds; the CKB slicer at vdd/4 of the second seed decides 0 at every code, so its trim pins at +31
+    toggles = np.array([[2, -3, 6, 1, -1, 3, 5, -2, 1], [1, 0, -7, 13, 32, 0, 2, -31, 0]])
     logic = mismatch.Logic(tmp_path, 2)
-    results = logic.run(mismatch.model_decisions(pretrim, table))
+    results = logic.run(mismatch.toggle_decisions(toggles))
     error, zq_error, codes = results[0]
     assert (error, zq_error) == (0, 0)
-    # the lowest code that decides 1: above offset / 2 mV
-    assert [mismatch.signed_code(code) for code in codes] == [2, -3, 6, 1, -1, 3, 5, -2, 1]
-    assert mismatch.search_failures(results, [1, 2]) == ["seed 2: offset_cal error 7, zq_cal error 0"]
+    # offset_cal and zq_cal end on the lowest code that decides 1
+    assert [mismatch.signed_code(code) for code in codes] == toggles[0].tolist()
+    assert [mismatch.signed_code(code) for code in results[1][2]][:4] == [1, 0, -7, 13]
+    # and the comparator at vdd/3 decides 1 at every code, so its trim pins at the other end
+    assert mismatch.search_failures(results, [1, 2]) == ["seed 2: offset_cal error 7, zq_cal error 2"]
     with pytest.raises(SimulationError):
         logic.run(np.zeros((2, mismatch.POSITIONS, 63), dtype=int))
