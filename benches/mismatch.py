@@ -66,7 +66,6 @@ def run(session, seeds):
     predicted_toggles = mismatch.predicted_toggles(pretrim, trim_table)
     toggles, cal_reasons = bracket_toggles(session, costs, shift_table, predicted_toggles, seeds)
     reasons += cal_reasons
-    moved_codes = toggles - predicted_toggles
     for position, name in enumerate(NAMES):
         values, counts = np.unique(toggles[:, position] - predicted_toggles[:, position], return_counts=True)
         note(f"{name}: toggle through the cal switch less the in-use model's, codes (seeds) "

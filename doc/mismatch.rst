@@ -14,22 +14,42 @@ and 124.7 uA with ``-0.01``. A 4-fin nmos_slvt moved from 49.8 to 53.9 uA.
 Method
 ------
 
-The bench runs in three steps at each corner:
+The bench runs in four steps at each corner:
 
 1. One transient on transistors gives every slicer's offset before trim, for 16 seeds, and the trim DAC's
-   transfer on seed-free slicers.
-2. The logic's own searches, ``offset_cal`` and ``zq_cal`` in Icarus, find the trims on a slicer model made
-   from those figures.
-3. A second transient on transistors measures the offsets left with the trims that the logic found.
+   transfer on seed-free slicers. Together they make an in-use model of each slicer.
+2. Short transients on transistors take each slicer's decisions through the cal switch, as offset_cal and
+   zq_cal see them on the chip, at the few codes around the code where they turn to ones.
+3. The logic's own searches, ``offset_cal`` and ``zq_cal`` in Icarus, find the trims on those decisions.
+4. A last transient on transistors measures the offsets left in use with the trims that the logic found.
 
-The model answers every trial decision of the searches from the measured offset before trim and the
-measured transfer, and the logic sees nothing but the decisions. With its input at the reference, a slicer
-of seed s at position p and trim code c decides 1 when its threshold, the offset before trim plus the
-transfer's shift at c, sits below the reference. The transfer is interpolated between the measured codes
-and carried on along its last segment past the ends. The answer is the same every time the logic asks, so
-the bench writes the whole table (16 seeds, nine positions, 64 codes) once and runs the searches once.
-``tests/rtl/mismatch_tb.sv`` holds one offset_cal and one zq_cal for each seed and reads the table, with
-``trim_polarity`` 0 as the lane's training writes it. zq_cal is stopped once its three tap trims are set.
+During offset_cal and zq_cal the cal line is high and the switch ties the input gate to the slicer's own
+reference. The threshold then differs from the one in use by a systematic amount that depends on the
+position, and the decision is a fixed function of the trim code, since the code is the only thing left that
+moves it. Both searches end on the lowest signed code that decides 1, the toggle. The decisions turn to ones
+once as the code rises (``benches/trim_transfer.py``), so a 0 at one code below the toggle and a 1 at it fix
+every decision the searches can ask for. The bench therefore brackets the toggle of every seed and position
+on transistors and builds the logic's table from it (16 seeds, nine positions, 64 codes, 1 from the toggle
+up). The searches are run once on that table. ``tests/rtl/mismatch_tb.sv`` holds one offset_cal and one
+zq_cal for each seed and reads the table, with ``trim_polarity`` 0 as the lane's training writes it. zq_cal is
+stopped once its three tap trims are set.
+
+The bracketing runs in rounds, one deck a round. Each open slicer takes one code a round. The first is the
+in-use model's toggle (the lowest code at which the offset before trim plus the transfer's shift sits below
+the reference, with the transfer interpolated between the measured codes and carried on along its last
+segment past the ends). After a 1 it steps down one code a round, after a 0 up, and between a known 0 and 1
+it bisects. A slicer is done when a 0 and a 1 sit one code apart. A round's deck has as many groups as the
+position with the most open slicers needs, and the other positions fill their free slots with each open
+slicer's next codes. Every slot holds the transistors of its own seed, so one group may hold several seeds.
+Each slot decides once, on its first evaluation after the operating point, with the cal line held high by
+its kit INVx1 and the input at the reference through its usual network, and q is read in the low phase after
+it.
+
+We chose the bracketing because each slot costs one decision. Tracking the threshold through the switch
+within a transient would have to step the code itself, and the DAC behind its 100 kOhm ladder needs about
+three clock periods to settle a step, so a tracked search would cost several times as many group-periods
+as the two or three slots a slicer takes here. The transfer through the switch is not measured, since the
+searches need nothing from it beyond where the decisions turn.
 
 What is simulated
 -----------------
@@ -80,8 +100,11 @@ the reference at the end. The cal line is held low, so the slicers decide on the
      - three seed-free groups in the same deck: every position at code 0 (the systematic offsets), then the
        CK slicers at +12 and +24, the CKB slicers at -12 and -24 and the comparator at +24 and -24; seven
        decisions over 72 mV of range, last step 0.90 mV
+   * - Toggle through the cal switch
+     - one code a slicer a round from the in-use model's toggle, at most 6 rounds, one decision a slot,
+       q read 0.75 of a period after the first evaluation
    * - Trim search
-     - ``offset_cal`` and ``zq_cal`` in Icarus on the model, ``trim_polarity`` 0
+     - ``offset_cal`` and ``zq_cal`` in Icarus on the bracketed toggles, ``trim_polarity`` 0
    * - Offset after trim
      - the logic's codes on the code bits, each input starting at the model's offset for that code, three
        decisions, 4.3 mV of range either way, last step 0.58 mV
@@ -93,8 +116,8 @@ code over the first 12 positive codes and by 2.45 mV a code over the next 12, an
 line through codes 0 and 24 alone would be about 1 mV off at code 12.
 
 Starting the inputs after trim from the model's prediction keeps that deck short, and the tracked distance is the
-model's error. It came to at most 2.4 mV at every corner. A slicer whose offset sits outside the range decides the same way
-every cycle and fails the check below.
+model's error. A slicer whose offset sits outside the range decides the same way every cycle and fails the
+check below.
 
 Checks
 ------
@@ -102,11 +125,16 @@ Checks
 The bench exits non-zero, with a line on stderr for each cause, when:
 
 * a simulation or the logic fails, or a measure is missing from a log;
-* any slicer, in either deck, was not seen deciding both ways. Each q's highest and lowest level are read
-  from the first tracked decision to the end, and q must pass 0.75·vdd and 0.25·vdd. A slicer that never
-  decides leaves its input where it started and would read as no offset (with the three CKB slicers dead the
-  pooled sigma would still be about 9.2 mV, inside its row). A slicer pinned at the edge of its range fails
-  in the same way;
+* any slicer, in the deck before or after trim, was not seen deciding both ways. Each q's highest and lowest
+  level are read from the first tracked decision to the end, and q must pass 0.75·vdd and 0.25·vdd. A slicer
+  that never decides leaves its input where it started and would read as no offset (with the three CKB
+  slicers dead the pooled sigma would still be about 9.2 mV, inside its row). A slicer pinned at the edge of
+  its range fails in the same way;
+* any slot of a deck through the cal switch was not seen deciding. A slot decides once, so its q could keep
+  the level of the operating point. The latch output that sets q (out_n for a 1, out_p for a 0) must pass
+  0.75·vdd before q is read, and q must then be past 0.75·vdd or under 0.25·vdd on the same side;
+* the decisions through the cal switch of one slicer are not monotonic in the code, or a toggle is still
+  open after six rounds;
 * an offset_cal or zq_cal search ends in an error, or the searches run out of time, or read a decision that
   the table lacks;
 * the draws do not act: a measured sigma under half of the sample sigma of the drawn Nin_p - Nin_n over the
@@ -114,17 +142,21 @@ The bench exits non-zero, with a line on stderr for each cause, when:
 
 It still prints its figures after a failed check, so that a failed run can be read.
 
-``tests/test_mismatch.py`` checks each step on synthetic figures: the model's table and its interpolation, the
-CK and CKB points, the reading of the searches and their errors, the deck texts, and the whole bench on decks
-with known answers, with a dead position before trim and after it, and with a search that ends in an error.
+``tests/test_mismatch.py`` checks each step on synthetic figures: the model's transfer and its toggle, the CK
+and CKB points, the bracketing from toggles below, at and above the prediction, its conflicts and the range's
+ends, the slots of a round, the reading of a deck through the switch with a dead and a garbled slot, the
+searches on a table of toggles in Icarus and their errors, the deck texts, and the whole bench on decks with
+known answers, with a threshold through the switch 1 mV above, 1 mV below and 3 mV above the one in use, a
+dead position before and after trim and through the switch, a toggle left open, and a search that ends in an
+error.
 
 Figures
 -------
 
 ``offset_residual_mv`` is the largest offset after trim over the six slicers, the three taps and all seeds.
 ``offset_pretrim_sigma_mv`` is the sample sigma of the offsets before trim after each position's seed-free
-offset is taken off, and ``offset_pretrim_mv`` the largest offset before trim. ``mismatch_bench_cpu_s`` is the
-CPU time of every child process, the two ngspice runs and Icarus.
+offset is taken off, and ``offset_pretrim_mv`` the largest offset before trim. All three are offsets in use.
+``mismatch_bench_cpu_s`` is the CPU time of every child process, the ngspice runs and Icarus.
 
 Results
 -------

@@ -312,6 +312,18 @@ def test_bracket_edges_and_conflicts():
     assert bracket.open() == [(0, 0), (0, 1)]
 
 
+def test_cal_shift_is_read_at_the_middle_of_the_bracket():
+    bench = _bench("mismatch")
+    table = mismatch.trim_shifts(_linear(-2e-3))
+    pretrim = np.array([[5e-3, -5e-3] + [0.0] * 7])
+    # model thresholds: +5 - 2c mV, so -1 and -3 mV at codes 3 and 4; a toggle of 4 puts the switch's threshold
+    # above the reference at 3 and below at 4, 1 to 3 mV above the model's
+    toggles = np.array([[4, -3] + [0] * 7])
+    shift = bench.cal_shift_estimate(pretrim, table, toggles)
+    assert shift[0, 0] == pytest.approx(2e-3) and shift[0, 1] == pytest.approx(-2e-3)
+    assert shift[0, 2] == pytest.approx(-1e-3)
+
+
 def test_cal_groups_keep_each_slot_owner():
     shift_table = np.arange(3 * mismatch.POSITIONS * 2, dtype=float).reshape(3, mismatch.POSITIONS, 2)
     groups, owners = mismatch.cal_groups({0: [(2, -5), (1, 3)], 7: [(0, 1)]}, shift_table, "k1")

@@ -170,3 +170,93 @@ at ss and ff without a coarser measurement, so the budget stays missed.
 The trim fault no longer reruns this bench. Its own bench, ``benches/trim_transfer.py``, walks one slicer over 19
 codes at tt in one deck of 19 slicers on seven clk_buf, and took 35.9 CPU s on the clean cells and 33.5 on the
 faulty copy at commit cdf902b, against the plan's 100 a run.
+
+Fourth pass: decisions through the cal switch
+---------------------------------------------
+
+The logic now searches on decisions taken through the cal switch on transistors, bracketed around the in-use
+model's toggle (``doc/mismatch.rst``). That adds one short deck a round to the bench. The runs below were made
+by hand at tt with one ngspice thread on a machine shared with other benches, CPU seconds as in the third pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 12 10 16
+
+   * - Bench at tt
+     - CPU s
+     - Before trim
+     - Through the switch
+     - After trim
+     - Figures (mV)
+   * - commit 94a2a9a, the in-use model alone
+     - 531 (541)
+     - 359
+     -
+     - 172
+     - 3.17, 11.24, 38.78
+   * - commit 41cf2a7, one code a slicer a round
+     - 667 (674)
+     - 284
+     - 226 (111, 96, 18, 1)
+     - 157
+     - 5.24, 11.24, 38.78
+
+The four rounds held 16, 16, 9 and 1 groups (144, 144, 36 and 1 slots). Every slicer needs a 0 and a 1 one
+code apart, so two slots a slicer and two full rounds are the least any bracketing can do. Of the 144 slicers,
+129 were done after two rounds, 14 after three and one after four. The first two decks cost 6 to 7 CPU s a
+group, where the deck before trim costs about 2 a group and clock period, because the operating point with
+the cal line high takes more than half of a deck.
+
+We measured a deck of eight full groups through the switch at tt with ``.options acct``, one run at a time
+beside the bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 14 14 20
+
+   * - Deck of 8 groups (tt)
+     - CPU s
+     - Newton iterations, all
+     - Iterations at the operating point
+   * - cal line high, q read 0.75 of a period after the first evaluation (kept)
+     - 43 to 47
+     - 850
+     - 506
+   * - the same, q read at 0.5 of a period
+     - 39
+     -
+     -
+   * - cal line low throughout (decisions in use, for comparison only)
+     - 20
+     - 481
+     - 135
+   * - cal line low at the operating point, rising through 50 Ohm and its kit INVx1 from t = 0, first
+       evaluation 40 ps later
+     - 54
+     - 934
+     - 496
+   * - cal line high, ``.ic`` of 0 on the 72 q nodes
+     - 58
+     - 635
+     - 290
+   * - cal line high, ``.nodeset`` of 0 on the 72 q nodes
+     - 44
+     - 788
+     - 444
+
+What was not kept:
+
+* Reading q at half a period saves about 10 % of a deck, but a slicer that sits within a few microvolts of its
+  toggle can take most of the high phase to resolve, and a slot that has not resolved fails the bench.
+* The operating point with the cal line low took a quarter of the iterations on one deck. Raising the cal line
+  in the transient from a low start did not keep that saving (496 iterations), so the count depends on the
+  path that gmin stepping takes, not on the cal line.
+* Setting the q nodes, which hold either level at the operating point, did not shorten gmin stepping.
+* Three codes a slicer in one round (48 groups) would finish as many slicers as two rounds of one code, at one
+  and a half times the slots.
+* Tracking the threshold through the switch inside one transient would have to step the code and wait for
+  the trim DAC each time (about 1.5 clock periods of time constant from its 100 kOhm ladder and the 2 fF on
+  each sink gate), several times the cost of a slot.
+
+With the bracketing the bench took 667 CPU s of ngspice at tt (674 for the whole bench), 136 more than on
+commit 94a2a9a, against the plan's 500. The figures at ss and ff are in ``doc/mismatch.rst``.
