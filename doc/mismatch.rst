@@ -46,9 +46,9 @@ its kit INVx1 and the input at the reference through its usual network, and q is
 it.
 
 We chose the bracketing because each slot costs one decision. Tracking the threshold through the switch
-within a transient would have to step the code itself, and the DAC behind its 100 kOhm ladder needs about
-three clock periods to settle a step, so a tracked search would cost several times as many group-periods
-as the two or three slots a slicer takes here. The transfer through the switch is not measured, since the
+within a transient would have to step the code itself, and by the cell's values the trim DAC settles with a
+time constant of about 1.5 clock periods (its 100 kOhm ladder and the 2 fF on each sink gate), so a tracked
+search would cost several times as many group-periods as the two or three slots a slicer takes here. The transfer through the switch is not measured, since the
 searches need nothing from it beyond where the decisions turn.
 
 What is simulated
@@ -161,70 +161,142 @@ offset is taken off, and ``offset_pretrim_mv`` the largest offset before trim. A
 Results
 -------
 
-The figures below come from hand runs of ``benches/mismatch.py --corner tt`` (then ``ss`` and ``ff``) on commit
-94a2a9a, one ngspice thread a run, on the transistor schematic (pre-layout, estimated wire loads), with the
-machine shared by other benches at a load of 8 to 10 on 8 cores. The doubled-wire runs were not repeated.
+The figures below come from hand runs of ``benches/mismatch.py --corner tt``, then ``ss`` and ``ff``, on commit
+41cf2a7, one ngspice thread a run, on the transistor schematic (pre-layout, estimated wire loads), with the
+machine shared by other benches at a load of 4 to 12 on 8 cores. The doubled-wire runs were not repeated.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 12 12 30
+   :widths: 30 10 10 10 20 20
 
    * - Figure (limit)
      - tt
      - ss
      - ff
+     - in-use model, commit 94a2a9a, tt / ss / ff
      - sign-off run of a669455, tt / ss / ff
    * - ``offset_residual_mv`` (at most 8)
-     - 3.17
+     - 5.24
      - 3.60
-     - 3.06
+     - 5.73
+     - 3.17 / 3.60 / 3.06
      - 4.83 / 4.06 / 5.60
    * - ``offset_pretrim_sigma_mv`` (8.5 to 14.1)
      - 11.24
      - 11.17
      - 11.34
      - 11.24 / 11.17 / 11.34
+     - 11.24 / 11.17 / 11.34
    * - ``offset_pretrim_mv`` (reported)
      - 38.78
      - 37.54
      - 40.26
      - 38.78 / 37.54 / 40.26
+     - 38.78 / 37.54 / 40.26
    * - CPU s of the ngspice runs (the whole bench)
-     - 531 (541)
-     - 583 (595)
-     - 599 (609)
+     - 667 (674)
+     - 718 (726)
+     - 726 (733)
+     - 531 / 583 / 599 (541 / 595 / 609)
      - 1017 / 1083 / 1173 (whole bench)
+   * - of which through the cal switch (rounds)
+     - 226 (4)
+     - 173 (3)
+     - 164 (3)
+     -
+     -
    * - Largest distance tracked after trim from the model's prediction
-     - 2.42
+     - 3.56
      - 2.41
      - 2.41
+     - 2.42 / 2.41 / 2.41
      -
 
-Every row is met at the three corners, every slicer was seen deciding in both decks, and every search ended
-without an error. The deck before trim holds the seeds' groups as before, so the sigma and the largest offset
-before trim are the same to the last digit. The drawn Nin_p - Nin_n has a sample sigma of 11.68 mV over the same
-144 entries, so the measured sigma is 0.96 of it at tt.
+Every row is met at the three corners, every slicer was seen deciding in every deck, every toggle was
+bracketed without a conflict, and every search ended without an error. The deck before trim is unchanged, so
+the sigma and the largest offset before trim are the same to the last digit. The drawn Nin_p - Nin_n has a
+sample sigma of 11.68 mV over the same 144 entries, so the measured sigma is 0.96 of it at tt. The deck before
+trim took 284 CPU s at tt and about 400 at ss and ff, against 359 to 400 in the runs on 94a2a9a, so part of the
+spread in CPU time is the machine's load.
 
-The residual fell by 1.7, 0.5 and 2.5 mV, because the logic now trims a different offset. The model's decision
-is the threshold as in use, with the input on its own source. On the chip offset_cal decides with the input
-tied to the reference through the cal switch, and the bench before took exactly those decisions on
-transistors. The two thresholds differ by a systematic amount that depends on the position. From the bench
-before's decisions through the switch at tt (commit 7811ed2) and the new model at tt, the threshold through the
-switch sits about 2 mV above the one in use for the slicers at vdd/12, about 0.5 mV above it at vdd/4 and
-5vdd/12, and 1.4 to 3.5 mV above it for the comparator at vdd/6. The estimate at the other two taps is not
-consistent within ±1.5 mV. The new residual leaves that difference out, so for those positions it is lower by
-up to about 2 to 3 mV than what offset_cal would leave on the chip. The model has no term for it yet, because
-the transient has no knob on the threshold through the switch other than the trim code.
+The residual now includes the difference between the threshold through the switch and the one in use, which
+the in-use model left out. The toggle through the switch sat -1 to +2 codes from the in-use model's at the
+slicers, 0 to +3 at the comparator at vdd/6 and -1 to +1 at its other two taps. Read at the
+middle of each bracket, the threshold through the switch sits above the model's in use by these means (mV):
 
-What is left after trim now is the search's quantisation (the lowest code that decides 1 leaves the threshold
-below the reference by up to one step, 1.8 to 2.6 mV), and the model's error. The largest is the comparator at
-vdd/2 at every corner (-3.17 mV at tt and -3.06 mV at ff, seed 9, -3.60 mV at ss, seed 5), where the transfer has
-only three points and its two halves differ by 0.2 mV a code at tt.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12 12 12
 
-At tt the deck before trim took 359 CPU s and the deck after trim 172, against 327 before trim, 523 for the six
-rounds of trial decks and 264 after trim in the run of the bench before on commit 7811ed2 (1114 in all, figures 4.83, 11.24 and 38.78 as in
-the sign-off run), on the same machine and day. The bench is still over its 500 CPU s at every corner
-(``doc/failures/mismatch-bench-cost.rst``).
+   * - Corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - vdd/6
+     - vdd/3
+     - vdd/2
+   * - tt
+     - +2.03
+     - +0.75
+     - +0.78
+     - +2.01
+     - +0.62
+     - +0.28
+     - +2.74
+     - -0.34
+     - +0.74
+   * - ss
+     - +1.18
+     - +1.04
+     - +0.19
+     - +1.22
+     - +0.87
+     - -0.12
+     - +1.30
+     - -0.82
+     - +1.15
+   * - ff
+     - +1.92
+     - +1.58
+     - +0.38
+     - +2.46
+     - +1.77
+     - +0.23
+     - +3.22
+     - -0.09
+     - +1.40
+
+Columns 0 to 5 are the slicers by index. These means carry the model's own error, so they show the trend
+rather than the cell's exact figure. The largest residual at tt and ff is the comparator at vdd/6 for seed 11
+(-5.24 and -5.73 mV). At tt its toggle through the switch sat two codes above the in-use model's, so its
+threshold through the switch was still above the reference at the code where the in-use model put it 3.5 mV
+below. At ss it is the comparator at vdd/2
+for seed 5 (-3.60 mV), the same slicer and figure as with the in-use model. The residual is 0.41 mV above the
+sign-off run of a669455 at tt and 0.13 mV above it at ff (that bench took the logic's decisions through the
+switch on transistors as well), and 0.46 mV below it at ss.
+
+At tt one offset after trim sat 3.56 mV from the model's prediction, at the edge of the 4.3 mV range less two
+last steps, so it is a bound (the comparator at vdd/2 for seed 9). It decided both ways and its offset after
+trim is not the largest at that tap.
+
+Each slot decides once, on its first evaluation after the operating point, as the trial decks of the bench
+before did. We checked that against later decisions at tt by hand on commit 41cf2a7: the bench's toggles from
+that run, with every slicer at its toggle and at one code below it, in two decks of 16 groups built as the
+bench's (333 CPU s), with q read after each of three evaluations. All 288 slots resolved. One code below the
+toggle, 23 of 144 slots decided 1 at the second or third evaluation, often alternating (0, 1, 0), and one
+comparator slot decided 1 at its first evaluation where the bench's own deck had read a 0. At the toggle, 4 of
+144 slots turned to 0 later. Near its toggle a slicer's decision so depends on the one before, and on the chip
+offset_cal and zq_cal count decisions over their measuring window. Taking the majority of the three decisions
+would move 15 of the 144 toggles by one code (11 down, 4 up). With the model's transfer for the step, the
+largest residual at tt would stay at 5.24 mV, since seed 11's comparator at vdd/6 is not among them. The bench
+keeps one decision a slot, because three evaluations a slot would about double the cost of the decks through
+the switch, and the moved toggles change the residual by at most one trim step for those slicers. That check
+was run at tt only.
+
+The bench is further over its 500 CPU s at every corner (``doc/failures/mismatch-bench-cost.rst``).
 
 Planted fault
 -------------
@@ -249,8 +321,9 @@ applied (``patch -p1``) it printed ``trim transfer is not monotonic`` and exited
 -30.67 mV and +2 gave -3.30 mV, +15 gave -57.76 mV and +16 gave -1.04 mV. Only one slicer position at tt is
 walked. The fault is in the cell, so it is the same at every position and corner.
 
-The mismatch bench itself is no longer the fault's target, since its three corners cost some 1700 CPU s. Under
+The mismatch bench itself is no longer the fault's target, since its three corners cost some 2000 CPU s. Under
 the fault its model would take the transfer from the five measured codes, where +12 keeps its 12 steps but +24
-moves the threshold by 9 (bits 3 and 4, with bit 4 at the weight of one), so the logic would aim many seeds at
-codes whose true shift is far from the model's. Their offsets after trim would leave the tracked range, and the
-bench would fail its deciding check rather than print a large residual. That run was not made.
+moves the threshold by 9 (bits 3 and 4, with bit 4 at the weight of one), so the bracketing would start many
+slicers far from their toggles, and their decisions through the switch could turn more than once as the code
+rises. We expect the bench to fail on a toggle left open after six rounds or on decisions that are not
+monotonic, rather than print a large residual. That run was not made.

@@ -258,5 +258,8 @@ What was not kept:
   the trim DAC each time (about 1.5 clock periods of time constant from its 100 kOhm ladder and the 2 fF on
   each sink gate), several times the cost of a slot.
 
-With the bracketing the bench took 667 CPU s of ngspice at tt (674 for the whole bench), 136 more than on
-commit 94a2a9a, against the plan's 500. The figures at ss and ff are in ``doc/mismatch.rst``.
+With the bracketing the bench took 667, 718 and 726 CPU s of ngspice at tt, ss and ff (674, 726 and 733 for
+the whole bench) on commit 41cf2a7, against 531, 583 and 599 on commit 94a2a9a and the plan's 500. The decks
+through the switch took 226, 173 and 164 s in four, three and three rounds. The deck before trim, which did not
+change, took 284 s at tt and about 400 at ss and ff on a machine at a load of up to 12, so the load accounts
+for part of the difference between the corners. The figures are in ``doc/mismatch.rst``.
