@@ -27,8 +27,10 @@ During offset_cal and zq_cal the cal line is high and the switch ties the input 
 reference. The threshold then differs from the one in use by a systematic amount that depends on the
 position, and the decision is a fixed function of the trim code, since the code is the only thing left that
 moves it. Both searches end on the lowest signed code that decides 1, the toggle. The decisions turn to ones
-once as the code rises (``benches/trim_transfer.py``), so a 0 at one code below the toggle and a 1 at it fix
-every decision the searches can ask for. The bench therefore brackets the toggle of every seed and position
+once as the code rises, since the trim acts on the integration nodes whichever gate the switch selects and
+its transfer in use is monotonic (``benches/trim_transfer.py``). A 0 at one code below the toggle and a 1 at
+it then fix every decision the searches can ask for, and the bench fails on decisions through the switch that
+are not monotonic. The bench therefore brackets the toggle of every seed and position
 on transistors and builds the logic's table from it (16 seeds, nine positions, 64 codes, 1 from the toggle
 up). The searches are run once on that table. ``tests/rtl/mismatch_tb.sv`` holds one offset_cal and one
 zq_cal for each seed and reads the table, with ``trim_polarity`` 0 as the lane's training writes it. zq_cal is
@@ -48,8 +50,9 @@ it.
 We chose the bracketing because each slot costs one decision. Tracking the threshold through the switch
 within a transient would have to step the code itself, and by the cell's values the trim DAC settles with a
 time constant of about 1.5 clock periods (its 100 kOhm ladder and the 2 fF on each sink gate), so a tracked
-search would cost several times as many group-periods as the two or three slots a slicer takes here. The transfer through the switch is not measured, since the
-searches need nothing from it beyond where the decisions turn.
+search would cost several times as many group-periods as the two or three slots a slicer takes here. The
+transfer through the switch is not measured, since the searches need nothing from it beyond where the
+decisions turn.
 
 What is simulated
 -----------------
@@ -83,7 +86,8 @@ The lane's dividers on CK and CKB are left out as well.
 The offsets are found inside one transient. While a slicer's clock is low, a behavioural source moves its input
 against the decision it has just made, by a step that shrinks to 0.55 of itself each cycle. A radix above one
 half lets a later step undo a decision taken on an input that had not quite settled. The offset is the input less
-the reference at the end. The cal line is held low, so the slicers decide on their inputs as in use.
+the reference at the end. In the decks before and after trim the cal line is held low, so the slicers decide
+on their inputs as in use.
 
 .. list-table::
    :header-rows: 1

@@ -247,7 +247,7 @@ beside the bench:
 What was not kept:
 
 * Reading q at half a period saves about 10 % of a deck, but a slicer that sits within a few microvolts of its
-  toggle can take most of the high phase to resolve, and a slot that has not resolved fails the bench.
+  toggle could take most of the high phase to resolve, and a slot that has not resolved fails the bench.
 * The operating point with the cal line low took a quarter of the iterations on one deck. Raising the cal line
   in the transient from a low start did not keep that saving (496 iterations), so the count depends on the
   path that gmin stepping takes, not on the cal line.
