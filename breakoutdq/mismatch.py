@@ -484,7 +484,7 @@ def cal_deck_text(groups, vdd):
         reads += [f".meas tran q_{name} find v({q}) at={CAL_READ:.6g}",
                   f".meas tran up_{name} max v({cell}.out_n) from=0 to={CAL_READ:.6g}",
                   f".meas tran down_{name} max v({cell}.out_p) from=0 to={CAL_READ:.6g}"]
-    deck.add(*reads, *TRANSIENT, ".options klu noopiter",
+    deck.add(*reads, *TRANSIENT, ".options noopiter",
              f".tran 1p {(CAL_READ + 5e-12) * 1e12:.2f}p 0 {MAX_STEP * 1e12:g}p")
     return deck.text(), nodes
 
