@@ -69,11 +69,12 @@ def main():
         if missing:
             sys.exit(f"{args.wire1} lacks " + ", ".join(f"{row} at {corner}" for row, corner in missing))
 
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        fresh = list(pool.map(lambda item: run_one(*item), runs(args.bench)))
+    # the other bench's runs as the record holds them now, so two sweeps of one bench each may overlap
     kept = []
     if args.bench and wire_table.RECORD.exists():
         kept = [entry for entry in json.loads(wire_table.RECORD.read_text())["runs"] if entry["bench"] not in args.bench]
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        fresh = list(pool.map(lambda item: run_one(*item), runs(args.bench)))
     # Each run carries the hash of what its bench read when it started. A file changed since then, here or
     # under a kept run, leaves the record without a table.
     record = wire_table.start_record("wire", wire_table.hashed_files())
