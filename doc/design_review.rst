@@ -359,14 +359,14 @@ the IBIS-AMI model, and name the part that will carry their test where it is not
        fault on a flow row would rerun the whole flow.
      - serious
      - Each of these faults gets its own short command.
-     - @R2RUN@ The layout fault is to be built with the flow.
+     - The trim fault ``tests/faults/trim_end_bits_swapped.patch`` has its own command, ``benches/trim_transfer.py``: the trim transfer of one transistor slicer at tt over 19 codes, which must be monotonic and of the sign offset_cal assumes. On the clean cells it printed ``trim_step_mv = -1.875`` in 37 CPU s, and on the patched copy ``trim transfer is not monotonic`` (code +15 at -57.8 mV, +16 at -1.0 mV) in 40 CPU s, in the sign-off's fault check. The layout fault is to be built with the flow.
    * - R3
      - The two dividers power up in any of four states each, so interleave 1's word lands 83 + 167·k ps after
        interleave 0's while the logic takes all 24 bits on one clock.
      - serious
      - One clk_div cell divides ck_s and retimes the second interleave's clocks from it on ckb_s, and the lane
        reads all 24 bits on the logic's RX word clock.
-     - @R3RUN@
+     - The clk_div bench (``benches/blocks/rx_deser_check.py``) starts the divider in each of its 16 states by ``.ic`` and counts slips and phase errors: 0 and 0 over 768 edges at tt, ss and ff, with ck1p5_1 80.7 to 83.5 ps after ck1p5_0 (``doc/cells/rx_clocking.rst``). ``tests/test_clk_div_phase.py`` tests that check, and ``test_compare_catches_words_on_another_phase``, ``test_compare_reads_both_interleaves_on_one_edge`` and ``test_compare_refuses_a_stopped_word_clock`` in ``tests/test_lane.py`` test the lane's read on ck1p5_0. The lane at tt on the new cell carried PRBS7 with 0 errors in 254 bits.
    * - R4
      - The strobe line's tap step follows the chain's resistors and its fine step the transistors, so the line is
        not monotonic at two crossed corners and its step exceeds 3 ps at two others.
@@ -399,7 +399,7 @@ the IBIS-AMI model, and name the part that will carry their test where it is not
        pooled sigma stays inside its row.
      - serious
      - Every slicer position must be seen deciding, or the mismatch bench fails.
-     - @R8RUN@
+     - ``test_a_dead_position_fails_the_bench``, ``test_a_dead_position_after_trim_fails_the_bench`` and ``test_a_dead_slot_through_the_cal_switch_fails_the_bench`` in ``tests/test_mismatch.py``; every mismatch run checks every slicer's latch in every deck.
    * - R9
      - The lane's eye spanned symbols 40 to 166 while the compare took the last 127 decisions.
      - minor
@@ -411,7 +411,7 @@ the IBIS-AMI model, and name the part that will carry their test where it is not
      - minor
      - The mismatch bench fails on a search error. The blocks bench runs the logic's ZQ alone, so nothing in it
        waits on the receiver's training.
-     - @R10RUN@
+     - ``test_a_search_error_fails_the_bench`` and ``test_searches_that_ran_out_of_time_fail`` in ``tests/test_mismatch.py``. The blocks bench runs ``train.py --zq-only``.
    * - R11
      - The listed miss ``zq_start_codes_and_offsets`` left every run of that case out of the failures.
      - minor
@@ -493,7 +493,7 @@ the IBIS-AMI model, and name the part that will carry their test where it is not
        early stop would print no ``model_eye_height``.
      - serious
      - The blocks bench runs only the logic's ZQ before the model's eye.
-     - @R25RUN@
+     - The blocks bench fits the transmit side and runs the logic's ZQ alone, with no pin enabled, on a model file that has no receiver. By hand at ss on commit 94e8a76 it printed ``model_eye_height_mv`` 52.74 clean and 0.54 with the 5 Ohm termination (``doc/model.rst``), and the sign-off's fault check fails that row.
    * - R26
      - Pinning level 1's voltage doubles its rounding into its resistance.
      - serious
@@ -505,4 +505,4 @@ the IBIS-AMI model, and name the part that will carry their test where it is not
      - minor
      - Averaging at both trims, a ``build`` key on the logic fault, input delays from the divider's phase test.
      - The logic fault's entry has ``build = "make rtl-model"``, and the logic bench also rebuilds when a source
-       no longer matches its build's hashes. @R27RUN@ The averaging is to be built with the logic.
+       no longer matches its build's hashes. The second interleave's word clock sits 80.7 to 83.5 ps after the first in the divider's phase bench, recorded beside the RX input delays in ``flow/constraint.sdc``. The averaging is to be built with the logic.
