@@ -176,6 +176,25 @@ def run_blocks(session):
     return codes, trained["complete"], sweep, refs, params
 
 
+def running_from(data, vdd):
+    """The time from which the lane's waveforms are read. Until the forwarded clock has run a few cycles the
+    dividers start up in any state, which takes one word at tt and three at ff, and lane.word_reads passes over
+    only two start-up words. So the waveforms are read from two word-clock edges before the first edge of
+    ck1p5_0 that finds ck1p5_1's last rise 7 UI back."""
+    reads = measure.crossings(data["x"], data["v(ck1p5_0)"], vdd / 2, "rise")
+    later = measure.crossings(data["x"], data["v(ck1p5_1)"], vdd / 2, "rise")
+    for index, read in enumerate(reads):
+        before = later[later < read]
+        if before.size and abs(read - before[-1] - 7 * lane.UI) <= lane.UI / 2:
+            return float(reads[max(index - 2, 0)] - lane.UI)
+    raise ValueError("ck1p5_1 never rises a UI after ck1p5_0")
+
+
+def from_time(data, start):
+    kept = data["x"] >= start
+    return {name: values[kept] for name, values in data.items()}
+
+
 def decision_errors(data, result, symbols, params, thresholds):
     """The trained decision instant of each interleave (its slicer clock's rising edges plus the fitted
     clock-to-sample delay) against the middle of the transistor eye at each threshold, by (interleave,
@@ -212,6 +231,9 @@ def run_lane(session, codes, trained, sweep, refs, params, words=WORDS):
     session.run("lane", body, minutes=50)
     lane_cpu = session.cpu["lane"]
     data = spice.read_wrdata(session.folder / "lane.txt", vectors)
+    start = running_from(data, vdd)
+    note(f"the dividers run from {start * 1e12:.0f} ps on, where the lane's words are read from")
+    data = from_time(data, start)
     result = lane.analyse(data, symbols, timing, words, thresholds, vdd)
     summary = {"vectors": vectors, "origin": result.origin, "settle": SETTLE, "compared": COMPARED, "thresholds": thresholds,
                "codes": dataclasses.asdict(codes), "eye_heights": result.eye.heights, "eye_widths": result.eye.widths}
