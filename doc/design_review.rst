@@ -353,7 +353,7 @@ the IBIS-AMI model, and name the part that will carry their test where it is not
      - The lane bench carries the block rows, the blocks bench keeps ``model_eye_height`` at ss on the ZQ codes
        alone, the doubled-wire margins and the crossed corners became recorded sweeps, the logic runs on
        Verilator, the lane deck uses KLU, and the mismatch bench trims on a slicer model.
-     - CI's user CPU and wall time in each closing note. @R1RUN@
+     - CI's user CPU and wall time in each closing note. The sign-off run of 91d405a on a clean clone took 8,724 CPU s user in 37.8 minutes on 8 cores, against 26,816 CPU s and 81 minutes for that of a669455, and is still over the 7,500 CPU s of a two-core CI before the flow (pending row ``ci-time``, attempts in ``doc/failures/lane-cost.rst``).
    * - R2
      - The trim fault's reruns of the mismatch bench at three corners would add about 3,150 CPU s, and a layout
        fault on a flow row would rerun the whole flow.
@@ -476,7 +476,7 @@ the IBIS-AMI model, and name the part that will carry their test where it is not
      - The cost table did not add up once a fault with its own command counts twice.
      - serious
      - A table from measured figures, and this sign-off held to 7,500 CPU s before the flow and IBIS-AMI.
-     - CI's user CPU in each closing note. @R22RUN@
+     - CI's user CPU in each closing note, and the cost of each bench in that sign-off run on the pending list (``lane-cpu``, ``mismatch-cpu``, ``ci-time``). The blocks bench (330 CPU s), the logic's bench (254 with its build) and the trim fault's command (38 to 44 CPU s a run) meet their lines.
    * - R23
      - The open work orders still ordered the old route.
      - serious

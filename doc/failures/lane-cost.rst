@@ -296,3 +296,12 @@ in the fourth period of its dwell, after the retiming and the varactors' kick, a
 code every two periods. We found no shorter walk that keeps both. The lane deck itself is at about 900 CPU s
 against the plan's 620: the driver's twelve legs (552 transistors) and the six deserialisers (300) are half its
 devices, and device evaluation is most of its time.
+
+The sign-off run of 91d405a on a clean clone, on 8 cores beside two sweeps (load up to 18), took 8,724 CPU s user
+and 45 s system in 37.8 minutes, against 26,816 CPU s in 81 minutes for that of a669455. Its lane benches took
+1849 to 1903 CPU s (lane decks 732 to 796), its blocks bench 330, its mismatch benches 642 to 698 and the logic's
+bench 254 with its build. Every figure of the lane at tt and ss is that of the sign-off run of a669455 to its
+printed digits, and the lane at ff gave 0 errors in 254 bits, 50.46 mV, 0.497 UI and 0.321 pJ/bit against 50.5 mV,
+0.50 UI and 0.321 pJ/bit. With the steps of ``make test`` before the sign-off, a CI run comes to about 8,950 CPU s,
+over the 7,500 that a two-core CI needs before the flow and the IBIS-AMI run. The lane benches and the mismatch
+benches carry the excess, and both stay on the pending list.
