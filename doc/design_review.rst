@@ -506,3 +506,8 @@ the IBIS-AMI model, and name the part that will carry their test where it is not
      - Averaging at both trims, a ``build`` key on the logic fault, input delays from the divider's phase test.
      - The logic fault's entry has ``build = "make rtl-model"``, and the logic bench also rebuilds when a source
        no longer matches its build's hashes. The second interleave's word clock sits 80.7 to 83.5 ps after the first in the divider's phase bench, recorded beside the RX input delays in ``flow/constraint.sdc``. The averaging is to be built with the logic.
+   * - D1
+     - ZQ codes from 0 °C miss 55 Ω at 100 °C (ss, ff); a strobe step down can move an edge beyond one step.
+     - serious
+     - Retrain after temperature or supply moves; no strobe move during reception.
+     - Documents only.

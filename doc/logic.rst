@@ -211,7 +211,8 @@ A driver write is refused, and STATUS[16] set, when the transmitter is not idle,
 it is in use, when PU0 or PD3 would be nonzero, or when PU + PD at the level would exceed 63. An idle pin sits
 at level 0, so a write to level 0 moves a pad that carries no data. ZQ results pass the same rules. Thresholds, trims and the strobe target can be written
 at any time. A new strobe target is reached through the walk, one adjacent code every eight word cycles, so a
-written override moves exactly as a trained code does.
+written override moves exactly as a trained code does. A strobe move while data is being received can disturb
+the slicer clocks for a period (``doc/cells/strobe_dly.rst``, Switching).
 
 Training
 --------
@@ -251,6 +252,13 @@ and send PRBS from the joint search to the end of the check.
    * - 8
      - done
      - every enabled pin trained
+
+The driver codes meet 45 to 55 Ω only near the temperature and supply at which ZQ last ran, because the switch
+share of each leg gains resistance with temperature while its series resistor does not. Codes found at 0 °C and
+used at 100 °C miss 55 Ω at level 1 or 2 at ss and ff. Training must therefore run again whenever the
+temperature or the supply may have moved since the last training. With HOLD set on every pin's trims, thresholds
+and strobe, training runs ZQ with the transmitters idle and then only the check of each enabled pin, which
+sends PRBS.
 
 .. list-table:: Error codes (STATUS[7:4])
    :header-rows: 1

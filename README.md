@@ -4,7 +4,8 @@ breakoutdq is one DQ pin of a DRAM memory controller: a single-ended voltage-mod
 receiver at 12 GBd (24 Gb/s), with a forwarded 6 GHz clock, pre-layout on the ASAP7 kit at 0.7 V ±5 % and
 0 to 100 °C. Its driver is calibrated at each of the four PAM-4 levels: ZQ calibration stores a 6-bit pull-up
 and a 6-bit pull-down code per level, and the serialised MSB and LSB select the current symbol's codes at every
-driver leg through static gating. The levels stay evenly spaced and the driver stays near 50 Ω at every level.
+driver leg through static gating. The levels stay evenly spaced and the driver stays near 50 Ω at every level
+while it runs at the temperature and supply of its last ZQ calibration.
 The receiver trains its slicer offsets, its three thresholds and its sampling phase on the received data.
 
 ```
