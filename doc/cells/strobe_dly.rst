@@ -144,8 +144,9 @@ tap's rise. The logic must hold each code for at least two clock periods.
 A step in either direction loses no edge. A step down across a tap or middle boundary can move the edges of the
 next period by more than one step and shorten one high or low time of ck_out (to 64.7 ps at ss in the code sweep
 at wire = 1), more when the code changes just before the masters close, so the strobe code must not move while
-data is being received. The first-period error of the code sweep (up to 2.36 ps at ss) was read at one phase of
-the code change against the clock only.
+data is being received. Training's scans count errors only once the walk has arrived, with a fresh checker lock.
+The first-period error of the code sweep (up to 2.36 ps at ss) was read at one phase of the code change against
+the clock only.
 
 A jump inside one tap only changes varactor loads and moves one edge. A jump that flips more than one select,
 or moves the tap by two or more, is not glitch-free: at ss two taps 32 ps apart are no longer both high when the
